@@ -1,0 +1,162 @@
+"""Unseen-point gate: tables and side file against independent reference runs at points that no table
+and no refinement used.
+
+Points: one inside every interval of both refined axes (tables.unseen_axis), so every interval of
+both axes is probed, the last included. Tables are read back from the written Liberty file and
+interpolated as OpenSTA does (tables.interpolate); the side file is read back with its reader and
+interpolated at a supply between the characterised ones. Reference: checks.reference (finer step,
+ngspice's own measure statements). The bound is the specification's: worst |error| at most
+max(unseen_rel * |reference|, unseen_abs_ns).
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from .. import config, runs
+from ..tables import unseen_axis
+from .reference import run_reference
+
+
+class UnseenError(RuntimeError):
+    pass
+
+
+@dataclass
+class Miss:
+    what: str              # table name, or "sidefile <edge> f=<fraction>"
+    worst_ratio: float     # greatest |error| / allowed; above 1 fails
+    worst_rel: float       # greatest |error| / |reference|
+    worst_abs: float       # greatest |error|, library time unit
+    at: tuple              # (slew, load) of worst ratio
+    points: int
+
+    @property
+    def passed(self) -> bool:
+        return bool(self.worst_ratio <= 1.0)
+
+
+def allowed(reference: np.ndarray) -> np.ndarray:
+    lim = config.limits()
+    return np.maximum(lim["unseen_rel"] * np.abs(reference), lim["unseen_abs_ns"])
+
+
+def judge(what: str, predicted, reference, where: list[tuple]) -> Miss:
+    """The worst point of predicted against reference (arrays of equal shape)."""
+    p, r = np.asarray(predicted, float), np.asarray(reference, float)
+    if p.shape != r.shape or p.size == 0:
+        raise UnseenError(f"{what}: {p.shape} predictions for {r.shape} references")
+    if not (np.all(np.isfinite(p)) and np.all(np.isfinite(r))):
+        raise UnseenError(f"{what}: non-finite value")
+    err = np.abs(p - r)
+    ratio = err / allowed(r)
+    k = int(np.argmax(ratio))
+    with np.errstate(divide="ignore"):
+        rel = np.where(r != 0, err / np.abs(r), np.inf)
+    return Miss(what, float(ratio.ravel()[k]), float(np.max(rel)), float(np.max(err)), where[k], p.size)
+
+
+def _ref_task(t: dict):
+    return run_reference(t["deck"], t["points"], t["fractions"], Path(t["folder"]), t["thr"])
+
+
+def reference_many(ch, arc_index: int, supply: float, points: list[tuple], workdir: Path, jobs: int,
+                   fractions=None) -> list:
+    cfg = config.sweep()
+    deck = ch.deck(arc_index, supply)
+    fr = list(ch.fractions if fractions is None else fractions)
+    h = ch.header
+    thr = (h.input_threshold_pct_rise / 100, h.input_threshold_pct_fall / 100)
+    n = max(1, min(len(points), 2 * max(jobs, 1)))
+    size = -(-len(points) // n)
+    tasks = [dict(deck=deck, points=points[i:i + size], fractions=fr, thr=thr,
+                  folder=str(Path(workdir) / f"c{i // size}")) for i in range(0, len(points), size)]
+    del cfg
+    res = runs.pool_map(_ref_task, tasks, jobs)
+    return [r for chunk in res for r in chunk]
+
+
+def check_tables(ch, arcs_written: list, workdir: Path, jobs: int = 1) -> list[Miss]:
+    """Each written table of each arc against reference runs at the nominal (Liberty) supply."""
+    h = ch.header
+    s_un, l_un = unseen_axis(ch.slews), unseen_axis(ch.loads)
+    pts = [(float(s), float(c)) for s in s_un for c in l_un]
+    out = []
+    fr = list(np.round(ch.fractions, 12))
+    i_d = {"rise": fr.index(round(h.output_threshold_pct_rise / 100, 12)),
+           "fall": fr.index(round(h.output_threshold_pct_fall / 100, 12))}
+    lo = {"rise": fr.index(round(h.slew_lower_threshold_pct_rise / 100, 12)),
+          "fall": fr.index(round(h.slew_lower_threshold_pct_fall / 100, 12))}
+    hi = {"rise": fr.index(round(h.slew_upper_threshold_pct_rise / 100, 12)),
+          "fall": fr.index(round(h.slew_upper_threshold_pct_fall / 100, 12))}
+    for arc in arcs_written:
+        ai = [k for k, a in enumerate(ch.kit_cell.arcs) if (a.related_pin, a.pin) == (arc.related_pin, arc.pin)]
+        if len(ai) != 1:
+            raise UnseenError(f"written arc {arc.related_pin}->{arc.pin} is not an arc of the cell")
+        refs = reference_many(ch, ai[0], float(ch.supplies[0]), pts,
+                              Path(workdir) / f"{arc.related_pin}-{arc.pin}", jobs)
+        # Which output edge follows which input edge, as the written timing_sense says, against the
+        # reference: the output level the sense implies at the end of each input edge, against the level
+        # simulated, as a fraction of the rail, bounded by the specification's playback bound (2% of the
+        # rail). A wrong sense misses it by the whole rail.
+        expect = {"positive_unate": {"rise": "rise", "fall": "fall"},
+                  "negative_unate": {"rise": "fall", "fall": "rise"}}.get(arc.timing_sense)
+        if expect is None:
+            raise UnseenError(f"arc {arc.related_pin}->{arc.pin}: timing_sense {arc.timing_sense} not checked here")
+        level = {"rise": 1.0, "fall": 0.0}
+        miss = [abs(level[expect[hf.in_edge]] - level[hf.out_edge]) for halves in refs for hf in halves]
+        worst = float(max(miss))
+        out.append(Miss(f"{arc.related_pin}->{arc.pin} timing_sense {arc.timing_sense}",
+                        worst / config.limits()["playback_rail"], worst, worst, pts[0], len(miss)))
+        if worst > 0:
+            continue   # the tables below would compare unlike edges
+        for oe, dname, tname in (("rise", "cell_rise", "rise_transition"), ("fall", "cell_fall", "fall_transition")):
+            ref_d, ref_t, pr_d, pr_t = [], [], [], []
+            for (s, c), halves in zip(pts, refs):
+                hf = [x for x in halves if x.out_edge == oe][0]
+                ref_d.append(hf.times[i_d[oe]])
+                tr = hf.times[hi[oe]] - hf.times[lo[oe]] if oe == "rise" else hf.times[lo[oe]] - hf.times[hi[oe]]
+                ref_t.append(tr / h.slew_derate_from_library)
+                pr_d.append(arc.tables[dname].at(s, c))
+                pr_t.append(arc.tables[tname].at(s, c))
+            out.append(judge(f"{arc.related_pin}->{arc.pin} {dname}", pr_d, ref_d, pts))
+            out.append(judge(f"{arc.related_pin}->{arc.pin} {tname}", pr_t, ref_t, pts))
+    return out
+
+
+def sidefile_points(ch) -> list[tuple[float, float]]:
+    """Both diagonals of the unseen axes: every interval of both axes, the last included, twice."""
+    s_un, l_un = unseen_axis(ch.slews), unseen_axis(ch.loads)
+    n = min(len(s_un), len(l_un))
+    pts = [(float(s_un[i]), float(l_un[i])) for i in range(n)]
+    pts += [(float(s_un[i]), float(l_un[n - 1 - i])) for i in range(n) if i != n - 1 - i]
+    return pts
+
+
+def between_supply(ch) -> float:
+    s = np.sort(np.asarray(ch.supplies, float))[::-1]
+    return float(0.5 * (s[0] + s[1]))
+
+
+def check_sidefile(ch, ws, workdir: Path, jobs: int = 1) -> list[Miss]:
+    """Crossing times read back from the side file, at a supply between the characterised ones."""
+    from ..writers.sidefile import crossing_times
+    v = between_supply(ch)
+    pts = sidefile_points(ch)
+    out = []
+    if list(np.round(ws.fractions, 12)) != list(np.round(ch.fractions, 12)):
+        raise UnseenError("side file fractions differ from the sweep's")
+    for wi, warc in enumerate(ws.arcs):
+        ai = [k for k, a in enumerate(ch.kit_cell.arcs) if (a.related_pin, a.pin) == (warc.related_pin, warc.pin)]
+        if len(ai) != 1:
+            raise UnseenError(f"side file arc {warc.related_pin}->{warc.pin} is not an arc of the cell")
+        refs = reference_many(ch, ai[0], v, pts, Path(workdir) / f"{warc.related_pin}-{warc.pin}-v{v:.3f}", jobs)
+        for oe in ("rise", "fall"):
+            pred = np.array([crossing_times(ws, wi, oe, v, s, c) for (s, c) in pts])
+            ref = np.array([[x for x in halves if x.out_edge == oe][0].times for halves in refs])
+            for fi, f in enumerate(ws.fractions):
+                out.append(judge(f"{warc.related_pin}->{warc.pin} sidefile {oe} f={f:g} at {v:.3f} V",
+                                 pred[:, fi], ref[:, fi], pts))
+    return out

@@ -1,0 +1,144 @@
+"""Decks: SPICE deck templates (templates/spice/*.sp, named placeholders) rendered per arc and point."""
+from __future__ import annotations
+
+import string
+from dataclasses import dataclass
+from pathlib import Path
+
+TEMPLATES = Path(__file__).with_name("templates")
+
+
+class DeckError(RuntimeError):
+    pass
+
+
+def template(tool: str, name: str) -> string.Template:
+    path = TEMPLATES / tool / name
+    if not path.exists():
+        raise DeckError(f"no template {path}")
+    return string.Template(path.read_text())
+
+
+def render(tool: str, template_name: str, **values) -> str:
+    """Fill a template; a placeholder without a value raises (never a silent blank)."""
+    try:
+        return template(tool, template_name).substitute(**{k: str(v) for k, v in values.items()})
+    except KeyError as e:
+        raise DeckError(f"template {tool}/{template_name}: no value for placeholder {e}") from None
+
+
+def fmt(x: float) -> str:
+    """A number for SPICE, in SI units, with 12 significant digits."""
+    return f"{x:.12g}"
+
+
+@dataclass
+class Hookup:
+    """How a cell's ports meet the test bench: node per port, rail voltages, the swept rail."""
+    ports: list[str]                 # the subckt's port order
+    nodes: dict[str, str]            # port -> bench node
+    rails: dict[str, float]          # bench node -> V (the swept rail at its nominal here)
+    swept: str                       # bench node of the swept rail
+    input_rail: str                  # bench node the switching input swings to
+
+    def port_line(self) -> str:
+        return " ".join(self.nodes[p] for p in self.ports)
+
+
+def hookup(ports: list[str], pg_voltage: dict[str, float], pin: str, related_pin: str,
+           related_power: dict[str, str], side: dict[str, str] | None = None) -> Hookup:
+    """Wells follow their rails: VPB on the KAPWR node where the cell has KAPWR (else VPWR), VNB on VGND.
+    The swept rail is KAPWR where the cell has it, else VPWR; VPWR stays at its kit voltage."""
+    side = side or {}
+    has_ka = "KAPWR" in ports
+    nodes = {}
+    for p in ports:
+        if p == pin:
+            nodes[p] = "out"
+        elif p == related_pin:
+            nodes[p] = "in"
+        elif p in ("KAPWR", "VPWR", "VGND"):
+            nodes[p] = p.lower()
+        elif p == "VPB":
+            nodes[p] = "kapwr" if has_ka else "vpwr"
+        elif p == "VNB":
+            nodes[p] = "vgnd"
+        elif p in side:
+            nodes[p] = side[p]
+        else:
+            raise DeckError(f"port {p} has no bench node: give it a side value")
+    rails = {}
+    for p in ("KAPWR", "VPWR", "VGND"):
+        if p in ports:
+            if p not in pg_voltage:
+                raise DeckError(f"no voltage for rail {p}")
+            rails[p.lower()] = pg_voltage[p]
+    swept = "kapwr" if has_ka else "vpwr"
+    inp = related_power.get(related_pin)
+    if inp is None or inp.lower() not in rails:
+        raise DeckError(f"input {related_pin} has no related power rail among {list(rails)}")
+    return Hookup(list(ports), nodes, rails, swept, inp.lower())
+
+
+@dataclass
+class PointSpec:
+    slew: float       # library time unit
+    load: float       # library capacitance unit
+    half: float       # s: from the start of the rising input edge to the start of the falling one
+
+
+@dataclass
+class ArcDeck:
+    cell: str
+    kind: str
+    corner: str
+    related_pin: str
+    pin: str
+    model_lib: Path
+    netlist: Path
+    subckt: str
+    temperature: float
+    hook: Hookup
+    supply: float                    # V on the swept rail
+    time_scale: float                # s per library time unit
+    cap_scale: float                 # F per library capacitance unit
+    ramp_factor: float = 1.0         # 0-100% ramp duration per unit of table slew (kit thresholds, derate)
+    t0: float = 1e-11
+    tmax: float = 1e-12
+
+    def rail_values(self) -> dict[str, float]:
+        v = dict(self.hook.rails)
+        v[self.hook.swept] = self.supply
+        return v
+
+    def input_swing(self) -> float:
+        return self.rail_values()[self.hook.input_rail]
+
+    def rails_text(self) -> str:
+        """One source per rail; the swept one follows the deck's vsup parameter."""
+        return "\n".join(
+            render("spice", "rail.sp", rail=node.upper(), node=node,
+                   value="{vsup}" if node == self.hook.swept else fmt(v)).rstrip()
+            for node, v in self.hook.rails.items())
+
+    def text(self, points: list[PointSpec], raw: str) -> str:
+        if not points:
+            raise DeckError("a deck needs one point or more")
+        rails = self.rails_text()
+        blocks = []
+        for k, p in enumerate(points):
+            tr = p.slew * self.ramp_factor * self.time_scale
+            if p.half <= tr:
+                raise DeckError(f"point {k}: half window {p.half} not past the ramp {tr}")
+            tstop = self.t0 + 2 * p.half
+            blocks.append(render("spice", "point.sp", index=k, slew=fmt(p.slew), load=fmt(p.load),
+                                 tr=fmt(tr), th=fmt(p.half), cl=fmt(p.load * self.cap_scale),
+                                 tstep=fmt(self.tmax), tstop=fmt(tstop), tmax=fmt(self.tmax), raw=raw).rstrip())
+        p0 = points[0]
+        return render("spice", "arc.sp", cell=self.cell, kind=self.kind, related_pin=self.related_pin,
+                      pin=self.pin, corner=self.corner, rail=self.hook.swept.upper(), supply=fmt(self.supply),
+                      model_lib=self.model_lib, netlist=self.netlist, temperature=fmt(self.temperature),
+                      vin=fmt(self.input_swing()), t0=fmt(self.t0),
+                      tr0=fmt(p0.slew * self.ramp_factor * self.time_scale), th0=fmt(p0.half),
+                      load0=fmt(p0.load * self.cap_scale), rails=rails, ports=self.hook.port_line(),
+                      subckt=self.subckt, points="\n".join(blocks))

@@ -1,0 +1,327 @@
+"""The kit: find sky130A under $PDK_ROOT, pair model corners with the kit's Liberty, read the Liberty
+header (thresholds, slew derate, units, operating conditions) and a cell's groups with liberty-parser.
+
+Nothing here is typed in: every value comes from the kit's files.
+"""
+from __future__ import annotations
+
+import os
+import re
+from dataclasses import dataclass, field
+from functools import lru_cache
+from pathlib import Path
+
+import numpy as np
+from liberty.parser import parse_liberty
+
+from . import config
+from .tables import Table
+
+KIT_NAME = "sky130A"
+LIBRARY = "sky130_fd_sc_hd"
+TABLE_NAMES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+class KitError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Kit:
+    root: Path  # $PDK_ROOT/<name>
+    name: str
+
+    @property
+    def ref(self) -> Path:
+        return self.root / "libs.ref" / LIBRARY
+
+    @property
+    def spice_netlist(self) -> Path:
+        return self.ref / "spice" / f"{LIBRARY}.spice"
+
+    @property
+    def mag_dir(self) -> Path:
+        return self.ref / "mag"
+
+    @property
+    def lib_dir(self) -> Path:
+        return self.ref / "lib"
+
+    @property
+    def model_lib(self) -> Path:
+        return self.root / "libs.tech" / "combined" / "sky130.lib.spice"
+
+    @property
+    def openlane_config(self) -> Path:
+        return self.root / "libs.tech" / "openlane" / LIBRARY / "config.tcl"
+
+    @property
+    def magicrc(self) -> Path:
+        return self.root / "libs.tech" / "magic" / f"{self.name}.magicrc"
+
+
+def find_kit(name: str = KIT_NAME, environ: dict | None = None) -> Kit:
+    """The kit `name` under $PDK_ROOT; a clear error naming the variable and the path when absent."""
+    env = os.environ if environ is None else environ
+    root = env.get("PDK_ROOT")
+    if not root:
+        raise KitError("PDK_ROOT is not set: it must name the folder that holds the sky130A kit")
+    path = Path(root) / name
+    if not path.is_dir():
+        raise KitError(f"kit {name!r} not found: $PDK_ROOT={root} has no folder {path}")
+    kit = Kit(path, name)
+    for need in (kit.spice_netlist, kit.lib_dir, kit.model_lib, kit.openlane_config):
+        if not need.exists():
+            raise KitError(f"kit {name!r} under $PDK_ROOT={root} lacks {need}")
+    return kit
+
+
+def corner_pairs(kit: Kit) -> dict[str, Path]:
+    """Model corner -> kit Liberty path, as the kit's own OpenLane configuration pairs them."""
+    text = kit.openlane_config.read_text()
+    env: dict[str, str] = {"PDK_ROOT": str(kit.root.parent), "PDK": kit.name, "STD_CELL_LIBRARY": LIBRARY}
+    for m in re.finditer(r'^\s*set\s+::env\((\w+)\)\s+(".*?"|\S+)\s*$', text, re.M):
+        val = m.group(2).strip('"')
+        val = re.sub(r"\$::env\((\w+)\)", lambda k: env.get(k.group(1), k.group(0)), val)
+        env[m.group(1)] = val
+    pairs = {}
+    for corner, var in config.load()["corners"].items():
+        if var not in env:
+            raise KitError(f"{kit.openlane_config} does not set {var} (corner {corner})")
+        p = Path(env[var])
+        if not p.exists():
+            raise KitError(f"{kit.openlane_config}: {var} names {p}, which does not exist")
+        pairs[corner] = p
+    return pairs
+
+
+@lru_cache(maxsize=8)
+def _lib_text(path: str) -> str:
+    return Path(path).read_text()
+
+
+def _first_cell(text: str) -> int:
+    m = re.search(r"^\s*cell\s*\(", text, re.M)
+    if not m:
+        raise KitError("no cell group in the Liberty file")
+    return m.start()
+
+
+def _num(v) -> float:
+    return float(str(v).strip('"'))
+
+
+def _str(v) -> str:
+    return str(v).strip('"')
+
+
+@dataclass
+class LibertyHeader:
+    """The values read from a kit Liberty header, in that file's own units."""
+    path: Path
+    name: str
+    time_unit: str
+    voltage_unit: str
+    current_unit: str
+    leakage_power_unit: str
+    pulling_resistance_unit: str
+    capacitive_load_unit: tuple[float, str]
+    input_threshold_pct_rise: float
+    input_threshold_pct_fall: float
+    output_threshold_pct_rise: float
+    output_threshold_pct_fall: float
+    slew_lower_threshold_pct_rise: float
+    slew_lower_threshold_pct_fall: float
+    slew_upper_threshold_pct_rise: float
+    slew_upper_threshold_pct_fall: float
+    slew_derate_from_library: float
+    nom_voltage: float
+    nom_temperature: float
+    nom_process: float
+    operating_conditions: str
+    voltage: float
+    temperature: float
+    process: float
+    voltage_map: dict[str, float] = field(default_factory=dict)
+
+    @property
+    def time_scale_s(self) -> float:
+        return _unit_scale(self.time_unit, "s")
+
+    @property
+    def cap_scale_farad(self) -> float:
+        value, unit = self.capacitive_load_unit
+        return value * _unit_scale("1" + unit, "f")
+
+    def full_ramp(self, slew: float) -> float:
+        """0-100% duration of a linear ramp whose measured slew (table index) is `slew`."""
+        lo, hi = self.slew_lower_threshold_pct_rise, self.slew_upper_threshold_pct_rise
+        if (lo, hi) != (self.slew_lower_threshold_pct_fall, self.slew_upper_threshold_pct_fall):
+            raise KitError("rise and fall slew thresholds differ; not handled")
+        return slew * self.slew_derate_from_library / ((hi - lo) / 100.0)
+
+
+_PREFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "k": 1e3}
+
+
+def _unit_scale(text: str, base: str) -> float:
+    m = re.fullmatch(r'"?\s*([0-9.eE+-]*)\s*([fpnumk]?)' + re.escape(base) + r'\s*"?', str(text).strip(), re.I)
+    if not m:
+        raise KitError(f"unit {text!r} is not a multiple of {base}")
+    mult = float(m.group(1)) if m.group(1) else 1.0
+    return mult * _PREFIX[m.group(2).lower()]
+
+
+@lru_cache(maxsize=8)
+def read_header(path: Path) -> LibertyHeader:
+    text = _lib_text(str(path))
+    lib = parse_liberty(text[: _first_cell(text)] + "\n}\n")
+    req = lambda k: lib[k] if lib[k] is not None else _missing(path, k)  # noqa: E731
+    ops = lib.get_groups("operating_conditions")
+    if not ops:
+        _missing(path, "operating_conditions")
+    default_op = _str(req("default_operating_conditions"))
+    op = [g for g in ops if _str(g.args[0]) == default_op]
+    if not op:
+        _missing(path, f"operating_conditions ({default_op})")
+    op = op[0]
+    vmap = {}
+    for a in lib.attributes:
+        if a.name == "voltage_map":
+            vmap[_str(a.value[0])] = float(a.value[1])
+    clu = None
+    for a in lib.attributes:
+        if a.name == "capacitive_load_unit":
+            clu = (float(a.value[0]), _str(a.value[1]))
+    if clu is None:
+        _missing(path, "capacitive_load_unit")
+    f = lambda k: _num(req(k))  # noqa: E731
+    return LibertyHeader(
+        path=Path(path), name=_str(lib.args[0]),
+        time_unit=_str(req("time_unit")), voltage_unit=_str(req("voltage_unit")),
+        current_unit=_str(req("current_unit")), leakage_power_unit=_str(req("leakage_power_unit")),
+        pulling_resistance_unit=_str(req("pulling_resistance_unit")), capacitive_load_unit=clu,
+        input_threshold_pct_rise=f("input_threshold_pct_rise"), input_threshold_pct_fall=f("input_threshold_pct_fall"),
+        output_threshold_pct_rise=f("output_threshold_pct_rise"), output_threshold_pct_fall=f("output_threshold_pct_fall"),
+        slew_lower_threshold_pct_rise=f("slew_lower_threshold_pct_rise"),
+        slew_lower_threshold_pct_fall=f("slew_lower_threshold_pct_fall"),
+        slew_upper_threshold_pct_rise=f("slew_upper_threshold_pct_rise"),
+        slew_upper_threshold_pct_fall=f("slew_upper_threshold_pct_fall"),
+        slew_derate_from_library=f("slew_derate_from_library"),
+        nom_voltage=f("nom_voltage"), nom_temperature=f("nom_temperature"), nom_process=f("nom_process"),
+        operating_conditions=default_op, voltage=_num(op["voltage"]), temperature=_num(op["temperature"]),
+        process=_num(op["process"]), voltage_map=vmap,
+    )
+
+
+def _missing(path, key):
+    raise KitError(f"{path}: the Liberty header has no {key}")
+
+
+def cell_names_in_liberty(path: Path) -> set[str]:
+    return set(re.findall(r'^\s*cell\s*\(\s*"?([\w$]+)"?\s*\)', _lib_text(str(path)), re.M))
+
+
+def cell_text(path: Path, cell: str) -> str:
+    text = _lib_text(str(path))
+    m = re.search(r'^\s*cell\s*\(\s*"?' + re.escape(cell) + r'"?\s*\)\s*\{', text, re.M)
+    if not m:
+        raise KitError(f"{path}: no cell {cell}")
+    depth = 0
+    for i in range(m.end() - 1, len(text)):
+        c = text[i]
+        if c == "{":
+            depth += 1
+        elif c == "}":
+            depth -= 1
+            if depth == 0:
+                return text[m.start(): i + 1]
+    raise KitError(f"{path}: cell {cell} is not closed")
+
+
+@lru_cache(maxsize=64)
+def read_cell(path: Path, cell: str):
+    """The cell's group, parsed by liberty-parser."""
+    lib = parse_liberty("library (cell_only) {\n" + cell_text(path, cell) + "\n}\n")
+    return lib.get_groups("cell")[0]
+
+
+@dataclass
+class KitArc:
+    related_pin: str
+    pin: str
+    timing_sense: str
+    timing_type: str
+    tables: dict[str, Table]
+
+
+@dataclass
+class KitCell:
+    name: str
+    function: dict[str, str]           # output pin -> function
+    inputs: dict[str, float]           # input pin -> capacitance
+    directions: dict[str, str]
+    pg_pins: dict[str, str]            # pg pin -> pg_type
+    related_power: dict[str, str]
+    related_ground: dict[str, str]
+    arcs: list[KitArc]
+
+
+def kit_cell(path: Path, cell: str) -> KitCell:
+    g = read_cell(path, cell)
+    pg = {_str(p.args[0]): _str(p["pg_type"]) for p in g.get_groups("pg_pin")}
+    func, inputs, dirs, rp, rg, arcs = {}, {}, {}, {}, {}, []
+    for p in g.get_groups("pin"):
+        name = _str(p.args[0])
+        dirs[name] = _str(p["direction"])
+        if p["related_power_pin"] is not None:
+            rp[name] = _str(p["related_power_pin"])
+        if p["related_ground_pin"] is not None:
+            rg[name] = _str(p["related_ground_pin"])
+        if dirs[name] == "input":
+            inputs[name] = _num(p["capacitance"])
+        if p["function"] is not None:
+            func[name] = _str(p["function"])
+        for t in p.get_groups("timing"):
+            tables = {}
+            for tn in TABLE_NAMES:
+                gs = t.get_groups(tn)
+                if gs:
+                    tg = gs[0]
+                    tables[tn] = Table(tg.get_array("index_1")[0], tg.get_array("index_2")[0], tg.get_array("values"))
+            arcs.append(KitArc(_str(t["related_pin"]), name, _str(t["timing_sense"]),
+                               _str(t["timing_type"]) if t["timing_type"] is not None else "combinational", tables))
+    return KitCell(cell, func, inputs, dirs, pg, rp, rg, arcs)
+
+
+def cells_in_spice(kit: Kit) -> dict[str, list[str]]:
+    """subckt name -> port list, from the kit's plain netlist."""
+    out = {}
+    for m in re.finditer(r"^\.subckt\s+(\S+)\s+([^\n]*)$", kit.spice_netlist.read_text(), re.M | re.I):
+        out[m.group(1)] = m.group(2).split()
+    return out
+
+
+def cells_in_layout(kit: Kit) -> set[str]:
+    return {p.stem for p in kit.mag_dir.glob("*.mag")}
+
+
+def roster(kit: Kit, cells: list[str], corners: dict[str, Path] | None = None) -> list[dict]:
+    """One row per cell and place it is missing from: [{'cell', 'where'}]. Empty when all are found."""
+    corners = corner_pairs(kit) if corners is None else corners
+    spice, mag = cells_in_spice(kit), cells_in_layout(kit)
+    missing = []
+    for c in cells:
+        for corner, lib in corners.items():
+            if c not in cell_names_in_liberty(lib):
+                missing.append({"cell": c, "where": f"liberty {corner} ({lib.name})"})
+        if c not in spice:
+            missing.append({"cell": c, "where": "spice netlist"})
+        if c not in mag:
+            missing.append({"cell": c, "where": "layout (mag)"})
+    return missing
+
+
+SPEC_CELLS = [f"{LIBRARY}__{c}" for c in (
+    "lpflow_clkinvkapwr_1", "lpflow_clkinvkapwr_4", "lpflow_clkbufkapwr_2", "lpflow_clkbufkapwr_8",
+    "lpflow_isobufsrc_1", "lpflow_inputiso1p_1", "lpflow_isobufsrckapwr_16", "nor2_1")]

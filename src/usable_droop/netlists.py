@@ -1,0 +1,322 @@
+"""A kit cell's transistor netlist, of one of two kinds, written into a given folder.
+
+- plain: the cell's .subckt copied from the kit's SPICE netlist, with every subckt it instantiates;
+- extracted: from the kit's layout with Magic, capacitances only, as the kit and tool facts describe
+  ("Magic: a cell's netlist from its layout"), and checked against the plain netlist (same ports, same
+  transistor count, at least one capacitor).
+
+Each returns (path, subckt name, port list); the port order is always the plain netlist's. Every netlist
+is written by `_write`, the one place a netlist file is made.
+"""
+from __future__ import annotations
+
+import os
+import re
+import shutil
+import signal
+import subprocess
+from dataclasses import dataclass
+from functools import lru_cache
+from pathlib import Path
+from string import Template
+
+from .kit import Kit
+
+KINDS = ("plain", "extracted")
+MAGIC = "magic"
+MAGIC_TIMEOUT_S = 120.0
+TEMPLATE = Path(__file__).with_name("templates") / "magic" / "extract.tcl"
+LOG_TAIL_LINES = 25
+
+
+class NetlistError(RuntimeError):
+    pass
+
+
+# ---------------------------------------------------------------------------------------------------
+# Reading SPICE text
+
+@dataclass
+class Subckt:
+    name: str
+    ports: list[str]
+    lines: list[str]      # body, one logical line each (continuations joined, comments dropped)
+    text: str             # the raw text from .subckt to .ends, inclusive
+    header: str           # the raw .subckt line and its continuation lines
+
+
+_SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3, "u": 1e-6,
+           "n": 1e-9, "p": 1e-12, "f": 1e-15}
+_NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)(meg|mil|[tgkmunpf])?[a-z]*", re.I)
+
+
+def spice_number(text: str) -> float:
+    """A SPICE number with its scale suffix, as ngspice reads it (trailing unit letters ignored)."""
+    m = _NUMBER.fullmatch(text.strip())
+    if not m:
+        raise NetlistError(f"{text!r} is not a SPICE number")
+    return float(m.group(1)) * (_SUFFIX[m.group(2).lower()] if m.group(2) else 1.0)
+
+
+def _strip_comment(line: str) -> str:
+    for mark in (" $", "\t$", ";"):
+        k = line.find(mark)
+        if k >= 0:
+            line = line[:k]
+    return line.rstrip()
+
+
+def _logical(raw_lines: list[str]) -> list[str]:
+    out: list[str] = []
+    for raw in raw_lines:
+        s = raw.strip()
+        if not s or s.startswith("*"):
+            continue
+        if s.startswith("+"):
+            if not out:
+                raise NetlistError(f"continuation line with nothing to continue: {s!r}")
+            out[-1] += " " + _strip_comment(s[1:]).strip()
+        else:
+            out.append(_strip_comment(s))
+    return out
+
+
+def subckts(text: str, source: str = "netlist") -> dict[str, Subckt]:
+    """Every .subckt ... .ends block of `text`, by name. Raises on nesting, a missing .ends or a
+    name defined twice."""
+    raw = text.splitlines(keepends=True)
+    out: dict[str, Subckt] = {}
+    i = 0
+    while i < len(raw):
+        if not raw[i].lstrip().lower().startswith(".subckt"):
+            i += 1
+            continue
+        start = i
+        i += 1
+        while i < len(raw) and raw[i].lstrip().startswith("+"):
+            i += 1
+        header = "".join(raw[start:i])
+        body_start = i
+        while i < len(raw) and not raw[i].lstrip().lower().startswith(".ends"):
+            if raw[i].lstrip().lower().startswith(".subckt"):
+                raise NetlistError(f"{source}: .subckt inside another at line {i + 1}")
+            i += 1
+        if i == len(raw):
+            raise NetlistError(f"{source}: .subckt at line {start + 1} has no .ends")
+        head = _logical(header.splitlines())[0].split()
+        if len(head) < 2:
+            raise NetlistError(f"{source}: .subckt without a name at line {start + 1}")
+        name = head[1]
+        if name in out:
+            raise NetlistError(f"{source}: subckt {name} is defined twice")
+        out[name] = Subckt(name, head[2:], _logical(raw[body_start:i]), "".join(raw[start:i + 1]), header)
+        i += 1
+    return out
+
+
+def _instance(line: str) -> tuple[str, list[str], str, dict[str, str]]:
+    """An X or M line: (name, nodes, model, parameters)."""
+    tokens = line.split()
+    if "=" in tokens:
+        raise NetlistError(f"parameter with spaces around '=' is not read here: {line!r}")
+    k = next((n for n, t in enumerate(tokens) if "=" in t), len(tokens))
+    if k < 3:
+        raise NetlistError(f"instance line without nodes and model: {line!r}")
+    params = {}
+    for t in tokens[k:]:
+        if "=" not in t:
+            raise NetlistError(f"positional token after parameters: {line!r}")
+        key, val = t.split("=", 1)
+        params[key.lower()] = val
+    return tokens[0], tokens[1:k - 1], tokens[k - 1], params
+
+
+def _is_transistor(model: str) -> bool:
+    return re.search(r"(^|_)[np]fet", model, re.I) is not None
+
+
+def transistors(netlist_text: str, cell: str) -> list[tuple[str, str, float, float, list[str]]]:
+    """(name, model, w, l, nodes) of each transistor of subckt `cell`, w and l as the SPICE numbers
+    written (the kit's models read them in um)."""
+    blocks = subckts(netlist_text)
+    if cell not in blocks:
+        raise NetlistError(f"no subckt {cell} in the netlist")
+    out = []
+    for line in blocks[cell].lines:
+        if line[0] not in "XxMm":
+            continue
+        name, nodes, model, params = _instance(line)
+        if model in blocks or not _is_transistor(model):
+            continue
+        if "w" not in params or "l" not in params:
+            raise NetlistError(f"{cell}: transistor without w or l: {line!r}")
+        out.append((name, model, spice_number(params["w"]), spice_number(params["l"]), nodes))
+    return out
+
+
+def capacitors(netlist_text: str, cell: str) -> list[str]:
+    blocks = subckts(netlist_text)
+    if cell not in blocks:
+        raise NetlistError(f"no subckt {cell} in the netlist")
+    return [line for line in blocks[cell].lines if line[0] in "Cc"]
+
+
+@lru_cache(maxsize=4)
+def _kit_subckts(path: str, mtime: float) -> dict[str, Subckt]:
+    return subckts(Path(path).read_text(), source=path)
+
+
+def kit_subckts(kit: Kit) -> dict[str, Subckt]:
+    p = kit.spice_netlist
+    if not p.is_file():
+        raise NetlistError(f"the kit's SPICE netlist {p} is missing")
+    return _kit_subckts(str(p), p.stat().st_mtime)
+
+
+def _with_dependencies(blocks: dict[str, Subckt], cell: str) -> list[Subckt]:
+    """The cell's block, then each subckt it instantiates (at any depth), each once."""
+    order: list[str] = []
+    todo = [cell]
+    while todo:
+        name = todo.pop(0)
+        if name in order:
+            continue
+        order.append(name)
+        for line in blocks[name].lines:
+            if line[0] in "Xx":
+                model = _instance(line)[2]
+                if model in blocks and model not in order:
+                    todo.append(model)
+    return [blocks[n] for n in order]
+
+
+# ---------------------------------------------------------------------------------------------------
+# Writing
+
+def _write(out_dir: Path, cell: str, kind: str, text: str) -> Path:
+    """The one place a netlist file is written: <out_dir>/<cell>.<kind>.spice."""
+    path = Path(out_dir) / f"{cell}.{kind}.spice"
+    path.write_text(text)
+    return path
+
+
+def plain(kit: Kit, cell: str, out_dir: Path) -> tuple[Path, str, list[str]]:
+    blocks = kit_subckts(kit)
+    if cell not in blocks:
+        raise NetlistError(f"cell {cell} has no subckt in the kit's SPICE netlist {kit.spice_netlist}")
+    parts = _with_dependencies(blocks, cell)
+    text = (f"* {cell}: plain netlist, copied from the kit's SPICE netlist {kit.spice_netlist}\n"
+            + (f"* with the subckts it instantiates: {' '.join(b.name for b in parts[1:])}\n"
+               if len(parts) > 1 else "")
+            + "\n" + "\n".join(b.text.rstrip("\n") + "\n" for b in parts))
+    Path(out_dir).mkdir(parents=True, exist_ok=True)
+    return _write(out_dir, cell, "plain", text), cell, list(blocks[cell].ports)
+
+
+def _tail(text: str, n: int = LOG_TAIL_LINES) -> str:
+    return "\n".join(text.splitlines()[-n:])
+
+
+def _run(cmd: list[str], cwd: Path, timeout: float) -> tuple[int, str, bool]:
+    """Run `cmd` in its own process group; on time-out stop that group. (exit code, output, timed out)"""
+    proc = subprocess.Popen(cmd, cwd=cwd, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
+                            stderr=subprocess.STDOUT, start_new_session=True)
+    try:
+        out, _ = proc.communicate(timeout=timeout)
+        return proc.returncode, out.decode(errors="replace"), False
+    except subprocess.TimeoutExpired:
+        os.killpg(proc.pid, signal.SIGKILL)
+        out, _ = proc.communicate()
+        return proc.returncode, out.decode(errors="replace"), True
+
+
+def extracted(kit: Kit, cell: str, out_dir: Path, *, timeout: float = MAGIC_TIMEOUT_S
+              ) -> tuple[Path, str, list[str]]:
+    return extract_layout(kit, cell, kit.mag_dir / f"{cell}.mag", out_dir, timeout=timeout)
+
+
+def extract_layout(kit: Kit, cell: str, layout: Path, out_dir: Path, *, timeout: float = MAGIC_TIMEOUT_S
+                   ) -> tuple[Path, str, list[str]]:
+    """Extract `cell` with Magic from the layout file `layout` (the kit's, or another for a test)."""
+    blocks = kit_subckts(kit)
+    if cell not in blocks:
+        raise NetlistError(f"cell {cell} has no subckt in the kit's SPICE netlist {kit.spice_netlist}: "
+                           "the extracted netlist is checked against it")
+    ref_ports = list(blocks[cell].ports)
+    ref_fets = transistors(blocks[cell].text, cell)
+    layout = Path(layout)
+    if not layout.is_file():
+        raise NetlistError(f"cell {cell} has no layout: {layout} is missing")
+    uses = [ln.split()[1] if len(ln.split()) > 1 else ln for ln in layout.read_text(errors="replace").splitlines()
+            if ln.startswith("use ")]
+    if uses:
+        # Magic writes the .ext file of each subcell beside the layout it loads it from, which for a
+        # subcell is the kit's own folder: a hierarchical layout is refused before Magic runs.
+        raise NetlistError(f"cell {cell}: layout {layout} instantiates subcells ({', '.join(uses)}); "
+                           "only a flat layout is extracted here")
+    magic = shutil.which(MAGIC)
+    if magic is None:
+        raise NetlistError(f"cell {cell}: '{MAGIC}' is not found on PATH; the extracted netlist needs Magic")
+    if not kit.magicrc.is_file():
+        raise NetlistError(f"cell {cell}: the kit's Magic startup file {kit.magicrc} is missing")
+
+    out_dir = Path(out_dir)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    scratch = out_dir / f"{cell}.magic"
+    if scratch.exists():
+        shutil.rmtree(scratch)
+    scratch.mkdir()
+    mag = scratch / f"{cell}.mag"
+    shutil.copyfile(layout, mag)
+    os.chmod(mag, 0o444)
+    result = f"{cell}.ext.spice"
+    script = Template(TEMPLATE.read_text()).substitute(cell=cell, output=result)
+    (scratch / "extract.tcl").write_text(script)
+    log_path = scratch / "magic.log"
+    cmd = [magic, "-dnull", "-noconsole", "-rcfile", str(kit.magicrc), "extract.tcl"]
+    rc, log, timed_out = _run(cmd, scratch, timeout)
+    log_path.write_text(log)
+    if timed_out:
+        raise NetlistError(f"cell {cell}: Magic did not finish within {timeout} s and was stopped; "
+                           f"log {log_path} tail:\n{_tail(log)}")
+
+    def fail(why: str):
+        raise NetlistError(f"cell {cell}: extraction with Magic failed: {why}; log {log_path} tail:\n{_tail(log)}")
+
+    if rc != 0:
+        fail(f"exit code {rc}")
+    bad = [ln for ln in log.splitlines() if re.search(r"\berror\b", ln, re.I)]
+    if bad:
+        fail(f"the log reports {bad[0]!r}")
+    out_file = scratch / result
+    if not out_file.is_file():
+        fail(f"no {result} written")
+    text = out_file.read_text()
+    try:
+        got = subckts(text, source=str(out_file))
+        fets = transistors(text, cell) if cell in got else []
+    except NetlistError as e:
+        fail(str(e))
+    if cell not in got:
+        fail(f"no subckt {cell} in {out_file}")
+    ports = got[cell].ports
+    if len(set(ports)) != len(ports) or set(ports) != set(ref_ports):
+        fail(f"ports {ports} are not the plain netlist's {ref_ports}")
+    if len(fets) != len(ref_fets):
+        fail(f"{len(fets)} transistors where the plain netlist has {len(ref_fets)}")
+    if not capacitors(text, cell):
+        fail("no capacitor in the extracted netlist")
+
+    header = f".subckt {cell} {' '.join(ref_ports)}\n"
+    body = text.replace(got[cell].header, header, 1)
+    note = (f"* {cell}: extracted from the kit's layout {layout.name} with Magic, capacitances only\n"
+            + ("* the .subckt line is put in the plain netlist's port order\n" if ports != ref_ports else ""))
+    return _write(out_dir, cell, "extracted", note + body), cell, ref_ports
+
+
+def netlist(kit: Kit, cell: str, kind: str, out_dir: Path) -> tuple[Path, str, list[str]]:
+    if kind == "plain":
+        return plain(kit, cell, out_dir)
+    if kind == "extracted":
+        return extracted(kit, cell, out_dir)
+    raise NetlistError(f"netlist kind {kind!r} is not one of {KINDS}")

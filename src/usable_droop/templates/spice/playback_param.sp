@@ -1,0 +1,1 @@
+.param ${name}=${value}

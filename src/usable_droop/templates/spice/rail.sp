@@ -1,0 +1,1 @@
+V${rail} ${node} 0 ${value}

@@ -1,0 +1,1 @@
+"""Writers of the project's models: NLDM Liberty (writers.liberty)."""

@@ -1,0 +1,129 @@
+"""Planted faults: each patch under tests/faults/ is applied to a copy of the project, a small job runs
+in that copy, and the named gate must report a value outside its tolerance on the named arc (not a
+simulator error). The same fixed list runs every time; an unpatched copy runs the same job and must
+pass every gate, so that each catch is the fault's doing.
+
+The small job: lpflow_clkinvkapwr_1, tt, plain netlist, the refined grid's slews and loads 4 to 8
+(kit points 2 to 4 of each axis and the points refined between them), three supplies.
+"""
+from __future__ import annotations
+
+import json
+import os
+import shutil
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import pytest
+
+from usable_droop import config
+
+ROOT = Path(__file__).resolve().parents[1]
+FAULTS = ROOT / "tests" / "faults"
+ARC = "A->Y"
+
+# fault -> the checks its small job runs
+PLAN = {
+    "baseline": "kit,library,unseen,playback,timed_path",
+    "rise_fall_swapped": "kit,unseen",
+    "capacitance_unit_off_by_1000": "timed_path",
+    "wrong_timing_sense": "unseen,timed_path",
+    "pfet_length_doubled": "kit",
+    "supply_axis_reversed": "unseen,playback",
+}
+SMALL_JOB = ["--kind", "plain", "--slews", "4:9", "--loads", "4:9", "--supply-count", "3", "--jobs", "2"]
+
+
+def _copy_and_run(name: str, base: Path) -> dict:
+    work = base / name
+    shutil.copytree(ROOT / "src", work / "src", ignore=shutil.ignore_patterns("__pycache__", "*.egg-info"))
+    if name != "baseline":
+        patch = FAULTS / f"{name}.patch"
+        head = patch.read_text().splitlines()[:5]
+        assert any("deliberate test bug" in ln.lower() for ln in head), f"{patch} must say it is a deliberate test bug"
+        r = subprocess.run(["git", "apply", str(patch)], cwd=work, capture_output=True, text=True)
+        assert r.returncode == 0, f"{patch} did not apply: {r.stderr}"
+    env = dict(os.environ, PYTHONPATH=str(work / "src"), MPLBACKEND="Agg")
+    out = work / "build"
+    r = subprocess.run([sys.executable, "-m", "usable_droop.cli", "run", *SMALL_JOB, "--checks", PLAN[name],
+                        "--out", str(out)], cwd=work, env=env, capture_output=True, text=True)
+    summary = out / "summary.json"
+    return {"rc": r.returncode, "stdout": r.stdout, "stderr": r.stderr,
+            "summary": json.loads(summary.read_text()) if summary.exists() else None}
+
+
+@pytest.fixture(scope="module")
+def runs(tmp_path_factory):
+    base = tmp_path_factory.mktemp("faults")
+    width = max(1, min(len(PLAN), (os.cpu_count() or 2) // 2))
+    with ThreadPoolExecutor(width) as ex:
+        res = dict(zip(PLAN, ex.map(lambda n: _copy_and_run(n, base), PLAN)))
+    return res
+
+
+def _no_simulator_error(r):
+    text = r["stderr"] + r["stdout"]
+    assert r["summary"] is not None, f"the job ended without a summary:\n{text[-3000:]}"
+    for word in ("RunError", "RawError", "Traceback"):
+        assert word not in text, f"the job died ({word}) instead of a gate catching the fault:\n{text[-3000:]}"
+
+
+def _failed(r, gate: str, what: str) -> list[dict]:
+    return [g for g in r["summary"]["gates"]
+            if g["name"] == gate and ARC in g["item"] and what in g["item"] and not g["passed"]]
+
+
+def test_every_fault_has_a_patch_and_a_plan():
+    names = sorted(p.stem for p in FAULTS.glob("*.patch"))
+    assert names == sorted(n for n in PLAN if n != "baseline")
+
+
+def test_baseline_passes_every_gate(runs):
+    r = runs["baseline"]
+    _no_simulator_error(r)
+    assert r["rc"] == 0, r["stdout"][-3000:]
+    s = r["summary"]
+    assert s["passed"] and not s["misses"]
+    names = {g["name"] for g in s["gates"]}
+    assert {"kit median", "library reads", "unseen points", "playback", "timed path"} <= names
+
+
+def test_rise_fall_swapped_caught_by_unseen_points(runs):
+    r = runs["rise_fall_swapped"]
+    _no_simulator_error(r)
+    assert r["rc"] != 0
+    assert _failed(r, "unseen points", "cell_rise") and _failed(r, "unseen points", "cell_fall")
+
+
+def test_capacitance_unit_caught_by_timed_path(runs):
+    r = runs["capacitance_unit_off_by_1000"]
+    _no_simulator_error(r)
+    assert r["rc"] != 0
+    assert _failed(r, "timed path", "input rise") and _failed(r, "timed path", "input fall")
+
+
+def test_wrong_timing_sense_caught(runs):
+    r = runs["wrong_timing_sense"]
+    _no_simulator_error(r)
+    assert r["rc"] != 0
+    assert _failed(r, "unseen points", "timing_sense")
+    assert _failed(r, "timed path", "input rise")
+
+
+def test_pfet_length_doubled_caught_by_kit_gate(runs):
+    r = runs["pfet_length_doubled"]
+    _no_simulator_error(r)
+    miss = [m for m in r["summary"]["misses"] if ARC in m["item"]]
+    assert miss, "the arc should have missed the kit gate"
+    tables = {t[0]: t for t in miss[0]["tables"]}
+    assert tables["cell_rise"][2] is False and tables["cell_rise"][1] > config.limits()["kit_median_plain"]
+
+
+def test_supply_axis_reversed_caught(runs):
+    r = runs["supply_axis_reversed"]
+    _no_simulator_error(r)
+    assert r["rc"] != 0
+    assert _failed(r, "playback", "")
+    assert _failed(r, "unseen points", "sidefile")

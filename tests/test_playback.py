@@ -1,0 +1,409 @@
+"""The playback gate: stored waveforms played back as PWL sources into a transistor-level load.
+
+A small real characterisation of lpflow_clkinvkapwr_1 (plain netlist, tt; three of the kit's slew
+points, three of its load points including the largest two, at nominal and nominal - 0.4 V) is written
+to a side file and read back; the gate runs on what was read. Planted cases, each just past the
+specification's limit on each side, use the real plan with waveforms built here, so that each term of
+the verdict is judged at each supply without another run.
+"""
+from __future__ import annotations
+
+import importlib.util
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+from usable_droop import config, sweep
+from usable_droop import kit as K
+from usable_droop.checks import playback as PB
+from usable_droop.measurement import crossing
+from usable_droop.raw import Plot, read_raw
+from usable_droop.writers import sidefile as SF
+
+CELL = "sky130_fd_sc_hd__lpflow_clkinvkapwr_1"
+CASES = Path(__file__).parent / "cases" / "playback"
+LIMIT = config.limits()["playback_rail"]
+JOBS = 3
+
+
+# ---------------------------------------------------------------- the real characterisation
+
+@pytest.fixture(scope="module")
+def real(tmp_path_factory):
+    kit = K.find_kit()
+    lib = K.corner_pairs(kit)["tt"]
+    h = K.read_header(lib)
+    t = K.kit_cell(lib, CELL).arcs[0].tables["cell_rise"]
+    s, c = t.index_1, t.index_2
+    nominal = h.voltage_map["KAPWR"]
+    base = tmp_path_factory.mktemp("playback")
+    ch = sweep.characterise(kit, "tt", CELL, "plain", base / "sweep", jobs=JOBS,
+                            slews=s[[0, s.size // 2, s.size - 1]], loads=c[[0, c.size - 2, c.size - 1]],
+                            supply_values=[nominal, nominal - 0.4])
+    ws = SF.WaveformSet(cell=ch.cell, corner=ch.corner, kind=ch.kind, temperature=h.temperature,
+                        units=SF.units_from_header(h), kit=SF.kit_values_from_header(h),
+                        fractions=list(ch.fractions), supplies=ch.supplies, slews=ch.slews, loads=ch.loads,
+                        arcs=[SF.WaveArc(a.related_pin, a.pin, a.timing_sense, dict(a.crossings)) for a in ch.arcs])
+    side = SF.write_sidefile(ws, base / "waveforms.json")
+    work = base / "gate"
+    rows = PB.check_playback_file(ch, side, work, JOBS)
+    return SimpleNamespace(ch=ch, side=side, ws=SF.read_sidefile(side), rows=rows, work=work, base=base)
+
+
+def _report(rows) -> str:
+    return "\n".join(PB.describe(r) for r in rows)
+
+
+def test_real_rows_cover_each_supply_and_verdict(real):
+    print("\n" + _report(real.rows))
+    got = [(r["supply"], r["verdict"]) for r in real.rows]
+    assert got == [(float(v), d) for v in real.ch.supplies for d in PB.VERDICTS]
+    n_points = [len(PB.plan_supply(real.ch, real.ws, 0, vi)) for vi in range(len(real.ch.supplies))]
+    for r, n in zip(real.rows, np.repeat(n_points, len(PB.VERDICTS))):
+        assert r["figures"] == n * 2 * len(real.ch.fractions)      # every stored crossing of both edges
+        assert r["limit"] == LIMIT
+        assert np.isfinite(r["worst"]) and r["worst"] >= 0
+
+
+@pytest.mark.parametrize("verdict", PB.VERDICTS)
+def test_real_characterisation_passes(real, verdict):
+    rows = [r for r in real.rows if r["verdict"] == verdict]
+    assert rows and all(r["passed"] for r in rows), "\n" + _report(real.rows)
+
+
+def test_playing_back_run_1s_own_crossings_passes(real, tmp_path):
+    """The PWL built from run 1's own output crossings (in place of the stored ones) into the same
+    receiver: what the playback itself loses, apart from the difference between the stored waveform
+    and the output under the transistor-level load."""
+    fr = list(real.ws.fractions)
+    tasks = PB.plan(real.ch, real.ws, tmp_path / "self")
+    for task, done in zip(tasks, PB.plan(real.ch, real.ws, real.work)):
+        plots = read_raw(Path(done.folder) / PB.RAW)
+        for p, pl in zip(task.points, plots):
+            for ep in p.edges:
+                d = 1 if ep.out_edge == "rise" else -1
+                ep.times = np.array([crossing(pl.time, pl["v(out)"], p.vlow + f * (p.vhigh - p.vlow), d, ep.t_start)
+                                     for f in fr]) - ep.t_in
+                ep.knots = PB.edge_knots(ep.t_in, ep.times, fr, p.vlow, p.vhigh, ep.out_edge)
+        task.text = PB.render_deck(real.ch, task.arc_index, task.supply_index, task.points)
+    PB.run(tasks, JOBS)
+    rows = PB.rows(PB.measure(tasks, fr), real.ch.supplies)
+    print("\n" + _report(rows))
+    assert PB.passed(rows)
+    # run 1 is the same circuit; only its time points move with the new PWL knots
+    assert all(r["worst"] < 1e-4 for r in rows if r["verdict"] == "stored")
+
+
+def test_playing_back_run_1s_own_crossings_passes(real, tmp_path):
+    """The PWL built from run 1's own output crossings (in place of the stored ones) into the same
+    receiver: what the playback itself loses, apart from the difference between the stored waveform
+    and the output under the transistor-level load."""
+    fr = list(real.ws.fractions)
+    tasks = PB.plan(real.ch, real.ws, tmp_path / "self")
+    for task, done in zip(tasks, PB.plan(real.ch, real.ws, real.work)):
+        plots = read_raw(Path(done.folder) / PB.RAW)
+        for p, pl in zip(task.points, plots):
+            for ep in p.edges:
+                d = 1 if ep.out_edge == "rise" else -1
+                ep.times = np.array([crossing(pl.time, pl["v(out)"], p.vlow + f * (p.vhigh - p.vlow), d, ep.t_start)
+                                     for f in fr]) - ep.t_in
+                ep.knots = PB.edge_knots(ep.t_in, ep.times, fr, p.vlow, p.vhigh, ep.out_edge)
+        task.text = PB.render_deck(real.ch, task.arc_index, task.supply_index, task.points)
+    PB.run(tasks, JOBS)
+    rows = PB.rows(PB.measure(tasks, fr), real.ch.supplies)
+    print("\n" + _report(rows))
+    assert PB.passed(rows)
+    # run 1 is the same circuit; only its time points move with the new PWL knots
+    assert all(r["worst"] < 1e-4 for r in rows if r["verdict"] == "stored")
+
+
+def test_sample_is_first_middle_last_slew_and_two_qualifying_loads(real):
+    ch = real.ch
+    for vi in range(len(ch.supplies)):
+        c_in = sweep.input_capacitance(ch, vi)["A"]
+        pts = PB.plan_supply(ch, real.ws, 0, vi)
+        q = [j for j, c in enumerate(ch.loads) if c >= 4 * c_in]
+        assert sorted({p.slew_index for p in pts}) == [0, len(ch.slews) // 2, len(ch.slews) - 1]
+        assert sorted({p.load_index for p in pts}) == sorted({q[0], q[len(q) // 2]})
+        for p in pts:
+            assert p.c_extra == pytest.approx(p.load - c_in, rel=1e-12)
+            assert p.load >= 4 * p.c_in
+
+
+# ---------------------------------------------------------------- faults in the input
+
+def _patched_reader(tmp: Path):
+    """A copy of the side file reader with the patch of tests/cases/playback applied, loaded as a module
+    of the package (so that its relative imports resolve)."""
+    src = Path(SF.__file__)
+    (tmp / "copy").mkdir()
+    shutil.copyfile(src, tmp / "copy" / "sidefile.py")
+    patch = CASES / "reversed_supply_axis.patch"
+    assert patch.read_text().startswith("Deliberate test bug")
+    subprocess.run(["patch", "-p1", "-d", str(tmp / "copy"), "-i", str(patch)], check=True,
+                   stdout=subprocess.DEVNULL)
+    name = "usable_droop.writers._sidefile_reversed_supply"
+    spec = importlib.util.spec_from_file_location(name, tmp / "copy" / "sidefile.py")
+    mod = importlib.util.module_from_spec(spec)
+    sys.modules[name] = mod
+    try:
+        spec.loader.exec_module(mod)
+    finally:
+        del sys.modules[name]
+    return mod
+
+
+def test_side_file_read_with_its_supply_axis_reversed_fails(real, tmp_path):
+    bad = _patched_reader(tmp_path).read_sidefile(real.side)
+    assert not np.array_equal(bad.arcs[0].edges["rise"], real.ws.arcs[0].edges["rise"])
+    rows = PB.check_playback(real.ch, bad, tmp_path / "gate", JOBS)
+    print("\n" + _report(rows))
+    assert not PB.passed(rows)
+    stored = [r for r in rows if r["verdict"] == "stored"]
+    assert len(stored) == len(real.ch.supplies)
+    assert not any(r["passed"] for r in stored)          # caught by a value, at every supply
+
+
+def test_missing_side_file_fails(real, tmp_path):
+    with pytest.raises(SF.SideFileError, match="cannot be read"):
+        PB.check_playback_file(real.ch, tmp_path / "absent.json", tmp_path / "gate", JOBS)
+    assert not (tmp_path / "gate").exists()
+
+
+def test_garbled_side_file_fails(real, tmp_path):
+    text = real.side.read_text()
+    cut = tmp_path / "cut.json"
+    cut.write_text(text[: len(text) // 2])
+    with pytest.raises(SF.SideFileError, match="not valid JSON"):
+        PB.check_playback_file(real.ch, cut, tmp_path / "gate", JOBS)
+    word = tmp_path / "word.json"
+    word.write_text(text.replace('"supplies": [', '"supplies": ["x", ', 1))
+    with pytest.raises(SF.SideFileError, match="supplies"):
+        PB.check_playback_file(real.ch, word, tmp_path / "gate", JOBS)
+    assert not (tmp_path / "gate").exists()
+
+
+def test_side_file_off_the_sweeps_grid_fails(real, tmp_path):
+    ws = SF.read_sidefile(real.side)
+    ws.slews = ws.slews * 1.001
+    with pytest.raises(PB.PlaybackError, match="slew"):
+        PB.check_playback(real.ch, ws, tmp_path / "gate", JOBS)
+    ws = SF.read_sidefile(real.side)
+    ws.supplies = ws.supplies - 0.01
+    with pytest.raises(PB.PlaybackError, match="supply"):
+        PB.check_playback(real.ch, ws, tmp_path / "gate", JOBS)
+
+
+def _copied_tasks(real, tmp: Path):
+    shutil.copytree(real.work, tmp / "gate")
+    return PB.plan(real.ch, real.ws, tmp / "gate")
+
+
+def test_measure_on_a_copy_of_the_runs_gives_the_same_rows(real, tmp_path):
+    tasks = _copied_tasks(real, tmp_path)
+    assert PB.rows(PB.measure(tasks, real.ws.fractions), real.ch.supplies) == real.rows
+
+
+def test_missing_raw_file_fails(real, tmp_path):
+    tasks = _copied_tasks(real, tmp_path)
+    (Path(tasks[-1].folder) / PB.RAW).unlink()
+    with pytest.raises(PB.PlaybackError, match="missing"):
+        PB.measure(tasks, real.ws.fractions)
+
+
+def test_short_raw_file_fails(real, tmp_path):
+    tasks = _copied_tasks(real, tmp_path)
+    raw = Path(tasks[0].folder) / PB.RAW
+    data = raw.read_bytes()
+    raw.write_bytes(data[: len(data) // 2])
+    with pytest.raises(PB.PlaybackError, match="raw file"):
+        PB.measure(tasks, real.ws.fractions)
+
+
+# ---------------------------------------------------------------- the worst value
+
+def test_worst_on_unequal_inputs_in_both_orders():
+    assert PB.worst([0.004, -0.013]) == 1
+    assert PB.worst([-0.013, 0.004]) == 0
+    assert PB.worst([0.013, -0.004]) == 0
+    assert PB.worst([-0.004, 0.013]) == 1
+    for bad in ([], [0.01, float("nan")]):
+        with pytest.raises(PB.PlaybackError):
+            PB.worst(bad)
+
+
+def _fig(verdict, supply, dev, fraction=0.5, slew=0.1):
+    return PB.Figure(verdict, "A->Y", supply, slew, 0.07, "fall", fraction, dev)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_rows_report_the_greatest_deviation_in_both_orders(order):
+    figs = [_fig(v, s, d, fraction=f)
+            for v in PB.VERDICTS for s in (1.8, 1.4)
+            for d, f in ((0.003, 0.2), (-0.011, 0.7), (0.007, 0.9))][::order]
+    for r in PB.rows(figs, [1.8, 1.4]):
+        assert r["worst"] == pytest.approx(0.011) and r["signed"] == pytest.approx(-0.011)
+        assert r["at"]["fraction"] == 0.7
+
+
+@pytest.mark.parametrize("verdict", PB.VERDICTS)
+@pytest.mark.parametrize("sign", [1, -1])
+def test_rows_just_past_the_limit(verdict, sign):
+    other = [v for v in PB.VERDICTS if v != verdict][0]
+    for dev, ok in ((0.0201, False), (0.0199, True)):
+        figs = [_fig(verdict, 1.8, sign * dev), _fig(verdict, 1.8, 0.001), _fig(other, 1.8, 0.001)]
+        rows = PB.rows(figs, [1.8])
+        r = [x for x in rows if x["verdict"] == verdict][0]
+        assert r["passed"] is ok and r["worst"] == pytest.approx(dev)
+        assert PB.passed(rows) is ok
+
+
+def test_rows_without_a_figure_for_a_supply_or_verdict_fail():
+    with pytest.raises(PB.PlaybackError, match="1.4"):
+        PB.rows([_fig(v, 1.8, 0.0) for v in PB.VERDICTS], [1.8, 1.4])
+    with pytest.raises(PB.PlaybackError, match="receiver"):
+        PB.rows([_fig("stored", 1.8, 0.0)], [1.8])
+    assert not PB.passed([])
+
+
+# ---------------------------------------------------------------- planted waveforms on the real plan
+
+NAMES = ["time", "v(in)", "v(out)", "v(rout1)", "v(pout)", "v(rout2)"]
+
+
+def _edge(ep, p, fractions, plant):
+    """Output knots through the stored crossings; receiver knots through its own crossings (run 1),
+    and the same with one planted level (run 2). plant: (verdict, fraction index, deviation) or None."""
+    fr = np.asarray(fractions, float)
+    rail = p.vhigh - p.vlow
+    lv = {+1: p.vhigh, -1: p.vlow}
+    d_out = 1 if ep.out_edge == "rise" else -1
+    out = [ep.knots[0], ep.knots[-1]]
+    for k, f in enumerate(fr):
+        dv = plant[2] if plant and plant[0] == "stored" and plant[1] == k else 0.0
+        out.append((ep.t_in + ep.times[k], p.vlow + (f + dv) * rail))
+    t_c = ep.t_in + float(np.median(ep.times))
+    step = 2e-12
+    order = np.arange(fr.size) if ep.rx_dir > 0 else np.arange(fr.size)[::-1]
+    r1 = [(t_c - 5e-12, lv[-ep.rx_dir]), (t_c + fr.size * step + 5e-12, lv[ep.rx_dir])]
+    r2 = list(r1)
+    for pos, k in enumerate(order):
+        tk, vk = t_c + pos * step, p.vlow + fr[k] * rail
+        r1.append((tk, vk))
+        dv = plant[2] if plant and plant[0] == "receiver" and plant[1] == k else 0.0
+        r2.append((tk, vk + dv * rail))
+    return out, r1, r2, d_out
+
+
+def synthetic_plot(p, fractions, plant=None, plant_edge=1) -> Plot:
+    t_end = p.edges[1].t_start + p.half
+    series = {"out": [(0.0, p.edges[0].knots[0][1])], "r1": [], "r2": []}
+    for n, ep in enumerate(p.edges):
+        o, r1, r2, _ = _edge(ep, p, fractions, plant if n == plant_edge else None)
+        series["out"] += o
+        series["r1"] += r1
+        series["r2"] += r2
+    start = {"r1": p.vlow if p.edges[0].rx_dir > 0 else p.vhigh}
+    series["r1"].insert(0, (0.0, start["r1"]))
+    series["r2"].insert(0, (0.0, start["r1"]))
+    knots_t = sorted({k[0] for s in series.values() for k in s})
+    t = np.union1d(np.linspace(0.0, t_end, 20001), [x for x in knots_t if x <= t_end])
+    cols = {}
+    for name, s in series.items():
+        s = sorted(s)
+        cols[name] = np.interp(t, [a for a, _ in s], [b for _, b in s])
+    data = np.column_stack([t, np.zeros_like(t), cols["out"], cols["r1"], cols["out"], cols["r2"]])
+    return Plot("synthetic", "Transient Analysis", NAMES, data)
+
+
+def _plans(real):
+    return [PB.plan_supply(real.ch, real.ws, 0, vi) for vi in range(len(real.ch.supplies))]
+
+
+def test_synthetic_waveforms_without_a_plant_measure_zero(real):
+    fr = list(real.ws.fractions)
+    figs = [f for pts in _plans(real) for p in pts for f in PB.measure_point(p, synthetic_plot(p, fr), fr)]
+    assert max(abs(f.deviation) for f in figs) < 1e-9
+    assert PB.passed(PB.rows(figs, real.ch.supplies))
+
+
+@pytest.mark.parametrize("verdict", PB.VERDICTS)
+@pytest.mark.parametrize("sign", [1, -1])
+def test_one_supply_just_past_the_limit_fails_while_the_others_pass(real, verdict, sign):
+    fr = list(real.ws.fractions)
+    plans = _plans(real)
+    fi = len(fr) // 2 + 1
+    for bad in range(len(plans)):
+        figs = []
+        for vi, pts in enumerate(plans):
+            for n, p in enumerate(pts):
+                dev = 0.0201 if vi == bad else 0.0199
+                plant = (verdict, fi, sign * dev) if n == len(pts) - 1 else None
+                figs += PB.measure_point(p, synthetic_plot(p, fr, plant), fr)
+        rows = PB.rows(figs, real.ch.supplies)
+        assert not PB.passed(rows)
+        for r in rows:
+            if r["verdict"] != verdict:
+                assert r["passed"] and r["worst"] < 1e-9
+                continue
+            vi = [k for k, v in enumerate(real.ch.supplies) if float(v) == r["supply"]][0]
+            dev = 0.0201 if vi == bad else 0.0199
+            assert r["worst"] == pytest.approx(dev, abs=1e-9)
+            assert np.sign(r["signed"]) == sign
+            assert r["passed"] is (vi != bad)
+            p = plans[vi][-1]
+            assert r["at"] == dict(arc=p.arc, supply=p.supply, slew=p.slew, load=p.load,
+                                   edge=p.edges[1].out_edge, fraction=fr[fi])
+
+
+def test_an_output_that_did_not_settle_fails(real):
+    fr = list(real.ws.fractions)
+    p = _plans(real)[0][0]
+    pl = synthetic_plot(p, fr)
+    pl.data[-1, NAMES.index("v(rout2)")] = 0.5 * (p.vlow + p.vhigh)
+    pl.data[-2, NAMES.index("v(rout2)")] = 0.5 * (p.vlow + p.vhigh)
+    with pytest.raises(PB.PlaybackError, match="not settled"):
+        PB.measure_point(p, pl, fr)
+
+
+def test_a_plot_without_a_signal_fails(real):
+    fr = list(real.ws.fractions)
+    p = _plans(real)[0][0]
+    pl = synthetic_plot(p, fr)
+    pl.names = [n if n != "v(rout1)" else "v(other)" for n in pl.names]
+    with pytest.raises(PB.PlaybackError, match="v\\(rout1\\)"):
+        PB.measure_point(p, pl, fr)
+
+
+# ---------------------------------------------------------------- the PWL and the sample
+
+def test_edge_knots_extrapolate_both_ends():
+    fr = [0.1, 0.5, 0.9]
+    rise = PB.edge_knots(10.0, np.array([1.0, 2.0, 3.0]), fr, 0.0, 2.0, "rise")
+    assert rise == [(10.75, 0.0), (11.0, 0.2), (12.0, 1.0), (13.0, 1.8), (13.25, 2.0)]
+    fall = PB.edge_knots(10.0, np.array([3.0, 2.0, 1.0]), fr, 0.0, 2.0, "fall")
+    assert fall == [(10.75, 2.0), (11.0, 1.8), (12.0, 1.0), (13.0, 0.2), (13.25, 0.0)]
+    with pytest.raises(PB.PlaybackError):
+        PB.edge_knots(10.0, np.array([1.0, 1.0, 3.0]), fr, 0.0, 2.0, "rise")
+
+
+def test_sample_indices():
+    ch = SimpleNamespace(slews=np.arange(1.0, 8.0), loads=np.arange(1.0, 8.0))
+    assert PB.sample_indices(ch, 0.25) == ([0, 3, 6], [0, 3])
+    assert PB.sample_indices(ch, 0.25 + 1e-9) == ([0, 3, 6], [1, 4])
+    assert PB.sample_indices(ch, 7.0 / 4.0) == ([0, 3, 6], [6])
+    with pytest.raises(PB.PlaybackError, match="cannot run"):
+        PB.sample_indices(ch, 7.0 / 4.0 + 1e-9)
+
+
+def test_deck_is_rendered_from_the_templates(real):
+    pts = PB.plan_supply(real.ch, real.ws, 0, 0)
+    text = PB.render_deck(real.ch, 0, 0, pts)
+    assert "${" not in text
+    assert text.count("\ntran ") == len(pts)
+    assert "VPLAY pout 0 PWL(" in text and "XR1 " in text and "XR2 " in text

@@ -1,0 +1,114 @@
+# usable-droop
+
+usable-droop characterises cells of the sky130A kit's `sky130_fd_sc_hd` library, starting with its
+lpflow cells, with ngspice 45, and builds a supply-noise study on the results. It is a Python 3.11
+package for a graduate course on timing models: students meet supply noise as something they can
+trace back to a circuit, not as a single derate.
+
+From the kit's own netlists and layouts it runs ngspice in batch on generated decks, reads the binary
+raw files with NumPy and SciPy, and writes:
+
+- NLDM Liberty, one file per cell, corner and netlist kind (plain, from the kit's SPICE netlist;
+  extracted, from the kit's layout with Magic), with delay and transition tables, pg_pin groups
+  (VPWR, VGND, KAPWR, VPB, VNB), related_power_pin, related_pin, timing_sense, timing_type and
+  function strings;
+- a waveform side file: the times at which the output crosses a fixed set of fractions of the rail,
+  indexed by supply, input slew and output load (ECSM-style output waveforms).
+
+Thresholds, slew derate, units and index grids come from the kit's Liberty header and cells; none is
+typed in. The model corners tt, ff and ss are paired with the kit's Liberty as the kit's own OpenLane
+configuration pairs them. The specification's checks compare the results with the kit's shipped
+tables and with direct transistor-level runs, and have OpenSTA and Yosys read every library written;
+the limits are the specification's, and a check that cannot run fails. Which checks are built yet is
+shown in the module map below.
+
+The study (not built yet) is the charge-sampling supply-noise monitor of "Power Supply Noise Monitor
+for Signal Integrity Faults", with chain delay predicted from the stored waveforms, from the linear DC
+sensitivity H0 of "Analysis of Power Supply Noise Induced Jitter of I/O Subsystems with Multiple Power
+Domains", and by direct transient runs.
+
+What is not built or not met stands in [UNMET.md](UNMET.md), the project's one list of unmet parts.
+
+## On a fresh machine
+
+Needs: Python 3.11, ngspice 45, OpenSTA (`sta`), Yosys and Magic on PATH, and the sky130A kit under
+`$PDK_ROOT` (so that `$PDK_ROOT/sky130A` exists).
+
+First, install and run the default job (`sky130_fd_sc_hd__lpflow_clkinvkapwr_1` at tt, both netlist
+kinds, into `build/`):
+
+```
+python3 -m pip install -e . && usable-droop run
+```
+
+Second, run the tests. `.ci/run` reads the command between the two markers below and runs exactly it.
+
+<!-- test-command -->
+```
+python3 -m pytest -q
+```
+<!-- /test-command -->
+
+`bash .ci/run` does what CI does: it installs what it uses, checks that ngspice 45, `sta`, `yosys`
+and `magic` are on PATH and that `$PDK_ROOT/sky130A` exists, runs the test command above, and prints
+UNMET.md at the end, after a pass or a failure. It counts a run of no tests as a failure. The
+configuration test reads the specification from `../shared/specification/` (the `shared/` folder
+beside the repository) and fails when that folder is absent.
+
+## Where things go
+
+- `build/`: everything a run writes (Liberty files, the side file, error histograms as PNG, reports,
+  run folders with decks, raw files and logs). It is not committed.
+- `libs/`: one small committed Liberty sample per netlist kind.
+- `tests/cases/`: test inputs the project writes itself; `tests/fixtures/`: files taken from
+  elsewhere; `tests/faults/`: patches that plant a deliberate bug in a copy of the project.
+- `src/usable_droop/project.toml`: the project's limits (the specification's, checked against it by
+  the tests), corners and sweep settings.
+
+## Modules, in the order the data flows
+
+kit -> netlists -> decks -> runs -> raw -> measurement -> sweep -> tables -> writers (Liberty, side
+file) -> checks -> study. `job.py` runs them in that order for the default job; `cli.py` is the
+`usable-droop` command. "Present" means the module is in the tree; it does not mean that it passes.
+
+| module | what it does | state |
+|---|---|---|
+| `kit.py` | finds sky130A under `$PDK_ROOT`; pairs tt, ff, ss with the kit's Liberty through its OpenLane configuration; reads the Liberty header and a cell's groups with liberty-parser; the roster of the specification's cells | present |
+| `netlists.py` | a cell's transistor netlist: plain (from the kit's SPICE) or extracted (from its layout with Magic, on a copy) | present |
+| `decks.py` | renders the SPICE deck templates (`templates/spice/`, named placeholders) per arc and point | present |
+| `runs.py` | runs `ngspice -b`, one run folder each, in a process pool; a missing or short raw file, or an error in the log, raises | present |
+| `raw.py` | NumPy reader of ngspice's binary raw files, several plots in one file | present |
+| `measurement.py` | delay and transition at the kit's thresholds, crossing times at the fixed fractions of the rail | present |
+| `sweep.py` | an arc's slew x load grid (the kit's index points, refined) at several supply values | present |
+| `tables.py` | NLDM tables and their bilinear interpolation as OpenSTA does it | present |
+| `writers/liberty.py` | NLDM Liberty per cell, corner and netlist kind | present |
+| `writers/sidefile.py` | the waveform side file and its reader | present |
+| `checks/lint.py`, `checks/sta.py`, `checks/yosys.py` | the project's own Liberty lint; OpenSTA and Yosys reading every library written | present |
+| `checks/kit_compare.py` | the kit gate: median error of each table against the kit's, with a histogram | present |
+| `checks/reference.py`, `checks/unseen.py` | independent reference runs; the unseen-point gate | present |
+| playback and timed-path gates | stored waveforms played back as PWL sources; a chain timed by OpenSTA against ngspice | not in the tree yet |
+| study | the supply-noise monitor, methods (a), (b), (c), H0 | not built (see UNMET.md) |
+| `config.py` | reads `project.toml` | present |
+| `unmet.py` | reads and writes UNMET.md strictly | present |
+| `job.py`, `cli.py` | the default job and the `usable-droop` command | present |
+
+## Packages used
+
+The specification names six Python packages; `pip install -e .` installs all six from PyPI, and the
+project asks for no other:
+
+- numpy: arrays, the raw-file reader, measurement, tables and their interpolation;
+- liberty-parser: reading the kit's Liberty header and cells, and reading back what the project
+  writes;
+- matplotlib: the error histograms (PNG) of the kit gate;
+- pytest: the tests and the gates;
+- scipy, pandas: named by the specification (numerical work on the waveforms, tabulated reports);
+  installed as dependencies; when this README was last revised no module in the tree imported them.
+
+The tools are not Python packages: ngspice 45, OpenSTA, Yosys and Magic must be on PATH already;
+`.ci/run` checks for each and names any that is missing.
+
+## Measured figures
+
+Figures are written here from the run that made them, with the command that made them; none is
+written yet.
