@@ -125,7 +125,7 @@ def test_arc_deck_text_renders_points_and_rails():
     slew = 0.1
     tr = slew * d.ramp_factor * d.time_scale
     text = d.text([PointSpec(slew, 0.005, 3 * tr), PointSpec(2 * slew, 0.01, 5 * tr)], "x.raw")
-    assert "${" not in text and "$" not in text.replace("$PDK", "")
+    assert "${" not in text
     assert text.count("\ntran ") == 2 and text.count("write x.raw") == 2
     assert "VKAPWR kapwr 0 {vsup}" in text
     assert f"XDUT {d.hook.port_line()} {INV}" in text

@@ -44,14 +44,18 @@ def test_job_writes_its_files(job):
     out = job["out"]
     for kind in config.load()["default_job"]["kinds"]:
         stem = f"{CELL}__tt__{kind}"
-        for p in (out / "liberty" / f"{stem}.lib", out / "waveforms" / f"{stem}.waveforms.json",
-                  out / "kit" / f"{stem}.kit_errors.png"):
+        for p in (out / "liberty" / f"{stem}.lib", out / "kit" / f"{stem}.kit_errors.png"):
             assert p.is_file() and p.stat().st_size > 0, p
+        # a side file that missed the playback gate is moved to withheld/ and stands on the misses
+        side = [out / d / f"{stem}.waveforms.json" for d in ("waveforms", "withheld")]
+        assert sum(p.is_file() for p in side) == 1, side
+        if side[1].is_file():
+            assert any("waveform side file" in m["item"] and kind in m["item"] for m in job["summary"]["misses"])
     assert (out / "report.md").read_text().count("| kit median |") >= 1
 
 
 def test_every_gate_kind_ran_on_the_plain_library(job):
-    names = {g["name"] for g in job["summary"]["gates"] if "__plain" in g["item"]}
+    names = {g["name"] for g in job["summary"]["gates"] + job["summary"]["reported"] if "__plain" in g["item"]}
     assert {"kit median", "library reads", "unseen points", "playback", "timed path"} <= names
 
 

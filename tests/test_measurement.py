@@ -63,7 +63,7 @@ def test_no_crossing_raises():
 
 
 # --- edge() ----------------------------------------------------------------------------------------
-VDD = 1.8   # a test rail for synthetic waveforms (not a kit value)
+VDD = 1.5   # a rail for the synthetic waveforms, chosen here (not a kit value)
 TE = np.linspace(0.0, 1.0, 1001) * NS    # 1 ps samples
 
 
@@ -72,7 +72,7 @@ def _in_threshold():
     return h.input_threshold_pct_rise / 100, h.input_threshold_pct_fall / 100
 
 
-def _exact_times(fractions, out_dir, t_hi, v_hi, t_lo, v_lo, t_in):
+def _exact_times(fractions, t_hi, v_hi, t_lo, v_lo, t_in):
     """Crossing times of each fraction of the rail on a straight segment (t_hi, v_hi) -> (t_lo, v_lo)."""
     out = []
     for f in fractions:
@@ -92,7 +92,7 @@ def test_edge_falling_output_with_overshoot_above_the_rail():
     t_in = 0.10 * NS + thr * 0.10 * NS
     assert e.in_dir == +1 and e.out_dir == -1
     assert e.t_in == pytest.approx(t_in, rel=1e-9)
-    expected = _exact_times(FRACTIONS, -1, 0.15 * NS, VDD + 0.4, 0.35 * NS, 0.0, t_in)
+    expected = _exact_times(FRACTIONS, 0.15 * NS, VDD + 0.4, 0.35 * NS, 0.0, t_in)
     assert e.times == pytest.approx(expected, rel=1e-9, abs=1e-18)
     assert np.all(np.diff(e.times) < 0)          # higher fractions are crossed first on a falling edge
     assert e.charge == pytest.approx(2e-6 * 0.90 * NS, rel=1e-9)
@@ -109,7 +109,7 @@ def test_edge_rising_output_with_undershoot_below_ground():
     t_in = 0.10 * NS + (1 - thr) * 0.20 * NS
     assert e.out_dir == +1
     assert e.t_in == pytest.approx(t_in, rel=1e-9)
-    expected = _exact_times(FRACTIONS, +1, 0.12 * NS, -0.3, 0.42 * NS, VDD, t_in)
+    expected = _exact_times(FRACTIONS, 0.12 * NS, -0.3, 0.42 * NS, VDD, t_in)
     assert e.times == pytest.approx(expected, rel=1e-9, abs=1e-18)
     assert np.all(np.diff(e.times) > 0)
 

@@ -141,13 +141,14 @@ def test_garbled_header_raises(rc_run, tmp_path, key):
         read_raw(bad)
 
 
-def test_unreadable_count_raises(rc_run, tmp_path):
+@pytest.mark.parametrize("key", [b"No. Points:", b"No. Variables:"])
+def test_unreadable_count_raises(rc_run, tmp_path, key):
     _, raw, _ = rc_run
     buf = raw.read_bytes()
-    k = buf.find(b"No. Points:")
+    k = buf.find(key)
     nl = buf.find(b"\n", k)
     bad = tmp_path / "count.raw"
-    bad.write_bytes(buf[:k] + b"No. Points: many" + buf[nl:])
+    bad.write_bytes(buf[:k] + key + b" many" + buf[nl:])
     with pytest.raises(RawError):
         read_raw(bad)
 

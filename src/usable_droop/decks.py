@@ -50,6 +50,9 @@ def hookup(ports: list[str], pg_voltage: dict[str, float], pin: str, related_pin
     """Wells follow their rails: VPB on the KAPWR node where the cell has KAPWR (else VPWR), VNB on VGND.
     The swept rail is KAPWR where the cell has it, else VPWR; VPWR stays at its kit voltage."""
     side = side or {}
+    for need in (pin, related_pin):
+        if need not in ports:
+            raise DeckError(f"arc pin {need} is not a port of the subckt ({ports})")
     has_ka = "KAPWR" in ports
     nodes = {}
     for p in ports:

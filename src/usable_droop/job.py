@@ -136,15 +136,35 @@ def run_job(cells: list[str], corner: str, kinds: list[str], out: Path, jobs: in
                 res.gates.append(_unseen_gate(s, m))
         if "playback" in checks:
             from .checks import playback
-            for row in playback.check_playback(ch, ws, out / "playback" / s, jobs):
-                name = "playback" if row.get("gated", True) else "playback (receiver, reported, not gated)"
-                g = Gate(name, f"{s} {row['what']} at {row['supply']:.3f} V",
-                         f"worst {100 * row['worst']:.2f}% of the rail",
-                         f"{100 * config.limits()['playback_rail']:.0f}% of the rail", bool(row["passed"]))
-                if row.get("gated", True):
-                    res.gates.append(g)
-                else:
-                    res.reported.append(g)
+            rows = playback.check_playback(ch, ws, out / "playback" / s, jobs)
+            lim = f"{100 * config.limits()['playback_rail']:.0f}% of the rail"
+            gated = [r for r in rows if r.get("gated", True)]
+            if not gated:
+                raise RuntimeError(f"{s}: the playback check returned no gated row")
+            for row in rows:
+                g = Gate("playback" if row.get("gated", True) else "playback (receiver output, reported, not gated)",
+                         f"{s} {row['what']} at {row['supply']:.3f} V",
+                         f"worst {100 * row['worst']:.2f}% of the rail ({row.get('location', '')})", lim,
+                         bool(row["passed"]))
+                res.reported.append(g)
+            if all(r["passed"] for r in gated):
+                res.gates.append(Gate("playback", f"{s} every supply", "every stored crossing within the bound",
+                                      lim, True))
+            else:
+                # The waveform model missed: it is left out of what the job publishes (moved aside, not
+                # deleted, for inspection) and stands on the list of misses with its figure.
+                worst = max(gated, key=lambda r: r["worst"])
+                held = out / "withheld" / wpath.name
+                held.parent.mkdir(parents=True, exist_ok=True)
+                wpath.replace(held)
+                res.files.remove(str(wpath))
+                res.misses.append(dict(
+                    item=f"waveform side file of {ch.cell}, {ch.kind} netlist, {ch.corner}", kind="miss",
+                    measured="playback worst " + ", ".join(
+                        f"{100 * r['worst']:.2f}% at {r['supply']:.2f} V" for r in gated if not r["passed"])
+                             + f" (worst at {worst.get('location', '')})",
+                    limit=lim, reason=f"side file left out of build/waveforms (kept in {held.parent.name}/): a "
+                                      "stored crossing misses the playback gate"))
         if "timed_path" in checks:
             if written["arcs"]:
                 from .checks import timed_path
@@ -153,10 +173,14 @@ def run_job(cells: list[str], corner: str, kinds: list[str], out: Path, jobs: in
                 res.stats[f"{s}.timed_path_sdc"] = tp["sdc"]
                 for edge, r in tp["edges"].items():
                     res.gates.append(Gate("timed path", f"{s} input {edge}",
-                                          f"OpenSTA {r['sta_ns']:.5f} ns, ngspice {r['spice_ns']:.5f} ns, "
-                                          f"{100 * r['rel_error']:+.2f}%", "10%", bool(r["passed"])))
+                                          f"OpenSTA {r['sta_ns']:.5f} ns (output {r['sta_out_edge']}), ngspice "
+                                          f"{r['spice_ns']:.5f} ns (output {r['spice_out_edge']}), "
+                                          f"{100 * r['rel_error']:+.2f}%",
+                                          f"{100 * config.limits()['timed_path_rel']:.0f}%, same output edge",
+                                          bool(r["passed"])))
             else:
-                res.misses.append(dict(item=f"timed path {s}", kind="not run", measured="-", limit="10%",
+                res.misses.append(dict(item=f"timed path {s}", kind="not run", measured="-",
+                                       limit=f"{100 * config.limits()['timed_path_rel']:.0f}%",
                                        passed=False, reason="the arc missed the kit gate and is not in this library"))
     res.stats["total_wall_s"] = time.monotonic() - t0
     write_report(res, out)

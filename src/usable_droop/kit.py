@@ -296,8 +296,9 @@ def kit_cell(path: Path, cell: str) -> KitCell:
 
 def cells_in_spice(kit: Kit) -> dict[str, list[str]]:
     """subckt name -> port list, from the kit's plain netlist."""
+    text = re.sub(r"\n\+", " ", kit.spice_netlist.read_text())   # join continuation lines
     out = {}
-    for m in re.finditer(r"^\.subckt\s+(\S+)\s+([^\n]*)$", kit.spice_netlist.read_text(), re.M | re.I):
+    for m in re.finditer(r"^\.subckt\s+(\S+)\s+([^\n]*)$", text, re.M | re.I):
         out[m.group(1)] = m.group(2).split()
     return out
 

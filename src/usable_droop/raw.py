@@ -47,7 +47,10 @@ def read_raw(path: str | Path) -> list[Plot]:
             if line.startswith("Values:"):
                 raise RawError(f"{path}: ASCII raw file; set filetype=binary")
             if line.startswith("Variables:"):
-                nvar = int(head["no. variables"])
+                try:
+                    nvar = int(head["no. variables"])
+                except (KeyError, ValueError):
+                    raise RawError(f"{path}: variable list before a valid 'No. Variables' line") from None
                 for _ in range(nvar):
                     nl = buf.find(b"\n", pos)
                     if nl < 0:

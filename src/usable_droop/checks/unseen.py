@@ -127,12 +127,18 @@ def check_tables(ch, arcs_written: list, workdir: Path, jobs: int = 1) -> list[M
 
 
 def sidefile_points(ch) -> list[tuple[float, float]]:
-    """Both diagonals of the unseen axes: every interval of both axes, the last included, twice."""
+    """Both diagonals of the unseen axes, walked over the longer axis with the shorter one taken
+    cyclically: every interval of both axes, the last included, at least twice."""
     s_un, l_un = unseen_axis(ch.slews), unseen_axis(ch.loads)
-    n = min(len(s_un), len(l_un))
-    pts = [(float(s_un[i]), float(l_un[i])) for i in range(n)]
-    pts += [(float(s_un[i]), float(l_un[n - 1 - i])) for i in range(n) if i != n - 1 - i]
-    return pts
+    n, a, b = max(len(s_un), len(l_un)), len(s_un), len(l_un)
+    pts = [(float(s_un[i % a]), float(l_un[i % b])) for i in range(n)]
+    pts += [(float(s_un[i % a]), float(l_un[(n - 1 - i) % b])) for i in range(n)]
+    seen, out = set(), []
+    for p in pts:
+        if p not in seen:
+            seen.add(p)
+            out.append(p)
+    return out
 
 
 def between_supply(ch) -> float:

@@ -41,6 +41,9 @@ kinds, into `build/`):
 python3 -m pip install -e . && usable-droop run
 ```
 
+`usable-droop run --help` lists the options (cell, corner, netlist kind, `--jobs`, a window of the
+grid, the number of supply values, the checks to run); the planted-fault tests use a small window.
+
 Second, run the tests. `.ci/run` reads the command between the two markers below and runs exactly it.
 
 <!-- test-command -->
@@ -86,7 +89,8 @@ file) -> checks -> study. `job.py` runs them in that order for the default job; 
 | `checks/lint.py`, `checks/sta.py`, `checks/yosys.py` | the project's own Liberty lint; OpenSTA and Yosys reading every library written | present |
 | `checks/kit_compare.py` | the kit gate: median error of each table against the kit's, with a histogram | present |
 | `checks/reference.py`, `checks/unseen.py` | independent reference runs; the unseen-point gate | present |
-| playback and timed-path gates | stored waveforms played back as PWL sources; a chain timed by OpenSTA against ngspice | not in the tree yet |
+| `checks/playback.py` | stored waveforms played back as PWL sources into a transistor-level load (a receiver of the same cell and a capacitor) against the simulated output | present |
+| `checks/timed_path.py` | three cells in a chain timed by OpenSTA with the written Liberty, against ngspice | present |
 | study | the supply-noise monitor, methods (a), (b), (c), H0 | not built (see UNMET.md) |
 | `config.py` | reads `project.toml` | present |
 | `unmet.py` | reads and writes UNMET.md strictly | present |
@@ -102,8 +106,8 @@ project asks for no other:
   writes;
 - matplotlib: the error histograms (PNG) of the kit gate;
 - pytest: the tests and the gates;
-- scipy, pandas: named by the specification (numerical work on the waveforms, tabulated reports);
-  installed as dependencies; when this README was last revised no module in the tree imported them.
+- scipy, pandas: named by the specification; installed as dependencies, but no module in the tree
+  imports either yet (the measurement needs only NumPy's linear interpolation so far).
 
 The tools are not Python packages: ngspice 45, OpenSTA, Yosys and Magic must be on PATH already;
 `.ci/run` checks for each and names any that is missing.

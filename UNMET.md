@@ -31,3 +31,6 @@ a pass or a failure. A row leaves the list only when its part is built and passe
 | next term: lab handouts generated from the same runs | not built | not measured | none stated | no run | the specification puts it in the next term |
 | SPEF files read by OpenSTA with no error or warning | not built | not measured | OpenSTA reads every SPEF file written with no error or warning | no run | the project writes no SPEF file, so the specification's CI check of SPEF has nothing to read |
 | SDF files read by OpenSTA with no error or warning | not built | not measured | OpenSTA reads every SDF file written with no error or warning | no run | the project writes no SDF file, so the specification's CI check of SDF has nothing to read |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 A->Y arc, extracted netlist, tt | miss | kit median \|error\| cell_rise 13.1%, rise_transition 11.1% (within: cell_fall 9.8%, fall_transition 7.3%) | kit median at most 10% (extracted) | usable-droop run (default job: lpflow_clkinvkapwr_1, tt, plain and extracted, refined 13x13 grid, 5 supplies), build/report.md | the extracted netlist's rising output is slower than the kit's tables (signed median +13.1% cell_rise, +11.1% rise_transition); the arc is left out of the extracted library, which holds the cell's pins and no timing group |
+| timed path sky130_fd_sc_hd__lpflow_clkinvkapwr_1__tt__extracted | not run | not measured | 10% over whole timed paths | usable-droop run (default job: lpflow_clkinvkapwr_1, tt, plain and extracted, refined 13x13 grid, 5 supplies), build/report.md | the A->Y arc missed the kit gate and is not in the extracted library, so OpenSTA has no arc to time |
+| unseen-point check of the extracted Liberty tables of sky130_fd_sc_hd__lpflow_clkinvkapwr_1 at tt | not run | not measured | worst error at most 5% or 2 ps | usable-droop run (default job: lpflow_clkinvkapwr_1, tt, plain and extracted, refined 13x13 grid, 5 supplies), build/report.md | the check reads the tables back from the written library, and the extracted library holds no timing group (arc left out); the extracted side file is checked at unseen points |
