@@ -4,7 +4,8 @@ A small real characterisation of lpflow_clkinvkapwr_1 (plain netlist, tt; three 
 points, three of its load points including the largest two, at nominal and nominal - 0.4 V) is written
 to a side file and read back; the gate runs on what was read. Planted cases, each just past the
 specification's limit on each side, use the real plan with waveforms built here, so that each term of
-the verdict is judged at each supply without another run.
+the verdict is judged at each supply without another run. The stored verdict decides passed(); the
+receiver verdict is measured and reported (gated=False) and does not.
 """
 from __future__ import annotations
 
@@ -26,7 +27,7 @@ from usable_droop.raw import Plot, read_raw
 from usable_droop.writers import sidefile as SF
 
 CELL = "sky130_fd_sc_hd__lpflow_clkinvkapwr_1"
-CASES = Path(__file__).parent / "cases" / "playback"
+PATCH = Path(__file__).parent / "faults" / "supply_axis_reversed.patch"
 LIMIT = config.limits()["playback_rail"]
 JOBS = 3
 
@@ -61,42 +62,27 @@ def _report(rows) -> str:
 
 def test_real_rows_cover_each_supply_and_verdict(real):
     print("\n" + _report(real.rows))
-    got = [(r["supply"], r["verdict"]) for r in real.rows]
-    assert got == [(float(v), d) for v in real.ch.supplies for d in PB.VERDICTS]
+    got = [(r["what"], r["supply"], r["verdict"], r["gated"]) for r in real.rows]
+    assert got == [(f"A->Y {d}", float(v), d, d == "stored") for v in real.ch.supplies for d in PB.VERDICTS]
     n_points = [len(PB.plan_supply(real.ch, real.ws, 0, vi)) for vi in range(len(real.ch.supplies))]
     for r, n in zip(real.rows, np.repeat(n_points, len(PB.VERDICTS))):
-        assert r["figures"] == n * 2 * len(real.ch.fractions)      # every stored crossing of both edges
+        assert r["figures"] == n * len(real.ch.fractions)      # every stored crossing of each judged edge
         assert r["limit"] == LIMIT
         assert np.isfinite(r["worst"]) and r["worst"] >= 0
+        assert r["passed"] is bool(r["worst"] <= LIMIT)
+        assert r["location"].startswith("A->Y at ")
 
 
-@pytest.mark.parametrize("verdict", PB.VERDICTS)
-def test_real_characterisation_passes(real, verdict):
-    rows = [r for r in real.rows if r["verdict"] == verdict]
-    assert rows and all(r["passed"] for r in rows), "\n" + _report(real.rows)
+def test_real_characterisation_passes_the_stored_verdict(real):
+    rows = [r for r in real.rows if r["verdict"] == "stored"]
+    assert rows and all(r["passed"] and r["gated"] for r in rows), "\n" + _report(real.rows)
+    assert PB.passed(real.rows)
 
 
-def test_playing_back_run_1s_own_crossings_passes(real, tmp_path):
-    """The PWL built from run 1's own output crossings (in place of the stored ones) into the same
-    receiver: what the playback itself loses, apart from the difference between the stored waveform
-    and the output under the transistor-level load."""
-    fr = list(real.ws.fractions)
-    tasks = PB.plan(real.ch, real.ws, tmp_path / "self")
-    for task, done in zip(tasks, PB.plan(real.ch, real.ws, real.work)):
-        plots = read_raw(Path(done.folder) / PB.RAW)
-        for p, pl in zip(task.points, plots):
-            for ep in p.edges:
-                d = 1 if ep.out_edge == "rise" else -1
-                ep.times = np.array([crossing(pl.time, pl["v(out)"], p.vlow + f * (p.vhigh - p.vlow), d, ep.t_start)
-                                     for f in fr]) - ep.t_in
-                ep.knots = PB.edge_knots(ep.t_in, ep.times, fr, p.vlow, p.vhigh, ep.out_edge)
-        task.text = PB.render_deck(real.ch, task.arc_index, task.supply_index, task.points)
-    PB.run(tasks, JOBS)
-    rows = PB.rows(PB.measure(tasks, fr), real.ch.supplies)
-    print("\n" + _report(rows))
-    assert PB.passed(rows)
-    # run 1 is the same circuit; only its time points move with the new PWL knots
-    assert all(r["worst"] < 1e-4 for r in rows if r["verdict"] == "stored")
+def test_real_receiver_verdict_is_measured_and_not_gated(real):
+    rows = [r for r in real.rows if r["verdict"] == "receiver"]
+    assert len(rows) == len(real.ch.supplies)
+    assert all(not r["gated"] and np.isfinite(r["worst"]) for r in rows)
 
 
 def test_playing_back_run_1s_own_crossings_passes(real, tmp_path):
@@ -104,8 +90,9 @@ def test_playing_back_run_1s_own_crossings_passes(real, tmp_path):
     receiver: what the playback itself loses, apart from the difference between the stored waveform
     and the output under the transistor-level load."""
     fr = list(real.ws.fractions)
-    tasks = PB.plan(real.ch, real.ws, tmp_path / "self")
-    for task, done in zip(tasks, PB.plan(real.ch, real.ws, real.work)):
+    done1, done2 = PB.replan(real.ch, real.ws, real.work)
+    tasks = PB.plan(real.ch, real.ws, tmp_path / "self", PB.edge_capacitances(done1, fr, real.ch.header.cap_scale_farad))
+    for task, done in zip(tasks, done2):
         plots = read_raw(Path(done.folder) / PB.RAW)
         for p, pl in zip(task.points, plots):
             for ep in p.edges:
@@ -130,25 +117,89 @@ def test_sample_is_first_middle_last_slew_and_two_qualifying_loads(real):
         q = [j for j, c in enumerate(ch.loads) if c >= 4 * c_in]
         assert sorted({p.slew_index for p in pts}) == [0, len(ch.slews) // 2, len(ch.slews) - 1]
         assert sorted({p.load_index for p in pts}) == sorted({q[0], q[len(q) // 2]})
+        assert len(pts) == 2 * len({(p.slew_index, p.load_index) for p in pts})   # one transient per output edge
         for p in pts:
-            assert p.c_extra == pytest.approx(p.load - c_in, rel=1e-12)
-            assert p.load >= 4 * p.c_in
+            edge = p.edges[p.judged].out_edge
+            # the receiver's input rises with the driver's output: the sweep's input charge of that edge
+            rails = dict(ch.pg_voltage, **{ch.rail: float(ch.supplies[vi])})
+            swing = rails[ch.kit_cell.related_power["A"]]
+            c_edge = np.median(np.abs(ch.arcs[0].charge[edge][vi])) / swing / ch.header.cap_scale_farad
+            assert p.c_in == pytest.approx(c_edge, rel=1e-12)
+            assert p.c_extra == pytest.approx(p.load - p.c_in, rel=1e-12)
+            assert p.load >= 4 * c_in
+        assert {p.judged for p in pts} == {0, 1}
+        fall = [p.c_in for p in pts if p.edges[p.judged].out_edge == "fall"]
+        rise = [p.c_in for p in pts if p.edges[p.judged].out_edge == "rise"]
+        assert fall[0] != rise[0] and 0.5 * (fall[0] + rise[0]) == pytest.approx(c_in, rel=0.2)
+
+
+def test_pass_2_uses_the_c_edge_measured_in_pass_1(real):
+    fr = list(real.ws.fractions)
+    t1, t2 = PB.replan(real.ch, real.ws, real.work)
+    c_edges = PB.edge_capacitances(t1, fr, real.ch.header.cap_scale_farad)
+    assert len(c_edges) == sum(len(t.points) for t in t1)
+    for a, b in zip(t1, t2):
+        assert [(p.slew_index, p.load_index, p.judged) for p in a.points] == \
+               [(p.slew_index, p.load_index, p.judged) for p in b.points]
+        for p1, p2 in zip(a.points, b.points):
+            c = c_edges[(p2.arc_index, p2.supply_index, p2.slew_index, p2.load_index, p2.edges[p2.judged].out_edge)]
+            assert p2.c_in == c and p2.c_extra == pytest.approx(p2.load - c, rel=1e-12)
+            assert p2.c_in != p1.c_in
+            print(f"{p2.supply} V slew {p2.slew:g} load {p2.load:g} {p2.edges[p2.judged].out_edge}: "
+                  f"pass 1 C_in,edge {p1.c_in:.6g}, C_edge {c:.6g}")
+    # each C_edge is of the order of the receiver's charge-averaged input capacitance
+    for (ai, vi, i, j, e), c in c_edges.items():
+        assert c == pytest.approx(sweep.input_capacitance(real.ch, vi)["A"], rel=0.2)
+
+
+def test_rows_keep_pass_1(real):
+    for r in real.rows:
+        assert set(f"pass1_{k}" for k in PB.PASS1) <= set(r)
+        assert r["pass1_passed"] is bool(r["pass1_worst"] <= r["limit"])
+        assert r["pass1_location"].startswith("A->Y at ")
+
+
+def _ramp_plot(p, c_lib, cap_scale, fr):
+    """v(out) a ramp through the judged edge, i(vrx1) = C dV/dt with C = c_lib library units."""
+    ep = p.edges[p.judged]
+    v0, v1 = (p.vlow, p.vhigh) if ep.out_edge == "rise" else (p.vhigh, p.vlow)
+    ta, tb = ep.t_start + 1e-11, ep.t_start + 2e-10
+    t = np.linspace(0.0, ep.t_start + 1e-9, 5001)
+    v = np.interp(t, [ta, tb], [v0, v1])
+    i = np.where((t > ta) & (t < tb), c_lib * cap_scale * (v1 - v0) / (tb - ta), 0.0)
+    names = ["time", "v(out)", "i(vrx1)"]
+    return Plot("ramp", "Transient Analysis", names, np.column_stack([t, v, i]))
+
+
+def test_edge_capacitance_of_a_known_charge(real):
+    fr = list(real.ws.fractions)
+    cs = real.ch.header.cap_scale_farad
+    pts = _plans(real)[0]
+    for p in pts[:2]:
+        assert PB.edge_capacitance(p, _ramp_plot(p, 0.0031, cs, fr), fr, cs) == pytest.approx(0.0031, rel=1e-3)
+        pl = _ramp_plot(p, -0.0031, cs, fr)
+        with pytest.raises(PB.PlaybackError, match="not positive"):
+            PB.edge_capacitance(p, pl, fr, cs)
+        pl.names = ["time", "v(out)", "i(other)"]
+        with pytest.raises(PB.PlaybackError, match="i\\(vrx1\\)"):
+            PB.edge_capacitance(p, pl, fr, cs)
 
 
 # ---------------------------------------------------------------- faults in the input
 
 def _patched_reader(tmp: Path):
-    """A copy of the side file reader with the patch of tests/cases/playback applied, loaded as a module
-    of the package (so that its relative imports resolve)."""
-    src = Path(SF.__file__)
-    (tmp / "copy").mkdir()
-    shutil.copyfile(src, tmp / "copy" / "sidefile.py")
-    patch = CASES / "reversed_supply_axis.patch"
-    assert patch.read_text().startswith("Deliberate test bug")
-    subprocess.run(["patch", "-p1", "-d", str(tmp / "copy"), "-i", str(patch)], check=True,
-                   stdout=subprocess.DEVNULL)
+    """A copy of the side file reader with tests/faults/supply_axis_reversed.patch applied by `git apply`
+    to a copy of the package's file, loaded as a module of the package (so that its relative imports
+    resolve)."""
+    target = tmp / "copy" / "src" / "usable_droop" / "writers" / "sidefile.py"
+    target.parent.mkdir(parents=True)
+    shutil.copyfile(Path(SF.__file__), target)
+    assert "deliberate test bug" in PATCH.read_text().lower()
+    r = subprocess.run(["git", "apply", str(PATCH)], cwd=tmp / "copy", capture_output=True, text=True)
+    assert r.returncode == 0, f"{PATCH} did not apply: {r.stderr}"
+    assert target.read_text() != Path(SF.__file__).read_text()
     name = "usable_droop.writers._sidefile_reversed_supply"
-    spec = importlib.util.spec_from_file_location(name, tmp / "copy" / "sidefile.py")
+    spec = importlib.util.spec_from_file_location(name, target)
     mod = importlib.util.module_from_spec(spec)
     sys.modules[name] = mod
     try:
@@ -201,28 +252,36 @@ def test_side_file_off_the_sweeps_grid_fails(real, tmp_path):
 
 def _copied_tasks(real, tmp: Path):
     shutil.copytree(real.work, tmp / "gate")
-    return PB.plan(real.ch, real.ws, tmp / "gate")
+    return PB.replan(real.ch, real.ws, tmp / "gate")
 
 
 def test_measure_on_a_copy_of_the_runs_gives_the_same_rows(real, tmp_path):
-    tasks = _copied_tasks(real, tmp_path)
-    assert PB.rows(PB.measure(tasks, real.ws.fractions), real.ch.supplies) == real.rows
+    t1, t2 = _copied_tasks(real, tmp_path)
+    assert PB.judge(t1, t2, real.ws.fractions, real.ch.supplies) == real.rows
 
 
-def test_missing_raw_file_fails(real, tmp_path):
-    tasks = _copied_tasks(real, tmp_path)
+@pytest.mark.parametrize("which", [0, 1])
+def test_missing_raw_file_fails(real, tmp_path, which):
+    tasks = _copied_tasks(real, tmp_path)[which]
     (Path(tasks[-1].folder) / PB.RAW).unlink()
     with pytest.raises(PB.PlaybackError, match="missing"):
         PB.measure(tasks, real.ws.fractions)
+    if which == 0:     # pass 2 is planned from pass 1's raw files
+        with pytest.raises(PB.PlaybackError, match="missing"):
+            PB.replan(real.ch, real.ws, tmp_path / "gate")
 
 
-def test_short_raw_file_fails(real, tmp_path):
-    tasks = _copied_tasks(real, tmp_path)
+@pytest.mark.parametrize("which", [0, 1])
+def test_short_raw_file_fails(real, tmp_path, which):
+    tasks = _copied_tasks(real, tmp_path)[which]
     raw = Path(tasks[0].folder) / PB.RAW
     data = raw.read_bytes()
     raw.write_bytes(data[: len(data) // 2])
     with pytest.raises(PB.PlaybackError, match="raw file"):
         PB.measure(tasks, real.ws.fractions)
+    if which == 0:
+        with pytest.raises(PB.PlaybackError, match="raw file"):
+            PB.replan(real.ch, real.ws, tmp_path / "gate")
 
 
 # ---------------------------------------------------------------- the worst value
@@ -260,7 +319,27 @@ def test_rows_just_past_the_limit(verdict, sign):
         rows = PB.rows(figs, [1.8])
         r = [x for x in rows if x["verdict"] == verdict][0]
         assert r["passed"] is ok and r["worst"] == pytest.approx(dev)
-        assert PB.passed(rows) is ok
+        assert r["gated"] is (verdict == "stored") and r["what"] == f"A->Y {verdict}"
+        # only the stored verdict decides the gate
+        assert PB.passed(rows) is (ok or verdict == "receiver")
+
+
+def test_a_receiver_verdict_miss_alone_does_not_fail_the_gate():
+    figs = [_fig("stored", 1.8, 0.0199), _fig("receiver", 1.8, 0.15)]
+    rows = PB.rows(figs, [1.8])
+    assert [(r["verdict"], r["gated"], r["passed"]) for r in rows] == [("stored", True, True),
+                                                                       ("receiver", False, False)]
+    assert PB.passed(rows)
+
+
+def test_a_stored_verdict_miss_fails_the_gate():
+    figs = [_fig("stored", 1.8, -0.0201), _fig("receiver", 1.8, 0.0)]
+    rows = PB.rows(figs, [1.8])
+    assert [(r["verdict"], r["gated"], r["passed"]) for r in rows] == [("stored", True, False),
+                                                                       ("receiver", False, True)]
+    assert not PB.passed(rows)
+    # receiver rows alone never make a passing gate
+    assert not PB.passed([r for r in rows if not r["gated"]])
 
 
 def test_rows_without_a_figure_for_a_supply_or_verdict_fail():
@@ -268,6 +347,8 @@ def test_rows_without_a_figure_for_a_supply_or_verdict_fail():
         PB.rows([_fig(v, 1.8, 0.0) for v in PB.VERDICTS], [1.8, 1.4])
     with pytest.raises(PB.PlaybackError, match="receiver"):
         PB.rows([_fig("stored", 1.8, 0.0)], [1.8])
+    with pytest.raises(PB.PlaybackError, match="no figure"):
+        PB.rows([], [1.8])
     assert not PB.passed([])
 
 
@@ -346,7 +427,7 @@ def test_one_supply_just_past_the_limit_fails_while_the_others_pass(real, verdic
                 plant = (verdict, fi, sign * dev) if n == len(pts) - 1 else None
                 figs += PB.measure_point(p, synthetic_plot(p, fr, plant), fr)
         rows = PB.rows(figs, real.ch.supplies)
-        assert not PB.passed(rows)
+        assert PB.passed(rows) is (verdict != "stored")      # the receiver verdict is reported, not gated
         for r in rows:
             if r["verdict"] != verdict:
                 assert r["passed"] and r["worst"] < 1e-9
@@ -357,13 +438,15 @@ def test_one_supply_just_past_the_limit_fails_while_the_others_pass(real, verdic
             assert np.sign(r["signed"]) == sign
             assert r["passed"] is (vi != bad)
             p = plans[vi][-1]
+            assert p.judged == 1
             assert r["at"] == dict(arc=p.arc, supply=p.supply, slew=p.slew, load=p.load,
                                    edge=p.edges[1].out_edge, fraction=fr[fi])
 
 
 def test_an_output_that_did_not_settle_fails(real):
     fr = list(real.ws.fractions)
-    p = _plans(real)[0][0]
+    p = _plans(real)[0][1]
+    assert p.judged == 1
     pl = synthetic_plot(p, fr)
     pl.data[-1, NAMES.index("v(rout2)")] = 0.5 * (p.vlow + p.vhigh)
     pl.data[-2, NAMES.index("v(rout2)")] = 0.5 * (p.vlow + p.vhigh)
@@ -407,3 +490,4 @@ def test_deck_is_rendered_from_the_templates(real):
     assert "${" not in text
     assert text.count("\ntran ") == len(pts)
     assert "VPLAY pout 0 PWL(" in text and "XR1 " in text and "XR2 " in text
+    assert "\nVRX1 out rin1 0\n" in text and "\nVRX2 pout rin2 0\n" in text and "i(vrx1)" in text

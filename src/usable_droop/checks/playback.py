@@ -5,17 +5,29 @@ The stored waveforms are the crossing times of a side file read back with its re
 (usable_droop.writers.sidefile.read_sidefile), so a fault in the file or in the reader reaches the gate.
 
 Transistor-level load. A receiver, one instance of the same cell from the same netlist, its switching
-input on the driven node and its own output loaded by a capacitor equal to the smallest load of the
-grid, plus a capacitor C_extra = load - C_in, so that the driven node's total load equals the stored
-table load. C_in is the receiver's input capacitance as the project measured it
-(usable_droop.sweep.input_capacitance at that supply).
+input on the driven node through a 0 V source (VRX1 in run 1, VRX2 in run 2) whose current is the
+receiver's input current, and its own output loaded by a capacitor equal to the smallest load of the
+grid, plus a capacitor C_extra,edge = load - C_edge, so that the driven node's total load equals the
+stored table load during the judged output edge. Each output edge of a point is judged in a transient
+of its own, with its own C_edge. Two passes:
+- pass 1: C_edge is the receiver's input capacitance as the sweep measured it, C_in,edge: the median
+  over the grid at that supply of |input charge| / swing of the sweep's input edge in the same
+  direction (the receiver's input rises when the driver's output rises), in library units
+  (edge_input_capacitance);
+- pass 2: C_edge of each point and judged edge is measured in pass 1's run 1 the way Liberty defines
+  rise_capacitance and fall_capacitance: the charge into the receiver's input (the integral of
+  i(VRX1)) between the times the driven node crosses the first and the last stored fraction, over
+  the voltage change between them (edge_capacitance); both runs are run again with it.
+The verdicts are judged on pass 2; each row keeps pass 1's figures (pass1_worst, pass1_signed,
+pass1_passed, pass1_at, pass1_location).
 
 Sample, fixed at each supply. Slews: the first, the middle (index n // 2) and the last of the sweep's
-slews. Loads: among the sweep's loads of at least 4 x C_in at that supply, the smallest and the middle
-one (index m // 2 of those m loads); when one load qualifies it alone is used, and when none does the
-gate cannot run and raises. Both input edges of each arc run in one transient, so both output edges
-(rise and fall) are judged. Every sample point is a grid point of the side file: its crossing times
-are read as they are stored, with no interpolation.
+slews. Loads: among the sweep's loads of at least 4 x C_in at that supply (C_in the charge-averaged
+usable_droop.sweep.input_capacitance), the smallest and the middle one (index m // 2 of those m loads);
+when one load qualifies it alone is used, and when none does the gate cannot run and raises. Each
+sample point is two transients, one per output edge (the judged edge); both input edges run in each,
+so that the PWL and the windows are the same in both. Every sample point is a grid point of the side
+file: its crossing times are read as they are stored, with no interpolation.
 
 Each transient holds two runs on the same ideal rails:
 - run 1 (direct): the cell, driven by the sweep's input ramp (usable_droop.sweep.Characterisation.deck),
@@ -28,21 +40,45 @@ Each transient holds two runs on the same ideal rails:
 Each half window (input rising, then falling) lasts twice the slowest extrapolated end of either output
 edge at that slew and load over every supply of the side file, at least the input ramp, plus 0.1 ns.
 Every output (the run-1 cell, both receivers) must lie within settle_frac (the project configuration's
-sweep settings) of its rail before and after each edge.
+sweep settings) of its rail before and after the judged edge.
 
 Verdicts, per supply, per point, per output edge, each |dV| / rail, the rail being the output's
 (its related power rail against VGND):
 - "stored": the run-1 output at each stored crossing time t_k against f_k x rail;
 - "receiver": the run-2 receiver output against the run-1 receiver output, at the times the run-1
   receiver output crosses the same fractions of its rail.
-The limit is the specification's playback_rail. The worst of each verdict at each supply is reported
-with where it was found (arc, supply, slew, load, output edge, fraction). All is measured from the
-raw files with usable_droop.raw and usable_droop.measurement.crossing. A check that cannot run (a
+The limit is the specification's playback_rail. The worst of each verdict for each arc at each supply
+is a row (what "A->Y stored" / "A->Y receiver", supply, worst, signed, limit, passed, gated, at,
+location), with where it was found (arc, supply, slew, load, output edge, fraction).
+
+The gate. The stored verdict is the specification's sentence ("must match the simulated output to
+within 2% of the rail at every stored crossing"): its rows carry gated=True and decide passed(). The
+receiver verdict is measured and reported in rows with gated=False and their own passed flag against
+the same limit; it does not decide passed(). The receiver amplifies the difference at its input
+(about 8x), so it is reported, not gated.
+
+Measured on lpflow_clkinvkapwr_1, tt, sweep.characterise(kit, 'tt', cell, kind, workdir, jobs=4)
+(default refined 13x13 grid, supplies 1.8, 1.7, 1.6, 1.5, 1.4 V), side file written with
+usable_droop.writers.sidefile and read back, then check_playback(jobs=4). Worst |dV| / rail at
+1.8, 1.7, 1.6, 1.5, 1.4 V, output fall edge in every case:
+  stored,   plain,     pass 1: 1.97, 3.27, 3.26, 3.31, 3.33%   pass 2: 2.17, 3.38, 3.22, 2.99, 2.94%
+  stored,   extracted, pass 1: 2.26, 2.27, 2.30, 2.34, 2.36%   pass 2: 2.52, 2.47, 2.41, 2.26, 2.21%
+  receiver, plain,     pass 1: 10.4, 14.9, 14.8, 14.7, 14.6%   pass 2: 12.1, 16.9, 16.5, 16.0, 15.0%
+  receiver, extracted, pass 1: 9.6, 9.6, 9.6, 9.7, 9.6%        pass 2: 11.5, 11.3, 11.1, 10.8, 9.8%
+The stored verdict fails at every supply of both kinds in pass 2 (plain passes at 1.8 V in pass 1
+only); pass 2 is lower than pass 1 at 1.5 and 1.4 V and higher at 1.8 and 1.7 V. Stored worst in pass 2
+at slew 0.122474 (1.5 at 1.5 and 1.4 V), load 0.00978149 (plain below 1.8 V) or 0.0160562.
+C_in,edge of the sweep differs between the edges by less than 0.04% (plain at 1.8 V: rise 0.00245238,
+fall 0.00245206), as the net charge of a settled half window is the same up and down. The measured
+C_edge (plain) is 0.00252 to 0.00257 at 1.8 V and 0.00212 to 0.00235 at 1.4 V; it is lowest on the
+fall edge at the smallest qualifying load and fast slews (1.4 V: fall 0.00212, rise 0.00234, against
+C_in,edge 0.00226). All is measured from the raw files with usable_droop.raw and usable_droop.measurement.crossing. A check that cannot run (a
 side file that does not match the sweep, a missing or short raw file, an output that did not settle,
 a missing crossing) raises PlaybackError or the error of the module that found it.
 """
 from __future__ import annotations
 
+import copy
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -56,6 +92,7 @@ from ..writers.sidefile import WaveformSet, read_sidefile
 RAW = "playback.raw"
 DECK = "playback"
 VERDICTS = ("stored", "receiver")
+GATED = ("stored",)      # the verdicts that decide passed()
 WHAT = {"stored": "run-1 output at the stored crossings",
         "receiver": "receiver output, playback (run 2) against direct (run 1)"}
 LOAD_FACTOR = 4.0       # sample loads are at least this many times the receiver's input capacitance
@@ -82,6 +119,7 @@ class EdgePlan:
 
 @dataclass
 class PointPlan:
+    judged: int             # index in edges of the one output edge this transient judges
     arc_index: int
     arc: str                # "A->Y"
     supply_index: int
@@ -90,8 +128,8 @@ class PointPlan:
     slew: float             # library time unit
     load_index: int
     load: float             # library capacitance unit
-    c_in: float             # library capacitance unit: the receiver's input
-    c_extra: float          # library capacitance unit
+    c_in: float             # library capacitance unit: the receiver's input during the judged edge
+    c_extra: float          # library capacitance unit: load - c_in
     tr: float               # s: 0-100% input ramp
     half: float             # s: each half window
     vlow: float
@@ -119,6 +157,21 @@ def sample_indices(ch, c_in: float) -> tuple[list[int], list[int]]:
                             f"receiver's input capacitance {c_in:.6g}: the playback gate cannot run")
     li = sorted({q[0], q[len(q) // 2]})
     return si, li
+
+
+def edge_input_capacitance(ch, vi: int, ai: int, out_edge: str) -> float:
+    """The receiver's input capacitance (library unit) during one output edge of arc `ai` at supply
+    index vi: the median over the grid at that supply of |charge| / swing of the sweep's input edge in
+    the same direction as the receiver's input (the driven node), that is the output edge."""
+    arc = ch.arcs[ai]
+    rails = dict(ch.pg_voltage)
+    rails[ch.rail] = float(ch.supplies[vi])
+    swing = rails[ch.kit_cell.related_power[arc.related_pin]]
+    q = np.abs(np.asarray(arc.charge[out_edge][vi], float))
+    if q.size == 0 or not np.all(np.isfinite(q)):
+        raise PlaybackError(f"{arc.related_pin}->{arc.pin} at {float(ch.supplies[vi])} V: the sweep's "
+                            f"{out_edge} input charge is missing or not finite")
+    return float(np.median(q) / swing / ch.header.cap_scale_farad)
 
 
 def _exact(axis: np.ndarray, value: float, what: str, where: str) -> int:
@@ -169,8 +222,11 @@ def edge_knots(t_in: float, times: np.ndarray, fractions, vlow: float, vhigh: fl
     return [(float(t_a), v_start)] + [(float(a), float(b)) for a, b in zip(t, v)] + [(float(t_b), v_end)]
 
 
-def plan_supply(ch, ws: WaveformSet, ai: int, vi: int) -> list[PointPlan]:
-    """The sample points of arc `ai` at supply index `vi`, with their stored crossings and knots."""
+def plan_supply(ch, ws: WaveformSet, ai: int, vi: int, c_edges: dict | None = None) -> list[PointPlan]:
+    """The sample points of arc `ai` at supply index `vi`, with their stored crossings and knots.
+    c_edges: None for pass 1 (the receiver's input capacitance of each edge from the sweep,
+    edge_input_capacitance); for pass 2, the C_edge measured in pass 1 (edge_capacitances), keyed
+    (arc index, supply index, slew index, load index, output edge)."""
     _check_set(ch, ws)
     arc = ch.arcs[ai]
     name = f"{arc.related_pin}->{arc.pin}"
@@ -198,6 +254,7 @@ def plan_supply(ch, ws: WaveformSet, ai: int, vi: int) -> list[PointPlan]:
         if e not in wa.edges:
             raise PlaybackError(f"{where}: no {e} edge")
     si, li = sample_indices(ch, c_in)
+    c_edge = {e: edge_input_capacitance(ch, vi, ai, e) for e in ("rise", "fall")}
     out = []
     for i in si:
         for j in li:
@@ -220,8 +277,23 @@ def plan_supply(ch, ws: WaveformSet, ai: int, vi: int) -> list[PointPlan]:
             e2 = EdgePlan(-1, second, rx[second], t0 + half, t0 + half + (1.0 - thr_f) * tr, stored[second], [])
             for ep in (e1, e2):
                 ep.knots = edge_knots(ep.t_in, ep.times, ch.fractions, vlow, vhigh, ep.out_edge)
-            out.append(PointPlan(ai, name, vi, supply, i, slew, j, load, c_in, load - c_in, tr, half,
-                                 vlow, vhigh, [e1, e2]))
+            for n, ep in enumerate((e1, e2)):
+                if c_edges is None:
+                    c_e = c_edge[ep.out_edge]
+                else:
+                    key = (ai, vi, i, j, ep.out_edge)
+                    if key not in c_edges:
+                        raise PlaybackError(f"{name} at {supply} V, slew {slew:g}, load {load:g}: no pass-1 "
+                                            f"C_edge of the {ep.out_edge} edge")
+                    c_e = float(c_edges[key])
+                    if not (np.isfinite(c_e) and c_e > 0):
+                        raise PlaybackError(f"{name} at {supply} V, slew {slew:g}, load {load:g}: pass-1 "
+                                            f"C_edge {c_e!r} of the {ep.out_edge} edge is not positive")
+                if not load - c_e > 0:
+                    raise PlaybackError(f"{name} at {supply} V, load {load:g}: the receiver's {ep.out_edge} "
+                                        f"input capacitance {c_e:.6g} leaves no added capacitor")
+                out.append(PointPlan(n, ai, name, vi, supply, i, slew, j, load, c_e, load - c_e, tr, half,
+                                     vlow, vhigh, copy.deepcopy([e1, e2])))
     return out
 
 
@@ -264,7 +336,7 @@ def render_deck(ch, ai: int, vi: int, points: list[PointPlan]) -> str:
         alters = "\n".join(decks.render("spice", "playback_alter.sp", name=f"pk{m}", value=fmt(kn[m][0])).rstrip()
                            for m in range(1, n))
         blocks.append(decks.render(
-            "spice", "playback_point.sp", index=k, slew=fmt(p.slew), load=fmt(p.load), c_in=fmt(p.c_in),
+            "spice", "playback_point.sp", index=k, edge=p.edges[p.judged].out_edge, slew=fmt(p.slew), load=fmt(p.load), c_in=fmt(p.c_in),
             c_extra=fmt(p.c_extra), tr=fmt(p.tr), th=fmt(p.half), cx=fmt(p.c_extra * deck.cap_scale),
             alters=alters, tstep=fmt(tmax), tstop=fmt(deck.t0 + 2 * p.half), tmax=fmt(tmax), raw=RAW).rstrip())
     p0 = points[0]
@@ -274,17 +346,17 @@ def render_deck(ch, ai: int, vi: int, points: list[PointPlan]) -> str:
         netlist=deck.netlist, temperature=fmt(deck.temperature), vin=fmt(deck.input_swing()), t0=fmt(deck.t0),
         tr0=fmt(p0.tr), th0=fmt(p0.half), cx0=fmt(p0.c_extra * deck.cap_scale),
         crl=fmt(float(np.min(ch.loads)) * deck.cap_scale), pwl_params=params, rails=deck.rails_text(),
-        dut_ports=hook.port_line(), rx1_ports=_port_line(hook.ports, hook.nodes, {"in": "out", "out": "rout1"}),
-        rx2_ports=_port_line(hook.ports, hook.nodes, {"in": "pout", "out": "rout2"}), pwl=pwl,
+        dut_ports=hook.port_line(), rx1_ports=_port_line(hook.ports, hook.nodes, {"in": "rin1", "out": "rout1"}),
+        rx2_ports=_port_line(hook.ports, hook.nodes, {"in": "rin2", "out": "rout2"}), pwl=pwl,
         subckt=deck.subckt, points="\n".join(blocks))
 
 
-def plan(ch, ws: WaveformSet, workdir: Path) -> list[SupplyTask]:
-    """One task (one ngspice process) per arc and supply."""
+def plan(ch, ws: WaveformSet, workdir: Path, c_edges: dict | None = None) -> list[SupplyTask]:
+    """One task (one ngspice process) per arc and supply; c_edges as in plan_supply."""
     tasks = []
     for ai, arc in enumerate(ch.arcs):
         for vi, v in enumerate(ch.supplies):
-            pts = plan_supply(ch, ws, ai, vi)
+            pts = plan_supply(ch, ws, ai, vi, c_edges)
             folder = Path(workdir) / f"{arc.related_pin}-{arc.pin}" / f"v{vi}"
             tasks.append(SupplyTask(ai, vi, float(v), str(folder), render_deck(ch, ai, vi, pts), pts))
     return tasks
@@ -352,7 +424,7 @@ def receiver_deviation(t, r1, r2, fractions, vlow: float, vhigh: float, directio
 
 
 def measure_point(p: PointPlan, plot, fractions) -> list[Figure]:
-    """Both verdicts at every fraction of both output edges of one point, from its plot."""
+    """Both verdicts at every fraction of the point's judged output edge, from its plot."""
     where = f"{p.arc} at {p.supply} V, slew {p.slew:g}, load {p.load:g}"
     t = plot.time
     vout, r1, r2 = (_signal(plot, s, where) for s in ("v(out)", "v(rout1)", "v(rout2)"))
@@ -360,7 +432,8 @@ def measure_point(p: PointPlan, plot, fractions) -> list[Figure]:
     if t.size < 10 or t[-1] < p.edges[1].t_start + p.half * 0.999:
         raise PlaybackError(f"{where}: the run is short ({t.size} points, ends at {t[-1] if t.size else 0:.4g} s)")
     out = []
-    for ep, t_end in ((p.edges[0], p.edges[1].t_start), (p.edges[1], p.edges[1].t_start + p.half)):
+    ends = (p.edges[1].t_start, p.edges[1].t_start + p.half)
+    for ep, t_end in ((p.edges[p.judged], ends[p.judged]),):
         lv = {+1: p.vhigh, -1: p.vlow}
         o_dir = +1 if ep.out_edge == "rise" else -1
         for name, v, d in (("run-1 output", vout, o_dir), ("run-1 receiver output", r1, ep.rx_dir),
@@ -378,22 +451,64 @@ def measure_point(p: PointPlan, plot, fractions) -> list[Figure]:
     return out
 
 
+def edge_capacitance(p: PointPlan, plot, fractions, cap_scale: float) -> float:
+    """C_edge (library capacitance unit) of the point's judged output edge, from run 1: the charge into
+    the receiver's input (the current of the 0 V source VRX1 in series with it) between the times the
+    driven node crosses the first and the last stored fraction of its rail, over the voltage change
+    between them."""
+    where = f"{p.arc} at {p.supply} V, slew {p.slew:g}, load {p.load:g}, {p.edges[p.judged].out_edge} edge"
+    ep = p.edges[p.judged]
+    t, v, i = plot.time, _signal(plot, "v(out)", where), _signal(plot, "i(vrx1)", where)
+    rail = p.vhigh - p.vlow
+    fr = np.asarray(fractions, float)
+    d = +1 if ep.out_edge == "rise" else -1
+    f_a, f_b = (fr.min(), fr.max()) if d > 0 else (fr.max(), fr.min())
+    try:
+        t_a = crossing(t, v, p.vlow + f_a * rail, d, ep.t_start)
+        t_b = crossing(t, v, p.vlow + f_b * rail, d, t_a)
+    except MeasureError as e:
+        raise PlaybackError(f"{where}: {e}") from None
+    inside = (t > t_a) & (t < t_b)
+    tt = np.concatenate([[t_a], t[inside], [t_b]])
+    ii = np.concatenate([[np.interp(t_a, t, i)], i[inside], [np.interp(t_b, t, i)]])
+    q = float(np.sum(0.5 * (ii[1:] + ii[:-1]) * np.diff(tt)))
+    c = q / ((f_b - f_a) * rail) / cap_scale
+    if not (np.isfinite(c) and c > 0):
+        raise PlaybackError(f"{where}: receiver input charge {q!r} C gives C_edge {c!r}, not positive")
+    return c
+
+
+def _plots(task: SupplyTask) -> list:
+    path = Path(task.folder) / RAW
+    if not path.is_file():
+        raise PlaybackError(f"playback raw file {path} is missing")
+    try:
+        plots = read_raw(path)
+    except RawError as e:
+        raise PlaybackError(f"playback raw file: {e}") from None
+    if len(plots) != len(task.points):
+        raise PlaybackError(f"{path}: {len(plots)} plots for {len(task.points)} points")
+    return plots
+
+
 def measure(tasks: list[SupplyTask], fractions) -> list[Figure]:
     """Every figure, read from each task's raw file."""
     figs = []
     for task in tasks:
-        path = Path(task.folder) / RAW
-        if not path.is_file():
-            raise PlaybackError(f"playback raw file {path} is missing")
-        try:
-            plots = read_raw(path)
-        except RawError as e:
-            raise PlaybackError(f"playback raw file: {e}") from None
-        if len(plots) != len(task.points):
-            raise PlaybackError(f"{path}: {len(plots)} plots for {len(task.points)} points")
-        for p, pl in zip(task.points, plots):
+        for p, pl in zip(task.points, _plots(task)):
             figs.extend(measure_point(p, pl, fractions))
     return figs
+
+
+def edge_capacitances(tasks: list[SupplyTask], fractions, cap_scale: float) -> dict:
+    """C_edge of every point and judged output edge (edge_capacitance), read from each task's raw file,
+    keyed (arc index, supply index, slew index, load index, output edge)."""
+    out = {}
+    for task in tasks:
+        for p, pl in zip(task.points, _plots(task)):
+            out[(p.arc_index, p.supply_index, p.slew_index, p.load_index, p.edges[p.judged].out_edge)] = \
+                edge_capacitance(p, pl, fractions, cap_scale)
+    return out
 
 
 # ---------------------------------------------------------------------------------------------------
@@ -410,33 +525,79 @@ def worst(deviations) -> int:
 
 
 def rows(figures: list[Figure], supplies) -> list[dict]:
-    """One row per supply and verdict: the worst |deviation|, its place, and whether it is within the
-    specification's playback_rail. A supply or verdict without a figure raises."""
+    """One row per arc, supply and verdict: the worst |deviation|, its place, and whether it is within
+    the specification's playback_rail. Rows of the 'stored' verdict are gated (they decide passed);
+    rows of the 'receiver' verdict are measured and reported with gated=False. An arc, supply or
+    verdict without a figure raises."""
     limit = config.limits()["playback_rail"]
+    arcs = list(dict.fromkeys(f.arc for f in figures))
+    if not arcs:
+        raise PlaybackError("no figure to judge")
     out = []
-    for v in supplies:
-        for verdict in VERDICTS:
-            sel = [f for f in figures if f.verdict == verdict and np.isclose(f.supply, float(v), rtol=0, atol=1e-12)]
-            if not sel:
-                raise PlaybackError(f"no {verdict} figure at supply {float(v)} V")
-            k = worst([f.deviation for f in sel])
-            w = sel[k]
-            out.append(dict(supply=float(v), verdict=verdict, what=WHAT[verdict], worst=abs(w.deviation),
-                            signed=w.deviation, limit=limit, at=w.where(), figures=len(sel),
-                            passed=bool(abs(w.deviation) <= limit)))
+    for arc in arcs:
+        for v in supplies:
+            for verdict in VERDICTS:
+                sel = [f for f in figures if f.arc == arc and f.verdict == verdict
+                       and np.isclose(f.supply, float(v), rtol=0, atol=1e-12)]
+                if not sel:
+                    raise PlaybackError(f"no {verdict} figure of {arc} at supply {float(v)} V")
+                k = worst([f.deviation for f in sel])
+                w = sel[k]
+                at = w.where()
+                out.append(dict(what=f"{arc} {verdict}", arc=arc, supply=float(v), verdict=verdict,
+                                description=WHAT[verdict], worst=abs(w.deviation), signed=w.deviation,
+                                limit=limit, gated=verdict in GATED, at=at,
+                                location=(f"{arc} at {float(v):g} V, slew {at['slew']:.6g}, load {at['load']:.6g}, "
+                                          f"output {at['edge']}, fraction {at['fraction']:g}"),
+                                figures=len(sel), passed=bool(abs(w.deviation) <= limit)))
     return out
 
 
 def passed(result_rows: list[dict]) -> bool:
-    """The gate: at least one row, and every row within its limit."""
-    return bool(result_rows) and all(bool(r["passed"]) for r in result_rows)
+    """The gate: at least one gated row (verdict 'stored'), and every gated row within its limit. Rows
+    with gated=False (verdict 'receiver') are reported and do not decide."""
+    gated = [r for r in result_rows if r["gated"]]
+    return bool(gated) and all(bool(r["passed"]) for r in gated)
+
+
+PASS1 = ("worst", "signed", "passed", "at", "location")   # pass-1 fields kept in each row, as pass1_<name>
+
+
+def judge(tasks1: list[SupplyTask], tasks2: list[SupplyTask], fractions, supplies) -> list[dict]:
+    """The rows of pass 2 (rows), each with pass 1's figures of the same arc, supply and verdict as
+    pass1_worst, pass1_signed, pass1_passed, pass1_at, pass1_location."""
+    r1 = rows(measure(tasks1, fractions), supplies)
+    r2 = rows(measure(tasks2, fractions), supplies)
+    if [r["what"] for r in r1] != [r["what"] for r in r2] or [r["supply"] for r in r1] != [r["supply"] for r in r2]:
+        raise PlaybackError("pass 1 and pass 2 rows do not match")
+    for a, b in zip(r2, r1):
+        a.update({f"pass1_{k}": b[k] for k in PASS1})
+    return r2
+
+
+def pass_dirs(workdir: Path) -> tuple[Path, Path]:
+    return Path(workdir) / "pass1", Path(workdir) / "pass2"
+
+
+def replan(ch, ws: WaveformSet, workdir: Path) -> tuple[list[SupplyTask], list[SupplyTask]]:
+    """The tasks of both passes of a gate already run in workdir: pass 2 planned with the C_edge read
+    from pass 1's raw files."""
+    d1, d2 = pass_dirs(workdir)
+    tasks1 = plan(ch, ws, d1)
+    return tasks1, plan(ch, ws, d2, edge_capacitances(tasks1, list(ws.fractions), ch.header.cap_scale_farad))
 
 
 def check_playback(ch, ws: WaveformSet, workdir: Path, jobs: int = 1) -> list[dict]:
-    """The gate's rows (see rows); the gate fails when any row fails (passed)."""
-    tasks = plan(ch, ws, workdir)
-    run(tasks, jobs)
-    return rows(measure(tasks, list(ws.fractions)), ch.supplies)
+    """The gate's rows (judge), judged on pass 2; the gate fails when any gated row fails (passed).
+    Pass 1: C_extra = load - the sweep's input capacitance of the edge; C_edge of each point and edge is
+    measured in its run 1. Pass 2: C_extra = load - C_edge, both runs again."""
+    d1, d2 = pass_dirs(workdir)
+    fr = list(ws.fractions)
+    tasks1 = plan(ch, ws, d1)
+    run(tasks1, jobs)
+    tasks2 = plan(ch, ws, d2, edge_capacitances(tasks1, fr, ch.header.cap_scale_farad))
+    run(tasks2, jobs)
+    return judge(tasks1, tasks2, fr, ch.supplies)
 
 
 def check_playback_file(ch, sidefile: Path, workdir: Path, jobs: int = 1) -> list[dict]:
@@ -446,7 +607,7 @@ def check_playback_file(ch, sidefile: Path, workdir: Path, jobs: int = 1) -> lis
 
 def describe(r: dict) -> str:
     a = r["at"]
-    return (f"{r['supply']:.4g} V {r['verdict']}: worst {100 * r['worst']:.3f}% of the rail "
+    return (f"{r['what']} at {r['supply']:.4g} V ({'gated' if r['gated'] else 'reported, not gated'}): worst {100 * r['worst']:.3f}% of the rail "
             f"(signed {100 * r['signed']:+.3f}%) at arc {a['arc']}, slew {a['slew']:.6g}, load {a['load']:.6g}, "
             f"output {a['edge']}, fraction {a['fraction']:g}; limit {100 * r['limit']:g}%; "
             f"{'pass' if r['passed'] else 'FAIL'} ({r['figures']} figures)")
