@@ -65,7 +65,7 @@ def run_job(cells: list[str], corner: str, kinds: list[str], out: Path, jobs: in
     if unknown or not checks:
         raise ValueError(f"unknown or no checks {sorted(unknown)}; known: {CHECKS}")
     window = slews is not None or loads is not None
-    out = Path(out)
+    out = Path(out).resolve()   # decks run in their own folders: every path in them is absolute
     for sub in ("", "waveforms", "liberty", "kit"):
         (out / sub).mkdir(parents=True, exist_ok=True)
     res = JobResult()
@@ -102,7 +102,7 @@ def run_job(cells: list[str], corner: str, kinds: list[str], out: Path, jobs: in
                 res.misses.append(dict(
                     item=f"{ch.cell} {a.related_pin}->{a.pin} arc, {ch.kind} netlist, {ch.corner}",
                     kind="miss",
-                    measured="kit median |error| " + ", ".join(f"{x.table} {100 * x.median:.1f}%" for x in bad)
+                    measured="kit median of the absolute error: " + ", ".join(f"{x.table} {100 * x.median:.1f}%" for x in bad)
                              + " (within: " + ", ".join(f"{x.table} {100 * x.median:.1f}%" for x in v if x.passed) + ")",
                     limit=f"{100 * limit:.0f}%",
                     reason="arc left out of the written library: a table misses the kit gate",
