@@ -57,7 +57,7 @@ def _copy_and_run(name: str, base: Path) -> dict:
 @pytest.fixture(scope="module")
 def runs(tmp_path_factory):
     base = tmp_path_factory.mktemp("faults")
-    width = max(1, min(len(PLAN), (os.cpu_count() or 2) // 2))
+    width = max(1, min(len(PLAN), len(os.sched_getaffinity(0)) // 2))
     with ThreadPoolExecutor(width) as ex:
         res = dict(zip(PLAN, ex.map(lambda n: _copy_and_run(n, base), PLAN)))
     return res

@@ -25,7 +25,7 @@ CELL = config.load()["default_job"]["cell"]
 def job(tmp_path_factory):
     out = tmp_path_factory.mktemp("job") / "build"
     r = subprocess.run([sys.executable, "-m", "usable_droop.cli", "run", "--out", str(out),
-                        "--jobs", str(os.cpu_count() or 2)], capture_output=True, text=True,
+                        "--jobs", str(len(os.sched_getaffinity(0)))], capture_output=True, text=True,
                        env=dict(os.environ, MPLBACKEND="Agg"))
     summary = out / "summary.json"
     assert summary.exists(), f"no summary; exit {r.returncode}\n{r.stdout[-3000:]}\n{r.stderr[-3000:]}"

@@ -18,7 +18,8 @@ def main(argv=None) -> int:
     r.add_argument("--corner", default=d["corner"], choices=sorted(config.load()["corners"]))
     r.add_argument("--kind", action="append", choices=["plain", "extracted"], help="netlist kind (default both)")
     r.add_argument("--out", default="build")
-    r.add_argument("--jobs", type=int, default=min(8, os.cpu_count() or 1))
+    r.add_argument("--jobs", type=int, default=min(8, len(os.sched_getaffinity(0))),
+                   help="worker processes (default: the cores this process may use, at most 8)")
     r.add_argument("--slews", help="a slice START:STOP of the refined slew axis (default: all of it)")
     r.add_argument("--loads", help="a slice START:STOP of the refined load axis (default: all of it)")
     r.add_argument("--supply-count", type=int, help="supply values from nominal down the configured span")

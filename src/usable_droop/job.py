@@ -130,7 +130,7 @@ def run_job(cells: list[str], corner: str, kinds: list[str], out: Path, jobs: in
             check_library(lib)
             res.gates.append(Gate("library reads", s, "lint, OpenSTA and Yosys clean", "no warning or error", True))
         if "unseen" in checks:
-            for m in unseen.check_tables(ch, written["arcs"], out / "unseen" / s, jobs):
+            for m in unseen.check_tables(ch, written["arcs"], out / "unseen" / s, jobs, written["inputs"]):
                 res.gates.append(_unseen_gate(s, m))
             for m in unseen.check_sidefile(ch, ws, out / "unseen" / f"{s}.sidefile", jobs):
                 res.gates.append(_unseen_gate(s, m))
@@ -171,8 +171,9 @@ def run_job(cells: list[str], corner: str, kinds: list[str], out: Path, jobs: in
                 tp = timed_path.check_timed_path(lib, kit, ch.corner, ch.cell, ch.netlist, ch.subckt, ch.ports,
                                                  float(ch.supplies[0]), out / "timed_path" / s)
                 res.stats[f"{s}.timed_path_sdc"] = tp["sdc"]
+                tp_arc = ", ".join(f"{a.related_pin}->{a.pin}" for a in written["arcs"])
                 for edge, r in tp["edges"].items():
-                    res.gates.append(Gate("timed path", f"{s} input {edge}",
+                    res.gates.append(Gate("timed path", f"{s} {tp_arc} chain, input {edge}",
                                           f"OpenSTA {r['sta_ns']:.5f} ns (output {r['sta_out_edge']}), ngspice "
                                           f"{r['spice_ns']:.5f} ns (output {r['spice_out_edge']}), "
                                           f"{100 * r['rel_error']:+.2f}%",
@@ -189,6 +190,10 @@ def run_job(cells: list[str], corner: str, kinds: list[str], out: Path, jobs: in
 
 def _unseen_gate(s: str, m) -> Gate:
     lim = config.limits()
+    if m.what.endswith("capacitance"):
+        return Gate("unseen points", f"{s} {m.what}",
+                    f"{100 * m.worst_rel:.2f}% from the reference runs' input charge",
+                    f"{100 * lim['unseen_rel']:.0f}%", m.passed)
     if "timing_sense" in m.what:
         return Gate("unseen points", f"{s} {m.what}",
                     f"output level against the sense's, worst {100 * m.worst_rel:.0f}% of the rail ({m.points} edges)",

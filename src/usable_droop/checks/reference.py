@@ -28,6 +28,7 @@ class RefHalf:
     in_edge: str          # 'rise' | 'fall'
     out_edge: str         # 'rise' | 'fall'
     times: np.ndarray     # library time unit, per fraction
+    charge: float = float("nan")   # C drawn from the input source over the half window (ngspice integ)
 
 
 def _half_guess(deck: decks.ArcDeck, slew: float, load: float) -> float:
@@ -58,7 +59,7 @@ def run_reference(deck: decks.ArcDeck, points: list[tuple[float, float]], fracti
         blocks.append(decks.render("spice", "refpoint.sp", index=k, slew=decks.fmt(s), load=decks.fmt(c),
                                    tr=decks.fmt(tr), th=decks.fmt(half), cl=decks.fmt(c * deck.cap_scale),
                                    tmax=decks.fmt(tmax), tstop=decks.fmt(deck.t0 + 2 * half), p=f"p{k}",
-                                   t_end1=decks.fmt(t1 - 1e-13), t_end2=decks.fmt(deck.t0 + 2 * half - 1e-13),
+                                   t_start1=decks.fmt(deck.t0), t_end1=decks.fmt(t1 - 1e-13), t_end2=decks.fmt(deck.t0 + 2 * half - 1e-13),
                                    measures="\n".join(meas), raw="ref.raw").rstrip())
         specs.append(half)
     s0, c0 = points[0]
@@ -85,7 +86,8 @@ def run_reference(deck: decks.ArcDeck, points: list[tuple[float, float]], fracti
             else:
                 raise ReferenceError(f"{folder}: point {k} half {hi}: output not settled ({end:.4g} V)")
             times = np.array([_need(vals, f"p{k}_h{hi}_f{fi}", folder) for fi in range(len(fractions))])
-            halves.append(RefHalf(in_edge, out_edge, times / deck.time_scale))
+            halves.append(RefHalf(in_edge, out_edge, times / deck.time_scale,
+                                  _need(vals, f"p{k}_q{hi + 1}", folder)))
         out.append(tuple(halves))
     return out
 

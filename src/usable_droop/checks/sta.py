@@ -14,6 +14,7 @@ from __future__ import annotations
 import os
 import re
 import shutil
+import signal
 import subprocess
 import tempfile
 import time
@@ -205,19 +206,30 @@ def compare(expected: dict[str, dict], seen: dict[str, dict]) -> list[str]:
     return diffs
 
 
+def run_script(script: Path, timeout_s: float = TIMEOUT_S) -> tuple[int, str]:
+    """`sta -no_init -no_splash -exit SCRIPT` in the script's own folder, in its own process group (stopped
+    whole on a time-out, which raises); (exit code, standard output and error). The one place OpenSTA is
+    started."""
+    exe = find_binary()
+    script = Path(script)
+    proc = subprocess.Popen([exe, "-no_init", "-no_splash", "-exit", script.name], cwd=script.parent,
+                            stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                            start_new_session=True)
+    try:
+        out, _ = proc.communicate(timeout=timeout_s)
+    except subprocess.TimeoutExpired as e:
+        os.killpg(proc.pid, signal.SIGKILL)
+        proc.communicate()
+        raise StaCheckError(f"OpenSTA did not finish {script} within {timeout_s} s (time-out)") from e
+    return proc.returncode, out.decode(errors="replace")
+
+
 def run(script: str, timeout_s: float = TIMEOUT_S) -> tuple[int, str]:
     """Run OpenSTA on `script` text in its own scratch folder; (exit code, standard output and error)."""
-    exe = find_binary()
     work = Path(tempfile.mkdtemp(prefix="ud-sta-", dir="/tmp"))
     try:
         (work / "script.tcl").write_text(script)
-        try:
-            proc = subprocess.run([exe, "-no_init", "-no_splash", "-exit", "script.tcl"], cwd=work,
-                                  stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                                  text=True, errors="replace", timeout=timeout_s)
-        except subprocess.TimeoutExpired as e:
-            raise StaCheckError(f"OpenSTA did not finish within {timeout_s} s (time-out)") from e
-        return proc.returncode, proc.stdout
+        return run_script(work / "script.tcl", timeout_s)
     finally:
         shutil.rmtree(work, ignore_errors=True)
 

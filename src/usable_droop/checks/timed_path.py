@@ -25,11 +25,8 @@ A check that cannot run raises TimedPathError.
 from __future__ import annotations
 
 import math
-import os
 import re
 import shutil
-import signal
-import subprocess
 from pathlib import Path
 
 from .. import config, decks, kit as kitmod, runs
@@ -107,33 +104,22 @@ def strict_lines(text: str) -> list[str]:
 
 
 def run_sta(script: Path, timeout_s: float = STA_TIMEOUT_S) -> str:
-    """`sta -no_init -no_splash -exit script` in the script's folder; its output, also written beside
-    the script as sta.log. Raises on a missing tool, a time-out, a non-zero exit or a Warning/Error
-    line."""
-    exe = shutil.which(STA)
-    if exe is None:
+    """OpenSTA on `script` in its folder (checks.sta.run_script); its output, also written beside the
+    script as sta.log. Raises on a missing tool, a time-out, a non-zero exit or a Warning/Error line."""
+    from . import sta
+    if shutil.which(STA) is None:
         raise TimedPathError(f"OpenSTA ('{STA}') is not found on PATH; the timed path cannot be timed")
     script = Path(script)
-    proc = subprocess.Popen([exe, "-no_init", "-no_splash", "-exit", script.name], cwd=script.parent,
-                            stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                            start_new_session=True)
     try:
-        out, _ = proc.communicate(timeout=timeout_s)
-        timed_out = False
-    except subprocess.TimeoutExpired:
-        os.killpg(proc.pid, signal.SIGKILL)
-        out, _ = proc.communicate()
-        timed_out = True
-    text = out.decode(errors="replace")
+        rc, text = sta.run_script(script, timeout_s)
+    except sta.StaCheckError as e:
+        raise TimedPathError(f"{e}; the timed path cannot be timed") from None
     log = script.parent / "sta.log"
     log.write_text(text)
     tail = "\n".join(text.splitlines()[-LOG_TAIL:])
-    if timed_out:
-        raise TimedPathError(f"OpenSTA did not finish {script} within {timeout_s} s and was stopped; "
-                             f"log {log} tail:\n{tail}")
     bad = strict_lines(text)
-    if proc.returncode != 0 or bad:
-        raise TimedPathError(f"OpenSTA failed on {script} (exit {proc.returncode}"
+    if rc != 0 or bad:
+        raise TimedPathError(f"OpenSTA failed on {script} (exit {rc}"
                              f"{'; ' + '; '.join(bad[:5]) if bad else ''}); log {log} tail:\n{tail}")
     return text
 

@@ -78,8 +78,21 @@ def reference_many(ch, arc_index: int, supply: float, points: list[tuple], workd
     return [r for chunk in res for r in chunk]
 
 
-def check_tables(ch, arcs_written: list, workdir: Path, jobs: int = 1) -> list[Miss]:
-    """Each written table of each arc against reference runs at the nominal (Liberty) supply."""
+def judge_ratio(what: str, written: float, reference: float) -> Miss:
+    """A single written value against its reference, bounded by the relative term of the unseen bound
+    (a capacitance has no absolute floor in time units)."""
+    if not (np.isfinite(written) and np.isfinite(reference)) or reference <= 0:
+        raise UnseenError(f"{what}: written {written!r}, reference {reference!r}")
+    rel = abs(written - reference) / reference
+    return Miss(what, rel / config.limits()["unseen_rel"], rel, abs(written - reference), (), 1)
+
+
+def check_tables(ch, arcs_written: list, workdir: Path, jobs: int = 1,
+                 written_caps: dict[str, float] | None = None) -> list[Miss]:
+    """Each written table of each arc against reference runs at the nominal (Liberty) supply, and the
+    written input capacitance of each arc's related pin against the charge those runs drew."""
+    if written_caps is None:
+        raise UnseenError("no written input capacitances given")
     h = ch.header
     s_un, l_un = unseen_axis(ch.slews), unseen_axis(ch.loads)
     pts = [(float(s), float(c)) for s in s_un for c in l_un]
@@ -105,6 +118,14 @@ def check_tables(ch, arcs_written: list, workdir: Path, jobs: int = 1) -> list[M
                   "negative_unate": {"rise": "fall", "fall": "rise"}}.get(arc.timing_sense)
         if expect is None:
             raise UnseenError(f"arc {arc.related_pin}->{arc.pin}: timing_sense {arc.timing_sense} not checked here")
+        # The input pin's written capacitance against the charge the reference runs drew from the input
+        # source (ngspice's integ), median over the unseen points, both edges averaged, over the swing.
+        if arc.related_pin not in written_caps:
+            raise UnseenError(f"the written library gives no capacitance for pin {arc.related_pin}")
+        swing = ch.deck(ai[0], float(ch.supplies[0])).input_swing()
+        q = np.median([0.5 * (abs(h0.charge) + abs(h1.charge)) for h0, h1 in refs])
+        c_ref = q / swing / h.cap_scale_farad
+        out.append(judge_ratio(f"{arc.related_pin} capacitance", written_caps[arc.related_pin], c_ref))
         level = {"rise": 1.0, "fall": 0.0}
         miss = [abs(level[expect[hf.in_edge]] - level[hf.out_edge]) for halves in refs for hf in halves]
         worst = float(max(miss))

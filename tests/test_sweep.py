@@ -1,0 +1,83 @@
+"""sweep: the tables and input capacitance made from stored crossing times and charges, on synthetic
+characterisations whose values all differ (no ngspice run here; tests/test_job.py runs the real sweep)."""
+from __future__ import annotations
+
+import numpy as np
+import pytest
+
+from usable_droop import kit as kitmod, sweep
+
+CELL = "sky130_fd_sc_hd__lpflow_clkinvkapwr_1"
+
+
+@pytest.fixture(scope="module")
+def kitbits():
+    k = kitmod.find_kit()
+    lib = kitmod.corner_pairs(k)["tt"]
+    return lib, kitmod.read_header(lib), kitmod.kit_cell(lib, CELL)
+
+
+def synthetic(kitbits, charge_rise, charge_fall, supplies=(1.8, 1.6)):
+    lib, h, kc = kitbits
+    fr = np.array([0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9])
+    S, I, J = len(supplies), 2, 3
+    rng = np.arange(S * I * J, dtype=float).reshape(S, I, J)
+    base = 0.01 + 0.001 * rng
+    rise = base[..., None] + 0.002 * fr[None, None, None, :]          # times rise with the fraction
+    fall = 2 * base[..., None] + 0.003 * (1 - fr)[None, None, None, :]  # times rise as the fraction falls
+    arc = sweep.ArcCrossings("A", "Y", "negative_unate", "combinational", {"rise": rise, "fall": fall},
+                             {"rise": np.asarray(charge_rise, float), "fall": np.asarray(charge_fall, float)})
+    pg = {p: h.voltage_map[p] for p in kc.pg_pins}
+    return sweep.Characterisation(CELL, "tt", "plain", lib, h, kc, np.array(supplies), np.array([0.01, 0.1]),
+                                  np.array([0.001, 0.01, 0.1]), fr, "KAPWR", pg, [arc])
+
+
+def test_tables_from_crossings(kitbits):
+    q = np.full((2, 2, 3), 1e-15)
+    ch = synthetic(kitbits, q, q)
+    for vi in (0, 1):
+        t = sweep.arc_tables(ch, ch.arcs[0], vi)
+        c = ch.arcs[0].crossings
+        # delay: the output at 50%; transition: 20% to 80% (rise), 80% to 20% (fall), derate 1
+        np.testing.assert_allclose(t["cell_rise"].values, c["rise"][vi, :, :, 4])
+        np.testing.assert_allclose(t["cell_fall"].values, c["fall"][vi, :, :, 4])
+        np.testing.assert_allclose(t["rise_transition"].values, c["rise"][vi, :, :, 7] - c["rise"][vi, :, :, 1])
+        np.testing.assert_allclose(t["fall_transition"].values, c["fall"][vi, :, :, 1] - c["fall"][vi, :, :, 7])
+    # the two supplies give different tables: the supply index is honoured
+    assert not np.allclose(sweep.arc_tables(ch, ch.arcs[0], 0)["cell_rise"].values,
+                           sweep.arc_tables(ch, ch.arcs[0], 1)["cell_rise"].values)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_input_capacitance_is_the_median_on_unequal_inputs(kitbits, order):
+    """Charges on the grid all differ; the median (not the least or the greatest) over the grid,
+    rise and fall averaged, divided by the input swing, in library units; both orders of the values."""
+    vals = np.array([1.0, 9.0, 2.0, 8.0, 3.0, 50.0])[::order] * 1e-15
+    qr = np.stack([vals.reshape(2, 3), 2 * vals.reshape(2, 3)])
+    qf = -qr  # the falling edge draws charge the other way
+    ch = synthetic(kitbits, qr, qf)
+    cap = sweep.input_capacitance(ch, 0)["A"]
+    swing = ch.supplies[0]
+    want = np.median(vals) / swing / ch.header.cap_scale_farad
+    assert cap == pytest.approx(want, rel=1e-12)
+    assert cap != pytest.approx(vals.max() / swing / ch.header.cap_scale_farad)
+    assert cap != pytest.approx(vals.min() / swing / ch.header.cap_scale_farad)
+    # at the second supply the charge doubled and the swing is the second supply
+    assert sweep.input_capacitance(ch, 1)["A"] == pytest.approx(2 * np.median(vals) / ch.supplies[1]
+                                                                / ch.header.cap_scale_farad, rel=1e-12)
+
+
+def test_supplies_run_from_nominal_down_the_span():
+    s = sweep.supplies(1.8, 5)
+    assert s[0] == 1.8 and np.all(np.diff(s) < 0) and s.size == 5
+    from usable_droop import config
+    assert s[0] - s[-1] == pytest.approx(config.sweep()["supply_span_v"])
+
+
+def test_grid_keeps_every_kit_point(kitbits):
+    lib, h, kc = kitbits
+    s_ax, l_ax = sweep.grid(kc.arcs[0], 1)
+    for kt in kc.arcs[0].tables.values():
+        assert all(np.isclose(s_ax, v).any() for v in kt.index_1)
+        assert all(np.isclose(l_ax, v).any() for v in kt.index_2)
+    assert s_ax.size == 2 * kc.arcs[0].tables["cell_rise"].index_1.size - 1

@@ -114,5 +114,30 @@ The tools are not Python packages: ngspice 45, OpenSTA, Yosys and Magic must be 
 
 ## Measured figures
 
-Figures are written here from the run that made them, with the command that made them; none is
-written yet.
+From one run of the default job on this project's 8-core machine, 2026-12-17:
+`usable-droop run --jobs 8` (lpflow_clkinvkapwr_1, tt, plain and extracted netlists). The report it
+writes, `build/report.md`, holds every figure below and more.
+
+- Sweep: 1690 transients (13 x 13 refined grid x 5 supplies x 2 netlist kinds, both edges in each
+  transient) in 73.5 s wall on 8 workers, 23 transients a second; the whole job with every check
+  191 s.
+- Kit gate, median |error| against the kit's tables on the kit's 7 x 7 points, plain: cell_rise 10.6%,
+  cell_fall 15.9%, rise_transition 10.4%, fall_transition 12.4% (limit 25%); extracted: cell_rise
+  13.1%, rise_transition 11.1% (limit 10%: missed, so the A->Y arc is left out of the extracted
+  library), cell_fall 9.8%, fall_transition 7.3%.
+- Unseen points (144 points, one inside every interval of both refined axes, against reference runs
+  at a 0.5 ps step measured by ngspice's own `meas`), plain tables: worst ratio to the 5%-or-2-ps bound
+  0.23 (cell_rise), 0.36 (cell_fall), 0.22 (rise_transition), 0.23 (fall_transition). Side file at
+  1.75 V (between the characterised 1.8 and 1.7 V), 24 points, every fraction: worst ratio 0.44.
+- Timed path (three cells, OpenSTA with the plain Liberty against ngspice): +1.06% (input rise),
+  +0.30% (input fall); limit 10%. Not run on the extracted library, which holds no arc.
+- Playback: see UNMET.md; the stored waveforms miss the 2% bound at small loads, and both side files
+  are withheld (moved to `build/withheld/`).
+- OpenSTA and Yosys read both libraries with no warning; the project's lint finds nothing.
+
+Choices that differ from issue 2's wording, with their reason:
+- Five supply values 0.1 V apart, not three 0.2 V apart: with three, the side file read at 1.7 V
+  missed the unseen-point bound by up to 2.7 times (linear in supply) and reached 1.00 of it
+  (quadratic in supply), at the largest slew and smallest load.
+- The side file is interpolated quadratically in supply (three nearest supplies), bilinearly in slew
+  and load as OpenSTA does.
