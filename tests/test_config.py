@@ -222,7 +222,7 @@ def test_corners_are_sections_of_the_model_library(spec_text):
 
 
 # The kit's OpenLane configuration names its Liberty files by role; this test's own reading pairs
-# each model corner with the role that the kit-and-tool facts note gives it.
+# each model corner with the role that "Facts about the kit and the tools on this machine" (section "The sky130 kit") gives it.
 ROLE = {"tt": "LIB_TYPICAL", "ff": "LIB_FASTEST", "ss": "LIB_SLOWEST"}
 
 
@@ -308,3 +308,17 @@ def test_no_kit_header_value_is_typed_into_the_configuration():
 # ---------------------------------------------------------------- timed path
 # Place for the comparison of the timed path's SDC with the values the project's report states;
 # no such comparison is written here yet.
+
+
+def test_fractions_hold_kit_thresholds():
+    """The stored fractions include the kit's delay and slew thresholds at every corner (read from each
+    kit Liberty header), so that the Liberty tables come from the same crossings as the side file."""
+    from usable_droop import config as cfg, kit as kitmod
+    fr = [round(f, 12) for f in cfg.sweep()["fractions"]]
+    assert fr == sorted(fr) and all(0 < f < 1 for f in fr)
+    k = kitmod.find_kit()
+    for corner, lib in kitmod.corner_pairs(k).items():
+        h = kitmod.read_header(lib)
+        for name in ("output_threshold_pct_rise", "output_threshold_pct_fall", "slew_lower_threshold_pct_rise",
+                     "slew_lower_threshold_pct_fall", "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall"):
+            assert round(getattr(h, name) / 100, 12) in fr, (corner, name)

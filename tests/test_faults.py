@@ -123,7 +123,7 @@ def test_pfet_length_doubled_caught_by_kit_gate(runs):
 
 
 def _playback_worst(r) -> float:
-    rows = [g for g in r["summary"]["reported"] if g["name"] == "playback" and ARC in g["item"]]
+    rows = [g for g in r["summary"]["gates"] + r["summary"]["reported"] if g["name"] == "playback" and ARC in g["item"]]
     assert rows, "no gated playback figure"
     return max(float(g["figure"].split("worst ")[1].split("%")[0]) for g in rows)
 

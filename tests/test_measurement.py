@@ -1,7 +1,7 @@
 """Measurement (usable_droop.measurement) on synthetic piecewise-linear waveforms with exact answers.
 
 Every breakpoint of the waveforms lies on a sample, so linear interpolation between samples is exact and
-the answers below are computed by hand from the breakpoints. Thresholds are the kit's (read from its
+the answers below follow from the breakpoints by the line equation, written out in each test. Thresholds are the kit's (read from its
 Liberty header); the fractions are the project's (config)."""
 from __future__ import annotations
 

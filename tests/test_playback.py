@@ -19,7 +19,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from usable_droop import config, sweep
+from usable_droop import config, decks, sweep
 from usable_droop import kit as K
 from usable_droop.checks import playback as PB
 from usable_droop.measurement import crossing
@@ -91,7 +91,7 @@ def test_playing_back_run_1s_own_crossings_passes(real, tmp_path):
     and the output under the transistor-level load."""
     fr = list(real.ws.fractions)
     done1, done2 = PB.replan(real.ch, real.ws, real.work)
-    tasks = PB.plan(real.ch, real.ws, tmp_path / "self", PB.edge_capacitances(done1, fr, real.ch.header.cap_scale_farad))
+    tasks = PB.plan(real.ch, real.ws, tmp_path / "self", PB.receiver_capacitances(done1, real.ch.header.cap_scale_farad))
     for task, done in zip(tasks, done2):
         plots = read_raw(Path(done.folder) / PB.RAW)
         for p, pl in zip(task.points, plots):
@@ -133,23 +133,63 @@ def test_sample_is_first_middle_last_slew_and_two_qualifying_loads(real):
         assert fall[0] != rise[0] and 0.5 * (fall[0] + rise[0]) == pytest.approx(c_in, rel=0.2)
 
 
-def test_pass_2_uses_the_c_edge_measured_in_pass_1(real):
-    fr = list(real.ws.fractions)
+def test_pass_2_uses_c1_and_c2_measured_in_pass_1(real):
+    h = real.ch.header
     t1, t2 = PB.replan(real.ch, real.ws, real.work)
-    c_edges = PB.edge_capacitances(t1, fr, real.ch.header.cap_scale_farad)
-    assert len(c_edges) == sum(len(t.points) for t in t1)
+    caps = PB.receiver_capacitances(t1, h.cap_scale_farad)
+    assert len(caps) == sum(len(t.points) for t in t1)
     for a, b in zip(t1, t2):
         assert [(p.slew_index, p.load_index, p.judged) for p in a.points] == \
                [(p.slew_index, p.load_index, p.judged) for p in b.points]
         for p1, p2 in zip(a.points, b.points):
-            c = c_edges[(p2.arc_index, p2.supply_index, p2.slew_index, p2.load_index, p2.edges[p2.judged].out_edge)]
-            assert p2.c_in == c and p2.c_extra == pytest.approx(p2.load - c, rel=1e-12)
-            assert p2.c_in != p1.c_in
-            print(f"{p2.supply} V slew {p2.slew:g} load {p2.load:g} {p2.edges[p2.judged].out_edge}: "
-                  f"pass 1 C_in,edge {p1.c_in:.6g}, C_edge {c:.6g}")
-    # each C_edge is of the order of the receiver's charge-averaged input capacitance
-    for (ai, vi, i, j, e), c in c_edges.items():
-        assert c == pytest.approx(sweep.input_capacitance(real.ch, vi)["A"], rel=0.2)
+            e = p2.edges[p2.judged].out_edge
+            c = caps[(p2.arc_index, p2.supply_index, p2.slew_index, p2.load_index, e)]
+            assert (p2.c_in, p2.c_in_after) == (c["C1"], c["C2"])
+            assert p2.c_extra == pytest.approx(p2.load - c["C1"], rel=1e-12)
+            assert p2.c_extra_after == pytest.approx(p2.load - c["C2"], rel=1e-12)
+            assert p1.c_in_after == p1.c_in and p2.c_in != p1.c_in
+            # the thresholds are the kit's, in the edge's order
+            if e == "rise":
+                assert p2.thresholds == (h.slew_lower_threshold_pct_rise / 100, h.input_threshold_pct_rise / 100,
+                                         h.slew_upper_threshold_pct_rise / 100)
+            else:
+                assert p2.thresholds == (h.slew_upper_threshold_pct_fall / 100, h.input_threshold_pct_fall / 100,
+                                         h.slew_lower_threshold_pct_fall / 100)
+            print(f"{p2.supply} V slew {p2.slew:g} load {p2.load:g} {e}: pass 1 C_in,edge {p1.c_in:.6g}, "
+                  f"C1 {c['C1']:.6g}, C2 {c['C2']:.6g}")
+    # each C1 and C2 is of the order of the receiver's charge-averaged input capacitance; on the fall
+    # of its input the receiver takes less charge before it switches than after (C1 < C2)
+    for (ai, vi, i, j, e), c in caps.items():
+        for name in PB.CCS:
+            assert c[name] == pytest.approx(sweep.input_capacitance(real.ch, vi)["A"], rel=0.5)
+        assert e == "rise" or c["C1"] < c["C2"]
+
+
+def _split_charge(p, plot):
+    """Charge into CX1 (i(vcx1)) over the voltage change, between the judged edge's start slew threshold
+    and its delay threshold, and between the delay threshold and its end slew threshold."""
+    ep = p.edges[p.judged]
+    t, v, i = plot.time, plot["v(out)"], plot["i(vcx1)"]
+    d = 1 if ep.out_edge == "rise" else -1
+    lv = [p.vlow + f * (p.vhigh - p.vlow) for f in p.thresholds]
+    ta = crossing(t, v, lv[0], d, ep.t_start)
+    tm = crossing(t, v, lv[1], d, ta)
+    tb = crossing(t, v, lv[2], d, tm)
+    return PB._charge(t, i, ta, tm) / (lv[1] - lv[0]), PB._charge(t, i, tm, tb) / (lv[2] - lv[1])
+
+
+@pytest.mark.parametrize("which", [0, 1])
+def test_the_added_capacitor_is_load_less_c1_then_load_less_c2(real, which):
+    """Measured in the real runs: the added capacitor on the driven node takes load - C1 (pass 2) or
+    load - C_in,edge (pass 1) until the delay threshold, and load - C2 (pass 2) or the same (pass 1)
+    after it, for every point (its values reach each transient of the deck)."""
+    cs = real.ch.header.cap_scale_farad
+    tasks = PB.replan(real.ch, real.ws, real.work)[which]
+    for task in tasks:
+        for p, pl in zip(task.points, read_raw(Path(task.folder) / PB.RAW)):
+            before, after = _split_charge(p, pl)
+            assert before / cs == pytest.approx(p.c_extra, rel=2e-3)
+            assert after / cs == pytest.approx(p.c_extra_after, rel=2e-3)
 
 
 def test_rows_keep_pass_1(real):
@@ -159,30 +199,71 @@ def test_rows_keep_pass_1(real):
         assert r["pass1_location"].startswith("A->Y at ")
 
 
-def _ramp_plot(p, c_lib, cap_scale, fr):
-    """v(out) a ramp through the judged edge, i(vrx1) = C dV/dt with C = c_lib library units."""
+def _ramp_plot(p, c1_lib, c2_lib, cap_scale):
+    """v(out) a ramp through the judged edge, i(vrx1) = C dV/dt with C = c1_lib library units until the
+    driven node reaches the delay threshold and c2_lib after it."""
     ep = p.edges[p.judged]
     v0, v1 = (p.vlow, p.vhigh) if ep.out_edge == "rise" else (p.vhigh, p.vlow)
     ta, tb = ep.t_start + 1e-11, ep.t_start + 2e-10
     t = np.linspace(0.0, ep.t_start + 1e-9, 5001)
     v = np.interp(t, [ta, tb], [v0, v1])
-    i = np.where((t > ta) & (t < tb), c_lib * cap_scale * (v1 - v0) / (tb - ta), 0.0)
+    tm = ta + (tb - ta) * abs(p.vlow + p.thresholds[1] * (p.vhigh - p.vlow) - v0) / abs(v1 - v0)
+    t = np.union1d(t, [tm, tm + 1e-17])     # the step of the current lies within 1e-17 s
+    v = np.interp(t, [ta, tb], [v0, v1])
+    slope = (v1 - v0) / (tb - ta) * cap_scale
+    i = np.where((t > ta) & (t < tb), np.where(t <= tm, c1_lib, c2_lib) * slope, 0.0)
     names = ["time", "v(out)", "i(vrx1)"]
     return Plot("ramp", "Transient Analysis", names, np.column_stack([t, v, i]))
 
 
-def test_edge_capacitance_of_a_known_charge(real):
-    fr = list(real.ws.fractions)
+def _pass2_plans(real, scale=(0.9, 1.1)):
+    """Pass-2 points of every supply, planned with C1, C2 = the pass-1 C_in,edge times `scale`."""
+    out = []
+    for vi, pts in enumerate(_plans(real)):
+        caps = {(p.arc_index, p.supply_index, p.slew_index, p.load_index, p.edges[p.judged].out_edge):
+                dict(C1=scale[0] * p.c_in, C2=scale[1] * p.c_in) for p in pts}
+        out.append(PB.plan_supply(real.ch, real.ws, 0, vi, caps))
+    return out
+
+
+def test_receiver_capacitances_of_a_known_charge(real):
     cs = real.ch.header.cap_scale_farad
-    pts = _plans(real)[0]
-    for p in pts[:2]:
-        assert PB.edge_capacitance(p, _ramp_plot(p, 0.0031, cs, fr), fr, cs) == pytest.approx(0.0031, rel=1e-3)
-        pl = _ramp_plot(p, -0.0031, cs, fr)
-        with pytest.raises(PB.PlaybackError, match="not positive"):
-            PB.edge_capacitance(p, pl, fr, cs)
+    pts = _pass2_plans(real)[0]
+    assert {p.edges[p.judged].out_edge for p in pts[:4]} == {"rise", "fall"}
+    for p in pts[:4]:
+        got = PB.receiver_capacitance(p, _ramp_plot(p, 0.0021, 0.0034, cs), cs)
+        assert got["C1"] == pytest.approx(0.0021, rel=2e-3) and got["C2"] == pytest.approx(0.0034, rel=2e-3)
+        for c1, c2, bad in ((-0.0021, 0.0034, "C1"), (0.0021, -0.0034, "C2")):
+            with pytest.raises(PB.PlaybackError, match=f"{bad} .*not positive"):
+                PB.receiver_capacitance(p, _ramp_plot(p, c1, c2, cs), cs)
+        pl = _ramp_plot(p, 0.0021, 0.0034, cs)
         pl.names = ["time", "v(out)", "i(other)"]
         with pytest.raises(PB.PlaybackError, match="i\\(vrx1\\)"):
-            PB.edge_capacitance(p, pl, fr, cs)
+            PB.receiver_capacitance(p, pl, cs)
+
+
+def test_receiver_thresholds_are_the_kits_in_the_edges_order(real):
+    h = real.ch.header
+    rise, fall = PB.receiver_thresholds(h, "rise"), PB.receiver_thresholds(h, "fall")
+    assert rise == (h.slew_lower_threshold_pct_rise / 100, h.input_threshold_pct_rise / 100,
+                    h.slew_upper_threshold_pct_rise / 100)
+    assert fall == (h.slew_upper_threshold_pct_fall / 100, h.input_threshold_pct_fall / 100,
+                    h.slew_lower_threshold_pct_fall / 100)
+    assert rise[0] < rise[1] < rise[2] and fall[0] > fall[1] > fall[2]
+    bad = SimpleNamespace(**{k: getattr(h, k) for k in dir(h) if "threshold_pct" in k})
+    bad.input_threshold_pct_rise = bad.slew_upper_threshold_pct_rise
+    with pytest.raises(PB.PlaybackError, match="rise edge"):
+        PB.receiver_thresholds(bad, "rise")
+    with pytest.raises(PB.PlaybackError, match="neither"):
+        PB.receiver_thresholds(h, "up")
+    # the added capacitor's value on each side of the delay threshold follows the edge's direction
+    for p in _pass2_plans(real)[0]:
+        above, below, vth = p.extra_by_level()
+        assert vth == pytest.approx(p.vlow + p.thresholds[1] * (p.vhigh - p.vlow))
+        if p.edges[p.judged].out_edge == "rise":
+            assert (above, below) == (p.c_extra_after, p.c_extra)
+        else:
+            assert (above, below) == (p.c_extra, p.c_extra_after)
 
 
 # ---------------------------------------------------------------- faults in the input
@@ -443,6 +524,26 @@ def test_one_supply_just_past_the_limit_fails_while_the_others_pass(real, verdic
                                    edge=p.edges[1].out_edge, fraction=fr[fi])
 
 
+def test_a_step_not_smaller_than_the_linear_part_fails(real):
+    p = _pass2_plans(real)[0][0]
+    p.c_extra_after = 0.4 * p.c_extra
+    with pytest.raises(PB.PlaybackError, match="not smaller than its linear part"):
+        p.extra_parts()
+    with pytest.raises(PB.PlaybackError, match="not smaller than its linear part"):
+        PB.render_deck(real.ch, 0, 0, [p])
+
+
+def test_pass_2_without_c1_or_c2_fails(real):
+    caps = {k: {"C1": 0.002} for k in [(0, 0, p.slew_index, p.load_index, p.edges[p.judged].out_edge)
+                                        for p in _plans(real)[0]]}
+    with pytest.raises(PB.PlaybackError, match="no pass-1 C2"):
+        PB.plan_supply(real.ch, real.ws, 0, 0, caps)
+    for k in caps:
+        caps[k] = {"C1": 0.002, "C2": -0.001}
+    with pytest.raises(PB.PlaybackError, match="C2 .*not positive"):
+        PB.plan_supply(real.ch, real.ws, 0, 0, caps)
+
+
 def test_an_output_that_did_not_settle_fails(real):
     fr = list(real.ws.fractions)
     p = _plans(real)[0][1]
@@ -491,3 +592,17 @@ def test_deck_is_rendered_from_the_templates(real):
     assert text.count("\ntran ") == len(pts)
     assert "VPLAY pout 0 PWL(" in text and "XR1 " in text and "XR2 " in text
     assert "\nVRX1 out rin1 0\n" in text and "\nVRX2 pout rin2 0\n" in text and "i(vrx1)" in text
+    assert "\nVCX1 out cx1 0\nCX1 cx1 vgnd {cx}\n" in text and "\nCX2 pout vgnd {cx}\n" in text
+    assert "\nBX1 cx1 vgnd I=ddt({csh}*max(v(cx1,vgnd)-{vth},0)+{csl}*min(v(cx1,vgnd)-{vth},0))\n" in text
+    assert "\nBX2 pout vgnd I=ddt({csh}*max(v(pout,vgnd)-{vth},0)+{csl}*min(v(pout,vgnd)-{vth},0))\n" in text
+    cs = real.ch.header.cap_scale_farad
+    for p2 in _pass2_plans(real)[0], pts:
+        text = PB.render_deck(real.ch, 0, 0, p2)
+        blocks = text.split("* playback point ")[1:]
+        assert len(blocks) == len(p2)
+        for p, b in zip(p2, blocks):
+            above, below, vth = p.extra_by_level()
+            cx, csh, csl = p.extra_parts()
+            assert (cx + csh, cx + csl) == pytest.approx((above, below), rel=1e-12) and min(csh, csl) == 0
+            for name, value in (("cx", cx * cs), ("csh", csh * cs), ("csl", csl * cs), ("vth", vth)):
+                assert f"\nalterparam {name}={decks.fmt(value)}\n" in b

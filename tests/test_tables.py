@@ -1,4 +1,4 @@
-"""NLDM tables (usable_droop.tables): bilinear interpolation and extrapolation against hand computations
+"""NLDM tables (usable_droop.tables): bilinear interpolation and extrapolation against computations written out in this file
 and against OpenSTA's own table lookup (report_dcalc); table validation; axis refinement and unseen axes.
 
 The table is 3x4 and made up here; every entry differs from every other and the values are not bilinear
@@ -34,7 +34,7 @@ def test_table_entries_all_differ():
     assert len(set(corners)) == 4
 
 
-# Hand computations: with d1 = (x1 - I1[i]) / (I1[i+1] - I1[i]) and d2 likewise on I2 in the interval
+# Computations written out: with d1 = (x1 - I1[i]) / (I1[i+1] - I1[i]) and d2 likewise on I2 in the interval
 # [i, i+1] x [j, j+1], value = (1-d1)(1-d2) V[i,j] + d1 (1-d2) V[i+1,j] + (1-d1) d2 V[i,j+1] + d1 d2 V[i+1,j+1].
 HAND = [
     # first interval of both axes: d1 = 0.01/0.04 = 0.25, d2 = 0.0015/0.003 = 0.5
@@ -65,7 +65,7 @@ HAND_EXTRA = [
 
 
 @pytest.mark.parametrize("point,expected", HAND, ids=[f"{p}" for p, _ in HAND])
-def test_interpolate_off_grid_matches_hand_computation(point, expected):
+def test_interpolate_off_grid_matches_written_out_computation(point, expected):
     assert interpolate(I1, I2, V, *point) == pytest.approx(expected, abs=1e-12)
     assert Table(I1, I2, V).at(*point) == pytest.approx(expected, abs=1e-12)
 

@@ -141,19 +141,19 @@ def run_job(cells: list[str], corner: str, kinds: list[str], out: Path, jobs: in
             gated = [r for r in rows if r.get("gated", True)]
             if not gated:
                 raise RuntimeError(f"{s}: the playback check returned no gated row")
+            figures = []
             for row in rows:
                 g = Gate("playback" if row.get("gated", True) else "playback (receiver output, reported, not gated)",
                          f"{s} {row['what']} at {row['supply']:.3f} V",
                          f"worst {100 * row['worst']:.2f}% of the rail ({row.get('location', '')})", lim,
                          bool(row["passed"]))
-                res.reported.append(g)
+                (figures if row.get("gated", True) else res.reported).append(g)
             if all(r["passed"] for r in gated):
-                res.gates.append(Gate("playback", f"{s} every supply", "every stored crossing within the bound",
-                                      lim, True))
+                res.gates.extend(figures)
             else:
                 # The waveform model missed: it is left out of what the job publishes (moved aside, not
                 # deleted, for inspection) and stands on the list of misses with its figure.
-                worst = max(gated, key=lambda r: r["worst"])
+                res.reported.extend(figures)
                 held = out / "withheld" / wpath.name
                 held.parent.mkdir(parents=True, exist_ok=True)
                 wpath.replace(held)
@@ -161,8 +161,8 @@ def run_job(cells: list[str], corner: str, kinds: list[str], out: Path, jobs: in
                 res.misses.append(dict(
                     item=f"waveform side file of {ch.cell}, {ch.kind} netlist, {ch.corner}", kind="miss",
                     measured="playback worst " + ", ".join(
-                        f"{100 * r['worst']:.2f}% at {r['supply']:.2f} V" for r in gated if not r["passed"])
-                             + f" (worst at {worst.get('location', '')})",
+                        f"{100 * r['worst']:.2f}% at {r['supply']:.2f} V ({r.get('location', '')})"
+                        for r in gated if not r["passed"]),
                     limit=lim, reason=f"side file left out of build/waveforms (kept in {held.parent.name}/): a "
                                       "stored crossing misses the playback gate"))
         if "timed_path" in checks:

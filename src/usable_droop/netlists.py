@@ -1,7 +1,7 @@
 """A kit cell's transistor netlist, of one of two kinds, written into a given folder.
 
 - plain: the cell's .subckt copied from the kit's SPICE netlist, with every subckt it instantiates;
-- extracted: from the kit's layout with Magic, capacitances only, as the kit and tool facts describe
+- extracted: from the kit's layout with Magic, capacitances only, as "Facts about the kit and the tools on this machine" describes
   ("Magic: a cell's netlist from its layout"), and checked against the plain netlist (same ports, same
   transistor count, at least one capacitor).
 

@@ -7,17 +7,26 @@ The stored waveforms are the crossing times of a side file read back with its re
 Transistor-level load. A receiver, one instance of the same cell from the same netlist, its switching
 input on the driven node through a 0 V source (VRX1 in run 1, VRX2 in run 2) whose current is the
 receiver's input current, and its own output loaded by a capacitor equal to the smallest load of the
-grid, plus a capacitor C_extra,edge = load - C_edge, so that the driven node's total load equals the
-stored table load during the judged output edge. Each output edge of a point is judged in a transient
-of its own, with its own C_edge. Two passes:
-- pass 1: C_edge is the receiver's input capacitance as the sweep measured it, C_in,edge: the median
-  over the grid at that supply of |input charge| / swing of the sweep's input edge in the same
-  direction (the receiver's input rises when the driver's output rises), in library units
-  (edge_input_capacitance);
-- pass 2: C_edge of each point and judged edge is measured in pass 1's run 1 the way Liberty defines
-  rise_capacitance and fall_capacitance: the charge into the receiver's input (the integral of
-  i(VRX1)) between the times the driven node crosses the first and the last stored fraction, over
-  the voltage change between them (edge_capacitance); both runs are run again with it.
+grid, plus an added capacitor C_extra (in run 1 through the 0 V source VCX1, whose current is
+written), so that the driven node's total load equals the stored table load during the judged output
+edge. Each output edge of a point is judged in a transient of its own. Two passes:
+- pass 1: C_extra = load - C_in,edge through the whole edge, C_in,edge the receiver's input
+  capacitance as the sweep measured it: the median over the grid at that supply of |input charge| /
+  swing of the sweep's input edge in the same direction (the receiver's input rises when the driver's
+  output rises), in library units (edge_input_capacitance);
+- pass 2: the receiver as Liberty's CCS receiver model describes it (receiver_capacitance1_rise/fall,
+  receiver_capacitance2_rise/fall). In pass 1's run 1 of each point and judged edge, C1 is the charge
+  into the receiver's input (the integral of i(VRX1)) while the driven node goes from the slew
+  threshold at the start of the edge (the kit's slew_lower for a rise, slew_upper for a fall) to the
+  delay threshold (input_threshold), over that voltage change; C2 likewise from the delay threshold to
+  the slew threshold at the end of the edge (receiver_capacitance; thresholds read from the kit's
+  header, receiver_thresholds). Both runs are run again with C_extra = load - C1 while the driven node
+  has not reached the delay threshold and load - C2 from it on: a linear capacitor cx plus a source
+  whose current is the time derivative of a charge that adds csh above the threshold voltage or csl
+  below it (one of them 0), so the capacitance steps at the threshold and the charge does not
+  (PointPlan.extra_parts; it raises unless the step is smaller than cx). In one run, as a CCS timer
+  uses C1 and C2 in one waveform, every stored crossing and every receiver crossing is judged on that
+  run.
 The verdicts are judged on pass 2; each row keeps pass 1's figures (pass1_worst, pass1_signed,
 pass1_passed, pass1_at, pass1_location).
 
@@ -57,22 +66,27 @@ receiver verdict is measured and reported in rows with gated=False and their own
 the same limit; it does not decide passed(). The receiver amplifies the difference at its input
 (about 8x), so it is reported, not gated.
 
-Measured on lpflow_clkinvkapwr_1, tt, sweep.characterise(kit, 'tt', cell, kind, workdir, jobs=4)
+Measured on lpflow_clkinvkapwr_1, tt, sweep.characterise(kit, 'tt', cell, kind, workdir, jobs=3)
 (default refined 13x13 grid, supplies 1.8, 1.7, 1.6, 1.5, 1.4 V), side file written with
-usable_droop.writers.sidefile and read back, then check_playback(jobs=4). Worst |dV| / rail at
-1.8, 1.7, 1.6, 1.5, 1.4 V, output fall edge in every case:
-  stored,   plain,     pass 1: 1.97, 3.27, 3.26, 3.31, 3.33%   pass 2: 2.17, 3.38, 3.22, 2.99, 2.94%
-  stored,   extracted, pass 1: 2.26, 2.27, 2.30, 2.34, 2.36%   pass 2: 2.52, 2.47, 2.41, 2.26, 2.21%
-  receiver, plain,     pass 1: 10.4, 14.9, 14.8, 14.7, 14.6%   pass 2: 12.1, 16.9, 16.5, 16.0, 15.0%
-  receiver, extracted, pass 1: 9.6, 9.6, 9.6, 9.7, 9.6%        pass 2: 11.5, 11.3, 11.1, 10.8, 9.8%
-The stored verdict fails at every supply of both kinds in pass 2 (plain passes at 1.8 V in pass 1
-only); pass 2 is lower than pass 1 at 1.5 and 1.4 V and higher at 1.8 and 1.7 V. Stored worst in pass 2
-at slew 0.122474 (1.5 at 1.5 and 1.4 V), load 0.00978149 (plain below 1.8 V) or 0.0160562.
-C_in,edge of the sweep differs between the edges by less than 0.04% (plain at 1.8 V: rise 0.00245238,
-fall 0.00245206), as the net charge of a settled half window is the same up and down. The measured
-C_edge (plain) is 0.00252 to 0.00257 at 1.8 V and 0.00212 to 0.00235 at 1.4 V; it is lowest on the
-fall edge at the smallest qualifying load and fast slews (1.4 V: fall 0.00212, rise 0.00234, against
-C_in,edge 0.00226). All is measured from the raw files with usable_droop.raw and usable_droop.measurement.crossing. A check that cannot run (a
+usable_droop.job.waveform_set and usable_droop.writers.sidefile.write_sidefile and read back with
+read_sidefile, then check_playback(jobs=3). Worst |dV| / rail at 1.8, 1.7, 1.6, 1.5, 1.4 V, output
+fall edge in every case:
+  stored,   plain,     pass 1: 1.97, 3.27, 3.26, 3.31, 3.33%   pass 2: 0.76, 1.03, 1.09, 1.08, 1.15%
+  stored,   extracted, pass 1: 2.26, 2.27, 2.30, 2.34, 2.36%   pass 2: 0.76, 0.82, 0.89, 0.94, 0.99%
+  receiver, plain,     pass 1: 10.4, 14.9, 14.8, 14.7, 14.6%   pass 2: 4.20, 6.00, 6.59, 5.54, 3.46%
+  receiver, extracted, pass 1: 9.63, 9.56, 9.59, 9.65, 9.58%   pass 2: 3.90, 4.32, 4.10, 2.95, 2.12%
+The stored verdict passes at every supply of both kinds in pass 2. Stored worst in pass 2: fraction 0.1
+(signed +) at 1.6, 1.5 and 1.4 V, fraction 0.3 or 0.4 (signed -) at 1.8 and 1.7 V; load 0.00978149
+(plain, below 1.8 V) or 0.0160562. C1 and C2 (plain): fall C1 0.00187 to 0.00191 and C2 0.00321 to
+0.00343 at 1.8 V, C1 0.00161 to 0.00164 and C2 0.00223 to 0.00287 at 1.4 V; rise C1 0.00257 to
+0.00283 and C2 0.00254 to 0.00285 at 1.8 V, C1 0.00209 to 0.00221 and C2 0.00242 to 0.00262 at 1.4 V;
+C_in,edge 0.00245 at 1.8 V. The same C1 and C2 in two runs of constant C_extra (load - C1, load - C2),
+each stored crossing before the delay threshold judged on the first and the rest on the second, gave
+stored 4.41, 6.97, 6.76, 5.74, 4.33% (plain) and 5.33, 5.27, 4.79, 3.77, 2.80% (extracted), worst on
+the second run at fraction 0.4 or 0.5: in that run the load before the threshold is short by C2 - C1,
+so the node reaches the threshold early. C_in,edge of the sweep differs between the edges by less than
+0.04% (plain at 1.8 V: rise 0.00245238, fall 0.00245206), as the net charge of a settled half window
+is the same up and down. All is measured from the raw files with usable_droop.raw and usable_droop.measurement.crossing. A check that cannot run (a
 side file that does not match the sweep, a missing or short raw file, an output that did not settle,
 a missing crossing) raises PlaybackError or the error of the module that found it.
 """
@@ -97,6 +111,7 @@ WHAT = {"stored": "run-1 output at the stored crossings",
         "receiver": "receiver output, playback (run 2) against direct (run 1)"}
 LOAD_FACTOR = 4.0       # sample loads are at least this many times the receiver's input capacitance
 MARGIN_S = 1e-10        # added to each half window past twice the slowest extrapolated end
+CCS = ("C1", "C2")      # the receiver capacitances of an edge: before and from the delay threshold
 
 
 class PlaybackError(RuntimeError):
@@ -128,13 +143,42 @@ class PointPlan:
     slew: float             # library time unit
     load_index: int
     load: float             # library capacitance unit
-    c_in: float             # library capacitance unit: the receiver's input during the judged edge
+    c_in: float             # library capacitance unit: the receiver's input during the judged edge,
+                            # until the driven node reaches the delay threshold (pass 2: C1)
     c_extra: float          # library capacitance unit: load - c_in
     tr: float               # s: 0-100% input ramp
     half: float             # s: each half window
     vlow: float
     vhigh: float            # the output's rail (receiver output on the same rail)
     edges: list[EdgePlan] = field(default_factory=list)
+    c_in_after: float = float("nan")     # the receiver's input from the delay threshold on (pass 2: C2;
+                                         # pass 1: c_in)
+    c_extra_after: float = float("nan")  # load - c_in_after
+    thresholds: tuple[float, float, float] = (0.0, 0.0, 0.0)
+    # fractions of the driven node's rail, in the judged edge's order: the slew threshold at the start
+    # of the edge, the delay threshold, the slew threshold at the end (receiver_thresholds)
+
+    def extra_by_level(self) -> tuple[float, float, float]:
+        """(C_extra above, C_extra below, the delay threshold in V) of the judged edge: C_extra is
+        c_extra on the side of the delay threshold the edge starts from and c_extra_after on the other
+        (a rise starts below it, a fall above)."""
+        rise = self.edges[self.judged].out_edge == "rise"
+        above, below = (self.c_extra_after, self.c_extra) if rise else (self.c_extra, self.c_extra_after)
+        return above, below, self.vlow + self.thresholds[1] * (self.vhigh - self.vlow)
+
+    def extra_parts(self) -> tuple[float, float, float]:
+        """The added capacitor as the deck builds it (library unit): (cx, csh, csl), a linear part cx
+        and the part added above (csh) or below (csl) the delay threshold; one of csh, csl is 0. Raises
+        when the switched part is not smaller than the linear part (the deck's charge source, a time
+        derivative, is not used beyond it)."""
+        above, below, _ = self.extra_by_level()
+        cx = min(above, below)
+        csh, csl = above - cx, below - cx
+        if not max(csh, csl) < cx:
+            raise PlaybackError(f"{self.arc} at {self.supply} V, slew {self.slew:g}, load {self.load:g}: the "
+                                f"added capacitor's step at the delay threshold {max(csh, csl):.6g} is not "
+                                f"smaller than its linear part {cx:.6g}")
+        return cx, csh, csl
 
 
 @dataclass
@@ -172,6 +216,24 @@ def edge_input_capacitance(ch, vi: int, ai: int, out_edge: str) -> float:
         raise PlaybackError(f"{arc.related_pin}->{arc.pin} at {float(ch.supplies[vi])} V: the sweep's "
                             f"{out_edge} input charge is missing or not finite")
     return float(np.median(q) / swing / ch.header.cap_scale_farad)
+
+
+def receiver_thresholds(h, out_edge: str) -> tuple[float, float, float]:
+    """The kit's thresholds of a receiver input edge in the direction of `out_edge` (the driven node's
+    edge), as fractions of its rail in the order the edge reaches them: for a rise slew_lower, delay
+    (input_threshold), slew_upper; for a fall slew_upper, delay, slew_lower. Read from the header."""
+    if out_edge == "rise":
+        t = (h.slew_lower_threshold_pct_rise, h.input_threshold_pct_rise, h.slew_upper_threshold_pct_rise)
+    elif out_edge == "fall":
+        t = (h.slew_upper_threshold_pct_fall, h.input_threshold_pct_fall, h.slew_lower_threshold_pct_fall)
+    else:
+        raise PlaybackError(f"edge {out_edge!r} is neither rise nor fall")
+    a, d, b = (float(x) / 100.0 for x in t)
+    order_ok = a < d < b if out_edge == "rise" else a > d > b
+    if not (order_ok and 0.0 < min(a, b) and max(a, b) < 1.0):
+        raise PlaybackError(f"kit thresholds of a {out_edge} edge ({a:g}, {d:g}, {b:g} of the rail) are not "
+                            f"in the edge's order inside the rail")
+    return a, d, b
 
 
 def _exact(axis: np.ndarray, value: float, what: str, where: str) -> int:
@@ -225,8 +287,10 @@ def edge_knots(t_in: float, times: np.ndarray, fractions, vlow: float, vhigh: fl
 def plan_supply(ch, ws: WaveformSet, ai: int, vi: int, c_edges: dict | None = None) -> list[PointPlan]:
     """The sample points of arc `ai` at supply index `vi`, with their stored crossings and knots.
     c_edges: None for pass 1 (the receiver's input capacitance of each edge from the sweep,
-    edge_input_capacitance); for pass 2, the C_edge measured in pass 1 (edge_capacitances), keyed
-    (arc index, supply index, slew index, load index, output edge)."""
+    edge_input_capacitance, through the whole edge); for pass 2, the receiver capacitances measured in
+    pass 1 (receiver_capacitances), keyed (arc index, supply index, slew index, load index, output
+    edge), each a dict {'C1': ..., 'C2': ...}: C1 until the driven node reaches the delay threshold,
+    C2 from it on. One point per sample point and output edge in both passes."""
     _check_set(ch, ws)
     arc = ch.arcs[ai]
     name = f"{arc.related_pin}->{arc.pin}"
@@ -279,21 +343,29 @@ def plan_supply(ch, ws: WaveformSet, ai: int, vi: int, c_edges: dict | None = No
                 ep.knots = edge_knots(ep.t_in, ep.times, ch.fractions, vlow, vhigh, ep.out_edge)
             for n, ep in enumerate((e1, e2)):
                 if c_edges is None:
-                    c_e = c_edge[ep.out_edge]
+                    caps = [("C_in", c_edge[ep.out_edge])] * 2
                 else:
                     key = (ai, vi, i, j, ep.out_edge)
                     if key not in c_edges:
                         raise PlaybackError(f"{name} at {supply} V, slew {slew:g}, load {load:g}: no pass-1 "
-                                            f"C_edge of the {ep.out_edge} edge")
-                    c_e = float(c_edges[key])
+                                            f"receiver capacitances of the {ep.out_edge} edge")
+                    caps = []
+                    for run_name in CCS:
+                        if run_name not in c_edges[key]:
+                            raise PlaybackError(f"{name} at {supply} V, slew {slew:g}, load {load:g}: no "
+                                                f"pass-1 {run_name} of the {ep.out_edge} edge")
+                        caps.append((run_name, float(c_edges[key][run_name])))
+                for cap_name, c_e in caps:
                     if not (np.isfinite(c_e) and c_e > 0):
-                        raise PlaybackError(f"{name} at {supply} V, slew {slew:g}, load {load:g}: pass-1 "
-                                            f"C_edge {c_e!r} of the {ep.out_edge} edge is not positive")
-                if not load - c_e > 0:
-                    raise PlaybackError(f"{name} at {supply} V, load {load:g}: the receiver's {ep.out_edge} "
-                                        f"input capacitance {c_e:.6g} leaves no added capacitor")
-                out.append(PointPlan(n, ai, name, vi, supply, i, slew, j, load, c_e, load - c_e, tr, half,
-                                     vlow, vhigh, copy.deepcopy([e1, e2])))
+                        raise PlaybackError(f"{name} at {supply} V, slew {slew:g}, load {load:g}: receiver "
+                                            f"{cap_name} {c_e!r} of the {ep.out_edge} edge is not positive")
+                    if not load - c_e > 0:
+                        raise PlaybackError(f"{name} at {supply} V, load {load:g}: the receiver's {ep.out_edge} "
+                                            f"{cap_name} {c_e:.6g} leaves no added capacitor")
+                (_, c_b), (_, c_a) = caps
+                out.append(PointPlan(n, ai, name, vi, supply, i, slew, j, load, c_b, load - c_b, tr, half,
+                                     vlow, vhigh, copy.deepcopy([e1, e2]), c_a, load - c_a,
+                                     receiver_thresholds(h, ep.out_edge)))
     return out
 
 
@@ -335,16 +407,23 @@ def render_deck(ch, ai: int, vi: int, points: list[PointPlan]) -> str:
     for k, (p, kn) in enumerate(zip(points, pwls)):
         alters = "\n".join(decks.render("spice", "playback_alter.sp", name=f"pk{m}", value=fmt(kn[m][0])).rstrip()
                            for m in range(1, n))
+        _, _, vth = p.extra_by_level()
+        cx, csh, csl = p.extra_parts()
         blocks.append(decks.render(
-            "spice", "playback_point.sp", index=k, edge=p.edges[p.judged].out_edge, slew=fmt(p.slew), load=fmt(p.load), c_in=fmt(p.c_in),
-            c_extra=fmt(p.c_extra), tr=fmt(p.tr), th=fmt(p.half), cx=fmt(p.c_extra * deck.cap_scale),
-            alters=alters, tstep=fmt(tmax), tstop=fmt(deck.t0 + 2 * p.half), tmax=fmt(tmax), raw=RAW).rstrip())
+            "spice", "playback_point.sp", index=k, edge=p.edges[p.judged].out_edge, slew=fmt(p.slew),
+            load=fmt(p.load), c_in=fmt(p.c_in), c_in_after=fmt(p.c_in_after), c_extra=fmt(p.c_extra),
+            c_extra_after=fmt(p.c_extra_after), tr=fmt(p.tr), th=fmt(p.half), cx=fmt(cx * deck.cap_scale),
+            csh=fmt(csh * deck.cap_scale), csl=fmt(csl * deck.cap_scale), vth=fmt(vth), alters=alters, tstep=fmt(tmax),
+            tstop=fmt(deck.t0 + 2 * p.half), tmax=fmt(tmax), raw=RAW).rstrip())
     p0 = points[0]
+    vth0 = p0.extra_by_level()[2]
+    cx0, csh0, csl0 = p0.extra_parts()
     return decks.render(
         "spice", "playback.sp", cell=deck.cell, kind=deck.kind, related_pin=deck.related_pin, pin=deck.pin,
         corner=deck.corner, rail=hook.swept.upper(), supply=fmt(supply), model_lib=deck.model_lib,
         netlist=deck.netlist, temperature=fmt(deck.temperature), vin=fmt(deck.input_swing()), t0=fmt(deck.t0),
-        tr0=fmt(p0.tr), th0=fmt(p0.half), cx0=fmt(p0.c_extra * deck.cap_scale),
+        tr0=fmt(p0.tr), th0=fmt(p0.half), cx0=fmt(cx0 * deck.cap_scale),
+        csh0=fmt(csh0 * deck.cap_scale), csl0=fmt(csl0 * deck.cap_scale), vth0=fmt(vth0),
         crl=fmt(float(np.min(ch.loads)) * deck.cap_scale), pwl_params=params, rails=deck.rails_text(),
         dut_ports=hook.port_line(), rx1_ports=_port_line(hook.ports, hook.nodes, {"in": "rin1", "out": "rout1"}),
         rx2_ports=_port_line(hook.ports, hook.nodes, {"in": "rin2", "out": "rout2"}), pwl=pwl,
@@ -431,51 +510,61 @@ def measure_point(p: PointPlan, plot, fractions) -> list[Figure]:
     rail = p.vhigh - p.vlow
     if t.size < 10 or t[-1] < p.edges[1].t_start + p.half * 0.999:
         raise PlaybackError(f"{where}: the run is short ({t.size} points, ends at {t[-1] if t.size else 0:.4g} s)")
-    out = []
     ends = (p.edges[1].t_start, p.edges[1].t_start + p.half)
-    for ep, t_end in ((p.edges[p.judged], ends[p.judged]),):
-        lv = {+1: p.vhigh, -1: p.vlow}
-        o_dir = +1 if ep.out_edge == "rise" else -1
-        for name, v, d in (("run-1 output", vout, o_dir), ("run-1 receiver output", r1, ep.rx_dir),
-                           ("run-2 receiver output", r2, ep.rx_dir)):
-            _settled(t, v, ep.t_start, lv[-d], rail, name, where + f", before the {ep.out_edge} edge")
-            _settled(t, v, t_end, lv[d], rail, name, where + f", after the {ep.out_edge} edge")
-        dev1 = stored_deviation(t, vout, ep.t_in, ep.times, fractions, p.vlow, p.vhigh)
-        try:
-            dev2 = receiver_deviation(t, r1, r2, fractions, p.vlow, p.vhigh, ep.rx_dir, ep.t_start)
-        except MeasureError as e:
-            raise PlaybackError(f"{where}, {ep.out_edge} edge: {e}") from None
-        for f, a, b in zip(fractions, dev1, dev2):
-            out.append(Figure("stored", p.arc, p.supply, p.slew, p.load, ep.out_edge, float(f), float(a)))
-            out.append(Figure("receiver", p.arc, p.supply, p.slew, p.load, ep.out_edge, float(f), float(b)))
+    ep, t_end = p.edges[p.judged], ends[p.judged]
+    lv = {+1: p.vhigh, -1: p.vlow}
+    o_dir = +1 if ep.out_edge == "rise" else -1
+    for name, v, d in (("run-1 output", vout, o_dir), ("run-1 receiver output", r1, ep.rx_dir),
+                       ("run-2 receiver output", r2, ep.rx_dir)):
+        _settled(t, v, ep.t_start, lv[-d], rail, name, where + f", before the {ep.out_edge} edge")
+        _settled(t, v, t_end, lv[d], rail, name, where + f", after the {ep.out_edge} edge")
+    dev1 = stored_deviation(t, vout, ep.t_in, ep.times, fractions, p.vlow, p.vhigh)
+    try:
+        dev2 = receiver_deviation(t, r1, r2, fractions, p.vlow, p.vhigh, ep.rx_dir, ep.t_start)
+    except MeasureError as e:
+        raise PlaybackError(f"{where}, {ep.out_edge} edge: {e}") from None
+    out = []
+    for f, a, b in zip(fractions, dev1, dev2):
+        out.append(Figure("stored", p.arc, p.supply, p.slew, p.load, ep.out_edge, float(f), float(a)))
+        out.append(Figure("receiver", p.arc, p.supply, p.slew, p.load, ep.out_edge, float(f), float(b)))
     return out
 
 
-def edge_capacitance(p: PointPlan, plot, fractions, cap_scale: float) -> float:
-    """C_edge (library capacitance unit) of the point's judged output edge, from run 1: the charge into
-    the receiver's input (the current of the 0 V source VRX1 in series with it) between the times the
-    driven node crosses the first and the last stored fraction of its rail, over the voltage change
-    between them."""
-    where = f"{p.arc} at {p.supply} V, slew {p.slew:g}, load {p.load:g}, {p.edges[p.judged].out_edge} edge"
-    ep = p.edges[p.judged]
-    t, v, i = plot.time, _signal(plot, "v(out)", where), _signal(plot, "i(vrx1)", where)
-    rail = p.vhigh - p.vlow
-    fr = np.asarray(fractions, float)
-    d = +1 if ep.out_edge == "rise" else -1
-    f_a, f_b = (fr.min(), fr.max()) if d > 0 else (fr.max(), fr.min())
-    try:
-        t_a = crossing(t, v, p.vlow + f_a * rail, d, ep.t_start)
-        t_b = crossing(t, v, p.vlow + f_b * rail, d, t_a)
-    except MeasureError as e:
-        raise PlaybackError(f"{where}: {e}") from None
+def _charge(t, i, t_a: float, t_b: float) -> float:
+    """The integral of i from t_a to t_b (trapezoids, the ends interpolated)."""
     inside = (t > t_a) & (t < t_b)
     tt = np.concatenate([[t_a], t[inside], [t_b]])
     ii = np.concatenate([[np.interp(t_a, t, i)], i[inside], [np.interp(t_b, t, i)]])
-    q = float(np.sum(0.5 * (ii[1:] + ii[:-1]) * np.diff(tt)))
-    c = q / ((f_b - f_a) * rail) / cap_scale
-    if not (np.isfinite(c) and c > 0):
-        raise PlaybackError(f"{where}: receiver input charge {q!r} C gives C_edge {c!r}, not positive")
-    return c
+    return float(np.sum(0.5 * (ii[1:] + ii[:-1]) * np.diff(tt)))
+
+
+def receiver_capacitance(p: PointPlan, plot, cap_scale: float) -> dict:
+    """{'C1': ..., 'C2': ...} (library capacitance unit) of the point's judged output edge, from its run
+    1, as Liberty's CCS receiver model defines receiver_capacitance1 and receiver_capacitance2 of an
+    input edge: the charge into the receiver's input (the current of the 0 V source VRX1 in series with
+    it) while the driven node goes from the slew threshold at the start of the edge to the delay
+    threshold (C1), and from the delay threshold to the slew threshold at the end (C2), each over the
+    voltage change between the two thresholds (p.thresholds, from the kit's header)."""
+    ep = p.edges[p.judged]
+    where = f"{p.arc} at {p.supply} V, slew {p.slew:g}, load {p.load:g}, {ep.out_edge} edge"
+    t, v, i = plot.time, _signal(plot, "v(out)", where), _signal(plot, "i(vrx1)", where)
+    rail = p.vhigh - p.vlow
+    d = +1 if ep.out_edge == "rise" else -1
+    levels = [p.vlow + f * rail for f in p.thresholds]
+    try:
+        ta = crossing(t, v, levels[0], d, ep.t_start)
+        tm = crossing(t, v, levels[1], d, ta)
+        tb = crossing(t, v, levels[2], d, tm)
+    except MeasureError as e:
+        raise PlaybackError(f"{where}: {e}") from None
+    out = {}
+    for name, (t0, t1, v0, v1) in zip(CCS, ((ta, tm, levels[0], levels[1]), (tm, tb, levels[1], levels[2]))):
+        q = _charge(t, i, t0, t1)
+        c = q / (v1 - v0) / cap_scale
+        if not (np.isfinite(c) and c > 0):
+            raise PlaybackError(f"{where}: receiver input charge {q!r} C gives {name} {c!r}, not positive")
+        out[name] = c
+    return out
 
 
 def _plots(task: SupplyTask) -> list:
@@ -491,6 +580,10 @@ def _plots(task: SupplyTask) -> list:
     return plots
 
 
+def _key(p: PointPlan) -> tuple:
+    return (p.arc_index, p.supply_index, p.slew_index, p.load_index, p.edges[p.judged].out_edge)
+
+
 def measure(tasks: list[SupplyTask], fractions) -> list[Figure]:
     """Every figure, read from each task's raw file."""
     figs = []
@@ -500,14 +593,13 @@ def measure(tasks: list[SupplyTask], fractions) -> list[Figure]:
     return figs
 
 
-def edge_capacitances(tasks: list[SupplyTask], fractions, cap_scale: float) -> dict:
-    """C_edge of every point and judged output edge (edge_capacitance), read from each task's raw file,
-    keyed (arc index, supply index, slew index, load index, output edge)."""
+def receiver_capacitances(tasks: list[SupplyTask], cap_scale: float) -> dict:
+    """C1 and C2 of every point and judged output edge (receiver_capacitance), read from each task's
+    raw file, keyed (arc index, supply index, slew index, load index, output edge)."""
     out = {}
     for task in tasks:
         for p, pl in zip(task.points, _plots(task)):
-            out[(p.arc_index, p.supply_index, p.slew_index, p.load_index, p.edges[p.judged].out_edge)] = \
-                edge_capacitance(p, pl, fractions, cap_scale)
+            out[_key(p)] = receiver_capacitance(p, pl, cap_scale)
     return out
 
 
@@ -580,22 +672,23 @@ def pass_dirs(workdir: Path) -> tuple[Path, Path]:
 
 
 def replan(ch, ws: WaveformSet, workdir: Path) -> tuple[list[SupplyTask], list[SupplyTask]]:
-    """The tasks of both passes of a gate already run in workdir: pass 2 planned with the C_edge read
+    """The tasks of both passes of a gate already run in workdir: pass 2 planned with the C1 and C2 read
     from pass 1's raw files."""
     d1, d2 = pass_dirs(workdir)
     tasks1 = plan(ch, ws, d1)
-    return tasks1, plan(ch, ws, d2, edge_capacitances(tasks1, list(ws.fractions), ch.header.cap_scale_farad))
+    return tasks1, plan(ch, ws, d2, receiver_capacitances(tasks1, ch.header.cap_scale_farad))
 
 
 def check_playback(ch, ws: WaveformSet, workdir: Path, jobs: int = 1) -> list[dict]:
     """The gate's rows (judge), judged on pass 2; the gate fails when any gated row fails (passed).
-    Pass 1: C_extra = load - the sweep's input capacitance of the edge; C_edge of each point and edge is
-    measured in its run 1. Pass 2: C_extra = load - C_edge, both runs again."""
+    Pass 1: C_extra = load - the sweep's input capacitance of the edge; C1 and C2 of each point and edge
+    are measured in its run 1. Pass 2: C_extra = load - C1 until the driven node reaches the delay
+    threshold, load - C2 from it on, both runs again."""
     d1, d2 = pass_dirs(workdir)
     fr = list(ws.fractions)
     tasks1 = plan(ch, ws, d1)
     run(tasks1, jobs)
-    tasks2 = plan(ch, ws, d2, edge_capacitances(tasks1, fr, ch.header.cap_scale_farad))
+    tasks2 = plan(ch, ws, d2, receiver_capacitances(tasks1, ch.header.cap_scale_farad))
     run(tasks2, jobs)
     return judge(tasks1, tasks2, fr, ch.supplies)
 

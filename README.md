@@ -114,28 +114,40 @@ The tools are not Python packages: ngspice 45, OpenSTA, Yosys and Magic must be 
 
 ## Measured figures
 
-From one run of the default job on this project's 8-core machine, 2026-12-17:
-`usable-droop run --jobs 8` (lpflow_clkinvkapwr_1, tt, plain and extracted netlists). The report it
+From one run of the default job on this project's machine, 2026-12-17, on 6 of its cores:
+`usable-droop run --jobs 6` (lpflow_clkinvkapwr_1, tt, plain and extracted netlists). The report it
 writes, `build/report.md`, holds every figure below and more.
 
 - Sweep: 1690 transients (13 x 13 refined grid x 5 supplies x 2 netlist kinds, both edges in each
-  transient) in 73.5 s wall on 8 workers, 23 transients a second; the whole job with every check
-  191 s.
+  transient) in 77.3 s wall on 6 workers, 21.9 transients a second; the whole job with every check
+  200 s.
 - Kit gate, median |error| against the kit's tables on the kit's 7 x 7 points, plain: cell_rise 10.6%,
   cell_fall 15.9%, rise_transition 10.4%, fall_transition 12.4% (limit 25%); extracted: cell_rise
   13.1%, rise_transition 11.1% (limit 10%: missed, so the A->Y arc is left out of the extracted
-  library), cell_fall 9.8%, fall_transition 7.3%.
+  library, see UNMET.md), cell_fall 9.8%, fall_transition 7.3%.
 - Unseen points (144 points, one inside every interval of both refined axes, against reference runs
   at a 0.5 ps step measured by ngspice's own `meas`), plain tables: worst ratio to the 5%-or-2-ps bound
-  0.23 (cell_rise), 0.36 (cell_fall), 0.22 (rise_transition), 0.23 (fall_transition). Side file at
-  1.75 V (between the characterised 1.8 and 1.7 V), 24 points, every fraction: worst ratio 0.44.
+  0.23 (cell_rise), 0.36 (cell_fall), 0.22 (rise_transition), 0.23 (fall_transition); the written
+  input capacitance is 0.01% from the reference runs' input charge; the written timing_sense matches
+  every reference edge. Side file at 1.75 V (between the characterised 1.8 and 1.7 V), 24 points, every
+  fraction: worst ratio 0.44 (plain), 0.41 (extracted).
 - Timed path (three cells, OpenSTA with the plain Liberty against ngspice): +1.06% (input rise),
   +0.30% (input fall); limit 10%. Not run on the extracted library, which holds no arc.
-- Playback: see UNMET.md; the stored waveforms miss the 2% bound at small loads, and both side files
-  are withheld (moved to `build/withheld/`).
+- Playback (stored crossings against the cell driving a receiver of the same cell and a capacitor,
+  the receiver modelled by its input capacitance before and after the delay threshold as the CCS
+  receiver model does, `checks/playback.py`): worst 0.76 to 1.15% of the rail (plain), 0.76 to 0.99%
+  (extracted) over the five supplies; limit 2%. The receiver's own output, driven by the stored
+  waveform against driven by the cell, is reported and not gated: 2.1 to 6.6% of the rail (UNMET.md).
 - OpenSTA and Yosys read both libraries with no warning; the project's lint finds nothing.
 
-Choices that differ from issue 2's wording, with their reason:
+The stored fractions of the rail are 0.1 to 0.9 in steps of 0.1 (`project.toml`). They hold the kit's
+thresholds (delay 50%, slew 20% and 80%, read from its Liberty; `test_fractions_hold_kit_thresholds`
+checks it at each corner), so that the Liberty tables are made from the same crossings as the side
+file. Steps of 0.1 give the shape of the edge for playback as a PWL source; 0 and 100% are left out
+because the output approaches its rail slowly and overshoots it first ("Facts about the kit and the tools on this machine", section "ngspice 45"),
+so those crossings are not well defined.
+
+Choices that differ from the wording of the issue "The spine: lpflow_clkinvkapwr_1 at tt, from the kit's netlist and layout through ngspice to a signed-off Liberty and waveform file", with their reason:
 - Five supply values 0.1 V apart, not three 0.2 V apart: with three, the side file read at 1.7 V
   missed the unseen-point bound by up to 2.7 times (linear in supply) and reached 1.00 of it
   (quadratic in supply), at the largest slew and smallest load.
