@@ -267,6 +267,18 @@ class KitCell:
     arcs: list[KitArc]
 
 
+def timing_tables(timing_group) -> dict[str, Table]:
+    """The NLDM tables (cell_rise, cell_fall, rise_transition, fall_transition) that a Liberty timing
+    group holds, as parsed by liberty-parser; the kit's files and the project's are read alike."""
+    tables = {}
+    for name in TABLE_NAMES:
+        gs = timing_group.get_groups(name)
+        if gs:
+            g = gs[0]
+            tables[name] = Table(g.get_array("index_1")[0], g.get_array("index_2")[0], g.get_array("values"))
+    return tables
+
+
 def kit_cell(path: Path, cell: str) -> KitCell:
     g = read_cell(path, cell)
     pg = {_str(p.args[0]): _str(p["pg_type"]) for p in g.get_groups("pg_pin")}
@@ -283,12 +295,7 @@ def kit_cell(path: Path, cell: str) -> KitCell:
         if p["function"] is not None:
             func[name] = _str(p["function"])
         for t in p.get_groups("timing"):
-            tables = {}
-            for tn in TABLE_NAMES:
-                gs = t.get_groups(tn)
-                if gs:
-                    tg = gs[0]
-                    tables[tn] = Table(tg.get_array("index_1")[0], tg.get_array("index_2")[0], tg.get_array("values"))
+            tables = timing_tables(t)
             arcs.append(KitArc(_str(t["related_pin"]), name, _str(t["timing_sense"]),
                                _str(t["timing_type"]) if t["timing_type"] is not None else "combinational", tables))
     return KitCell(cell, func, inputs, dirs, pg, rp, rg, arcs)

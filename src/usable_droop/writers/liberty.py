@@ -16,7 +16,7 @@ from pathlib import Path
 import numpy as np
 from liberty.parser import parse_liberty
 
-from ..kit import TABLE_NAMES, LibertyHeader
+from ..kit import TABLE_NAMES, LibertyHeader, timing_tables
 from ..tables import ArcModel, CellModel, Table
 
 INDENT = "    "
@@ -253,12 +253,7 @@ def _parse(path) -> object:
 def _arcs(pin_group, pin_name: str) -> list[ArcModel]:
     arcs = []
     for t in pin_group.get_groups("timing"):
-        tables = {}
-        for kind in TABLE_NAMES:
-            gs = t.get_groups(kind)
-            if gs:
-                g = gs[0]
-                tables[kind] = Table(g.get_array("index_1")[0], g.get_array("index_2")[0], g.get_array("values"))
+        tables = timing_tables(t)
         arcs.append(ArcModel(related_pin=_s(t["related_pin"]), pin=pin_name,
                              timing_sense=_s(t["timing_sense"]),
                              timing_type=_s(t["timing_type"]) if t["timing_type"] is not None else "combinational",
