@@ -86,7 +86,7 @@ file) -> checks -> study. `job.py` runs them in that order for the default job; 
 | `tables.py` | NLDM tables and their bilinear interpolation as OpenSTA does it | present |
 | `writers/liberty.py` | NLDM Liberty per cell, corner and netlist kind | present |
 | `writers/sidefile.py` | the waveform side file and its reader | present |
-| `checks/lint.py`, `checks/sta.py`, `checks/yosys.py` | the project's own Liberty lint; OpenSTA and Yosys reading every library written | present |
+| `checks/lint.py`, `checks/sta.py`, `checks/yosys.py` | the project's own Liberty lint (what OpenSTA accepts silently: a missing semicolon, an unknown attribute, a related_power_pin naming no pg_pin); OpenSTA reading every library written, strictly; Yosys mapping a small design onto each library with no warning. Yosys maps by matching each cell's function (`extract`), not with `abc -liberty`: ABC refuses a library of fewer than three function classes ("Library with only 1 cell classes cannot be used"), which every one-cell library is | present |
 | `checks/kit_compare.py` | the kit gate: median error of each table against the kit's, with a histogram | present |
 | `checks/reference.py`, `checks/unseen.py` | independent reference runs; the unseen-point gate | present |
 | `checks/playback.py` | stored waveforms played back as PWL sources into a transistor-level load (a receiver of the same cell and a capacitor) against the simulated output | present |
