@@ -139,6 +139,9 @@ writes, `build/report.md`, holds every figure below and more.
   (extracted) over the five supplies; limit 2%. The receiver's own output, driven by the stored
   waveform against driven by the cell, is reported and not gated: 2.1 to 6.6% of the rail (UNMET.md).
 - OpenSTA and Yosys read both libraries with no warning; the project's lint finds nothing.
+- CI: `bash .ci/run` on a clean clone with an empty HOME and CI=true, pinned to 2 cores
+  (`taskset -c 0,1`), 2026-12-17: 629 tests passed in 934 s, the whole run 945 s. The default job
+  (tests/test_job.py) and the planted faults (tests/test_faults.py) take most of it.
 
 The stored fractions of the rail are 0.1 to 0.9 in steps of 0.1 (`project.toml`). They hold the kit's
 thresholds (delay 50%, slew 20% and 80%, read from its Liberty; `test_fractions_hold_kit_thresholds`
