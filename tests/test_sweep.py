@@ -81,3 +81,13 @@ def test_grid_keeps_every_kit_point(kitbits):
         assert all(np.isclose(s_ax, v).any() for v in kt.index_1)
         assert all(np.isclose(l_ax, v).any() for v in kt.index_2)
     assert s_ax.size == 2 * kc.arcs[0].tables["cell_rise"].index_1.size - 1
+
+
+def test_rail_voltages_follow_the_swept_rail(kitbits):
+    q = np.full((2, 2, 3), 1e-15)
+    ch = synthetic(kitbits, q, q, supplies=(1.8, 1.6))
+    v = sweep.rail_voltages(ch, 1)
+    assert v["KAPWR"] == 1.6 and v["VPB"] == 1.6 and v["VNB"] == v["VGND"]
+    assert v["VPWR"] == ch.pg_voltage["VPWR"]     # VPWR stays at the kit's voltage
+    m = sweep.cell_model(ch, 1)
+    assert m.supply == 1.6 and m.pg_voltage == v

@@ -273,33 +273,39 @@ def arc_tables(ch: Characterisation, arc: ArcCrossings, vi: int) -> dict[str, Ta
     return tabs
 
 
+def rail_voltages(ch: Characterisation, vi: int) -> dict[str, float]:
+    """Each pg pin's voltage in the runs at supply index vi: the swept rail at that supply, the wells on
+    their rails (VPB on KAPWR where the cell has it, else on VPWR; VNB on VGND), the rest at the kit's
+    voltage (decks.hookup wires the bench the same way)."""
+    v = dict(ch.pg_voltage)
+    v[ch.rail] = float(ch.supplies[vi])
+    if "VPB" in v:
+        v["VPB"] = v["KAPWR"] if "KAPWR" in v else v["VPWR"]
+    if "VNB" in v:
+        v["VNB"] = v["VGND"]
+    return v
+
+
 def input_capacitance(ch: Characterisation, vi: int) -> dict[str, float]:
     """Input pin capacitance (library unit) from the charge the input source delivered, median over the
-    grid at supply index vi, rising and falling edges averaged."""
-    h = ch.header
+    grid at supply index vi, rising and falling edges averaged, over the input's swing."""
+    rails = rail_voltages(ch, vi)
     caps = {}
-    hook_swing = None
     for arc in ch.arcs:
-        rails = dict(ch.pg_voltage)
-        rails[ch.rail] = float(ch.supplies[vi])
         swing = rails[ch.kit_cell.related_power[arc.related_pin]]
         q = 0.5 * (np.abs(arc.charge["rise"][vi]) + np.abs(arc.charge["fall"][vi]))
-        caps[arc.related_pin] = float(np.median(q) / swing / h.cap_scale_farad)
-    del hook_swing
+        caps[arc.related_pin] = float(np.median(q) / swing / ch.header.cap_scale_farad)
     return caps
 
 
 def cell_model(ch: Characterisation, vi: int, arcs: list[ArcCrossings] | None = None) -> CellModel:
     """The CellModel at supply index vi; `arcs` chooses which arcs go in (all by default)."""
     kc = ch.kit_cell
-    rails = dict(ch.pg_voltage)
-    rails[ch.rail] = float(ch.supplies[vi])
     chosen = ch.arcs if arcs is None else arcs
     area = float(str(kitmod.read_cell(ch.kit_lib, ch.cell)["area"]))
     return CellModel(
         name=ch.cell, corner=ch.corner, kind=ch.kind, supply=float(ch.supplies[vi]), area=area,
-        pg_pins=dict(kc.pg_pins), pg_voltage={p: (rails[ch.rail] if p in ("VPB",) and ch.rail == "KAPWR" else
-                                                 rails.get(p, ch.pg_voltage[p])) for p in kc.pg_pins},
+        pg_pins=dict(kc.pg_pins), pg_voltage=rail_voltages(ch, vi),
         inputs=input_capacitance(ch, vi), functions=dict(kc.function),
         related_power=dict(kc.related_power), related_ground=dict(kc.related_ground),
         arcs=[ArcModel(a.related_pin, a.pin, a.timing_sense, a.timing_type, arc_tables(ch, a, vi)) for a in chosen])
