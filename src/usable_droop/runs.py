@@ -45,17 +45,24 @@ def run_deck(text: str, folder: Path, expect_plots: int, name: str = "deck", raw
     if proc.returncode != 0 or bad:
         raise RunError(f"ngspice failed on {deck} (exit {proc.returncode}); "
                        f"{'error lines: ' + '; '.join(bad[:5]) if bad else ''}\nlog tail:\n{tail}")
-    if not rawp.exists():
-        raise RunError(f"ngspice wrote no raw file for {deck}\nlog tail:\n{tail}")
+    return read_plots(rawp, expect_plots, f"{deck}", f"\nlog tail:\n{tail}")
+
+
+def read_plots(rawp: Path, expect_plots: int, what: str = "", tail: str = "") -> list[Plot]:
+    """The plots of a run's raw file: it must exist, parse, hold `expect_plots` plots of 10 points or
+    more. Raises RunError naming `what` (the deck) with `tail` (the log's tail) appended."""
+    what = what or str(rawp)
+    if not Path(rawp).exists():
+        raise RunError(f"ngspice wrote no raw file {rawp} for {what}{tail}")
     try:
         plots = read_raw(rawp)
     except RawError as e:
-        raise RunError(f"{deck}: {e}\nlog tail:\n{tail}") from None
+        raise RunError(f"{what}: {e}{tail}") from None
     if len(plots) != expect_plots:
-        raise RunError(f"{deck}: raw file holds {len(plots)} plots, {expect_plots} expected\nlog tail:\n{tail}")
+        raise RunError(f"{what}: raw file holds {len(plots)} plots, {expect_plots} expected{tail}")
     for k, p in enumerate(plots):
         if p.data.shape[0] < 10:
-            raise RunError(f"{deck}: plot {k} is short ({p.data.shape[0]} points)\nlog tail:\n{tail}")
+            raise RunError(f"{what}: plot {k} is short ({p.data.shape[0]} points){tail}")
     return plots
 
 

@@ -100,7 +100,6 @@ import numpy as np
 
 from .. import config, decks, runs, sweep
 from ..measurement import MeasureError, crossing
-from ..raw import RawError, read_raw
 from ..writers.sidefile import WaveformSet, read_sidefile
 
 RAW = "playback.raw"
@@ -569,15 +568,10 @@ def receiver_capacitance(p: PointPlan, plot, cap_scale: float) -> dict:
 
 def _plots(task: SupplyTask) -> list:
     path = Path(task.folder) / RAW
-    if not path.is_file():
-        raise PlaybackError(f"playback raw file {path} is missing")
     try:
-        plots = read_raw(path)
-    except RawError as e:
-        raise PlaybackError(f"playback raw file: {e}") from None
-    if len(plots) != len(task.points):
-        raise PlaybackError(f"{path}: {len(plots)} plots for {len(task.points)} points")
-    return plots
+        return runs.read_plots(path, len(task.points), f"playback raw file {path}")
+    except runs.RunError as e:
+        raise PlaybackError(str(e)) from None
 
 
 def _key(p: PointPlan) -> tuple:
