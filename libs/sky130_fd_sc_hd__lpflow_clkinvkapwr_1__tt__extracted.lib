@@ -55,7 +55,7 @@ library ("usable_droop_sky130_fd_sc_hd__lpflow_clkinvkapwr_1__tt__extracted") {
         }
         pin ("A") {
             direction : input;
-            capacitance : 0.00317139235991;
+            capacitance : 0.00317100175358;
             related_power_pin : "KAPWR";
             related_ground_pin : "VGND";
         }

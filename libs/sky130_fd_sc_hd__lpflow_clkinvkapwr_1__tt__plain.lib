@@ -61,7 +61,7 @@ library ("usable_droop_sky130_fd_sc_hd__lpflow_clkinvkapwr_1__tt__plain") {
         }
         pin ("A") {
             direction : input;
-            capacitance : 0.00245225711567;
+            capacitance : 0.00245200706606;
             related_power_pin : "KAPWR";
             related_ground_pin : "VGND";
         }
@@ -77,70 +77,70 @@ library ("usable_droop_sky130_fd_sc_hd__lpflow_clkinvkapwr_1__tt__plain") {
                 cell_rise ("delay_13x13") {
                     index_1 ("0.01, 0.0151824240489, 0.0230506, 0.0349963601642, 0.0531329, 0.0806684498091, 0.122474, 0.185945576484, 0.282311, 0.428616270192, 0.650743, 0.987985070737, 1.5");
                     index_2 ("0.0005, 0.000820746611324, 0.00134725, 0.00221150322914, 0.00363017, 0.00595889851846, 0.00978149, 0.0160562419868, 0.0263562, 0.0432635599527, 0.0710169, 0.116573748758, 0.191355");
-                    values ("0.0132512544158, 0.0148908061602, 0.0174804854507, 0.0215372912717, 0.0279687479923, 0.0383067971826, 0.0550954175731, 0.0825246821759, 0.12745985776, 0.201163503356, 0.322110593448, 0.520620741457, 0.846459346376", \
-                        "0.015571262817, 0.017160070109, 0.0197176984146, 0.0237711249845, 0.030227678179, 0.0406051355441, 0.0574313502015, 0.0848896770427, 0.129845998245, 0.203563485276, 0.32451945059, 0.523035149414, 0.848877226752", \
-                        "0.0191940902433, 0.0207556912087, 0.0232481149186, 0.0272641954684, 0.0337195262948, 0.0441262467422, 0.0609904692601, 0.0884849784541, 0.133469083369, 0.207205925104, 0.32817463337, 0.526698435842, 0.852545632407", \
-                        "0.0233709741889, 0.0255820650144, 0.0286735953795, 0.0327066672307, 0.0391256706346, 0.0495309554596, 0.0664250661712, 0.0939573798589, 0.13897509683, 0.212737291177, 0.333723688415, 0.532259234972, 0.858113767348", \
-                        "0.0286700913034, 0.0314686808485, 0.035358024435, 0.040615678374, 0.0474777183334, 0.0578388301993, 0.0747340971337, 0.10229506868, 0.147348186183, 0.221141315685, 0.342150840979, 0.540702155114, 0.866567146771", \
-                        "0.0353108668167, 0.0388880197011, 0.0438461791469, 0.0505100426562, 0.0592753912394, 0.0706014618193, 0.0874514035089, 0.115010968232, 0.160089406796, 0.233914322472, 0.354951488128, 0.553523409681, 0.879402443738", \
-                        "0.0435496319508, 0.0481474404895, 0.0545132226799, 0.0630384745517, 0.0741765633943, 0.0885256790791, 0.106914627851, 0.134422301135, 0.179494294378, 0.253339093448, 0.374402570263, 0.572997767508, 0.898894137434", \
-                        "0.0537599162361, 0.0596486742437, 0.0678182822867, 0.0787692681843, 0.0930367462227, 0.111293349964, 0.134467416852, 0.164058224541, 0.209066981335, 0.282894924074, 0.403969059892, 0.602583185719, 0.928497296351", \
-                        "0.0665180539886, 0.0739763084719, 0.0843806391768, 0.0984081653172, 0.116727294655, 0.140111534384, 0.169584554058, 0.206645426343, 0.254145644329, 0.32789063521, 0.448931018613, 0.647542298758, 0.973465401471", \
-                        "0.0827183409897, 0.0920305742493, 0.10513068921, 0.122939985805, 0.146357672206, 0.176341470203, 0.214063014428, 0.261153042448, 0.320045482101, 0.396411485732, 0.517335271955, 0.715885708712, 1.04178581404", \
-                        "0.103664101744, 0.115140077066, 0.131427161823, 0.153755308439, 0.183409862365, 0.221693919953, 0.270034645561, 0.330257015789, 0.404989061571, 0.49820125143, 0.621437802484, 0.819818933981, 1.14561837176", \
-                        "0.131253579162, 0.145276094647, 0.165277760109, 0.192928585573, 0.230032500128, 0.278467123368, 0.340162708421, 0.417303524882, 0.512796513284, 0.630901184617, 0.778089910146, 0.977933837433, 1.30348289983", \
-                        "0.168302198469, 0.185259636871, 0.209597685783, 0.243486600904, 0.289374784343, 0.349937827601, 0.427988029529, 0.526453538881, 0.648741240788, 0.799515253989, 0.985689043653, 1.21781521571, 1.54358045577");
+                    values ("0.0132458858519, 0.0148950376259, 0.0174829382722, 0.0215424955684, 0.0279742293213, 0.0383122435032, 0.055101467817, 0.0825268516313, 0.127451906995, 0.201129524803, 0.322009445039, 0.520347121627, 0.845982361032", \
+                        "0.0155635163878, 0.0171632741051, 0.0197167607441, 0.023772755014, 0.0302301983368, 0.040607629217, 0.0574346473435, 0.0848911248354, 0.129841190674, 0.203540368244, 0.324450920407, 0.522852830185, 0.848423005045", \
+                        "0.0191934153459, 0.0207552872, 0.0232449874792, 0.0272635572855, 0.0337206869534, 0.044126278835, 0.0609925316558, 0.0884855874727, 0.1334654467, 0.207190510876, 0.328129529683, 0.526574251434, 0.852223523716", \
+                        "0.0233709018365, 0.0255830650858, 0.02867412424, 0.0327071406905, 0.0391238589006, 0.0495304490184, 0.0664259796388, 0.093957276115, 0.138972386476, 0.212726616672, 0.333693079693, 0.532177847936, 0.857898798468", \
+                        "0.028672761793, 0.0314703944099, 0.0353589476587, 0.0406170055557, 0.0474752359207, 0.0578374806746, 0.07473412819, 0.102295147988, 0.147346070664, 0.221133946432, 0.342130397636, 0.540646666944, 0.866421506589", \
+                        "0.0353111907673, 0.0388906331594, 0.0438484534887, 0.0505091489174, 0.0592704554944, 0.0706014057002, 0.0874511704071, 0.115010785172, 0.160088555278, 0.233909513536, 0.354937542629, 0.553486102008, 0.879307237556", \
+                        "0.0435500507605, 0.048148874157, 0.0545139000637, 0.0630379859541, 0.074176668689, 0.0885254343377, 0.106914625637, 0.134422086862, 0.179491996619, 0.25333504503, 0.374392716606, 0.572971346014, 0.898826834469", \
+                        "0.0537610085347, 0.0596486436746, 0.0678184135185, 0.078769602437, 0.0930366657406, 0.111293368905, 0.134465558466, 0.164056292068, 0.209065140344, 0.28288997032, 0.403961655465, 0.602564101521, 0.928451692475", \
+                        "0.0665176925753, 0.0739766439787, 0.0843899899056, 0.0984117468304, 0.116726165395, 0.140107336619, 0.169580151895, 0.206640305527, 0.254141207287, 0.327885970297, 0.448921868742, 0.647528783412, 0.973433106464", \
+                        "0.0827164072501, 0.0920309767189, 0.105134011199, 0.12293046034, 0.146347450958, 0.176333708176, 0.214056858156, 0.261145830213, 0.320037798488, 0.396405287401, 0.517328152137, 0.71587236383, 1.04176349618", \
+                        "0.103670112006, 0.11515665134, 0.131431401574, 0.153740403689, 0.18339912328, 0.22168501482, 0.270029638207, 0.330252834078, 0.404985434306, 0.498195149113, 0.621433743433, 0.819809546092, 1.14560395363", \
+                        "0.131274247466, 0.145293160378, 0.165287072644, 0.192915756284, 0.230020121817, 0.278456332998, 0.34015935568, 0.41729923677, 0.512793573699, 0.630898722067, 0.778083077966, 0.977929584596, 1.30347385922", \
+                        "0.168312808437, 0.185272096847, 0.209602108493, 0.243481398785, 0.289346215948, 0.349920089787, 0.427977155746, 0.5264472496, 0.648739341127, 0.799514393444, 0.98568273185, 1.21780625072, 1.54357497665");
                 }
                 cell_fall ("delay_13x13") {
                     index_1 ("0.01, 0.0151824240489, 0.0230506, 0.0349963601642, 0.0531329, 0.0806684498091, 0.122474, 0.185945576484, 0.282311, 0.428616270192, 0.650743, 0.987985070737, 1.5");
                     index_2 ("0.0005, 0.000820746611324, 0.00134725, 0.00221150322914, 0.00363017, 0.00595889851846, 0.00978149, 0.0160562419868, 0.0263562, 0.0432635599527, 0.0710169, 0.116573748758, 0.191355");
-                    values ("0.0152004417331, 0.017243342508, 0.020444789186, 0.0254279413204, 0.033214035236, 0.0455614928411, 0.0654542955485, 0.0978315095214, 0.15079367448, 0.237612595902, 0.380052220878, 0.61381806709, 0.997515172087", \
-                        "0.0167092106512, 0.0187167457109, 0.0219049012484, 0.0269197915999, 0.0347862452492, 0.0472353773958, 0.0672210862494, 0.0996689104331, 0.152678938641, 0.239528838781, 0.381988161784, 0.615766238356, 0.999470783669", \
-                        "0.0193314033527, 0.0212732624245, 0.0244019070873, 0.0293953823682, 0.0373022351775, 0.0498424443272, 0.0699325039196, 0.102469203023, 0.155544515447, 0.242438522484, 0.384926296842, 0.61872221893, 1.0024379428", \
-                        "0.0224544684929, 0.0249367224043, 0.0284971261975, 0.0334571368392, 0.0413353663808, 0.0539236351488, 0.0741094205308, 0.106747622869, 0.159906456085, 0.246860326379, 0.389388205063, 0.623209920054, 1.00694182151", \
-                        "0.0260194137425, 0.0290829352359, 0.0334697451756, 0.0395639453902, 0.0477822135508, 0.0603340654949, 0.0805695745218, 0.113302002206, 0.166555849031, 0.253585839096, 0.396167787672, 0.630025437694, 1.01378044063", \
-                        "0.0299614537582, 0.0337595274496, 0.0391935141512, 0.0467329962857, 0.056927494748, 0.0704100762587, 0.0905946628303, 0.123370904573, 0.176709998466, 0.26382518764, 0.406474503811, 0.640379801557, 1.02416644984", \
-                        "0.0340663713993, 0.0388040530681, 0.0455677082287, 0.054934051107, 0.0675830514931, 0.0843245415231, 0.106181335586, 0.138882337245, 0.192248719586, 0.279433525352, 0.422154152616, 0.656116296608, 1.03994318693", \
-                        "0.0379377335622, 0.0438586325488, 0.0523040640967, 0.0639872955939, 0.0797351564352, 0.100544139341, 0.127667110186, 0.162830473735, 0.216081001535, 0.303263712578, 0.446030425684, 0.680045884642, 1.06391669703", \
-                        "0.0409625147677, 0.0483447156821, 0.0588803080868, 0.0734642331907, 0.0931149189949, 0.119047050012, 0.152786352765, 0.196312580815, 0.252714436241, 0.339716670318, 0.482435168244, 0.716463116555, 1.10036309634", \
-                        "0.0422157681861, 0.0513672946782, 0.0644496548937, 0.0825959095733, 0.107094109664, 0.1394459671, 0.18150283674, 0.235653205291, 0.305052576573, 0.395585594162, 0.538022793202, 0.771934733382, 1.1558001124", \
-                        "0.0403171561231, 0.0515796934188, 0.0677105225646, 0.090151140683, 0.120555931654, 0.160838553525, 0.213286479198, 0.280779344279, 0.367099887571, 0.477289073923, 0.623066925052, 0.856549071081, 1.24019902102", \
-                        "0.0331372435051, 0.0468932137855, 0.0666362902952, 0.0941867898907, 0.131673256074, 0.181584800464, 0.246835161976, 0.330971991783, 0.438536649793, 0.575538849132, 0.750036153281, 0.985841063664, 1.36884490917", \
-                        "0.0173765294899, 0.0340463912619, 0.0580424006271, 0.0916364099779, 0.137532390841, 0.198956296169, 0.279726612488, 0.384366331039, 0.518431543977, 0.689106172601, 0.905954278889, 1.18185012972, 1.56524831348");
+                    values ("0.0152022878396, 0.0172432845213, 0.0204449836298, 0.0254297619101, 0.0332172681832, 0.0455657621011, 0.0654582278059, 0.097833388326, 0.150788255033, 0.237587985533, 0.379978669112, 0.613664600986, 0.997241329117", \
+                        "0.0167072130629, 0.0187152824512, 0.0219052424496, 0.0269211420335, 0.0347881917988, 0.0472382943202, 0.0672238899527, 0.0996697402374, 0.152675127727, 0.239511947607, 0.381936738859, 0.615625848019, 0.999016483192", \
+                        "0.0193319840762, 0.0212718450059, 0.0244016011079, 0.0293959301094, 0.0373032732125, 0.0498440754242, 0.0699340452341, 0.102469611741, 0.155541755903, 0.242427282099, 0.384891604173, 0.618629204801, 1.00220188488", \
+                        "0.0224567417361, 0.0249404413351, 0.0284986813637, 0.0334572456086, 0.041335774749, 0.0539244451675, 0.0741100423934, 0.106747925975, 0.159904439967, 0.246852643014, 0.389364813081, 0.623147752365, 1.00677791728", \
+                        "0.0260217257414, 0.0290837950781, 0.0334717992722, 0.0395658572335, 0.0477829529776, 0.0603343460365, 0.0805699994998, 0.113301879817, 0.166554215832, 0.253580523457, 0.396151304438, 0.629983823774, 1.013671387", \
+                        "0.0299632397708, 0.0337617461586, 0.0391945391845, 0.0467347016549, 0.0569288689006, 0.0704098069195, 0.0905949200453, 0.123370528133, 0.176708993669, 0.2638212641, 0.406462568962, 0.640351219695, 1.02409336387", \
+                        "0.0340678338812, 0.0388053387284, 0.0455677990804, 0.0549354299844, 0.0675832036097, 0.0843244066781, 0.106181333732, 0.138881930753, 0.192247825673, 0.279430944599, 0.422146008939, 0.656096956958, 1.03989297034", \
+                        "0.0379390703138, 0.0438596562798, 0.0523046997726, 0.0639879240524, 0.0797349977188, 0.100543929543, 0.127666794402, 0.162830180063, 0.216080207305, 0.303261752722, 0.446024134748, 0.680032428321, 1.06388329241", \
+                        "0.0409614805726, 0.0483442384518, 0.0588793480449, 0.0734625491267, 0.0931129875787, 0.119044107167, 0.152783765519, 0.196309168702, 0.25271265044, 0.339712879545, 0.482428974093, 0.716451838149, 1.10033789842", \
+                        "0.0422141214993, 0.0513651407503, 0.0644496482631, 0.0825939651057, 0.107091830005, 0.139442313169, 0.181499359794, 0.235649202093, 0.305047839074, 0.395581978793, 0.538016665669, 0.771925429009, 1.15578200642", \
+                        "0.040311571341, 0.051575163132, 0.0677063768014, 0.0901478958044, 0.120554970298, 0.160836451321, 0.213282357703, 0.280775080815, 0.367094333716, 0.477282783129, 0.623061286273, 0.856541103845, 1.24018414884", \
+                        "0.0331311648838, 0.0468869652925, 0.066629678649, 0.0941802482656, 0.131671335725, 0.181578807841, 0.246831729552, 0.330965855718, 0.438535079611, 0.575530561171, 0.750029090947, 0.985835641771, 1.36883463809", \
+                        "0.0173259741323, 0.0340089040544, 0.0580063401494, 0.0916103837778, 0.13751323925, 0.198941699738, 0.279715211957, 0.384355463579, 0.518423070451, 0.689098875396, 0.905944635772, 1.18183703458, 1.565238415");
                 }
                 rise_transition ("delay_13x13") {
                     index_1 ("0.01, 0.0151824240489, 0.0230506, 0.0349963601642, 0.0531329, 0.0806684498091, 0.122474, 0.185945576484, 0.282311, 0.428616270192, 0.650743, 0.987985070737, 1.5");
                     index_2 ("0.0005, 0.000820746611324, 0.00134725, 0.00221150322914, 0.00363017, 0.00595889851846, 0.00978149, 0.0160562419868, 0.0263562, 0.0432635599527, 0.0710169, 0.116573748758, 0.191355");
-                    values ("0.00753596607372, 0.00954500025241, 0.0128254217323, 0.0182057559168, 0.0270257728378, 0.0415008364433, 0.0652560141087, 0.10424333322, 0.168238427431, 0.273283906113, 0.445713043605, 0.728752657199, 1.19335926863", \
-                        "0.00759726915186, 0.00955106093738, 0.0128222890405, 0.0182047384177, 0.0270264320119, 0.0415006008469, 0.0652560119381, 0.104242713267, 0.168238170684, 0.273283777034, 0.445712912448, 0.72875259844, 1.19335924384", \
-                        "0.0089990794572, 0.0104807352212, 0.0132168154995, 0.0182073700188, 0.0270269522082, 0.0415004926008, 0.0652555025078, 0.104242374859, 0.168237896036, 0.273283610035, 0.445712994997, 0.728752683488, 1.19335920975", \
-                        "0.0119438999119, 0.0129880817994, 0.015172234906, 0.0194396896247, 0.0273129007794, 0.0415020202885, 0.0652532315029, 0.104243816656, 0.168238900989, 0.273284143155, 0.44571328492, 0.728752803185, 1.19335928436", \
-                        "0.0149244596699, 0.0167795881649, 0.0193499809844, 0.02268428696, 0.0294747620351, 0.0422239365652, 0.0652541404608, 0.104243456108, 0.16823849971, 0.273283857351, 0.445712891399, 0.728752633953, 1.19335921855", \
-                        "0.0191339494478, 0.0213155848072, 0.0244175207433, 0.0288397451607, 0.0346165860281, 0.0456120956809, 0.0664821610189, 0.104243769913, 0.16823885785, 0.2732840607, 0.445713112285, 0.728752645383, 1.19335925284", \
-                        "0.0250262900549, 0.0276770734686, 0.031413097897, 0.0366022655889, 0.0437679930754, 0.0534706961816, 0.0715731013614, 0.106002624435, 0.168238499149, 0.27328395884, 0.445713285714, 0.728752828931, 1.19335927265", \
-                        "0.0328199833574, 0.0362194913453, 0.0409209507485, 0.04727608691, 0.0558042353543, 0.0673528455732, 0.083330003648, 0.113413793121, 0.17048738107, 0.273283725132, 0.445713044665, 0.728752766086, 1.19335914528", \
-                        "0.0429653116677, 0.0473801239025, 0.0534521659256, 0.0615406164473, 0.0721254537418, 0.0859943720846, 0.104489479657, 0.130737205601, 0.180997933381, 0.275874107266, 0.44571306865, 0.728752774414, 1.19335916104", \
-                        "0.0560914455798, 0.0617917392945, 0.06968961549, 0.0802016949235, 0.0937652090858, 0.111070524236, 0.133371986505, 0.162895467511, 0.206237607542, 0.290440598132, 0.448365403055, 0.728752798065, 1.19335918098", \
-                        "0.0733437475344, 0.0805405832184, 0.0906671775688, 0.10431004837, 0.121965634736, 0.14419747652, 0.172077882078, 0.207691050963, 0.254729581902, 0.326845423287, 0.468071819703, 0.731047735558, 1.1933592115", \
-                        "0.0965080103218, 0.105388894984, 0.118086583611, 0.135491629127, 0.158356921442, 0.18729421286, 0.223136129987, 0.267633156503, 0.324258485818, 0.39916217096, 0.520088079631, 0.756973272905, 1.19482025521", \
-                        "0.128384196071, 0.139089854245, 0.154641746931, 0.176353818587, 0.205439324124, 0.242898382527, 0.289550962971, 0.346695564072, 0.417278097577, 0.507112604317, 0.626419771759, 0.830592771762, 1.22772652808");
+                    values ("0.00753555053928, 0.00953507900783, 0.0128149604507, 0.0181960055173, 0.0270188165246, 0.0414965742495, 0.0652527216408, 0.104242930058, 0.168238416757, 0.273285576062, 0.445715093247, 0.728750884671, 1.19335510559", \
+                        "0.00758968433693, 0.00953660412899, 0.0128155060487, 0.018196074159, 0.0270191752145, 0.0414964240358, 0.0652530508574, 0.104243398966, 0.168239842036, 0.273285389627, 0.445715053157, 0.728750756072, 1.19336431973", \
+                        "0.00897218189416, 0.0104575045193, 0.0131997567359, 0.0181992197425, 0.0270187197885, 0.0414956940475, 0.0652537077961, 0.104243121774, 0.168238651411, 0.273284853689, 0.445716246513, 0.728758330576, 1.19336671566", \
+                        "0.0119249764472, 0.0129561649325, 0.0151529011499, 0.0194234233554, 0.0273033263325, 0.0414958261336, 0.0652535817673, 0.104243292422, 0.168238933171, 0.273286288123, 0.445716702939, 0.72875426805, 1.19336208743", \
+                        "0.0148995421533, 0.0167529543683, 0.0193399309604, 0.0226805874847, 0.0294626423379, 0.0422189296425, 0.0652540292534, 0.104243909173, 0.168238003699, 0.273286268194, 0.445717715124, 0.728759621263, 1.19336862139", \
+                        "0.0191321220159, 0.0212908158098, 0.02440473633, 0.028832955378, 0.034607517709, 0.0456057614229, 0.0664829578659, 0.104243873644, 0.168237816507, 0.273286595423, 0.445717098674, 0.728758087256, 1.19336709037", \
+                        "0.025011082159, 0.0276651129212, 0.0314050801941, 0.0365923453117, 0.0437628130213, 0.0534700748255, 0.071573617454, 0.106006629399, 0.168240752009, 0.27328566872, 0.445717454626, 0.728755543764, 1.1933692672", \
+                        "0.0328239590202, 0.0362163311709, 0.0409176698345, 0.0472701441864, 0.055805238965, 0.0673541902481, 0.0833297305822, 0.113415930546, 0.170492394745, 0.273286616946, 0.445716620406, 0.728755455981, 1.19336494055", \
+                        "0.0429606533261, 0.0473831528375, 0.053459300901, 0.0615444660877, 0.0721246742141, 0.0859999190453, 0.104497104652, 0.130743019281, 0.18100650488, 0.275884501393, 0.445718390374, 0.728760129282, 1.19336064288", \
+                        "0.0561039685872, 0.0618055511302, 0.0697089332557, 0.0802175338983, 0.0937799418998, 0.111079326788, 0.133384206322, 0.162909099702, 0.206248692891, 0.29045004322, 0.448377394308, 0.728756710119, 1.19336856702", \
+                        "0.0733576073427, 0.0805618939191, 0.090697222911, 0.104329599449, 0.121974903779, 0.144206842445, 0.17208300922, 0.207698870196, 0.254737881519, 0.326848572339, 0.468079339845, 0.731065058715, 1.1933672637", \
+                        "0.0965348814861, 0.105437257811, 0.118130350932, 0.135516971824, 0.158360103219, 0.187297554566, 0.223138991521, 0.267637266077, 0.324268953959, 0.399178358847, 0.520105302981, 0.756982683247, 1.19484666383", \
+                        "0.128483805774, 0.139147124074, 0.154701096701, 0.176394870007, 0.205447100403, 0.242890614446, 0.289542029346, 0.346699637883, 0.417298783572, 0.507138297528, 0.626424376663, 0.830599765026, 1.2277667948");
                 }
                 fall_transition ("delay_13x13") {
                     index_1 ("0.01, 0.0151824240489, 0.0230506, 0.0349963601642, 0.0531329, 0.0806684498091, 0.122474, 0.185945576484, 0.282311, 0.428616270192, 0.650743, 0.987985070737, 1.5");
                     index_2 ("0.0005, 0.000820746611324, 0.00134725, 0.00221150322914, 0.00363017, 0.00595889851846, 0.00978149, 0.0160562419868, 0.0263562, 0.0432635599527, 0.0710169, 0.116573748758, 0.191355");
-                    values ("0.00761206558605, 0.00977181868235, 0.0133194498698, 0.0191568560844, 0.0287523197461, 0.044504985003, 0.070362457697, 0.112811219395, 0.182492184449, 0.29687396612, 0.484632457577, 0.792835186652, 1.2987483479", \
-                        "0.00760981869237, 0.00976336510347, 0.013313791466, 0.0191548624643, 0.0287490124986, 0.0445017356441, 0.0703622724766, 0.112810599235, 0.182491533596, 0.296873591648, 0.484632204728, 0.792835277162, 1.2987484753", \
-                        "0.00848095165907, 0.0102661733595, 0.0134595077028, 0.0191540668886, 0.0287479534111, 0.0445009742166, 0.0703612436593, 0.112810358166, 0.182492180223, 0.296873951865, 0.484632463279, 0.792835160033, 1.29874834185", \
-                        "0.0108592734677, 0.0124472539577, 0.0150916709567, 0.019993979666, 0.0288647223457, 0.0445018863937, 0.0703611499359, 0.112811355766, 0.182491654222, 0.296873495497, 0.484632353887, 0.792835267692, 1.29874847755", \
-                        "0.0138513064323, 0.0159521912952, 0.0189519020635, 0.0231352260339, 0.0308100234629, 0.0450043992029, 0.0703629251031, 0.112810557882, 0.182492115695, 0.296873952351, 0.484632528487, 0.792835130416, 1.29874844973", \
-                        "0.0179240376396, 0.0204961513465, 0.0241380511941, 0.0292085541596, 0.0361368985268, 0.0484128585694, 0.0714265691697, 0.112809767501, 0.182492163168, 0.29687369872, 0.484632317143, 0.792835279067, 1.29874845614", \
-                        "0.0233506039944, 0.0265537552717, 0.0310355296168, 0.0371983318515, 0.0455649090283, 0.0569080511237, 0.0768715784122, 0.114554503771, 0.182491956182, 0.29687392363, 0.48463247081, 0.792835269296, 1.29874846764", \
-                        "0.030472780599, 0.034510835969, 0.0401269052075, 0.0477431782988, 0.0579338507837, 0.0715283353667, 0.0899259652991, 0.122800839639, 0.184941329353, 0.296873943236, 0.484632482785, 0.792835274895, 1.29874845123", \
-                        "0.0397755271644, 0.0448789809518, 0.051963867513, 0.0615050105637, 0.0741257903099, 0.090708004026, 0.112576190302, 0.142388201586, 0.196971674266, 0.29991975338, 0.484632300719, 0.792835122827, 1.29874844019", \
-                        "0.0520340918219, 0.0584332107108, 0.0673412799859, 0.0793533771591, 0.0951623665972, 0.115707114356, 0.14238426795, 0.177340648336, 0.225874352468, 0.316962929745, 0.487985093396, 0.792835135031, 1.2987484714", \
-                        "0.0684405767844, 0.0763440171398, 0.0874319897359, 0.102488382561, 0.122364306242, 0.148090737492, 0.181135905131, 0.223749289288, 0.27942513852, 0.359058572505, 0.511485637283, 0.795996980764, 1.29874846218", \
-                        "0.0907594120292, 0.10038704423, 0.114013795169, 0.132694799028, 0.157568068901, 0.18988927438, 0.231255016678, 0.284002966647, 0.351782041368, 0.440287313803, 0.572126493722, 0.82749717947, 1.30107018599", \
-                        "0.121682869662, 0.133236808853, 0.149766322097, 0.17266991619, 0.203496810596, 0.243934215212, 0.295895603208, 0.36188095284, 0.445670122885, 0.553207561072, 0.693783142731, 0.913973588052, 1.34188656254");
+                    values ("0.00757896571354, 0.00974592232656, 0.0133053241436, 0.0191502114626, 0.0287457695656, 0.0444992903201, 0.0703602536568, 0.112810770495, 0.18249181947, 0.296874863834, 0.484636373556, 0.792842191064, 1.29875381535", \
+                        "0.00757843689896, 0.00974638212918, 0.0133054841809, 0.0191496083752, 0.0287465139531, 0.0444993412106, 0.0703601616523, 0.112810933137, 0.182493106975, 0.296875343097, 0.484635889501, 0.792843322983, 1.29875619514", \
+                        "0.00844660338846, 0.0102471035856, 0.013444218545, 0.01915064418, 0.0287460953597, 0.0445000283437, 0.0703607018738, 0.112810771322, 0.18249284603, 0.296876085593, 0.484634176273, 0.792843011449, 1.298753483", \
+                        "0.0108219141421, 0.0124337998475, 0.0150790305922, 0.0199838730836, 0.0288570285585, 0.0444995749928, 0.0703604315214, 0.112811059745, 0.182492006394, 0.296876739839, 0.484636753896, 0.792839583789, 1.29876010063", \
+                        "0.0138304707289, 0.0159330773547, 0.0189447452883, 0.0231224633089, 0.0307999558097, 0.0449999441336, 0.0703609707021, 0.112811460905, 0.182492359863, 0.296875532063, 0.484637324138, 0.792841253918, 1.29876221777", \
+                        "0.0179121817366, 0.0204834669026, 0.0241267510963, 0.0291981371278, 0.036131940625, 0.0484077791763, 0.0714246772277, 0.112811780009, 0.182494040921, 0.296875236819, 0.484636942651, 0.79284208578, 1.29876043767", \
+                        "0.0233468795047, 0.0265472256822, 0.031035034145, 0.0371967337693, 0.0455616393574, 0.0569031986832, 0.076871593992, 0.114555490101, 0.182494677833, 0.296876922322, 0.484638195921, 0.792838141231, 1.29875500627", \
+                        "0.030469289059, 0.0345089028725, 0.0401210938868, 0.0477405584458, 0.0579332821404, 0.071527755794, 0.0899266131924, 0.122803187906, 0.184945229696, 0.296879192446, 0.48463687559, 0.792845567879, 1.29876232539", \
+                        "0.0397773951162, 0.0448823497882, 0.0519652828287, 0.061509183274, 0.0741283943019, 0.0907137070579, 0.11258235521, 0.142398159984, 0.196979627989, 0.299929679111, 0.484639971279, 0.792846555398, 1.29876154531", \
+                        "0.0520391255916, 0.0584382828541, 0.067347221065, 0.0793597206125, 0.0951676440685, 0.115716986181, 0.142393272555, 0.177351348615, 0.225881459021, 0.316977467923, 0.487997699803, 0.792841910842, 1.29876528136", \
+                        "0.0684564897139, 0.0763527258798, 0.0874377981302, 0.102500050141, 0.122374965644, 0.148097014181, 0.181145482251, 0.223765580911, 0.279440430204, 0.359082272888, 0.511507433791, 0.796026808423, 1.29876968057", \
+                        "0.0907803206674, 0.100412534478, 0.114037173757, 0.132711884046, 0.157587502418, 0.189899326441, 0.231271950276, 0.284023043195, 0.351805012785, 0.440312298757, 0.57215404326, 0.82753553579, 1.30111329783", \
+                        "0.121721420366, 0.13327348652, 0.149800379862, 0.172696510516, 0.203529625775, 0.243965702231, 0.295911791337, 0.36189645279, 0.445692471189, 0.553229379291, 0.693815696344, 0.914013954327, 1.34191376046");
                 }
             }
         }

@@ -1,7 +1,8 @@
 """Planted faults: each patch under tests/faults/ is applied to a copy of the project, a small job runs
 in that copy, and the named gate must report a value outside its tolerance on the named arc (not a
-simulator error). The same fixed list runs every time; an unpatched copy runs the same job and must
-pass every gate, so that each catch is the fault's doing.
+simulator error), so that the arc is left out of what the job publishes. The same fixed list runs every
+time; an unpatched copy runs the same job and must pass every gate and publish the arc, so that each
+catch is the fault's doing.
 
 The small job: lpflow_clkinvkapwr_1, tt, plain netlist, the refined grid's slews and loads 4 to 8
 (kit points 2 to 4 of each axis and the points refined between them), three supplies.
@@ -75,6 +76,11 @@ def _failed(r, gate: str, what: str) -> list[dict]:
             if g["name"] == gate and ARC in g["item"] and what in g["item"] and not g["passed"]]
 
 
+def _left_out(r, gate: str) -> bool:
+    """The arc was left out of the published files, and summary.json names the gate it missed."""
+    return any(x["arc"] == ARC and gate in {g["name"] for g in x["gates"]} for x in r["summary"]["left_out"])
+
+
 def test_every_fault_has_a_patch_and_a_plan():
     names = sorted(p.stem for p in FAULTS.glob("*.patch"))
     assert names == sorted(n for n in PLAN if n != "baseline")
@@ -86,7 +92,7 @@ def test_baseline_passes_every_gate(runs):
     assert r["rc"] == 0, r["stdout"][-3000:]
     s = r["summary"]
     assert s["passed"]
-    assert not [m for m in s["misses"] if "arc" in m["item"]], s["misses"]
+    assert not s["left_out"] and not [m for m in s["misses"] if "arc" in m["item"]], s["misses"]
     names = {g["name"] for g in s["gates"] + s["reported"]}
     assert {"kit median", "library reads", "unseen points", "playback", "timed path"} <= names
 
@@ -94,28 +100,29 @@ def test_baseline_passes_every_gate(runs):
 def test_rise_fall_swapped_caught_by_unseen_points(runs):
     r = runs["rise_fall_swapped"]
     _no_simulator_error(r)
-    assert r["rc"] != 0
     assert _failed(r, "unseen points", "cell_rise") and _failed(r, "unseen points", "cell_fall")
+    assert _left_out(r, "unseen points")
 
 
 def test_capacitance_unit_caught_by_timed_path(runs):
     r = runs["capacitance_unit_off_by_1000"]
     _no_simulator_error(r)
-    assert r["rc"] != 0
     assert _failed(r, "timed path", "input rise") and _failed(r, "timed path", "input fall")
+    assert _left_out(r, "timed path")
 
 
 def test_wrong_timing_sense_caught(runs):
     r = runs["wrong_timing_sense"]
     _no_simulator_error(r)
-    assert r["rc"] != 0
     assert _failed(r, "unseen points", "timing_sense")
     assert _failed(r, "timed path", "input rise")
+    assert _left_out(r, "unseen points") and _left_out(r, "timed path")
 
 
 def test_pfet_length_doubled_caught_by_kit_gate(runs):
     r = runs["pfet_length_doubled"]
     _no_simulator_error(r)
+    assert _left_out(r, "kit median")
     miss = [m for m in r["summary"]["misses"] if ARC in m["item"]]
     assert miss, "the arc should have missed the kit gate"
     tables = {t[0]: t for t in miss[0]["tables"]}
@@ -131,9 +138,9 @@ def _playback_worst(r) -> float:
 def test_supply_axis_reversed_caught(runs):
     r, base = runs["supply_axis_reversed"], runs["baseline"]
     _no_simulator_error(r)
-    assert r["rc"] != 0
     assert _failed(r, "unseen points", "sidefile")
+    assert _left_out(r, "unseen points") and _left_out(r, "playback")
     # the playback gate: outside its 2% by far more than the unpatched copy measures
     worst, ref = _playback_worst(r), _playback_worst(base)
     assert worst > 100 * config.limits()["playback_rail"] and worst > 3 * ref, (worst, ref)
-    assert any("waveform side file" in m["item"] for m in r["summary"]["misses"])
+    assert not any(f.endswith(".waveforms.json") for f in r["summary"]["files"])

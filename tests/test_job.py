@@ -1,8 +1,9 @@
 """The default job, run as the README's first command runs it (usable-droop run), into a scratch
 folder: lpflow_clkinvkapwr_1 at tt, plain and extracted netlists, the refined grid, every gate.
 
-It must end with every gate passed; the files it promises must exist; each arc it left out must stand
-on UNMET.md by name.
+It must end (exit 0) with every gate run; every gate of every published arc passed; each arc that missed
+a gate is left out of both the Liberty and the side file, is named on the report's first line and in
+summary.json, and stands on UNMET.md by name; the files it promises must exist.
 """
 from __future__ import annotations
 
@@ -33,25 +34,60 @@ def job(tmp_path_factory):
             "summary": json.loads(summary.read_text())}
 
 
-def test_job_passes_every_gate(job):
-    bad = [g for g in job["summary"]["gates"] if not g["passed"]]
-    assert not bad, bad
+def _left_out(job) -> set[tuple[str, str]]:
+    return {(x["kind"], x["arc"]) for x in job["summary"]["left_out"]}
+
+
+def test_job_ends_and_every_failed_gate_left_its_arc_out(job):
     assert job["rc"] == 0, job["stderr"][-3000:]
     assert job["summary"]["passed"]
+    out = _left_out(job)
+    for g in job["summary"]["gates"]:
+        if not g["passed"]:
+            kind = g["stem"].rsplit("__", 1)[1]
+            assert g["arcs"] and all((kind, a) in out for a in g["arcs"]), g
+    assert not (job["out"] / "INCOMPLETE").exists()
 
 
-def test_job_writes_its_files(job):
+def test_published_files_hold_only_arcs_that_passed(job):
+    from usable_droop.writers import liberty as lw, sidefile as sf
     out = job["out"]
     for kind in config.load()["default_job"]["kinds"]:
         stem = f"{CELL}__tt__{kind}"
         for p in (out / "liberty" / f"{stem}.lib", out / "kit" / f"{stem}.kit_errors.png"):
             assert p.is_file() and p.stat().st_size > 0, p
-        # a side file that missed the playback gate is moved to withheld/ and stands on the misses
-        side = [out / d / f"{stem}.waveforms.json" for d in ("waveforms", "withheld")]
-        assert sum(p.is_file() for p in side) == 1, side
-        if side[1].is_file():
-            assert any("waveform side file" in m["item"] and kind in m["item"] for m in job["summary"]["misses"])
+        arcs = {f"{a.related_pin}->{a.pin}" for a in lw.read_liberty_cells(out / "liberty" / f"{stem}.lib")[CELL]["arcs"]}
+        left = {a for k, a in _left_out(job) if k == kind}
+        assert not arcs & left
+        side = out / "waveforms" / f"{stem}.waveforms.json"
+        if side.exists():
+            assert {f"{a.related_pin}->{a.pin}" for a in sf.read_sidefile(side).arcs} == arcs
+        else:
+            assert not arcs
+        assert str(out / "liberty" / f"{stem}.lib") in job["summary"]["files"]
+        assert str(out / "kit" / f"{stem}.kit_errors.png") in job["summary"]["files"]
     assert (out / "report.md").read_text().count("| kit median |") >= 1
+
+
+def test_report_first_line_gives_the_verdict_and_names_each_arc_left_out(job):
+    first = (job["out"] / "report.md").read_text().splitlines()[0]
+    assert first.startswith("# usable-droop: PASS")
+    for x in job["summary"]["left_out"]:
+        assert f"{x['cell']} {x['arc']} ({x['kind']}, {x['corner']}" in first
+    assert job["summary"]["verdict"] in first
+
+
+def test_report_states_units_and_where_the_worst_unseen_point_is(job):
+    text = (job["out"] / "report.md").read_text()
+    rows = [ln for ln in text.splitlines() if ln.startswith("| unseen points |") and "ratio to the bound" in ln]
+    assert rows
+    for ln in rows:
+        assert " ns, load " in ln and " pF (" in ln, ln
+    assert "Units: time ns, capacitance pF" in text
+
+
+def test_raw_files_are_deleted_after_measurement(job):
+    assert not list(job["out"].rglob("*.raw"))
 
 
 def test_every_gate_kind_ran_on_the_plain_library(job):

@@ -1,60 +1,127 @@
-"""usable-droop command line."""
+"""usable-droop command line.
+
+Exit codes: 0 the job ran to its end (the report's first line gives the verdict and names any arc left
+out); 1 a check could not run or the job failed (nothing of that run is published; the error is in
+INCOMPLETE and traceback.txt of the output folder); 2 the request was refused before anything was
+written; 3 the sweep stopped as asked (--stop-after-units) and can be resumed; 130 interrupted.
+"""
 from __future__ import annotations
 
 import argparse
-import os
+import shlex
 import sys
+import traceback
 from pathlib import Path
 
 from . import config
 
+EXIT_REFUSED, EXIT_STOPPED, EXIT_INTERRUPTED = 2, 3, 130
 
-def main(argv=None) -> int:
+
+def parser() -> argparse.ArgumentParser:
     ap = argparse.ArgumentParser(prog="usable-droop")
     sub = ap.add_subparsers(dest="cmd")
     r = sub.add_parser("run", help="characterise and check (default: the project's default job)")
     d = config.load()["default_job"]
-    r.add_argument("--cell", action="append", help=f"kit cell name (default {d['cell']})")
-    r.add_argument("--corner", default=d["corner"], choices=sorted(config.load()["corners"]))
-    r.add_argument("--kind", action="append", choices=["plain", "extracted"], help="netlist kind (default both)")
-    r.add_argument("--out", default="build")
-    r.add_argument("--jobs", type=int, default=min(8, len(os.sched_getaffinity(0))),
-                   help="worker processes (default: the cores this process may use, at most 8)")
+    r.add_argument("--cell", action="append", help=f"kit cell name, repeatable (default {d['cell']})")
+    r.add_argument("--any-cell", action="store_true", help="allow a kit cell that is not on the project's roster")
+    r.add_argument("--corner", default=d["corner"],
+                   help=f"model corner (default {d['corner']}; built: {', '.join(config.load()['build']['corners_built'])})")
+    r.add_argument("--kind", action="append", help="netlist kind, plain or extracted, repeatable (default both)")
+    r.add_argument("--out", default="build", help="output folder, one run at a time (default build)")
+    r.add_argument("--jobs", type=int, default=None,
+                   help="worker processes, 1 to the cores this process may use (default: those cores, at most 8)")
     r.add_argument("--slews", help="a slice START:STOP of the refined slew axis (default: all of it)")
     r.add_argument("--loads", help="a slice START:STOP of the refined load axis (default: all of it)")
-    r.add_argument("--supply-count", type=int, help="supply values from nominal down the configured span")
-    r.add_argument("--checks", default="kit,library,unseen,playback,timed_path",
-                   help="comma-separated checks to run (default: all)")
+    r.add_argument("--supply-count", type=int, help="supply values from nominal down the configured span (2 or more)")
+    r.add_argument("--checks", default=",".join(_checks()), help="comma-separated checks to run (default: all)")
+    r.add_argument("--keep-raw", action="store_true", help="keep ngspice's raw files (deleted once measured)")
+    r.add_argument("--stop-after-units", type=int, metavar="N",
+                   help="stop the sweep after N units have run; the same command resumes it")
+    r.add_argument("--quiet", action="store_true", help="no progress lines on standard error")
+    return ap
+
+
+def _checks():
+    from .job import CHECKS
+    return CHECKS
+
+
+def main(argv=None) -> int:
+    from . import job
+    ap = parser()
+    argv = sys.argv[1:] if argv is None else list(argv)
     a = ap.parse_args(argv)
-    if a.cmd in (None, "run"):
-        if a.cmd is None:
-            a = r.parse_args([])
-        from .job import run_job
-        cells = a.cell or [d["cell"]]
-        slews = loads = sup = None
-        if a.slews or a.loads or a.supply_count:
-            from . import kit as kitmod, sweep
-            s_ax, l_ax, nominal = sweep.default_axes(kitmod.find_kit(), a.corner, cells[0])
-            slews = s_ax[_slice(a.slews)] if a.slews else None
-            loads = l_ax[_slice(a.loads)] if a.loads else None
-            sup = sweep.supplies(nominal, a.supply_count) if a.supply_count else None
-        res = run_job(cells, a.corner, a.kind or list(d["kinds"]), Path(a.out), a.jobs, slews=slews, loads=loads,
-                      supply_values=sup, checks=tuple(c for c in a.checks.split(",") if c))
-        print((Path(a.out) / "report.md").read_text())
-        if not res.passed:
-            print("usable-droop: a gate failed (see the report above)", file=sys.stderr)
-            return 1
-        return 0
-    ap.print_help()
-    return 2
+    if a.cmd not in (None, "run"):
+        ap.print_help()
+        return EXIT_REFUSED
+    if a.cmd is None:
+        a = ap.parse_args(["run"])
+    d = config.load()["default_job"]
+    req = job.JobRequest(cells=a.cell or [d["cell"]], corner=a.corner, kinds=a.kind or list(d["kinds"]),
+                         out=Path(a.out), jobs=a.jobs if a.jobs is not None else min(8, job.cores()),
+                         checks=tuple(c for c in a.checks.split(",") if c), keep_raw=a.keep_raw,
+                         stop_after=a.stop_after_units, any_cell=a.any_cell, progress=not a.quiet,
+                         command="usable-droop " + shlex.join(argv))
+    try:
+        if a.slews or a.loads or a.supply_count is not None:
+            _window(req, a)
+        res = job.run_job(req)
+    except job.Refusal as e:
+        print(f"usable-droop: refused: {e}", file=sys.stderr)
+        return EXIT_REFUSED
+    except KeyboardInterrupt:
+        print(f"usable-droop: interrupted; {req.out}/INCOMPLETE says what was started; the same command "
+              f"resumes the sweep", file=sys.stderr)
+        return EXIT_INTERRUPTED
+    except Exception as e:  # noqa: BLE001 - every other error ends the job with its message, not a traceback
+        from .sweep import SweepStopped
+        if isinstance(e, SweepStopped):
+            print(f"usable-droop: {e}", file=sys.stderr)
+            return EXIT_STOPPED
+        tb = Path(req.out) / "traceback.txt"
+        try:
+            tb.write_text(traceback.format_exc())
+        except OSError:
+            tb = None
+        first = str(e).strip().splitlines()[0] if str(e).strip() else ""
+        print(f"usable-droop: the job stopped: {type(e).__name__}: {first}"
+              + (f" (details: {tb})" if tb else ""), file=sys.stderr)
+        return 1
+    print((Path(req.out) / "report.md").read_text())
+    return 0
 
 
-def _slice(text: str) -> slice:
+def _window(req, a) -> None:
+    """The slews, loads and supplies of a window of the grid, from the kit's own index points."""
+    from . import job, kit as kitmod, sweep
+    _, notices = job.check_request(req)     # it caps --jobs on req; run_job's own check sees the capped value
+    for n in notices:
+        print(f"usable-droop: {n}", file=sys.stderr)
+    try:
+        s_ax, l_ax, nominal = sweep.default_axes(kitmod.find_kit(), req.corner, req.cells[0])
+    except kitmod.KitError as e:
+        raise job.Refusal(str(e)) from None
+    if a.slews:
+        req.slews = _axis(s_ax, a.slews, "--slews")
+    if a.loads:
+        req.loads = _axis(l_ax, a.loads, "--loads")
+    if a.supply_count is not None:
+        if a.supply_count < 2:
+            raise job.Refusal(f"--supply-count {a.supply_count}: give 2 or more")
+        req.supply_values = sweep.supplies(nominal, a.supply_count)
+
+
+def _axis(axis, text: str, what: str):
+    from .job import Refusal
     try:
         lo, hi = text.split(":")
-        return slice(int(lo) if lo else None, int(hi) if hi else None)
+        part = axis[slice(int(lo) if lo else None, int(hi) if hi else None)]
     except ValueError:
-        raise SystemExit(f"usable-droop: {text!r} is not a slice START:STOP") from None
+        raise Refusal(f"{what} {text!r} is not a slice START:STOP") from None
+    if len(part) < 2:
+        raise Refusal(f"{what} {text!r} holds {len(part)} of the axis's {len(axis)} points; a table needs 2 or more")
+    return part
 
 
 if __name__ == "__main__":

@@ -5,6 +5,8 @@ import string
 from dataclasses import dataclass
 from pathlib import Path
 
+from .kit import model_section
+
 TEMPLATES = Path(__file__).with_name("templates")
 
 
@@ -88,6 +90,7 @@ class PointSpec:
     slew: float       # library time unit
     load: float       # library capacitance unit
     half: float       # s: from the start of the rising input edge to the start of the falling one
+    tmax: float = 0.0 # s: the largest time step of this point's transient (0: the deck's default)
 
 
 @dataclass
@@ -117,6 +120,10 @@ class ArcDeck:
     def input_swing(self) -> float:
         return self.rail_values()[self.hook.input_rail]
 
+    def models(self) -> str:
+        """The model library's section of this corner, as include lines (usable_droop.kit.model_section)."""
+        return model_section(self.model_lib, self.corner)
+
     def rails_text(self) -> str:
         """One source per rail; the swept one follows the deck's vsup parameter."""
         return "\n".join(
@@ -124,24 +131,36 @@ class ArcDeck:
                    value="{vsup}" if node == self.hook.swept else fmt(v)).rstrip()
             for node, v in self.hook.rails.items())
 
+    def ramp(self, p: PointSpec) -> float:
+        """s: the 0-100% duration of the input ramp of point p."""
+        return p.slew * self.ramp_factor * self.time_scale
+
+    def pwl(self, p: PointSpec) -> str:
+        """The input source's knots for point p: rising at t0, falling at t0 + half, each a linear ramp."""
+        tr, v = self.ramp(p), self.input_swing()
+        knots = [(0.0, 0.0), (self.t0, 0.0), (self.t0 + tr, v), (self.t0 + p.half, v), (self.t0 + p.half + tr, 0.0)]
+        return " ".join(f"{fmt(t)} {fmt(x)}" for t, x in knots)
+
     def text(self, points: list[PointSpec], raw: str) -> str:
+        """The deck of a list of points: one transient each, the input ramp and the load changed with
+        `alter` (the deck is not parsed again), each with its own largest step (PointSpec.tmax, or the
+        deck's tmax where it is 0)."""
         if not points:
             raise DeckError("a deck needs one point or more")
-        rails = self.rails_text()
         blocks = []
         for k, p in enumerate(points):
-            tr = p.slew * self.ramp_factor * self.time_scale
+            tr = self.ramp(p)
             if p.half <= tr:
                 raise DeckError(f"point {k}: half window {p.half} not past the ramp {tr}")
-            tstop = self.t0 + 2 * p.half
-            blocks.append(render("spice", "point.sp", index=k, slew=fmt(p.slew), load=fmt(p.load),
-                                 tr=fmt(tr), th=fmt(p.half), cl=fmt(p.load * self.cap_scale),
-                                 tstep=fmt(self.tmax), tstop=fmt(tstop), tmax=fmt(self.tmax), raw=raw).rstrip())
+            tmax = p.tmax or self.tmax
+            if not tmax > 0:
+                raise DeckError(f"point {k}: largest step {tmax} is not positive")
+            blocks.append(render("spice", "point.sp", index=k, slew=fmt(p.slew), load=fmt(p.load), th=fmt(p.half),
+                                 pwl=self.pwl(p), cl=fmt(p.load * self.cap_scale), tstop=fmt(self.t0 + 2 * p.half),
+                                 tmax=fmt(tmax), raw=raw).rstrip())
         p0 = points[0]
         return render("spice", "arc.sp", cell=self.cell, kind=self.kind, related_pin=self.related_pin,
                       pin=self.pin, corner=self.corner, rail=self.hook.swept.upper(), supply=fmt(self.supply),
-                      model_lib=self.model_lib, netlist=self.netlist, temperature=fmt(self.temperature),
-                      vin=fmt(self.input_swing()), t0=fmt(self.t0),
-                      tr0=fmt(p0.slew * self.ramp_factor * self.time_scale), th0=fmt(p0.half),
-                      load0=fmt(p0.load * self.cap_scale), rails=rails, ports=self.hook.port_line(),
-                      subckt=self.subckt, points="\n".join(blocks))
+                      models=self.models(), netlist=self.netlist, temperature=fmt(self.temperature),
+                      pwl0=self.pwl(p0), load0=fmt(p0.load * self.cap_scale), rails=self.rails_text(),
+                      ports=self.hook.port_line(), subckt=self.subckt, points="\n".join(blocks))

@@ -1,14 +1,27 @@
-"""The job: characterise, write the Liberty and side files, and run every gate on what was written.
+"""The job: characterise, write candidate Liberty and side files, run every gate on them, and publish
+only the arcs that passed every gate.
 
-Stages in order: kit (roster) -> sweep (decks, runs, raw, measurement, tables) -> writers (side file,
-Liberty) -> checks (kit tables, library reads, unseen points, playback, timed path) -> report.
-Each check reads the written files back, so that a fault in a writer or a reader is seen by a gate.
-A table that misses the kit gate leaves its arc out of the library written; the arc goes on the list of
-misses with its figure. Every other gate that misses makes the job fail.
+Stages in order: request checked (nothing is written before it passes) -> output folder locked ->
+sweep (decks, runs, raw, measurement, tables) -> candidates (side file, Liberty; staging/) -> checks
+(kit tables, library reads, unseen points, playback, timed path; each reads the candidate files back,
+so that a fault in a writer or a reader is seen by a gate) -> published files (liberty/, waveforms/)
+holding the arcs that passed every gate -> report.md and summary.json, written last.
+
+An arc that misses any gate is left out of its Liberty and its side file; summary.json lists it with
+every gate it missed, and the report's first line names it. A check that cannot run stops the job:
+nothing of that run is published.
+
+One run per output folder: a lock (fcntl) held for the whole job, and an INCOMPLETE marker that says
+what was started and when; it is removed only after report.md and summary.json are written.
 """
 from __future__ import annotations
 
+import datetime as dt
+import fcntl
 import json
+import os
+import shutil
+import sys
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -16,8 +29,191 @@ from pathlib import Path
 import numpy as np
 
 from . import config, kit as kitmod, sweep
-from .checks import kit_compare, unseen
 
+CHECKS = ("kit", "library", "unseen", "playback", "timed_path")
+KINDS = ("plain", "extracted")
+LOCK = ".usable-droop.lock"
+INCOMPLETE = "INCOMPLETE"
+PUBLISHED = ("liberty", "waveforms", "kit", "staging", "unseen", "playback", "timed_path", "withheld")
+LAST = ("report.md", "summary.json")
+
+
+class Refusal(Exception):
+    """The request is refused before anything is written (the command line exits 2)."""
+
+
+# ---------------------------------------------------------------------------------------------------
+# The request and its checks
+
+@dataclass
+class JobRequest:
+    cells: list[str]
+    corner: str
+    kinds: list[str]
+    out: Path
+    jobs: int = 1
+    slews: np.ndarray | None = None
+    loads: np.ndarray | None = None
+    supply_values: np.ndarray | None = None
+    checks: tuple = CHECKS
+    keep_raw: bool = False
+    stop_after: int | None = None       # stop after this many sweep units have run (a resume follows)
+    any_cell: bool = False              # allow a kit cell that is not on the project's roster
+    progress: bool = False              # progress lines on standard error
+    command: str = ""                   # the command line, for the INCOMPLETE marker and the report
+
+    @property
+    def window(self) -> bool:
+        return self.slews is not None or self.loads is not None
+
+
+def cores() -> int:
+    return len(os.sched_getaffinity(0))
+
+
+def built_corners() -> list[str]:
+    return list(config.load()["build"]["corners_built"])
+
+
+def tools_needed(req: JobRequest) -> list[str]:
+    need = ["ngspice"]
+    if "extracted" in req.kinds:
+        need.append("magic")
+    if "library" in req.checks:
+        need += ["sta", "yosys"]
+    elif "timed_path" in req.checks:
+        need.append("sta")
+    return need
+
+
+def check_request(req: JobRequest) -> tuple[kitmod.Kit, list[str]]:
+    """Every refusal, before anything is written: (the kit, notices to print). Raises Refusal."""
+    notices = []
+    unknown = set(req.checks) - set(CHECKS)
+    if unknown or not req.checks:
+        raise Refusal(f"unknown or no checks {sorted(unknown)}; known: {', '.join(CHECKS)}")
+    bad_kinds = [k for k in req.kinds if k not in KINDS] or ([] if req.kinds else ["(none)"])
+    if bad_kinds:
+        raise Refusal(f"unknown netlist kind {bad_kinds}; known: {', '.join(KINDS)}")
+    if req.jobs < 1:
+        raise Refusal(f"--jobs {req.jobs}: give 1 or more worker processes")
+    if req.jobs > cores():
+        notices.append(f"--jobs {req.jobs} is more than the {cores()} cores this process may use; using {cores()}")
+        req.jobs = cores()
+    if req.stop_after is not None and req.stop_after < 1:
+        raise Refusal(f"--stop-after-units {req.stop_after}: give 1 or more")
+    corners = config.load()["corners"]
+    if req.corner not in corners:
+        raise Refusal(f"unknown corner {req.corner!r}; the configuration pairs {', '.join(corners)}")
+    if req.corner not in built_corners():
+        raise Refusal(f"corner {req.corner} is not built yet (built: {', '.join(built_corners())}; UNMET.md lists "
+                      f"the rest)")
+    missing = [t for t in tools_needed(req) if shutil.which(t) is None]
+    if missing:
+        raise Refusal(f"not on PATH: {', '.join(missing)} (needed by this run: {', '.join(tools_needed(req))})")
+    try:
+        kit = kitmod.find_kit()
+        pairs = kitmod.corner_pairs(kit)
+        lib = pairs[req.corner]
+        kitmod.read_header(lib)
+    except kitmod.KitError as e:
+        raise Refusal(str(e)) from None
+    if not req.cells:
+        raise Refusal("no cell given")
+    for cell in req.cells:
+        where = kitmod.roster(kit, [cell], {req.corner: lib})
+        if where:
+            raise Refusal(f"unknown cell {cell}: not in the kit's " + ", ".join(w["where"] for w in where))
+        if cell not in kitmod.SPEC_CELLS and not req.any_cell:
+            raise Refusal(f"{cell} is a kit cell but not on the project's roster ({', '.join(kitmod.SPEC_CELLS)}); "
+                          f"--any-cell characterises it anyway")
+        try:
+            kc = kitmod.kit_cell(lib, cell)
+        except kitmod.KitError as e:
+            raise Refusal(str(e)) from None
+        if not kc.arcs:
+            raise Refusal(f"{cell} has no timing arc in {lib}")
+    out = Path(req.out)
+    if out.exists() and not out.is_dir():
+        raise Refusal(f"output folder {out} is a file")
+    holder = lock_holder(out)
+    if holder is not None:
+        raise Refusal(f"output folder {out} is in use by process {holder}; one run per folder")
+    return kit, notices
+
+
+# ---------------------------------------------------------------------------------------------------
+# The output folder: lock, INCOMPLETE marker, files of an earlier run
+
+def lock_holder(out: Path) -> str | None:
+    """The process id written in the folder's lock file while another process holds the lock; None
+    when the folder is free. Opens the lock file read-only: nothing is written."""
+    path = Path(out) / LOCK
+    if not path.exists():
+        return None
+    with open(path) as fh:
+        try:
+            fcntl.flock(fh, fcntl.LOCK_SH | fcntl.LOCK_NB)
+        except BlockingIOError:
+            return fh.read().strip() or "?"
+        fcntl.flock(fh, fcntl.LOCK_UN)
+    return None
+
+
+class OutputFolder:
+    """Holds the folder's lock for the length of a job."""
+
+    def __init__(self, out: Path, req: JobRequest):
+        self.out, self.req, self.fh = Path(out), req, None
+
+    def __enter__(self) -> "OutputFolder":
+        self.out.mkdir(parents=True, exist_ok=True)
+        self.fh = open(self.out / LOCK, "a+")
+        try:
+            fcntl.flock(self.fh, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            self.fh.seek(0)
+            holder = self.fh.read().strip() or "?"
+            self.fh.close()
+            raise Refusal(f"output folder {self.out} is in use by process {holder}; one run per folder") from None
+        self.fh.seek(0)
+        self.fh.truncate()
+        self.fh.write(f"{os.getpid()}\n")
+        self.fh.flush()
+        for name in LAST:                       # an earlier run's report is not this run's
+            (self.out / name).unlink(missing_ok=True)
+        for name in PUBLISHED:                  # nor its published files (runs/ stays, for a resume)
+            shutil.rmtree(self.out / name, ignore_errors=True)
+        r = self.req
+        (self.out / INCOMPLETE).write_text(
+            f"usable-droop run started {now()} by process {os.getpid()} and not finished.\n"
+            f"command: {r.command or '(from Python)'}\ncells: {', '.join(r.cells)}\ncorner: {r.corner}\n"
+            f"netlist kinds: {', '.join(r.kinds)}\nchecks: {', '.join(r.checks)}\n"
+            f"This file is removed when report.md and summary.json have been written.\n")
+        return self
+
+    def ended(self, why: str) -> None:
+        """The job ended without finishing: say so in the marker, which stays."""
+        with open(self.out / INCOMPLETE, "a") as fh:
+            fh.write(f"ended {now()} without finishing: {why}\n")
+
+    def finished(self) -> None:
+        (self.out / INCOMPLETE).unlink(missing_ok=True)
+
+    def __exit__(self, *exc):
+        if self.fh is not None:
+            (self.out / LOCK).unlink(missing_ok=True)
+            fcntl.flock(self.fh, fcntl.LOCK_UN)
+            self.fh.close()
+        return False
+
+
+def now() -> str:
+    return dt.datetime.now().astimezone().isoformat(timespec="seconds")
+
+
+# ---------------------------------------------------------------------------------------------------
+# Results
 
 @dataclass
 class Gate:
@@ -26,188 +222,328 @@ class Gate:
     figure: str
     limit: str
     passed: bool
+    arcs: list[str] = field(default_factory=list)   # the arcs ("A->Y") this verdict judges
+    stem: str = ""                                   # cell__corner__kind
 
 
 @dataclass
 class JobResult:
     gates: list[Gate] = field(default_factory=list)
-    misses: list[dict] = field(default_factory=list)      # arcs left out: rows for UNMET.md
+    misses: list[dict] = field(default_factory=list)      # arcs left out, and other parts not run: for UNMET.md
     reported: list[Gate] = field(default_factory=list)    # figures measured and reported, not gated
     files: list[str] = field(default_factory=list)
     stats: dict = field(default_factory=dict)
+    left_out: list[dict] = field(default_factory=list)    # each arc left out, with the gates it missed
+    units: dict = field(default_factory=dict)             # library units, for the report
 
     @property
     def passed(self) -> bool:
-        return all(g.passed for g in self.gates) and bool(self.gates)
+        """Every check ran; every arc published passed every gate (arcs that missed are left out)."""
+        return bool(self.gates)
 
 
-def waveform_set(ch: sweep.Characterisation):
+def waveform_set(ch: sweep.Characterisation, arcs=None):
     from .writers import sidefile as sf
+    chosen = ch.arcs if arcs is None else arcs
     return sf.WaveformSet(
         cell=ch.cell, corner=ch.corner, kind=ch.kind, temperature=ch.header.temperature,
         units=sf.units_from_header(ch.header), kit=sf.kit_values_from_header(ch.header),
         fractions=list(ch.fractions), supplies=ch.supplies, slews=ch.slews, loads=ch.loads,
-        arcs=[sf.WaveArc(a.related_pin, a.pin, a.timing_sense, dict(a.crossings)) for a in ch.arcs])
+        arcs=[sf.WaveArc(a.related_pin, a.pin, a.timing_sense, dict(a.crossings)) for a in chosen])
 
 
 def stem(ch) -> str:
     return f"{ch.cell}__{ch.corner}__{ch.kind}"
 
 
-CHECKS = ("kit", "library", "unseen", "playback", "timed_path")
+def arc_name(a) -> str:
+    return f"{a.related_pin}->{a.pin}"
 
 
-def run_job(cells: list[str], corner: str, kinds: list[str], out: Path, jobs: int = 2,
-            slews=None, loads=None, supply_values=None, checks: tuple = ("kit", "library", "unseen", "playback",
-                                                                          "timed_path")) -> JobResult:
-    from .writers import liberty as lw, sidefile as sf
-    unknown = set(checks) - set(CHECKS)
-    if unknown or not checks:
-        raise ValueError(f"unknown or no checks {sorted(unknown)}; known: {CHECKS}")
-    window = slews is not None or loads is not None
-    out = Path(out).resolve()   # decks run in their own folders: every path in them is absolute
-    for sub in ("", "waveforms", "liberty", "kit"):
-        (out / sub).mkdir(parents=True, exist_ok=True)
-    res = JobResult()
-    kit = kitmod.find_kit()
-    missing = kitmod.roster(kit, cells)
-    (out / "roster.json").write_text(json.dumps({"cells": cells, "missing": missing}, indent=1))
-    if missing:
-        raise kitmod.KitError(f"cells missing from the kit: {missing}")
-    t0 = time.monotonic()
-    chs = sweep.characterise_many([dict(kit=kit, corner=corner, cell=c, kind=k, slews=slews, loads=loads,
-                                        supply_values=supply_values) for c in cells for k in kinds],
-                                  out / "runs", jobs)
-    res.stats["sweep_wall_s"] = time.monotonic() - t0
-    res.stats["sweep_transients"] = sum(c.transients for c in chs)
-    res.stats["jobs"] = jobs
-    for ch in chs:
-        s = stem(ch)
-        # side file, read back before any check uses it
-        wpath = sf.write_sidefile(waveform_set(ch), out / "waveforms" / f"{s}.waveforms.json")
-        ws = sf.read_sidefile(wpath)
-        res.files.append(str(wpath))
-        # kit gate on the models in memory decides which arcs are written
-        model = sweep.cell_model(ch, 0)
-        kc = ch.kit_cell
-        limit = kit_compare.limit_for(ch.kind)
-        keep, verdicts = [], []
-        for a, ka in kit_compare.match_arcs(model.arcs, kc.arcs):
-            v = kit_compare.compare_arc(ch.cell, a, ka, limit, window)
-            verdicts += v
-            if all(x.passed for x in v):
-                keep.append(a)
-            else:
-                bad = [x for x in v if not x.passed]
-                res.misses.append(dict(
-                    item=f"{ch.cell} {a.related_pin}->{a.pin} arc, {ch.kind} netlist, {ch.corner}",
-                    kind="miss",
-                    measured="kit median of the absolute error: " + ", ".join(f"{x.table} {100 * x.median:.1f}%" for x in bad)
-                             + " (within: " + ", ".join(f"{x.table} {100 * x.median:.1f}%" for x in v if x.passed) + ")",
-                    limit=f"{100 * limit:.0f}%",
-                    reason="arc left out of the written library: a table misses the kit gate",
-                    tables=[[x.table, x.median, x.passed] for x in v]))
-        kit_compare.histogram(verdicts, out / "kit" / f"{s}.kit_errors.png",
-                              f"{ch.cell} {ch.corner} {ch.kind}: tables against the kit's, kit points")
-        model.arcs = keep
-        lib = lw.write_liberty([model], ch.header, out / "liberty" / f"{s}.lib", f"usable_droop_{s}")
-        res.files.append(str(lib))
-        written = lw.read_liberty_cells(lib)[ch.cell]
-        res.stats[f"{s}.input_capacitance"] = written["inputs"]
-        # kit gate on what was written
-        if "kit" in checks:
-            for a, ka in kit_compare.match_arcs(written["arcs"], kc.arcs):
-                for x in kit_compare.compare_arc(ch.cell, a, ka, limit, window):
-                    res.gates.append(Gate("kit median", f"{s} {x.arc} {x.table}",
-                                          f"{100 * x.median:.2f}% (signed {100 * x.signed_median:+.2f}%, worst "
-                                          f"{100 * x.worst:.1f}% at slew {x.worst_at[0]:g}, load {x.worst_at[1]:g})",
-                                          f"{100 * limit:.0f}%", x.passed))
-            for x in verdicts:
-                res.stats.setdefault("kit_all", []).append(
-                    [s, x.arc, x.table, round(100 * x.median, 2), x.passed])
-        if "library" in checks:
-            from .checks import check_library
-            check_library(lib)
-            res.gates.append(Gate("library reads", s, "lint, OpenSTA and Yosys clean", "no warning or error", True))
-        if "unseen" in checks:
-            for m in unseen.check_tables(ch, written["arcs"], out / "unseen" / s, jobs, written["inputs"]):
-                res.gates.append(_unseen_gate(s, m))
-            for m in unseen.check_sidefile(ch, ws, out / "unseen" / f"{s}.sidefile", jobs):
-                res.gates.append(_unseen_gate(s, m))
-        if "playback" in checks:
-            from .checks import playback
-            rows = playback.check_playback(ch, ws, out / "playback" / s, jobs)
-            lim = f"{100 * config.limits()['playback_rail']:.0f}% of the rail"
-            gated = [r for r in rows if r.get("gated", True)]
-            if not gated:
-                raise RuntimeError(f"{s}: the playback check returned no gated row")
-            figures = []
-            for row in rows:
-                g = Gate("playback" if row.get("gated", True) else "playback (receiver output, reported, not gated)",
-                         f"{s} {row['what']} at {row['supply']:.3f} V",
-                         f"worst {100 * row['worst']:.2f}% of the rail ({row.get('location', '')})", lim,
-                         bool(row["passed"]))
-                (figures if row.get("gated", True) else res.reported).append(g)
-            if all(r["passed"] for r in gated):
-                res.gates.extend(figures)
-            else:
-                # The waveform model missed: it is left out of what the job publishes (moved aside, not
-                # deleted, for inspection) and stands on the list of misses with its figure.
-                res.reported.extend(figures)
-                held = out / "withheld" / wpath.name
-                held.parent.mkdir(parents=True, exist_ok=True)
-                wpath.replace(held)
-                res.files.remove(str(wpath))
-                res.misses.append(dict(
-                    item=f"waveform side file of {ch.cell}, {ch.kind} netlist, {ch.corner}", kind="miss",
-                    measured="playback worst " + ", ".join(
-                        f"{100 * r['worst']:.2f}% at {r['supply']:.2f} V ({r.get('location', '')})"
-                        for r in gated if not r["passed"]),
-                    limit=lim, reason=f"side file left out of build/waveforms (kept in {held.parent.name}/): a "
-                                      "stored crossing misses the playback gate"))
-        if "timed_path" in checks:
-            if written["arcs"]:
-                from .checks import timed_path
-                tp = timed_path.check_timed_path(lib, kit, ch.corner, ch.cell, ch.netlist, ch.subckt, ch.ports,
-                                                 float(ch.supplies[0]), out / "timed_path" / s)
-                res.stats[f"{s}.timed_path_sdc"] = tp["sdc"]
-                tp_arc = ", ".join(f"{a.related_pin}->{a.pin}" for a in written["arcs"])
-                for edge, r in tp["edges"].items():
-                    res.gates.append(Gate("timed path", f"{s} {tp_arc} chain, input {edge}",
-                                          f"OpenSTA {r['sta_ns']:.5f} ns (output {r['sta_out_edge']}), ngspice "
-                                          f"{r['spice_ns']:.5f} ns (output {r['spice_out_edge']}), "
-                                          f"{100 * r['rel_error']:+.2f}%",
-                                          f"{100 * config.limits()['timed_path_rel']:.0f}%, same output edge",
-                                          bool(r["passed"])))
-            else:
-                res.misses.append(dict(item=f"timed path {s}", kind="not run", measured="-",
-                                       limit=f"{100 * config.limits()['timed_path_rel']:.0f}%",
-                                       passed=False, reason="the arc missed the kit gate and is not in this library"))
-    res.stats["total_wall_s"] = time.monotonic() - t0
-    write_report(res, out)
+def time_unit(h) -> str:
+    """The library's time unit as a reader writes it, e.g. ns."""
+    v = h.time_unit.strip().lstrip("0123456789.")
+    return v or h.time_unit
+
+
+def cap_unit(h) -> str:
+    value, unit = h.capacitive_load_unit
+    u = unit.lower()
+    name = {"ff": "fF", "pf": "pF", "nf": "nF", "f": "F"}.get(u, unit)
+    return name if value == 1 else f"{value:g} {name}"
+
+
+# ---------------------------------------------------------------------------------------------------
+# The job
+
+def run_job(req: JobRequest) -> JobResult:
+    """The whole job for a request; raises Refusal before writing anything when the request is refused,
+    sweep.SweepStopped when asked to stop early, and the error of a check that could not run."""
+    kit, notices = check_request(req)
+    for n in notices:
+        print(f"usable-droop: {n}", file=sys.stderr)
+    out = Path(req.out).resolve()   # decks run in their own folders: every path in them is absolute
+    req.out = out
+    with OutputFolder(out, req) as folder:
+        try:
+            res = _run(req, kit, out)
+        except sweep.SweepStopped as e:
+            folder.ended(str(e))
+            raise
+        except KeyboardInterrupt:
+            folder.ended("interrupted (Ctrl-C)")
+            raise
+        except BaseException as e:
+            folder.ended(f"{type(e).__name__}: {str(e).splitlines()[0] if str(e) else ''}")
+            raise
+        write_report(res, out)
+        folder.finished()
     return res
 
 
-def _unseen_gate(s: str, m) -> Gate:
+def _say(req: JobRequest, text: str) -> None:
+    if req.progress:
+        print(f"usable-droop: {text}", file=sys.stderr, flush=True)
+
+
+def _run(req: JobRequest, kit: kitmod.Kit, out: Path) -> JobResult:
+    for sub in ("waveforms", "liberty", "kit", "staging/liberty", "staging/waveforms"):
+        (out / sub).mkdir(parents=True, exist_ok=True)
+    res = JobResult()
+    (out / "roster.json").write_text(json.dumps({"cells": req.cells, "missing": kitmod.roster(kit, req.cells)},
+                                                indent=1))
+    t0 = time.monotonic()
+    specs = [sweep.Spec(kit, req.corner, c, k, req.supply_values, req.slews, req.loads)
+             for c in req.cells for k in req.kinds]
+    chs = sweep.characterise_many(specs, out / "runs", req.jobs, keep_raw=req.keep_raw, stop_after=req.stop_after,
+                                  progress=req.progress)
+    res.stats["sweep_wall_s"] = time.monotonic() - t0
+    res.stats["sweep_transients"] = sum(c.transients for c in chs)
+    res.stats["jobs"] = req.jobs
+    res.stats["sweep"] = _sum_stats([c.stats for c in chs])
+    res.units = dict(time=time_unit(chs[0].header), cap=cap_unit(chs[0].header))
+    for ch in chs:
+        _one(req, kit, ch, out, res)
+    if not req.keep_raw:       # the checks' raw files, measured by now (the sweep deletes its own as it goes)
+        for raw in out.rglob("*.raw"):
+            raw.unlink()
+    res.stats["total_wall_s"] = time.monotonic() - t0
+    res.stats["disk_bytes"] = disk_use(out)
+    return res
+
+
+def _sum_stats(rows: list[dict]) -> dict:
+    total = dict(units=0, resumed=0, runs=0, reruns=0, cpu_s=0.0, tran_s=0.0, tran_points=0.0, maxrss_kb=0)
+    for r in rows:
+        for k in total:
+            total[k] = sweep.peak(total[k], r.get(k)) if k == "maxrss_kb" else total[k] + r.get(k, 0)
+    return total
+
+
+def disk_use(folder: Path) -> int:
+    n = 0
+    for root, _, files in os.walk(folder):
+        for f in files:
+            try:
+                n += os.lstat(os.path.join(root, f)).st_size
+            except OSError:
+                pass
+    return n
+
+
+def _one(req: JobRequest, kit: kitmod.Kit, ch: sweep.Characterisation, out: Path, res: JobResult) -> None:
+    """Candidates, gates and published files of one cell, corner and netlist kind."""
+    from .checks import kit_compare, unseen
+    from .writers import liberty as lw, sidefile as sf
+    s = stem(ch)
+    tu, cu = res.units["time"], res.units["cap"]
+    staged = out / "staging"
+    # candidates: every arc, read back before any check uses them
+    wpath = sf.write_sidefile(waveform_set(ch), staged / "waveforms" / f"{s}.waveforms.json")
+    ws = sf.read_sidefile(wpath)
+    model = sweep.cell_model(ch, 0)
+    lib = lw.write_liberty([model], ch.header, staged / "liberty" / f"{s}.lib", f"usable_droop_{s}")
+    written = lw.read_liberty_cells(lib)[ch.cell]
+    res.stats[f"{s}.input_capacitance"] = written["inputs"]
+    kc = ch.kit_cell
+    gates: list[Gate] = []
+
+    def gate(name, item, figure, limit, passed, arcs):
+        g = Gate(name, f"{s} {item}", figure, limit, bool(passed), list(arcs), s)
+        gates.append(g)
+        return g
+
+    # kit gate, on the candidate library (a table missing from the kit's cell is a gate that cannot run)
+    limit = kit_compare.limit_for(ch.kind)
+    verdicts = []
+    if "kit" in req.checks:
+        _say(req, f"checks: kit tables, {s}")
+        for a, ka in kit_compare.match_arcs(written["arcs"], kc.arcs):
+            v = kit_compare.compare_arc(ch.cell, a, ka, limit, req.window)
+            verdicts += v
+            for x in v:
+                gate("kit median", f"{x.arc} {x.table}",
+                     f"{100 * x.median:.2f}% (signed {100 * x.signed_median:+.2f}%, worst {100 * x.worst:.1f}% at "
+                     f"slew {x.worst_at[0]:g} {tu}, load {x.worst_at[1]:g} {cu})",
+                     f"{100 * limit:.0f}%", x.passed, [x.arc])
+        kit_compare.histogram(verdicts, out / "kit" / f"{s}.kit_errors.png",
+                              f"{ch.cell} {ch.corner} {ch.kind}: tables against the kit's, kit points")
+        res.files.append(str(out / "kit" / f"{s}.kit_errors.png"))
+        for x in verdicts:
+            res.stats.setdefault("kit_all", []).append([s, x.arc, x.table, round(100 * x.median, 2), x.passed])
+    if "library" in req.checks:
+        from .checks import check_library
+        _say(req, f"checks: library reads (lint, OpenSTA, Yosys), candidate {s}")
+        check_library(lib)
+        gate("library reads", "candidate library", "lint, OpenSTA and Yosys clean", "no warning or error", True,
+             [arc_name(a) for a in written["arcs"]])
+    if "unseen" in req.checks:
+        _say(req, f"checks: unseen points, {s}")
+        for m in unseen.check_tables(ch, written["arcs"], out / "unseen" / s, req.jobs, written["inputs"]):
+            gates.append(_unseen_gate(s, m, ch, tu, cu))
+        for m in unseen.check_sidefile(ch, ws, out / "unseen" / f"{s}.sidefile", req.jobs):
+            gates.append(_unseen_gate(s, m, ch, tu, cu))
+    if "playback" in req.checks:
+        from .checks import playback
+        _say(req, f"checks: playback, {s}")
+        rows = playback.check_playback(ch, ws, out / "playback" / s, req.jobs)
+        lim = f"{100 * config.limits()['playback_rail']:.0f}% of the rail"
+        if not [r for r in rows if r.get("gated", True)]:
+            raise RuntimeError(f"{s}: the playback check returned no gated row")
+        for row in rows:
+            arc = row["what"].split()[0]
+            at = row["at"]
+            where = (f"slew {at['slew']:.6g} {tu}, load {at['load']:.6g} {cu}, output {at['edge']}, "
+                     f"fraction {at['fraction']:g}")
+            if row.get("gated", True):
+                gate("playback", f"{row['what']} at {row['supply']:.3f} V",
+                     f"worst {100 * row['worst']:.2f}% of the rail ({where})", lim, row["passed"], [arc])
+            else:
+                res.reported.append(Gate("playback (receiver output, reported, not gated)",
+                                         f"{s} {row['what']} at {row['supply']:.3f} V",
+                                         f"worst {100 * row['worst']:.2f}% of the rail ({where})",
+                                         lim, bool(row["passed"]), [arc], s))
+    if "timed_path" in req.checks and written["arcs"]:
+        from .checks import timed_path
+        _say(req, f"checks: timed path, {s}")
+        tp = timed_path.check_timed_path(lib, kit, ch.corner, ch.cell, ch.netlist, ch.subckt, ch.ports,
+                                         float(ch.supplies[0]), out / "timed_path" / s)
+        res.stats[f"{s}.timed_path_sdc"] = tp["sdc"]
+        tp_arcs = [arc_name(a) for a in written["arcs"]]
+        for edge, r in tp["edges"].items():
+            gate("timed path", f"{', '.join(tp_arcs)} chain, input {edge}",
+                 f"OpenSTA {r['sta_ns']:.5f} {tu} (output {r['sta_out_edge']}), ngspice {r['spice_ns']:.5f} {tu} "
+                 f"(output {r['spice_out_edge']}), {100 * r['rel_error']:+.2f}%",
+                 f"{100 * config.limits()['timed_path_rel']:.0f}%, same output edge", r["passed"], tp_arcs)
+    res.gates.extend(gates)
+
+    # what is published: the arcs that passed every gate
+    keep, missed = arcs_to_publish([arc_name(a) for a in ch.arcs], gates)
+    for a, bad in missed.items():
+        _left_out(res, ch, a, bad, [g for g in gates if a in g.arcs and g.passed])
+    model.arcs = [m for m in model.arcs if arc_name(m) in keep]
+    final = lw.write_liberty([model], ch.header, out / "liberty" / f"{s}.lib", f"usable_droop_{s}")
+    if "library" in req.checks:
+        from .checks import check_library
+        check_library(final)
+        gate("library reads", "published library", "lint, OpenSTA and Yosys clean", "no warning or error", True, keep)
+        res.gates.append(gates[-1])
+    _same_tables(final, lib, ch.cell, keep)
+    res.files.append(str(final))
+    kept_arcs = [a for a in ch.arcs if arc_name(a) in keep]
+    if kept_arcs:
+        side = sf.write_sidefile(waveform_set(ch, kept_arcs), out / "waveforms" / f"{s}.waveforms.json")
+        sf.read_sidefile(side)
+        res.files.append(str(side))
+    else:
+        res.stats[f"{s}.sidefile"] = "not published: no arc passed every gate"
+
+
+def arcs_to_publish(arcs: list[str], gates: list[Gate]) -> tuple[list[str], dict[str, list[Gate]]]:
+    """(the arcs that passed every gate that judged them, in their order; each other arc -> the gates
+    it missed). A gate that names no arc of the cell is an error: its verdict would judge nothing."""
+    for g in gates:
+        if not g.arcs or not set(g.arcs) <= set(arcs):
+            raise RuntimeError(f"gate {g.name} {g.item} judges arcs {g.arcs}, not among the cell's {arcs}")
+    missed = {a: [g for g in gates if a in g.arcs and not g.passed] for a in arcs}
+    return [a for a in arcs if not missed[a]], {a: m for a, m in missed.items() if m}
+
+
+def _same_tables(final: Path, candidate: Path, cell: str, keep: list[str]) -> None:
+    """The published library holds exactly the kept arcs, each with the candidate's tables."""
+    from .writers import liberty as lw
+    got = {arc_name(a): a for a in lw.read_liberty_cells(final)[cell]["arcs"]}
+    was = {arc_name(a): a for a in lw.read_liberty_cells(candidate)[cell]["arcs"]}
+    if sorted(got) != sorted(keep):
+        raise RuntimeError(f"{final}: holds arcs {sorted(got)}, {sorted(keep)} expected")
+    for a in keep:
+        for name, t in was[a].tables.items():
+            if not lw.tables_equal(got[a].tables[name], t):
+                raise RuntimeError(f"{final}: {a} {name} differs from the checked candidate's")
+
+
+def _left_out(res: JobResult, ch, arc: str, missed: list[Gate], passed: list[Gate]) -> None:
+    item = f"{ch.cell} {arc} arc, {ch.kind} netlist, {ch.corner}"
+    res.left_out.append(dict(cell=ch.cell, arc=arc, kind=ch.kind, corner=ch.corner,
+                             gates=[dict(name=g.name, item=g.item, figure=g.figure, limit=g.limit) for g in missed]))
+    kit_miss = [g for g in missed if g.name == "kit median"]
+    measured = "; ".join(f"{g.name} {g.item.split(' ', 1)[1]}: {g.figure.split(' (')[0]}" for g in missed)
+    within = [g for g in passed if g.name == "kit median"]
+    if within:
+        measured += " (within: " + ", ".join(f"{g.item.split()[-1]} {g.figure.split(' (')[0]}" for g in within) + ")"
+    res.misses.append(dict(
+        item=item, kind="miss", measured=measured,
+        limit="; ".join(sorted({f"{g.name} {g.limit}" for g in missed})),
+        reason="arc left out of the published Liberty and side file: it missed "
+               + ", ".join(sorted({g.name for g in missed})),
+        tables=[[g.item.split()[-1], float(g.figure.split("%")[0]) / 100, g.passed] for g in kit_miss + within]))
+
+
+def _unseen_gate(s: str, m, ch, tu: str, cu: str) -> Gate:
     lim = config.limits()
+    arcs = [arc_name(a) for a in ch.arcs if m.what.startswith(arc_name(a) + " ")] or \
+           [arc_name(a) for a in ch.arcs if m.what.startswith(a.related_pin + " ")]
     if m.what.endswith("capacitance"):
         return Gate("unseen points", f"{s} {m.what}",
                     f"{100 * m.worst_rel:.2f}% from the reference runs' input charge",
-                    f"{100 * lim['unseen_rel']:.0f}%", m.passed)
+                    f"{100 * lim['unseen_rel']:.0f}%", m.passed, arcs, s)
     if "timing_sense" in m.what:
         return Gate("unseen points", f"{s} {m.what}",
                     f"output level against the sense's, worst {100 * m.worst_rel:.0f}% of the rail ({m.points} edges)",
-                    f"{100 * lim['playback_rail']:.0f}% of the rail", m.passed)
+                    f"{100 * lim['playback_rail']:.0f}% of the rail", m.passed, arcs, s)
     return Gate("unseen points", f"{s} {m.what}",
-                f"worst {100 * m.worst_rel:.2f}% / {1000 * m.worst_abs:.2f} ps, ratio to bound {m.worst_ratio:.3f} "
-                f"at slew {m.at[0]:.4g}, load {m.at[1]:.4g} ({m.points} points)",
-                f"{100 * lim['unseen_rel']:.0f}% or {1000 * lim['unseen_abs_ns']:.0f} ps", m.passed)
+                f"worst {100 * m.worst_rel:.2f}% / {1000 * m.worst_abs:.2f} ps, ratio to the bound {m.worst_ratio:.3f} "
+                f"at slew {m.at[0]:.4g} {tu}, load {m.at[1]:.4g} {cu} ({m.points} points)",
+                f"{100 * lim['unseen_rel']:.0f}% or {1000 * lim['unseen_abs_ns']:.0f} ps", m.passed, arcs, s)
+
+
+# ---------------------------------------------------------------------------------------------------
+# The report
+
+def verdict(res: JobResult) -> str:
+    if not res.left_out:
+        return "PASS: every arc passed every gate and was published"
+    names = "; ".join(f"{x['cell']} {x['arc']} ({x['kind']}, {x['corner']}: missed "
+                      f"{', '.join(sorted({g['name'] for g in x['gates']}))})" for x in res.left_out)
+    return f"PASS for what was published; {len(res.left_out)} arc(s) left out: {names}"
 
 
 def write_report(res: JobResult, out: Path) -> Path:
-    lines = ["# usable-droop job report", "",
-             f"Sweep: {res.stats.get('sweep_transients')} transients in {res.stats.get('sweep_wall_s', 0):.1f} s "
-             f"wall on {res.stats.get('jobs')} workers; whole job {res.stats.get('total_wall_s', 0):.1f} s.", "",
+    st = res.stats
+    sw = st.get("sweep", {})
+    share = (sw.get("tran_s", 0) / sw["cpu_s"]) if sw.get("cpu_s") else float("nan")
+    lines = [f"# usable-droop: {verdict(res)}", "",
+             f"Sweep: {sw.get('units', 0)} units ({sw.get('resumed', 0)} read back from an earlier run), "
+             f"{st.get('sweep_transients')} transients ({sw.get('reruns', 0)} unit re-runs), "
+             f"{st.get('sweep_wall_s', 0):.1f} s wall on {st.get('jobs')} workers; ngspice CPU of the runs behind these "
+             f"results (read-back units included, as they ran) {sw.get('cpu_s', 0):.1f} s, "
+             f"{100 * share:.1f}% of it in the transient solve; peak memory of one ngspice run "
+             + (f"{sw['maxrss_kb'] / 1024:.0f} MiB (GNU time)" if sw.get("maxrss_kb") else
+                "not measured (GNU time not found)")
+             + f". Whole job {st.get('total_wall_s', 0):.1f} s; output folder "
+             f"{st.get('disk_bytes', 0) / 2**20:.1f} MiB.", "",
+             f"Units: time {res.units.get('time', '?')}, capacitance {res.units.get('cap', '?')} (the kit's Liberty "
+             f"header), voltages V.", "",
              "## Gates", "", "| gate | item | measured | the specification's limit | verdict |", "|---|---|---|---|---|"]
     for g in res.gates:
         lines.append(f"| {g.name} | {g.item} | {g.figure} | {g.limit} | {'pass' if g.passed else 'FAIL'} |")
@@ -216,23 +552,27 @@ def write_report(res: JobResult, out: Path) -> Path:
                   "|---|---|---|---|---|"]
         for g in res.reported:
             lines.append(f"| {g.name} | {g.item} | {g.figure} | {g.limit} | {'yes' if g.passed else 'no'} |")
-    lines += ["", "## Left out of the written library (misses)", ""]
+    lines += ["", "## Left out of the published Liberty and side files", ""]
     if res.misses:
         lines += ["| item | kind | measured | limit |", "|---|---|---|---|"]
         for m in res.misses:
             lines.append(f"| {m['item']} | {m['kind']} | {m['measured']} | {m['limit']} |")
     else:
         lines.append("none")
-    sdcs = {k: v for k, v in res.stats.items() if k.endswith(".timed_path_sdc")}
+    sdcs = {k: v for k, v in st.items() if k.endswith(".timed_path_sdc")}
     if sdcs:
         lines += ["", "## Timed path constraints (SDC, as OpenSTA read them)", ""]
         for k, v in sdcs.items():
             lines += [f"{k.removesuffix('.timed_path_sdc')}:", "", "```", v.strip(), "```", ""]
-    lines += ["", "## Files", ""] + [f"- {f}" for f in res.files]
+    notes = {k: v for k, v in st.items() if k.endswith(".sidefile")}
+    lines += ["", "## Files written", ""] + [f"- {f}" for f in res.files]
+    lines += [f"- {k.removesuffix('.sidefile')}.waveforms.json: {v}" for k, v in notes.items()]
+    lines += ["", "Candidates (every arc, as checked) are in staging/; run folders with decks and logs in runs/."]
     p = Path(out) / "report.md"
     p.write_text("\n".join(lines) + "\n")
     (Path(out) / "summary.json").write_text(json.dumps(
-        {"passed": res.passed, "gates": [g.__dict__ for g in res.gates], "misses": res.misses,
-         "reported": [g.__dict__ for g in res.reported],
-         "stats": res.stats}, indent=1, default=str))
+        {"passed": res.passed, "verdict": verdict(res), "left_out": res.left_out,
+         "gates": [g.__dict__ for g in res.gates], "misses": res.misses,
+         "reported": [g.__dict__ for g in res.reported], "files": res.files, "units": res.units,
+         "stats": st}, indent=1, default=str))
     return p

@@ -5,6 +5,7 @@ Nothing here is typed in: every value comes from the kit's files.
 """
 from __future__ import annotations
 
+import hashlib
 import os
 import re
 from dataclasses import dataclass, field
@@ -12,7 +13,7 @@ from functools import lru_cache
 from pathlib import Path
 
 import numpy as np
-from liberty.parser import parse_liberty
+from liberty.parser import parse_liberty as _parse_liberty
 
 from . import config
 from .tables import Table
@@ -97,13 +98,39 @@ def corner_pairs(kit: Kit) -> dict[str, Path]:
 
 @lru_cache(maxsize=8)
 def _lib_text(path: str) -> str:
-    return Path(path).read_text()
+    try:
+        return Path(path).read_text()
+    except OSError as e:
+        raise KitError(f"the kit's Liberty {path} cannot be read: {e.strerror}") from None
 
 
-def _first_cell(text: str) -> int:
+_PARSER_LINE = re.compile(r"line (\d+)(?:, position (\d+))?", re.I)
+
+
+def parse_liberty(text: str, path: Path | str, first_line: int = 1):
+    """liberty-parser on `text`, which starts at line `first_line` of the file `path`. A parse error is
+    a KitError that names the file, its line (liberty-parser counts lines from 0 within the text it is
+    given) and that line's text."""
+    try:
+        return _parse_liberty(text)
+    except Exception as e:  # liberty-parser raises its own error classes (and lark's)
+        msg = str(e).strip().splitlines()[0] if str(e).strip() else type(e).__name__
+        m = _PARSER_LINE.search(msg)
+        if not m:
+            raise KitError(f"{path}: liberty-parser cannot read it ({msg})") from None
+        line = first_line + int(m.group(1))
+        try:
+            shown = Path(path).read_text(errors="replace").splitlines()[line - 1].strip()
+        except (OSError, IndexError):
+            shown = "?"
+        raise KitError(f"{path}, line {line}: not valid Liberty ({msg.split(':', 1)[-1].strip()}): "
+                       f"{shown[:120]!r}") from None
+
+
+def _first_cell(text: str, path: Path | str = "the Liberty file") -> int:
     m = re.search(r"^\s*cell\s*\(", text, re.M)
     if not m:
-        raise KitError("no cell group in the Liberty file")
+        raise KitError(f"{path}: no cell group")
     return m.start()
 
 
@@ -175,7 +202,7 @@ def _unit_scale(text: str, base: str) -> float:
 @lru_cache(maxsize=8)
 def read_header(path: Path) -> LibertyHeader:
     text = _lib_text(str(path))
-    lib = parse_liberty(text[: _first_cell(text)] + "\n}\n")
+    lib = parse_liberty(text[: _first_cell(text, path)] + "\n}\n", path)
     req = lambda k: lib[k] if lib[k] is not None else _missing(path, k)  # noqa: E731
     ops = lib.get_groups("operating_conditions")
     if not ops:
@@ -242,7 +269,10 @@ def cell_text(path: Path, cell: str) -> str:
 @lru_cache(maxsize=64)
 def read_cell(path: Path, cell: str):
     """The cell's group, parsed by liberty-parser."""
-    lib = parse_liberty("library (cell_only) {\n" + cell_text(path, cell) + "\n}\n")
+    text = _lib_text(str(path))
+    body = cell_text(path, cell)
+    first = text.count("\n", 0, text.index(body)) + 1          # the file's line of the cell's first line
+    lib = parse_liberty("library (cell_only) {\n" + body + "\n}\n", path, first - 1)
     return lib.get_groups("cell")[0]
 
 
@@ -333,3 +363,71 @@ def roster(kit: Kit, cells: list[str], corners: dict[str, Path] | None = None) -
 SPEC_CELLS = [f"{LIBRARY}__{c}" for c in (
     "lpflow_clkinvkapwr_1", "lpflow_clkinvkapwr_4", "lpflow_clkbufkapwr_2", "lpflow_clkbufkapwr_8",
     "lpflow_isobufsrc_1", "lpflow_inputiso1p_1", "lpflow_isobufsrckapwr_16", "nor2_1")]
+
+
+# ---------------------------------------------------------------------------------------------------
+# The model library: one corner's section, as include lines a deck can carry
+
+_INCLUDE = re.compile(r'^\s*\.(?:include|inc)\s+"?([^"\s]+)"?\s*$', re.I)
+
+
+def _section_lines(model_lib: Path, corner: str) -> list[str]:
+    lines = Path(model_lib).read_text().splitlines()
+    start = [k for k, ln in enumerate(lines) if ln.strip().lower() == f".lib {corner}".lower()]
+    end = [k for k, ln in enumerate(lines) if ln.strip().lower() == f".endl {corner}".lower()]
+    if len(start) != 1 or len(end) != 1 or end[0] <= start[0]:
+        raise KitError(f"{model_lib} has no single section '.lib {corner}' ... '.endl {corner}'")
+    return lines[start[0] + 1:end[0]]
+
+
+@lru_cache(maxsize=16)
+def model_section(model_lib: Path, corner: str) -> str:
+    """The lines of the model library's section `corner`, each include made absolute (relative to the
+    library's folder), for a deck to carry in place of `.lib "<library>" <corner>`.
+
+    Why: ngspice 45 took 7.1 s to load `.lib <library> tt` on this machine and 0.3 s to load the same
+    section's lines written into the deck, with a byte-identical raw file (README, "Runs and their
+    cost"). The section is read from the library, never typed; nested includes stay as the library
+    wrote them (ngspice reads them relative to the file that holds them)."""
+    out = []
+    base = Path(model_lib).parent
+    for ln in _section_lines(model_lib, corner):
+        m = _INCLUDE.match(ln)
+        if m:
+            target = (base / m.group(1)).resolve()
+            if not target.is_file():
+                raise KitError(f"{model_lib} section {corner} includes {m.group(1)}, which does not exist")
+            out.append(f'.include "{target}"')
+        elif re.match(r"^\s*\.lib\b", ln, re.I):
+            raise KitError(f"{model_lib} section {corner} holds a nested .lib line, not handled: {ln.strip()}")
+        else:
+            out.append(ln)
+    return "\n".join(out)
+
+
+def model_files(model_lib: Path, corner: str) -> list[Path]:
+    """Every file the section includes, followed through nested includes, in the order first met."""
+    seen: list[Path] = []
+    todo = [Path(m.group(1)) for m in map(_INCLUDE.match, model_section(model_lib, corner).splitlines()) if m]
+    while todo:
+        f = todo.pop(0)
+        if f in seen:
+            continue
+        if not f.is_file():
+            raise KitError(f"model file {f} (section {corner} of {model_lib}) does not exist")
+        seen.append(f)
+        for ln in f.read_text(errors="replace").splitlines():
+            m = _INCLUDE.match(ln)
+            if m:
+                todo.append((f.parent / m.group(1)).resolve())
+    return seen
+
+
+@lru_cache(maxsize=16)
+def model_digest(model_lib: Path, corner: str) -> str:
+    """sha256 over the section's text and the content of every file it includes (model_files): a run's
+    results are reused only while this is unchanged."""
+    h = hashlib.sha256(model_section(model_lib, corner).encode())
+    for f in model_files(model_lib, corner):
+        h.update(str(f).encode() + b"\0" + f.read_bytes())
+    return h.hexdigest()

@@ -1,24 +1,57 @@
-"""Runs: ngspice in batch on a rendered deck, one thread per run, one folder per run; a thin process pool.
+"""Runs: `ngspice -b` on a rendered deck in a run folder of its own, and a process pool of such runs.
 
-A run whose raw file is missing or short, or whose log shows an error, raises with the deck's path and
-the log's tail. No value is ever defaulted.
+A run fails (RunError) on a non-zero exit, on an error line in the log, or on a missing, short or
+garbled raw file: after a fatal error ngspice can still end with "ngspice-45 done" ("Facts about the
+kit and the tools on this machine", section "ngspice 45").
+
+What a run costs (RunStats): its CPU time from the operating system when it ends (wait4); its
+transient time from ngspice's own rusage line; its peak resident memory from GNU time (`time -f %M`),
+which starts ngspice from its own small process. wait4's ru_maxrss cannot give the latter: a process
+started from Python keeps Python's peak across exec, so wait4 reports the larger of the two (about
+98 MiB for every run on this machine, where ngspice's own peak was 24 MiB; benchmarks/README.md). Where
+GNU time is absent the peak is not measured (None), never guessed.
+
+The pool: `jobs` worker processes, each running one task at a time, one ngspice run (one thread) per
+worker. When the parent stops the pool (an error in a task, Ctrl-C, or a stop asked by the caller),
+every worker is ended and ends its ngspice run first, so no ngspice outlives the pool.
 """
 from __future__ import annotations
 
+import multiprocessing
 import os
 import re
 import shutil
+import signal
 import subprocess
-from concurrent.futures import ProcessPoolExecutor
+import sys
+import time
+from dataclasses import dataclass
 from pathlib import Path
 
 from .raw import Plot, RawError, read_raw
 
 ERROR_LINE = re.compile(r"(^|\W)(error|fatal)\b|timestep too small|singular matrix|no such file", re.I)
+RUSAGE_LINE = re.compile(r"^\s*(Transient analysis time|Transient timepoints|Transient iterations)\s*=\s*([-+0-9.eE]+)",
+                         re.M)
+
+_CHILD: subprocess.Popen | None = None      # the ngspice run of this process, ended on SIGTERM
 
 
 class RunError(RuntimeError):
     pass
+
+
+@dataclass
+class RunStats:
+    """What one ngspice process cost, from the operating system and from ngspice's own rusage line."""
+    cpu_s: float = 0.0          # user + system CPU of the ngspice process (and of GNU time around it), wait4
+    maxrss_kb: int | None = None  # its peak resident memory, kB, from GNU time; None where not measured
+    wall_s: float = 0.0
+    tran_s: float = float("nan")        # ngspice's "Transient analysis time" (all transients of the run)
+    tran_points: float = float("nan")   # ngspice's "Transient timepoints"
+
+    def as_dict(self) -> dict:
+        return dict(self.__dict__)
 
 
 def ngspice() -> str:
@@ -28,7 +61,52 @@ def ngspice() -> str:
     return exe
 
 
-def run_deck(text: str, folder: Path, expect_plots: int, name: str = "deck", raw: str = "out.raw") -> list[Plot]:
+def _child_signals():       # in the ngspice child, before exec: Ctrl-C ends it as it ends the job
+    signal.signal(signal.SIGINT, signal.SIG_DFL)
+
+
+_GNU_TIME: list = []
+
+
+def gnu_time() -> str | None:
+    """The path of GNU time (/usr/bin/time, or `time` on PATH), when it is GNU's; else None."""
+    if not _GNU_TIME:
+        found = None
+        for cand in ("/usr/bin/time", shutil.which("time")):
+            if cand and os.access(cand, os.X_OK):
+                try:
+                    out = subprocess.run([cand, "--version"], capture_output=True, text=True, timeout=10)
+                except (OSError, subprocess.SubprocessError):
+                    continue
+                if "GNU" in out.stdout + out.stderr:
+                    found = cand
+                    break
+        _GNU_TIME.append(found)
+    return _GNU_TIME[0]
+
+
+def _peak_kb(path: Path) -> int | None:
+    """GNU time's %M (kB), the last line of its output file; None when it wrote none."""
+    try:
+        lines = [ln.strip() for ln in path.read_text().splitlines() if ln.strip()]
+    except OSError:
+        return None
+    return int(lines[-1]) if lines and lines[-1].isdigit() else None
+
+
+def _kill(proc: subprocess.Popen) -> None:
+    """End the run: GNU time and ngspice under it share a process group of their own."""
+    try:
+        os.killpg(proc.pid, signal.SIGKILL)
+    except ProcessLookupError:
+        pass
+
+
+def run_deck(text: str, folder: Path, expect_plots: int, name: str = "deck", raw: str = "out.raw",
+             stats: RunStats | None = None) -> list[Plot]:
+    """Write the deck into `folder`, run ngspice on it, and return the raw file's plots. `stats`, when
+    given, is filled with the run's CPU time, peak memory and ngspice's transient time."""
+    global _CHILD
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck, log, rawp = folder / f"{name}.sp", folder / f"{name}.log", folder / raw
@@ -36,10 +114,33 @@ def run_deck(text: str, folder: Path, expect_plots: int, name: str = "deck", raw
         rawp.unlink()          # appendwrite would add to an old file
     deck.write_text(text)
     env = dict(os.environ, OMP_NUM_THREADS="1")
+    cmd = [ngspice(), "-b", deck.name]
+    mem = folder / f"{name}.peak_kb"
+    mem.unlink(missing_ok=True)
+    if gnu_time():
+        cmd = [gnu_time(), "-f", "%M", "-o", mem.name] + cmd
+    start = time.monotonic()
     with open(log, "w") as fh:
-        proc = subprocess.run([ngspice(), "-b", deck.name], cwd=folder, stdout=fh, stderr=subprocess.STDOUT,
-                              stdin=subprocess.DEVNULL, env=env)
+        proc = subprocess.Popen(cmd, cwd=folder, stdout=fh, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
+                                env=env, preexec_fn=_child_signals, process_group=0)
+        _CHILD = proc
+        try:
+            _, status, ru = os.wait4(proc.pid, 0)
+        except BaseException:
+            _kill(proc)
+            proc.wait()
+            raise
+        finally:
+            _CHILD = None
+        proc.returncode = os.waitstatus_to_exitcode(status)
     lines = log.read_text(errors="replace").splitlines()
+    if stats is not None:
+        stats.cpu_s = ru.ru_utime + ru.ru_stime
+        stats.maxrss_kb = _peak_kb(mem) if gnu_time() else None
+        stats.wall_s = time.monotonic() - start
+        found = dict((m.group(1), float(m.group(2))) for m in RUSAGE_LINE.finditer("\n".join(lines)))
+        stats.tran_s = found.get("Transient analysis time", float("nan"))
+        stats.tran_points = found.get("Transient timepoints", float("nan"))
     tail = "\n".join(lines[-25:])
     bad = [ln for ln in lines if ERROR_LINE.search(ln)]
     if proc.returncode != 0 or bad:
@@ -66,10 +167,91 @@ def read_plots(rawp: Path, expect_plots: int, what: str = "", tail: str = "") ->
     return plots
 
 
-def pool_map(fn, tasks: list, jobs: int) -> list:
-    """fn over tasks in a process pool of `jobs` workers; results in task order. An error in any task
-    is raised here."""
-    if jobs <= 1 or len(tasks) <= 1:
-        return [fn(t) for t in tasks]
-    with ProcessPoolExecutor(max_workers=jobs) as ex:
-        return list(ex.map(fn, tasks))
+# ---------------------------------------------------------------------------------------------------
+# The pool
+
+class Stop(Exception):
+    """Raised by a pool's `on_done` to stop the pool: the tasks not finished are dropped."""
+
+
+def _end_child_and_exit(signum, frame):
+    child = _CHILD
+    if child is not None:
+        _kill(child)
+    os._exit(128 + signum)
+
+
+def _worker_init():
+    signal.signal(signal.SIGINT, signal.SIG_IGN)        # the parent handles Ctrl-C and ends the workers
+    signal.signal(signal.SIGTERM, _end_child_and_exit)
+
+
+def _call(item):
+    fn, k, task = item
+    return k, fn(task)
+
+
+def pool_map(fn, tasks: list, jobs: int, on_done=None) -> list:
+    """fn over tasks in a process pool of at most `jobs` workers; results in task order. `on_done(k,
+    result)` is called in this process as each task ends (in the order they end); it may raise Stop, or
+    anything else, to stop the pool. An error in any task is raised here; the pool's workers and their
+    ngspice runs are ended before it is."""
+    if jobs < 1:
+        raise ValueError(f"jobs must be 1 or more, not {jobs}")
+    results: list = [None] * len(tasks)
+    if jobs == 1 or len(tasks) <= 1:
+        for k, t in enumerate(tasks):
+            results[k] = fn(t)
+            if on_done is not None:
+                on_done(k, results[k])
+        return results
+    ctx = multiprocessing.get_context("fork" if sys.platform.startswith("linux") else "spawn")
+    pool = ctx.Pool(min(jobs, len(tasks)), initializer=_worker_init)
+    try:
+        for k, r in pool.imap_unordered(_call, [(fn, k, t) for k, t in enumerate(tasks)]):
+            results[k] = r
+            if on_done is not None:
+                on_done(k, r)
+    except BaseException:
+        pool.terminate()
+        pool.join()
+        raise
+    pool.close()
+    pool.join()
+    return results
+
+
+class Progress:
+    """A line on standard error as each unit of a long run ends: units done of all, transients, the
+    rate, and the time left estimated from the units run so far (units read back from an earlier run
+    are counted as done and left out of the rate)."""
+
+    def __init__(self, units: int, transients: int, what: str, stream=None):
+        self.units, self.transients, self.what = units, transients, what
+        self.stream = sys.stderr if stream is None else stream
+        self.start = time.monotonic()
+        self.done = self.ran = self.done_tran = self.ran_tran = 0
+
+    def update(self, transients: int, resumed: bool, ran_transients: int | None = None) -> str:
+        self.done += 1
+        self.done_tran += transients
+        if not resumed:
+            self.ran += 1
+            self.ran_tran += transients if ran_transients is None else ran_transients
+        el = time.monotonic() - self.start
+        rate = self.ran_tran / el if el > 0 else 0.0
+        left = self.units - self.done
+        eta = (el / self.ran * left) if self.ran else float("nan")
+        line = (f"usable-droop: {self.what}: {self.done}/{self.units} units ({self.done - self.ran} read back), "
+                f"{self.done_tran}/{self.transients} points, {self.ran_tran} transients run, "
+                f"{rate:.1f} transients/s, {_clock(el)} so far"
+                + (f", about {_clock(eta)} left" if left and self.ran else ""))
+        print(line, file=self.stream, flush=True)
+        return line
+
+
+def _clock(s: float) -> str:
+    if s != s:
+        return "?"
+    s = int(round(s))
+    return f"{s // 3600}h{s % 3600 // 60:02d}m" if s >= 3600 else (f"{s // 60}m{s % 60:02d}s" if s >= 60 else f"{s}s")

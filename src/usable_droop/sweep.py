@@ -1,12 +1,29 @@
 """The sweep: an arc's slew x load grid at several supply values, for one cell, corner and netlist kind.
 
 The grid is the kit's own index points for the cell, refined (every kit point kept, geometric points
-added inside each interval). Each task is one ngspice process looping over its points with
-alterparam/reset/tran; a point whose output has not settled is re-run with its window doubled, a fixed
-number of times, then the sweep raises.
+added inside each interval).
+
+Units. The unit of work is one arc at one supply: one ngspice process runs every grid point of it in
+a loop, changing the input ramp and the load with `alter` (decks.ArcDeck.text). A unit's measured
+results are written into its run folder atomically (result.json, written under a temporary name and
+renamed); a later sweep with the same inputs reads them back instead of running the unit again. The
+inputs are hashed: the deck's text, the model library's section and every file it includes
+(kit.model_digest), the netlist's text, and the measurement settings. A changed input is never reused.
+
+The step. Each point's first largest time step is first_step: (2 x its input ramp + 0.2 ns + 40 ns per
+pF of load) / `step_divisor` (project.toml). After the run it is checked against the point's own output: each output edge's transition between the
+kit's slew thresholds must span at least `min_steps_per_transition` steps, or the point runs again with
+its step set to that transition divided by `steps_per_transition`, in a window cut to what its measured
+edges need (settled_half).
+
+Windows. A point whose output has not settled at the end of a half window runs again with its window
+doubled. Re-runs of either kind are counted; after `settle_retries` of them the sweep raises.
 """
 from __future__ import annotations
 
+import hashlib
+import json
+import os
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -14,8 +31,19 @@ from pathlib import Path
 import numpy as np
 
 from . import config, decks, kit as kitmod, netlists, runs
-from .measurement import MeasureError, delay_and_transition, edge
+from .measurement import Edge, MeasureError, crossing, delay_and_transition, edge
 from .tables import ArcModel, CellModel, Table, refine_axis
+
+RESULT = "result.json"
+RESULT_VERSION = 2       # bumped when the measurement or the result file changes: older results rerun
+
+
+class SweepError(RuntimeError):
+    pass
+
+
+class SweepStopped(RuntimeError):
+    """The sweep stopped, as asked, after a count of finished units; what finished is kept for a resume."""
 
 
 @dataclass
@@ -49,20 +77,57 @@ class Characterisation:
     subckt: str = ""
     ports: list[str] = field(default_factory=list)
     model_lib: Path | None = None
+    stats: dict = field(default_factory=dict)
 
     def deck(self, arc_index: int, supply: float, tmax_ns: float | None = None) -> decks.ArcDeck:
         """The bench of one arc at one supply, as the sweep builds it (for the checks' own runs)."""
-        return arc_deck(self.kit_cell.arcs[arc_index], self.cell, self.kind, self.corner, self.model_lib,
-                        self.netlist, self.subckt, self.ports, self.pg_voltage, self.kit_cell, self.header,
-                        supply, tmax_ns)
+        return arc_deck(self.kit_cell.arcs[arc_index], Bench.of(self), supply, tmax_ns)
 
 
-def arc_deck(arc, cell, kind, corner, model_lib, netlist, subckt, ports, pg_voltage, kc, h, supply,
-             tmax_ns=None) -> decks.ArcDeck:
+@dataclass
+class Spec:
+    """One cell at one corner from one kind of netlist; the grid and supplies default to the project's."""
+    kit: kitmod.Kit
+    corner: str
+    cell: str
+    kind: str
+    supply_values: np.ndarray | None = None
+    slews: np.ndarray | None = None
+    loads: np.ndarray | None = None
+
+
+@dataclass
+class Bench:
+    """What every deck of one cell, corner and netlist kind shares: the kit's Liberty header and cell,
+    the netlist, the rails, the supplies and the grid."""
+    cell: str
+    corner: str
+    kind: str
+    kit_lib: Path
+    header: kitmod.LibertyHeader
+    kit_cell: kitmod.KitCell
+    model_lib: Path
+    netlist: Path
+    subckt: str
+    ports: list[str]
+    pg_voltage: dict[str, float]
+    rail: str
+    supplies: np.ndarray
+    slews: np.ndarray
+    loads: np.ndarray
+
+    @classmethod
+    def of(cls, ch: "Characterisation") -> "Bench":
+        return cls(ch.cell, ch.corner, ch.kind, ch.kit_lib, ch.header, ch.kit_cell, ch.model_lib, ch.netlist,
+                   ch.subckt, ch.ports, ch.pg_voltage, ch.rail, ch.supplies, ch.slews, ch.loads)
+
+
+def arc_deck(arc: kitmod.KitArc, b: Bench, supply: float, tmax_ns: float | None = None) -> decks.ArcDeck:
     cfg = config.sweep()
-    hook = decks.hookup(ports, pg_voltage, arc.pin, arc.related_pin, kc.related_power)
-    return decks.ArcDeck(cell=cell, kind=kind, corner=corner, related_pin=arc.related_pin, pin=arc.pin,
-                         model_lib=model_lib, netlist=netlist, subckt=subckt,
+    h = b.header
+    hook = decks.hookup(b.ports, b.pg_voltage, arc.pin, arc.related_pin, b.kit_cell.related_power)
+    return decks.ArcDeck(cell=b.cell, kind=b.kind, corner=b.corner, related_pin=arc.related_pin, pin=arc.pin,
+                         model_lib=b.model_lib, netlist=b.netlist, subckt=b.subckt,
                          temperature=h.temperature, hook=hook, supply=float(supply),
                          time_scale=h.time_scale_s, cap_scale=h.cap_scale_farad,
                          ramp_factor=h.full_ramp(1.0),
@@ -76,15 +141,21 @@ def supplies(nominal: float, count: int | None = None) -> np.ndarray:
     return np.linspace(nominal, nominal - cfg["supply_span_v"], cfg["supply_count"] if count is None else count)
 
 
+def swept_rail(ports) -> str:
+    """The rail the sweep varies: KAPWR where the cell has it, else VPWR (decks.hookup wires it so)."""
+    return "KAPWR" if "KAPWR" in ports else "VPWR"
+
+
 def default_axes(kit, corner: str, cell: str) -> tuple[np.ndarray, np.ndarray, float]:
     """The refined slew and load axes of the cell's first arc, and the nominal voltage of its swept
     rail, at a corner."""
     lib = kitmod.corner_pairs(kit)[corner]
     h = kitmod.read_header(lib)
     kc = kitmod.kit_cell(lib, cell)
+    if not kc.arcs:
+        raise kitmod.KitError(f"{cell} has no timing arc in {lib}")
     s_ax, l_ax = grid(kc.arcs[0], config.sweep()["refine"])
-    rail = "KAPWR" if "KAPWR" in kc.pg_pins else "VPWR"
-    return s_ax, l_ax, h.voltage_map[rail]
+    return s_ax, l_ax, h.voltage_map[swept_rail(kc.pg_pins)]
 
 
 def grid(kit_arc: kitmod.KitArc, splits: int) -> tuple[np.ndarray, np.ndarray]:
@@ -97,158 +168,352 @@ def grid(kit_arc: kitmod.KitArc, splits: int) -> tuple[np.ndarray, np.ndarray]:
     return refine_axis(t0.index_1, splits), refine_axis(t0.index_2, splits)
 
 
-def _half_guess(deck: decks.ArcDeck, slew: float, load: float) -> float:
-    """A first window; points whose output has not settled are re-run with it doubled."""
-    tr = slew * deck.ramp_factor * deck.time_scale
-    return 2 * tr + 2e-10 + 40e-9 * (load * deck.cap_scale / 1e-12)
-
-
-def _task(task: dict) -> dict:
-    """One ngspice process over a list of points, with the settle retries. Runs in a pool worker."""
-    deck: decks.ArcDeck = task["deck"]
-    pts = [decks.PointSpec(s, c, _half_guess(deck, s, c)) for (s, c) in task["points"]]
-    out: dict[int, tuple] = {}
-    todo = list(range(len(pts)))
-    n_tran, attempt = 0, 0
-    while todo:
-        folder = Path(task["folder"]) / f"try{attempt}"
-        sub = [pts[k] for k in todo]
-        plots = runs.run_deck(deck.text(sub, "out.raw"), folder, expect_plots=len(sub))
-        n_tran += len(sub)
-        retry, errors = [], {}
-        for k, pl in zip(todo, plots):
-            try:
-                out[k] = _measure(deck, pts[k], pl, task)
-            except MeasureError as e:
-                retry.append(k)
-                errors[k] = str(e)
-        if retry and attempt >= task["retries"]:
-            k = retry[0]
-            raise MeasureError(f"{task['folder']}: point slew {pts[k].slew} load {pts[k].load} failed after "
-                               f"{attempt} window doublings: {errors[k]}")
-        for k in retry:
-            pts[k].half *= 2
-        todo, attempt = retry, attempt + 1
-    return {"results": [out[k] for k in range(len(pts))], "transients": n_tran}
-
-
-def _measure(deck: decks.ArcDeck, p: decks.PointSpec, pl, task: dict):
-    t, vin, vout, iin = pl.time, pl["v(in)"], pl["v(out)"], pl["i(vin)"]
-    rails = deck.rail_values()
-    vlow, vhigh = rails["vgnd"], rails[task["out_rail"]]
-    h = task["thresholds"]
-    t0 = deck.t0
-    e1 = edge(t, vin, vout, iin, t0, t0 + p.half, deck.input_swing(), vlow, vhigh, +1, h["in_rise"],
-              task["fractions"], task["settle"])
-    e2 = edge(t, vin, vout, iin, t0 + p.half, t0 + 2 * p.half, deck.input_swing(), vlow, vhigh, -1,
-              h["in_fall"], task["fractions"], task["settle"])
-    return e1, e2
-
-
-def _split(tasks: list[dict], chunk: int) -> list[dict]:
-    """Each task cut into tasks of at most `chunk` points, each with its own run folder."""
-    out = []
-    for t in tasks:
-        si, ai, vi, _ = t["key"]
-        for ci in range(0, len(t["points"]), chunk):
-            out.append(dict(t, key=(si, ai, vi, ci), points=t["points"][ci:ci + chunk],
-                            folder=str(Path(t["folder"]) / f"c{ci // chunk}")))
-    return out
-
-
-def characterise(kit: kitmod.Kit, corner: str, cell: str, kind: str, workdir: Path, jobs: int = 1,
-                 supply_values: np.ndarray | None = None, slews: np.ndarray | None = None,
-                 loads: np.ndarray | None = None, chunk: int | None = None) -> Characterisation:
-    return characterise_many([dict(kit=kit, corner=corner, cell=cell, kind=kind, supply_values=supply_values,
-                                   slews=slews, loads=loads)], workdir, jobs, chunk)[0]
-
-
-def prepare(kit, corner, cell, kind, workdir, supply_values=None, slews=None, loads=None):
+def prepare(spec: Spec, workdir: Path) -> Bench:
+    kit, corner, cell, kind = spec.kit, spec.corner, spec.cell, spec.kind
     lib = kitmod.corner_pairs(kit)[corner]
     header = kitmod.read_header(lib)
     kc = kitmod.kit_cell(lib, cell)
     net, subckt, ports = netlists.netlist(kit, cell, kind, Path(workdir) / "netlists" / kind)
     pg_voltage = {p: header.voltage_map[p] for p in kc.pg_pins}
     cfg = config.sweep()
-    rail = "KAPWR" if "KAPWR" in ports else "VPWR"
-    sup = supplies(pg_voltage[rail]) if supply_values is None else np.asarray(supply_values, float)
+    rail = swept_rail(ports)
+    sup = supplies(pg_voltage[rail]) if spec.supply_values is None else np.asarray(spec.supply_values, float)
     if not kc.arcs:
         raise ValueError(f"{cell} has no timing arc in {lib.name}")
     s_ax, l_ax = grid(kc.arcs[0], cfg["refine"])
-    s_ax = s_ax if slews is None else np.asarray(slews, float)
-    l_ax = l_ax if loads is None else np.asarray(loads, float)
-    return dict(lib=lib, header=header, kc=kc, net=net, subckt=subckt, ports=ports, pg_voltage=pg_voltage,
-                rail=rail, sup=sup, s_ax=s_ax, l_ax=l_ax)
+    s_ax = s_ax if spec.slews is None else np.asarray(spec.slews, float)
+    l_ax = l_ax if spec.loads is None else np.asarray(spec.loads, float)
+    return Bench(cell, corner, kind, lib, header, kc, kit.model_lib, net, subckt, ports, pg_voltage, rail,
+                 sup, s_ax, l_ax)
 
 
-def characterise_many(specs: list[dict], workdir: Path, jobs: int = 1, chunk: int | None = None) -> list[Characterisation]:
-    """Every (cell, corner, kind) of `specs` in one process pool. Points are split into tasks of `chunk`
-    points (by default about two tasks per worker, at least 20 points a task: each task loads the
-    models once)."""
+# ---------------------------------------------------------------------------------------------------
+# A unit: one arc at one supply, every grid point, one ngspice process (and its re-runs)
+
+@dataclass
+class Unit:
+    key: tuple                 # (spec index, arc index, supply index)
+    name: str                  # for messages and progress: cell.corner.kind A->Y v0
+    folder: str
+    deck: decks.ArcDeck
+    points: list[tuple[float, float]]
+    fractions: list[float]
+    in_threshold: dict[str, float]     # input edge -> fraction of the input swing (delay threshold)
+    slew_fractions: tuple[float, float]  # the kit's slew thresholds, as fractions of the rail
+    derate: float
+    out_rail: str
+    digest_of_inputs: str      # kit.model_digest and the netlist's text, hashed in the parent
+    keep_raw: bool = False
+
+
+@dataclass
+class UnitResult:
+    results: list[tuple[Edge, Edge]]
+    transients: int
+    attempts: int
+    resumed: bool
+    stats: dict                # summed over the unit's ngspice runs: cpu_s, tran_s, tran_points; maxrss_kb max
+    windows: list[tuple[float, float]] = field(default_factory=list)   # per point: (half window, largest step), s
+
+
+def _half_guess(deck: decks.ArcDeck, slew: float, load: float) -> float:
+    """A first window: the input ramp, then 0.2 ns and 40 ns per pF of load for the output to settle;
+    points whose output has not settled are re-run with it doubled."""
+    tr = slew * deck.ramp_factor * deck.time_scale
+    return tr + 2e-10 + 40e-9 * (load * deck.cap_scale / 1e-12)
+
+
+def settled_half(deck: decks.ArcDeck, p: decks.PointSpec, edges: tuple[Edge, Edge]) -> float:
+    """A window for a point that runs again, from its own measured edges: for each half, the time from
+    its start to the output's last stored crossing, and 1.5 times the span of its stored crossings
+    after that for the tail, the longer of the two halves; never shorter than the input ramp plus 0.2 ns,
+    nor longer than the window the point had."""
+    need = []
+    for e, start in zip(edges, (deck.t0, deck.t0 + p.half)):
+        span = float(np.max(e.times) - np.min(e.times))
+        need.append(e.t_in - start + float(np.max(e.times)) + 1.5 * span)
+    return min(p.half, max(max(need), deck.ramp(p) + 2e-10))
+
+
+def first_step(deck: decks.ArcDeck, slew: float, load: float) -> float:
+    """A point's first largest step: (2 x its input ramp + 0.2 ns + 40 ns per pF of load) / step_divisor.
+    The measure is the spine's first window, on which the step was measured (README, "Runs and their
+    cost"); it is kept apart from the window, which is shorter for a slow input."""
+    tr = slew * deck.ramp_factor * deck.time_scale
+    return (2 * tr + 2e-10 + 40e-9 * (load * deck.cap_scale / 1e-12)) / config.sweep()["step_divisor"]
+
+
+def first_points(unit: Unit) -> list[decks.PointSpec]:
+    """The unit's points as its first run takes them: the window guess and the first step."""
+    return [decks.PointSpec(s, c, _half_guess(unit.deck, s, c), first_step(unit.deck, s, c)) for s, c in unit.points]
+
+
+def unit_digest(unit: Unit) -> str:
+    """What a unit's results depend on, hashed: a result file is reused only when this matches."""
     cfg = config.sweep()
-    start = time.monotonic()
-    tasks, plans = [], []
+    settings = {k: cfg[k] for k in ("step_divisor", "min_steps_per_transition", "steps_per_transition",
+                                    "settle_frac", "settle_retries")}
+    doc = json.dumps(dict(version=RESULT_VERSION, deck=unit.deck.text(first_points(unit), "out.raw"),
+                          inputs=unit.digest_of_inputs, fractions=unit.fractions, in_threshold=unit.in_threshold,
+                          slew_fractions=unit.slew_fractions, derate=unit.derate, out_rail=unit.out_rail,
+                          settings=settings), sort_keys=True)
+    return hashlib.sha256(doc.encode()).hexdigest()
+
+
+def peak(a: int | None, b: int | None) -> int | None:
+    """The greater of two peak memories (kB; 0 before any run); a peak that was not measured (None)
+    makes the result None, so that a figure is never given for runs it does not cover."""
+    if a is None or b is None:
+        return None
+    return max(a, b)
+
+
+def _edge_doc(e: Edge) -> dict:
+    return dict(in_dir=e.in_dir, out_dir=e.out_dir, t_in=float(e.t_in), times=[float(x) for x in e.times],
+                charge=float(e.charge))
+
+
+def _edge_of(d: dict) -> Edge:
+    return Edge(int(d["in_dir"]), int(d["out_dir"]), float(d["t_in"]), np.asarray(d["times"], float),
+                float(d["charge"]))
+
+
+def read_result(folder: Path, digest: str) -> UnitResult | None:
+    """A finished unit's results from its run folder, or None when there are none for these inputs.
+    A result file that does not parse is an error, never a silent re-run."""
+    path = Path(folder) / RESULT
+    if not path.exists():
+        return None
+    try:
+        doc = json.loads(path.read_text())
+        if doc.get("digest") != digest or doc.get("version") != RESULT_VERSION:
+            return None
+        res = [(_edge_of(a), _edge_of(b)) for a, b in doc["results"]]
+        windows = [(float(h), float(t)) for h, t in doc["windows"]]
+        if len(windows) != len(res):
+            raise ValueError(f"{len(windows)} windows for {len(res)} points")
+        return UnitResult(res, int(doc["transients"]), int(doc["attempts"]), True, dict(doc["stats"]), windows)
+    except (ValueError, KeyError, TypeError) as e:
+        raise SweepError(f"{path}: not a result file of this project ({e}); remove it to run the unit again") from None
+
+
+def write_result(folder: Path, digest: str, r: UnitResult) -> Path:
+    """Written under a temporary name and renamed: a unit's result file is whole or absent."""
+    path = Path(folder) / RESULT
+    tmp = path.with_name(f".{RESULT}.{os.getpid()}.tmp")
+    doc = dict(version=RESULT_VERSION, digest=digest, transients=r.transients, attempts=r.attempts, stats=r.stats,
+               windows=[[float(h), float(t)] for h, t in r.windows],
+               results=[[_edge_doc(a), _edge_doc(b)] for a, b in r.results])
+    tmp.write_text(json.dumps(doc))
+    os.replace(tmp, path)
+    return path
+
+
+def run_unit(unit: Unit) -> UnitResult:
+    """One unit, in a pool worker: its stored results when its inputs are unchanged, else its runs."""
+    digest = unit_digest(unit)
+    done = read_result(Path(unit.folder), digest)
+    if done is not None:
+        return done
+    cfg = config.sweep()
+    pts = first_points(unit)
+    out: dict[int, tuple[Edge, Edge]] = {}
+    todo = list(range(len(pts)))
+    n_tran, attempt = 0, 0
+    stats = dict(cpu_s=0.0, tran_s=0.0, tran_points=0.0, maxrss_kb=0, runs=0)
+    while todo:
+        folder = Path(unit.folder) / f"try{attempt}"
+        sub = [pts[k] for k in todo]
+        st = runs.RunStats()
+        plots = runs.run_deck(unit.deck.text(sub, "out.raw"), folder, expect_plots=len(sub), stats=st)
+        if not unit.keep_raw:
+            (folder / "out.raw").unlink()
+        n_tran += len(sub)
+        stats["cpu_s"] += st.cpu_s
+        stats["tran_s"] += st.tran_s
+        stats["tran_points"] += st.tran_points
+        stats["maxrss_kb"] = peak(stats["maxrss_kb"], st.maxrss_kb)
+        stats["runs"] += 1
+        again, why = [], {}
+        for k, pl in zip(todo, plots):
+            try:
+                out[k] = measure_point(unit, pts[k], pl)
+            except MeasureError as e:          # not settled: a longer window, the same step
+                pts[k].half *= 2
+                again.append(k)
+                why[k] = str(e)
+                continue
+            finer = step_for(unit, pts[k], out[k])
+            if finer is not None:              # the step was coarse for this output: a finer one, and the
+                why[k] = f"largest step {pts[k].tmax:.4g} s is coarse for the output's transition"
+                pts[k].half = settled_half(unit.deck, pts[k], out[k])    # window its edges need
+                pts[k].tmax = finer
+                again.append(k)
+                del out[k]
+        if again and attempt >= cfg["settle_retries"]:
+            k = again[0]
+            raise MeasureError(f"{unit.folder}: point slew {pts[k].slew} load {pts[k].load} failed after "
+                               f"{attempt} re-runs: {why[k]}")
+        todo, attempt = again, attempt + 1
+    res = UnitResult([out[k] for k in range(len(pts))], n_tran, attempt, False, stats,
+                     [(p.half, p.tmax) for p in pts])
+    write_result(Path(unit.folder), digest, res)
+    return res
+
+
+def measure_point(unit: Unit, p: decks.PointSpec, pl) -> tuple[Edge, Edge]:
+    deck = unit.deck
+    t, vin, vout, iin = pl.time, pl["v(in)"], pl["v(out)"], pl["i(vin)"]
+    rails = deck.rail_values()
+    vlow, vhigh = rails["vgnd"], rails[unit.out_rail]
+    check_input_ramp(unit, p, t, vin)
+    t0 = deck.t0
+    e1 = edge(t, vin, vout, iin, t0, t0 + p.half, deck.input_swing(), vlow, vhigh, +1, unit.in_threshold["rise"],
+              unit.fractions, config.sweep()["settle_frac"])
+    e2 = edge(t, vin, vout, iin, t0 + p.half, t0 + 2 * p.half, deck.input_swing(), vlow, vhigh, -1,
+              unit.in_threshold["fall"], unit.fractions, config.sweep()["settle_frac"])
+    return e1, e2
+
+
+def check_input_ramp(unit: Unit, p: decks.PointSpec, t, vin) -> None:
+    """The input ramp in the raw file is the point's own (the deck's alter of the input took effect):
+    its rising edge, timed between the kit's slew thresholds and divided by the derate, is the slew."""
+    lo, hi = unit.slew_fractions
+    swing = unit.deck.input_swing()
+    t_lo = crossing(t, vin, lo * swing, +1)
+    t_hi = crossing(t, vin, hi * swing, +1)
+    measured = (t_hi - t_lo) / unit.derate / unit.deck.time_scale
+    if not np.isclose(measured, p.slew, rtol=1e-6, atol=0.0):
+        raise SweepError(f"{unit.folder}: the input ramp in the raw file has slew {measured:.9g}, the point's is "
+                         f"{p.slew:.9g}: the deck did not apply the point's input")
+
+
+def transition_of(unit: Unit, e: Edge) -> float:
+    """s: the output edge's time between the kit's slew thresholds."""
+    fr = [round(f, 12) for f in unit.fractions]
+    lo, hi = (fr.index(round(x, 12)) for x in unit.slew_fractions)
+    return abs(e.times[hi] - e.times[lo])
+
+
+def step_for(unit: Unit, p: decks.PointSpec, edges: tuple[Edge, Edge]) -> float | None:
+    """None when the point's largest step spans its faster output edge's transition at least
+    min_steps_per_transition times; else the finer step (that transition / steps_per_transition)."""
+    cfg = config.sweep()
+    fastest = min(transition_of(unit, e) for e in edges)
+    if fastest >= cfg["min_steps_per_transition"] * p.tmax:
+        return None
+    return fastest / cfg["steps_per_transition"]
+
+
+# ---------------------------------------------------------------------------------------------------
+# The sweep over many specs
+
+def characterise(kit: kitmod.Kit, corner: str, cell: str, kind: str, workdir: Path, jobs: int = 1,
+                 supply_values: np.ndarray | None = None, slews: np.ndarray | None = None,
+                 loads: np.ndarray | None = None, **kw) -> Characterisation:
+    return characterise_many([Spec(kit, corner, cell, kind, supply_values, slews, loads)], workdir, jobs, **kw)[0]
+
+
+def _netlist_digest(path: Path) -> str:
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
+def plan(specs: list[Spec], workdir: Path, keep_raw: bool = False) -> tuple[list[Bench], list[Unit]]:
+    """Every unit of every spec, in a fixed order (spec, arc, supply)."""
+    cfg = config.sweep()
+    fr = [float(f) for f in cfg["fractions"]]
+    benches, units = [], []
     for si, sp in enumerate(specs):
-        kit, corner, cell, kind = sp["kit"], sp["corner"], sp["cell"], sp["kind"]
-        base = Path(workdir) / f"{cell}.{corner}.{kind}"
-        pr = prepare(kit, corner, cell, kind, base, sp.get("supply_values"), sp.get("slews"), sp.get("loads"))
-        h = pr["header"]
-        fr = np.asarray(cfg["fractions"], float)
-        plans.append((sp, pr, fr))
-        points = [(s, c) for s in pr["s_ax"] for c in pr["l_ax"]]
-        for ai, arc in enumerate(pr["kc"].arcs):
-            for vi, v in enumerate(pr["sup"]):
-                deck = arc_deck(arc, cell, kind, corner, kit.model_lib, pr["net"], pr["subckt"], pr["ports"],
-                                pr["pg_voltage"], pr["kc"], h, v)
-                out_rail = pr["kc"].related_power.get(arc.pin, pr["rail"]).lower()
-                tasks.append(dict(
-                    key=(si, ai, vi, 0), deck=deck, points=points,
+        sp = sp if isinstance(sp, Spec) else Spec(**sp)
+        base = Path(workdir) / f"{sp.cell}.{sp.corner}.{sp.kind}"
+        b = prepare(sp, base)
+        benches.append(b)
+        h = b.header
+        inputs = kitmod.model_digest(b.model_lib, b.corner) + _netlist_digest(b.netlist)
+        points = [(float(s), float(c)) for s in b.slews for c in b.loads]
+        for ai, arc in enumerate(b.kit_cell.arcs):
+            for vi, v in enumerate(b.supplies):
+                units.append(Unit(
+                    key=(si, ai, vi), name=f"{sp.cell}.{sp.corner}.{sp.kind} {arc.related_pin}->{arc.pin} {v:.3f} V",
                     folder=str(base / "runs" / f"{arc.related_pin}-{arc.pin}" / f"v{vi}"),
-                    retries=cfg["settle_retries"], settle=cfg["settle_frac"], fractions=list(fr),
-                    out_rail=out_rail,
-                    thresholds=dict(in_rise=h.input_threshold_pct_rise / 100, in_fall=h.input_threshold_pct_fall / 100)))
-    if chunk is None:
-        total = sum(len(t["points"]) for t in tasks)
-        chunk = max(20, -(-total // (2 * max(jobs, 1))))
-    tasks = _split(tasks, chunk)
-    results = runs.pool_map(_task, tasks, jobs)
+                    deck=arc_deck(arc, b, v), points=points, fractions=fr,
+                    in_threshold=dict(rise=h.input_threshold_pct_rise / 100, fall=h.input_threshold_pct_fall / 100),
+                    slew_fractions=(h.slew_lower_threshold_pct_rise / 100, h.slew_upper_threshold_pct_rise / 100),
+                    derate=h.slew_derate_from_library,
+                    out_rail=b.kit_cell.related_power.get(arc.pin, b.rail).lower(),
+                    digest_of_inputs=inputs, keep_raw=keep_raw))
+    return benches, units
+
+
+def characterise_many(specs: list, workdir: Path, jobs: int = 1, *, keep_raw: bool = False,
+                      stop_after: int | None = None, progress: bool = False) -> list[Characterisation]:
+    """Every (cell, corner, kind) of `specs` in one process pool of `jobs` workers, one unit a task.
+    `stop_after`: stop (SweepStopped) once that many units have run in this call (units read back from
+    an earlier run do not count); what finished is kept for a resume. `progress`: a line on standard
+    error as each unit ends."""
+    start = time.monotonic()
+    benches, units = plan(specs, workdir, keep_raw)
+    meter = runs.Progress(len(units), sum(len(u.points) for u in units), "sweep") if progress else None
+    ran = [0]
+
+    def on_done(k: int, r: UnitResult):
+        if meter is not None:
+            meter.update(len(units[k].points), r.resumed, r.transients)
+        if not r.resumed:
+            ran[0] += 1
+            if stop_after is not None and ran[0] >= stop_after:
+                raise runs.Stop()
+
+    try:
+        results = runs.pool_map(run_unit, units, jobs, on_done)
+    except runs.Stop:
+        raise SweepStopped(f"stopped after {ran[0]} units had run, as asked; {len(units)} units in all. "
+                           f"Run the same command again to resume.") from None
     wall = time.monotonic() - start
-    out = []
-    for si, (sp, pr, fr) in enumerate(plans):
-        h = pr["header"]
-        S, I, J, F = len(pr["sup"]), len(pr["s_ax"]), len(pr["l_ax"]), len(fr)
-        arcs, n_tran = [], 0
-        for ai, arc in enumerate(pr["kc"].arcs):
-            cross = {"rise": np.full((S, I, J, F), np.nan), "fall": np.full((S, I, J, F), np.nan)}
-            charge = {"rise": np.full((S, I, J), np.nan), "fall": np.full((S, I, J), np.nan)}
-            dirs = set()
-            for task, res in zip(tasks, results):
-                tsi, tai, vi, ci = task["key"]
-                if (tsi, tai) != (si, ai):
-                    continue
-                n_tran += res["transients"]
-                for k, (e1, e2) in enumerate(res["results"]):
-                    flat = ci + k
-                    i, j = divmod(flat, J)
-                    for e, in_edge in ((e1, "rise"), (e2, "fall")):
-                        oe = "rise" if e.out_dir > 0 else "fall"
-                        dirs.add((in_edge, oe))
-                        cross[oe][vi, i, j] = e.times / h.time_scale_s
-                        charge[in_edge][vi, i, j] = e.charge
-            if dirs == {("rise", "fall"), ("fall", "rise")}:
-                sense = "negative_unate"
-            elif dirs == {("rise", "rise"), ("fall", "fall")}:
-                sense = "positive_unate"
-            else:
-                raise MeasureError(f"{sp['cell']} {arc.related_pin}->{arc.pin}: edges {sorted(dirs)} are not unate")
-            for a in cross.values():
-                if np.isnan(a).any():
-                    raise MeasureError(f"{sp['cell']} {arc.related_pin}->{arc.pin}: points left unmeasured")
-            arcs.append(ArcCrossings(arc.related_pin, arc.pin, sense, "combinational", cross, charge))
-        out.append(Characterisation(sp["cell"], sp["corner"], sp["kind"], pr["lib"], h, pr["kc"], pr["sup"],
-                                    pr["s_ax"], pr["l_ax"], fr, pr["rail"], pr["pg_voltage"], arcs,
-                                    n_tran, wall, pr["net"], pr["subckt"], pr["ports"], sp["kit"].model_lib))
-    return out
+    return [_assemble(si, b, units, results, wall) for si, b in enumerate(benches)]
+
+
+def _assemble(si: int, b: Bench, units: list[Unit], results: list[UnitResult], wall: float) -> Characterisation:
+    h = b.header
+    fr = np.asarray(config.sweep()["fractions"], float)
+    S, I, J, F = len(b.supplies), len(b.slews), len(b.loads), len(fr)
+    arcs, n_tran = [], 0
+    stats = dict(units=0, resumed=0, runs=0, cpu_s=0.0, tran_s=0.0, tran_points=0.0, maxrss_kb=0, reruns=0)
+    for ai, arc in enumerate(b.kit_cell.arcs):
+        cross = {"rise": np.full((S, I, J, F), np.nan), "fall": np.full((S, I, J, F), np.nan)}
+        charge = {"rise": np.full((S, I, J), np.nan), "fall": np.full((S, I, J), np.nan)}
+        dirs = set()
+        for u, res in zip(units, results):
+            usi, uai, vi = u.key
+            if (usi, uai) != (si, ai):
+                continue
+            n_tran += res.transients
+            stats["units"] += 1
+            stats["resumed"] += int(res.resumed)
+            stats["reruns"] += res.attempts - 1
+            for key in ("runs", "cpu_s", "tran_s", "tran_points"):
+                stats[key] += res.stats.get(key, 0)
+            stats["maxrss_kb"] = peak(stats["maxrss_kb"], res.stats.get("maxrss_kb"))
+            for k, (e1, e2) in enumerate(res.results):
+                i, j = divmod(k, J)
+                for e, in_edge in ((e1, "rise"), (e2, "fall")):
+                    oe = "rise" if e.out_dir > 0 else "fall"
+                    dirs.add((in_edge, oe))
+                    cross[oe][vi, i, j] = e.times / h.time_scale_s
+                    charge[in_edge][vi, i, j] = e.charge
+        if dirs == {("rise", "fall"), ("fall", "rise")}:
+            sense = "negative_unate"
+        elif dirs == {("rise", "rise"), ("fall", "fall")}:
+            sense = "positive_unate"
+        else:
+            raise MeasureError(f"{b.cell} {arc.related_pin}->{arc.pin}: edges {sorted(dirs)} are not unate")
+        for a in cross.values():
+            if np.isnan(a).any():
+                raise MeasureError(f"{b.cell} {arc.related_pin}->{arc.pin}: points left unmeasured")
+        arcs.append(ArcCrossings(arc.related_pin, arc.pin, sense, "combinational", cross, charge))
+    return Characterisation(b.cell, b.corner, b.kind, b.kit_lib, h, b.kit_cell, b.supplies, b.slews, b.loads, fr,
+                            b.rail, b.pg_voltage, arcs, n_tran, wall, b.netlist, b.subckt, b.ports, b.model_lib,
+                            stats)
 
 
 def arc_tables(ch: Characterisation, arc: ArcCrossings, vi: int) -> dict[str, Table]:

@@ -419,7 +419,7 @@ def render_deck(ch, ai: int, vi: int, points: list[PointPlan]) -> str:
     cx0, csh0, csl0 = p0.extra_parts()
     return decks.render(
         "spice", "playback.sp", cell=deck.cell, kind=deck.kind, related_pin=deck.related_pin, pin=deck.pin,
-        corner=deck.corner, rail=hook.swept.upper(), supply=fmt(supply), model_lib=deck.model_lib,
+        corner=deck.corner, rail=hook.swept.upper(), supply=fmt(supply), models=deck.models(),
         netlist=deck.netlist, temperature=fmt(deck.temperature), vin=fmt(deck.input_swing()), t0=fmt(deck.t0),
         tr0=fmt(p0.tr), th0=fmt(p0.half), cx0=fmt(cx0 * deck.cap_scale),
         csh0=fmt(csh0 * deck.cap_scale), csl0=fmt(csl0 * deck.cap_scale), vth0=fmt(vth0),

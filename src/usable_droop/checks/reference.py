@@ -65,7 +65,7 @@ def run_reference(deck: decks.ArcDeck, points: list[tuple[float, float]], fracti
     s0, c0 = points[0]
     text = decks.render("spice", "reference.sp", cell=deck.cell, kind=deck.kind, related_pin=deck.related_pin,
                         pin=deck.pin, corner=deck.corner, rail=deck.hook.swept.upper(), supply=decks.fmt(deck.supply),
-                        model_lib=deck.model_lib, netlist=deck.netlist, temperature=decks.fmt(deck.temperature),
+                        models=deck.models(), netlist=deck.netlist, temperature=decks.fmt(deck.temperature),
                         vin=decks.fmt(vin), t0=decks.fmt(deck.t0),
                         tr0=decks.fmt(s0 * deck.ramp_factor * deck.time_scale), th0=decks.fmt(specs[0]),
                         load0=decks.fmt(c0 * deck.cap_scale),

@@ -319,7 +319,7 @@ def check_timed_path(lib_path, kit: kitmod.Kit, corner: str, cell: str, netlist_
         th, tstop = t0 + half, t0 + 2 * half
         values = dict(
             cell=cell, kind=kind, corner=corner, rail=hook.swept.upper(), supply=decks.fmt(float(supply)),
-            ramp=decks.fmt(ramp_s), model_lib=kit.model_lib, netlist=netlist_path.resolve(),
+            ramp=decks.fmt(ramp_s), models=kitmod.model_section(kit.model_lib, corner), netlist=netlist_path.resolve(),
             temperature=decks.fmt(header.temperature), rails=rails, vlow=decks.fmt(vlow),
             vhigh=decks.fmt(vin_high), t0=decks.fmt(t0), t0r=decks.fmt(t0 + ramp_s), th=decks.fmt(th),
             thr=decks.fmt(th + ramp_s), subckt=subckt, load_node=gnd_node.lower(),

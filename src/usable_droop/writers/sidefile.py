@@ -6,9 +6,9 @@ so a file read back holds the very same values. Every array of crossing times ha
 (supply, slew, load, fraction), in the library time unit, with t = 0 at the related (input) pin's
 crossing of the kit's input threshold; "rise" and "fall" name the edge of the OUTPUT.
 
-Lookup (`crossing_times`) is linear in supply and bilinear in slew and load, with the interval logic of
-usable_droop.tables (OpenSTA's: the enclosing interval, clamped to the first or last one, so that
-values past the ends are extrapolated linearly).
+Lookup (`crossing_times`) is bilinear in slew and load, with the interval logic of usable_droop.tables
+(OpenSTA's: the enclosing interval, clamped to the first or last one, so that values past the ends are
+extrapolated linearly), and quadratic in supply through the three nearest characterised supplies.
 """
 from __future__ import annotations
 
@@ -357,8 +357,10 @@ def crossing_times(ws: WaveformSet, arc_index: int, edge: str, supply: float, sl
     Quadratic, not linear, in supply: on lpflow_clkinvkapwr_1 at tt (plain and extracted netlists,
     supplies 1.8, 1.6 and 1.4 V), linear interpolation at 1.7 V missed the unseen-point bound by up to
     2.7 times at the largest slew and smallest load, where the crossing times bend most with supply;
-    the quadratic stayed within it (run: the lead's exploration script over the default job's grid,
-    before this function changed; the gate in checks.unseen now measures it on every run)."""
+    the quadratic stayed within it. Those two figures come from an exploration run over the default job's
+    grid made before this function changed; its script is not in the tree. The unseen-point gate
+    (checks.unseen.check_sidefile) measures the lookup at a supply between the characterised ones on
+    every run of the job."""
     if not 0 <= arc_index < len(ws.arcs):
         raise IndexError(f"{ws.cell}: no arc {arc_index} (has {len(ws.arcs)})")
     arc = ws.arcs[arc_index]

@@ -1,18 +1,22 @@
 * usable-droop arc deck: ${cell} (${kind} netlist), arc ${related_pin} -> ${pin}, corner ${corner}
 * swept rail ${rail} at ${supply} V; other rails at their kit voltages; wells follow their rails.
-* Rendered by usable_droop.decks from templates/spice/arc.sp; one transient per table point below.
-.lib "${model_lib}" ${corner}
+* Rendered by usable_droop.decks from templates/spice/arc.sp. One transient per table point below:
+* each changes the input ramp and the load with alter (ngspice does not parse the deck again) and
+* takes its own largest time step. ngspice's rusage line at the end gives the transient solve's time.
+* The model library's section ${corner}, its includes made absolute (usable_droop.kit.model_section):
+${models}
 .include "${netlist}"
 .temp ${temperature}
-.param vsup=${supply} vin=${vin} t0=${t0} tr=${tr0} th=${th0} cl=${load0}
+.param vsup=${supply}
 ${rails}
-VIN in 0 PWL(0 0 {t0} 0 {t0+tr} {vin} {t0+th} {vin} {t0+th+tr} 0)
-CL out vgnd {cl}
+VIN in 0 PWL(${pwl0})
+CL out vgnd ${load0}
 XDUT ${ports} ${subckt}
 .control
 set filetype=binary
 set appendwrite
 set num_threads=1
 ${points}
+rusage trantime tranpoints traniter
 .endc
 .end

@@ -6,7 +6,8 @@
 * input transition), rising at ${t0} s and falling at ${th} s; the last stage loads a capacitor.
 * Delays are measured by ngspice's own meas lines, from the input crossing the kit's input threshold
 * to the output crossing the kit's output threshold.
-.lib "${model_lib}" ${corner}
+* The model library's section ${corner}, its includes made absolute (usable_droop.kit.model_section):
+${models}
 .include "${netlist}"
 .temp ${temperature}
 ${rails}

@@ -12,7 +12,8 @@
 * capacitance on each side of it.
 * Both runs share each transient; the rails are ideal sources, so the two do not interact.
 * Rendered by usable_droop.checks.playback from templates/spice/playback.sp; one transient per point below.
-.lib "${model_lib}" ${corner}
+* The model library's section ${corner}, its includes made absolute (usable_droop.kit.model_section):
+${models}
 .include "${netlist}"
 .temp ${temperature}
 .param vsup=${supply} vin=${vin} t0=${t0} tr=${tr0} th=${th0} cx=${cx0} csh=${csh0} csl=${csl0} vth=${vth0} crl=${crl}

@@ -1,8 +1,6 @@
-* point ${index}: slew ${slew} load ${load}
-alterparam tr=${tr}
-alterparam th=${th}
-alterparam cl=${cl}
-reset
-tran ${tstep} ${tstop} 0 ${tmax}
+* point ${index}: slew ${slew} load ${load} (library units), half window ${th} s, largest step ${tmax} s
+alter @vin[pwl] = [ ${pwl} ]
+alter @cl[capacitance] = ${cl}
+tran ${tmax} ${tstop} 0 ${tmax}
 write ${raw} v(in) v(out) i(vin)
 destroy all

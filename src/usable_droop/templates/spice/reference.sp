@@ -1,7 +1,8 @@
 * usable-droop reference deck: ${cell} (${kind} netlist), arc ${related_pin} -> ${pin}, corner ${corner}
 * Independent runs for the checks: a finer time step than the table runs, and ngspice's own measure
 * statements (not the project's measurement code). Swept rail ${rail} at ${supply} V.
-.lib "${model_lib}" ${corner}
+* The model library's section ${corner}, its includes made absolute (usable_droop.kit.model_section):
+${models}
 .include "${netlist}"
 .temp ${temperature}
 .param vsup=${supply} vin=${vin} t0=${t0} tr=${tr0} th=${th0} cl=${load0}

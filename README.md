@@ -41,9 +41,6 @@ kinds, into `build/`):
 python3 -m pip install -e . && usable-droop run
 ```
 
-`usable-droop run --help` lists the options (cell, corner, netlist kind, `--jobs`, a window of the
-grid, the number of supply values, the checks to run); the planted-fault tests use a small window.
-
 Second, run the tests. `.ci/run` reads the command between the two markers below and runs exactly it.
 
 <!-- test-command -->
@@ -58,15 +55,118 @@ UNMET.md at the end, after a pass or a failure. It counts a run of no tests as a
 configuration test reads the specification from `../shared/specification/` (the `shared/` folder
 beside the repository) and fails when that folder is absent.
 
+## Running a job
+
+`usable-droop run --help` lists the options: cells (`--cell`, repeatable; `--any-cell` for a kit cell
+that is not on the project's roster), `--corner`, netlist kinds (`--kind`), `--out`, `--jobs`, a window
+of the grid (`--slews`, `--loads`, `--supply-count`; the planted-fault tests use a small window), the
+checks to run, `--keep-raw`, `--stop-after-units N` and `--quiet`.
+
+- **Progress.** A long run prints a line on standard error as each unit of the sweep ends: units done
+  out of all, points, transients run, the rate, and the time left estimated from the units run so far;
+  then a line as each check starts.
+- **One run per folder.** The job holds a lock on its output folder (`.usable-droop.lock`, with its
+  process id) for as long as it runs; a second job into the same folder is refused with that process
+  id. While it runs, `INCOMPLETE` says what was started, when and by which command; `report.md` and
+  `summary.json` are written last, and `INCOMPLETE` is removed after them. A run that stops early
+  (Ctrl-C, a check that cannot run, `--stop-after-units`) leaves `INCOMPLETE` with a line saying how it
+  ended, and no report. A new run into a folder removes the published files of the one before it
+  (`liberty/`, `waveforms/`, `kit/`, `staging/`, the check folders, the report); `runs/` stays.
+- **Resume.** The sweep's unit of work is one arc at one supply: one ngspice process runs every grid
+  point of it. Each unit writes its measured results into its run folder (`result.json`, written under
+  a temporary name and renamed, so it is whole or absent). Run the same command again and the finished
+  units are read back, not run: only units whose inputs are unchanged (the deck's text, the model
+  library's section and every file it includes, the netlist, the measurement settings, all hashed). A
+  result file that does not parse stops the job with its name; it is never skipped or run over.
+- **Raw files** are deleted once measured; `--keep-raw` keeps them.
+- **Nothing unchecked is published.** The job writes every arc into candidate files (`staging/`), runs
+  every gate on them, and publishes into `liberty/` and `waveforms/` only the arcs that passed every
+  gate. An arc that misses any gate is left out of its Liberty and its side file (a side file with no
+  arc left is not written); `summary.json` lists it under `left_out` with the gates it missed, and the
+  report's first line gives the verdict and names it.
+- **Refusals.** Exit code 2, one line, no traceback, and nothing written into the output folder, for:
+  an unknown cell; a cell not on the roster (without `--any-cell`); an unknown corner or one not built
+  yet (`project.toml` [build]); `--jobs` below 1 (above the cores it is capped at them, with a notice);
+  a missing or garbled kit Liberty (the file and its line); a missing tool; an output folder in use;
+  a garbled window of the grid.
+- **Exit codes.** 0: the job ran to its end (the report's first line gives the verdict); 1: a check
+  could not run (nothing published; the error is in `INCOMPLETE` and `traceback.txt`); 2: refused;
+  3: stopped as asked by `--stop-after-units` (the same command resumes); 130: interrupted.
+
+## Reading the side file
+
+A side file (`build/waveforms/<cell>__<corner>__<kind>.waveforms.json`) is JSON: for each arc and
+output edge, the times at which the output crosses each stored fraction of its rail, indexed
+`[supply][slew][load][fraction]`, with t = 0 where the input crosses the kit's input threshold. Units
+(`units`), thresholds (`kit`), axes, fractions and supplies are in the file. Read it with the project's
+reader, which checks it, and look it up between the stored points as the unseen-point gate does:
+
+```python
+from usable_droop.writers.sidefile import read_sidefile, crossing_times
+
+ws = read_sidefile("build/waveforms/sky130_fd_sc_hd__lpflow_clkinvkapwr_1__tt__plain.waveforms.json")
+arc = [a.related_pin + "->" + a.pin for a in ws.arcs].index("A->Y")
+t = crossing_times(ws, arc, "fall", supply=1.75, slew=0.1, load=0.01)   # one time per fraction, ns
+dict(zip(ws.fractions, t))          # {0.1: ..., 0.5: the delay at the kit's 50%, ..., 0.9: ...}
+ws.arcs[arc].edges["fall"][0, 4, 6]  # the nine stored times at the nominal supply, 5th slew, 7th load
+```
+
+`crossing_times` is bilinear in slew and load (OpenSTA's interval logic) and quadratic in supply
+through the three nearest stored supplies. The edge is the output's: for the inverter's A->Y, a falling
+output follows a rising input.
+
+## Runs and their cost
+
+How the sweep drives ngspice, and why; each figure names the run that made it.
+
+- **The models, as the section's lines.** Each deck carries the model library's corner section
+  (`kit.model_section`: the lines between `.lib tt` and `.endl tt` of
+  `libs.tech/combined/sky130.lib.spice`, each include made absolute) instead of
+  `.lib "sky130.lib.spice" tt`. On this machine ngspice 45 took 7.1 s to load the `.lib` line and
+  0.3 s to load the section's lines (`rusage` "Netlist loading time", one deck of
+  lpflow_clkinvkapwr_1 each way, 2026-12-17), and the two gave byte-identical raw files;
+  `tests/test_units.py::test_section_lines_and_dot_lib_give_byte_identical_runs` checks both on every
+  run of the tests.
+- **One process per unit, `alter` between points.** A unit (one arc at one supply) is one ngspice
+  process over all its grid points; each point changes the input source's PWL and the load capacitor
+  with `alter` and runs its own `tran`, with no `reset` and no re-parse of the deck.
+- **The step, per point.** Each point's first largest step is (2 x its input ramp + 0.2 ns + 40 ns per
+  pF of load) / 1000 (`step_divisor`; `sweep.first_step`); its window is shorter for a slow input: the
+  ramp, then 0.2 ns and 40 ns per pF of load. After the run, each output edge's transition (20% to
+  80%) must span at least 20 such steps (`min_steps_per_transition`), or the point runs again with its
+  step at that transition / 50 (`steps_per_transition`) in a window cut to what its measured edges need
+  (`sweep.settled_half`). A point whose output has not settled runs again with its window doubled and
+  the same step.
+  Measured against a 0.1 ps reference on lpflow_clkinvkapwr_1 (plain netlist, the refined grid's rows
+  and columns 0, 3, 6, 9, 12, at the nominal and the lowest supply, tt and ss; an exploration run of
+  the sweep's decks, 2026-12-17, whose script is not in the tree, with the first window of that time,
+  2 x ramp + 0.2 ns + 40 ns/pF, as the measure of the step, and windows three times as long): that
+  measure / 1000 kept every delay within 0.09% and every transition within 0.07%; / 400 reached 0.35%
+  in delay; a step of the point's own transition / 50 alone reached 0.36% in delay at small slews and large
+  loads, where the input's ramp is short against the step. `tests/test_step.py` holds the sweep, as it runs, to
+  0.2% in delay and 0.5% in transition against a 0.1 ps reference on a fixed sample (the grid's four
+  corners and its middle, nominal and lowest supply, tt and ss) on every run of the tests.
+- **What a run costs** is read from the system, not from Python: each ngspice process's CPU from
+  wait4, its transient time from ngspice's `rusage trantime`, its peak memory from GNU time
+  (`time -f %M`; wait4's ru_maxrss holds the starting Python process's peak, about 98 MiB here, not
+  ngspice's). The report gives them for every job.
+- **The benchmark** (`benchmarks/sweep_cost.py`, see `benchmarks/README.md`) runs the default sweep
+  two ways, alternating: one ngspice process per point (the `.lib` line, a fixed 1 ps step) and the
+  sweep. Figures are in "Measured figures" below.
+
 ## Where things go
 
-- `build/`: everything a run writes (Liberty files, the side file, error histograms as PNG, reports,
-  run folders with decks, raw files and logs). It is not committed.
+- `build/`: everything a run writes. `liberty/` and `waveforms/`: the published Liberty and side files
+  (arcs that passed every gate); `staging/`: the candidates the gates read (every arc); `kit/`: the kit
+  gate's error histograms (PNG); `unseen/`, `playback/`, `timed_path/`: the checks' own runs; `runs/`:
+  one folder per sweep unit (decks, logs, `result.json`); `report.md`, `summary.json`. Not committed.
+- `benchmarks/`: `sweep_cost.py`, which measures what a sweep costs against one ngspice process per
+  point (see its README).
 - `libs/`: one small committed Liberty sample per netlist kind.
 - `tests/cases/`: test inputs the project writes itself; `tests/fixtures/`: files taken from
   elsewhere; `tests/faults/`: patches that plant a deliberate bug in a copy of the project.
 - `src/usable_droop/project.toml`: the project's limits (the specification's, checked against it by
-  the tests), corners and sweep settings.
+  the tests), corners, the corners built, and sweep settings.
 
 ## Modules, in the order the data flows
 
@@ -76,13 +176,13 @@ file) -> checks -> study. `job.py` runs them in that order for the default job; 
 
 | module | what it does | state |
 |---|---|---|
-| `kit.py` | finds sky130A under `$PDK_ROOT`; pairs tt, ff, ss with the kit's Liberty through its OpenLane configuration; reads the Liberty header and a cell's groups with liberty-parser; the roster of the specification's cells | present |
+| `kit.py` | finds sky130A under `$PDK_ROOT`; pairs tt, ff, ss with the kit's Liberty through its OpenLane configuration; reads the Liberty header and a cell's groups with liberty-parser (a parse error names the file and line); the model library's corner section as include lines, and its hash; the roster of the specification's cells | present |
 | `netlists.py` | a cell's transistor netlist: plain (from the kit's SPICE) or extracted (from its layout with Magic, on a copy) | present |
-| `decks.py` | renders the SPICE deck templates (`templates/spice/`, named placeholders) per arc and point | present |
-| `runs.py` | runs `ngspice -b`, one run folder each, in a process pool; a missing or short raw file, or an error in the log, raises | present |
+| `decks.py` | renders the SPICE deck templates (`templates/spice/`, named placeholders) per arc and point; each point's input and load changed with `alter`, each with its own step | present |
+| `runs.py` | runs `ngspice -b`, one run folder each, and reads each run's CPU time and peak memory from the system (wait4) and its transient time from ngspice; a process pool that ends its workers' ngspice runs when stopped; progress lines; a missing or short raw file, or an error in the log, raises | present |
 | `raw.py` | NumPy reader of ngspice's binary raw files, several plots in one file | present |
 | `measurement.py` | delay and transition at the kit's thresholds, crossing times at the fixed fractions of the rail | present |
-| `sweep.py` | an arc's slew x load grid (the kit's index points, refined) at several supply values | present |
+| `sweep.py` | an arc's slew x load grid (the kit's index points, refined) at several supply values, in units (one arc at one supply) that are resumed from their result files; the step chosen per point and checked against its output | present |
 | `tables.py` | NLDM tables and their bilinear interpolation as OpenSTA does it | present |
 | `writers/liberty.py` | NLDM Liberty per cell, corner and netlist kind | present |
 | `writers/sidefile.py` | the waveform side file and its reader | present |
@@ -94,7 +194,7 @@ file) -> checks -> study. `job.py` runs them in that order for the default job; 
 | study | the supply-noise monitor, methods (a), (b), (c), H0 | not built (see UNMET.md) |
 | `config.py` | reads `project.toml` | present |
 | `unmet.py` | reads and writes UNMET.md strictly | present |
-| `job.py`, `cli.py` | the default job and the `usable-droop` command | present |
+| `job.py`, `cli.py` | the job (request checks and refusals, the folder's lock and INCOMPLETE marker, candidates, gates, what is published, the report) and the `usable-droop` command | present |
 
 ## Packages used
 
@@ -114,34 +214,48 @@ The tools are not Python packages: ngspice 45, OpenSTA, Yosys and Magic must be 
 
 ## Measured figures
 
-From one run of the default job on this project's machine, 2026-12-17, on 6 of its cores:
-`usable-droop run --jobs 6` (lpflow_clkinvkapwr_1, tt, plain and extracted netlists). The report it
-writes, `build/report.md`, holds every figure below and more.
+From runs on this project's 8-core machine, 2026-12-17. Its speed drifted by about a third over the
+day, so that costs are given in pairs run back to back.
 
-- Sweep: 1690 transients (13 x 13 refined grid x 5 supplies x 2 netlist kinds, both edges in each
-  transient) in 77.3 s wall on 6 workers, 21.9 transients a second; the whole job with every check
-  200 s.
-- Kit gate, median |error| against the kit's tables on the kit's 7 x 7 points, plain: cell_rise 10.6%,
-  cell_fall 15.9%, rise_transition 10.4%, fall_transition 12.4% (limit 25%); extracted: cell_rise
-  13.1%, rise_transition 11.1% (limit 10%: missed, so the A->Y arc is left out of the extracted
-  library, see UNMET.md), cell_fall 9.8%, fall_transition 7.3%.
-- Unseen points (144 points, one inside every interval of both refined axes, against reference runs
-  at a 0.5 ps step measured by ngspice's own `meas`), plain tables: worst ratio to the 5%-or-2-ps bound
-  0.23 (cell_rise), 0.36 (cell_fall), 0.22 (rise_transition), 0.23 (fall_transition); the written
-  input capacitance is 0.01% from the reference runs' input charge; the written timing_sense matches
-  every reference edge. Side file at 1.75 V (between the characterised 1.8 and 1.7 V), 24 points, every
-  fraction: worst ratio 0.44 (plain), 0.41 (extracted).
-- Timed path (three cells, OpenSTA with the plain Liberty against ngspice): +1.06% (input rise),
-  +0.30% (input fall); limit 10%. Not run on the extracted library, which holds no arc.
-- Playback (stored crossings against the cell driving a receiver of the same cell and a capacitor,
+- **Default job** (`usable-droop run --jobs 8`: lpflow_clkinvkapwr_1, tt, plain and extracted
+  netlists, 13 x 13 refined grid, 5 supplies, every check): 117 s wall, output folder 6.9 MiB
+  (7,193,330 bytes; raw files deleted once measured). The code before this change, run just before it
+  on the same machine with the same command (the tree at commit 446a310): 254 s wall, 437 MiB
+  (456,589,367 bytes, raw files kept). Sweep: 10 units, 1690 transients, no re-run, 25.9 s wall; ngspice
+  CPU 115.5 s, 94.9% of it in the transient solve; peak memory of one ngspice run 24 MiB. The same
+  command run again into the same folder read all 10 units back (0.8 s for the sweep) and ran the checks
+  again. `build/report.md` holds every figure below and more.
+- **Benchmark** (`python3 benchmarks/sweep_cost.py --jobs 8 --sample 25`, the default sweep: plain,
+  13 x 13 points, 5 supplies): one ngspice process per point with the `.lib` line and a fixed 1 ps step
+  8.86 CPU s a point (125 sampled points; 1.8% of it in the transient solve; peak 77 to 80 MiB a
+  process); one process per point with the sweep's deck 0.489 CPU s a point; the sweep 0.0606 CPU s a
+  point (845 points, 5 processes), 146 times less than the first (the issue's target: 60), 94.2% of
+  its CPU in the transient solve (target: 85%), peak 24 MiB a process.
+- **Full library**: LIBRARY_FIGURE
+- **The step** (`tests/test_step.py`, fixed sample of 20 points at tt and ss against a 0.1 ps
+  reference; the test's own functions run from a script, 2026-12-17): worst delay error 0.093% (tt,
+  1.8 V, slew 1.5 ns, load 0.0005 pF, output fall), worst transition error 0.049% (ss, 1.6 V, slew
+  5 ns, load 0.0005 pF, output fall); limits 0.2% and 0.5%.
+- **Kit gate**, median |error| against the kit's tables on the kit's 7 x 7 points, plain: cell_rise
+  10.60%, cell_fall 15.87%, rise_transition 10.44%, fall_transition 12.37% (limit 25%); extracted:
+  cell_rise 13.07%, rise_transition 11.10% (limit 10%: missed, so the A->Y arc is left out of the
+  published extracted Liberty and side file, see UNMET.md), cell_fall 9.78%, fall_transition 7.39%.
+- **Unseen points** (144 points, one inside every interval of both refined axes, against reference runs
+  at a 0.5 ps step measured by ngspice's own `meas`): worst ratio to the 5%-or-2-ps bound, plain 0.228
+  (cell_rise), 0.369 (cell_fall), 0.222 (rise_transition), 0.223 (fall_transition); extracted 0.219,
+  0.272, 0.220, 0.217; the written input capacitance is 0.02% from the reference runs' input charge; the
+  written timing_sense matches every reference edge. Side file at 1.75 V (between the characterised 1.8
+  and 1.7 V), 24 points, every fraction: worst ratio 0.452 (plain), 0.421 (extracted).
+- **Timed path** (three cells, OpenSTA with the candidate Liberty against ngspice): plain +1.06% (input
+  rise), +0.29% (input fall); extracted +0.24%, -0.08%; limit 10%.
+- **Playback** (stored crossings against the cell driving a receiver of the same cell and a capacitor,
   the receiver modelled by its input capacitance before and after the delay threshold as the CCS
-  receiver model does, `checks/playback.py`): worst 0.76 to 1.15% of the rail (plain), 0.76 to 0.99%
+  receiver model does, `checks/playback.py`): worst 0.76 to 1.14% of the rail (plain), 0.76 to 0.99%
   (extracted) over the five supplies; limit 2%. The receiver's own output, driven by the stored
   waveform against driven by the cell, is reported and not gated: 2.1 to 6.6% of the rail (UNMET.md).
-- OpenSTA and Yosys read both libraries with no warning; the project's lint finds nothing.
-- CI: `bash .ci/run` on a clean clone with an empty HOME and CI=true, pinned to 2 cores
-  (`taskset -c 0,1`), 2026-12-17: 629 tests passed in 934 s, the whole run 945 s. The default job
-  (tests/test_job.py) and the planted faults (tests/test_faults.py) take most of it.
+- OpenSTA and Yosys read every candidate and published library with no warning; the project's lint
+  finds nothing.
+- **CI**: CI_FIGURE
 
 The stored fractions of the rail are 0.1 to 0.9 in steps of 0.1 (`project.toml`). They hold the kit's
 thresholds (delay 50%, slew 20% and 80%, read from its Liberty; `test_fractions_hold_kit_thresholds`

@@ -31,7 +31,5 @@ a pass or a failure. A row leaves the list only when its part is built and passe
 | next term: lab handouts generated from the same runs | not built | not measured | none stated | no run | the specification puts it in the next term |
 | SPEF files read by OpenSTA with no error or warning | not built | not measured | OpenSTA reads every SPEF file written with no error or warning | no run | the project writes no SPEF file, so the specification's CI check of SPEF has nothing to read |
 | SDF files read by OpenSTA with no error or warning | not built | not measured | OpenSTA reads every SDF file written with no error or warning | no run | the project writes no SDF file, so the specification's CI check of SDF has nothing to read |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 A->Y arc, extracted netlist, tt | miss | kit median of the absolute error: cell_rise 13.1%, rise_transition 11.1% (within: cell_fall 9.8%, fall_transition 7.3%) | kit median at most 10% (extracted) | usable-droop run --jobs 6 (default job: lpflow_clkinvkapwr_1, tt, plain and extracted, refined 13x13 grid, 5 supplies), build/report.md, 2026-12-17 | the extracted netlist's rising output is slower than the kit's tables (signed median +13.1% cell_rise, +11.1% rise_transition); the arc is left out of the extracted library, which holds the cell's pins and no timing group |
-| timed path sky130_fd_sc_hd__lpflow_clkinvkapwr_1__tt__extracted | not run | not measured | 10% over whole timed paths | usable-droop run --jobs 6 (default job: lpflow_clkinvkapwr_1, tt, plain and extracted, refined 13x13 grid, 5 supplies), build/report.md, 2026-12-17 | the A->Y arc missed the kit gate and is not in the extracted library, so OpenSTA has no arc to time |
-| unseen-point check of the extracted Liberty tables of sky130_fd_sc_hd__lpflow_clkinvkapwr_1 at tt | not run | not measured | worst error at most 5% or 2 ps | usable-droop run --jobs 6 (default job: lpflow_clkinvkapwr_1, tt, plain and extracted, refined 13x13 grid, 5 supplies), build/report.md, 2026-12-17 | the check reads the tables back from the written library, and the extracted library holds no timing group (arc left out); the extracted side file is checked at unseen points |
-| playback receiver-output figure of sky130_fd_sc_hd__lpflow_clkinvkapwr_1 at tt (plain and extracted) | miss | plain 1.800 V: worst 4.20% of the rail; plain 1.700 V: worst 6.00% of the rail; plain 1.600 V: worst 6.59% of the rail; plain 1.500 V: worst 5.54% of the rail; plain 1.400 V: worst 3.46% of the rail; extracted 1.800 V: worst 3.90% of the rail; extracted 1.700 V: worst 4.32% of the rail; extracted 1.600 V: worst 4.10% of the rail; extracted 1.500 V: worst 2.95% of the rail; extracted 1.400 V: worst 2.12% of the rail | 2% of the rail (the playback bound, applied here to the receiver's own output; the specification's sentence judges the stored crossings) | usable-droop run --jobs 6 (default job: lpflow_clkinvkapwr_1, tt, plain and extracted, refined 13x13 grid, 5 supplies), build/report.md, 2026-12-17 | reported, not gated: the receiver (the same cell) driven by the stored waveform as a PWL source, against the receiver driven by the cell, compared at the receiver output's crossings; the receiver, loaded by the grid's smallest load, magnifies the small differences at its input. The gated figure (the stored crossings against the simulated output) is within 2% at every supply |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 A->Y arc, extracted netlist, tt | miss | kit median of the absolute error: cell_rise 13.07%, rise_transition 11.10% (within: cell_fall 9.78%, fall_transition 7.39%); every other gate run on the candidate passed (unseen points worst ratio to the bound below 1, playback within 2% of the rail, timed path -0.08% and +0.24%) | kit median at most 10% (extracted) | usable-droop run --jobs 8 (default job: lpflow_clkinvkapwr_1, tt, plain and extracted, refined 13x13 grid, 5 supplies), build/report.md, 2026-12-17 | the extracted netlist's rising output is slower than the kit's tables (signed median +13.07% cell_rise, +11.10% rise_transition); the arc is left out of the published extracted Liberty, which holds the cell's pins and no timing group, and of the published side files: the extracted side file is not published (staging/ keeps the checked candidate) |
+| playback receiver-output figure of sky130_fd_sc_hd__lpflow_clkinvkapwr_1 at tt (plain and extracted) | miss | plain 1.800 V: worst 4.21% of the rail; plain 1.700 V: worst 5.98%; plain 1.600 V: worst 6.58%; plain 1.500 V: worst 5.53%; plain 1.400 V: worst 3.46%; extracted 1.800 V: worst 3.89%; extracted 1.700 V: worst 4.30%; extracted 1.600 V: worst 4.09%; extracted 1.500 V: worst 2.94%; extracted 1.400 V: worst 2.11% | 2% of the rail (the playback bound, applied here to the receiver's own output; the specification's sentence judges the stored crossings) | usable-droop run --jobs 8 (default job: lpflow_clkinvkapwr_1, tt, plain and extracted, refined 13x13 grid, 5 supplies), build/report.md, 2026-12-17 | reported, not gated: the receiver (the same cell) driven by the stored waveform as a PWL source, against the receiver driven by the cell, compared at the receiver output's crossings; the receiver, loaded by the grid's smallest load, magnifies the small differences at its input. The gated figure (the stored crossings against the simulated output) is within 2% at every supply |

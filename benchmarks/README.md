@@ -1,0 +1,92 @@
+# Benchmarks
+
+Scripts that measure the project's cost. None is a test: `pytest` does not collect this folder, and
+nothing here gates anything.
+
+## `sweep_cost.py`: CPU per table point, one process per point against the sweep
+
+```
+python3 benchmarks/sweep_cost.py --jobs 4 --sample 10 [--work DIR] [--json PATH]
+python3 benchmarks/sweep_cost.py --library [--json PATH]
+```
+
+It runs the default sweep (the default job's cell and corner from `project.toml`, plain netlist, the
+refined 13 x 13 grid, 5 supplies) three ways in one run:
+
+- one ngspice process per table point, the straightforward deck (`one_point.sp`): the models loaded with
+  `.lib "<kit>/libs.tech/combined/sky130.lib.spice" tt`, one transient at a fixed 1 ps step
+  (`tran 1p <tstop> 0 1p`);
+- one ngspice process per table point with the sweep's own deck (`decks.ArcDeck.text`: the library's
+  section as include lines, the per-point step of `sweep.first_points`), so that the model loading
+  and the step can be told apart from the sharing of one process;
+- the sweep itself: `sweep.run_unit` on the five units of `sweep.plan` (one ngspice process per supply
+  running all 169 points with `alter`, and its re-runs), in a fresh folder, so that no result is read
+  back from an earlier run.
+
+The per-point processes run on a fixed sample of each supply's points (`--sample N`, default 25,
+evenly strided over the 169 slew-major points, the same at every supply); the sweep runs the whole grid.
+CPU per point is taken over what each way ran. The rounds go supply by supply: the sweep's unit and the
+per-point sample, the order swapped each round, so that a drift in the machine's load touches both.
+`--jobs` is the per-point pool's width (default: the cores).
+
+How it measures:
+
+- CPU: user + system CPU of each ngspice process, from `os.wait4` in `runs.run_deck`; Python's own
+  CPU (rendering, reading raw files, measuring) is not counted, and is printed apart for the sweep.
+  `run_deck` starts ngspice under GNU time (below), and `wait4` on that process counts GNU time's own
+  CPU with ngspice's: about 2 ms per process (1.8 ms, measured with `os.wait4` over 200 runs of
+  `/bin/true` under `/usr/bin/time -f %M -o FILE`, 2026-12-17), which the per-point rows carry.
+- Transient solve: ngspice's own `rusage trantime` line; the share is the sum of it over the sum of CPU.
+- Peak memory: the product's own figure. `runs.run_deck` runs each ngspice process under GNU time
+  (`/usr/bin/time -f %M -o <name>.peak_kb`, in a process group of its own) and puts ngspice's peak
+  resident memory, kB, in `RunStats.maxrss_kb`; a sweep unit's `stats["maxrss_kb"]` is the greatest of
+  its runs' (`sweep.peak`). The per-point rows take each process's `RunStats.maxrss_kb`; the sweep's
+  row takes each unit's `stats["maxrss_kb"]`, so its max / median is over units (one process each
+  unless the unit re-ran points). `wait4`'s `ru_maxrss` is not used: for a process started from Python
+  it is the larger of ngspice's peak and the Python process's (Linux keeps the peak across exec), and it
+  showed about 98 MiB, Python's, for every run when the table below was measured. Where GNU time is
+  absent, `run_deck` measures no peak (None), and the script stops with a message saying so instead of
+  printing a figure; it also stops if any run's figure is missing.
+- A check that the benches are the same: the sampled points' 50% delays, measured by the sweep's own
+  code, against the sweep's.
+
+`--library` estimates the full library's wall time instead: `sweep.characterise_many` with `--jobs`
+equal to the cores (the default) on what the sweep can drive today (the roster's cells whose kit cell
+has a single input: lpflow_clkinvkapwr_1 and _4, lpflow_clkbufkapwr_2 and _8; corners tt, ff, ss;
+plain and extracted netlists), timed, netlist extraction included, and scaled by table points to the
+whole roster (8 cells, 12 arcs at each of 3 corners, 2 kinds, 845 points an arc: 60840 transients). It
+prints both the measured and the scaled figure. Its peak memory per ngspice process is read from the
+`deck.peak_kb` file that `run_deck` leaves in each run folder, beside `deck.log` (one per run: the count
+is checked against the runs, and the greatest against the characterisations' `stats["maxrss_kb"]`).
+`--cells`, `--corners`, `--kinds`, `--grid N` and `--supplies N` run a window of it, for a trial of the
+script only.
+
+## Measured
+
+`python3 benchmarks/sweep_cost.py --jobs 4 --sample 10`, 2026-12-17, on the project's 8-core machine
+with other work running (load average 5.6 before, 4.3 after); 150 s wall.
+
+Measured with the earlier version of this script, which put ngspice under GNU time itself through a
+wrapper script first on PATH, before `runs.run_deck` did so. The memory method was the same, GNU
+`time -f %M` around each ngspice process, so the figures stand. The CPU figures carried that wrapper's
+cost, about 2 ms per process (sh and time), where they now carry GNU time's alone (1.8 ms, above); the
+difference is well under 1% of the smallest per-point figure. The sweep's memory column was then
+taken per process; that run had no re-runs (5 processes for 5 units), so it is the same as the
+per-unit figure the script prints now. The table has not been measured again with this version.
+
+| way | CPU s per point | points | ngspice processes | share in transient solve | peak memory per process, max / median |
+|---|---|---|---|---|---|
+| one process per point, `.lib`, fixed 1 ps | 6.397 | 50 (sample) | 50 | 2.3% | 81.3 / 77.1 MiB |
+| one process per point, the sweep's deck | 0.3808 | 50 (sample) | 50 | 14.8% | 24.0 / 23.7 MiB |
+| the sweep | 0.05511 | 845 (all) | 5 | 94.7% | 24.4 / 24.2 MiB |
+
+- One process per point (`.lib`, 1 ps) over the sweep: 116.1 times the CPU per point (target at
+  least 60: met). The sweep's deck one process per point over the sweep: 6.9. `.lib` and 1 ps over
+  the sweep's deck, both one process per point: 16.8; of the straightforward process's 6.40 s, 6.25 s
+  is outside the transient solve, mostly loading the model library through `.lib`.
+- The sweep's share of CPU in the transient solve: 94.7% (target at least 85%: met). It ran 845
+  transients for 845 points (no re-run); its measurement in Python took 1.4 CPU s more.
+- The sampled points' 50% delays: within 0.043% of the sweep's (`.lib`, 1 ps) and identical (the
+  sweep's deck).
+- Full-library wall time with `--jobs` equal to the cores: not measured yet (`--library` is to be run
+  on a quiet machine).
