@@ -231,7 +231,14 @@ day, so that costs are given in pairs run back to back.
   process); one process per point with the sweep's deck 0.489 CPU s a point; the sweep 0.0606 CPU s a
   point (845 points, 5 processes), 146 times less than the first (the issue's target: 60), 94.2% of
   its CPU in the transient solve (target: 85%), peak 24 MiB a process.
-- **Full library**: LIBRARY_FIGURE
+- **Full library** (`python3 benchmarks/sweep_cost.py --library`, `--jobs 8` on the 8 cores): the
+  four roster cells the sweep can drive today (lpflow_clkinvkapwr_1 and _4, lpflow_clkbufkapwr_2 and
+  _8; one input each) at tt, ff and ss, plain and extracted, the refined grid, 5 supplies: 20,280
+  table points (23,433 transients with re-runs) in 632 s wall, netlist extraction included; 4431 ngspice
+  CPU s (0.22 s a point: the larger cells and ss cost four times the default sweep's point), 97.5% in
+  the transient solve; peak 43 MiB a process. Scaled by table points to the whole roster (8 cells, 12
+  arcs, 3 corners, 2 kinds: 60,840 points), 1895 s (32 min): a scaled figure, not a run; the other
+  four cells have two inputs and wait for the issue that sensitises their side inputs.
 - **The step** (`tests/test_step.py`, fixed sample of 20 points at tt and ss against a 0.1 ps
   reference; the test's own functions run from a script, 2026-12-17): worst delay error 0.093% (tt,
   1.8 V, slew 1.5 ns, load 0.0005 pF, output fall), worst transition error 0.049% (ss, 1.6 V, slew
@@ -255,7 +262,8 @@ day, so that costs are given in pairs run back to back.
   waveform against driven by the cell, is reported and not gated: 2.1 to 6.6% of the rail (UNMET.md).
 - OpenSTA and Yosys read every candidate and published library with no warning; the project's lint
   finds nothing.
-- **CI**: CI_FIGURE
+- **CI**: `bash .ci/run` on a clean clone with an empty HOME and CI=true, pinned to 2 cores
+  (`taskset -c 0,1`), 2026-12-17, commit aee9ff4: 704 tests passed in 707 s, the whole run 721 s.
 
 The stored fractions of the rail are 0.1 to 0.9 in steps of 0.1 (`project.toml`). They hold the kit's
 thresholds (delay 50%, slew 20% and 80%, read from its Liberty; `test_fractions_hold_kit_thresholds`
@@ -270,3 +278,20 @@ Choices that differ from the wording of the issue "The spine: lpflow_clkinvkapwr
   (quadratic in supply), at the largest slew and smallest load.
 - The side file is interpolated quadratically in supply (three nearest supplies), bilinearly in slew
   and load as OpenSTA does.
+
+Choices that differ from the wording of the issue "Runs at library scale: a step chosen per point,
+resume after a stop, progress, one run per folder, clear refusals", with their reason:
+- One model load per unit (one arc at one supply), not one per worker: with the section's lines in the
+  deck a load takes 0.3 s, and everything outside the transient solve was 0.0035 CPU s a point of the
+  default sweep (benchmark above), so that sharing loads across a worker's units would save under 6% of
+  a unit's CPU and tie the resume units to the pool.
+- `--jobs` above the cores is capped at them with a notice, not refused (the issue allows either).
+- A job whose gates left an arc out still exits 0: the report's first line and `summary.json` name the
+  arc and the gates it missed, and the tests hold every arc left out to a row of UNMET.md. Exit 1 is
+  kept for a check that could not run, when nothing is published.
+- A corner that is not built is refused with no option to run it anyway; `project.toml` [build] lists
+  the corners built.
+- The first step is measured on the spine's first window (2 x ramp + 0.2 ns + 40 ns/pF) / 1000 rather
+  than on the point's output transition, which is not known before the run; the transition checks it
+  after the run (README, "Runs and their cost").
+

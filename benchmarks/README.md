@@ -63,30 +63,31 @@ script only.
 
 ## Measured
 
-`python3 benchmarks/sweep_cost.py --jobs 4 --sample 10`, 2026-12-17, on the project's 8-core machine
-with other work running (load average 5.6 before, 4.3 after); 150 s wall.
-
-Measured with the earlier version of this script, which put ngspice under GNU time itself through a
-wrapper script first on PATH, before `runs.run_deck` did so. The memory method was the same, GNU
-`time -f %M` around each ngspice process, so the figures stand. The CPU figures carried that wrapper's
-cost, about 2 ms per process (sh and time), where they now carry GNU time's alone (1.8 ms, above); the
-difference is well under 1% of the smallest per-point figure. The sweep's memory column was then
-taken per process; that run had no re-runs (5 processes for 5 units), so it is the same as the
-per-unit figure the script prints now. The table has not been measured again with this version.
+`python3 benchmarks/sweep_cost.py --jobs 8 --sample 25`, 2026-12-17, on the project's 8-core machine
+(load average 3.95 before, 5.42 after; the per-point samples run 8 at once); 233 s wall.
 
 | way | CPU s per point | points | ngspice processes | share in transient solve | peak memory per process, max / median |
 |---|---|---|---|---|---|
-| one process per point, `.lib`, fixed 1 ps | 6.397 | 50 (sample) | 50 | 2.3% | 81.3 / 77.1 MiB |
-| one process per point, the sweep's deck | 0.3808 | 50 (sample) | 50 | 14.8% | 24.0 / 23.7 MiB |
-| the sweep | 0.05511 | 845 (all) | 5 | 94.7% | 24.4 / 24.2 MiB |
+| one process per point, `.lib`, fixed 1 ps | 8.864 | 125 (sample) | 125 | 1.8% | 80.4 / 77.3 MiB |
+| one process per point, the sweep's deck | 0.4889 | 125 (sample) | 125 | 13.0% | 24.0 / 23.7 MiB |
+| the sweep | 0.06059 | 845 (all) | 5 | 94.2% | 24.2 / 24.1 MiB (per unit) |
 
-- One process per point (`.lib`, 1 ps) over the sweep: 116.1 times the CPU per point (target at
-  least 60: met). The sweep's deck one process per point over the sweep: 6.9. `.lib` and 1 ps over
-  the sweep's deck, both one process per point: 16.8; of the straightforward process's 6.40 s, 6.25 s
+- One process per point (`.lib`, 1 ps) over the sweep: 146.3 times the CPU per point (target at
+  least 60: met). The sweep's deck one process per point over the sweep: 8.1. `.lib` and 1 ps over
+  the sweep's deck, both one process per point: 18.1; of the straightforward process's 8.86 s, 8.71 s
   is outside the transient solve, mostly loading the model library through `.lib`.
-- The sweep's share of CPU in the transient solve: 94.7% (target at least 85%: met). It ran 845
-  transients for 845 points (no re-run); its measurement in Python took 1.4 CPU s more.
+- The sweep's share of CPU in the transient solve: 94.2% (target at least 85%: met). It ran 845
+  transients for 845 points (no re-run); its measurement in Python took 1.7 CPU s more.
 - The sampled points' 50% delays: within 0.043% of the sweep's (`.lib`, 1 ps) and identical (the
   sweep's deck).
-- Full-library wall time with `--jobs` equal to the cores: not measured yet (`--library` is to be run
-  on a quiet machine).
+
+`python3 benchmarks/sweep_cost.py --library` (`--jobs 8`, the cores), 2026-12-17, load average 0.21
+before, 3.58 after: 4 cells (lpflow_clkinvkapwr_1, _4, lpflow_clkbufkapwr_2, _8) x tt, ff, ss x plain,
+extracted, 20,280 table points (23,433 transients with re-runs) in 631.8 s wall, netlist extraction
+included; 4431.2 ngspice CPU s (0.2185 s per point), 97.5% in the transient solve; peak memory per
+ngspice process max 43.0 MiB, median 30.3 MiB (191 processes). Scaled by table points to the whole
+roster (60,840 points): 1895 s (31.6 min) with `--jobs 8`. The scaled figure is not a run.
+
+The machine's speed drifted by about a third over the day (the default job of the code before this
+change, commit 446a310, took 194 s at one hour and 254 s at another with the same command), so figures
+from different hours compare only roughly.
