@@ -19,24 +19,24 @@ from usable_droop.kit import SPEC_CELLS, cell_text, corner_pairs, find_kit
 # ---------------------------------------------------------------------------------------------------
 # The request itself
 
-def test_unknown_check_is_refused(tmp_path):
+# Refusals of the request's own values: (arguments, words the refusal must name).
+SIMPLE = {
+    "unknown check": (["--kind", "plain", "--checks", "kit,nocheck"], ["nocheck", "unknown or no checks"]),
+    "no check": (["--kind", "plain", "--checks", ""], ["unknown or no checks"]),
+    "unknown netlist kind": (["--kind", "nokind", "--checks", "kit"], ["nokind"]),
+    "garbled slice": ([*CHEAP, "--slews", "4-9"], ["--slews", "'4-9'", "not a slice"]),
+    "slice of one point": ([*CHEAP, "--loads", "3:4"], ["--loads", "'3:4'"]),
+    "supply count below two": ([*CHEAP, "--supply-count", "1"], ["--supply-count 1"]),
+    "unknown corner": ([*CHEAP, "--corner", "nocorner"], ["unknown corner", "nocorner"]),
+}
+
+
+@pytest.mark.parametrize("case", sorted(SIMPLE))
+def test_a_bad_value_of_the_request_is_refused(tmp_path, case):
+    args, names = SIMPLE[case]
     out = tmp_path / "out"
-    r = run_cli("--kind", "plain", "--checks", "kit,nocheck", "--out", out, cwd=tmp_path)
-    assert_refused(r, "nocheck", "unknown or no checks")
-    assert not out.exists()
-
-
-def test_no_check_is_refused(tmp_path):
-    out = tmp_path / "out"
-    r = run_cli("--kind", "plain", "--checks", "", "--out", out, cwd=tmp_path)
-    assert_refused(r, "unknown or no checks")
-    assert not out.exists()
-
-
-def test_unknown_netlist_kind_is_refused(tmp_path):
-    out = tmp_path / "out"
-    r = run_cli("--kind", "nokind", "--checks", "kit", "--out", out, cwd=tmp_path)
-    assert_refused(r, "nokind")
+    r = run_cli(*args, "--out", out, cwd=tmp_path)
+    assert_refused(r, *names)
     assert not out.exists()
 
 
@@ -65,34 +65,6 @@ def test_any_cell_lets_a_kit_cell_off_the_roster_run(tmp_path):
     assert r.returncode == 3, r.stderr
     assert "Traceback" not in r.stderr
     assert len(list(out.rglob("result.json"))) == 1
-
-
-def test_a_garbled_slice_is_refused(tmp_path):
-    out = tmp_path / "out"
-    r = run_cli(*CHEAP, "--slews", "4-9", "--out", out, cwd=tmp_path)
-    assert_refused(r, "--slews", "'4-9'", "not a slice")
-    assert not out.exists()
-
-
-def test_a_slice_of_one_point_is_refused(tmp_path):
-    out = tmp_path / "out"
-    r = run_cli(*CHEAP, "--loads", "3:4", "--out", out, cwd=tmp_path)
-    assert_refused(r, "--loads", "'3:4'")
-    assert not out.exists()
-
-
-def test_a_supply_count_below_two_is_refused(tmp_path):
-    out = tmp_path / "out"
-    r = run_cli(*CHEAP, "--supply-count", "1", "--out", out, cwd=tmp_path)
-    assert_refused(r, "--supply-count 1")
-    assert not out.exists()
-
-
-def test_an_unknown_corner_is_refused(tmp_path):
-    out = tmp_path / "out"
-    r = run_cli(*CHEAP, "--corner", "nocorner", "--out", out, cwd=tmp_path)
-    assert_refused(r, "unknown corner", "nocorner")
-    assert not out.exists()
 
 
 def test_a_corner_not_built_is_refused(tmp_path):
@@ -162,21 +134,23 @@ def _garbled_line(line: str) -> str:
     return indent + "@@@ garbled line @@@\n"
 
 
-def _refused_at(r, path: Path, line: int) -> None:
-    err = assert_refused(r, str(path))
-    assert re.findall(r"\bline (\d+)", err) == [str(line)], err
+def _garble_and_run(tmp_path: Path, lines: list[str], k: int) -> None:
+    """Garble line k (0-based) of a copy of the tt Liberty in a fake kit, run a cheap request on it, and
+    check the refusal names that file and that line (1-based), with nothing written."""
+    lines[k] = _garbled_line(lines[k])
+    root, lib = fake_kit(tmp_path, lines)
+    out = tmp_path / "out"
+    r = run_cli(*CHEAP, "--out", out, env=_kit_env(root), cwd=tmp_path)
+    err = assert_refused(r, str(lib))
+    assert re.findall(r"\bline (\d+)", err) == [str(k + 1)], err
+    assert not out.exists()
 
 
 def test_a_garbled_kit_liberty_header_is_refused_naming_file_and_line(tmp_path):
     lines = _tt_lib().read_text().splitlines(keepends=True)
     first_cell = next(k for k, ln in enumerate(lines) if re.match(r"\s*cell\s*\(", ln))
     k = next(k for k, ln in enumerate(lines[:first_cell]) if re.match(r"\s*time_unit\s*:", ln))
-    lines[k] = _garbled_line(lines[k])
-    root, lib = fake_kit(tmp_path, lines)
-    out = tmp_path / "out"
-    r = run_cli(*CHEAP, "--out", out, env=_kit_env(root), cwd=tmp_path)
-    _refused_at(r, lib, k + 1)
-    assert not out.exists()
+    _garble_and_run(tmp_path, lines, k)
 
 
 def test_a_garbled_line_in_the_cells_group_is_refused_naming_file_and_line(tmp_path):
@@ -189,12 +163,7 @@ def test_a_garbled_line_in_the_cells_group_is_refused_naming_file_and_line(tmp_p
     end = start + body.count("\n")
     k = next(k for k in range(start, end) if re.match(r"\s*values\s*\(", lines[k]))
     assert start < k < end and k > 10000
-    lines[k] = _garbled_line(lines[k])
-    root, lib = fake_kit(tmp_path, lines)
-    out = tmp_path / "out"
-    r = run_cli(*CHEAP, "--out", out, env=_kit_env(root), cwd=tmp_path)
-    _refused_at(r, lib, k + 1)
-    assert not out.exists()
+    _garble_and_run(tmp_path, lines, k)
 
 
 def test_a_missing_kit_liberty_is_refused_naming_the_file(tmp_path):

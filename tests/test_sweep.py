@@ -28,8 +28,10 @@ def synthetic(kitbits, charge_rise, charge_fall, supplies=(1.8, 1.6)):
     arc = sweep.ArcCrossings("A", "Y", "negative_unate", "combinational", {"rise": rise, "fall": fall},
                              {"rise": np.asarray(charge_rise, float), "fall": np.asarray(charge_fall, float)})
     pg = {p: h.voltage_map[p] for p in kc.pg_pins}
-    return sweep.Characterisation(CELL, "tt", "plain", lib, h, kc, np.array(supplies), np.array([0.01, 0.1]),
-                                  np.array([0.001, 0.01, 0.1]), fr, "KAPWR", pg, [arc])
+    return sweep.Characterisation(
+        cell=CELL, corner="tt", kind="plain", kit_lib=lib, header=h, kit_cell=kc, model_lib=None, netlist=None,
+        subckt="", ports=[], pg_voltage=pg, rail="KAPWR", supplies=np.array(supplies), slews=np.array([0.01, 0.1]),
+        loads=np.array([0.001, 0.01, 0.1]), fractions=fr, arcs=[arc])
 
 
 def test_tables_from_crossings(kitbits):

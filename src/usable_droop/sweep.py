@@ -21,6 +21,7 @@ doubled. Re-runs of either kind are counted; after `settle_retries` of them the 
 """
 from __future__ import annotations
 
+import dataclasses
 import hashlib
 import json
 import os
@@ -57,34 +58,6 @@ class ArcCrossings:
 
 
 @dataclass
-class Characterisation:
-    cell: str
-    corner: str
-    kind: str
-    kit_lib: Path
-    header: kitmod.LibertyHeader
-    kit_cell: kitmod.KitCell
-    supplies: np.ndarray
-    slews: np.ndarray
-    loads: np.ndarray
-    fractions: np.ndarray
-    rail: str
-    pg_voltage: dict[str, float]
-    arcs: list[ArcCrossings]
-    transients: int = 0
-    wall_s: float = 0.0
-    netlist: Path | None = None
-    subckt: str = ""
-    ports: list[str] = field(default_factory=list)
-    model_lib: Path | None = None
-    stats: dict = field(default_factory=dict)
-
-    def deck(self, arc_index: int, supply: float, tmax_ns: float | None = None) -> decks.ArcDeck:
-        """The bench of one arc at one supply, as the sweep builds it (for the checks' own runs)."""
-        return arc_deck(self.kit_cell.arcs[arc_index], Bench.of(self), supply, tmax_ns)
-
-
-@dataclass
 class Spec:
     """One cell at one corner from one kind of netlist; the grid and supplies default to the project's."""
     kit: kitmod.Kit
@@ -116,10 +89,19 @@ class Bench:
     slews: np.ndarray
     loads: np.ndarray
 
-    @classmethod
-    def of(cls, ch: "Characterisation") -> "Bench":
-        return cls(ch.cell, ch.corner, ch.kind, ch.kit_lib, ch.header, ch.kit_cell, ch.model_lib, ch.netlist,
-                   ch.subckt, ch.ports, ch.pg_voltage, ch.rail, ch.supplies, ch.slews, ch.loads)
+
+@dataclass
+class Characterisation(Bench):
+    """A bench and what its sweep measured: every arc's crossing times and input charges."""
+    fractions: np.ndarray
+    arcs: list[ArcCrossings]
+    transients: int = 0
+    wall_s: float = 0.0
+    stats: dict = field(default_factory=dict)
+
+    def deck(self, arc_index: int, supply: float, tmax_ns: float | None = None) -> decks.ArcDeck:
+        """The bench of one arc at one supply, as the sweep builds it (for the checks' own runs)."""
+        return arc_deck(self.kit_cell.arcs[arc_index], self, supply, tmax_ns)
 
 
 def arc_deck(arc: kitmod.KitArc, b: Bench, supply: float, tmax_ns: float | None = None) -> decks.ArcDeck:
@@ -511,9 +493,8 @@ def _assemble(si: int, b: Bench, units: list[Unit], results: list[UnitResult], w
             if np.isnan(a).any():
                 raise MeasureError(f"{b.cell} {arc.related_pin}->{arc.pin}: points left unmeasured")
         arcs.append(ArcCrossings(arc.related_pin, arc.pin, sense, "combinational", cross, charge))
-    return Characterisation(b.cell, b.corner, b.kind, b.kit_lib, h, b.kit_cell, b.supplies, b.slews, b.loads, fr,
-                            b.rail, b.pg_voltage, arcs, n_tran, wall, b.netlist, b.subckt, b.ports, b.model_lib,
-                            stats)
+    return Characterisation(**{f.name: getattr(b, f.name) for f in dataclasses.fields(Bench)},
+                            fractions=fr, arcs=arcs, transients=n_tran, wall_s=wall, stats=stats)
 
 
 def arc_tables(ch: Characterisation, arc: ArcCrossings, vi: int) -> dict[str, Table]:
