@@ -224,6 +224,7 @@ class Gate:
     passed: bool
     arcs: list[str] = field(default_factory=list)   # the arcs ("A->Y") this verdict judges
     stem: str = ""                                   # cell__corner__kind
+    value: float | None = None                       # the judged figure as a number, where one is read back
 
 
 @dataclass
@@ -368,8 +369,8 @@ def _one(req: JobRequest, kit: kitmod.Kit, ch: sweep.Characterisation, out: Path
     kc = ch.kit_cell
     gates: list[Gate] = []
 
-    def gate(name, item, figure, limit, passed, arcs):
-        g = Gate(name, f"{s} {item}", figure, limit, bool(passed), list(arcs), s)
+    def gate(name, item, figure, limit, passed, arcs, value=None):
+        g = Gate(name, f"{s} {item}", figure, limit, bool(passed), list(arcs), s, value)
         gates.append(g)
         return g
 
@@ -385,7 +386,7 @@ def _one(req: JobRequest, kit: kitmod.Kit, ch: sweep.Characterisation, out: Path
                 gate("kit median", f"{x.arc} {x.table}",
                      f"{100 * x.median:.2f}% (signed {100 * x.signed_median:+.2f}%, worst {100 * x.worst:.1f}% at "
                      f"slew {x.worst_at[0]:g} {tu}, load {x.worst_at[1]:g} {cu})",
-                     f"{100 * limit:.0f}%", x.passed, [x.arc])
+                     f"{100 * limit:.0f}%", x.passed, [x.arc], x.median)
         kit_compare.histogram(verdicts, out / "kit" / f"{s}.kit_errors.png",
                               f"{ch.cell} {ch.corner} {ch.kind}: tables against the kit's, kit points")
         res.files.append(str(out / "kit" / f"{s}.kit_errors.png"))
@@ -496,7 +497,7 @@ def _left_out(res: JobResult, ch, arc: str, missed: list[Gate], passed: list[Gat
         limit="; ".join(sorted({f"{g.name} {g.limit}" for g in missed})),
         reason="arc left out of the published Liberty and side file: it missed "
                + ", ".join(sorted({g.name for g in missed})),
-        tables=[[g.item.split()[-1], float(g.figure.split("%")[0]) / 100, g.passed] for g in kit_miss + within]))
+        tables=[[g.item.split()[-1], g.value, g.passed] for g in kit_miss + within]))
 
 
 def _unseen_gate(s: str, m, ch, tu: str, cu: str) -> Gate:

@@ -26,6 +26,7 @@ import subprocess
 import sys
 import time
 from dataclasses import dataclass
+from functools import lru_cache
 from pathlib import Path
 
 from .raw import Plot, RawError, read_raw
@@ -65,24 +66,18 @@ def _child_signals():       # in the ngspice child, before exec: Ctrl-C ends it 
     signal.signal(signal.SIGINT, signal.SIG_DFL)
 
 
-_GNU_TIME: list = []
-
-
+@lru_cache(maxsize=1)
 def gnu_time() -> str | None:
     """The path of GNU time (/usr/bin/time, or `time` on PATH), when it is GNU's; else None."""
-    if not _GNU_TIME:
-        found = None
-        for cand in ("/usr/bin/time", shutil.which("time")):
-            if cand and os.access(cand, os.X_OK):
-                try:
-                    out = subprocess.run([cand, "--version"], capture_output=True, text=True, timeout=10)
-                except (OSError, subprocess.SubprocessError):
-                    continue
-                if "GNU" in out.stdout + out.stderr:
-                    found = cand
-                    break
-        _GNU_TIME.append(found)
-    return _GNU_TIME[0]
+    for cand in ("/usr/bin/time", shutil.which("time")):
+        if cand and os.access(cand, os.X_OK):
+            try:
+                out = subprocess.run([cand, "--version"], capture_output=True, text=True, timeout=10)
+            except (OSError, subprocess.SubprocessError):
+                continue
+            if "GNU" in out.stdout + out.stderr:
+                return cand
+    return None
 
 
 def _peak_kb(path: Path) -> int | None:
