@@ -32,22 +32,24 @@ def make_ws(header, seed=1) -> SF.WaveformSet:
     loads = np.array([0.0005, 0.005, 0.05])
     fractions = config.sweep()["fractions"]
     shape = (supplies.size, slews.size, loads.size, len(fractions))
-    arcs = [SF.WaveArc("A", "Y", "negative_unate", {e: monotonic(rng, shape, e) for e in SF.EDGES}),
-            SF.WaveArc("B", "Y", "positive_unate", {e: monotonic(rng, shape, e) for e in SF.EDGES})]
+    arcs = [SF.WaveArc("A", "Y", "negative_unate", {e: monotonic(rng, shape, e) for e in SF.EDGES}, {"B": 0}),
+            SF.WaveArc("B", "Y", "positive_unate", {e: monotonic(rng, shape, e) for e in SF.EDGES}, {"A": 1, "C": 0},
+                       "A&!C")]
     return SF.WaveformSet(cell="sky130_fd_sc_hd__lpflow_clkinvkapwr_1", corner="tt", kind="plain",
                           temperature=header.temperature, units=SF.units_from_header(header),
                           kit=SF.kit_values_from_header(header), fractions=fractions, supplies=supplies,
-                          slews=slews, loads=loads, arcs=arcs)
+                          slews=slews, loads=loads, arcs=arcs, swept_rail="KAPWR", held={"VPWR": 1.8, "VGND": 0.0})
 
 
 def assert_same(a: SF.WaveformSet, b: SF.WaveformSet):
-    for name in ("cell", "corner", "kind", "temperature", "units", "kit", "fractions", "reference"):
+    for name in ("cell", "corner", "kind", "temperature", "units", "kit", "fractions", "reference", "swept_rail", "held"):
         assert getattr(a, name) == getattr(b, name), name
     for name in ("supplies", "slews", "loads"):
         assert np.array_equal(getattr(a, name), getattr(b, name)), name
     assert len(a.arcs) == len(b.arcs)
     for x, y in zip(a.arcs, b.arcs):
-        assert (x.related_pin, x.pin, x.timing_sense) == (y.related_pin, y.pin, y.timing_sense)
+        assert (x.related_pin, x.pin, x.timing_sense, x.side, x.when) == (y.related_pin, y.pin, y.timing_sense, y.side,
+                                                                            y.when)
         assert sorted(x.edges) == sorted(y.edges)
         for e in x.edges:
             assert np.array_equal(x.edges[e], y.edges[e])
@@ -201,8 +203,16 @@ def _ragged(doc):
 
 GARBLES = [
     ("wrong format", _set(["format"], "some other format"), "format"),
-    ("wrong version", _set(["version"], 2), "version"),
-    ("version as text", _set(["version"], "1"), "version"),
+    ("wrong version", _set(["version"], 1), "version"),
+    ("version as text", _set(["version"], "2"), "version"),
+    ("swept rail empty", _set(["swept_rail"], ""), "swept_rail"),
+    ("swept rail among the held", _set(["held", "KAPWR"], 1.8), "held"),
+    ("held voltage as text", _set(["held", "VPWR"], "1.8"), "held"),
+    ("side value 2", _set(["arcs", 0, "side", "B"], 2), "side must map"),
+    ("side value true", _set(["arcs", 0, "side", "B"], True), "side must map"),
+    ("side holds the related pin", _set(["arcs", 0, "side", "A"], 1), "related pin is among the side"),
+    ("when empty", _set(["arcs", 1, "when"], ""), "when must be"),
+    ("when a number", _set(["arcs", 1, "when"], 1), "when must be"),
     ("wrong axes", _set(["axes"], ["slew", "supply", "load", "fraction"]), "axes"),
     ("unknown field", _set(["extra"], 1), "unknown field 'extra'"),
     ("unknown kit field", _set(["kit", "extra"], 1), "unknown field 'kit.extra'"),
@@ -242,7 +252,7 @@ for _field in ("time", "capacitance", "voltage"):
     GARBLES.append((f"missing units.{_field}", _drop(["units", _field]), f"missing field 'units.{_field}'"))
 for _field in SF.KitValues.__dataclass_fields__:
     GARBLES.append((f"missing kit.{_field}", _drop(["kit", _field]), f"missing field 'kit.{_field}'"))
-for _field in ("related_pin", "pin", "timing_sense", "edges"):
+for _field in ("related_pin", "pin", "timing_sense", "side", "when", "edges"):
     GARBLES.append((f"missing arcs[1].{_field}", _drop(["arcs", 1, _field]), f"missing field 'arcs\\[1\\].{_field}'"))
 
 

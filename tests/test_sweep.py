@@ -5,7 +5,7 @@ from __future__ import annotations
 import numpy as np
 import pytest
 
-from usable_droop import kit as kitmod, sweep
+from usable_droop import arcs as arcs_mod, kit as kitmod, sweep
 
 CELL = "sky130_fd_sc_hd__lpflow_clkinvkapwr_1"
 
@@ -29,7 +29,8 @@ def synthetic(kitbits, charge_rise, charge_fall, supplies=(1.8, 1.6)):
                              {"rise": np.asarray(charge_rise, float), "fall": np.asarray(charge_fall, float)})
     pg = {p: h.voltage_map[p] for p in kc.pg_pins}
     return sweep.Characterisation(
-        cell=CELL, corner="tt", kind="plain", kit_lib=lib, header=h, kit_cell=kc, model_lib=None, netlist=None,
+        cell=CELL, corner="tt", kind="plain", kit_lib=lib, header=h, kit_cell=kc,
+        cell_arcs=arcs_mod.cell_arcs(kc), model_lib=None, netlist=None,
         subckt="", ports=[], pg_voltage=pg, rail="KAPWR", supplies=np.array(supplies), slews=np.array([0.01, 0.1]),
         loads=np.array([0.001, 0.01, 0.1]), fractions=fr, arcs=[arc])
 

@@ -24,6 +24,8 @@ def parser() -> argparse.ArgumentParser:
     r = sub.add_parser("run", help="characterise and check (default: the project's default job)")
     d = config.load()["default_job"]
     r.add_argument("--cell", action="append", help=f"kit cell name, repeatable (default {d['cell']})")
+    r.add_argument("--cells", help="comma-separated kit cell names, with or without the library's prefix, or "
+                                   "'all' for every cell of the project's roster")
     r.add_argument("--any-cell", action="store_true", help="allow a kit cell that is not on the project's roster")
     r.add_argument("--corner", default=d["corner"],
                    help=f"model corner (default {d['corner']}; built: {', '.join(config.load()['build']['corners_built'])})")
@@ -58,7 +60,11 @@ def main(argv=None) -> int:
     if a.cmd is None:
         a = ap.parse_args(["run"])
     d = config.load()["default_job"]
-    req = job.JobRequest(cells=a.cell or [d["cell"]], corner=a.corner, kinds=a.kind or list(d["kinds"]),
+    cells = list(a.cell or [])
+    if a.cells:
+        cells += cell_list(a.cells)
+    req = job.JobRequest(cells=list(dict.fromkeys(cells)) or [d["cell"]], corner=a.corner,
+                         kinds=a.kind or list(d["kinds"]),
                          out=Path(a.out), jobs=a.jobs if a.jobs is not None else min(8, job.cores()),
                          checks=tuple(c for c in a.checks.split(",") if c), keep_raw=a.keep_raw,
                          stop_after=a.stop_after_units, any_cell=a.any_cell, progress=not a.quiet,
@@ -92,36 +98,40 @@ def main(argv=None) -> int:
     return 0
 
 
+def cell_list(text: str) -> list[str]:
+    """The cells of --cells: 'all' (the project's roster) or names, each with or without the library's
+    prefix (lpflow_isobufsrc_1 or sky130_fd_sc_hd__lpflow_isobufsrc_1)."""
+    from . import kit as kitmod
+    names = [c.strip() for c in text.split(",") if c.strip()]
+    out = []
+    for c in names:
+        if c == "all":
+            out += kitmod.SPEC_CELLS
+        else:
+            out.append(c if c.startswith(kitmod.LIBRARY + "__") else f"{kitmod.LIBRARY}__{c}")
+    return out
+
+
 def _window(req, a) -> None:
-    """The slews, loads and supplies of a window of the grid, from the kit's own index points."""
-    from . import job, kit as kitmod, sweep
-    _, notices = job.check_request(req)     # it caps --jobs on req; run_job's own check sees the capped value
-    for n in notices:
-        print(f"usable-droop: {n}", file=sys.stderr)
-    try:
-        s_ax, l_ax, nominal = sweep.default_axes(kitmod.find_kit(), req.corner, req.cells[0])
-    except kitmod.KitError as e:
-        raise job.Refusal(str(e)) from None
-    if a.slews:
-        req.slews = _axis(s_ax, a.slews, "--slews")
-    if a.loads:
-        req.loads = _axis(l_ax, a.loads, "--loads")
-    if a.supply_count is not None:
-        if a.supply_count < 2:
-            raise job.Refusal(f"--supply-count {a.supply_count}: give 2 or more")
-        req.supply_values = sweep.supplies(nominal, a.supply_count)
+    """A window of each cell's own grid: slices of its refined axes and a supply count. The request's
+    checks (run_job) refuse a window that leaves a cell fewer than two points on an axis."""
+    from . import sweep
+    given = {k: v for k, v in (("--slews", a.slews), ("--loads", a.loads)) if v}
+    req.window = sweep.Window(_slice(a.slews, "--slews"), _slice(a.loads, "--loads"), a.supply_count, given)
+    if a.supply_count is not None and a.supply_count < 2:
+        from .job import Refusal
+        raise Refusal(f"--supply-count {a.supply_count}: give 2 or more")
 
 
-def _axis(axis, text: str, what: str):
+def _slice(text: str | None, what: str) -> slice | None:
     from .job import Refusal
+    if not text:
+        return None
     try:
         lo, hi = text.split(":")
-        part = axis[slice(int(lo) if lo else None, int(hi) if hi else None)]
+        return slice(int(lo) if lo else None, int(hi) if hi else None)
     except ValueError:
         raise Refusal(f"{what} {text!r} is not a slice START:STOP") from None
-    if len(part) < 2:
-        raise Refusal(f"{what} {text!r} holds {len(part)} of the axis's {len(axis)} points; a table needs 2 or more")
-    return part
 
 
 if __name__ == "__main__":

@@ -49,8 +49,10 @@ class Hookup:
 
 def hookup(ports: list[str], pg_voltage: dict[str, float], pin: str, related_pin: str,
            related_power: dict[str, str], side: dict[str, str] | None = None) -> Hookup:
-    """Wells follow their rails: VPB on the KAPWR node where the cell has KAPWR (else VPWR), VNB on VGND.
-    The swept rail is KAPWR where the cell has it, else VPWR; VPWR stays at its kit voltage."""
+    """The bench of one arc. The swept rail is the output pin's related_power_pin (KAPWR for the KAPWR
+    cells, VPWR for the others); every other rail stays at its kit voltage. Wells follow their rails: VPB
+    on the KAPWR node where the cell has KAPWR (else VPWR), VNB on VGND. `side` gives the bench node of
+    each other input (usable_droop.arcs.side_nodes: a rail node)."""
     side = side or {}
     for need in (pin, related_pin):
         if need not in ports:
@@ -78,7 +80,13 @@ def hookup(ports: list[str], pg_voltage: dict[str, float], pin: str, related_pin
             if p not in pg_voltage:
                 raise DeckError(f"no voltage for rail {p}")
             rails[p.lower()] = pg_voltage[p]
-    swept = "kapwr" if has_ka else "vpwr"
+    for p, node in side.items():
+        if p in ports and node not in rails:
+            raise DeckError(f"side input {p} is tied to {node!r}, which is not a rail of the bench {list(rails)}")
+    out_rail = related_power.get(pin)
+    if out_rail is None or out_rail.lower() not in rails:
+        raise DeckError(f"output {pin} has no related power rail among {list(rails)}")
+    swept = out_rail.lower()
     inp = related_power.get(related_pin)
     if inp is None or inp.lower() not in rails:
         raise DeckError(f"input {related_pin} has no related power rail among {list(rails)}")

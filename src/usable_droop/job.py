@@ -28,7 +28,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import config, kit as kitmod, sweep
+from . import arcs as arcs_mod, config, kit as kitmod, sweep
 
 CHECKS = ("kit", "library", "unseen", "playback", "timed_path")
 KINDS = ("plain", "extracted")
@@ -52,9 +52,7 @@ class JobRequest:
     kinds: list[str]
     out: Path
     jobs: int = 1
-    slews: np.ndarray | None = None
-    loads: np.ndarray | None = None
-    supply_values: np.ndarray | None = None
+    window: sweep.Window | None = None  # part of each cell's own grid (None: all of it)
     checks: tuple = CHECKS
     keep_raw: bool = False
     stop_after: int | None = None       # stop after this many sweep units have run (a resume follows)
@@ -63,8 +61,10 @@ class JobRequest:
     command: str = ""                   # the command line, for the INCOMPLETE marker and the report
 
     @property
-    def window(self) -> bool:
-        return self.slews is not None or self.loads is not None
+    def windowed(self) -> bool:
+        """True when the tables cover part of the grid's slews or loads (the kit gate then compares the
+        kit's points inside it)."""
+        return self.window is not None and (self.window.slews is not None or self.window.loads is not None)
 
 
 def cores() -> int:
@@ -133,6 +133,14 @@ def check_request(req: JobRequest) -> tuple[kitmod.Kit, list[str]]:
             raise Refusal(str(e)) from None
         if not kc.arcs:
             raise Refusal(f"{cell} has no timing arc in {lib}")
+        try:
+            arcs_mod.cell_arcs(kc)
+            rail = sweep.swept_rail(kc)
+            if req.window is not None:
+                s_ax, l_ax = sweep.grid(kc.arcs[0], config.sweep()["refine"])
+                req.window.apply(s_ax, l_ax, kitmod.read_header(lib).voltage_map[rail], cell)
+        except (arcs_mod.ArcError, kitmod.KitError, sweep.WindowError, ValueError) as e:
+            raise Refusal(str(e)) from None
     out = Path(req.out)
     if out.exists() and not out.is_dir():
         raise Refusal(f"output folder {out} is a file")
@@ -225,6 +233,7 @@ class Gate:
     arcs: list[str] = field(default_factory=list)   # the arcs ("A->Y") this verdict judges
     stem: str = ""                                   # cell__corner__kind
     value: float | None = None                       # the judged figure as a number, where one is read back
+    table: str = ""                                  # the NLDM table judged (cell_rise ...), where one is
 
 
 @dataclass
@@ -236,6 +245,9 @@ class JobResult:
     stats: dict = field(default_factory=dict)
     left_out: list[dict] = field(default_factory=list)    # each arc left out, with the gates it missed
     units: dict = field(default_factory=dict)             # library units, for the report
+    coverage: list[dict] = field(default_factory=list)    # per cell and kind: arcs characterised, published
+    command: str = ""                                     # the run that made every figure of the report
+    started: str = ""
 
     @property
     def passed(self) -> bool:
@@ -250,7 +262,14 @@ def waveform_set(ch: sweep.Characterisation, arcs=None):
         cell=ch.cell, corner=ch.corner, kind=ch.kind, temperature=ch.header.temperature,
         units=sf.units_from_header(ch.header), kit=sf.kit_values_from_header(ch.header),
         fractions=list(ch.fractions), supplies=ch.supplies, slews=ch.slews, loads=ch.loads,
-        arcs=[sf.WaveArc(a.related_pin, a.pin, a.timing_sense, dict(a.crossings)) for a in chosen])
+        arcs=[sf.WaveArc(a.related_pin, a.pin, a.timing_sense, dict(a.crossings), dict(a.side), a.when) for a in chosen],
+        swept_rail=ch.rail, held=held_rails(ch))
+
+
+def held_rails(ch) -> dict[str, float]:
+    """The supply and ground rails other than the swept one, at the voltages the runs held them at (the
+    wells follow their rails: usable_droop.decks.hookup)."""
+    return {p: float(v) for p, v in ch.pg_voltage.items() if p in ("KAPWR", "VPWR", "VGND") and p != ch.rail}
 
 
 def stem(ch) -> str:
@@ -258,7 +277,7 @@ def stem(ch) -> str:
 
 
 def arc_name(a) -> str:
-    return f"{a.related_pin}->{a.pin}"
+    return arcs_mod.arc_name(a)
 
 
 def time_unit(h) -> str:
@@ -310,11 +329,11 @@ def _say(req: JobRequest, text: str) -> None:
 def _run(req: JobRequest, kit: kitmod.Kit, out: Path) -> JobResult:
     for sub in ("waveforms", "liberty", "kit", "staging/liberty", "staging/waveforms"):
         (out / sub).mkdir(parents=True, exist_ok=True)
-    res = JobResult()
+    res = JobResult(command=req.command or "usable_droop.job.run_job (from Python)", started=now())
     (out / "roster.json").write_text(json.dumps({"cells": req.cells, "missing": kitmod.roster(kit, req.cells)},
                                                 indent=1))
     t0 = time.monotonic()
-    specs = [sweep.Spec(kit, req.corner, c, k, req.supply_values, req.slews, req.loads)
+    specs = [sweep.Spec(kit, req.corner, c, k, window=req.window)
              for c in req.cells for k in req.kinds]
     chs = sweep.characterise_many(specs, out / "runs", req.jobs, keep_raw=req.keep_raw, stop_after=req.stop_after,
                                   progress=req.progress)
@@ -368,74 +387,48 @@ def _one(req: JobRequest, kit: kitmod.Kit, ch: sweep.Characterisation, out: Path
     res.stats[f"{s}.input_capacitance"] = written["inputs"]
     kc = ch.kit_cell
     gates: list[Gate] = []
+    names = [arc_name(a) for a in ch.arcs]
 
-    def gate(name, item, figure, limit, passed, arcs, value=None):
-        g = Gate(name, f"{s} {item}", figure, limit, bool(passed), list(arcs), s, value)
-        gates.append(g)
-        return g
-
-    # kit gate, on the candidate library (a table missing from the kit's cell is a gate that cannot run)
-    limit = kit_compare.limit_for(ch.kind)
-    verdicts = []
-    if "kit" in req.checks:
+    if "kit" in req.checks:   # on the candidate library; a table the kit's cell lacks cannot be compared
         _say(req, f"checks: kit tables, {s}")
+        limit = kit_compare.limit_for(ch.kind)
+        verdicts = []
         for a, ka in kit_compare.match_arcs(written["arcs"], kc.arcs):
-            v = kit_compare.compare_arc(ch.cell, a, ka, limit, req.window)
-            verdicts += v
-            for x in v:
-                gate("kit median", f"{x.arc} {x.table}",
-                     f"{100 * x.median:.2f}% (signed {100 * x.signed_median:+.2f}%, worst {100 * x.worst:.1f}% at "
-                     f"slew {x.worst_at[0]:g} {tu}, load {x.worst_at[1]:g} {cu})",
-                     f"{100 * limit:.0f}%", x.passed, [x.arc], x.median)
-        kit_compare.histogram(verdicts, out / "kit" / f"{s}.kit_errors.png",
-                              f"{ch.cell} {ch.corner} {ch.kind}: tables against the kit's, kit points")
-        res.files.append(str(out / "kit" / f"{s}.kit_errors.png"))
+            verdicts += kit_compare.compare_arc(ch.cell, a, ka, limit, req.windowed)
+        gates += kit_gates(s, verdicts, tu, cu)
+        png = out / "kit" / f"{s}.kit_errors.png"
+        kit_compare.histogram(verdicts, png, f"{ch.cell} {ch.corner} {ch.kind}: tables against the kit's, kit points "
+                                             f"(run: {req.command or 'usable_droop.job.run_job'})")
+        res.files.append(str(png))
         for x in verdicts:
             res.stats.setdefault("kit_all", []).append([s, x.arc, x.table, round(100 * x.median, 2), x.passed])
     if "library" in req.checks:
         from .checks import check_library
         _say(req, f"checks: library reads (lint, OpenSTA, Yosys), candidate {s}")
         check_library(lib)
-        gate("library reads", "candidate library", "lint, OpenSTA and Yosys clean", "no warning or error", True,
-             [arc_name(a) for a in written["arcs"]])
+        gates.append(Gate("library reads", f"{s} candidate library", "lint, OpenSTA and Yosys clean",
+                          "no warning or error", True, [arc_name(a) for a in written["arcs"]], s))
     if "unseen" in req.checks:
         _say(req, f"checks: unseen points, {s}")
-        for m in unseen.check_tables(ch, written["arcs"], out / "unseen" / s, req.jobs, written["inputs"]):
-            gates.append(_unseen_gate(s, m, ch, tu, cu))
-        for m in unseen.check_sidefile(ch, ws, out / "unseen" / f"{s}.sidefile", req.jobs):
-            gates.append(_unseen_gate(s, m, ch, tu, cu))
+        misses = unseen.check_tables(ch, written["arcs"], out / "unseen" / s, req.jobs, written["inputs"])
+        misses += unseen.check_sidefile(ch, ws, out / "unseen" / f"{s}.sidefile", req.jobs)
+        gates += [unseen_gate(s, m, names, tu, cu) for m in misses]
     if "playback" in req.checks:
         from .checks import playback
         _say(req, f"checks: playback, {s}")
-        rows = playback.check_playback(ch, ws, out / "playback" / s, req.jobs)
-        lim = f"{100 * config.limits()['playback_rail']:.0f}% of the rail"
-        if not [r for r in rows if r.get("gated", True)]:
-            raise RuntimeError(f"{s}: the playback check returned no gated row")
-        for row in rows:
-            arc = row["what"].split()[0]
-            at = row["at"]
-            where = (f"slew {at['slew']:.6g} {tu}, load {at['load']:.6g} {cu}, output {at['edge']}, "
-                     f"fraction {at['fraction']:g}")
-            if row.get("gated", True):
-                gate("playback", f"{row['what']} at {row['supply']:.3f} V",
-                     f"worst {100 * row['worst']:.2f}% of the rail ({where})", lim, row["passed"], [arc])
-            else:
-                res.reported.append(Gate("playback (receiver output, reported, not gated)",
-                                         f"{s} {row['what']} at {row['supply']:.3f} V",
-                                         f"worst {100 * row['worst']:.2f}% of the rail ({where})",
-                                         lim, bool(row["passed"]), [arc], s))
-    if "timed_path" in req.checks and written["arcs"]:
+        gated, reported = playback_gates(s, playback.check_playback(ch, ws, out / "playback" / s, req.jobs), tu, cu)
+        gates += gated
+        res.reported += reported
+    if "timed_path" in req.checks:
         from .checks import timed_path
-        _say(req, f"checks: timed path, {s}")
-        tp = timed_path.check_timed_path(lib, kit, ch.corner, ch.cell, ch.netlist, ch.subckt, ch.ports,
-                                         float(ch.supplies[0]), out / "timed_path" / s)
-        res.stats[f"{s}.timed_path_sdc"] = tp["sdc"]
-        tp_arcs = [arc_name(a) for a in written["arcs"]]
-        for edge, r in tp["edges"].items():
-            gate("timed path", f"{', '.join(tp_arcs)} chain, input {edge}",
-                 f"OpenSTA {r['sta_ns']:.5f} {tu} (output {r['sta_out_edge']}), ngspice {r['spice_ns']:.5f} {tu} "
-                 f"(output {r['spice_out_edge']}), {100 * r['rel_error']:+.2f}%",
-                 f"{100 * config.limits()['timed_path_rel']:.0f}%, same output edge", r["passed"], tp_arcs)
+        for a in written["arcs"]:
+            k = names.index(arc_name(a))
+            _say(req, f"checks: timed path, {s} {names[k]}")
+            tp = timed_path.check_timed_path(lib, kit, ch.corner, ch.cell, ch.netlist, ch.subckt, ch.ports,
+                                             float(ch.supplies[0]), out / "timed_path" / s / ch.cell_arcs[k].folder,
+                                             arc=ch.cell_arcs[k])
+            res.stats[f"{s}.timed_path_sdc"] = tp["sdc"]
+            gates += timed_path_gates(s, names[k], tp, tu)
     res.gates.extend(gates)
 
     # what is published: the arcs that passed every gate
@@ -447,10 +440,12 @@ def _one(req: JobRequest, kit: kitmod.Kit, ch: sweep.Characterisation, out: Path
     if "library" in req.checks:
         from .checks import check_library
         check_library(final)
-        gate("library reads", "published library", "lint, OpenSTA and Yosys clean", "no warning or error", True, keep)
-        res.gates.append(gates[-1])
+        res.gates.append(Gate("library reads", f"{s} published library", "lint, OpenSTA and Yosys clean",
+                              "no warning or error", True, keep, s))
     _same_tables(final, lib, ch.cell, keep)
     res.files.append(str(final))
+    res.coverage.append(dict(stem=s, cell=ch.cell, kind=ch.kind, corner=ch.corner, arcs=names, published=keep,
+                             kit_arcs=[arc_name(a) for a in kc.arcs]))
     kept_arcs = [a for a in ch.arcs if arc_name(a) in keep]
     if kept_arcs:
         side = sf.write_sidefile(waveform_set(ch, kept_arcs), out / "waveforms" / f"{s}.waveforms.json")
@@ -458,6 +453,65 @@ def _one(req: JobRequest, kit: kitmod.Kit, ch: sweep.Characterisation, out: Path
         res.files.append(str(side))
     else:
         res.stats[f"{s}.sidefile"] = "not published: no arc passed every gate"
+
+
+# ---------------------------------------------------------------------------------------------------
+# Gates: each check's figures as verdicts on named arcs
+
+def kit_gates(s: str, verdicts, tu: str, cu: str) -> list[Gate]:
+    """One gate per arc and table: the kit median (checks.kit_compare.TableVerdict) against its limit."""
+    return [Gate("kit median", f"{s} {x.arc} {x.table}",
+                 f"{100 * x.median:.2f}% (signed {100 * x.signed_median:+.2f}%, worst {100 * x.worst:.1f}% at "
+                 f"slew {x.worst_at[0]:g} {tu}, load {x.worst_at[1]:g} {cu})",
+                 f"{100 * x.limit:.0f}%", x.passed, [x.arc], s, x.median, x.table) for x in verdicts]
+
+
+def unseen_gate(s: str, m, arc_names: list[str], tu: str, cu: str) -> Gate:
+    """The gate of one unseen-point figure (checks.unseen.Miss); its `what` begins with the arc's name,
+    or, for an input capacitance, with the pin's (which judges every arc from that pin)."""
+    lim = config.limits()
+    arcs = [a for a in arc_names if m.what.startswith(a + " ")] or \
+           [a for a in arc_names if m.what.startswith(a.split("->")[0] + " ")]
+    if not arcs:
+        raise RuntimeError(f"{s}: unseen-point figure {m.what!r} names no arc of the cell ({arc_names})")
+    if m.what.endswith("capacitance"):
+        return Gate("unseen points", f"{s} {m.what}", f"{100 * m.worst_rel:.2f}% from the reference runs' input charge",
+                    f"{100 * lim['unseen_rel']:.0f}%", m.passed, arcs, s, m.worst_rel)
+    if "timing_sense" in m.what:
+        return Gate("unseen points", f"{s} {m.what}",
+                    f"output level against the sense's, worst {100 * m.worst_rel:.0f}% of the rail ({m.points} edges)",
+                    f"{100 * lim['playback_rail']:.0f}% of the rail", m.passed, arcs, s, m.worst_rel)
+    return Gate("unseen points", f"{s} {m.what}",
+                f"worst {100 * m.worst_rel:.2f}% / {1000 * m.worst_abs:.2f} ps, ratio to the bound {m.worst_ratio:.3f} "
+                f"at slew {m.at[0]:.4g} {tu}, load {m.at[1]:.4g} {cu} ({m.points} points)",
+                f"{100 * lim['unseen_rel']:.0f}% or {1000 * lim['unseen_abs_ns']:.0f} ps", m.passed, arcs, s,
+                m.worst_ratio, next((t for t in kitmod.TABLE_NAMES if m.what.endswith(" " + t)), ""))
+
+
+def playback_gates(s: str, rows: list[dict], tu: str, cu: str) -> tuple[list[Gate], list[Gate]]:
+    """(gates, figures reported and not gated) of the playback check's rows (checks.playback.rows)."""
+    lim = f"{100 * config.limits()['playback_rail']:.0f}% of the rail"
+    if not [r for r in rows if r.get("gated", True)]:
+        raise RuntimeError(f"{s}: the playback check returned no gated row")
+    gated, reported = [], []
+    for row in rows:
+        at = row["at"]
+        where = (f"slew {at['slew']:.6g} {tu}, load {at['load']:.6g} {cu}, output {at['edge']}, "
+                 f"fraction {at['fraction']:g}")
+        g = Gate("playback" if row.get("gated", True) else "playback (receiver output, reported, not gated)",
+                 f"{s} {row['what']} at {row['supply']:.3f} V", f"worst {100 * row['worst']:.2f}% of the rail ({where})",
+                 lim, bool(row["passed"]), [row["arc"]], s, float(row["worst"]))
+        (gated if row.get("gated", True) else reported).append(g)
+    return gated, reported
+
+
+def timed_path_gates(s: str, arc: str, tp: dict, tu: str) -> list[Gate]:
+    """One gate per input edge of the chain through `arc` (checks.timed_path.check_timed_path)."""
+    lim = f"{100 * config.limits()['timed_path_rel']:.0f}%, same output edge"
+    return [Gate("timed path", f"{s} {arc} chain, input {edge}",
+                 f"OpenSTA {r['sta_ns']:.5f} {tu} (output {r['sta_out_edge']}), ngspice {r['spice_ns']:.5f} {tu} "
+                 f"(output {r['spice_out_edge']}), {100 * r['rel_error']:+.2f}%", lim, bool(r["passed"]), [arc], s,
+                 float(r["rel_error"])) for edge, r in tp["edges"].items()]
 
 
 def arcs_to_publish(arcs: list[str], gates: list[Gate]) -> tuple[list[str], dict[str, list[Gate]]]:
@@ -500,24 +554,6 @@ def _left_out(res: JobResult, ch, arc: str, missed: list[Gate], passed: list[Gat
         tables=[[g.item.split()[-1], g.value, g.passed] for g in kit_miss + within]))
 
 
-def _unseen_gate(s: str, m, ch, tu: str, cu: str) -> Gate:
-    lim = config.limits()
-    arcs = [arc_name(a) for a in ch.arcs if m.what.startswith(arc_name(a) + " ")] or \
-           [arc_name(a) for a in ch.arcs if m.what.startswith(a.related_pin + " ")]
-    if m.what.endswith("capacitance"):
-        return Gate("unseen points", f"{s} {m.what}",
-                    f"{100 * m.worst_rel:.2f}% from the reference runs' input charge",
-                    f"{100 * lim['unseen_rel']:.0f}%", m.passed, arcs, s)
-    if "timing_sense" in m.what:
-        return Gate("unseen points", f"{s} {m.what}",
-                    f"output level against the sense's, worst {100 * m.worst_rel:.0f}% of the rail ({m.points} edges)",
-                    f"{100 * lim['playback_rail']:.0f}% of the rail", m.passed, arcs, s)
-    return Gate("unseen points", f"{s} {m.what}",
-                f"worst {100 * m.worst_rel:.2f}% / {1000 * m.worst_abs:.2f} ps, ratio to the bound {m.worst_ratio:.3f} "
-                f"at slew {m.at[0]:.4g} {tu}, load {m.at[1]:.4g} {cu} ({m.points} points)",
-                f"{100 * lim['unseen_rel']:.0f}% or {1000 * lim['unseen_abs_ns']:.0f} ps", m.passed, arcs, s)
-
-
 # ---------------------------------------------------------------------------------------------------
 # The report
 
@@ -529,11 +565,49 @@ def verdict(res: JobResult) -> str:
     return f"PASS for what was published; {len(res.left_out)} arc(s) left out: {names}"
 
 
+def summary_rows(res: JobResult) -> list[dict]:
+    """Per cell, netlist kind, arc and table: the kit median and the worst unseen-point ratio (None where
+    that check did not run) and whether the arc was published."""
+    published = {(c["stem"], a) for c in res.coverage for a in c["published"]}
+    rows: dict[tuple, dict] = {}
+    for c in res.coverage:
+        for a in c["arcs"]:
+            for tname in kitmod.TABLE_NAMES:
+                rows[(c["stem"], a, tname)] = dict(cell=c["cell"], kind=c["kind"], corner=c["corner"], arc=a,
+                                                   table=tname, kit_median=None, kit_passed=None, unseen_ratio=None,
+                                                   unseen_passed=None, published=(c["stem"], a) in published)
+    for g in res.gates:
+        if not g.table or len(g.arcs) != 1 or (g.stem, g.arcs[0], g.table) not in rows:
+            continue
+        r = rows[(g.stem, g.arcs[0], g.table)]
+        if g.name == "kit median":
+            r["kit_median"], r["kit_passed"] = g.value, g.passed
+        elif g.name == "unseen points":
+            r["unseen_ratio"], r["unseen_passed"] = g.value, g.passed
+    return list(rows.values())
+
+
+def coverage_rows(res: JobResult) -> list[dict]:
+    """Per corner and netlist kind: arcs published out of the arcs the kit lists for the cells run."""
+    out: dict[tuple, dict] = {}
+    for c in res.coverage:
+        r = out.setdefault((c["corner"], c["kind"]), dict(corner=c["corner"], kind=c["kind"], published=0, kit=0,
+                                                          cells=0))
+        r["cells"] += 1
+        r["kit"] += len(c["kit_arcs"])
+        r["published"] += len({a.split(" when ")[0] for a in c["published"]})
+    return list(out.values())
+
+
+def _pct(v) -> str:
+    return "not run" if v is None else f"{100 * v:.2f}%"
+
+
 def write_report(res: JobResult, out: Path) -> Path:
     st = res.stats
     sw = st.get("sweep", {})
     share = (sw.get("tran_s", 0) / sw["cpu_s"]) if sw.get("cpu_s") else float("nan")
-    lines = [f"# usable-droop: {verdict(res)}", "",
+    lines = [f"# usable-droop: {verdict(res)}", "", f"Run: `{res.command}`, started {res.started}. Every figure below comes from this run.", "",
              f"Sweep: {sw.get('units', 0)} units ({sw.get('resumed', 0)} read back from an earlier run), "
              f"{st.get('sweep_transients')} transients ({sw.get('reruns', 0)} unit re-runs), "
              f"{st.get('sweep_wall_s', 0):.1f} s wall on {st.get('jobs')} workers; ngspice CPU of the runs behind these "
@@ -553,6 +627,22 @@ def write_report(res: JobResult, out: Path) -> Path:
                   "|---|---|---|---|---|"]
         for g in res.reported:
             lines.append(f"| {g.name} | {g.item} | {g.figure} | {g.limit} | {'yes' if g.passed else 'no'} |")
+    if res.coverage:
+        lines += ["", "## Coverage", "", "| corner | netlist | cells | arcs published | arcs the kit lists |",
+                  "|---|---|---|---|---|"]
+        for c in coverage_rows(res):
+            lines.append(f"| {c['corner']} | {c['kind']} | {c['cells']} | {c['published']} | {c['kit']} |")
+        lines += ["", "## Summary by cell, arc and table", "",
+                  "Kit median: the median |error| against the kit's table on its own points; unseen: the worst ratio "
+                  "of the error to the specification's bound over points no table used (above 1 misses).", "",
+                  "| cell | netlist | arc | table | kit median | unseen, worst ratio | published |",
+                  "|---|---|---|---|---|---|---|"]
+        for r in summary_rows(res):
+            km = _pct(r["kit_median"]) + ("" if r["kit_passed"] in (None, True) else " (miss)")
+            un = ("not run" if r["unseen_ratio"] is None else f"{r['unseen_ratio']:.3f}") + \
+                ("" if r["unseen_passed"] in (None, True) else " (miss)")
+            lines.append(f"| {r['cell']} | {r['kind']} | {r['arc']} | {r['table']} | {km} | {un} | "
+                         f"{'yes' if r['published'] else 'no'} |")
     lines += ["", "## Left out of the published Liberty and side files", ""]
     if res.misses:
         lines += ["| item | kind | measured | limit |", "|---|---|---|---|"]
@@ -575,5 +665,6 @@ def write_report(res: JobResult, out: Path) -> Path:
         {"passed": res.passed, "verdict": verdict(res), "left_out": res.left_out,
          "gates": [g.__dict__ for g in res.gates], "misses": res.misses,
          "reported": [g.__dict__ for g in res.reported], "files": res.files, "units": res.units,
+         "command": res.command, "started": res.started, "coverage": res.coverage, "summary": summary_rows(res),
          "stats": st}, indent=1, default=str))
     return p

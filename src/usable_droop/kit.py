@@ -283,6 +283,7 @@ class KitArc:
     timing_sense: str
     timing_type: str
     tables: dict[str, Table]
+    when: str | None = None            # the kit's condition on the timing group, if it has one
 
 
 @dataclass
@@ -295,6 +296,7 @@ class KitCell:
     related_power: dict[str, str]
     related_ground: dict[str, str]
     arcs: list[KitArc]
+    power_down: dict[str, str] = field(default_factory=dict)   # output pin -> power_down_function
 
 
 def timing_tables(timing_group) -> dict[str, Table]:
@@ -312,7 +314,7 @@ def timing_tables(timing_group) -> dict[str, Table]:
 def kit_cell(path: Path, cell: str) -> KitCell:
     g = read_cell(path, cell)
     pg = {_str(p.args[0]): _str(p["pg_type"]) for p in g.get_groups("pg_pin")}
-    func, inputs, dirs, rp, rg, arcs = {}, {}, {}, {}, {}, []
+    func, inputs, dirs, rp, rg, arcs, pdf = {}, {}, {}, {}, {}, [], {}
     for p in g.get_groups("pin"):
         name = _str(p.args[0])
         dirs[name] = _str(p["direction"])
@@ -324,11 +326,14 @@ def kit_cell(path: Path, cell: str) -> KitCell:
             inputs[name] = _num(p["capacitance"])
         if p["function"] is not None:
             func[name] = _str(p["function"])
+        if p["power_down_function"] is not None:
+            pdf[name] = _str(p["power_down_function"])
         for t in p.get_groups("timing"):
             tables = timing_tables(t)
             arcs.append(KitArc(_str(t["related_pin"]), name, _str(t["timing_sense"]),
-                               _str(t["timing_type"]) if t["timing_type"] is not None else "combinational", tables))
-    return KitCell(cell, func, inputs, dirs, pg, rp, rg, arcs)
+                               _str(t["timing_type"]) if t["timing_type"] is not None else "combinational", tables,
+                               _str(t["when"]) if t["when"] is not None else None))
+    return KitCell(cell, func, inputs, dirs, pg, rp, rg, arcs, pdf)
 
 
 def cells_in_spice(kit: Kit) -> dict[str, list[str]]:

@@ -31,7 +31,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import config, decks, kit as kitmod, netlists, runs
+from . import arcs as arcmod, config, decks, kit as kitmod, netlists, runs
 from .measurement import Edge, MeasureError, crossing, delay_and_transition, edge
 from .tables import ArcModel, CellModel, Table, refine_axis
 
@@ -55,11 +55,42 @@ class ArcCrossings:
     timing_type: str
     crossings: dict[str, np.ndarray]   # output edge 'rise'/'fall' -> (S, I, J, F), library time unit
     charge: dict[str, np.ndarray]      # input edge 'rise'/'fall' -> (S, I, J) C drawn from the input
+    side: tuple = ()                   # the other inputs and the values they were held at
+    when: str | None = None            # where several side values sensitise the arc (usable_droop.arcs)
+    sdf_cond: str | None = None
+
+
+@dataclass(frozen=True)
+class Window:
+    """Part of each cell's own grid: slices of its refined slew and load axes, and a count of supplies
+    from nominal down the configured span (None: the whole axis, the configured count)."""
+    slews: slice | None = None
+    loads: slice | None = None
+    supply_count: int | None = None
+    text: dict = field(default_factory=dict, compare=False)   # option -> as given, e.g. {"--loads": "3:4"}
+
+    def apply(self, slews: np.ndarray, loads: np.ndarray, nominal: float, cell: str
+              ) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
+        s = slews if self.slews is None else slews[self.slews]
+        c = loads if self.loads is None else loads[self.loads]
+        for name, ax, full in (("slews", s, slews), ("loads", c, loads)):
+            if len(ax) < 2:
+                given = self.text.get(f"--{name}")
+                raise WindowError((f"--{name} {given!r}: " if given else "") + f"{cell}: the window keeps {len(ax)} of "
+                                  f"the {len(full)} {name} of its grid; a table needs 2 or more")
+        if self.supply_count is not None and self.supply_count < 2:
+            raise WindowError(f"supply count {self.supply_count}: give 2 or more")
+        return s, c, supplies(nominal, self.supply_count)
+
+
+class WindowError(ValueError):
+    pass
 
 
 @dataclass
 class Spec:
-    """One cell at one corner from one kind of netlist; the grid and supplies default to the project's."""
+    """One cell at one corner from one kind of netlist; the grid and supplies default to the project's.
+    `window` takes part of the cell's own grid; explicit `slews`, `loads`, `supply_values` override it."""
     kit: kitmod.Kit
     corner: str
     cell: str
@@ -67,6 +98,7 @@ class Spec:
     supply_values: np.ndarray | None = None
     slews: np.ndarray | None = None
     loads: np.ndarray | None = None
+    window: Window | None = None
 
 
 @dataclass
@@ -79,12 +111,13 @@ class Bench:
     kit_lib: Path
     header: kitmod.LibertyHeader
     kit_cell: kitmod.KitCell
+    cell_arcs: list[arcmod.Arc]        # the arcs to characterise, each with its side values (arcs.cell_arcs)
     model_lib: Path
     netlist: Path
     subckt: str
     ports: list[str]
     pg_voltage: dict[str, float]
-    rail: str
+    rail: str                          # the swept rail: the output's related_power_pin
     supplies: np.ndarray
     slews: np.ndarray
     loads: np.ndarray
@@ -101,13 +134,15 @@ class Characterisation(Bench):
 
     def deck(self, arc_index: int, supply: float, tmax_ns: float | None = None) -> decks.ArcDeck:
         """The bench of one arc at one supply, as the sweep builds it (for the checks' own runs)."""
-        return arc_deck(self.kit_cell.arcs[arc_index], self, supply, tmax_ns)
+        return arc_deck(self.cell_arcs[arc_index], self, supply, tmax_ns)
 
 
-def arc_deck(arc: kitmod.KitArc, b: Bench, supply: float, tmax_ns: float | None = None) -> decks.ArcDeck:
+def arc_deck(arc: arcmod.Arc, b: Bench, supply: float, tmax_ns: float | None = None) -> decks.ArcDeck:
     cfg = config.sweep()
     h = b.header
-    hook = decks.hookup(b.ports, b.pg_voltage, arc.pin, arc.related_pin, b.kit_cell.related_power)
+    kc = b.kit_cell
+    hook = decks.hookup(b.ports, b.pg_voltage, arc.pin, arc.related_pin, kc.related_power,
+                        arcmod.side_nodes(arc, kc.related_power, kc.related_ground))
     return decks.ArcDeck(cell=b.cell, kind=b.kind, corner=b.corner, related_pin=arc.related_pin, pin=arc.pin,
                          model_lib=b.model_lib, netlist=b.netlist, subckt=b.subckt,
                          temperature=h.temperature, hook=hook, supply=float(supply),
@@ -123,9 +158,15 @@ def supplies(nominal: float, count: int | None = None) -> np.ndarray:
     return np.linspace(nominal, nominal - cfg["supply_span_v"], cfg["supply_count"] if count is None else count)
 
 
-def swept_rail(ports) -> str:
-    """The rail the sweep varies: KAPWR where the cell has it, else VPWR (decks.hookup wires it so)."""
-    return "KAPWR" if "KAPWR" in ports else "VPWR"
+def swept_rail(kc: kitmod.KitCell) -> str:
+    """The rail the sweep varies: the output pins' related_power_pin (KAPWR for the KAPWR cells, VPWR for
+    the others; decks.hookup wires it so). The other rails stay at their kit voltages. A cell whose
+    outputs sit on different rails is refused."""
+    outs = [p for p, d in kc.directions.items() if d == "output"]
+    rails = {kc.related_power.get(p) for p in outs}
+    if not outs or None in rails or len(rails) != 1:
+        raise kitmod.KitError(f"{kc.name}: outputs {outs} do not share one related_power_pin ({sorted(map(str, rails))})")
+    return rails.pop()
 
 
 def default_axes(kit, corner: str, cell: str) -> tuple[np.ndarray, np.ndarray, float]:
@@ -137,7 +178,7 @@ def default_axes(kit, corner: str, cell: str) -> tuple[np.ndarray, np.ndarray, f
     if not kc.arcs:
         raise kitmod.KitError(f"{cell} has no timing arc in {lib}")
     s_ax, l_ax = grid(kc.arcs[0], config.sweep()["refine"])
-    return s_ax, l_ax, h.voltage_map[swept_rail(kc.pg_pins)]
+    return s_ax, l_ax, h.voltage_map[swept_rail(kc)]
 
 
 def grid(kit_arc: kitmod.KitArc, splits: int) -> tuple[np.ndarray, np.ndarray]:
@@ -158,15 +199,17 @@ def prepare(spec: Spec, workdir: Path) -> Bench:
     net, subckt, ports = netlists.netlist(kit, cell, kind, Path(workdir) / "netlists" / kind)
     pg_voltage = {p: header.voltage_map[p] for p in kc.pg_pins}
     cfg = config.sweep()
-    rail = swept_rail(ports)
-    sup = supplies(pg_voltage[rail]) if spec.supply_values is None else np.asarray(spec.supply_values, float)
-    if not kc.arcs:
-        raise ValueError(f"{cell} has no timing arc in {lib.name}")
+    rail = swept_rail(kc)
+    cell_arcs = arcmod.cell_arcs(kc)
     s_ax, l_ax = grid(kc.arcs[0], cfg["refine"])
+    sup = supplies(pg_voltage[rail])
+    if spec.window is not None:
+        s_ax, l_ax, sup = spec.window.apply(s_ax, l_ax, pg_voltage[rail], cell)
+    sup = sup if spec.supply_values is None else np.asarray(spec.supply_values, float)
     s_ax = s_ax if spec.slews is None else np.asarray(spec.slews, float)
     l_ax = l_ax if spec.loads is None else np.asarray(spec.loads, float)
-    return Bench(cell, corner, kind, lib, header, kc, kit.model_lib, net, subckt, ports, pg_voltage, rail,
-                 sup, s_ax, l_ax)
+    return Bench(cell, corner, kind, lib, header, kc, cell_arcs, kit.model_lib, net, subckt, ports, pg_voltage,
+                 rail, sup, s_ax, l_ax)
 
 
 # ---------------------------------------------------------------------------------------------------
@@ -413,16 +456,16 @@ def plan(specs: list[Spec], workdir: Path, keep_raw: bool = False) -> tuple[list
         h = b.header
         inputs = kitmod.model_digest(b.model_lib, b.corner) + _netlist_digest(b.netlist)
         points = [(float(s), float(c)) for s in b.slews for c in b.loads]
-        for ai, arc in enumerate(b.kit_cell.arcs):
+        for ai, arc in enumerate(b.cell_arcs):
             for vi, v in enumerate(b.supplies):
                 units.append(Unit(
-                    key=(si, ai, vi), name=f"{sp.cell}.{sp.corner}.{sp.kind} {arc.related_pin}->{arc.pin} {v:.3f} V",
-                    folder=str(base / "runs" / f"{arc.related_pin}-{arc.pin}" / f"v{vi}"),
+                    key=(si, ai, vi), name=f"{sp.cell}.{sp.corner}.{sp.kind} {arc.name} {v:.3f} V",
+                    folder=str(base / "runs" / arc.folder / f"v{vi}"),
                     deck=arc_deck(arc, b, v), points=points, fractions=fr,
                     in_threshold=dict(rise=h.input_threshold_pct_rise / 100, fall=h.input_threshold_pct_fall / 100),
                     slew_fractions=(h.slew_lower_threshold_pct_rise / 100, h.slew_upper_threshold_pct_rise / 100),
                     derate=h.slew_derate_from_library,
-                    out_rail=b.kit_cell.related_power.get(arc.pin, b.rail).lower(),
+                    out_rail=b.kit_cell.related_power[arc.pin].lower(),
                     digest_of_inputs=inputs, keep_raw=keep_raw))
     return benches, units
 
@@ -461,7 +504,7 @@ def _assemble(si: int, b: Bench, units: list[Unit], results: list[UnitResult], w
     S, I, J, F = len(b.supplies), len(b.slews), len(b.loads), len(fr)
     arcs, n_tran = [], 0
     stats = dict(units=0, resumed=0, runs=0, cpu_s=0.0, tran_s=0.0, tran_points=0.0, maxrss_kb=0, reruns=0)
-    for ai, arc in enumerate(b.kit_cell.arcs):
+    for ai, arc in enumerate(b.cell_arcs):
         cross = {"rise": np.full((S, I, J, F), np.nan), "fall": np.full((S, I, J, F), np.nan)}
         charge = {"rise": np.full((S, I, J), np.nan), "fall": np.full((S, I, J), np.nan)}
         dirs = set()
@@ -488,11 +531,12 @@ def _assemble(si: int, b: Bench, units: list[Unit], results: list[UnitResult], w
         elif dirs == {("rise", "rise"), ("fall", "fall")}:
             sense = "positive_unate"
         else:
-            raise MeasureError(f"{b.cell} {arc.related_pin}->{arc.pin}: edges {sorted(dirs)} are not unate")
+            raise MeasureError(f"{b.cell} {arc.name}: edges {sorted(dirs)} are not unate")
         for a in cross.values():
             if np.isnan(a).any():
-                raise MeasureError(f"{b.cell} {arc.related_pin}->{arc.pin}: points left unmeasured")
-        arcs.append(ArcCrossings(arc.related_pin, arc.pin, sense, "combinational", cross, charge))
+                raise MeasureError(f"{b.cell} {arc.name}: points left unmeasured")
+        arcs.append(ArcCrossings(arc.related_pin, arc.pin, sense, "combinational", cross, charge, arc.side, arc.when,
+                                 arc.sdf_cond))
     return Characterisation(**{f.name: getattr(b, f.name) for f in dataclasses.fields(Bench)},
                             fractions=fr, arcs=arcs, transients=n_tran, wall_s=wall, stats=stats)
 
@@ -536,12 +580,13 @@ def input_capacitance(ch: Characterisation, vi: int) -> dict[str, float]:
     """Input pin capacitance (library unit) from the charge the input source delivered, median over the
     grid at supply index vi, rising and falling edges averaged, over the input's swing."""
     rails = rail_voltages(ch, vi)
-    caps = {}
+    per_pin: dict[str, list[float]] = {}
     for arc in ch.arcs:
         swing = rails[ch.kit_cell.related_power[arc.related_pin]]
         q = 0.5 * (np.abs(arc.charge["rise"][vi]) + np.abs(arc.charge["fall"][vi]))
-        caps[arc.related_pin] = float(np.median(q) / swing / ch.header.cap_scale_farad)
-    return caps
+        per_pin.setdefault(arc.related_pin, []).append(float(np.median(q) / swing / ch.header.cap_scale_farad))
+    # a pin with several arcs (several side values): the median of its arcs' values
+    return {p: float(np.median(v)) for p, v in per_pin.items()}
 
 
 def cell_model(ch: Characterisation, vi: int, arcs: list[ArcCrossings] | None = None) -> CellModel:
@@ -554,4 +599,7 @@ def cell_model(ch: Characterisation, vi: int, arcs: list[ArcCrossings] | None = 
         pg_pins=dict(kc.pg_pins), pg_voltage=rail_voltages(ch, vi),
         inputs=input_capacitance(ch, vi), functions=dict(kc.function),
         related_power=dict(kc.related_power), related_ground=dict(kc.related_ground),
-        arcs=[ArcModel(a.related_pin, a.pin, a.timing_sense, a.timing_type, arc_tables(ch, a, vi)) for a in chosen])
+        arcs=[ArcModel(a.related_pin, a.pin, a.timing_sense, a.timing_type, arc_tables(ch, a, vi), a.when, a.sdf_cond)
+              for a in chosen],
+        power_down={p: f for p, f in kc.power_down.items() if p in kc.function},
+        max_transition=float(np.max(ch.slews)), max_capacitance=float(np.max(ch.loads)), swept_rail=ch.rail)

@@ -6,7 +6,7 @@ the first or last interval.
 """
 from __future__ import annotations
 
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 import numpy as np
 
@@ -87,6 +87,8 @@ class ArcModel:
     timing_sense: str              # positive_unate | negative_unate | non_unate
     timing_type: str               # combinational
     tables: dict[str, Table]       # cell_rise, cell_fall, rise_transition, fall_transition
+    when: str | None = None        # Liberty condition on the other inputs, where several sensitise the arc
+    sdf_cond: str | None = None    # the same condition in SDF's syntax
 
 
 @dataclass
@@ -95,7 +97,7 @@ class CellModel:
     name: str                      # kit cell name, e.g. sky130_fd_sc_hd__lpflow_clkinvkapwr_1
     corner: str                    # tt | ff | ss
     kind: str                      # plain | extracted
-    supply: float                  # V on the swept rail (KAPWR where the cell has it)
+    supply: float                  # V on the swept rail (the output's related_power_pin)
     area: float                    # from the kit's Liberty (a geometric fact, not a timing table)
     pg_pins: dict[str, str]        # pg_pin -> pg_type
     pg_voltage: dict[str, float]   # pg_pin -> voltage used in the runs
@@ -104,3 +106,7 @@ class CellModel:
     related_power: dict[str, str]  # pin -> related_power_pin
     related_ground: dict[str, str] # pin -> related_ground_pin
     arcs: list[ArcModel]
+    power_down: dict[str, str] = field(default_factory=dict)  # output pin -> the kit's power_down_function
+    max_transition: float | None = None   # every pin: the largest input slew characterised (library unit)
+    max_capacitance: float | None = None  # every output: the largest load characterised (library unit)
+    swept_rail: str = ""                  # the pg_pin whose voltage the runs varied; the others held

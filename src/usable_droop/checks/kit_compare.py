@@ -12,6 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from .. import config
+from ..arcs import arc_name
 from ..kit import TABLE_NAMES, KitArc
 from ..tables import ArcModel, Table
 
@@ -85,25 +86,30 @@ def compare_arc(cell: str, ours: ArcModel, kit: KitArc, limit: float, window: bo
     out = []
     for name in TABLE_NAMES:
         if name not in ours.tables:
-            raise KitCompareError(f"{cell} {ours.related_pin}->{ours.pin}: written library has no {name}")
+            raise KitCompareError(f"{cell} {arc_name(ours)}: written library has no {name}")
         if name not in kit.tables:
-            raise KitCompareError(f"{cell} {ours.related_pin}->{ours.pin}: kit has no {name}")
+            raise KitCompareError(f"{cell} {arc_name(ours)}: kit has no {name}")
         kt = kit_window(ours.tables[name], kit.tables[name]) if window else kit.tables[name]
         e = relative_errors(ours.tables[name], kt)
         k = np.unravel_index(int(np.argmax(np.abs(e))), e.shape)
-        out.append(TableVerdict(cell, f"{ours.related_pin}->{ours.pin}", name, median_abs(e),
+        out.append(TableVerdict(cell, arc_name(ours), name, median_abs(e),
                                 float(np.median(e)), float(np.abs(e)[k]),
                                 (float(kt.index_1[k[0]]), float(kt.index_2[k[1]])), limit, e))
     return out
 
 
 def match_arcs(ours: list[ArcModel], kit: list[KitArc]) -> list[tuple[ArcModel, KitArc]]:
+    """Each of our arcs with the kit's arc of the same pins: the kit's arc with the same `when`, or the
+    kit's unconditional arc when the kit lists none with it (the kit's timing groups carry no `when`, so
+    each of our conditional arcs is compared with the kit's one table)."""
     pairs = []
     for a in ours:
-        ks = [k for k in kit if (k.related_pin, k.pin) == (a.related_pin, a.pin)]
+        same = [k for k in kit if (k.related_pin, k.pin) == (a.related_pin, a.pin)]
+        ks = [k for k in same if getattr(k, "when", None) == getattr(a, "when", None)] or \
+             [k for k in same if getattr(k, "when", None) is None]
         if len(ks) != 1:
-            raise KitCompareError(f"arc {a.related_pin}->{a.pin}: {len(ks)} matching kit arcs")
-        if ks[0].timing_sense != a.timing_sense:
+            raise KitCompareError(f"arc {arc_name(a)}: {len(ks)} matching kit arcs")
+        if ks[0].timing_sense != a.timing_sense and ks[0].timing_sense != "non_unate":
             # not a table error, but the figure would compare unlike edges: state it as a failure
             raise KitCompareError(f"arc {a.related_pin}->{a.pin}: timing_sense {a.timing_sense} but the kit "
                                   f"has {ks[0].timing_sense}")

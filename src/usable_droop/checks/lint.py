@@ -13,13 +13,14 @@ the cell lacks. This lint reads the file with its own tokenizer and parser and r
 """
 from __future__ import annotations
 
-import itertools
 import math
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import LibraryCheckError
+from ..functions import (FunctionError, function_names, holds_exactly_at, parse_function,  # noqa: F401 (re-exported)
+                         parse_sdf_cond, truth_table)
 
 
 class LintError(LibraryCheckError):
@@ -53,9 +54,9 @@ ALLOWED: dict[str, tuple[set[str], set[str], set[str]]] = {
     "lu_table_template": ({"variable_1", "variable_2"}, {"index_1", "index_2"}, set()),
     "cell": ({"area"}, set(), {"pg_pin", "pin"}),
     "pg_pin": ({"pg_type", "voltage_name"}, set(), set()),
-    "pin": ({"direction", "capacitance", "function", "related_power_pin", "related_ground_pin"}, set(),
-            {"timing"}),
-    "timing": ({"related_pin", "timing_sense", "timing_type"}, set(), set(TABLE_GROUPS)),
+    "pin": ({"direction", "capacitance", "function", "related_power_pin", "related_ground_pin",
+             "power_down_function", "max_transition", "max_capacitance"}, set(), {"timing"}),
+    "timing": ({"related_pin", "timing_sense", "timing_type", "when", "sdf_cond"}, set(), set(TABLE_GROUPS)),
     **{t: (set(), {"index_1", "index_2", "values"}, set()) for t in TABLE_GROUPS},
 }
 REQUIRED_SIMPLE = {
@@ -72,6 +73,7 @@ NUMERIC = {
     "output_threshold_pct_fall", "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
     "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall", "slew_derate_from_library",
     "nom_process", "nom_temperature", "nom_voltage", "process", "temperature", "voltage", "area", "capacitance",
+    "max_transition", "max_capacitance",
 }
 CHOICES = {
     "delay_model": {"table_lookup"},
@@ -291,137 +293,6 @@ def parse(text: str) -> tuple[Group | None, list[Finding]]:
     return libs[0], findings
 
 
-# --- Liberty functions ---------------------------------------------------------------------------
-class FunctionError(ValueError):
-    pass
-
-
-_FTOK = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_\[\]]*)|([01])|(.))")
-
-
-def _ftokens(expr: str) -> list[tuple[str, str]]:
-    out, i = [], 0
-    expr = expr.strip()
-    while i < len(expr):
-        m = _FTOK.match(expr, i)
-        if m.group(1):
-            out.append(("id", m.group(1)))
-        elif m.group(2):
-            out.append(("const", m.group(2)))
-        elif m.group(3):
-            c = m.group(3)
-            if c not in "!'&*+|^()":
-                raise FunctionError(f"function {expr!r}: unexpected character {c!r}")
-            out.append(("op", c))
-        i = m.end()
-        while i < len(expr) and expr[i] in " \t":
-            i += 1
-    return out
-
-
-def parse_function(expr: str):
-    """A Liberty function as a nested tuple: ('id', name) | ('const', 0/1) | ('not', x) |
-    ('and'|'or'|'xor', x, y). Precedence: ! and ' first, then AND (&, * or juxtaposition), XOR, OR (+, |)."""
-    toks = _ftokens(expr)
-    pos = 0
-
-    def peek():
-        return toks[pos] if pos < len(toks) else None
-
-    def take():
-        nonlocal pos
-        if pos >= len(toks):
-            raise FunctionError(f"function {expr!r} ends too early")
-        pos += 1
-        return toks[pos - 1]
-
-    def primary():
-        t = take()
-        if t == ("op", "!"):
-            node = ("not", primary())
-        elif t == ("op", "("):
-            node = orexp()
-            if take() != ("op", ")"):
-                raise FunctionError(f"function {expr!r}: unbalanced parenthesis")
-        elif t[0] == "id":
-            node = ("id", t[1])
-        elif t[0] == "const":
-            node = ("const", int(t[1]))
-        else:
-            raise FunctionError(f"function {expr!r}: unexpected {t[1]!r}")
-        while peek() == ("op", "'"):
-            take()
-            node = ("not", node)
-        return node
-
-    def andexp():
-        node = primary()
-        while True:
-            t = peek()
-            if t in (("op", "&"), ("op", "*")):
-                take()
-                node = ("and", node, primary())
-            elif t is not None and (t[0] in ("id", "const") or t in (("op", "!"), ("op", "("))):
-                node = ("and", node, primary())
-            else:
-                return node
-
-    def xorexp():
-        node = andexp()
-        while peek() == ("op", "^"):
-            take()
-            node = ("xor", node, andexp())
-        return node
-
-    def orexp():
-        node = xorexp()
-        while peek() in (("op", "+"), ("op", "|")):
-            take()
-            node = ("or", node, xorexp())
-        return node
-
-    if not toks:
-        raise FunctionError("empty function")
-    tree = orexp()
-    if pos != len(toks):
-        raise FunctionError(f"function {expr!r}: unexpected {toks[pos][1]!r}")
-    return tree
-
-
-def function_names(expr: str) -> set[str]:
-    names = set()
-
-    def walk(n):
-        if n[0] == "id":
-            names.add(n[1])
-        elif n[0] != "const":
-            for c in n[1:]:
-                walk(c)
-    walk(parse_function(expr))
-    return names
-
-
-def evaluate(tree, values: dict[str, int]) -> int:
-    op = tree[0]
-    if op == "id":
-        return int(values[tree[1]])
-    if op == "const":
-        return tree[1]
-    if op == "not":
-        return 1 - evaluate(tree[1], values)
-    a, b = evaluate(tree[1], values), evaluate(tree[2], values)
-    return {"and": a & b, "or": a | b, "xor": a ^ b}[op]
-
-
-def truth_table(expr: str, inputs: list[str]) -> tuple[int, ...]:
-    """The function's outputs for every input assignment, inputs[0] the most significant bit."""
-    tree = parse_function(expr)
-    unknown = function_names(expr) - set(inputs)
-    if unknown:
-        raise FunctionError(f"function {expr!r} names {sorted(unknown)}, which are not among {inputs}")
-    return tuple(evaluate(tree, dict(zip(inputs, bits))) for bits in itertools.product((0, 1), repeat=len(inputs)))
-
-
 # --- semantic checks -----------------------------------------------------------------------------
 def _num(s: str) -> float | None:
     try:
@@ -573,15 +444,42 @@ def _check_cell(cell: Group, vmap: dict, templates: dict, out: list[Finding]) ->
                     if bad:
                         out.append(Finding(p.line, "function_pin",
                                            f"{where}: function {func!r} names {bad}, not input pins of the cell"))
+        pdf = p.simple("power_down_function")
+        if pdf is not None:
+            if direction != "output":
+                out.append(Finding(p.line, "bad_value", f"{where}: power_down_function on a pin that is not an output"))
+            try:
+                bad = sorted(function_names(pdf) - set(pg))
+            except FunctionError as e:
+                out.append(Finding(p.line, "function", f"{where}: power_down_function: {e}"))
+            else:
+                if bad:
+                    out.append(Finding(p.line, "function_pin", f"{where}: power_down_function {pdf!r} names {bad}, "
+                                                               f"not pg_pins of the cell"))
+        for lim in ("max_transition", "max_capacitance"):
+            v = _num(p.simple(lim)) if p.simple(lim) is not None else None
+            if v is not None and not v > 0:
+                out.append(Finding(p.line, "bad_value", f"{where}: {lim} {v} is not positive"))
+        if p.simple("max_capacitance") is not None and direction != "output":
+            out.append(Finding(p.line, "bad_value", f"{where}: max_capacitance on a pin that is not an output"))
         related = set()
         for t in p.children("timing"):
             r = t.simple("related_pin")
+            when, sdf = t.simple("when"), t.simple("sdf_cond")
+            if (when is None) != (sdf is None):
+                out.append(Finding(t.line, "missing_attribute", f"{where} timing from {r}: when and sdf_cond go "
+                                                                f"together (one without the other)"))
+            elif when is not None:
+                _check_condition(when, sdf, r, inputs, f"{where} timing from {r}", t.line, out)
             if r is not None:
                 if r not in inputs:
                     out.append(Finding(t.line, "related_pin", f"{where}: timing related_pin {r} names no input pin"))
-                if r in related:
-                    out.append(Finding(t.line, "repeated_attribute", f"{where}: two timing groups from {r}"))
-                related.add(r)
+                if (r, when) in related or (when is None and any(k[0] == r for k in related)) or \
+                        (when is not None and (r, None) in related):
+                    out.append(Finding(t.line, "repeated_attribute",
+                                       f"{where}: two timing groups from {r}" + (f" when {when}" if when else "")
+                                       + " (several from one pin need a distinct when each)"))
+                related.add((r, when))
             for kind in TABLE_GROUPS:
                 gs = t.children(kind)
                 if not gs:
@@ -590,6 +488,28 @@ def _check_cell(cell: Group, vmap: dict, templates: dict, out: list[Finding]) ->
                     out.append(Finding(g.line, "repeated_attribute", f"{where} timing from {r}: {kind} given twice"))
                 for g in gs:
                     _check_table(g, f"{where} timing from {r} {kind}", templates, out)
+
+
+def _check_condition(when: str, sdf: str, related: str | None, inputs: set, where: str, line: int,
+                     out: list[Finding]) -> None:
+    """A timing group's when names only input pins other than its related pin, and its sdf_cond states
+    the same condition (the project writes each as one assignment of the side inputs)."""
+    try:
+        names = function_names(when)
+    except FunctionError as e:
+        out.append(Finding(line, "function", f"{where}: when: {e}"))
+        return
+    bad = sorted(names - (inputs - {related}))
+    if bad:
+        out.append(Finding(line, "function_pin", f"{where}: when {when!r} names {bad}, not other input pins of the cell"))
+        return
+    try:
+        values = parse_sdf_cond(sdf)
+    except FunctionError as e:
+        out.append(Finding(line, "function", f"{where}: {e}"))
+        return
+    if set(values) != names or not holds_exactly_at(when, values):
+        out.append(Finding(line, "bad_value", f"{where}: sdf_cond {sdf!r} is not the condition when {when!r}"))
 
 
 def _check_table(g: Group, where: str, templates: dict, out: list[Finding]) -> None:

@@ -99,6 +99,7 @@ from pathlib import Path
 import numpy as np
 
 from .. import config, decks, runs, sweep
+from ..arcs import arc_name
 from ..measurement import MeasureError, crossing
 from ..writers.sidefile import WaveformSet, read_sidefile
 
@@ -246,12 +247,12 @@ def _exact(axis: np.ndarray, value: float, what: str, where: str) -> int:
 
 def _ws_arc(ch, ws: WaveformSet, ai: int) -> int:
     arc = ch.arcs[ai]
-    k = [n for n, a in enumerate(ws.arcs) if (a.related_pin, a.pin) == (arc.related_pin, arc.pin)]
+    k = [n for n, a in enumerate(ws.arcs) if arc_name(a) == arc_name(arc)]
     if len(k) != 1:
-        raise PlaybackError(f"side file of {ws.cell}: arc {arc.related_pin}->{arc.pin} found {len(k)} times")
+        raise PlaybackError(f"side file of {ws.cell}: arc {arc_name(arc)} found {len(k)} times")
     wa = ws.arcs[k[0]]
     if wa.timing_sense != arc.timing_sense:
-        raise PlaybackError(f"side file arc {arc.related_pin}->{arc.pin}: timing_sense {wa.timing_sense}, "
+        raise PlaybackError(f"side file arc {arc_name(arc)}: timing_sense {wa.timing_sense}, "
                             f"the sweep found {arc.timing_sense}")
     return k[0]
 
@@ -292,7 +293,7 @@ def plan_supply(ch, ws: WaveformSet, ai: int, vi: int, c_edges: dict | None = No
     C2 from it on. One point per sample point and output edge in both passes."""
     _check_set(ch, ws)
     arc = ch.arcs[ai]
-    name = f"{arc.related_pin}->{arc.pin}"
+    name = arc_name(arc)
     wa = ws.arcs[_ws_arc(ch, ws, ai)]
     supply = float(ch.supplies[vi])
     where = f"side file of {ws.cell} arc {name}"
@@ -300,7 +301,7 @@ def plan_supply(ch, ws: WaveformSet, ai: int, vi: int, c_edges: dict | None = No
     deck = ch.deck(ai, supply)
     h = ch.header
     rails = deck.rail_values()
-    out_rail = ch.kit_cell.related_power.get(arc.pin, ch.rail).lower()
+    out_rail = ch.kit_cell.related_power[arc.pin].lower()
     vlow, vhigh = rails["vgnd"], rails[out_rail]
     c_in = sweep.input_capacitance(ch, vi)[arc.related_pin]
     if not (np.isfinite(c_in) and c_in > 0):
@@ -435,7 +436,7 @@ def plan(ch, ws: WaveformSet, workdir: Path, c_edges: dict | None = None) -> lis
     for ai, arc in enumerate(ch.arcs):
         for vi, v in enumerate(ch.supplies):
             pts = plan_supply(ch, ws, ai, vi, c_edges)
-            folder = Path(workdir) / f"{arc.related_pin}-{arc.pin}" / f"v{vi}"
+            folder = Path(workdir) / ch.cell_arcs[ai].folder / f"v{vi}"
             tasks.append(SupplyTask(ai, vi, float(v), str(folder), render_deck(ch, ai, vi, pts), pts))
     return tasks
 

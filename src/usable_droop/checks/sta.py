@@ -25,7 +25,7 @@ from string import Template
 from liberty.parser import parse_liberty
 
 from . import LibraryCheckError
-from .lint import FunctionError, truth_table
+from ..functions import FunctionError, truth_table
 
 TIMEOUT_S = 300.0
 BINARY = "sta"

@@ -29,7 +29,7 @@ import re
 import shutil
 from pathlib import Path
 
-from .. import config, decks, kit as kitmod, runs
+from .. import arcs as arcmod, config, decks, kit as kitmod, runs
 
 STA = "sta"
 STA_TIMEOUT_S = 120.0
@@ -239,11 +239,19 @@ def check_stages(verilog: str, deck: str, stages: int) -> None:
                              f"project.toml [timed_path] stages is {stages}")
 
 
-def _one_arc(kc: kitmod.KitCell) -> kitmod.KitArc:
-    if len(kc.arcs) != 1:
-        raise TimedPathError(f"{kc.name}: the chain needs a cell with one timing arc; the kit lists "
-                             f"{len(kc.arcs)}")
-    return kc.arcs[0]
+def _one_arc(kc: kitmod.KitCell) -> arcmod.Arc:
+    """The cell's one arc, for a call that names none; a cell with several must be given the arc."""
+    found = arcmod.cell_arcs(kc)
+    if len(found) != 1:
+        raise TimedPathError(f"{kc.name}: the chain needs the arc to time; the cell has {len(found)} "
+                             f"({', '.join(a.name for a in found)})")
+    return found[0]
+
+
+def verilog_side(arc: arcmod.Arc) -> str:
+    """The side inputs of each stage, tied to constants in the Verilog netlist (OpenSTA propagates
+    them), e.g. ", .SLEEP(1'b0)"."""
+    return "".join(f", .{p}(1'b{int(v)})" for p, v in arc.side)
 
 
 def _liberty_nom_voltage(path: Path) -> float:
@@ -254,10 +262,14 @@ def _liberty_nom_voltage(path: Path) -> float:
 
 
 def check_timed_path(lib_path, kit: kitmod.Kit, corner: str, cell: str, netlist_path, subckt: str,
-                     ports: list[str], supply: float, workdir, kind: str = "netlist") -> dict:
+                     ports: list[str], supply: float, workdir, kind: str = "netlist",
+                     arc: arcmod.Arc | None = None) -> dict:
     """Time the chain with OpenSTA and the Liberty `lib_path`, simulate it with ngspice and the cell
     netlist `netlist_path` (subckt `subckt`, port order `ports`) at `supply` on the swept rail, and
-    compare per input edge. Raises TimedPathError when the check cannot run."""
+    compare per input edge. The chain runs through `arc` (usable_droop.arcs.Arc; may be omitted for a
+    cell with one arc): each stage's related pin driven by the stage before, its output driving the next,
+    its other inputs held at the arc's side values (constants in the Verilog, rails in the deck).
+    Raises TimedPathError when the check cannot run."""
     cfg = config.load()["timed_path"]
     limit = config.limits()["timed_path_rel"]
     sweep_cfg = config.sweep()
@@ -273,7 +285,7 @@ def check_timed_path(lib_path, kit: kitmod.Kit, corner: str, cell: str, netlist_
     kit_lib = kitmod.corner_pairs(kit)[corner]
     header = kitmod.read_header(kit_lib)
     kc = kitmod.kit_cell(kit_lib, cell)
-    arc = _one_arc(kc)
+    arc = _one_arc(kc) if arc is None else arc
     if header.output_threshold_pct_rise != header.output_threshold_pct_fall:
         raise TimedPathError("the kit's output thresholds differ for rise and fall; not handled here")
 
@@ -282,7 +294,8 @@ def check_timed_path(lib_path, kit: kitmod.Kit, corner: str, cell: str, netlist_
                        clock_period_ns=cfg["clock_period_ns"], input_delay_ns=cfg["input_delay_ns"],
                        output_delay_ns=cfg["output_delay_ns"], input_transition_ns=cfg["input_transition_ns"],
                        output_load_pf=cfg["output_load_pf"])
-    verilog = decks.render("sta", "chain.v", top=TOP, cell=cell, in_pin=arc.related_pin, out_pin=arc.pin)
+    verilog = decks.render("sta", "chain.v", top=TOP, cell=cell, in_pin=arc.related_pin, out_pin=arc.pin,
+                           side=verilog_side(arc))
     v_path, sdc_path, tcl_path = workdir / "chain.v", workdir / "chain.sdc", workdir / "timed_path.tcl"
     v_path.write_text(verilog)
     sdc_path.write_text(sdc)
@@ -292,7 +305,8 @@ def check_timed_path(lib_path, kit: kitmod.Kit, corner: str, cell: str, netlist_
 
     # ngspice deck (rendered before either tool runs, so that the stage count is checked first)
     pg_voltage = {p: header.voltage_map[p] for p in kc.pg_pins}
-    hook = decks.hookup(list(ports), pg_voltage, arc.pin, arc.related_pin, kc.related_power)
+    hook = decks.hookup(list(ports), pg_voltage, arc.pin, arc.related_pin, kc.related_power,
+                        arcmod.side_nodes(arc, kc.related_power, kc.related_ground))
     rails_v = dict(hook.rails)
     rails_v[hook.swept] = float(supply)
     gnd_node = kc.related_ground.get(arc.pin)
@@ -366,7 +380,7 @@ def check_timed_path(lib_path, kit: kitmod.Kit, corner: str, cell: str, netlist_
                                 limit)
         edges[e]["sta_arrival_ns"] = sta[e]["arrival_ns"]
     return {
-        "cell": cell, "corner": corner, "kind": kind, "liberty": str(lib_path), "netlist": str(netlist_path),
+        "cell": cell, "corner": corner, "kind": kind, "arc": arc.name, "liberty": str(lib_path), "netlist": str(netlist_path),
         "supply": float(supply), "rail": hook.swept.upper(), "stages": cfg["stages"], "limit": limit,
         "input_ramp_0_100_ns": ramp_s / 1e-9, "half_window_ns": half / 1e-9,
         "sdc": sdc, "sdc_path": str(sdc_path), "verilog_path": str(v_path), "sta_script": str(tcl_path),

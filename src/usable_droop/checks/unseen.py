@@ -16,6 +16,7 @@ from pathlib import Path
 import numpy as np
 
 from .. import config, runs
+from ..arcs import arc_name
 from ..tables import unseen_axis
 from .reference import run_reference
 
@@ -105,11 +106,11 @@ def check_tables(ch, arcs_written: list, workdir: Path, jobs: int = 1,
     hi = {"rise": fr.index(round(h.slew_upper_threshold_pct_rise / 100, 12)),
           "fall": fr.index(round(h.slew_upper_threshold_pct_fall / 100, 12))}
     for arc in arcs_written:
-        ai = [k for k, a in enumerate(ch.kit_cell.arcs) if (a.related_pin, a.pin) == (arc.related_pin, arc.pin)]
+        ai = [k for k, a in enumerate(ch.cell_arcs) if arc_name(a) == arc_name(arc)]
         if len(ai) != 1:
-            raise UnseenError(f"written arc {arc.related_pin}->{arc.pin} is not an arc of the cell")
-        refs = reference_many(ch, ai[0], float(ch.supplies[0]), pts,
-                              Path(workdir) / f"{arc.related_pin}-{arc.pin}", jobs)
+            raise UnseenError(f"written arc {arc_name(arc)} is not an arc of the cell")
+        name = arc_name(arc)
+        refs = reference_many(ch, ai[0], float(ch.supplies[0]), pts, Path(workdir) / ch.cell_arcs[ai[0]].folder, jobs)
         # Which output edge follows which input edge, as the written timing_sense says, against the
         # reference: the output level the sense implies at the end of each input edge, against the level
         # simulated, as a fraction of the rail, bounded by the specification's playback bound (2% of the
@@ -129,7 +130,7 @@ def check_tables(ch, arcs_written: list, workdir: Path, jobs: int = 1,
         level = {"rise": 1.0, "fall": 0.0}
         miss = [abs(level[expect[hf.in_edge]] - level[hf.out_edge]) for halves in refs for hf in halves]
         worst = float(max(miss))
-        out.append(Miss(f"{arc.related_pin}->{arc.pin} timing_sense {arc.timing_sense}",
+        out.append(Miss(f"{name} timing_sense {arc.timing_sense}",
                         worst / config.limits()["playback_rail"], worst, worst, pts[0], len(miss)))
         if worst > 0:
             continue   # the tables below would compare unlike edges
@@ -142,8 +143,8 @@ def check_tables(ch, arcs_written: list, workdir: Path, jobs: int = 1,
                 ref_t.append(tr / h.slew_derate_from_library)
                 pr_d.append(arc.tables[dname].at(s, c))
                 pr_t.append(arc.tables[tname].at(s, c))
-            out.append(judge(f"{arc.related_pin}->{arc.pin} {dname}", pr_d, ref_d, pts))
-            out.append(judge(f"{arc.related_pin}->{arc.pin} {tname}", pr_t, ref_t, pts))
+            out.append(judge(f"{name} {dname}", pr_d, ref_d, pts))
+            out.append(judge(f"{name} {tname}", pr_t, ref_t, pts))
     return out
 
 
@@ -176,14 +177,14 @@ def check_sidefile(ch, ws, workdir: Path, jobs: int = 1) -> list[Miss]:
     if list(np.round(ws.fractions, 12)) != list(np.round(ch.fractions, 12)):
         raise UnseenError("side file fractions differ from the sweep's")
     for wi, warc in enumerate(ws.arcs):
-        ai = [k for k, a in enumerate(ch.kit_cell.arcs) if (a.related_pin, a.pin) == (warc.related_pin, warc.pin)]
+        ai = [k for k, a in enumerate(ch.cell_arcs) if arc_name(a) == arc_name(warc)]
         if len(ai) != 1:
-            raise UnseenError(f"side file arc {warc.related_pin}->{warc.pin} is not an arc of the cell")
-        refs = reference_many(ch, ai[0], v, pts, Path(workdir) / f"{warc.related_pin}-{warc.pin}-v{v:.3f}", jobs)
+            raise UnseenError(f"side file arc {arc_name(warc)} is not an arc of the cell")
+        refs = reference_many(ch, ai[0], v, pts, Path(workdir) / f"{ch.cell_arcs[ai[0]].folder}-v{v:.3f}", jobs)
         for oe in ("rise", "fall"):
             pred = np.array([crossing_times(ws, wi, oe, v, s, c) for (s, c) in pts])
             ref = np.array([[x for x in halves if x.out_edge == oe][0].times for halves in refs])
             for fi, f in enumerate(ws.fractions):
-                out.append(judge(f"{warc.related_pin}->{warc.pin} sidefile {oe} f={f:g} at {v:.3f} V",
+                out.append(judge(f"{arc_name(warc)} sidefile {oe} f={f:g} at {v:.3f} V",
                                  pred[:, fi], ref[:, fi], pts))
     return out

@@ -89,14 +89,24 @@ def _check_model(m: CellModel) -> None:
     if extra:
         raise LibertyWriteError(f"{where}: related power/ground given for unknown pins {sorted(extra)}")
     seen = set()
+    for pin, pdf in m.power_down.items():
+        if pin not in m.functions:
+            raise LibertyWriteError(f"{where}: power_down_function given for {pin}, which is not an output")
+    for name, v in (("max_transition", m.max_transition), ("max_capacitance", m.max_capacitance)):
+        if v is not None and not (math.isfinite(v) and v > 0):
+            raise LibertyWriteError(f"{where}: {name} {v!r} is not a positive number")
     for a in m.arcs:
         if a.related_pin not in m.inputs:
             raise LibertyWriteError(f"{where}: arc related_pin {a.related_pin} is not an input pin")
         if a.pin not in m.functions:
             raise LibertyWriteError(f"{where}: arc pin {a.pin} is not an output pin")
-        if (a.related_pin, a.pin) in seen:
-            raise LibertyWriteError(f"{where}: arc {a.related_pin} -> {a.pin} given twice")
-        seen.add((a.related_pin, a.pin))
+        if (a.related_pin, a.pin, a.when) in seen:
+            raise LibertyWriteError(f"{where}: arc {a.related_pin} -> {a.pin}"
+                                    + (f" when {a.when}" if a.when else "") + " given twice")
+        seen.add((a.related_pin, a.pin, a.when))
+        if (a.when is None) != (a.sdf_cond is None):
+            raise LibertyWriteError(f"{where}: arc {a.related_pin} -> {a.pin} has when {a.when!r} and sdf_cond "
+                                    f"{a.sdf_cond!r}: both or neither")
         if a.timing_sense not in ("positive_unate", "negative_unate", "non_unate"):
             raise LibertyWriteError(f"{where}: arc {a.related_pin} -> {a.pin} timing_sense {a.timing_sense!r}")
         missing = [t for t in TABLE_NAMES if t not in a.tables]
@@ -151,20 +161,28 @@ def _cell_lines(m: CellModel) -> list[str]:
     for pg, typ in m.pg_pins.items():
         out += [f"{i2}pg_pin ({_q(pg)}) {{", f"{i3}pg_type : {typ};", f"{i3}voltage_name : {_q(pg)};",
                 f"{i2}}}"]
+    max_tr = [f"{i3}max_transition : {fmt(m.max_transition)};"] if m.max_transition is not None else []
     for pin, cap in m.inputs.items():
-        out += [f"{i2}pin ({_q(pin)}) {{", f"{i3}direction : input;", f"{i3}capacitance : {fmt(cap)};",
+        out += [f"{i2}pin ({_q(pin)}) {{", f"{i3}direction : input;", f"{i3}capacitance : {fmt(cap)};"] + max_tr + [
                 f"{i3}related_power_pin : {_q(m.related_power[pin])};",
                 f"{i3}related_ground_pin : {_q(m.related_ground[pin])};", f"{i2}}}"]
     for pin, func in m.functions.items():
-        out += [f"{i2}pin ({_q(pin)}) {{", f"{i3}direction : output;", f"{i3}function : {_q(func)};",
-                f"{i3}related_power_pin : {_q(m.related_power[pin])};",
+        out += [f"{i2}pin ({_q(pin)}) {{", f"{i3}direction : output;", f"{i3}function : {_q(func)};"]
+        if pin in m.power_down:
+            out.append(f"{i3}power_down_function : {_q(m.power_down[pin])};")
+        out += max_tr
+        if m.max_capacitance is not None:
+            out.append(f"{i3}max_capacitance : {fmt(m.max_capacitance)};")
+        out += [f"{i3}related_power_pin : {_q(m.related_power[pin])};",
                 f"{i3}related_ground_pin : {_q(m.related_ground[pin])};"]
         for a in m.arcs:
             if a.pin != pin:
                 continue
             i4 = INDENT * 4
-            out += [f"{i3}timing () {{", f"{i4}related_pin : {_q(a.related_pin)};",
-                    f"{i4}timing_sense : {a.timing_sense};", f"{i4}timing_type : {a.timing_type};"]
+            out += [f"{i3}timing () {{", f"{i4}related_pin : {_q(a.related_pin)};"]
+            if a.when is not None:
+                out += [f"{i4}when : {_q(a.when)};", f"{i4}sdf_cond : {_q(a.sdf_cond)};"]
+            out += [f"{i4}timing_sense : {a.timing_sense};", f"{i4}timing_type : {a.timing_type};"]
             for kind in TABLE_NAMES:
                 out += _table_lines(kind, a.tables[kind], 4)
             out.append(f"{i3}}}")
@@ -188,9 +206,20 @@ def write_liberty(models: list[CellModel], header: LibertyHeader, path, library_
     clu_value, clu_unit = header.capacitive_load_unit
     i1, i2 = INDENT, INDENT * 2
     kinds = sorted({m.kind for m in models})
-    lines = [
-        f"/* usable-droop NLDM tables: corner {corner}, netlist {', '.join(kinds)}, supply {fmt(supply)} V;",
-        f"   units, thresholds, slew derate, process and temperature read from the kit Liberty {header.name}. */",
+    swept = sorted({m.swept_rail for m in models if m.swept_rail})
+    held = sorted({(pg, vmap[pg]) for m in models for pg in m.pg_pins
+                   if pg not in swept and m.pg_pins[pg] in POWER_TYPES + GROUND_TYPES})
+    comment = [f"usable-droop NLDM tables: corner {corner}, netlist {', '.join(kinds)}, supply {fmt(supply)} V;",
+               f"units, thresholds, slew derate, process and temperature read from the kit Liberty {header.name}."]
+    if swept:
+        comment += [f"Supply on {', '.join(swept)} (the outputs' related_power_pin, the rail the runs swept); held: "
+                    f"{', '.join(f'{pg} at {fmt(v)} V' for pg, v in held)}; wells on their rails."]
+    if any(m.max_transition is not None or m.max_capacitance is not None for m in models):
+        comment += ["max_transition (every pin) and max_capacitance (every output) are the largest input slew and",
+                    "load characterised: the tables' own ends, not limits of the cell."]
+    lines = ["/* " + comment[0]] + [f"   {c}" for c in comment[1:]]
+    lines[-1] += " */"
+    lines += [
         f"library ({_q(library_name)}) {{",
         f"{i1}delay_model : table_lookup;",
         f"{i1}time_unit : {_q(header.time_unit)};",
@@ -257,7 +286,8 @@ def _arcs(pin_group, pin_name: str) -> list[ArcModel]:
         arcs.append(ArcModel(related_pin=_s(t["related_pin"]), pin=pin_name,
                              timing_sense=_s(t["timing_sense"]),
                              timing_type=_s(t["timing_type"]) if t["timing_type"] is not None else "combinational",
-                             tables=tables))
+                             tables=tables, when=_s(t["when"]) if t["when"] is not None else None,
+                             sdf_cond=_s(t["sdf_cond"]) if t["sdf_cond"] is not None else None))
     return arcs
 
 
@@ -275,13 +305,13 @@ def read_liberty_tables(path) -> dict[str, list[ArcModel]]:
 
 def read_liberty_cells(path) -> dict[str, dict]:
     """cell -> {area, pg_pins, voltage_names, directions, inputs, functions, related_power,
-    related_ground, arcs}, read with liberty-parser: everything the writer puts in a cell."""
+    related_ground, power_down, max_transition, max_capacitance, arcs}, read with liberty-parser: everything the writer puts in a cell."""
     lib = _parse(path)
     out = {}
     for c in lib.get_groups("cell"):
         d = {"area": float(c["area"]) if c["area"] is not None else None, "pg_pins": {}, "voltage_names": {},
              "directions": {}, "inputs": {}, "functions": {}, "related_power": {}, "related_ground": {},
-             "arcs": []}
+             "power_down": {}, "max_transition": {}, "max_capacitance": {}, "arcs": []}
         for g in c.get_groups("pg_pin"):
             name = _s(g.args[0])
             d["pg_pins"][name] = _s(g["pg_type"])
@@ -293,6 +323,11 @@ def read_liberty_cells(path) -> dict[str, dict]:
                 d["inputs"][name] = float(p["capacitance"])
             if p["function"] is not None:
                 d["functions"][name] = _s(p["function"])
+            if p["power_down_function"] is not None:
+                d["power_down"][name] = _s(p["power_down_function"])
+            for lim in ("max_transition", "max_capacitance"):
+                if p[lim] is not None:
+                    d[lim][name] = float(p[lim])
             if p["related_power_pin"] is not None:
                 d["related_power"][name] = _s(p["related_power_pin"])
             if p["related_ground_pin"] is not None:

@@ -23,7 +23,7 @@ from .. import config
 from .. import tables
 
 FORMAT = "usable-droop waveform side file"
-VERSION = 1
+VERSION = 2   # 2: each arc's side values and when; the swept rail and the rails held
 AXES = ["supply", "slew", "load", "fraction"]
 EDGES = ("rise", "fall")
 KINDS = ("plain", "extracted")
@@ -66,6 +66,8 @@ class WaveArc:
     pin: str
     timing_sense: str
     edges: dict[str, np.ndarray]   # "rise" | "fall" (output edge) -> array (S, I, J, F)
+    side: dict[str, int] = field(default_factory=dict)   # the other inputs, held at these values
+    when: str | None = None        # Liberty condition, where several side values sensitise the arc
 
 
 REFERENCE = ("t = 0 is the related (input) pin's crossing of the kit's input threshold "
@@ -87,6 +89,8 @@ class WaveformSet:
     loads: np.ndarray           # output load, rising strictly (units.capacitance)
     arcs: list[WaveArc] = field(default_factory=list)
     reference: str = REFERENCE
+    swept_rail: str = ""        # the pg pin whose voltage `supplies` gives (the output's related power pin)
+    held: dict[str, float] = field(default_factory=dict)   # every other rail and its voltage in the runs
 
     def __post_init__(self):
         self.fractions = [float(f) for f in self.fractions]
@@ -163,6 +167,11 @@ def _check(ws: WaveformSet, where: str) -> None:
     if np.any(ws.supplies <= 0) or np.any(ws.slews <= 0) or np.any(ws.loads < 0):
         bad("supplies and slews must be positive and loads not negative")
 
+    if not isinstance(ws.swept_rail, str) or not ws.swept_rail:
+        bad(f"swept_rail must be a non-empty string, not {ws.swept_rail!r}")
+    if not isinstance(ws.held, dict) or ws.swept_rail in ws.held or \
+            not all(isinstance(k, str) and k and _finite_number(v) for k, v in ws.held.items()):
+        bad(f"held must map each rail other than the swept one to a finite voltage: {ws.held!r}")
     if not ws.arcs:
         bad("no arc")
     for k, a in enumerate(ws.arcs):
@@ -173,6 +182,13 @@ def _check(ws: WaveformSet, where: str) -> None:
                 bad(f"{tag}: '{name}' must be a non-empty string, not {v!r}")
         if a.timing_sense not in SENSES:
             bad(f"{tag}: timing_sense {a.timing_sense!r} is not one of {SENSES}")
+        if not isinstance(a.side, dict) or not all(isinstance(k, str) and k and v in (0, 1) and not isinstance(v, bool)
+                                                   for k, v in a.side.items()):
+            bad(f"{tag}: side must map input pins to 0 or 1, not {a.side!r}")
+        if a.related_pin in a.side:
+            bad(f"{tag}: the related pin is among the side inputs")
+        if a.when is not None and (not isinstance(a.when, str) or not a.when):
+            bad(f"{tag}: when must be a non-empty string or null, not {a.when!r}")
         if not a.edges or set(a.edges) - set(EDGES):
             bad(f"{tag}: edges must be 'rise' and/or 'fall', has {sorted(a.edges)}")
         for edge, t in a.edges.items():
@@ -217,7 +233,10 @@ def _to_json(ws: WaveformSet) -> dict:
         "supplies": ws.supplies.tolist(),
         "slews": ws.slews.tolist(),
         "loads": ws.loads.tolist(),
+        "swept_rail": ws.swept_rail,
+        "held": {k: float(v) for k, v in ws.held.items()},
         "arcs": [{"related_pin": a.related_pin, "pin": a.pin, "timing_sense": a.timing_sense,
+                  "side": {k: int(v) for k, v in a.side.items()}, "when": a.when,
                   "edges": {e: a.edges[e].tolist() for e in EDGES if e in a.edges}} for a in ws.arcs],
     }
 
@@ -232,7 +251,7 @@ def write_sidefile(ws: WaveformSet, path: str | Path) -> Path:
 
 
 _TOP = ("format", "version", "description", "cell", "corner", "kind", "temperature", "units", "kit",
-        "reference", "axes", "fractions", "supplies", "slews", "loads", "arcs")
+        "reference", "axes", "fractions", "supplies", "slews", "loads", "swept_rail", "held", "arcs")
 
 
 def _reject_constant(name: str):
@@ -270,11 +289,11 @@ def read_sidefile(path: str | Path) -> WaveformSet:
         bad("field 'arcs' is not a list")
     arcs = []
     for k, a in enumerate(doc["arcs"]):
-        a = _fields(a, ("related_pin", "pin", "timing_sense", "edges"), f"arcs[{k}].", bad)
+        a = _fields(a, ("related_pin", "pin", "timing_sense", "side", "when", "edges"), f"arcs[{k}].", bad)
         if not isinstance(a["edges"], dict):
             bad(f"field 'arcs[{k}].edges' is not an object")
         edges = {e: _array(v, f"arcs[{k}].edges.{e}", bad) for e, v in a["edges"].items()}
-        arcs.append(WaveArc(a["related_pin"], a["pin"], a["timing_sense"], edges))
+        arcs.append(WaveArc(a["related_pin"], a["pin"], a["timing_sense"], edges, a["side"], a["when"]))
     if not _finite_number(doc["temperature"]):
         bad(f"temperature {doc['temperature']!r} is not a finite number")
     fractions = _array(doc["fractions"], "fractions", bad)
@@ -285,7 +304,8 @@ def read_sidefile(path: str | Path) -> WaveformSet:
         units=Units(**units), kit=KitValues(**kitv),
         fractions=fractions.tolist(),
         supplies=_array(doc["supplies"], "supplies", bad), slews=_array(doc["slews"], "slews", bad),
-        loads=_array(doc["loads"], "loads", bad), arcs=arcs, reference=doc["reference"])
+        loads=_array(doc["loads"], "loads", bad), arcs=arcs, reference=doc["reference"],
+        swept_rail=doc["swept_rail"], held=doc["held"])
     _check(ws, where)
     return ws
 
