@@ -53,10 +53,13 @@ def kit_model(cell: str = INV, corner: str = "tt", supply: float | None = None, 
         for n, a in enumerate(kc.arcs):
             tables = {t: synthetic_table(*shape, salt=0.013 * (4 * n + m)) for m, t in enumerate(TABLE_NAMES)}
             arcs.append(ArcModel(a.related_pin, a.pin, a.timing_sense, a.timing_type, tables))
+    ends = synthetic_table(*shape, salt=0.0)
     return CellModel(name=cell, corner=corner, kind="plain", supply=supply,
                      area=float(read_cell(lib, cell)["area"]), pg_pins=dict(kc.pg_pins),
                      pg_voltage=pg_voltage, inputs=inputs, functions=dict(kc.function),
-                     related_power=dict(kc.related_power), related_ground=dict(kc.related_ground), arcs=arcs)
+                     related_power=dict(kc.related_power), related_ground=dict(kc.related_ground), arcs=arcs,
+                     power_down=dict(kc.power_down), max_transition=float(ends.index_1[-1]),
+                     max_capacitance=float(ends.index_2[-1]), swept_rail=kc.related_power[next(iter(kc.function))])
 
 
 # --- planted faults (tests/cases/liberty/planted.toml) --------------------------------------------

@@ -1,9 +1,14 @@
-"""The default job, run as the README's first command runs it (usable-droop run), into a scratch
-folder: lpflow_clkinvkapwr_1 at tt, plain and extracted netlists, the refined grid, every gate.
+"""Two jobs run as the command line runs them, each into a scratch folder, every gate on:
 
-It must end (exit 0) with every gate run; every gate of every published arc passed; each arc that missed
-a gate is left out of both the Liberty and the side file, is named on the report's first line and in
-summary.json, and stands on UNMET.md by name; the files it promises must exist.
+- "default": the README's first command (usable-droop run): lpflow_clkinvkapwr_1 at tt, plain and
+  extracted netlists, the refined grid;
+- "sample": the fixed sample CI writes afresh on every run besides it: lpflow_isobufsrc_1 (both arcs,
+  A->X and SLEEP->X) and nor2_1 (A->Y and B->Y), plain and extracted netlists, on a window of each cell's
+  own grid (refined slews and loads 4 to 8, three supplies), to keep CI within its time.
+
+Each must end (exit 0) with every gate run on every arc; every gate of every published arc passed; each
+arc that missed a gate is left out of both the Liberty and the side file, is named on the report's first
+line and in summary.json, and stands on UNMET.md by name; the files it promises must exist.
 """
 from __future__ import annotations
 
@@ -20,17 +25,22 @@ from usable_droop.unmet import read_unmet
 
 ROOT = Path(__file__).resolve().parents[1]
 CELL = config.load()["default_job"]["cell"]
+SAMPLE_CELLS = ["sky130_fd_sc_hd__lpflow_isobufsrc_1", "sky130_fd_sc_hd__nor2_1"]
+JOBS = {
+    "default": [],
+    "sample": ["--cells", ",".join(SAMPLE_CELLS), "--slews", "4:9", "--loads", "4:9", "--supply-count", "3"],
+}
 
 
-@pytest.fixture(scope="module")
-def job(tmp_path_factory):
-    out = tmp_path_factory.mktemp("job") / "build"
-    r = subprocess.run([sys.executable, "-m", "usable_droop.cli", "run", "--out", str(out),
+@pytest.fixture(scope="module", params=sorted(JOBS))
+def job(request, tmp_path_factory):
+    out = tmp_path_factory.mktemp(f"job-{request.param}") / "build"
+    r = subprocess.run([sys.executable, "-m", "usable_droop.cli", "run", *JOBS[request.param], "--out", str(out),
                         "--jobs", str(len(os.sched_getaffinity(0)))], capture_output=True, text=True,
                        env=dict(os.environ, MPLBACKEND="Agg"))
     summary = out / "summary.json"
     assert summary.exists(), f"no summary; exit {r.returncode}\n{r.stdout[-3000:]}\n{r.stderr[-3000:]}"
-    return {"rc": r.returncode, "out": out, "stdout": r.stdout, "stderr": r.stderr,
+    return {"name": request.param, "rc": r.returncode, "out": out, "stdout": r.stdout, "stderr": r.stderr,
             "summary": json.loads(summary.read_text())}
 
 
@@ -52,21 +62,54 @@ def test_job_ends_and_every_failed_gate_left_its_arc_out(job):
 def test_published_files_hold_only_arcs_that_passed(job):
     from usable_droop.writers import liberty as lw, sidefile as sf
     out = job["out"]
-    for kind in config.load()["default_job"]["kinds"]:
-        stem = f"{CELL}__tt__{kind}"
+    cov = job["summary"]["coverage"]
+    want = [CELL] if job["name"] == "default" else SAMPLE_CELLS
+    assert sorted({c["cell"] for c in cov}) == sorted(want)
+    assert sorted({c["kind"] for c in cov}) == ["extracted", "plain"]
+    for c in cov:
+        stem = c["stem"]
         for p in (out / "liberty" / f"{stem}.lib", out / "kit" / f"{stem}.kit_errors.png"):
             assert p.is_file() and p.stat().st_size > 0, p
-        arcs = {f"{a.related_pin}->{a.pin}" for a in lw.read_liberty_cells(out / "liberty" / f"{stem}.lib")[CELL]["arcs"]}
-        left = {a for k, a in _left_out(job) if k == kind}
-        assert not arcs & left
+        cell = lw.read_liberty_cells(out / "liberty" / f"{stem}.lib")[c["cell"]]
+        arcs = {f"{a.related_pin}->{a.pin}" for a in cell["arcs"]}
+        assert arcs == set(c["published"])
+        left = {x["arc"] for x in job["summary"]["left_out"] if (x["cell"], x["kind"]) == (c["cell"], c["kind"])}
+        assert not arcs & left and arcs | left == set(c["arcs"])
         side = out / "waveforms" / f"{stem}.waveforms.json"
         if side.exists():
-            assert {f"{a.related_pin}->{a.pin}" for a in sf.read_sidefile(side).arcs} == arcs
+            ws = sf.read_sidefile(side)
+            assert {f"{a.related_pin}->{a.pin}" for a in ws.arcs} == arcs
+            assert ws.swept_rail == cell["related_power"][next(iter(cell["functions"]))]
         else:
             assert not arcs
         assert str(out / "liberty" / f"{stem}.lib") in job["summary"]["files"]
         assert str(out / "kit" / f"{stem}.kit_errors.png") in job["summary"]["files"]
+        # pin limits and power-down, written on every library
+        assert set(cell["max_transition"]) == set(cell["directions"]) and set(cell["max_capacitance"]) == \
+            set(cell["functions"]) and set(cell["power_down"]) == set(cell["functions"])
     assert (out / "report.md").read_text().count("| kit median |") >= 1
+
+
+def test_every_gate_ran_on_every_arc(job):
+    """Each arc of each cell and netlist kind was judged by the kit, unseen-point, playback and timed-path
+    gates (the library reads judge the file)."""
+    gates = job["summary"]["gates"]
+    for c in job["summary"]["coverage"]:
+        for a in c["arcs"]:
+            names = {g["name"] for g in gates if g["stem"] == c["stem"] and a in g["arcs"]}
+            assert {"kit median", "unseen points", "playback", "timed path", "library reads"} <= names, (c["stem"], a)
+
+
+def test_report_holds_coverage_and_a_summary_row_per_arc_and_table(job):
+    text = (job["out"] / "report.md").read_text()
+    assert "## Coverage" in text and "## Summary by cell, arc and table" in text
+    assert text.splitlines()[2].startswith("Run: `usable-droop run")
+    rows = job["summary"]["summary"]
+    assert len(rows) == 4 * sum(len(c["arcs"]) for c in job["summary"]["coverage"])
+    for r in rows:
+        assert r["kit_median"] is not None and r["unseen_ratio"] is not None, r
+        if r["published"]:
+            assert r["kit_passed"] and r["unseen_passed"], r
 
 
 def test_report_first_line_gives_the_verdict_and_names_each_arc_left_out(job):

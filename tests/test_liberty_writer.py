@@ -210,3 +210,38 @@ def test_read_back_fails_on_a_missing_or_garbled_file(tmp_path):
     path.write_text(text[: len(text) // 2])
     with pytest.raises(Exception):
         read_liberty_tables(path)
+
+
+KAPWR16 = "sky130_fd_sc_hd__lpflow_isobufsrckapwr_16"
+
+
+def test_pin_limits_power_down_and_the_swept_rail_are_written(tmp_path):
+    """max_transition on every pin, max_capacitance on the output, the kit's power_down_function, and a
+    comment naming the swept rail (KAPWR, the output's related power pin) and the rails held."""
+    m = kit_model(KAPWR16, supply=1.6)
+    m.pg_voltage["VPWR"] = 1.8          # held at its kit voltage while KAPWR is swept
+    path = write_liberty([m], kit_header(), tmp_path / "k16.lib", "ud_k16")
+    text = path.read_text()
+    assert "Supply on KAPWR (the outputs' related_power_pin, the rail the runs swept); held: VGND at 0 V, VPWR at 1.8 V" \
+        in " ".join(ln.strip() for ln in text.split("*/")[0].splitlines())
+    c = read_liberty_cells(path)[KAPWR16]
+    assert set(c["max_transition"]) == {"A", "SLEEP", "X"} and set(c["max_capacitance"]) == {"X"}
+    assert all(math.isclose(v, m.max_transition, rel_tol=1e-9) for v in c["max_transition"].values())
+    assert math.isclose(c["max_capacitance"]["X"], m.max_capacitance, rel_tol=1e-9)
+    assert c["power_down"] == {"X": "(!KAPWR+VGND)"}
+    assert c["related_power"] == {"A": "VPWR", "SLEEP": "KAPWR", "X": "KAPWR"}
+
+
+def test_refuses_bad_pin_limits_or_power_down(tmp_path):
+    m = kit_model(INV)
+    m.max_transition = 0.0
+    with pytest.raises(LibertyWriteError, match="max_transition"):
+        write_liberty([m], kit_header(), tmp_path / "a.lib", "ud_a")
+    m = kit_model(INV)
+    m.power_down = {"A": "(!KAPWR+VGND)"}
+    with pytest.raises(LibertyWriteError, match="not an output"):
+        write_liberty([m], kit_header(), tmp_path / "b.lib", "ud_b")
+    m = kit_model(INV)
+    m.arcs[0].when = "B"
+    with pytest.raises(LibertyWriteError, match="both or neither"):
+        write_liberty([m], kit_header(), tmp_path / "c.lib", "ud_c")

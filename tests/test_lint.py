@@ -79,7 +79,7 @@ def test_index_length_differs_from_template(clean):
 def test_related_pins(clean):
     text = clean.read_text()
     # a pg pin of another kind (pwell) is no ground pin
-    bad = _edit(text, r'(pin \("A"\) \{\n[^\n]*\n[^\n]*\n[^\n]*\n *related_ground_pin : )"VGND"', r'\1"VNB"')
+    bad = _edit(text, r'(pin \("A"\) \{\n(?:[^\n]*\n)*? *related_ground_pin : )"VGND"', r'\1"VNB"')
     assert [f.kind for f in lint_text(bad)] == ["related_ground_pin"]
     # a related_pin naming the output pin itself names no input pin
     bad = _edit(text, r'related_pin : "A";', 'related_pin : "Y";')

@@ -22,6 +22,7 @@ import pytest
 from usable_droop import config, decks, sweep
 from usable_droop import kit as K
 from usable_droop.checks import playback as PB
+from usable_droop.job import waveform_set
 from usable_droop.measurement import crossing
 from usable_droop.raw import Plot, read_raw
 from usable_droop.writers import sidefile as SF
@@ -46,11 +47,7 @@ def real(tmp_path_factory):
     ch = sweep.characterise(kit, "tt", CELL, "plain", base / "sweep", jobs=JOBS,
                             slews=s[[0, s.size // 2, s.size - 1]], loads=c[[0, c.size - 2, c.size - 1]],
                             supply_values=[nominal, nominal - 0.4])
-    ws = SF.WaveformSet(cell=ch.cell, corner=ch.corner, kind=ch.kind, temperature=h.temperature,
-                        units=SF.units_from_header(h), kit=SF.kit_values_from_header(h),
-                        fractions=list(ch.fractions), supplies=ch.supplies, slews=ch.slews, loads=ch.loads,
-                        arcs=[SF.WaveArc(a.related_pin, a.pin, a.timing_sense, dict(a.crossings)) for a in ch.arcs])
-    side = SF.write_sidefile(ws, base / "waveforms.json")
+    side = SF.write_sidefile(waveform_set(ch), base / "waveforms.json")     # as the job builds it
     work = base / "gate"
     rows = PB.check_playback_file(ch, side, work, JOBS)
     return SimpleNamespace(ch=ch, side=side, ws=SF.read_sidefile(side), rows=rows, work=work, base=base)

@@ -52,10 +52,10 @@ def test_reads_written_libraries_clean(tmp_path):
     assert set(r["libraries"]) == {"ud_inv", "ud_iso_buf", "ud_others"}
     assert set(r["libraries"]["ud_iso_buf"]) == {ISO, BUF}
     inv = r["libraries"]["ud_inv"][INV]
-    assert inv["arcs"] == {("A", "Y"): ("combinational", {"rise>fall", "fall>rise"})}
+    assert inv["arcs"] == {("A", "Y", ""): ("combinational", {"rise>fall", "fall>rise"})}
     assert inv["ports"]["Y"][0] == "output" and inv["ports"]["KAPWR"] == ("power", 1, None)
     iso = r["libraries"]["ud_iso_buf"][ISO]["arcs"]
-    assert iso[("A", "X")][1] == {"rise>rise", "fall>fall"} and iso[("SLEEP", "X")][1] == {"rise>fall", "fall>rise"}
+    assert iso[("A", "X", "")][1] == {"rise>rise", "fall>fall"} and iso[("SLEEP", "X", "")][1] == {"rise>fall", "fall>rise"}
 
 
 def test_cell_without_arcs_reads_clean(tmp_path):

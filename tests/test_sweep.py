@@ -94,3 +94,32 @@ def test_rail_voltages_follow_the_swept_rail(kitbits):
     assert v["VPWR"] == ch.pg_voltage["VPWR"]     # VPWR stays at the kit's voltage
     m = sweep.cell_model(ch, 1)
     assert m.supply == 1.6 and m.pg_voltage == v
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_pin_limits_are_the_largest_slew_and_load_on_unequal_inputs(order):
+    slews, loads = np.array([0.01, 1.5, 0.2, 0.05])[::order], np.array([0.0005, 0.3, 1.7, 0.02])[::order]
+    assert sweep.pin_limits(slews, loads) == (1.5, 1.7)
+
+
+def test_cell_model_writes_the_grid_ends_as_pin_limits(kitbits):
+    q = np.full((2, 2, 3), 1e-15)
+    ch = synthetic(kitbits, q, q)
+    m = sweep.cell_model(ch, 0)
+    assert (m.max_transition, m.max_capacitance) == (0.1, 0.1) and m.swept_rail == "KAPWR"
+    assert m.power_down == {"Y": ch.kit_cell.power_down["Y"]}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_a_pin_with_several_arcs_gets_the_median_of_their_capacitances(kitbits, order):
+    """Three arcs from pin A (several side values), unequal charges, both orders: the median arc's value."""
+    ch = synthetic(kitbits, np.full((2, 2, 3), 1e-15), np.full((2, 2, 3), -1e-15))
+    base = ch.arcs[0]
+    arcs = []
+    for k, scale in enumerate(np.array([1.0, 7.0, 2.0])[::order]):
+        arcs.append(sweep.ArcCrossings("A", "Y", base.timing_sense, "combinational", base.crossings,
+                                       {e: base.charge[e] * scale for e in ("rise", "fall")}, (("B", k % 2),),
+                                       f"w{k}", f"c{k}"))
+    ch.arcs = arcs
+    one = 1e-15 / ch.supplies[0] / ch.header.cap_scale_farad
+    assert sweep.input_capacitance(ch, 0)["A"] == pytest.approx(2.0 * one, rel=1e-12)

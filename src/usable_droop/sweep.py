@@ -602,4 +602,10 @@ def cell_model(ch: Characterisation, vi: int, arcs: list[ArcCrossings] | None = 
         arcs=[ArcModel(a.related_pin, a.pin, a.timing_sense, a.timing_type, arc_tables(ch, a, vi), a.when, a.sdf_cond)
               for a in chosen],
         power_down={p: f for p, f in kc.power_down.items() if p in kc.function},
-        max_transition=float(np.max(ch.slews)), max_capacitance=float(np.max(ch.loads)), swept_rail=ch.rail)
+        **dict(zip(("max_transition", "max_capacitance"), pin_limits(ch.slews, ch.loads))), swept_rail=ch.rail)
+
+
+def pin_limits(slews, loads) -> tuple[float, float]:
+    """(max_transition, max_capacitance) written on the pins: the largest slew and the largest load
+    characterised, the tables' own ends (beyond them a reader extrapolates)."""
+    return float(np.max(slews)), float(np.max(loads))

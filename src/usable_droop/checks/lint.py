@@ -9,6 +9,11 @@ the cell lacks. This lint reads the file with its own tokenizer and parser and r
 - a related_pin that names no input pin of the cell;
 - a table whose index lengths disagree with its template, its row count or a row's value count;
 - a function that names a pin the cell lacks, or that does not parse;
+- a power_down_function that names a pin that is not a pg_pin of the cell, or sits on an input;
+- a timing group's `when` that names a pin other than the cell's other inputs, an `sdf_cond` that is not
+  the same condition, one of the two without the other, and two timing groups from one pin that a
+  `when` does not tell apart;
+- a max_transition or max_capacitance that is not positive, and a max_capacitance on an input;
 - a missing required attribute, a repeated attribute, a value outside its allowed set or not a number.
 """
 from __future__ import annotations

@@ -35,7 +35,7 @@ RECORDS = {
     "library": re.compile(r"^usable-droop: library (\S+)$"),
     "cell": re.compile(r"^usable-droop: cell (\S+) (\S+)$"),
     "port": re.compile(r"^usable-droop: port (\S+) (\S+) (\S+) (\S+) ([01]) ?(.*)$"),
-    "arc": re.compile(r"^usable-droop: arc (\S+) (\S+) (\S+) (\S+) (\S+)((?: \w+>\w+)*)$"),
+    "arc": re.compile(r"^usable-droop: arc (\S+) (\S+) (\S+) (\S+) (\S+)((?: \w+>\w+)*) cond=(.*)$"),
 }
 PG_DIRECTION = {"primary_power": "power", "backup_power": "power", "internal_power": "power",
                 "primary_ground": "ground", "backup_ground": "ground", "internal_ground": "ground",
@@ -74,8 +74,8 @@ def _s(v) -> str:
 
 
 def expected_content(path: Path) -> tuple[str, dict]:
-    """(library name, {cell: {"ports": {name: (direction, pg, function)}, "arcs": {(from, to): edges},
-    "inputs": [input pins]}}) as liberty-parser reads the file."""
+    """(library name, {cell: {"ports": {name: (direction, pg, function)}, "arcs": {(from, to, sdf_cond):
+    edges}, "inputs": [input pins]}}) as liberty-parser reads the file (sdf_cond "" for an arc without)."""
     try:
         lib = parse_liberty(Path(path).read_text())
     except Exception as e:  # liberty-parser raises several kinds
@@ -95,7 +95,8 @@ def expected_content(path: Path) -> tuple[str, dict]:
                 inputs.append(name)
             for t in p.get_groups("timing"):
                 ttype = _s(t["timing_type"]) if t["timing_type"] is not None else "combinational"
-                arcs[(_s(t["related_pin"]), name)] = (ttype, SENSE_EDGES.get(_s(t["timing_sense"]), {"?"}))
+                cond = _s(t["sdf_cond"]) if t["sdf_cond"] is not None else ""
+                arcs[(_s(t["related_pin"]), name, cond)] = (ttype, SENSE_EDGES.get(_s(t["timing_sense"]), {"?"}))
         cells[_s(c.args[0])] = {"ports": ports, "arcs": arcs, "inputs": inputs}
     return _s(lib.args[0]), cells
 
@@ -145,7 +146,10 @@ def parse_output(text: str, returncode: int, n_files: int) -> dict:
         if kind == "port":
             cells[g[1]]["ports"][g[2]] = (g[3], int(g[4]), g[5].strip() or None)
         else:
-            cells[g[1]]["arcs"][(g[2], g[3])] = (g[4], set(g[5].split()))
+            key = (g[2], g[3], g[6].strip())
+            if key in cells[g[1]]["arcs"]:
+                raise StaCheckError(f"OpenSTA output line {k}: arc {key} given twice")
+            cells[g[1]]["arcs"][key] = (g[4], set(g[5].split()))
     if sentinel is None:
         raise StaCheckError("OpenSTA output lacks the sentinel line 'usable-droop: read N libraries': "
                             f"the script did not run to its end\n{excerpt}")
@@ -163,6 +167,10 @@ def _same_function(a: str | None, b: str | None, inputs: list[str]) -> bool:
         return truth_table(a, inputs) == truth_table(b, inputs)
     except FunctionError:
         return False
+
+
+def _arc_text(arc: tuple) -> str:
+    return f"{arc[0]} -> {arc[1]}" + (f" (sdf_cond {arc[2]})" if len(arc) > 2 and arc[2] else "")
 
 
 def compare(expected: dict[str, dict], seen: dict[str, dict]) -> list[str]:
@@ -197,11 +205,11 @@ def compare(expected: dict[str, dict], seen: dict[str, dict]) -> list[str]:
                         diffs.append(f"{lib}/{cell}/{port}: file function {ef!r}, OpenSTA {gf!r}")
             for arc in sorted(set(e["arcs"]) | set(g["arcs"])):
                 if arc not in g["arcs"]:
-                    diffs.append(f"{lib}/{cell}: arc {arc[0]} -> {arc[1]} is in the file but not in OpenSTA")
+                    diffs.append(f"{lib}/{cell}: arc {_arc_text(arc)} is in the file but not in OpenSTA")
                 elif arc not in e["arcs"]:
-                    diffs.append(f"{lib}/{cell}: OpenSTA holds arc {arc[0]} -> {arc[1]}, which the file lacks")
+                    diffs.append(f"{lib}/{cell}: OpenSTA holds arc {_arc_text(arc)}, which the file lacks")
                 elif e["arcs"][arc] != g["arcs"][arc]:
-                    diffs.append(f"{lib}/{cell}: arc {arc[0]} -> {arc[1]} file {e['arcs'][arc]}, "
+                    diffs.append(f"{lib}/{cell}: arc {_arc_text(arc)} file {e['arcs'][arc]}, "
                                  f"OpenSTA {g['arcs'][arc]}")
     return diffs
 

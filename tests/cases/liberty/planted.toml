@@ -41,7 +41,7 @@ opensta = "silent"
 [[plant]]
 name = "related_power_pin_names_no_pg_pin"
 cell = "sky130_fd_sc_hd__lpflow_clkinvkapwr_1"
-pattern = '(direction : input;\n[^\n]*\n *related_power_pin : )"KAPWR";'
+pattern = '(direction : input;\n(?:[^\n]*\n)*? *related_power_pin : )"KAPWR";'
 replace = '\1"VDDX";'
 lint = ["related_power_pin"]
 opensta = "silent"
@@ -49,7 +49,7 @@ opensta = "silent"
 [[plant]]
 name = "related_ground_pin_names_a_power_pin"
 cell = "sky130_fd_sc_hd__lpflow_clkinvkapwr_1"
-pattern = '(direction : output;\n[^\n]*\n[^\n]*\n *related_ground_pin : )"VGND";'
+pattern = '(direction : output;\n(?:[^\n]*\n)*? *related_ground_pin : )"VGND";'
 replace = '\1"VPWR";'
 lint = ["related_ground_pin"]
 opensta = "silent"

@@ -2,7 +2,8 @@
 #   usable-droop: library LIB
 #   usable-droop: cell LIB CELL
 #   usable-droop: port LIB CELL PORT DIRECTION PG FUNCTION   (PG 1 for a power/ground pin; FUNCTION may be empty)
-#   usable-droop: arc LIB CELL FROM TO ROLE EDGE...         (EDGE as from_edge>to_edge)
+#   usable-droop: arc LIB CELL FROM TO ROLE EDGE... cond=SDF_COND  (EDGE as from_edge>to_edge; SDF_COND
+#                                                            the arc set's sdf_cond, empty for none)
 # and ends with the sentinel line "usable-droop: read N libraries". It sets no process, voltage or
 # temperature: OpenSTA segfaults on such a change after timing was computed, and these files carry no
 # k-factors to scale by ("Facts about the kit and the tools on this machine", section OpenSTA).
@@ -27,7 +28,7 @@ foreach usable_droop_lib [get_libs *] {
       foreach arc [$$arc_set timing_arcs] {
         lappend edges "[$$arc from_edge_name]>[$$arc to_edge_name]"
       }
-      puts "usable-droop: arc $$lname $$cname [[$$arc_set from] name] [[$$arc_set to] name] [$$arc_set role] [join $$edges { }]"
+      puts "usable-droop: arc $$lname $$cname [[$$arc_set from] name] [[$$arc_set to] name] [$$arc_set role] [join $$edges { }] cond=[$$arc_set sdf_cond]"
     }
   }
 }

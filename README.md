@@ -1,7 +1,10 @@
 # usable-droop
 
-usable-droop characterises cells of the sky130A kit's `sky130_fd_sc_hd` library, starting with its
-lpflow cells, with ngspice 45, and builds a supply-noise study on the results. It is a Python 3.11
+usable-droop characterises cells of the sky130A kit's `sky130_fd_sc_hd` library with ngspice 45 and
+builds a supply-noise study on the results. Its roster is the specification's seven lpflow cells
+(lpflow_clkinvkapwr_1 and _4, lpflow_clkbufkapwr_2 and _8, lpflow_isobufsrc_1, lpflow_inputiso1p_1,
+lpflow_isobufsrckapwr_16) and nor2_1, the monitor's control gate: twelve timing arcs in the kit's
+Liberty, each characterised here. It is a Python 3.11
 package for a graduate course on timing models: students meet supply noise as something they can
 trace back to a circuit, not as a single derate.
 
@@ -10,8 +13,9 @@ raw files with NumPy and SciPy, and writes:
 
 - NLDM Liberty, one file per cell, corner and netlist kind (plain, from the kit's SPICE netlist;
   extracted, from the kit's layout with Magic), with delay and transition tables, pg_pin groups
-  (VPWR, VGND, KAPWR, VPB, VNB), related_power_pin, related_pin, timing_sense, timing_type and
-  function strings;
+  (VPWR, VGND, KAPWR, VPB, VNB), related_power_pin, related_pin, timing_sense, timing_type, function
+  and power_down_function strings, max_transition and max_capacitance (the grid's own ends), and
+  `when` / `sdf_cond` on an arc that only some values of the other inputs sensitise;
 - a waveform side file: the times at which the output crosses a fixed set of fractions of the rail,
   indexed by supply, input slew and output load (ECSM-style output waveforms).
 
@@ -41,6 +45,9 @@ kinds, into `build/`):
 python3 -m pip install -e . && usable-droop run
 ```
 
+The whole roster at tt, both netlist kinds, into `build/` (the run behind the figures in "Measured
+figures" below): `usable-droop run --cells all`.
+
 Second, run the tests. `.ci/run` reads the command between the two markers below and runs exactly it.
 
 <!-- test-command -->
@@ -57,10 +64,12 @@ beside the repository) and fails when that folder is absent.
 
 ## Running a job
 
-`usable-droop run --help` lists the options: cells (`--cell`, repeatable; `--any-cell` for a kit cell
-that is not on the project's roster), `--corner`, netlist kinds (`--kind`), `--out`, `--jobs`, a window
-of the grid (`--slews`, `--loads`, `--supply-count`; the planted-fault tests use a small window), the
-checks to run, `--keep-raw`, `--stop-after-units N` and `--quiet`.
+`usable-droop run --help` lists the options: cells (`--cell`, repeatable, or `--cells` with a
+comma-separated list, the library's prefix optional, or `all` for the roster; `--any-cell` for a kit
+cell that is not on the project's roster), `--corner`, netlist kinds (`--kind`), `--out`, `--jobs`, a
+window of each cell's own grid (`--slews`, `--loads`: slices of its refined axes; `--supply-count`; the
+planted-fault tests and CI's sample use a window), the checks to run, `--keep-raw`,
+`--stop-after-units N` and `--quiet`.
 
 - **Progress.** A long run prints a line on standard error as each unit of the sweep ends: units done
   out of all, points, transients run, the rate, and the time left estimated from the units run so far;
@@ -93,6 +102,34 @@ checks to run, `--keep-raw`, `--stop-after-units N` and `--quiet`.
   could not run (nothing published; the error is in `INCOMPLETE` and `traceback.txt`); 2: refused;
   3: stopped as asked by `--stop-after-units` (the same command resumes); 130: interrupted.
 
+## Arcs, side inputs and the swept rail
+
+- **Which arcs.** Each timing group the kit's Liberty lists for a cell is an arc to characterise
+  (`arcs.cell_arcs`). The other inputs are held at values that make the output follow the related pin,
+  found by evaluating the kit's function string at every assignment of them (`functions.sensitisations`),
+  never typed. Where several assignments sensitise an arc, each is characterised as its own arc and its
+  timing group carries `when` and `sdf_cond` (tested on a made-up three-input function,
+  `tests/cases/functions/three_input.toml`); every arc of the roster has exactly one assignment, so the
+  roster's files carry neither, as the kit's do not. A side input held at 1 is tied to its own related
+  power rail, one held at 0 to its related ground rail. `tests/test_arcs.py` shows, for every arc of the
+  roster, that the values sensitise it, by evaluation and in ngspice (the output switches both ways with
+  the kit's sense).
+- **Which rail is swept.** The output pin's related_power_pin: KAPWR for the four KAPWR cells and
+  lpflow_isobufsrckapwr_16, VPWR for lpflow_isobufsrc_1, lpflow_inputiso1p_1 and nor2_1. Every other rail
+  stays at its kit voltage. lpflow_isobufsrckapwr_16's input stage (A and the pfets on VPWR) sits on VPWR
+  while X and SLEEP sit on KAPWR: KAPWR is swept and VPWR held at its nominal 1.8 V, so its A input
+  swings to 1.8 V at every supply of the sweep while X swings to KAPWR. Each Liberty file's opening
+  comment names the swept rail and the rails held, and the side file holds them (`swept_rail`, `held`).
+- **Wells follow their rails**: VPB on KAPWR where the cell has KAPWR (else on VPWR), VNB on VGND. In
+  lpflow_isobufsrckapwr_16 the pfets whose source is VPWR therefore see their well below their source
+  by as much as KAPWR is below 1.8 V (0.4 V at the lowest supply); this follows the cell's keep-alive
+  use (its well must stay on the always-on rail when VPWR is off), and its effect on the tables was not
+  measured apart.
+- **Pin limits and power-down.** Every pin gets max_transition and every output max_capacitance: the
+  largest slew and load characterised, the tables' own ends (each file says so in its opening comment),
+  not limits of the cell. Each output's power_down_function is copied from the kit's cell, as its
+  function string is.
+
 ## Reading the side file
 
 A side file (`build/waveforms/<cell>__<corner>__<kind>.waveforms.json`) is JSON: for each arc and
@@ -113,7 +150,10 @@ ws.arcs[arc].edges["fall"][0, 4, 6]  # the nine stored times at the nominal supp
 
 `crossing_times` is bilinear in slew and load (OpenSTA's interval logic) and quadratic in supply
 through the three nearest stored supplies. The edge is the output's: for the inverter's A->Y, a falling
-output follows a rising input.
+output follows a rising input. Each arc also holds the values its other inputs were held at (`side`)
+and its `when` (null unless several assignments sensitise it); the file holds the swept rail
+(`swept_rail`: `supplies` are its voltages) and the rails held with their voltages (`held`). The format's
+version is 2; the reader refuses version 1.
 
 ## Runs and their cost
 
@@ -170,13 +210,15 @@ How the sweep drives ngspice, and why; each figure names the run that made it.
 
 ## Modules, in the order the data flows
 
-kit -> netlists -> decks -> runs -> raw -> measurement -> sweep -> tables -> writers (Liberty, side
-file) -> checks -> study. `job.py` runs them in that order for the default job; `cli.py` is the
+kit -> functions, arcs -> netlists -> decks -> runs -> raw -> measurement -> sweep -> tables -> writers
+(Liberty, side file) -> checks -> study. `job.py` runs them in that order for the default job; `cli.py` is the
 `usable-droop` command. "Present" means the module is in the tree; it does not mean that it passes.
 
 | module | what it does | state |
 |---|---|---|
 | `kit.py` | finds sky130A under `$PDK_ROOT`; pairs tt, ff, ss with the kit's Liberty through its OpenLane configuration; reads the Liberty header and a cell's groups with liberty-parser (a parse error names the file and line); the model library's corner section as include lines, and its hash; the roster of the specification's cells | present |
+| `functions.py` | Liberty function strings: parser, evaluator, truth tables; the side-input values that sensitise an arc, its `when` and `sdf_cond` | present |
+| `arcs.py` | the arcs to characterise: each kit timing arc, once per sensitising assignment of the other inputs; the bench node each side input is tied to | present |
 | `netlists.py` | a cell's transistor netlist: plain (from the kit's SPICE) or extracted (from its layout with Magic, on a copy) | present |
 | `decks.py` | renders the SPICE deck templates (`templates/spice/`, named placeholders) per arc and point; each point's input and load changed with `alter`, each with its own step | present |
 | `runs.py` | runs `ngspice -b`, one run folder each, and reads each run's CPU time and peak memory from the system (wait4) and its transient time from ngspice; a process pool that ends its workers' ngspice runs when stopped; progress lines; a missing or short raw file, or an error in the log, raises | present |
@@ -186,7 +228,7 @@ file) -> checks -> study. `job.py` runs them in that order for the default job; 
 | `tables.py` | NLDM tables and their bilinear interpolation as OpenSTA does it | present |
 | `writers/liberty.py` | NLDM Liberty per cell, corner and netlist kind | present |
 | `writers/sidefile.py` | the waveform side file and its reader | present |
-| `checks/lint.py`, `checks/sta.py`, `checks/yosys.py` | the project's own Liberty lint (what OpenSTA accepts silently: a missing semicolon, an unknown attribute, a related_power_pin naming no pg_pin); OpenSTA reading every library written, strictly; Yosys mapping a small design onto each library with no warning. Yosys maps by matching each cell's function (`extract`), not with `abc -liberty`: ABC refuses a library of fewer than three function classes ("Library with only 1 cell classes cannot be used"), which every one-cell library is | present |
+| `checks/lint.py`, `checks/sta.py`, `checks/yosys.py` | the project's own Liberty lint (what OpenSTA accepts silently: a missing semicolon, an unknown attribute, a related_power_pin naming no pg_pin; and the project's own rules for power_down_function, `when` / `sdf_cond` and the pin limits); OpenSTA reading every library written, strictly; Yosys mapping a small design onto each library with no warning. Yosys maps by matching each cell's function (`extract`), not with `abc -liberty`: ABC refuses a library of fewer than three function classes ("Library with only 1 cell classes cannot be used"), which every one-cell library is | present |
 | `checks/kit_compare.py` | the kit gate: median error of each table against the kit's, with a histogram | present |
 | `checks/reference.py`, `checks/unseen.py` | independent reference runs; the unseen-point gate | present |
 | `checks/playback.py` | stored waveforms played back as PWL sources into a transistor-level load (a receiver of the same cell and a capacitor) against the simulated output | present |
