@@ -27,9 +27,10 @@ script stops rather than print a figure it does not have. The transient solve's 
 `rusage trantime` line.
 
 `--library` instead estimates the full library's wall time with as many workers as cores: it runs
-sweep.characterise_many on the specs the sweep can drive today (the roster's cells whose kit cell has a
-single input, at every corner, both netlist kinds), times it, and scales it by table points to the whole
-roster (every cell, arc, corner and kind). Its peak memory per ngspice process is read from the
+sweep.characterise_many on every roster cell (each arc sensitised from its function, usable_droop.arcs)
+at every corner, both netlist kinds, or on the window given, times it, and scales it by table points to
+the whole roster (every cell, arc, corner and kind). The measured figure in benchmarks/README.md was
+made before the sweep could drive cells of two inputs, on the four single-input cells, and scaled. Its peak memory per ngspice process is read from the
 `<name>.peak_kb` file that runs.run_deck leaves in each run folder (deck.peak_kb beside deck.log).
 
 Usage:
@@ -52,7 +53,7 @@ from pathlib import Path
 
 import numpy as np
 
-from usable_droop import config, decks, kit as K, runs, sweep
+from usable_droop import arcs as arcs_mod, config, decks, kit as K, runs, sweep
 from usable_droop.measurement import MeasureError, delay_and_transition
 
 HERE = Path(__file__).resolve().parent
@@ -364,13 +365,6 @@ def compare(args) -> dict:
 # ---------------------------------------------------------------------------------------------------
 # The full library's wall time
 
-def single_input(lib: Path, cell: str) -> bool:
-    """The sweep drives a cell today when its kit cell has one input, the related pin of every arc
-    (decks.hookup has no bench node for a second input)."""
-    kc = K.kit_cell(lib, cell)
-    return len(kc.inputs) == 1 and {a.related_pin for a in kc.arcs} == set(kc.inputs)
-
-
 def library_points(kit: K.Kit, cells: list[str], corners: list[str], kinds: list[str]) -> tuple[int, dict]:
     """Table points (one transient each, both edges) of cells x corners x kinds, each arc on its own
     refined grid of the kit's index points at the configured number of supplies; and the kit's arcs of
@@ -381,8 +375,9 @@ def library_points(kit: K.Kit, cells: list[str], corners: list[str], kinds: list
     for corner in corners:
         arcs[corner] = 0
         for cell in cells:
-            for arc in K.kit_cell(pairs[corner], cell).arcs:
-                s_ax, l_ax = sweep.grid(arc, cfg["refine"])
+            kc = K.kit_cell(pairs[corner], cell)
+            for _ in arcs_mod.cell_arcs(kc):        # each arc once per sensitising assignment of its side inputs
+                s_ax, l_ax = sweep.grid(kc.arcs[0], cfg["refine"])
                 points += len(kinds) * len(s_ax) * len(l_ax) * cfg["supply_count"]
                 arcs[corner] += 1
     return points, arcs
@@ -393,7 +388,7 @@ def library(args) -> dict:
     kit = K.find_kit()
     pairs = K.corner_pairs(kit)
     all_corners, all_kinds = list(pairs), ["plain", "extracted"]
-    drivable = [c for c in K.SPEC_CELLS if all(single_input(pairs[k], c) for k in all_corners)]
+    drivable = list(K.SPEC_CELLS)
     short = {c.split("__")[-1]: c for c in drivable}
     cells = drivable if args.cells is None else [short.get(c, c) for c in args.cells]
     corners = all_corners if args.corners is None else args.corners
@@ -418,7 +413,7 @@ def library(args) -> dict:
             for kind in kinds:
                 specs.append(sweep.Spec(kit, corner, cell, kind, sup, s_ax, l_ax))
     lib_pts, lib_arcs = library_points(kit, K.SPEC_CELLS, all_corners, all_kinds)
-    say(f"sweep_cost --library: {len(cells)} cells the sweep can drive today ({', '.join(cells)}), corners "
+    say(f"sweep_cost --library: {len(cells)} cells ({', '.join(cells)}), corners "
         f"{', '.join(corners)}, kinds {', '.join(kinds)}; {jobs} workers on {cores()} cores"
         + ("; WINDOWED (a trial of the script, not the estimate)" if windowed else ""))
     folder, temporary = fresh_folder(args.work)

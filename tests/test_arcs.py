@@ -239,3 +239,23 @@ def test_each_conditional_arc_is_compared_with_the_kits_unconditional_table(case
     cond = kitmod.KitArc("A", "X", "positive_unate", "combinational", kit_arcs[0].tables, "B&!C")
     pairs = kit_compare.match_arcs(model.arcs, kit_arcs + [cond])
     assert [k.when for a, k in pairs if a.related_pin == "A"] == [None, "B&!C", None]
+
+
+def test_several_sensitising_vectors_are_each_characterised_in_ngspice(tt, tmp_path):
+    """A kit cell whose arc has several sensitising assignments (a21oi_1, off the roster: B1->Y with
+    A1 A2 at 00, 01 and 10) is swept once per assignment, each arc with its own when, and the three
+    B1->Y arcs differ (the side values reach the bench)."""
+    kit, lib = tt
+    cell = "sky130_fd_sc_hd__a21oi_1"
+    kc = kitmod.kit_cell(lib, cell)
+    s_ax, l_ax = sweep.grid(kc.arcs[0], 1)
+    ch = sweep.characterise(kit, "tt", cell, "plain", tmp_path, jobs=2, supply_values=[1.8],
+                            slews=s_ax[[4, 6]], loads=l_ax[[2, 4]])
+    names = [arcs_mod.arc_name(a) for a in ch.arcs]
+    assert names == ["A1->Y", "A2->Y", "B1->Y when !A1&!A2", "B1->Y when !A1&A2", "B1->Y when A1&!A2"]
+    b1 = [a for a in ch.arcs if a.related_pin == "B1"]
+    assert all(a.timing_sense == "negative_unate" for a in ch.arcs)
+    assert [dict(a.side) for a in b1] == [{"A1": 0, "A2": 0}, {"A1": 0, "A2": 1}, {"A1": 1, "A2": 0}]
+    rise = [sweep.arc_tables(ch, a, 0)["cell_rise"].values for a in b1]
+    # both pull-up pfets of A1 and A2 on (00) makes the output rise faster than with one (01, 10)
+    assert np.all(rise[0] < rise[1]) and np.all(rise[0] < rise[2])

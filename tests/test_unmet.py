@@ -13,14 +13,9 @@ UNMET = REPO / "UNMET.md"
 
 # Parts of the specification not built yet, each matched by substring in the item column. A part
 # leaves this list only when it is built and passes; then its row leaves UNMET.md together with it.
+# Every roster cell is characterised at tt (each of its arcs is in its committed sample or stands here
+# as a miss by name: tests/test_libs.py); what is left of the cells is their ff and ss corners.
 EXPECTED_ITEMS = [
-    "lpflow_clkinvkapwr_4",
-    "lpflow_clkbufkapwr_2",
-    "lpflow_clkbufkapwr_8",
-    "lpflow_isobufsrc_1",
-    "lpflow_inputiso1p_1",
-    "lpflow_isobufsrckapwr_16",
-    "nor2_1",
     "corner ff",
     "corner ss",
     "monitor study",
@@ -32,7 +27,6 @@ EXPECTED_ITEMS = [
     "Vmin and Vmax swapped in H0",
     "sinusoidal supply sweeps",
     "period jitter",
-    "SLEEP arcs",
     "lab handouts",
     "SPEF",
     "SDF",
@@ -66,10 +60,9 @@ def test_names_each_unbuilt_part(name):
 
 
 def test_expected_substrings_pick_distinct_rows():
-    # A substring that matched several rows could hide a missing one; cells are matched with their
-    # full name so that, for example, isobufsrc_1 does not stand for isobufsrckapwr_16.
+    # A substring that matched several rows could hide a missing one.
     items = [r["item"] for r in read_unmet(UNMET)]
-    for name in EXPECTED_ITEMS[:7]:
+    for name in EXPECTED_ITEMS:
         assert sum(name in i for i in items) == 1, name
 
 

@@ -7,13 +7,6 @@ a pass or a failure. A row leaves the list only when its part is built and passe
 
 | item | kind | measured | the specification's limit | run | reason |
 |---|---|---|---|---|---|
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_4 not characterised | not built | not measured | kit median at most 25% (plain), 10% (extracted); 5% or 2 ps on unseen points; playback within 2% of the rail | no run | the project sweeps only sky130_fd_sc_hd__lpflow_clkinvkapwr_1 so far; the roster test finds this cell in the kit's Liberty at tt, ff and ss, its netlist and its layout, but no run, Liberty or waveform table is made for it |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_2 not characterised | not built | not measured | kit median at most 25% (plain), 10% (extracted); 5% or 2 ps on unseen points; playback within 2% of the rail | no run | the project sweeps only sky130_fd_sc_hd__lpflow_clkinvkapwr_1 so far; the roster test finds this cell in the kit's Liberty at tt, ff and ss, its netlist and its layout, but no run, Liberty or waveform table is made for it |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 not characterised | not built | not measured | kit median at most 25% (plain), 10% (extracted); 5% or 2 ps on unseen points; playback within 2% of the rail | no run | the project sweeps only sky130_fd_sc_hd__lpflow_clkinvkapwr_1 so far; the roster test finds this cell in the kit's Liberty at tt, ff and ss, its netlist and its layout, but no run, Liberty or waveform table is made for it |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 not characterised | not built | not measured | kit median at most 25% (plain), 10% (extracted); 5% or 2 ps on unseen points; playback within 2% of the rail | no run | the project sweeps only sky130_fd_sc_hd__lpflow_clkinvkapwr_1 so far; the roster test finds this cell in the kit's Liberty at tt, ff and ss, its netlist and its layout, but no run, Liberty or waveform table is made for it |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 not characterised | not built | not measured | kit median at most 25% (plain), 10% (extracted); 5% or 2 ps on unseen points; playback within 2% of the rail | no run | the project sweeps only sky130_fd_sc_hd__lpflow_clkinvkapwr_1 so far; the roster test finds this cell in the kit's Liberty at tt, ff and ss, its netlist and its layout, but no run, Liberty or waveform table is made for it |
-| sky130_fd_sc_hd__lpflow_isobufsrckapwr_16 not characterised | not built | not measured | kit median at most 25% (plain), 10% (extracted); 5% or 2 ps on unseen points; playback within 2% of the rail | no run | the project sweeps only sky130_fd_sc_hd__lpflow_clkinvkapwr_1 so far; the roster test finds this cell in the kit's Liberty at tt, ff and ss, its netlist and its layout, but no run, Liberty or waveform table is made for it |
-| sky130_fd_sc_hd__nor2_1 not characterised | not built | not measured | kit median at most 25% (plain), 10% (extracted); 5% or 2 ps on unseen points; playback within 2% of the rail | no run | the monitor's control gate; the roster test finds it in the kit's Liberty at tt, ff and ss, its netlist and its layout, but no run, Liberty or waveform table is made for it |
 | corner ff (ff_n40C_1v95) not characterised | not built | not measured | kit median at most 25% (plain), 10% (extracted); 5% or 2 ps on unseen points; playback within 2% of the rail | no run | the project sweeps only the tt corner; ff is paired with its kit Liberty (kit.corner_pairs) but no run, Liberty or waveform table is made for it |
 | corner ss (ss_100C_1v60) not characterised | not built | not measured | kit median at most 25% (plain), 10% (extracted); 5% or 2 ps on unseen points; playback within 2% of the rail | no run | the project sweeps only the tt corner; ss is paired with its kit Liberty (kit.corner_pairs) but no run, Liberty or waveform table is made for it |
 | the monitor study: charge-sampling supply-noise monitor (Power Supply Noise Monitor for Signal Integrity Faults) | not built | not measured | none of its own; its predictions are gated as methods (a) and (c) below | no run | no netlist of the three-stage lpflow_clkinvkapwr delay line, nor2_1 control gate, pfet_01v8/nfet_01v8 sampling switches and discharge device, hold and sampling capacitors |
@@ -27,7 +20,6 @@ a pass or a failure. A row leaves the list only when its part is built and passe
 | fault: Vmin and Vmax swapped in H0 | not built | not measured | must be caught by a value outside its tolerance | no run | H0 is not built, so there is nothing to plant the fault in |
 | next term: sinusoidal supply sweeps against the sinc jitter transfer function | not built | not measured | none stated | no run | the specification puts it in the next term |
 | next term: period jitter with KAPWR and VPWR treated as separate domains | not built | not measured | none stated | no run | the specification puts it in the next term |
-| next term: SLEEP arcs on the isolation cells | not built | not measured | none stated | no run | the specification puts it in the next term; the isolation cells are not characterised yet either |
 | next term: lab handouts generated from the same runs | not built | not measured | none stated | no run | the specification puts it in the next term |
 | SPEF files read by OpenSTA with no error or warning | not built | not measured | OpenSTA reads every SPEF file written with no error or warning | no run | the project writes no SPEF file, so the specification's CI check of SPEF has nothing to read |
 | SDF files read by OpenSTA with no error or warning | not built | not measured | OpenSTA reads every SDF file written with no error or warning | no run | the project writes no SDF file, so the specification's CI check of SDF has nothing to read |

@@ -51,10 +51,12 @@ How it measures:
   code, against the sweep's.
 
 `--library` estimates the full library's wall time instead: `sweep.characterise_many` with `--jobs`
-equal to the cores (the default) on what the sweep can drive today (the roster's cells whose kit cell
-has a single input: lpflow_clkinvkapwr_1 and _4, lpflow_clkbufkapwr_2 and _8; corners tt, ff, ss;
-plain and extracted netlists), timed, netlist extraction included, and scaled by table points to the
-whole roster (8 cells, 12 arcs at each of 3 corners, 2 kinds, 845 points an arc: 60840 transients). It
+equal to the cores (the default) on every roster cell (corners tt, ff, ss; plain and extracted netlists),
+timed, netlist extraction included, and scaled by table points to the whole roster. The figure under
+"Measured" below was made before the sweep could hold a second input at its sensitising value, on the
+four single-input cells (lpflow_clkinvkapwr_1 and _4, lpflow_clkbufkapwr_2 and _8), and scaled by table
+points to the whole roster; it has not been run again since. The roster at tt alone was run whole by the
+job (README, "Measured figures") (8 cells, 12 arcs at each of 3 corners, 2 kinds, 845 points an arc: 60840 transients). It
 prints both the measured and the scaled figure. Its peak memory per ngspice process is read from the
 `deck.peak_kb` file that `run_deck` leaves in each run folder, beside `deck.log` (one per run: the count
 is checked against the runs, and the greatest against the characterisations' `stats["maxrss_kb"]`).
