@@ -1,5 +1,8 @@
 /* usable-droop NLDM tables: corner tt, netlist plain, supply 1.8 V;
-   units, thresholds, slew derate, process and temperature read from the kit Liberty sky130_fd_sc_hd__tt_025C_1v80. */
+   units, thresholds, slew derate, process and temperature read from the kit Liberty sky130_fd_sc_hd__tt_025C_1v80.
+   Supply on KAPWR (the outputs' related_power_pin, the rail the runs swept); held: VGND at 0 V, VPWR at 1.8 V; wells on their rails.
+   max_transition (every pin) and max_capacitance (every output) are the largest input slew and
+   load characterised: the tables' own ends, not limits of the cell. */
 library ("usable_droop_sky130_fd_sc_hd__lpflow_clkinvkapwr_1__tt__plain") {
     delay_model : table_lookup;
     time_unit : "1ns";
@@ -62,12 +65,16 @@ library ("usable_droop_sky130_fd_sc_hd__lpflow_clkinvkapwr_1__tt__plain") {
         pin ("A") {
             direction : input;
             capacitance : 0.00245200706606;
+            max_transition : 1.5;
             related_power_pin : "KAPWR";
             related_ground_pin : "VGND";
         }
         pin ("Y") {
             direction : output;
             function : "(!A)";
+            power_down_function : "(!KAPWR+VGND)";
+            max_transition : 1.5;
+            max_capacitance : 0.191355;
             related_power_pin : "KAPWR";
             related_ground_pin : "VGND";
             timing () {

@@ -28,6 +28,10 @@ SIMPLE = {
     "slice of one point": ([*CHEAP, "--loads", "3:4"], ["--loads", "'3:4'"]),
     "supply count below two": ([*CHEAP, "--supply-count", "1"], ["--supply-count 1"]),
     "unknown corner": ([*CHEAP, "--corner", "nocorner"], ["unknown corner", "nocorner"]),
+    "unknown cell in --cells": (["--cells", "lpflow_isobufsrc_1,nocell_1", "--kind", "plain", "--checks", "kit"],
+                                ["sky130_fd_sc_hd__nocell_1", "unknown cell"]),
+    "off-roster cell in --cells": (["--cells", "inv_1", "--kind", "plain", "--checks", "kit"],
+                                   ["sky130_fd_sc_hd__inv_1", "roster", "--any-cell"]),
 }
 
 
@@ -242,3 +246,10 @@ def test_an_output_path_that_is_a_file_is_refused(tmp_path):
     r = run_cli(*CHEAP, "--out", out, cwd=tmp_path)
     assert_refused(r, str(out))
     assert out.read_text() == "a file\n"
+
+
+def test_cells_list_expands_all_and_short_names():
+    from usable_droop.cli import cell_list
+    assert cell_list("all") == SPEC_CELLS
+    assert cell_list("lpflow_isobufsrc_1, sky130_fd_sc_hd__nor2_1") == [
+        "sky130_fd_sc_hd__lpflow_isobufsrc_1", "sky130_fd_sc_hd__nor2_1"]

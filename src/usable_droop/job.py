@@ -612,7 +612,8 @@ def write_report(res: JobResult, out: Path) -> Path:
              f"{st.get('sweep_transients')} transients ({sw.get('reruns', 0)} unit re-runs), "
              f"{st.get('sweep_wall_s', 0):.1f} s wall on {st.get('jobs')} workers; ngspice CPU of the runs behind these "
              f"results (read-back units included, as they ran) {sw.get('cpu_s', 0):.1f} s, "
-             f"{100 * share:.1f}% of it in the transient solve; peak memory of one ngspice run "
+             f"ngspice's own transient analysis time (rusage trantime, its clock, not wait4's) {sw.get('tran_s', 0):.1f} s, "
+             f"{100 * share:.1f}% of that CPU; peak memory of one ngspice run "
              + (f"{sw['maxrss_kb'] / 1024:.0f} MiB (GNU time)" if sw.get("maxrss_kb") else
                 "not measured (GNU time not found)")
              + f". Whole job {st.get('total_wall_s', 0):.1f} s; output folder "

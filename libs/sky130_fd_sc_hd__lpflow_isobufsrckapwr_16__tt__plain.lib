@@ -1,6 +1,9 @@
-/* usable-droop NLDM tables: corner tt, netlist extracted, supply 1.8 V;
-   units, thresholds, slew derate, process and temperature read from the kit Liberty sky130_fd_sc_hd__tt_025C_1v80. */
-library ("usable_droop_sky130_fd_sc_hd__lpflow_clkinvkapwr_1__tt__extracted") {
+/* usable-droop NLDM tables: corner tt, netlist plain, supply 1.8 V;
+   units, thresholds, slew derate, process and temperature read from the kit Liberty sky130_fd_sc_hd__tt_025C_1v80.
+   Supply on KAPWR (the outputs' related_power_pin, the rail the runs swept); held: VGND at 0 V, VPWR at 1.8 V; wells on their rails.
+   max_transition (every pin) and max_capacitance (every output) are the largest input slew and
+   load characterised: the tables' own ends, not limits of the cell. */
+library ("usable_droop_sky130_fd_sc_hd__lpflow_isobufsrckapwr_16__tt__plain") {
     delay_model : table_lookup;
     time_unit : "1ns";
     voltage_unit : "1V";
@@ -31,8 +34,8 @@ library ("usable_droop_sky130_fd_sc_hd__lpflow_clkinvkapwr_1__tt__extracted") {
         voltage : 1.8;
     }
     default_operating_conditions : "tt_025C_1v80";
-    cell ("sky130_fd_sc_hd__lpflow_clkinvkapwr_1") {
-        area : 3.7536;
+    cell ("sky130_fd_sc_hd__lpflow_isobufsrckapwr_16") {
+        area : 38.7872;
         pg_pin ("KAPWR") {
             pg_type : backup_power;
             voltage_name : "KAPWR";
@@ -55,13 +58,24 @@ library ("usable_droop_sky130_fd_sc_hd__lpflow_clkinvkapwr_1__tt__extracted") {
         }
         pin ("A") {
             direction : input;
-            capacitance : 0.00317100175358;
+            capacitance : 0.00205575172627;
+            max_transition : 1.5;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+        }
+        pin ("SLEEP") {
+            direction : input;
+            capacitance : 0.00808659186372;
+            max_transition : 1.5;
             related_power_pin : "KAPWR";
             related_ground_pin : "VGND";
         }
-        pin ("Y") {
+        pin ("X") {
             direction : output;
-            function : "(!A)";
+            function : "(A&!SLEEP)";
+            power_down_function : "(!KAPWR+VGND)";
+            max_transition : 1.5;
+            max_capacitance : 1.71937;
             related_power_pin : "KAPWR";
             related_ground_pin : "VGND";
         }

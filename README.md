@@ -202,7 +202,9 @@ How the sweep drives ngspice, and why; each figure names the run that made it.
   one folder per sweep unit (decks, logs, `result.json`); `report.md`, `summary.json`. Not committed.
 - `benchmarks/`: `sweep_cost.py`, which measures what a sweep costs against one ngspice process per
   point (see its README).
-- `libs/`: one small committed Liberty sample per netlist kind.
+- `libs/`: the committed Liberty samples: one per roster cell at tt from its plain netlist, and one from
+  its extracted netlist where any arc passed every gate (see its README).
+- `reports/`: short committed reports of runs named in this README (`roster-tt.md`).
 - `tests/cases/`: test inputs the project writes itself; `tests/fixtures/`: files taken from
   elsewhere; `tests/faults/`: patches that plant a deliberate bug in a copy of the project.
 - `src/usable_droop/project.toml`: the project's limits (the specification's, checked against it by
@@ -267,6 +269,20 @@ day, so that costs are given in pairs run back to back.
   CPU 115.5 s, 94.9% of it in the transient solve; peak memory of one ngspice run 24 MiB. The same
   command run again into the same folder read all 10 units back (0.8 s for the sweep) and ran the checks
   again. `build/report.md` holds every figure below and more.
+- **Whole roster at tt** (`usable-droop run --cells all --jobs 7`, started 2026-12-17 16:50; its
+  coverage, every kit median and every unseen-point ratio per cell, arc, table and netlist kind are in
+  `reports/roster-tt.md`): 8 cells, 12 arcs, plain and extracted netlists, the refined grid of each
+  cell, 5 supplies: 120 units, 29,089 transients (112 units re-ran points), sweep 1489 s wall on 7
+  workers, 9746 ngspice CPU s, peak 99 MiB a process; the whole job 8727 s, about 80 minutes of it in the
+  checks of lpflow_isobufsrckapwr_16 (the machine also ran the test suite on two of its cores for 21 of
+  those minutes). Coverage, arcs in the written library out of the 12 the kit lists: plain 10, extracted
+  2 (lpflow_clkinvkapwr_4 and lpflow_clkbufkapwr_2). Every arc left out missed the kit gate only: both
+  arcs of lpflow_isobufsrckapwr_16 from the plain netlist (27.6 to 37.7%, faster than the kit) and ten
+  extracted arcs on their rising edge (UNMET.md lists each with its figures). On every arc of both kinds
+  the other gates passed: unseen points worst ratio 0.701 (nor2_1 plain B->Y cell_fall), side file
+  0.543 (nor2_1 plain B->Y, fall, fraction 0.3, at 1.75 V), input capacitance within 0.31%, playback
+  stored crossings within 1.27% of the rail, timed path within 1.96%. The figures of
+  lpflow_clkinvkapwr_1 in this run are the default job's below, to the digits given.
 - **Benchmark** (`python3 benchmarks/sweep_cost.py --jobs 8 --sample 25`, the default sweep: plain,
   13 x 13 points, 5 supplies): one ngspice process per point with the `.lib` line and a fixed 1 ps step
   8.86 CPU s a point (125 sampled points; 1.8% of it in the transient solve; peak 77 to 80 MiB a
@@ -279,8 +295,9 @@ day, so that costs are given in pairs run back to back.
   table points (23,433 transients with re-runs) in 632 s wall, netlist extraction included; 4431 ngspice
   CPU s (0.22 s a point: the larger cells and ss cost four times the default sweep's point), 97.5% in
   the transient solve; peak 43 MiB a process. Scaled by table points to the whole roster (8 cells, 12
-  arcs, 3 corners, 2 kinds: 60,840 points), 1895 s (32 min): a scaled figure, not a run; the other
-  four cells have two inputs and wait for the issue that sensitises their side inputs.
+  arcs, 3 corners, 2 kinds: 60,840 points), 1895 s (32 min): a scaled figure, not a run, made before
+  the sweep could drive the cells of two inputs. The roster's sweep at tt alone, since run whole (above),
+  took 1489 s on 7 workers: the scaling undercounted what lpflow_isobufsrckapwr_16 costs a point.
 - **The step** (`tests/test_step.py`, fixed sample of 20 points at tt and ss against a 0.1 ps
   reference; the test's own functions run from a script, 2026-12-17): worst delay error 0.093% (tt,
   1.8 V, slew 1.5 ns, load 0.0005 pF, output fall), worst transition error 0.049% (ss, 1.6 V, slew

@@ -1,8 +1,15 @@
 # Liberty samples
 
-One Liberty file per netlist kind, as `usable-droop run --jobs 8` published them into `build/liberty/`
-on 2026-12-17 (default job: sky130_fd_sc_hd__lpflow_clkinvkapwr_1 at tt, refined 13x13 grid, nominal
-KAPWR; each point's step chosen from its window and checked against its output, README "Runs and their
-cost"). The plain file holds the A->Y arc. The extracted file holds the cell's pins and no timing
-group: its A->Y arc missed the kit gate (cell_rise 13.07%, rise_transition 11.10% against the
-specification's 10%) and was left out; UNMET.md lists it.
+One Liberty file per roster cell from its plain netlist, and one from its extracted netlist where any
+of its arcs passed every gate, all at tt, as `usable-droop run --cells all --jobs 7` published them into
+its `liberty/` folder (the run of 2026-12-17 that started at 16:50; refined 13 x 13 grid, nominal
+supply; reports/roster-tt.md holds its coverage, kit medians and unseen-point ratios).
+
+Each file holds only the arcs that passed every gate; an arc left out stands on UNMET.md by name with
+its measured error, and `tests/test_libs.py` checks that the two together are every arc the kit lists.
+In this run every arc of the plain netlists passed except both arcs of lpflow_isobufsrckapwr_16 (kit
+median 27.6 to 37.7% against the specification's 25%): its plain file holds the cell's pins and no
+timing group. From the extracted netlists, lpflow_clkinvkapwr_4 and lpflow_clkbufkapwr_2 passed; the
+other ten extracted arcs missed the kit gate's 10% on their rising edge (cell_rise or
+rise_transition; lpflow_isobufsrckapwr_16 on fall_transition too), and their cells have no extracted
+file here.
