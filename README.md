@@ -278,7 +278,8 @@ day, so that costs are given in pairs run back to back.
   those minutes). Coverage, arcs in the written library out of the 12 the kit lists: plain 10, extracted
   2 (lpflow_clkinvkapwr_4 and lpflow_clkbufkapwr_2). Every arc left out missed the kit gate only: both
   arcs of lpflow_isobufsrckapwr_16 from the plain netlist (27.6 to 37.7%, faster than the kit) and ten
-  extracted arcs on their rising edge (UNMET.md lists each with its figures). On every arc of both kinds
+  extracted arcs on their rising edge, cell_rise or rise_transition (UNMET.md lists each with its
+  figures and sign). On every arc of both kinds
   the other gates passed: unseen points worst ratio 0.701 (nor2_1 plain B->Y cell_fall), side file
   0.543 (nor2_1 plain B->Y, fall, fraction 0.3, at 1.75 V), input capacitance within 0.31%, playback
   stored crossings within 1.27% of the rail, timed path within 1.96%. The figures of
@@ -322,7 +323,9 @@ day, so that costs are given in pairs run back to back.
 - OpenSTA and Yosys read every candidate and published library with no warning; the project's lint
   finds nothing.
 - **CI**: `bash .ci/run` on a clean clone with an empty HOME and CI=true, pinned to 2 cores
-  (`taskset -c 0,1`), 2026-12-17, commit aee9ff4: 704 tests passed in 707 s, the whole run 721 s.
+  (`taskset -c 0,1`), 2026-12-17, commit 269c019 (the default job and the sample of lpflow_isobufsrc_1
+  and nor2_1 written afresh, every gate on both): 838 tests passed in 1048 s, the whole run 1059 s
+  (limit 60 minutes). Before this issue's sample, at commit aee9ff4: 704 tests in 707 s, the run 721 s.
 
 The stored fractions of the rail are 0.1 to 0.9 in steps of 0.1 (`project.toml`). They hold the kit's
 thresholds (delay 50%, slew 20% and 80%, read from its Liberty; `test_fractions_hold_kit_thresholds`
