@@ -26,8 +26,6 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-import numpy as np
-
 from . import arcs as arcs_mod, config, kit as kitmod, sweep
 
 CHECKS = ("kit", "library", "unseen", "playback", "timed_path")

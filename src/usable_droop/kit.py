@@ -12,7 +12,6 @@ from dataclasses import dataclass, field
 from functools import lru_cache
 from pathlib import Path
 
-import numpy as np
 from liberty.parser import parse_liberty as _parse_liberty
 
 from . import config

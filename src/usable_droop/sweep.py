@@ -593,6 +593,7 @@ def cell_model(ch: Characterisation, vi: int, arcs: list[ArcCrossings] | None = 
     """The CellModel at supply index vi; `arcs` chooses which arcs go in (all by default)."""
     kc = ch.kit_cell
     chosen = ch.arcs if arcs is None else arcs
+    max_transition, max_capacitance = pin_limits(ch.slews, ch.loads)
     area = float(str(kitmod.read_cell(ch.kit_lib, ch.cell)["area"]))
     return CellModel(
         name=ch.cell, corner=ch.corner, kind=ch.kind, supply=float(ch.supplies[vi]), area=area,
@@ -602,7 +603,7 @@ def cell_model(ch: Characterisation, vi: int, arcs: list[ArcCrossings] | None = 
         arcs=[ArcModel(a.related_pin, a.pin, a.timing_sense, a.timing_type, arc_tables(ch, a, vi), a.when, a.sdf_cond)
               for a in chosen],
         power_down={p: f for p, f in kc.power_down.items() if p in kc.function},
-        **dict(zip(("max_transition", "max_capacitance"), pin_limits(ch.slews, ch.loads))), swept_rail=ch.rail)
+        max_transition=max_transition, max_capacitance=max_capacitance, swept_rail=ch.rail)
 
 
 def pin_limits(slews, loads) -> tuple[float, float]:
