@@ -116,11 +116,9 @@ def _window(req, a) -> None:
     """A window of each cell's own grid: slices of its refined axes and a supply count. The request's
     checks (run_job) refuse a window that leaves a cell fewer than two points on an axis."""
     from . import sweep
-    given = {k: v for k, v in (("--slews", a.slews), ("--loads", a.loads)) if v}
+    given = {k: v for k, v in (("--slews", a.slews), ("--loads", a.loads), ("--supply-count", a.supply_count))
+             if v is not None}
     req.window = sweep.Window(_slice(a.slews, "--slews"), _slice(a.loads, "--loads"), a.supply_count, given)
-    if a.supply_count is not None and a.supply_count < 2:
-        from .job import Refusal
-        raise Refusal(f"--supply-count {a.supply_count}: give 2 or more")
 
 
 def _slice(text: str | None, what: str) -> slice | None:

@@ -27,6 +27,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import arcs as arcs_mod, config, kit as kitmod, sweep
+from .arcs import arc_name
 
 CHECKS = ("kit", "library", "unseen", "playback", "timed_path")
 KINDS = ("plain", "extracted")
@@ -272,10 +273,6 @@ def held_rails(ch) -> dict[str, float]:
 
 def stem(ch) -> str:
     return f"{ch.cell}__{ch.corner}__{ch.kind}"
-
-
-def arc_name(a) -> str:
-    return arcs_mod.arc_name(a)
 
 
 def time_unit(h) -> str:

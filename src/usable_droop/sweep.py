@@ -79,7 +79,7 @@ class Window:
                 raise WindowError((f"--{name} {given!r}: " if given else "") + f"{cell}: the window keeps {len(ax)} of "
                                   f"the {len(full)} {name} of its grid; a table needs 2 or more")
         if self.supply_count is not None and self.supply_count < 2:
-            raise WindowError(f"supply count {self.supply_count}: give 2 or more")
+            raise WindowError(f"--supply-count {self.supply_count}: give 2 or more")
         return s, c, supplies(nominal, self.supply_count)
 
 
