@@ -322,3 +322,42 @@ def test_fractions_hold_kit_thresholds():
         for name in ("output_threshold_pct_rise", "output_threshold_pct_fall", "slew_lower_threshold_pct_rise",
                      "slew_lower_threshold_pct_fall", "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall"):
             assert round(getattr(h, name) / 100, 12) in fr, (corner, name)
+
+
+# --- the study's settings taken from the specification ---------------------------------------------
+
+PAPER_SENTENCE = (r"Its 100 nm settings \(a (\d+(?:\.\d+)?) GHz clock, a (\d+(?:\.\d+)?) mV dip (\d+(?:\.\d+)?) ps "
+                  r"wide\) are a stimulus to try and report on")
+
+
+def paper_settings(text: str) -> tuple[float, float, float]:
+    m = re.search(PAPER_SENTENCE, _norm(text))
+    if not m:
+        raise AssertionError("the specification's sentence on the paper's 100 nm settings is not found")
+    return float(m.group(1)), float(m.group(2)) * 1e-3, float(m.group(3)) * 1e-3
+
+
+def test_paper_stimulus_equals_the_specification(spec_text):
+    """project.toml [study.paper]: the clock and the width are the specification's; its 100 mV dip is run
+    with an equal bump (Vnoise 200 mV), and as the paper's Vnoise of 100 mV (50 + 50 mV) beside it."""
+    ghz, dip_v, width_ns = paper_settings(spec_text)
+    p = config.load()["study"]["paper"]
+    assert p["clock_ghz"] == ghz
+    assert p["width_ns"] == width_ns
+    assert 2 * dip_v in p["vnoise_v"] and dip_v in p["vnoise_v"]
+    assert config.load()["study"]["sweep"]["corners"] == list(config.load()["corners"])
+
+
+def test_paper_sentence_changed_or_missing_fails(spec_text):
+    t = _norm(spec_text)
+    with pytest.raises(AssertionError, match="not found"):
+        paper_settings(t.replace("a 1 GHz clock", "a one GHz clock"))
+    changed = t.replace("a 100 mV dip 100 ps wide", "a 100 mV dip 50 ps wide")
+    assert paper_settings(changed)[2] != config.load()["study"]["paper"]["width_ns"]
+
+
+def test_study_sweep_meets_the_issue_minimum():
+    """The sweep of dip delay x width x amplitude is at least 5 x 4 x 6 at tt, ff and ss."""
+    sw = config.load()["study"]["sweep"]
+    assert len(set(sw["start_ns"])) >= 5 and len(set(sw["width_ns"])) >= 4 and len(set(sw["amplitude_v"])) >= 6
+    assert sw["corners"] == ["tt", "ff", "ss"]

@@ -41,6 +41,26 @@ def parser() -> argparse.ArgumentParser:
     r.add_argument("--stop-after-units", type=int, metavar="N",
                    help="stop the sweep after N units have run; the same command resumes it")
     r.add_argument("--quiet", action="store_true", help="no progress lines on standard error")
+    p = sub.add_parser("predict", help="the delay of a chain case (JSON) by a named predictor")
+    p.add_argument("case", help="a chain case file: one case or a list of cases (README, 'The study')")
+    p.add_argument("--method", required=True, help="the predictor: c (direct transient); a and b are not built yet")
+    p.add_argument("--json", action="store_true", help="print the predictions as JSON")
+    p.add_argument("--kind", default="plain", help="netlists of the cells: plain (default), extracted, or "
+                   "extracted-where-passed (extracted where the cell's extracted arc passed every gate)")
+    p.add_argument("--work", help="folder for the runs (default: a temporary folder, removed at the end)")
+    m = sub.add_parser("monitor", help="the monitor study: dips and bumps, dVX against Vnoise, the checks")
+    m.add_argument("--sample", default="full", help="full (the whole sweep at tt, ff and ss) or ci (the fixed "
+                                                    "small sample CI runs)")
+    m.add_argument("--corners", help="comma-separated corners (default: those of the sample)")
+    m.add_argument("--out", default="build/study", help="output folder (default build/study)")
+    m.add_argument("--jobs", type=int, default=None, help="worker processes (default: the cores, at most 8)")
+    m.add_argument("--chains", help="chain case file of quiet chains timed by OpenSTA "
+                                    "(default tests/cases/study/quiet_chains.json)")
+    m.add_argument("--stages", help="the delay line's stages, comma-separated lpflow_clkinvkapwr cells "
+                   "(default: project.toml [study.monitor] stages, three lpflow_clkinvkapwr_1)")
+    m.add_argument("--netlists", default="plain", help="plain (default), or extracted-where-passed: a cell "
+                   "uses its extracted netlist where its extracted arc passed every gate (its Liberty in libs/)")
+    m.add_argument("--keep-raw", action="store_true", help="keep ngspice's raw files")
     return ap
 
 
@@ -54,6 +74,10 @@ def main(argv=None) -> int:
     ap = parser()
     argv = sys.argv[1:] if argv is None else list(argv)
     a = ap.parse_args(argv)
+    if a.cmd == "predict":
+        return _predict(a)
+    if a.cmd == "monitor":
+        return _monitor(a, argv)
     if a.cmd not in (None, "run"):
         ap.print_help()
         return EXIT_REFUSED
@@ -95,6 +119,89 @@ def main(argv=None) -> int:
               + (f" (details: {tb})" if tb else ""), file=sys.stderr)
         return 1
     print((Path(req.out) / "report.md").read_text())
+    return 0
+
+
+def _predict(a) -> int:
+    """usable-droop predict CASE.json --method NAME [--json]: one line (or one JSON object) per case.
+    Exit 2 for a case file that cannot be read or a method that is unknown or not built, 1 for a
+    prediction that failed."""
+    import json
+    import shutil
+    import tempfile
+    from .study import cases
+    from .study.predictors import Context, NotBuilt, PredictError, UnknownMethod, predict
+    try:
+        found, listed = cases.load_cases(a.case)
+    except cases.CaseError as e:
+        print(f"usable-droop: refused: {e}", file=sys.stderr)
+        return EXIT_REFUSED
+    from .kit import KitError
+    from .study.predictors import BUILT, PREDICTORS
+    if a.method not in PREDICTORS or a.method not in BUILT:
+        try:
+            predict(found[0], a.method, ctx=object())      # raises UnknownMethod or NotBuilt, runs nothing
+        except (UnknownMethod, NotBuilt) as e:
+            print(f"usable-droop: refused: {e}", file=sys.stderr)
+            return EXIT_REFUSED
+    work = Path(a.work) if a.work else Path(tempfile.mkdtemp(prefix="usable-droop-predict-"))
+    out = []
+    try:
+        ctx = Context(work, kind=a.kind)
+        for c in found:
+            out.append(predict(c, a.method, ctx))
+    except (UnknownMethod, NotBuilt) as e:
+        print(f"usable-droop: refused: {e}", file=sys.stderr)
+        return EXIT_REFUSED
+    except (PredictError, KitError) as e:
+        print(f"usable-droop: the prediction failed: {e}", file=sys.stderr)
+        return 1
+    finally:
+        if not a.work:
+            shutil.rmtree(work, ignore_errors=True)
+    if a.json:
+        data = [p.as_json() for p in out]
+        print(json.dumps(data if listed else data[0], indent=1))
+    else:
+        for p in out:
+            print(f"{p.case_id}: method {p.method}, {p.corner}, input {p.in_edge} -> output {p.out_edge}: "
+                  f"{p.delay_ns * 1e3:.3f} ps")
+    return 0
+
+
+def _monitor(a, argv) -> int:
+    """usable-droop monitor: the study's job (usable_droop.study.job); prints study.md. Exit 0 when the
+    study ran to its end (the report's Verdict section says whether its checks passed), 1 when it
+    stopped on an error, 2 for a refused request."""
+    from . import job
+    from .study import job as sj
+    if a.sample not in sj.SAMPLES:
+        print(f"usable-droop: refused: --sample {a.sample!r} is not one of {sj.SAMPLES}", file=sys.stderr)
+        return EXIT_REFUSED
+    corners = tuple(c for c in (a.corners or "").split(",") if c) or None
+    known = list(config.load()["corners"])
+    bad = [c for c in corners or () if c not in known]
+    if bad:
+        print(f"usable-droop: refused: corner(s) {bad} are not among {known}", file=sys.stderr)
+        return EXIT_REFUSED
+    kinds = ("plain", "extracted-where-passed")
+    if a.netlists not in kinds:
+        print(f"usable-droop: refused: --netlists {a.netlists!r} is not one of {kinds}", file=sys.stderr)
+        return EXIT_REFUSED
+    stages = tuple(x.strip() for x in (a.stages or "").split(",") if x.strip()) or None
+    req = sj.StudyRequest(out=Path(a.out), sample=a.sample, corners=corners, kind=a.netlists, stages=stages,
+                          jobs=a.jobs if a.jobs is not None else min(8, job.cores()), keep_raw=a.keep_raw,
+                          command="usable-droop " + shlex.join(argv),
+                          **({"chains": Path(a.chains)} if a.chains else {}))
+    try:
+        sj.run_study(req)
+    except Exception as e:  # noqa: BLE001 - the job's error with its message, and its traceback in the folder
+        tb = Path(req.out) / "traceback.txt"
+        Path(req.out).mkdir(parents=True, exist_ok=True)
+        tb.write_text(traceback.format_exc())
+        print(f"usable-droop: the study stopped: {type(e).__name__}: {e} (details: {tb})", file=sys.stderr)
+        return 1
+    print((Path(req.out) / "study.md").read_text())
     return 0
 
 

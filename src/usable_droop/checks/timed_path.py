@@ -299,7 +299,8 @@ def check_timed_path(lib_path, kit: kitmod.Kit, corner: str, cell: str, netlist_
     v_path, sdc_path, tcl_path = workdir / "chain.v", workdir / "chain.sdc", workdir / "timed_path.tcl"
     v_path.write_text(verilog)
     sdc_path.write_text(sdc)
-    tcl_path.write_text(decks.render("sta", "timed_path.tcl", liberty=lib_path.resolve(), verilog=v_path.name,
+    tcl_path.write_text(decks.render("sta", "timed_path.tcl", read_liberty=f"read_liberty {{{lib_path.resolve()}}}",
+                                     verilog=v_path.name,
                                      sdc=sdc_path.name, top=TOP, in_port=IN_PORT, out_port=OUT_PORT,
                                      marker=MARKER))
 

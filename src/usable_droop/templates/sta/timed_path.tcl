@@ -1,7 +1,9 @@
-# usable-droop timed path: OpenSTA times the chain with the written Liberty, once from each input edge.
-# Rendered by usable_droop.checks.timed_path from templates/sta/timed_path.tcl; run as
+# usable-droop timed path: OpenSTA times a chain with the written Liberty (one file per cell of the
+# chain), once from each input edge. Rendered from templates/sta/timed_path.tcl by
+# usable_droop.checks.timed_path (the timed-path gate) and usable_droop.study.sta_check (the study's
+# quiet chains); run as
 # sta -no_init -no_splash -exit <this script>.
-read_liberty {${liberty}}
+${read_liberty}
 read_verilog {${verilog}}
 link_design ${top}
 read_sdc {${sdc}}

@@ -1,0 +1,95 @@
+"""The study's predictors of a chain's delay under supply noise, chosen by name behind one call, as
+OpenSTA chooses a delay calculator by name:
+
+    predict(case, "c", context) -> Prediction
+
+- "c": the direct transient (usable_droop.study.predictors.transient), the reference.
+- "a": stepping through the stored waveforms indexed by the instantaneous supply: not built yet
+  (UNMET.md).
+- "b": the linear DC sensitivity H0: not built yet (UNMET.md).
+
+A name that is registered but not built raises NotBuilt; an unknown name raises UnknownMethod.
+"""
+from __future__ import annotations
+
+import tempfile
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from ..cases import ChainCase
+
+
+class PredictError(RuntimeError):
+    """A prediction that could not be made (a failed run, an output that never switched ...)."""
+
+
+class UnknownMethod(PredictError):
+    pass
+
+
+class NotBuilt(PredictError):
+    pass
+
+
+@dataclass
+class Context:
+    """What a predictor needs besides the case: the kit, a work folder (one folder per case under it),
+    the netlist kind of the cells, and whether raw files are kept."""
+    work: Path
+    kind: str = "plain"
+    keep_raw: bool = False
+    kit: object = None
+
+    def __post_init__(self):
+        self.work = Path(self.work)
+        if self.kit is None:
+            from ...kit import find_kit
+            self.kit = find_kit()
+
+
+@dataclass
+class Prediction:
+    case_id: str
+    method: str
+    corner: str
+    in_edge: str
+    out_edge: str
+    delay_ns: float                       # input's crossing of half the nominal rail to the last output's
+    stage_crossings_ns: list[float] = field(default_factory=list)   # each stage output's, from the input's
+    cpu_s: float | None = None            # the ngspice process (method c)
+    wall_s: float | None = None
+    detail: dict = field(default_factory=dict)
+
+    def as_json(self) -> dict:
+        return {"case": self.case_id, "method": self.method, "corner": self.corner, "in_edge": self.in_edge,
+                "out_edge": self.out_edge, "delay_ns": self.delay_ns,
+                "stage_crossings_ns": self.stage_crossings_ns, "cpu_s": self.cpu_s, "wall_s": self.wall_s,
+                **self.detail}
+
+
+def _transient(case, ctx):
+    from .transient import predict as p
+    return p(case, ctx)
+
+
+def _not_built(name: str, what: str):
+    def f(case, ctx):
+        raise NotBuilt(f"method ({name}), {what}, is not built yet; it stands on UNMET.md")
+    return f
+
+
+PREDICTORS = {
+    "a": _not_built("a", "stepping through the stored waveforms indexed by the instantaneous supply"),
+    "b": _not_built("b", "the linear DC sensitivity H0"),
+    "c": _transient,
+}
+BUILT = ("c",)
+
+
+def predict(case: ChainCase, method: str, ctx: Context | None = None) -> Prediction:
+    """The chain delay of `case` by the predictor named `method`."""
+    if method not in PREDICTORS:
+        raise UnknownMethod(f"no predictor named {method!r}; the names are {sorted(PREDICTORS)}")
+    if ctx is None:
+        ctx = Context(Path(tempfile.mkdtemp(prefix="usable-droop-predict-")))
+    return PREDICTORS[method](case, ctx)

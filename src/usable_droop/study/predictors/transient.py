@@ -1,0 +1,160 @@
+"""Method (c): the chain delay by a direct transient run of the chain at transistor level (ngspice on
+templates/spice/chain_case.sp), the reference of the study.
+
+Conventions (README, "The study"):
+- the input is an ideal linear ramp from 0 to the corner's nominal rail (or back) on the global ground,
+  its 0-100% time the case's slew divided by the kit's slew-threshold span (and multiplied by its slew
+  derate), centred on its 50% crossing;
+- the trapezoids are timed from that 50% crossing: the dip takes KAPWR down from the nominal rail, the
+  bump takes VGND up from 0 V;
+- wells follow their rails (VPB on KAPWR, or on VPWR in a cell without KAPWR; VNB on VGND); VPWR stays
+  at the nominal rail; a side input stays at its non-controlling value, on VPWR (1) or the global
+  ground (0);
+- the load capacitor goes to the global ground;
+- the delay runs from the input's crossing of half the nominal rail to the last output's crossing of
+  half the nominal rail (a fixed voltage), on the edge the stages' senses give.
+
+The crossings are read from ngspice's binary raw file with NumPy (usable_droop.measurement). Every
+output must cross half the rail once, in its expected direction, after the input has; a trapezoid of
+half the nominal rail or more is refused, since it would move a settled output across that level. The
+run is repeated with a doubled window while the last output has not settled.
+"""
+from __future__ import annotations
+
+import re
+import shutil
+from pathlib import Path
+
+import numpy as np
+
+from ... import config, decks, kit as kitmod, runs
+from ...decks import fmt
+from ...measurement import MeasureError
+from .. import cells, stimulus
+from ..cases import ChainCase
+from . import Context, PredictError, Prediction
+
+TEMPLATE = "chain_case.sp"
+METHOD = "c"
+
+
+def _safe(name: str) -> str:
+    return re.sub(r"[^A-Za-z0-9_.-]+", "_", name)
+
+
+def corner_conditions(kit: kitmod.Kit, corner: str) -> tuple[Path, kitmod.LibertyHeader, float]:
+    """The corner's kit Liberty, its header, and its nominal rail (which its voltage map must give to
+    every power rail the study uses)."""
+    kit_lib = kitmod.corner_pairs(kit)[corner]
+    header = kitmod.read_header(kit_lib)
+    vnom = header.nom_voltage
+    for rail in ("KAPWR", "VPWR"):
+        v = header.voltage_map.get(rail)
+        if v is None or abs(v - vnom) > 1e-9:
+            raise PredictError(f"{kit_lib}: voltage_map {rail} is {v}, not the nominal {vnom} V")
+    return kit_lib, header, vnom
+
+
+def crossings(t: np.ndarray, v: np.ndarray, level: float, after: float) -> list[tuple[float, int]]:
+    """Every crossing of `level` at or after `after`: (time, +1 rising / -1 falling), interpolated."""
+    s = v - level
+    out = []
+    for i in np.nonzero((s[:-1] < 0) != (s[1:] < 0))[0]:
+        if t[i + 1] < after:
+            continue
+        tc = float(t[i] + (level - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i]))
+        out.append((tc, 1 if s[i + 1] >= 0 else -1))
+    return out
+
+
+def one_crossing(t, v, level: float, direction: int, after: float, what: str) -> float:
+    """The single crossing of `level` after `after`, which must be in `direction`."""
+    found = crossings(t, v, level, after)
+    if len(found) != 1 or found[0][1] != direction:
+        kinds = ", ".join(f"{'rise' if d > 0 else 'fall'} at {tc:.6g} s" for tc, d in found) or "none"
+        raise MeasureError(f"{what}: expected one {'rising' if direction > 0 else 'falling'} crossing of "
+                           f"{level:.4g} V after {after:.6g} s, found {kinds}")
+    return found[0][0]
+
+
+def stage_nodes(stage: cells.Stage, n_in: str, n_out: str) -> dict[str, str]:
+    nodes = {stage.arc.related_pin: n_in, stage.arc.pin: n_out, "KAPWR": "kapwr", "VPWR": "vpwr",
+             "VGND": "vgnd", "VPB": "kapwr" if stage.has_kapwr else "vpwr", "VNB": "vgnd"}
+    for pin, value in stage.arc.side:
+        nodes[pin] = "vpwr" if value else "0"
+    return nodes
+
+
+def predict(case: ChainCase, ctx: Context) -> Prediction:
+    st = config.load()["study"]
+    sw = config.sweep()
+    kit_lib, header, vnom = corner_conditions(ctx.kit, case.corner)
+    for name, t in (("kapwr_dip.depth_v", case.kapwr_dip), ("vgnd_bump.height_v", case.vgnd_bump)):
+        if t is not None and not t.amplitude_v < vnom / 2:
+            raise PredictError(f"case {case.id}: {name} {t.amplitude_v} V is not under half the nominal rail "
+                               f"({vnom / 2} V at {case.corner}); the delay is read at that level")
+    folder = ctx.work / _safe(case.id)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    try:
+        stages = [cells.load_stage(ctx.kit, kit_lib, c, cells.netlist_kind(ctx.kind, c, case.corner), folder / "netlists") for c in case.stages]
+    except (cells.CellError, kitmod.KitError) as e:
+        raise PredictError(f"case {case.id}: {e}") from None
+
+    full = header.full_ramp(case.input.slew_ns * 1e-9 / header.time_scale_s) * header.time_scale_s
+    starts = [t.start_ns * 1e-9 for t in (case.kapwr_dip, case.vgnd_bump) if t is not None and t.active]
+    margin = 0.01e-9
+    t50 = max(st["lead_ns"] * 1e-9, full / 2 + margin, *(margin - s for s in starts))
+    rising = case.input.edge == "rise"
+    in_knots = stimulus.ramp(t50, full, 0.0 if rising else vnom, vnom if rising else 0.0)
+    kapwr = stimulus.trapezoids(vnom, -1, [stimulus.Placed(t50, case.kapwr_dip)] if case.kapwr_dip else [])
+    vgnd = stimulus.trapezoids(0.0, +1, [stimulus.Placed(t50, case.vgnd_bump)] if case.vgnd_bump else [])
+    latest = max(t50 + full / 2, stimulus.end_time(t50, case.kapwr_dip), stimulus.end_time(t50, case.vgnd_bump))
+
+    nodes = [f"n{k}" for k in range(len(stages) + 1)]
+    lines = [cells.instance(f"X{k + 1}", s, stage_nodes(s, nodes[k], nodes[k + 1])) for k, s in enumerate(stages)]
+    directions, d = [], 1 if rising else -1
+    for s in stages:
+        d = -d if s.inverting else d
+        directions.append(d)
+    tmax = st["tmax_ns"] * 1e-9
+    window = st["window_ns"] * 1e-9
+    settle = sw["settle_frac"]
+    half = vnom / 2
+    stats = runs.RunStats()
+    for attempt in range(sw["settle_retries"] + 1):
+        tstop = latest + window
+        text = decks.render(
+            "spice", TEMPLATE, case_id=case.id, corner=case.corner, temperature=fmt(header.temperature),
+            vnom=fmt(vnom), kind=ctx.kind, t50=fmt(t50), models=kitmod.model_section(ctx.kit.model_lib, case.corner),
+            includes=cells.includes(stages), in_pwl=stimulus.pwl_text(in_knots), kapwr_pwl=stimulus.pwl_text(kapwr),
+            vgnd_pwl=stimulus.pwl_text(vgnd), stage_lines="\n".join(lines), out_node=nodes[-1],
+            cl=fmt(case.load_pf * 1e-12), tstep=fmt(tmax), tstop=fmt(tstop), tmax=fmt(tmax), raw="chain.raw",
+            saved=" ".join(f"v({n})" for n in nodes + ["kapwr", "vgnd"]))
+        try:
+            plot = runs.run_deck(text, folder, expect_plots=1, name="chain", raw="chain.raw", stats=stats)[0]
+        except runs.RunError as e:
+            raise PredictError(f"case {case.id}: the ngspice run failed: {e}") from None
+        t = plot.time
+        final = float(plot[f"v({nodes[-1]})"][-1])
+        target = vnom if directions[-1] > 0 else 0.0
+        if abs(final - target) <= settle * vnom:
+            break
+        window *= 2
+    else:
+        raise PredictError(f"case {case.id}: the last output did not settle within {settle:g} of its rail "
+                           f"({final:.4g} V against {target} V) after {sw['settle_retries']} window doublings; "
+                           f"run {folder}")
+    try:
+        t_in = one_crossing(t, plot["v(n0)"], half, 1 if rising else -1, 0.0, f"case {case.id}: the input")
+        marks = [one_crossing(t, plot[f"v({n})"], half, dd, t_in, f"case {case.id}: stage {k + 1} output")
+                 for k, (n, dd) in enumerate(zip(nodes[1:], directions))]
+    except MeasureError as e:
+        raise PredictError(f"{e} (run {folder})") from None
+    if not ctx.keep_raw:
+        (folder / "chain.raw").unlink(missing_ok=True)
+    return Prediction(case.id, METHOD, case.corner, case.input.edge, "rise" if directions[-1] > 0 else "fall",
+                      (marks[-1] - t_in) / 1e-9, [(m - t_in) / 1e-9 for m in marks], stats.cpu_s, stats.wall_s,
+                      {"kind": ctx.kind, "vnom": vnom, "input_ramp_0_100_ns": full / 1e-9,
+                       "tmax_ns": tmax / 1e-9, "tstop_ns": tstop / 1e-9, "deck": str(folder / "chain.sp")})

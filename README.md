@@ -26,10 +26,11 @@ tables and with direct transistor-level runs, and have OpenSTA and Yosys read ev
 the limits are the specification's, and a check that cannot run fails. Which checks are built yet is
 shown in the module map below.
 
-The study (not built yet) is the charge-sampling supply-noise monitor of "Power Supply Noise Monitor
-for Signal Integrity Faults", with chain delay predicted from the stored waveforms, from the linear DC
-sensitivity H0 of "Analysis of Power Supply Noise Induced Jitter of I/O Subsystems with Multiple Power
-Domains", and by direct transient runs.
+The study is the charge-sampling supply-noise monitor of "Power Supply Noise Monitor for Signal
+Integrity Faults", built here in sky130, with the chain delay under supply noise predicted three ways:
+from the stored waveforms (method a, not built yet), from the linear DC sensitivity H0 of "Analysis of
+Power Supply Noise Induced Jitter of I/O Subsystems with Multiple Power Domains" (method b, not built
+yet), and by a direct transient run (method c, built). See "The study" below.
 
 What is not built or not met stands in [UNMET.md](UNMET.md), the project's one list of unmet parts.
 
@@ -47,6 +48,10 @@ python3 -m pip install -e . && usable-droop run
 
 The whole roster at tt, both netlist kinds, into `build/` (the run behind the figures in "Measured
 figures" below): `usable-droop run --cells all`.
+
+The monitor study at tt, ff and ss into `build/study/` (about 150 s on 7 workers; "The study" below):
+`usable-droop monitor`. The delay of a chain case by the direct transient:
+`usable-droop predict tests/cases/study/quiet_chains.json --method c`.
 
 Second, run the tests. `.ci/run` reads the command between the two markers below and runs exactly it.
 
@@ -194,6 +199,173 @@ How the sweep drives ngspice, and why; each figure names the run that made it.
   two ways, alternating: one ngspice process per point (the `.lib` line, a fixed 1 ps step) and the
   sweep. Figures are in "Measured figures" below.
 
+## The study
+
+### The monitor
+
+The charge-sampling monitor of "Power Supply Noise Monitor for Signal Integrity Faults" (section 2,
+Figure 1), built from the kit's cells and devices: a deck template (`templates/spice/monitor.sp`)
+rendered by `study/monitor.py`. The transistors are `sky130_fd_pr__pfet_01v8` and `nfet_01v8` of the
+combined model library at the corner being run; the cells use their plain netlists (see "Netlists"
+below).
+
+```
+                kapwr (local supply: the dips)                    vgnd (local ground: the bumps)
+                  |
+            ck -o| MP1 (n-well on y)
+                  |
+  y (VY) ---------+-------------+
+    |                           |
+   === CY (to vgnd)       d3 -o| MP2
+    |                           |
+  vgnd                          m
+                                |
+                          g  -o| MP3
+                                |
+  x (VX) -----------------------+--------------+
+    |                                          |
+   === CX (to vgnd)                      g --| MN1 (source and body on vgnd)
+    |                                          |
+  vgnd                                       vgnd
+
+  ck ---+--[nor2_1]-- g --[clkinvkapwr]-- d1 --[clkinvkapwr]-- d2 --[clkinvkapwr]-- d3
+  ctrl -+  (VPWR, VPB    (KAPWR, VPB on kapwr; VGND, VNB on vgnd; VPWR on the quiet nominal rail)
+           on kapwr)
+  g = NOT ck while CTRL = 0; d3 = ck delayed by the NOR and the three inverters
+```
+
+Nodes: `kapwr` the local supply (the dips), `vgnd` the local ground (the bumps), `vpwr` the quiet
+nominal rail (only the delay-line cells' VPWR pin is on it; no transistor of a KAPWR cell touches VPWR),
+`0` the quiet reference, `ck` the clock, `ctrl` CTRL (0 V above vgnd), `g` the NOR's output, `d1` to
+`d3` the delay line's outputs, `y` VY, `x` VX, `m` between MP2 and MP3.
+
+The paper gives the parts and their roles, not the exact connections. Each connection derived here, and
+the sentence of section 2 (or of the conclusions) that it rests on:
+
+| connection | the sentence it rests on |
+|---|---|
+| three lpflow_clkinvkapwr cells in a chain on `kapwr` / `vgnd` (a stage list, by default three lpflow_clkinvkapwr_1) | "The three inverters block works as a delay line, whose delay depends on its effective supply voltage." |
+| the delay line's input is `g`, the NOR's output | "the input of the delay line is connected to a signal derived from the clock line of the circuit." |
+| NOR inputs `ck` and `ctrl`, CTRL at 0 | "The NOR gate works as a control gate to disconnect or test the monitor when desired. When the monitor is working, signal CTRL must be at "0"." |
+| the NOR at the front: CK enters the monitor at a NOR input | "By introducing a programmable delay line from the CK signal to the NOR input, we can change the sampling moment": a delay in front of the NOR moves MP3, MN1 and the delay line together, so it moves the sampling moment and leaves the window as it is. |
+| MP3's and MN1's gates on `g` (= NOT CK) | "When signal CK is at "0", switch MP3 is open and MP2 is closed. Also, capacitor C_X is discharged through MN1": a pfet is open and an nfet on when its gate is high, so both take the inverted clock, and `g` is the one inverted clock among the parts section 2 names. "The rising edge of the clock line closes switch MP3": `g` falls when CK rises. |
+| MP2's gate on `d3`, the delay line's output | "This current charges the capacitor C_X until the output signal of the inverter block changes, opening the switch MP2": `d3` is low while CK is low (MP2 closed) and rises one line delay after the edge (MP2 opens). The line must therefore invert: `study/monitor.py` refuses a stage list that does not. |
+| MP2 and MP3 in series from `y` to `x`, MP2 on the `y` side | "Transistors MP2 and MP3 work as switches connected in series between voltage V_Y and capacitor C_X." The order follows the sentence's; the paper does not fix it. |
+| MP1 from `kapwr` to `y`; CY from `y` to `vgnd` | "Transistor MP1 works as a switch, which connects and disconnects capacitor C_Y from the local supply line. Capacitor C_Y must be large enough to keep the voltage V_Y practically constant during the sampling process" |
+| MP1's gate on `ck` | the same sentence: MP1 is on while CK is low and recharges CY from the local supply, and off while CK is high, the whole sampling period, so that VY holds. The paper does not name MP1's gate; this is a choice. |
+| CX, CY and MN1's source on `vgnd`, the local ground | the conclusions: the monitor "check[s] the PSN in the local power/ground lines where the monitor is connected", and "Its output is isolated from the PSN because it uses a locally generated "clean" power supply". The paper does not say which ground; this is a choice, and it decides the sign of a bump's effect (below). |
+
+Other choices the paper leaves open: the n-wells of MP1, MP2 and MP3 are on `y`; the NOR is powered
+from the local rails (`kapwr`, `vgnd`); the comparator of section 2's last paragraph (optional in the
+issue) is not built, so there is no VOUT.
+
+Sizes (`project.toml` [study.monitor]): MP1 4/0.15 um, MP2 and MP3 1/0.15 um, MN1 1/0.15 um, CY 1 pF,
+CX 20 fF. They were chosen in exploratory runs of 2026-12-17 that are not in the tree (their scripts
+were not kept): a wider MP1 keeps VY within 16 mV of the rail at a 0.6 ns period; MN1 at 0.42 um left
+20 mV on CX at the next edge at ss and 1 GHz, at 1 um under 1 mV; CX at 10 fF put the quiet VX at 0.56
+to 0.63 V, too close to VY for a large dip, and 20 fF halves it. The figures that judge the choice are
+the full study's own, below: VX stays in its useful range (above 0 V and at least 0.5 V below VY, the
+project's own definition, `vx_headroom_v`) over the whole sweep at every corner.
+
+### The stimulus and dVX
+
+Trapezoids on KAPWR (a dip from the nominal rail) and on VGND (a bump from 0 V), each with its own start
+(from the clock's 50% crossing), rise, flat top, fall and amplitude (`study/stimulus.py`), applied
+symmetrically as in the paper's section 3 ("The dips are symmetrically applied to the power and the
+ground lines"): Vnoise = dip + bump. The sweep (`project.toml` [study.sweep]) is 5 start delays x 4
+widths x 6 amplitudes at tt, ff and ss, plus dip-only and bump-only runs at the paper's start and width.
+VX is read as VX - VGND 20 ps before the clock's falling ramp starts: the end of the sampling period,
+after MP2 has opened and before MN1 discharges CX. dVX = VX with noise - VX of the same corner's quiet
+run.
+
+`usable-droop monitor` runs the whole study into `build/study/` (`--sample ci` the fixed small sample
+CI runs: three dips at tt, one at ss): `dvx.csv` (one row per run, pandas reads it), `dvx_check.csv`,
+`dvx_<corner>.png` (dVX against Vnoise, a panel per start delay, a line per width), `dvx_corners.png`
+(the paper's Figure 2: the three corners at its setting), `paper_<corner>.png` (its Figure 3: the 1 GHz
+stimulus), `study.md` and `summary.json`. Each figure's title names the run that made it.
+
+### Chain cases and method (c)
+
+A chain case is a JSON file (`study/cases.py`), one case or a list of them:
+
+```
+{"id": "example", "corner": "tt", "stages": ["lpflow_clkinvkapwr_1", "lpflow_clkinvkapwr_4", "lpflow_clkinvkapwr_1"],
+ "input": {"edge": "rise", "slew_ns": 0.05}, "load_pf": 0.005,
+ "kapwr_dip": {"start_ns": -0.05, "rise_ns": 0.02, "width_ns": 0.1, "fall_ns": 0.02, "depth_v": 0.1},
+ "vgnd_bump": {"start_ns": -0.05, "rise_ns": 0.02, "width_ns": 0.1, "fall_ns": 0.02, "height_v": 0.1}}
+```
+
+`usable-droop predict CASE.json --method c [--json]` gives its delay by a direct transient. The
+predictors are chosen by name behind one call (`study/predictors/`), as OpenSTA chooses a delay
+calculator: `c` is built; `a` and `b` are refused as not built yet (UNMET.md). Conventions:
+
+- the input is an ideal linear ramp from 0 to the corner's nominal rail (or back) on the global ground;
+  its 0-100% time is the slew divided by the kit's slew-threshold span (slew / 0.6 for the kit's 20/80
+  thresholds and derate 1), centred on its 50% crossing;
+- the trapezoids' starts count from that 50% crossing; each amplitude must be under half the nominal
+  rail (the delay is read at that level, and a larger one would move a settled output across it);
+- each stage is entered at its input A; a side input (B of nor2_1, SLEEP of the isolation cells) stays
+  at its non-controlling value (read from the kit's function), on VPWR or on the global ground;
+- wells follow their rails (VPB on KAPWR, or on VPWR in a cell without KAPWR; VNB on VGND); VPWR stays
+  at the nominal rail, so a cell without KAPWR sees the bump but not the dip;
+- the delay runs from the input's crossing of half the nominal rail to the last output's crossing of
+  half the nominal rail, on the edge the stages' senses give; every output must cross that level once;
+- the load capacitor goes to the global ground.
+
+A case file that is truncated or garbled, lacks a field, or holds a negative width, slew, load or
+amplitude, or a rise or fall that is not positive, is refused (exit 2) with a message naming the field.
+
+### The checks
+
+- **Quiet chains against OpenSTA.** The quiet chains of `tests/cases/study/quiet_chains.json`, timed by
+  OpenSTA with the project's own tt Liberty (`libs/`, plain netlists; `study/sta_check.py`), must agree
+  with method (c) within the specification's 10% for whole timed paths. A case with a stage whose
+  Liberty has no timing arc (today lpflow_isobufsrckapwr_16, whose plain arcs missed the kit gate) is
+  not timed and stands on UNMET.md.
+- **The independent estimate of dVX** (`study/checks.py`): the change in the delay line's delay, by
+  method (c) on the line alone (its stages driven by a linear ramp of the NOR output's measured slew,
+  loaded by 2 fF for MP2's gate, the noise moved by the measured clock-to-NOR delay), times CX's
+  charging rate at the quiet window's close, measured in a separate quiet run with MP2's gate on VGND.
+  It fails on a factor of 2 or a wrong sign; points with |dVX| under 5 mV are not judged and are counted.
+
+### Measured
+
+From the full study, `usable-droop monitor --out /work/runs/study-full --jobs 7` (started
+2026-12-17T21:09:20 on this project's 8-core machine; its report is `reports/study-full.md`): 402
+monitor runs and 405 method-(c) runs in 148 s wall.
+
+| corner | VX quiet | window CK -> line | VX range over the sweep | least VY | dVX per ps of window change | dVX per mV of Vnoise (100 ps from the edge) | dVX at Vnoise 100 mV (100 ps from the edge) |
+|---|---|---|---|---|---|---|---|
+| tt (25 C, 1.80 V) | 0.292 V | 117.5 ps | 0.277 to 0.530 V | 1.781 V | 4.09 mV/ps | 0.369 mV/mV | 36.7 mV |
+| ff (-40 C, 1.95 V) | 0.268 V | 86.5 ps | 0.257 to 0.423 V | 1.931 V | 5.36 mV/ps | 0.346 mV/mV | 26.0 mV |
+| ss (100 C, 1.60 V) | 0.311 V | 179.2 ps | 0.295 to 0.641 V | 1.584 V | 2.64 mV/ps | 0.202 mV/mV | 25.9 mV |
+
+- No run of the sweep left VX's useful range at any corner.
+- **The paper's 1 GHz stimulus is resolved at tt, ff and ss**, at Vnoise 100 mV (50 + 50 mV) and
+  200 mV (a 100 mV dip with an equal bump), 100 ps wide, in every other cycle. The sampling window
+  (87 to 203 ps) closes well within the 500 ps half period. At each rising edge CX holds at most
+  0.51 mV and the line's output is back at 0 V. Each noisy cycle's dVX is within 2.2% of the
+  single-edge dVX. Narrower dips at 1 GHz: 50 ps is resolved at every corner; 25 ps is resolved at ff
+  (both amplitudes) and at tt at 200 mV, and not at ss (dVX -2 to -5 mV) nor at tt at 100 mV (4.0 mV,
+  under the 5 mV criterion).
+- **Quiet chains against OpenSTA**: the five cases that can be timed agree with method (c) within
+  -1.13% to +6.71%. tt.isobufsrckapwr16 is not timed (UNMET.md).
+- **Independent estimate of dVX**: within the factor of 2 at every dip-only point (estimate / measured
+  1.00 to 1.11) and at most dip+bump points (0.50 to 1.36). It misses at 13 of 88 judged points at tt,
+  14 of 77 at ff and 13 of 110 at ss (UNMET.md gives each one and the measured reason):
+  - every bump-only point (0.18 to 0.46). The estimate's chain case takes its input from the global
+    ground, as the chain convention says; in the monitor, the NOR's low level rides on the bump.
+  - narrow or early dips whose dVX is 5 to 8 mV, with almost no change in the line's delay.
+  The CI sample passes.
+- **Time per method-(c) prediction**: median 0.80 CPU s, 0.82 s wall (one ngspice process per case;
+  the model section is included in it).
+- Two findings for students:
+  - With CX on the local ground, a VGND bump raises VX much as a KAPWR dip of the same size does:
+    at tt, 100 mV 100 ps wide from the edge, 37.5 mV for the bump against 36.0 mV for the dip.
+  - At ss the paper's 100 ps dip ends before the slowed window closes, so dVX flattens with
+    amplitude. From Vnoise 300 to 400 mV it adds 9.5 mV at ss (62.2 to 71.7 mV), against 32.3 mV at
+    tt (112.2 to 144.5 mV). A 200 ps dip at ss adds 42.5 mV over the same step (182.3 to 224.8 mV).
+
 ## Where things go
 
 - `build/`: everything a run writes. `liberty/` and `waveforms/`: the published Liberty and side files
@@ -204,7 +376,9 @@ How the sweep drives ngspice, and why; each figure names the run that made it.
   point (see its README).
 - `libs/`: the committed Liberty samples: one per roster cell at tt from its plain netlist, and one from
   its extracted netlist where any arc passed every gate (see its README).
-- `reports/`: short committed reports of runs named in this README (`roster-tt.md`).
+- `build/study/`: what `usable-droop monitor` writes (`runs/` one folder per monitor run, `chains/`
+  one per method-(c) run, `sta/` the OpenSTA runs, the CSV tables, figures and report). Not committed.
+- `reports/`: short committed reports of runs named in this README (`roster-tt.md`, `study-full.md`).
 - `tests/cases/`: test inputs the project writes itself; `tests/fixtures/`: files taken from
   elsewhere; `tests/faults/`: patches that plant a deliberate bug in a copy of the project.
 - `src/usable_droop/project.toml`: the project's limits (the specification's, checked against it by
@@ -235,7 +409,14 @@ kit -> functions, arcs -> netlists -> decks -> runs -> raw -> measurement -> swe
 | `checks/reference.py`, `checks/unseen.py` | independent reference runs; the unseen-point gate | present |
 | `checks/playback.py` | stored waveforms played back as PWL sources into a transistor-level load (a receiver of the same cell and a capacitor) against the simulated output | present |
 | `checks/timed_path.py` | three cells in a chain timed by OpenSTA with the written Liberty, against ngspice | present |
-| study | the supply-noise monitor, methods (a), (b), (c), H0 | not built (see UNMET.md) |
+| `study/cases.py` | chain case files (JSON): schema, the list form, refusals naming the field | present |
+| `study/stimulus.py` | PWL knots: the input ramp, the clock, trapezoidal dips and bumps | present |
+| `study/cells.py` | the cells of the study's decks: netlist, port order, the arc a chain takes (side inputs from the function) | present |
+| `study/monitor.py` | the monitor's deck (`templates/spice/monitor.sp`), its run and its measurement per clock cycle | present |
+| `study/predictors/` | the predictors by name behind one call: `c` the direct transient (`templates/spice/chain_case.sp`); `a` and `b` registered, not built | (c) present; (a), (b) not built (see UNMET.md) |
+| `study/checks.py`, `study/sta_check.py` | the independent estimate of dVX; the quiet chains timed by OpenSTA (`templates/sta/study_chain.v` and the timed path's Tcl and SDC) against method (c) | present |
+| `study/job.py`, `study/figures.py`, `study/report.py` | the study's job (`usable-droop monitor`), its figures, CSV tables and report; the paper's 1 GHz stimulus | present |
+| H0 and its DC check | method (b)'s sensitivity and its check against a DC-supply pair | not built (see UNMET.md) |
 | `config.py` | reads `project.toml` | present |
 | `unmet.py` | reads and writes UNMET.md strictly | present |
 | `job.py`, `cli.py` | the job (request checks and refusals, the folder's lock and INCOMPLETE marker, candidates, gates, what is published, the report) and the `usable-droop` command | present |
@@ -248,10 +429,11 @@ project asks for no other:
 - numpy: arrays, the raw-file reader, measurement, tables and their interpolation;
 - liberty-parser: reading the kit's Liberty header and cells, and reading back what the project
   writes;
-- matplotlib: the error histograms (PNG) of the kit gate;
+- matplotlib: the error histograms (PNG) of the kit gate, and the study's figures;
+- pandas: the study's tables (`dvx.csv`, `dvx_check.csv`), written and read back with it;
 - pytest: the tests and the gates;
-- scipy, pandas: named by the specification; installed as dependencies, but no module in the tree
-  imports either yet (the measurement needs only NumPy's linear interpolation so far).
+- scipy: named by the specification; installed as a dependency, but no module in the tree imports it
+  yet (the measurement needs only NumPy's linear interpolation and least squares so far).
 
 The tools are not Python packages: ngspice 45, OpenSTA, Yosys and Magic must be on PATH already;
 `.ci/run` checks for each and names any that is missing.
