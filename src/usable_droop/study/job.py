@@ -449,7 +449,3 @@ def paper_stimulus(req: StudyRequest, corners, design: mon.Design, by: dict, df:
             entry.update(slower_tried=tried, resolving_period_ns=resolving, narrower=narrow)
             rep[c].append(entry)
     return rep
-
-
-def seconds(x: float) -> str:
-    return "nan" if x is None or (isinstance(x, float) and math.isnan(x)) else f"{x:.1f} s"

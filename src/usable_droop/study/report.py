@@ -56,7 +56,7 @@ def write_report(s: dict, df: pd.DataFrame, out: Path) -> Path:
           f"MP3 {d['wp3_um']:g}/{d['lp3_um']:g} um (pfet_01v8), MN1 {d['wn1_um']:g}/{d['ln1_um']:g} um (nfet_01v8), "
           f"CY {d['cy_pf'] * 1e3:g} fF, CX {d['cx_pf'] * 1e3:g} fF.", "",
           "| corner | VX quiet (V) | window CK->line (ps) | window NOR->line (ps) | VY at the read (V) | "
-          "NOR output slew (ns) | VX range over the runs (V) | least VY (V) | runs outside the useful range | "
+          "NOR output slew (ns) | VX range over the runs (V) | least VY at the read (V) | runs outside the useful range | "
           "dVX per ps of window change (mV/ps) | dVX per mV of Vnoise (mV/mV) |", "|---|---|---|---|---|---|---|---|---|---|---|"]
     for c in s["corners"]:
         q, r, se = s["quiet"][c], s["vx_range"][c], s["sensitivity"][c]

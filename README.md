@@ -49,7 +49,8 @@ python3 -m pip install -e . && usable-droop run
 The whole roster at tt, both netlist kinds, into `build/` (the run behind the figures in "Measured
 figures" below): `usable-droop run --cells all`.
 
-The monitor study at tt, ff and ss into `build/study/` (about 150 s on 7 workers; "The study" below):
+The monitor study at tt, ff and ss into `build/study/` (about 150 to 175 s on 6 or 7 workers; "The
+study" below):
 `usable-droop monitor`. The delay of a chain case by the direct transient:
 `usable-droop predict tests/cases/study/quiet_chains.json --method c`.
 
@@ -260,12 +261,20 @@ from the local rails (`kapwr`, `vgnd`); the comparator of section 2's last parag
 issue) is not built, so there is no VOUT.
 
 Sizes (`project.toml` [study.monitor]): MP1 4/0.15 um, MP2 and MP3 1/0.15 um, MN1 1/0.15 um, CY 1 pF,
-CX 20 fF. They were chosen in exploratory runs of 2026-12-17 that are not in the tree (their scripts
-were not kept): a wider MP1 keeps VY within 16 mV of the rail at a 0.6 ns period; MN1 at 0.42 um left
-20 mV on CX at the next edge at ss and 1 GHz, at 1 um under 1 mV; CX at 10 fF put the quiet VX at 0.56
-to 0.63 V, too close to VY for a large dip, and 20 fF halves it. The figures that judge the choice are
-the full study's own, below: VX stays in its useful range (above 0 V and at least 0.5 V below VY, the
-project's own definition, `vx_headroom_v`) over the whole sweep at every corner.
+CX 20 fF. `python3 benchmarks/monitor_sizes.py --jobs 5` (run 2026-12-17 21:16, 27 s) measures the
+chosen design against one change at a time, at each corner:
+
+| change | what it did (worst corner) |
+|---|---|
+| MN1 0.42 um | 24.1 mV left on CX at a rising edge at ss with the 1 GHz clock (0.51 mV with 1 um): CX no longer resets |
+| CX 10 fF | VX doubles (quiet 0.53 to 0.60 V; 0.98 V at ss under the sweep's largest noise, 200 + 200 mV 200 ps wide, against VY 1.59 V): still in the useful range, 0.13 V to spare beyond the 0.5 V headroom where 20 fF leaves 0.56 V |
+| MP1 1 um | VY's least value 2.8 mV lower at ss under the largest noise; VX within 2.6 mV |
+| CY 0.5 pF | VY's least value 6.9 mV lower at ss under the largest noise; VX within 3 mV |
+
+So the reset of CX fixes MN1, the headroom fixes CX, and MP1 and CY are chosen with margin: the
+smaller values would also serve. The figures that judge the choice over the whole sweep are the full
+study's (below): VX stays in its useful range, above 0 V and at least 0.5 V below VY (the project's own
+definition, `vx_headroom_v`), at every corner.
 
 ### The stimulus and dVX
 
@@ -330,11 +339,13 @@ amplitude, or a rise or fall that is not positive, is refused (exit 2) with a me
 
 ### Measured
 
-From the full study, `usable-droop monitor --out /work/runs/study-full --jobs 7` (started
-2026-12-17T21:09:20 on this project's 8-core machine; its report is `reports/study-full.md`): 402
-monitor runs and 405 method-(c) runs in 148 s wall.
+From the full study, `taskset -c 2-7 usable-droop monitor --out /work/runs/study-full --jobs 6`
+(started 2026-12-17T21:17:31 on this project's 8-core machine, while CI ran on the other two cores; its
+report is `reports/study-full.md`): 402 monitor runs and 405 method-(c) runs in 175 s wall. An earlier
+run of the same code with 7 workers (21:09) gave the same figures to every digit in the report, in
+148 s.
 
-| corner | VX quiet | window CK -> line | VX range over the sweep | least VY | dVX per ps of window change | dVX per mV of Vnoise (100 ps from the edge) | dVX at Vnoise 100 mV (100 ps from the edge) |
+| corner | VX quiet | window CK -> line | VX range over the sweep | least VY at the read | dVX per ps of window change | dVX per mV of Vnoise (100 ps from the edge) | dVX at Vnoise 100 mV (100 ps from the edge) |
 |---|---|---|---|---|---|---|---|
 | tt (25 C, 1.80 V) | 0.292 V | 117.5 ps | 0.277 to 0.530 V | 1.781 V | 4.09 mV/ps | 0.369 mV/mV | 36.7 mV |
 | ff (-40 C, 1.95 V) | 0.268 V | 86.5 ps | 0.257 to 0.423 V | 1.931 V | 5.36 mV/ps | 0.346 mV/mV | 26.0 mV |
@@ -357,7 +368,7 @@ monitor runs and 405 method-(c) runs in 148 s wall.
     ground, as the chain convention says; in the monitor, the NOR's low level rides on the bump.
   - narrow or early dips whose dVX is 5 to 8 mV, with almost no change in the line's delay.
   The CI sample passes.
-- **Time per method-(c) prediction**: median 0.80 CPU s, 0.82 s wall (one ngspice process per case;
+- **Time per method-(c) prediction**: median 0.83 CPU s, 0.84 s wall (one ngspice process per case;
   the model section is included in it).
 - Two findings for students:
   - With CX on the local ground, a VGND bump raises VX much as a KAPWR dip of the same size does:

@@ -93,3 +93,15 @@ roster (60,840 points): 1895 s (31.6 min) with `--jobs 8`. The scaled figure is 
 The machine's speed drifted by about a third over the day (the default job of the code before this
 change, commit 446a310, took 194 s at one hour and 254 s at another with the same command), so figures
 from different hours compare only roughly.
+
+## `monitor_sizes.py`: what each of the monitor's size choices gives
+
+```
+python3 benchmarks/monitor_sizes.py --jobs 5 [--out DIR]
+```
+
+The monitor of `project.toml` [study.monitor] against one change at a time (MP1 1 um, MN1 0.42 um,
+CX 10 fF, CY 0.5 pF), at tt, ff and ss: VX without noise, VX and VY's least value under the study
+sweep's largest noise (200 mV dip and 200 mV bump, 200 ps flat top from the clock edge), and what is
+left on CX and on the delay line's output at each rising edge of a 1 GHz clock with noise in every
+other cycle. It prints a Markdown table; the README's "The monitor" cites its run of 2026-12-17.

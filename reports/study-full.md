@@ -1,6 +1,6 @@
 # The monitor study
 
-Run: usable-droop monitor --out /work/runs/study-full --jobs 7 (started 2026-12-17T21:09:20), sample 'full', corners tt, ff, ss, plain netlists; 402 monitor runs and 405 method-(c) runs in 148 s wall on vm.
+Run: usable-droop monitor --out /work/runs/study-full --jobs 6 (started 2026-12-17T21:17:31), sample 'full', corners tt, ff, ss, plain netlists; 402 monitor runs and 405 method-(c) runs in 175 s wall on vm.
 
 ## Verdict
 
@@ -11,7 +11,7 @@ Run: usable-droop monitor --out /work/runs/study-full --jobs 7 (started 2026-12-
 
 Delay line: sky130_fd_sc_hd__lpflow_clkinvkapwr_1, sky130_fd_sc_hd__lpflow_clkinvkapwr_1, sky130_fd_sc_hd__lpflow_clkinvkapwr_1; control gate sky130_fd_sc_hd__nor2_1 (CTRL low). MP1 4/0.15 um, MP2 1/0.15 um, MP3 1/0.15 um (pfet_01v8), MN1 1/0.15 um (nfet_01v8), CY 1000 fF, CX 20 fF.
 
-| corner | VX quiet (V) | window CK->line (ps) | window NOR->line (ps) | VY at the read (V) | NOR output slew (ns) | VX range over the runs (V) | least VY (V) | runs outside the useful range | dVX per ps of window change (mV/ps) | dVX per mV of Vnoise (mV/mV) |
+| corner | VX quiet (V) | window CK->line (ps) | window NOR->line (ps) | VY at the read (V) | NOR output slew (ns) | VX range over the runs (V) | least VY at the read (V) | runs outside the useful range | dVX per ps of window change (mV/ps) | dVX per mV of Vnoise (mV/mV) |
 |---|---|---|---|---|---|---|---|---|---|---|
 | tt | 0.2922 | 117.5 | 83.0 | 1.7987 | 0.0254 | 0.2766 to 0.5295 | 1.7810 | 0 (VX <= 0 or above VY - 0.5 V) | 4.093 (132 runs) | 0.369 (6 runs at the paper's setting) |
 | ff | 0.2684 | 86.5 | 60.1 | 1.9497 | 0.0199 | 0.2565 to 0.4226 | 1.9308 | 0 (VX <= 0 or above VY - 0.5 V) | 5.355 (132 runs) | 0.346 (6 runs at the paper's setting) |
@@ -293,7 +293,7 @@ Criteria (the project's own, [study.paper]): CX at most 5 mV and the line's outp
 
 ## Time per method-(c) prediction
 
-405 runs: median 0.80 CPU s and 0.82 s wall per prediction (one ngspice process each, model section included).
+405 runs: median 0.83 CPU s and 0.84 s wall per prediction (one ngspice process each, model section included).
 
 ## Not built or not run
 
