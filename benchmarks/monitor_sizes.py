@@ -3,9 +3,9 @@ against one change at a time, at tt, ff and ss. Not a test: it prints a Markdown
 README's "The monitor" cites.
 
 For each design and corner, three runs of usable_droop.study.monitor:
-- quiet, one clock edge: VX and the window;
+- quiet, one clock edge: VX (at the end of the sampling window, and held) and the window;
 - the sweep's largest noise (a 200 mV dip and a 200 mV bump, 200 ps flat top from the clock edge): VX,
-  and VY's least value, against VY minus the useful range's headroom;
+  and VY's least value; the held VX (the greater) against VY minus the useful range's headroom;
 - the paper's clock (1 GHz, 7 cycles) with Vnoise 200 mV in every other cycle from the second: the most
   charge left on CX, and the line's output, at a rising edge.
 
@@ -58,8 +58,9 @@ def main() -> None:
                       (replace(sj.clock_run(c, d, 1.0, 0.1, 0.2), id=f"{tag}.clock"), out / tag / "clock")]
             keys.append((name, c))
     res = runs.pool_map(task, items, a.jobs)
-    print("| design | corner | VX quiet (V) | window CK->line (ps) | VX at 200+200 mV, 200 ps (V) | least VY there (V) "
-          f"| VX below VY - {head:g} V | most VX left at a 1 GHz edge (mV) | line output at a 1 GHz edge (V) |")
+    print("| design | corner | VX quiet, end of window / held (V) | window CK->line (ps) | VX at 200+200 mV, 200 ps, "
+          f"end of window / held (V) | least VY there (V) | held VX below VY - {head:g} V | most VX left at a 1 GHz "
+          "edge (mV) | line output at a 1 GHz edge (V) |")
     print("|---|---|---|---|---|---|---|---|---|")
     for k, (name, c) in enumerate(keys):
         q, b, ck = res[3 * k: 3 * k + 3]
@@ -69,8 +70,9 @@ def main() -> None:
         qc, bc = q["cycles"][0], b["cycles"][0]
         left = max(x["reset_vx_v"] for x in ck["cycles"]) * 1e3
         line = max(x["reset_line_v"] for x in ck["cycles"])
-        print(f"| {name} | {c} | {qc['vx_v']:.4f} | {qc['window_ck_ps']:.1f} | {bc['vx_v']:.4f} | {bc['vy_min_v']:.4f} | "
-              f"{'yes' if bc['vx_v'] < bc['vy_v'] - head else 'NO'} | {left:.2f} | {line:.3f} |")
+        print(f"| {name} | {c} | {qc['vx_v']:.4f} / {qc['vx_held_v']:.4f} | {qc['window_ck_ps']:.1f} | "
+              f"{bc['vx_v']:.4f} / {bc['vx_held_v']:.4f} | {bc['vy_min_v']:.4f} | "
+              f"{'yes' if bc['vx_held_v'] < bc['vy_v'] - head else 'NO'} | {left:.2f} | {line:.3f} |")
     print(f"\nruns in {out}")
 
 

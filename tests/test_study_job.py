@@ -61,6 +61,7 @@ def test_csv_read_by_pandas(study):
     assert (df.start_ns == sw["paper_start_ns"]).all() and (df.width_ns == sw["paper_width_ns"]).all()
     assert df.vnoise_v.tolist() == pytest.approx((df.dip_v + df.bump_v).tolist())
     assert df.dvx_v.tolist() == pytest.approx((df.vx_v - df.vx_quiet_v).tolist())
+    assert df.dvx_held_v.tolist() == pytest.approx((df.vx_held_v - df.vx_held_quiet_v).tolist())
     assert df.run.str.startswith("usable-droop monitor --sample ci").all()
     # dVX is positive and grows with Vnoise at tt (the paper's Figure 2 at one corner)
     tt = df[df.corner == "tt"].sort_values("vnoise_v")
@@ -129,8 +130,10 @@ def test_vx_range_holds_every_run(study):
     for c in s["corners"]:
         d = df[df.corner == c]
         r = s["vx_range"][c]
-        assert r["vx_min_v"] == min(d.vx_v.min(), d.vx_quiet_v.iloc[0])
-        assert r["vx_max_v"] == max(d.vx_v.max(), d.vx_quiet_v.iloc[0])
+        both = list(d.vx_v) + list(d.vx_held_v) + [d.vx_quiet_v.iloc[0], d.vx_held_quiet_v.iloc[0]]
+        assert r["vx_min_v"] == min(both) and r["vx_max_v"] == max(both)
+        # the held sample is the later reading of the same charge: it is the greater in every run
+        assert (d.vx_held_v > d.vx_v).all() and d.vx_held_quiet_v.iloc[0] > d.vx_quiet_v.iloc[0]
         assert r["outside"] == []
         assert r["vx_max_v"] < r["vy_min_v"] - r["headroom_v"]
 

@@ -114,14 +114,14 @@ def _plot(t, **waves) -> Plot:
 
 def test_measure_one_cycle_on_known_waveforms():
     """Made-up waveforms: the clock crosses 0.9 V at 1.025 ns, the NOR output at 1.07 ns, the line's
-    output at 1.16 ns; VX ramps linearly 0 -> 0.3 V between 1.07 and 1.16 ns and then holds; VY sits at
-    1.79 V with a dip to 1.78 V; VGND is 0."""
+    output at 1.16 ns; VX ramps linearly 0 -> 0.3 V between 1.07 and 1.16 ns, on to 0.35 V by 1.3 ns,
+    and then holds; VY sits at 1.79 V with a dip to 1.78 V; VGND is 0."""
     t = np.arange(0, 2.0001e-9, 1e-12)
     ramp = lambda a, b, v0, v1: np.clip((t - a) / (b - a), 0, 1) * (v1 - v0) + v0  # noqa: E731
     ck = ramp(1.0e-9, 1.05e-9, 0, 1.8) - ramp(1.5e-9, 1.55e-9, 0, 1.8)
     g = ramp(1.06e-9, 1.08e-9, 1.8, 0) + ramp(1.55e-9, 1.57e-9, 0, 1.8)
     d3 = ramp(1.15e-9, 1.17e-9, 0, 1.8) - ramp(1.7e-9, 1.72e-9, 0, 1.8)
-    x = ramp(1.07e-9, 1.16e-9, 0, 0.3) - ramp(1.6e-9, 1.62e-9, 0, 0.3)
+    x = ramp(1.07e-9, 1.16e-9, 0, 0.3) + ramp(1.16e-9, 1.3e-9, 0, 0.05) - ramp(1.6e-9, 1.62e-9, 0, 0.35)
     y = 1.79 - 0.01 * ((t > 1.1e-9) & (t < 1.2e-9))
     vg = np.zeros_like(t)
     run = mon.MonitorRun("m", "tt", mon.Design.from_config(), mon.Clock(1.0, 0.05, 1.0, 1))
@@ -132,8 +132,8 @@ def test_measure_one_cycle_on_known_waveforms():
     assert c.t_line50 == pytest.approx(1.16e-9, abs=1e-15)
     assert c.window_ck_ps == pytest.approx(135.0, abs=1e-3)
     assert c.window_g_ps == pytest.approx(90.0, abs=1e-3)
-    assert c.vx_v == pytest.approx(0.3)                  # read at 1.48 ns
-    assert c.vx_close_v == pytest.approx(0.3)
+    assert c.vx_v == pytest.approx(0.3)                  # at the end of the sampling window, 1.16 ns
+    assert c.vx_held_v == pytest.approx(0.35)            # held, read at 1.48 ns
     assert c.vy_v == pytest.approx(1.79) and c.vy_min_v == pytest.approx(1.78)
     assert c.reset_vx_v == pytest.approx(0.0, abs=1e-12) and c.reset_line_v == pytest.approx(0.0, abs=1e-12)
     assert rates == []

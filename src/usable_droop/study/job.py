@@ -207,7 +207,9 @@ def run_study(req: StudyRequest) -> dict:
             cy = r["cycles"][0]
             rows.append({"run": req.run_name, **p, "rise_ns": st["sweep"]["rise_ns"], "fall_ns": st["sweep"]["fall_ns"],
                          "vnoise_v": p["dip_v"] + p["bump_v"], "vx_v": cy["vx_v"], "vx_quiet_v": q["vx_v"],
-                         "dvx_v": cy["vx_v"] - q["vx_v"], "window_ck_ps": cy["window_ck_ps"],
+                         "dvx_v": cy["vx_v"] - q["vx_v"], "vx_held_v": cy["vx_held_v"],
+                         "vx_held_quiet_v": q["vx_held_v"], "dvx_held_v": cy["vx_held_v"] - q["vx_held_v"],
+                         "window_ck_ps": cy["window_ck_ps"],
                          "window_g_ps": cy["window_g_ps"], "dwindow_g_ps": cy["window_g_ps"] - q["window_g_ps"],
                          "vy_v": cy["vy_v"], "vy_min_v": cy["vy_min_v"], "cpu_s": r["cpu_s"]})
     df = pd.DataFrame(rows)
@@ -301,13 +303,19 @@ def _json(o):
 
 def vx_range(df: pd.DataFrame, corner: str) -> dict:
     """VX's least and greatest values over the corner's runs (the quiet one included), VY's least at
-    the read, and the runs outside the useful range (VX <= 0, or VX above VY minus the headroom)."""
+    the held sample, and the runs outside the useful range (VX <= 0, or VX above VY minus the
+    headroom). Both readings count where the table has them: VX at the end of the sampling window and
+    the held VX at the end of the clock's high phase (the greater)."""
     head = config.load()["study"]["monitor"]["vx_headroom_v"]
     d = df[df.corner == corner]
     if d.empty:
         raise StudyError(f"no runs at corner {corner}")
-    vx = list(d.vx_v) + [float(d.vx_quiet_v.iloc[0])]
-    outside = d[(d.vx_v <= 0) | (d.vx_v > d.vy_v - head)]
+    pairs = [(a, b) for a, b in (("vx_v", "vx_quiet_v"), ("vx_held_v", "vx_held_quiet_v")) if a in d and b in d]
+    vx = [x for a, b in pairs for x in list(d[a]) + [float(d[b].iloc[0])]]
+    bad = np.zeros(len(d), bool)
+    for a, _ in pairs:
+        bad |= ((d[a] <= 0) | (d[a] > d.vy_v - head)).to_numpy()
+    outside = d[bad]
     return {"vx_min_v": min(vx), "vx_max_v": max(vx), "vy_min_v": float(d.vy_v.min()), "headroom_v": head,
             "outside": list(outside.id)}
 

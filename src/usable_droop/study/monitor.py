@@ -8,8 +8,10 @@ Measured per clock cycle k (its rising ramp starts at r_k):
   the nominal rail (rising, falling, rising);
 - window_ck = t_line50 - t_ck50, the sampling window from the clock edge; window_g = t_line50 - t_g50,
   the part in which MP3 is closed (it charges CX);
-- vx: VX - VGND at the end of the sampling period, `read_before` before the clock's falling ramp starts
-  (MN1 has not begun to discharge CX): the sample. vx_close: the same at t_line50;
+- vx: VX - VGND at the end of the sampling window (t_line50, MP2 opening), the reading dVX is made of;
+  vx_held: the same at the end of the clock's high phase, READ_BEFORE_S before its falling ramp starts
+  (MN1 has not begun to discharge CX), the sample a comparator would see: charge left between MP2 and
+  MP3, and MP2 still partly on past t_line50, add some tens of mV to it;
 - vy, vy_min: VY - VGND at that moment, and its least value from t_ck50 on;
 - reset_vx, reset_line: VX - VGND and the line's output at the start of the next rising ramp (r_k + T),
   where CX must have been discharged and the line's output be back low.
@@ -118,8 +120,8 @@ class Cycle:
     t_line50: float
     window_ck_ps: float
     window_g_ps: float
-    vx_v: float
-    vx_close_v: float
+    vx_v: float              # at the end of the sampling window (nan in the charging-rate run)
+    vx_held_v: float         # at the end of the clock's high phase
     vy_v: float
     vy_min_v: float
     reset_vx_v: float
@@ -245,8 +247,8 @@ def measure(plot, run: MonitorRun, vnom: float, line_out: str) -> tuple[list[Cyc
         i = np.searchsorted(t, t_ck)
         j = np.searchsorted(t, t_read)
         at = lambda w, x: float(np.interp(x, t, w))  # noqa: E731
-        out.append(Cycle(k, t_ck, t_g, t_line, (t_line - t_ck) / 1e-12, (t_line - t_g) / 1e-12, at(vx, t_read),
-                         at(vx, t_line) if t_line == t_line else float("nan"), at(vy, t_read),
+        out.append(Cycle(k, t_ck, t_g, t_line, (t_line - t_ck) / 1e-12, (t_line - t_g) / 1e-12,
+                         at(vx, t_line) if t_line == t_line else float("nan"), at(vx, t_read), at(vy, t_read),
                          float(np.min(vy[i:j + 1])), at(vx, min(r1, t[-1])), at(dl, min(r1, t[-1]))))
     rates = [slope(t, vx, a) for a in run.rate_at_s]
     return out, rates

@@ -66,8 +66,10 @@ def write_report(s: dict, df: pd.DataFrame, out: Path) -> Path:
                  f"({se['runs']} runs) | {_f(se['mv_per_mv'], '{:.3f}')} ({se['paper_runs']} runs at the paper's setting) |")
     L += ["", "Netlists: " + "; ".join(f"{c}: " + ", ".join(f"{cell} {k}" for cell, k in n.items())
                                     for c, n in s["netlists"].items()) + "."]
-    L += ["", "VX is read as VX - VGND 20 ps before the clock's falling ramp starts (the end of the sampling "
-          "period, before MN1 discharges CX); dVX = VX with noise - VX of the quiet run of the same corner.", ""]
+    L += ["", "VX is VX - VGND read at the end of the sampling window (the delay line's output crossing half the "
+          "rail, MP2 opening), in each run; dVX = VX with noise - VX of the quiet run of the same corner. The held "
+          "sample, 20 ps before the clock's falling ramp starts (before MN1 discharges CX), is in dvx.csv too "
+          "(vx_held_v, dvx_held_v); the useful range is judged on both readings.", ""]
     L += ["## dVX against Vnoise", "", "dVX in mV; rows Vnoise = dip + bump (mV); columns the flat top (ps). "
           "Trapezoid edges " f"{sw['rise_ns'] * 1e3:g} ps; start measured from the clock's 50% crossing. "
           "All rows are in dvx.csv.", ""]

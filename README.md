@@ -49,7 +49,7 @@ python3 -m pip install -e . && usable-droop run
 The whole roster at tt, both netlist kinds, into `build/` (the run behind the figures in "Measured
 figures" below): `usable-droop run --cells all`.
 
-The monitor study at tt, ff and ss into `build/study/` (about 150 to 175 s on 6 or 7 workers; "The
+The monitor study at tt, ff and ss into `build/study/` (about 150 to 190 s on 6 or 7 workers; "The
 study" below):
 `usable-droop monitor`. The delay of a chain case by the direct transient:
 `usable-droop predict tests/cases/study/quiet_chains.json --method c`.
@@ -261,8 +261,9 @@ from the local rails (`kapwr`, `vgnd`); the comparator of section 2's last parag
 issue) is not built, so there is no VOUT.
 
 Sizes (`project.toml` [study.monitor]): MP1 4/0.15 um, MP2 and MP3 1/0.15 um, MN1 1/0.15 um, CY 1 pF,
-CX 20 fF. `python3 benchmarks/monitor_sizes.py --jobs 5` (run 2026-12-17 21:16, 27 s) measures the
-chosen design against one change at a time, at each corner:
+CX 20 fF. `python3 benchmarks/monitor_sizes.py --jobs 5` (run 2026-12-17 21:23, 27 s) measures the
+chosen design against one change at a time, at each corner (VX here is the held sample, the greater of
+the two readings):
 
 | change | what it did (worst corner) |
 |---|---|
@@ -283,9 +284,11 @@ Trapezoids on KAPWR (a dip from the nominal rail) and on VGND (a bump from 0 V),
 symmetrically as in the paper's section 3 ("The dips are symmetrically applied to the power and the
 ground lines"): Vnoise = dip + bump. The sweep (`project.toml` [study.sweep]) is 5 start delays x 4
 widths x 6 amplitudes at tt, ff and ss, plus dip-only and bump-only runs at the paper's start and width.
-VX is read as VX - VGND 20 ps before the clock's falling ramp starts: the end of the sampling period,
-after MP2 has opened and before MN1 discharges CX. dVX = VX with noise - VX of the same corner's quiet
-run.
+VX is read as VX - VGND at the end of the sampling window (the delay line's output crossing half the
+rail, as MP2 opens), in each run; dVX = VX with noise - VX of the same corner's
+quiet run. The held sample, 20 ps before the clock's falling ramp starts (before MN1 discharges CX),
+is written beside it (`vx_held_v`, `dvx_held_v`): it is some tens of mV higher (charge left between
+MP2 and MP3, and MP2 still partly on past the crossing), and the useful range is judged on both.
 
 `usable-droop monitor` runs the whole study into `build/study/` (`--sample ci` the fixed small sample
 CI runs: three dips at tt, one at ss): `dvx.csv` (one row per run, pandas reads it), `dvx_check.csv`,
@@ -340,42 +343,43 @@ amplitude, or a rise or fall that is not positive, is refused (exit 2) with a me
 ### Measured
 
 From the full study, `taskset -c 2-7 usable-droop monitor --out /work/runs/study-full --jobs 6`
-(started 2026-12-17T21:17:31 on this project's 8-core machine, while CI ran on the other two cores; its
-report is `reports/study-full.md`): 402 monitor runs and 405 method-(c) runs in 175 s wall. An earlier
-run of the same code with 7 workers (21:09) gave the same figures to every digit in the report, in
-148 s.
+(started 2026-12-17T21:24:11 on this project's 8-core machine, while CI ran on the other two cores; its
+report is `reports/study-full.md`): 402 monitor runs and 405 method-(c) runs in 188 s wall. dVX is read
+at the end of the sampling window.
 
-| corner | VX quiet | window CK -> line | VX range over the sweep | least VY at the read | dVX per ps of window change | dVX per mV of Vnoise (100 ps from the edge) | dVX at Vnoise 100 mV (100 ps from the edge) |
+| corner | VX quiet (window end / held) | window CK -> line | VX range over the sweep (both readings) | least VY at the read | dVX per ps of window change | dVX per mV of Vnoise (100 ps from the edge) | dVX at Vnoise 100 mV (100 ps from the edge) |
 |---|---|---|---|---|---|---|---|
-| tt (25 C, 1.80 V) | 0.292 V | 117.5 ps | 0.277 to 0.530 V | 1.781 V | 4.09 mV/ps | 0.369 mV/mV | 36.7 mV |
-| ff (-40 C, 1.95 V) | 0.268 V | 86.5 ps | 0.257 to 0.423 V | 1.931 V | 5.36 mV/ps | 0.346 mV/mV | 26.0 mV |
-| ss (100 C, 1.60 V) | 0.311 V | 179.2 ps | 0.295 to 0.641 V | 1.584 V | 2.64 mV/ps | 0.202 mV/mV | 25.9 mV |
+| tt (25 C, 1.80 V) | 0.239 / 0.292 V | 117.5 ps | 0.224 to 0.529 V | 1.781 V | 4.08 mV/ps | 0.372 mV/mV | 37.1 mV |
+| ff (-40 C, 1.95 V) | 0.210 / 0.268 V | 86.5 ps | 0.199 to 0.423 V | 1.931 V | 5.28 mV/ps | 0.340 mV/mV | 25.5 mV |
+| ss (100 C, 1.60 V) | 0.263 / 0.311 V | 179.2 ps | 0.247 to 0.641 V | 1.584 V | 2.63 mV/ps | 0.202 mV/mV | 25.9 mV |
 
 - No run of the sweep left VX's useful range at any corner.
-- **The paper's 1 GHz stimulus is resolved at tt, ff and ss**, at Vnoise 100 mV (50 + 50 mV) and
-  200 mV (a 100 mV dip with an equal bump), 100 ps wide, in every other cycle. The sampling window
-  (87 to 203 ps) closes well within the 500 ps half period. At each rising edge CX holds at most
-  0.51 mV and the line's output is back at 0 V. Each noisy cycle's dVX is within 2.2% of the
-  single-edge dVX. Narrower dips at 1 GHz: 50 ps is resolved at every corner; 25 ps is resolved at ff
-  (both amplitudes) and at tt at 200 mV, and not at ss (dVX -2 to -5 mV) nor at tt at 100 mV (4.0 mV,
-  under the 5 mV criterion).
+- **The paper's 1 GHz stimulus is resolved at tt, ff and ss**. It was run at Vnoise 100 mV (50 + 50 mV)
+  and 200 mV (a 100 mV dip with an equal bump), 100 ps wide, in every other cycle.
+  - The sampling window (87 to 203 ps) closes well within the 500 ps half period.
+  - At each rising edge CX holds at most 0.51 mV, and the line's output is back at 0 V.
+  - Each noisy cycle's dVX is within 2.2% of the single-edge dVX.
+  - Narrower dips at 1 GHz: 50 ps is resolved at every corner. 25 ps is resolved at ff (both
+    amplitudes) and at tt at 200 mV. It is not resolved at ss (dVX -2 to -5 mV), nor at tt at 100 mV
+    (4.1 mV, under the 5 mV criterion).
 - **Quiet chains against OpenSTA**: the five cases that can be timed agree with method (c) within
   -1.13% to +6.71%. tt.isobufsrckapwr16 is not timed (UNMET.md).
 - **Independent estimate of dVX**: within the factor of 2 at every dip-only point (estimate / measured
-  1.00 to 1.11) and at most dip+bump points (0.50 to 1.36). It misses at 13 of 88 judged points at tt,
-  14 of 77 at ff and 13 of 110 at ss (UNMET.md gives each one and the measured reason):
-  - every bump-only point (0.18 to 0.46). The estimate's chain case takes its input from the global
-    ground, as the chain convention says; in the monitor, the NOR's low level rides on the bump.
-  - narrow or early dips whose dVX is 5 to 8 mV, with almost no change in the line's delay.
+  0.97 to 1.03) and at most dip+bump points (0.50 to 1.40). It misses at 20 of 83 judged points at tt,
+  13 of 75 at ff and 15 of 112 at ss (UNMET.md gives each one and the reasons):
+  - every bump-only point (0.18 to 0.46): the estimate's chain case takes its input from the global
+    ground, as the chain convention says, while in the monitor the NOR's low level rides on the bump
+    (measured);
+  - narrow, early or late dips whose dVX at the window's end is 5 to 9 mV (not measured further).
   The CI sample passes.
-- **Time per method-(c) prediction**: median 0.83 CPU s, 0.84 s wall (one ngspice process per case;
+- **Time per method-(c) prediction**: median 0.87 CPU s, 0.90 s wall (one ngspice process per case;
   the model section is included in it).
 - Two findings for students:
-  - With CX on the local ground, a VGND bump raises VX much as a KAPWR dip of the same size does:
-    at tt, 100 mV 100 ps wide from the edge, 37.5 mV for the bump against 36.0 mV for the dip.
-  - At ss the paper's 100 ps dip ends before the slowed window closes, so dVX flattens with
-    amplitude. From Vnoise 300 to 400 mV it adds 9.5 mV at ss (62.2 to 71.7 mV), against 32.3 mV at
-    tt (112.2 to 144.5 mV). A 200 ps dip at ss adds 42.5 mV over the same step (182.3 to 224.8 mV).
+  - With CX on the local ground, a VGND bump raises VX much as a KAPWR dip of the same size does. At
+    tt, 100 mV 100 ps wide from the edge, the bump gives 36.8 mV and the dip 37.9 mV.
+  - At ss the paper's 100 ps dip ends before the slowed window closes, so dVX flattens with amplitude.
+    From Vnoise 300 to 400 mV it adds 9.5 mV at ss (62.3 to 71.8 mV), against 32.2 mV at tt (112.9 to
+    145.1 mV).
 
 ## Where things go
 
