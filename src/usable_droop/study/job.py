@@ -215,39 +215,10 @@ def run_study(req: StudyRequest) -> dict:
     df = pd.DataFrame(rows)
     df.to_csv(out / "dvx.csv", index=False)
 
-    # the independent estimate of dVX
-    chk_rows, by_corner = [], {}
-    for c in corners:
-        rate = by[("rate", c, None)]["rates_v_per_s"][0]
-        d_q = by[("line", c, None)]["delay_ns"]
-        pc = []
-        for row in rows:
-            if row["corner"] != c:
-                continue
-            dd = by[("line", c, row["id"])]["delay_ns"] - d_q
-            est = rate * dd * 1e-9
-            j = checks.judge_dvx(est, row["dvx_v"])
-            pc.append({"id": row["id"], **j})
-            chk_rows.append({"run": req.run_name, "corner": c, "id": row["id"], "mode": row["mode"],
-                             "start_ns": row["start_ns"], "width_ns": row["width_ns"], "vnoise_v": row["vnoise_v"],
-                             "dvx_v": row["dvx_v"], "line_delay_change_ps": dd * 1e3, "rate_mv_per_ps": rate * 1e-9,
-                             "estimate_v": est, **{k: j[k] for k in ("judged", "passed", "ratio", "reason")}})
-        by_corner[c] = pc
+    # the two checks
+    chk_rows, dvx_verdict = dvx_check(rows, by, corners, req.run_name)
     pd.DataFrame(chk_rows).to_csv(out / "dvx_check.csv", index=False)
-    dvx_verdict = checks.verdict(by_corner)
-
-    # the quiet chains against OpenSTA
-    sta_rows = []
-    for cc in chain_cases:
-        p = by[("quiet_chain", cc.corner, cc.id)]
-        if cc.corner != "tt":
-            sta_rows.append({"case": cc.id, "status": "not_timed", "passed": None,
-                             "reason": f"the project has Liberty only at tt; corner {cc.corner} is not timed",
-                             "spice_ns": p["delay_ns"]})
-            continue
-        r = sta_check.check_case(cc, p["delay_ns"], p["out_edge"], req.libs, out / "sta" / cc.id, "plain")
-        r["spice_ns"] = p["delay_ns"]
-        sta_rows.append(r)
+    sta_rows = quiet_chain_check(chain_cases, by, req, out)
 
     # 4. the paper's 1 GHz stimulus
     clock_report = {}
@@ -282,13 +253,52 @@ def run_study(req: StudyRequest) -> dict:
         "method_c_time": {"runs": len(chain_times),
                           "median_cpu_s": statistics.median(r["cpu_s"] for r in chain_times) if chain_times else None,
                           "median_wall_s": statistics.median(r["wall_s"] for r in chain_times) if chain_times else None},
-        "monitor_runs": len(rows) + 2 * len(corners),
+        "monitor_runs": len(quiet_runs) + sum(t[0] in ("monitor", "clock") for t in tasks),
         "figures": figs, "csv": ["dvx.csv", "dvx_check.csv"],
     }
     (out / "summary.json").write_text(json.dumps(summary, indent=1, default=_json))
     from .report import write_report
     write_report(summary, df, out)
     return summary
+
+
+def dvx_check(rows: list[dict], by: dict, corners, run_name: str) -> tuple[list[dict], dict]:
+    """The independent estimate of each row's dVX (usable_droop.study.checks): the line's delay change
+    by method (c) times CX's charging rate from the corner's quiet run with MP2 held on. The rows of
+    dvx_check.csv, and the verdict over corners."""
+    chk_rows, by_corner = [], {}
+    for c in corners:
+        rate = by[("rate", c, None)]["rates_v_per_s"][0]
+        d_q = by[("line", c, None)]["delay_ns"]
+        pc = []
+        for row in (r for r in rows if r["corner"] == c):
+            dd = by[("line", c, row["id"])]["delay_ns"] - d_q
+            est = rate * dd * 1e-9
+            j = checks.judge_dvx(est, row["dvx_v"])
+            pc.append({"id": row["id"], **j})
+            chk_rows.append({"run": run_name, "corner": c, "id": row["id"], "mode": row["mode"],
+                             "start_ns": row["start_ns"], "width_ns": row["width_ns"], "vnoise_v": row["vnoise_v"],
+                             "dvx_v": row["dvx_v"], "line_delay_change_ps": dd * 1e3, "rate_mv_per_ps": rate * 1e-9,
+                             "estimate_v": est, **{k: j[k] for k in ("judged", "passed", "ratio", "reason")}})
+        by_corner[c] = pc
+    return chk_rows, checks.verdict(by_corner)
+
+
+def quiet_chain_check(chain_cases: list[ChainCase], by: dict, req: StudyRequest, out: Path) -> list[dict]:
+    """Each quiet chain case at tt timed by OpenSTA on the project's plain Liberty against its method-(c)
+    delay (usable_droop.study.sta_check); a case at another corner is not timed (no Liberty there)."""
+    rows = []
+    for cc in chain_cases:
+        p = by[("quiet_chain", cc.corner, cc.id)]
+        if cc.corner != "tt":
+            rows.append({"case": cc.id, "status": "not_timed", "passed": None,
+                         "reason": f"the project has Liberty only at tt; corner {cc.corner} is not timed",
+                         "spice_ns": p["delay_ns"]})
+            continue
+        r = sta_check.check_case(cc, p["delay_ns"], p["out_edge"], req.libs, out / "sta" / cc.id, "plain")
+        r["spice_ns"] = p["delay_ns"]
+        rows.append(r)
+    return rows
 
 
 def _json(o):

@@ -343,8 +343,8 @@ amplitude, or a rise or fall that is not positive, is refused (exit 2) with a me
 ### Measured
 
 From the full study, `taskset -c 2-7 usable-droop monitor --out /work/runs/study-full --jobs 6`
-(started 2026-12-17T21:24:11 on this project's 8-core machine, while CI ran on the other two cores; its
-report is `reports/study-full.md`): 402 monitor runs and 405 method-(c) runs in 188 s wall. dVX is read
+(started 2026-12-17T21:31:21 on this project's 8-core machine, while CI ran on the other two cores; its
+report is `reports/study-full.md`): 420 monitor runs and 405 method-(c) runs in 184 s wall. dVX is read
 at the end of the sampling window.
 
 | corner | VX quiet (window end / held) | window CK -> line | VX range over the sweep (both readings) | least VY at the read | dVX per ps of window change | dVX per mV of Vnoise (100 ps from the edge) | dVX at Vnoise 100 mV (100 ps from the edge) |
@@ -372,7 +372,7 @@ at the end of the sampling window.
     (measured);
   - narrow, early or late dips whose dVX at the window's end is 5 to 9 mV (not measured further).
   The CI sample passes.
-- **Time per method-(c) prediction**: median 0.87 CPU s, 0.90 s wall (one ngspice process per case;
+- **Time per method-(c) prediction**: median 0.86 CPU s, 0.88 s wall (one ngspice process per case;
   the model section is included in it).
 - Two findings for students:
   - With CX on the local ground, a VGND bump raises VX much as a KAPWR dip of the same size does. At

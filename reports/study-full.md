@@ -1,6 +1,6 @@
 # The monitor study
 
-Run: usable-droop monitor --out /work/runs/study-full --jobs 6 (started 2026-12-17T21:24:11), sample 'full', corners tt, ff, ss, plain netlists; 402 monitor runs and 405 method-(c) runs in 188 s wall on vm.
+Run: usable-droop monitor --out /work/runs/study-full --jobs 6 (started 2026-12-17T21:31:21), sample 'full', corners tt, ff, ss, plain netlists; 420 monitor runs and 405 method-(c) runs in 184 s wall on vm.
 
 ## Verdict
 
@@ -293,7 +293,7 @@ Criteria (the project's own, [study.paper]): CX at most 5 mV and the line's outp
 
 ## Time per method-(c) prediction
 
-405 runs: median 0.87 CPU s and 0.90 s wall per prediction (one ngspice process each, model section included).
+405 runs: median 0.86 CPU s and 0.88 s wall per prediction (one ngspice process each, model section included).
 
 ## Not built or not run
 
