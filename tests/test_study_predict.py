@@ -141,9 +141,9 @@ def test_command_line_json_matches_the_call(tmp_path, example):
     assert r.returncode == 0, r.stderr
     lines = r.stdout.strip().splitlines()
     assert [ln.split(":")[0] for ln in lines] == ["example", "quiet"]
-    ps = [float(re.search(r"([\d.]+) ps$", ln).group(1)) for ln in lines]
-    assert ps[0] == pytest.approx(example[0].delay_ns * 1e3, abs=1e-3)
-    assert ps[1] == pytest.approx(example[1].delay_ns * 1e3, abs=1e-3)
+    ns = [float(re.search(r"([\d.]+) ns$", ln).group(1)) for ln in lines]
+    assert ns[0] == pytest.approx(example[0].delay_ns, abs=1e-6)
+    assert ns[1] == pytest.approx(example[1].delay_ns, abs=1e-6)
 
 
 def test_quiet_keeps_everything_else():

@@ -123,7 +123,8 @@ def main(argv=None) -> int:
 
 
 def _predict(a) -> int:
-    """usable-droop predict CASE.json --method NAME [--json]: one line (or one JSON object) per case.
+    """usable-droop predict CASE.json --method NAME [--json]: one line (or one JSON object) per case,
+    the chain delay in ns.
     Exit 2 for a case file that cannot be read or a method that is unknown or not built, 1 for a
     prediction that failed."""
     import json
@@ -137,13 +138,12 @@ def _predict(a) -> int:
         print(f"usable-droop: refused: {e}", file=sys.stderr)
         return EXIT_REFUSED
     from .kit import KitError
-    from .study.predictors import BUILT, PREDICTORS
-    if a.method not in PREDICTORS or a.method not in BUILT:
-        try:
-            predict(found[0], a.method, ctx=object())      # raises UnknownMethod or NotBuilt, runs nothing
-        except (UnknownMethod, NotBuilt) as e:
-            print(f"usable-droop: refused: {e}", file=sys.stderr)
-            return EXIT_REFUSED
+    from .study.predictors import require
+    try:
+        require(a.method)                   # before the kit is looked for: a refusal runs nothing
+    except (UnknownMethod, NotBuilt) as e:
+        print(f"usable-droop: refused: {e}", file=sys.stderr)
+        return EXIT_REFUSED
     work = Path(a.work) if a.work else Path(tempfile.mkdtemp(prefix="usable-droop-predict-"))
     out = []
     try:
@@ -165,7 +165,7 @@ def _predict(a) -> int:
     else:
         for p in out:
             print(f"{p.case_id}: method {p.method}, {p.corner}, input {p.in_edge} -> output {p.out_edge}: "
-                  f"{p.delay_ns * 1e3:.3f} ps")
+                  f"{p.delay_ns:.6f} ns")
     return 0
 
 

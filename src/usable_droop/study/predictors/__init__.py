@@ -86,10 +86,17 @@ PREDICTORS = {
 BUILT = ("c",)
 
 
-def predict(case: ChainCase, method: str, ctx: Context | None = None) -> Prediction:
-    """The chain delay of `case` by the predictor named `method`."""
+def require(method: str) -> None:
+    """Raises UnknownMethod for a name that is not registered and NotBuilt for one not built yet."""
     if method not in PREDICTORS:
         raise UnknownMethod(f"no predictor named {method!r}; the names are {sorted(PREDICTORS)}")
+    if method not in BUILT:
+        PREDICTORS[method](None, None)
+
+
+def predict(case: ChainCase, method: str, ctx: Context | None = None) -> Prediction:
+    """The chain delay of `case` by the predictor named `method`."""
+    require(method)
     if ctx is None:
         ctx = Context(Path(tempfile.mkdtemp(prefix="usable-droop-predict-")))
     return PREDICTORS[method](case, ctx)

@@ -307,7 +307,7 @@ A chain case is a JSON file (`study/cases.py`), one case or a list of them:
  "vgnd_bump": {"start_ns": -0.05, "rise_ns": 0.02, "width_ns": 0.1, "fall_ns": 0.02, "height_v": 0.1}}
 ```
 
-`usable-droop predict CASE.json --method c [--json]` gives its delay by a direct transient. The
+`usable-droop predict CASE.json --method c [--json]` prints its delay in ns, by a direct transient. The
 predictors are chosen by name behind one call (`study/predictors/`), as OpenSTA chooses a delay
 calculator: `c` is built; `a` and `b` are refused as not built yet (UNMET.md). Conventions:
 
