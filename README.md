@@ -268,7 +268,7 @@ the two readings):
 | change | what it did (worst corner) |
 |---|---|
 | MN1 0.42 um | 24.1 mV left on CX at a rising edge at ss with the 1 GHz clock (0.51 mV with 1 um): CX no longer resets |
-| CX 10 fF | VX doubles (quiet 0.53 to 0.60 V; 0.98 V at ss under the sweep's largest noise, 200 + 200 mV 200 ps wide, against VY 1.59 V): still in the useful range, 0.13 V to spare beyond the 0.5 V headroom where 20 fF leaves 0.56 V |
+| CX 10 fF | VX doubles (quiet 0.53 to 0.60 V; 0.97 V at ss under the sweep's largest noise, 200 + 200 mV 200 ps wide, against VY 1.59 V): still in the useful range, 0.13 V to spare beyond the 0.5 V headroom where 20 fF leaves 0.56 V |
 | MP1 1 um | VY's least value 2.8 mV lower at ss under the largest noise; VX within 2.6 mV |
 | CY 0.5 pF | VY's least value 6.9 mV lower at ss under the largest noise; VX within 3 mV |
 
@@ -520,9 +520,10 @@ day, so that costs are given in pairs run back to back.
 - OpenSTA and Yosys read every candidate and published library with no warning; the project's lint
   finds nothing.
 - **CI**: `bash .ci/run` on a clean clone with an empty HOME and CI=true, pinned to 2 cores
-  (`taskset -c 0,1`), 2026-12-17, commit 269c019 (the default job and the sample of lpflow_isobufsrc_1
-  and nor2_1 written afresh, every gate on both): 838 tests passed in 1048 s, the whole run 1059 s
-  (limit 60 minutes). Before this issue's sample, at commit aee9ff4: 704 tests in 707 s, the run 721 s.
+  (`taskset -c 0,1`), 2026-12-17, commit ebf6752 (the default job, the sample of lpflow_isobufsrc_1
+  and nor2_1, and the study's CI sample, all written afresh): 1089 tests passed in 1176 s, the whole run
+  1189 s (limit 60 minutes); the machine ran nothing else during the last 15 minutes of it. Before the
+  study, at commit 269c019: 838 tests in 1048 s, the run 1059 s.
 
 The stored fractions of the rail are 0.1 to 0.9 in steps of 0.1 (`project.toml`). They hold the kit's
 thresholds (delay 50%, slew 20% and 80%, read from its Liberty; `test_fractions_hold_kit_thresholds`
