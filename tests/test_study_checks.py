@@ -465,3 +465,9 @@ def test_report_passed(statuses, ok):
 @pytest.mark.parametrize("statuses", [["passed"], [], ["passed", "no_liberty"]])
 def test_report_not_passed_when_the_dvx_check_fails(statuses):
     assert passed(_summary(False, statuses)) is False
+
+
+@pytest.mark.parametrize("single", [0.0, float("nan"), float("inf")])
+def test_judge_clock_single_edge_that_cannot_be_compared_is_not_resolved(single):
+    j = job.judge_clock(_clock_result(), single, NOISY)
+    assert j["resolved"] is False and "cannot be compared" in j["reasons"][0]

@@ -148,3 +148,8 @@ def test_pwl_text_refuses_times_that_do_not_rise(knots):
 def test_pwl_text_refuses_a_negative_start():
     with pytest.raises(StimulusError, match="negative time"):
         pwl_text([(-1e-12, 0.0), (1e-9, 1.8)])
+
+
+def test_pwl_text_refuses_no_knots():
+    with pytest.raises(StimulusError, match="one knot or more"):
+        pwl_text([])
