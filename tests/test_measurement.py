@@ -10,7 +10,7 @@ import pytest
 
 from liberty_models import kit_header
 from usable_droop import config
-from usable_droop.measurement import MeasureError, crossing, delay_and_transition, edge
+from usable_droop.measurement import MeasureError, crossing, crossings, delay_and_transition, edge, only_crossing
 
 NS = 1e-9
 FRACTIONS = config.sweep()["fractions"]
@@ -50,6 +50,28 @@ def test_after_skips_earlier_crossings():
     assert crossing(T, v, 1.0, +1) == pytest.approx(1.5, abs=1e-12)
     assert crossing(T, v, 1.0, +1, after=3.0) == pytest.approx(6.5, abs=1e-12)
     assert crossing(T, v, 1.0, +1, after=1.45) == pytest.approx(1.5, abs=1e-12)
+
+
+def test_crossings_lists_every_crossing_with_its_direction():
+    """A pulse through 1.0: up at 2.5, down at 7.5; `after` drops the first."""
+    v = pwl(T, [(0, 0.0), (2, 0.0), (3, 2.0), (7, 2.0), (8, 0.0), (10, 0.0)])
+    assert crossings(T, v, 1.0) == [pytest.approx((2.5, 1), abs=1e-12), pytest.approx((7.5, -1), abs=1e-12)]
+    assert crossings(T, v, 1.0, after=5.0) == [pytest.approx((7.5, -1), abs=1e-12)]
+
+
+def test_only_crossing_one_in_its_direction():
+    v = pwl(T, [(0, 0.0), (2, 0.0), (4, 2.0), (10, 2.0)])
+    assert only_crossing(T, v, 1.0, +1, 0.0, "out") == pytest.approx(3.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("points, direction, found", [
+    ([(0, 0.0), (2, 0.0), (3, 2.0), (7, 2.0), (8, 0.0), (10, 0.0)], +1, "rise at 2.5 s, fall at 7.5 s"),  # two
+    ([(0, 2.0), (3, 2.0), (7, 0.0), (10, 0.0)], +1, "fall at 5 s"),                                         # wrong way
+    ([(0, 0.0), (10, 0.9)], +1, "none"),                                                                     # none
+])
+def test_only_crossing_refuses_other_than_one_in_its_direction(points, direction, found):
+    with pytest.raises(MeasureError, match=f"stage 2 output: expected one rising crossing.*found {found}"):
+        only_crossing(T, pwl(T, points), 1.0, direction, 0.0, "stage 2 output")
 
 
 def test_no_crossing_raises():

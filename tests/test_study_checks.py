@@ -349,13 +349,17 @@ def test_judge_clock_dvx_against_the_mean_of_the_quiet_neighbours():
 
 
 @pytest.mark.parametrize("k", range(6))
-def test_judge_clock_reset_vx(k):
-    lim = PAPER["reset_vx_v"]
+@pytest.mark.parametrize("term, limit, reason", [
+    ("reset_vx_v", PAPER["reset_vx_v"], "CX holds"),
+    ("reset_line_v", PAPER["reset_line_frac"] * VNOM, "line's output"),
+])
+def test_judge_clock_reset(k, term, limit, reason):
+    """One cycle's reset term just past its limit fails the clock alone; just inside it passes."""
     r = _clock_result()
-    r["cycles"][k]["reset_vx_v"] = lim * (1 + EPS)
+    r["cycles"][k][term] = limit * (1 + EPS)
     j = job.judge_clock(r, DVX, NOISY)
-    assert j["resolved"] is False and len(j["reasons"]) == 1 and "CX holds" in j["reasons"][0]
-    r["cycles"][k]["reset_vx_v"] = lim * (1 - EPS)
+    assert j["resolved"] is False and len(j["reasons"]) == 1 and reason in j["reasons"][0]
+    r["cycles"][k][term] = limit * (1 - EPS)
     assert job.judge_clock(r, DVX, NOISY)["resolved"] is True
 
 
@@ -371,17 +375,6 @@ def test_judge_clock_reset_line_exactly_at_the_limit_fails():
     r = _clock_result()
     r["cycles"][3]["reset_line_v"] = PAPER["reset_line_frac"] * VNOM
     assert job.judge_clock(r, DVX, NOISY)["resolved"] is False
-
-
-@pytest.mark.parametrize("k", range(6))
-def test_judge_clock_reset_line(k):
-    lim = PAPER["reset_line_frac"] * VNOM
-    r = _clock_result()
-    r["cycles"][k]["reset_line_v"] = lim * (1 + EPS)
-    j = job.judge_clock(r, DVX, NOISY)
-    assert j["resolved"] is False and len(j["reasons"]) == 1 and "line's output" in j["reasons"][0]
-    r["cycles"][k]["reset_line_v"] = lim * (1 - EPS)
-    assert job.judge_clock(r, DVX, NOISY)["resolved"] is True
 
 
 @pytest.mark.parametrize("k", NOISY)

@@ -23,6 +23,30 @@ def crossing(t: np.ndarray, v: np.ndarray, level: float, direction: int, after: 
     return float(t[i] + (level - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i]))
 
 
+def crossings(t: np.ndarray, v: np.ndarray, level: float, after: float = -np.inf) -> list[tuple[float, int]]:
+    """Every crossing of `level` at or after `after`: (time, +1 rising / -1 falling), interpolated
+    linearly."""
+    s = v - level
+    out = []
+    for i in np.nonzero((s[:-1] < 0) != (s[1:] < 0))[0]:
+        if t[i + 1] < after:
+            continue
+        tc = float(t[i] + (level - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i]))
+        out.append((tc, 1 if s[i + 1] >= 0 else -1))
+    return out
+
+
+def only_crossing(t: np.ndarray, v: np.ndarray, level: float, direction: int, after: float, what: str) -> float:
+    """The single crossing of `level` at or after `after`, which must be in `direction`; raises naming
+    `what` and every crossing found otherwise."""
+    found = crossings(t, v, level, after)
+    if len(found) != 1 or found[0][1] != direction:
+        kinds = ", ".join(f"{'rise' if d > 0 else 'fall'} at {tc:.6g} s" for tc, d in found) or "none"
+        raise MeasureError(f"{what}: expected one {'rising' if direction > 0 else 'falling'} crossing of "
+                           f"{level:.4g} V after {after:.6g} s, found {kinds}")
+    return found[0][0]
+
+
 @dataclass
 class Edge:
     """One input edge and the output's answer to it."""

@@ -3,6 +3,7 @@ through it (entered at [study] chain_pin, its side inputs at the values that sen
 from the kit's function by usable_droop.arcs)."""
 from __future__ import annotations
 
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -14,6 +15,24 @@ class CellError(RuntimeError):
 
 
 CHOICES = ("plain", "extracted", "extracted-where-passed")
+
+
+def folder_name(name: str) -> str:
+    """A run's folder name made from a case or run id."""
+    return re.sub(r"[^A-Za-z0-9_.-]+", "_", name)
+
+
+def corner_conditions(kit: kitmod.Kit, corner: str) -> tuple[Path, kitmod.LibertyHeader, float]:
+    """The corner's kit Liberty, its header, and its nominal rail (which its voltage map must give to
+    every power rail the study uses)."""
+    kit_lib = kitmod.corner_pairs(kit)[corner]
+    header = kitmod.read_header(kit_lib)
+    vnom = header.nom_voltage
+    for rail in ("KAPWR", "VPWR"):
+        v = header.voltage_map.get(rail)
+        if v is None or abs(v - vnom) > 1e-9:
+            raise CellError(f"{kit_lib}: voltage_map {rail} is {v}, not the nominal {vnom} V")
+    return kit_lib, header, vnom
 
 
 def netlist_kind(choice: str, cell: str, corner: str) -> str:

@@ -18,7 +18,6 @@ Measured per clock cycle k (its rising ramp starts at r_k):
 """
 from __future__ import annotations
 
-import re
 import shutil
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
@@ -143,10 +142,6 @@ class Result:
         return asdict(self)
 
 
-def _safe(name: str) -> str:
-    return re.sub(r"[^A-Za-z0-9_.-]+", "_", name)
-
-
 def _nodes(stage: cells.Stage, n_in: str, n_out: str, local_vpwr: bool) -> dict[str, str]:
     nodes = {stage.arc.related_pin: n_in, stage.arc.pin: n_out, "KAPWR": "kapwr",
              "VPWR": "kapwr" if local_vpwr else "vpwr", "VGND": "vgnd", "VPB": "kapwr", "VNB": "vgnd"}
@@ -162,11 +157,12 @@ def line_inverts(stages: list[cells.Stage]) -> bool:
 
 def deck(run: MonitorRun, kit: kitmod.Kit, folder: Path) -> tuple[str, float, list[cells.Stage]]:
     """The deck of `run`, the corner's nominal rail, and the delay line's stages."""
-    from .predictors.transient import corner_conditions
-    kit_lib, header, vnom = corner_conditions(kit, run.corner)
+    if run.mp2_gate not in ("line", "vgnd"):
+        raise MonitorError(f"mp2_gate {run.mp2_gate!r} is not 'line' or 'vgnd'")
     d = run.design
     netdir = Path(folder) / "netlists"     # each run its own: runs in a pool write them at once
     try:
+        kit_lib, header, vnom = cells.corner_conditions(kit, run.corner)
         line = [cells.load_stage(kit, kit_lib, c, cells.netlist_kind(d.kind, c, run.corner), netdir) for c in d.stages]
         nor = cells.load_stage(kit, kit_lib, d.control_gate, cells.netlist_kind(d.kind, d.control_gate, run.corner), netdir)
     except (cells.CellError, kitmod.KitError) as e:
@@ -210,8 +206,6 @@ def deck(run: MonitorRun, kit: kitmod.Kit, folder: Path) -> tuple[str, float, li
         wp3=fmt(d.wp3_um), lp3=fmt(d.lp3_um), wn1=fmt(d.wn1_um), ln1=fmt(d.ln1_um),
         cy=fmt(d.cy_pf * 1e-12), cx=fmt(d.cx_pf * 1e-12), tstep=fmt(tmax), tstop=fmt(tstop), tmax=fmt(tmax),
         raw="monitor.raw", saved=" ".join(f"v({x})" for x in ["ck", "g", *ln, "y", "m", "x", "kapwr", "vgnd"]))
-    if run.mp2_gate not in ("line", "vgnd"):
-        raise MonitorError(f"mp2_gate {run.mp2_gate!r} is not 'line' or 'vgnd'")
     return text, vnom, line
 
 

@@ -21,60 +21,18 @@ run is repeated with a doubled window while the last output has not settled.
 """
 from __future__ import annotations
 
-import re
 import shutil
 from pathlib import Path
 
-import numpy as np
-
 from ... import config, decks, kit as kitmod, runs
 from ...decks import fmt
-from ...measurement import MeasureError
+from ...measurement import MeasureError, only_crossing
 from .. import cells, stimulus
 from ..cases import ChainCase
 from . import Context, PredictError, Prediction
 
 TEMPLATE = "chain_case.sp"
 METHOD = "c"
-
-
-def _safe(name: str) -> str:
-    return re.sub(r"[^A-Za-z0-9_.-]+", "_", name)
-
-
-def corner_conditions(kit: kitmod.Kit, corner: str) -> tuple[Path, kitmod.LibertyHeader, float]:
-    """The corner's kit Liberty, its header, and its nominal rail (which its voltage map must give to
-    every power rail the study uses)."""
-    kit_lib = kitmod.corner_pairs(kit)[corner]
-    header = kitmod.read_header(kit_lib)
-    vnom = header.nom_voltage
-    for rail in ("KAPWR", "VPWR"):
-        v = header.voltage_map.get(rail)
-        if v is None or abs(v - vnom) > 1e-9:
-            raise PredictError(f"{kit_lib}: voltage_map {rail} is {v}, not the nominal {vnom} V")
-    return kit_lib, header, vnom
-
-
-def crossings(t: np.ndarray, v: np.ndarray, level: float, after: float) -> list[tuple[float, int]]:
-    """Every crossing of `level` at or after `after`: (time, +1 rising / -1 falling), interpolated."""
-    s = v - level
-    out = []
-    for i in np.nonzero((s[:-1] < 0) != (s[1:] < 0))[0]:
-        if t[i + 1] < after:
-            continue
-        tc = float(t[i] + (level - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i]))
-        out.append((tc, 1 if s[i + 1] >= 0 else -1))
-    return out
-
-
-def one_crossing(t, v, level: float, direction: int, after: float, what: str) -> float:
-    """The single crossing of `level` after `after`, which must be in `direction`."""
-    found = crossings(t, v, level, after)
-    if len(found) != 1 or found[0][1] != direction:
-        kinds = ", ".join(f"{'rise' if d > 0 else 'fall'} at {tc:.6g} s" for tc, d in found) or "none"
-        raise MeasureError(f"{what}: expected one {'rising' if direction > 0 else 'falling'} crossing of "
-                           f"{level:.4g} V after {after:.6g} s, found {kinds}")
-    return found[0][0]
 
 
 def stage_nodes(stage: cells.Stage, n_in: str, n_out: str) -> dict[str, str]:
@@ -88,12 +46,15 @@ def stage_nodes(stage: cells.Stage, n_in: str, n_out: str) -> dict[str, str]:
 def predict(case: ChainCase, ctx: Context) -> Prediction:
     st = config.load()["study"]
     sw = config.sweep()
-    kit_lib, header, vnom = corner_conditions(ctx.kit, case.corner)
+    try:
+        kit_lib, header, vnom = cells.corner_conditions(ctx.kit, case.corner)
+    except cells.CellError as e:
+        raise PredictError(str(e)) from None
     for name, t in (("kapwr_dip.depth_v", case.kapwr_dip), ("vgnd_bump.height_v", case.vgnd_bump)):
         if t is not None and not t.amplitude_v < vnom / 2:
             raise PredictError(f"case {case.id}: {name} {t.amplitude_v} V is not under half the nominal rail "
                                f"({vnom / 2} V at {case.corner}); the delay is read at that level")
-    folder = ctx.work / _safe(case.id)
+    folder = ctx.work / cells.folder_name(case.id)
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
@@ -147,8 +108,8 @@ def predict(case: ChainCase, ctx: Context) -> Prediction:
                            f"({final:.4g} V against {target} V) after {sw['settle_retries']} window doublings; "
                            f"run {folder}")
     try:
-        t_in = one_crossing(t, plot["v(n0)"], half, 1 if rising else -1, 0.0, f"case {case.id}: the input")
-        marks = [one_crossing(t, plot[f"v({n})"], half, dd, t_in, f"case {case.id}: stage {k + 1} output")
+        t_in = only_crossing(t, plot["v(n0)"], half, 1 if rising else -1, 0.0, f"case {case.id}: the input")
+        marks = [only_crossing(t, plot[f"v({n})"], half, dd, t_in, f"case {case.id}: stage {k + 1} output")
                  for k, (n, dd) in enumerate(zip(nodes[1:], directions))]
     except MeasureError as e:
         raise PredictError(f"{e} (run {folder})") from None
