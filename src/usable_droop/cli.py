@@ -150,9 +150,6 @@ def _predict(a) -> int:
         ctx = Context(work, kind=a.kind)
         for c in found:
             out.append(predict(c, a.method, ctx))
-    except (UnknownMethod, NotBuilt) as e:
-        print(f"usable-droop: refused: {e}", file=sys.stderr)
-        return EXIT_REFUSED
     except (PredictError, KitError) as e:
         print(f"usable-droop: the prediction failed: {e}", file=sys.stderr)
         return 1

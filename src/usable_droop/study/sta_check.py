@@ -58,7 +58,7 @@ def sta_delay(case: ChainCase, libs: Path, workdir: Path, kind: str = "plain") -
     workdir.mkdir(parents=True, exist_ok=True)
     kit = kitmod.find_kit()
     kit_lib = kitmod.corner_pairs(kit)[case.corner]
-    wires, insts = [], []
+    insts = []
     nodes = ["in"] + [f"n{k}" for k in range(1, len(case.stages))] + ["out"]
     for k, cell in enumerate(case.stages):
         arc = cells.chain_arc(kitmod.kit_cell(kit_lib, cell))
