@@ -64,7 +64,9 @@ python3 -m pytest -q
 
 `bash .ci/run` does what CI does: it installs what it uses, checks that ngspice 45, `sta`, `yosys`
 and `magic` are on PATH and that `$PDK_ROOT/sky130A` exists, runs the test command above, and prints
-UNMET.md at the end, after a pass or a failure. It counts a run of no tests as a failure. The
+UNMET.md at the end, after a pass or a failure. It counts a run of no tests, a time-out, and a run
+stopped by a signal (which also ends the test command) as failures (`tests/test_ci_script.py`, on a copy
+of the script with stub tools). The
 configuration test reads the specification from `../shared/specification/` (the `shared/` folder
 beside the repository) and fails when that folder is absent.
 
