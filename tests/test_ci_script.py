@@ -26,7 +26,7 @@ STUBS = {
 }
 
 
-def _tree(tmp: Path, test_command: str) -> tuple[Path, dict]:
+def _tree(tmp: Path, test_command: str, extra: dict | None = None) -> tuple[Path, dict]:
     root = tmp / "repo"
     (root / ".ci").mkdir(parents=True)
     shutil.copy2(REPO / ".ci" / "run", root / ".ci" / "run")
@@ -34,7 +34,7 @@ def _tree(tmp: Path, test_command: str) -> tuple[Path, dict]:
     (root / "UNMET.md").write_text("# Unmet\n\n| item |\n|---|\n| a row |\n")
     bin_ = tmp / "bin"
     bin_.mkdir()
-    for name, text in STUBS.items():
+    for name, text in {**STUBS, **(extra or {})}.items():
         (bin_ / name).write_text(text)
         (bin_ / name).chmod(0o755)
     (tmp / "pdk" / "sky130A").mkdir(parents=True)
@@ -43,8 +43,8 @@ def _tree(tmp: Path, test_command: str) -> tuple[Path, dict]:
     return root, env
 
 
-def _run(tmp: Path, test_command: str) -> subprocess.CompletedProcess:
-    root, env = _tree(tmp, test_command)
+def _run(tmp: Path, test_command: str, extra: dict | None = None) -> subprocess.CompletedProcess:
+    root, env = _tree(tmp, test_command, extra)
     return subprocess.run(["bash", str(root / ".ci" / "run")], cwd=root, env=env, capture_output=True,
                           text=True, timeout=120)
 
@@ -63,6 +63,15 @@ def test_failing_test_command_fails(tmp_path, command, status, said):
     r = _run(tmp_path, command)
     assert r.returncode == status, r.stdout + r.stderr
     assert said in r.stdout and f"exit status {status}" in r.stdout and "| a row |" in r.stdout
+
+
+@pytest.mark.parametrize("status", [124, 137])
+def test_test_command_past_its_deadline_fails(tmp_path, status):
+    """`timeout` (a stub here, exiting as GNU timeout does when the deadline passes, then after its
+    --kill-after) ends the test command: the run fails."""
+    r = _run(tmp_path, "true", {"timeout": f"#!/bin/sh\nexit {status}\n"})
+    assert r.returncode == 1, r.stdout + r.stderr
+    assert "did not end within" in r.stdout and "exit status 1" in r.stdout and "| a row |" in r.stdout
 
 
 def test_missing_unmet_fails_a_passing_run(tmp_path):
