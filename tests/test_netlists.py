@@ -4,6 +4,7 @@ from __future__ import annotations
 import re
 import stat
 import sys
+from collections import Counter
 from pathlib import Path
 
 import pytest
@@ -185,6 +186,67 @@ def test_hierarchical_layout_refused_before_magic(kit, tmp_path):
         N.extracted(kit, NESTED, tmp_path)
     assert not (tmp_path / f"{NESTED}.magic").exists()
     assert kit_layout_names(kit) == before
+
+
+def fet_lines(text: str) -> list[str]:
+    return [ln for ln in text.splitlines() if ln.startswith("X")]
+
+
+def cap_tuples(text: str, cell: str) -> Counter:
+    """The capacitors of `cell` as a multiset of (first node, second node, value) as written."""
+    return Counter(tuple(c.split()[1:]) for c in N.capacitors(text, cell))
+
+
+@pytest.mark.parametrize("cell", [CELL, "sky130_fd_sc_hd__nor2_1"])
+def test_extracted_twice_is_byte_identical(kit, tmp_path, cell):
+    """Magic writes the capacitor lines in a different order on each run; the written file must not."""
+    first, _, _ = N.extracted(kit, cell, tmp_path / "first")
+    second, _, _ = N.extracted(kit, cell, tmp_path / "second")
+    assert first.read_bytes() == second.read_bytes()
+    for path in (first, second):   # the same circuit as Magic's own output of that run
+        raw = (path.parent / f"{cell}.magic" / f"{cell}.ext.spice").read_text()
+        assert cap_tuples(path.read_text(), cell) == cap_tuples(raw, cell)
+        assert fet_lines(path.read_text()) == fet_lines(raw)
+
+
+CANON_CAPS = [("A", "Y", "0.12f"), ("VPWR", "A", "0.03f"), ("Y", "VGND", "0"), ("A", "VGND", "0.5f"),
+              ("A", "VGND", "0.05f"), ("A", "Y", "1.2e-16"), ("VPWR", "VGND", "2f")]
+
+
+def canon_netlist(caps: list[tuple[str, str, str]], names: list[str]) -> str:
+    """A made-up extracted netlist: two transistors, then the capacitors in the order given."""
+    return ("* made-up netlist text for this test\n"
+            ".subckt cell_x A Y VGND VPWR\n"
+            "X0 Y A VGND VGND sky130_fd_pr__nfet_01v8 ad=0.1 pd=1.1 as=0.1 ps=1.1 w=0.42 l=0.15\n"
+            "X1 VPWR A Y VPWR sky130_fd_pr__pfet_01v8_hvt ad=0.2 pd=2.2 as=0.2 ps=2.2 w=0.84 l=0.15\n"
+            + "".join(f"{n} {a} {b} {v}\n" for n, (a, b, v) in zip(names, caps))
+            + ".ends\n")
+
+
+def test_canonical_capacitors_same_text_for_two_orders():
+    n = len(CANON_CAPS)
+    one = canon_netlist(CANON_CAPS, [f"C{i}" for i in range(n)])
+    other_order = [CANON_CAPS[i] for i in (4, 2, 6, 0, 5, 1, 3)]
+    two = canon_netlist(other_order, [f"C{i}" for i in range(n)])
+    three = canon_netlist(list(reversed(CANON_CAPS)), [f"Cpar{9 - i}" for i in range(n)])  # other names too
+    assert len({one, two, three}) == 3
+    out = N.canonical_capacitors(one)
+    assert N.canonical_capacitors(two) == out
+    assert N.canonical_capacitors(three) == out
+    assert N.canonical_capacitors(out) == out
+    # every capacitor kept (nodes as written and value), every transistor line unchanged, nothing else moved
+    assert cap_tuples(out, "cell_x") == Counter(CANON_CAPS)
+    assert fet_lines(out) == fet_lines(one)
+    assert [ln for ln in out.splitlines() if not ln.startswith("C")] == \
+        [ln for ln in one.splitlines() if not ln.startswith("C")]
+    assert [c.split()[0] for c in N.capacitors(out, "cell_x")] == [f"C{i}" for i in range(n)]
+    assert N.subckts(out)["cell_x"].ports == ["A", "Y", "VGND", "VPWR"]
+
+
+def test_canonical_capacitors_refuses_a_continued_capacitor():
+    text = ".subckt a x y\nC0 x y\n+ 1f\n.ends\n"
+    with pytest.raises(N.NetlistError, match="continuation"):
+        N.canonical_capacitors(text)
 
 
 # ---------------------------------------------------------------- each check, on a stand-in for Magic

@@ -6,7 +6,8 @@
   transistor count, at least one capacitor).
 
 Each returns (path, subckt name, port list); the port order is always the plain netlist's. Every netlist
-is written by `_write`, the one place a netlist file is made.
+is written by `_write`, the one place a netlist file is made; an extracted one has its capacitor lines put
+in a canonical order first (`canonical_capacitors`), so that the same layout gives the same text.
 """
 from __future__ import annotations
 
@@ -193,6 +194,63 @@ def _with_dependencies(blocks: dict[str, Subckt], cell: str) -> list[Subckt]:
 # ---------------------------------------------------------------------------------------------------
 # Writing
 
+def _capacitor_key(line: str) -> tuple:
+    tokens = line.split()
+    if len(tokens) < 4:
+        raise NetlistError(f"capacitor line without two nodes and a value: {line!r}")
+    try:
+        value = spice_number(tokens[3])
+    except NetlistError:
+        value = float("inf")      # not a plain number: ordered after the numbers, by its text below
+    return tokens[1], tokens[2], value, " ".join(tokens[3:])
+
+
+def canonical_capacitors(text: str) -> str:
+    """`text` with the capacitor lines of each .subckt block sorted by (first node, second node, value)
+    and renamed C0, C1, ... in that order, in the places the capacitor lines had; every other line is
+    kept as it is.
+
+    Why: Magic writes the capacitor lines of one layout in a different order on each run. Measured by
+    extracting lpflow_clkinvkapwr_1 10 times, nor2_1 and lpflow_inputisolatch_1 6 times each and
+    dfxtp_1 4 times (`extract_layout` into separate folders, before this function was applied) gave 8,
+    4, 5 and 4 different files, and between runs of a cell the only difference was the order of the C
+    lines, hence their names, which Magic numbers C0, C1, ... as written. The set of
+    (first node, second node, value) of the C lines was the same in every run, each line's two nodes
+    in the same order; the transistor lines, the node names and the other lines were identical.
+
+    Why the circuit is kept: each capacitor line keeps its nodes and value; only its name and its
+    place among the capacitor lines change. The order of element lines in a SPICE netlist does not
+    change the circuit, and the names stay unique (all the capacitor lines of a block are renamed
+    together, and only capacitor lines start with C). A capacitor line followed by a continuation line
+    is refused (Magic wrote none in the runs above) rather than sorted without its continuation."""
+    lines = text.splitlines(keepends=True)
+    inside = False
+    block: list[int] = []        # indices of the capacitor lines of the current block
+
+    def flush():
+        ordered = sorted((lines[i] for i in block), key=_capacitor_key)
+        for n, (i, line) in enumerate(zip(block, ordered)):
+            end = line[len(line.rstrip("\r\n")):]
+            lines[i] = f"C{n} " + " ".join(line.split()[1:]) + end
+        block.clear()
+
+    for i, raw in enumerate(lines):
+        s = raw.strip()
+        low = s.lower()
+        if low.startswith(".subckt"):
+            inside = True
+        elif low.startswith(".ends"):
+            flush()
+            inside = False
+        elif inside and s[:1] in ("C", "c"):
+            if i + 1 < len(lines) and lines[i + 1].lstrip().startswith("+"):
+                raise NetlistError(f"capacitor line with a continuation line is not sorted here: {s!r}")
+            block.append(i)
+    if block:
+        raise NetlistError("a .subckt block with capacitors has no .ends")
+    return "".join(lines)
+
+
 def _write(out_dir: Path, cell: str, kind: str, text: str) -> Path:
     """The one place a netlist file is written: <out_dir>/<cell>.<kind>.spice."""
     path = Path(out_dir) / f"{cell}.{kind}.spice"
@@ -309,6 +367,10 @@ def extract_layout(kit: Kit, cell: str, layout: Path, out_dir: Path, *, timeout:
 
     header = f".subckt {cell} {' '.join(ref_ports)}\n"
     body = text.replace(got[cell].header, header, 1)
+    try:
+        body = canonical_capacitors(body)
+    except NetlistError as e:
+        fail(str(e))
     note = (f"* {cell}: extracted from the kit's layout {layout.name} with Magic, capacitances only\n"
             + ("* the .subckt line is put in the plain netlist's port order\n" if ports != ref_ports else ""))
     return _write(out_dir, cell, "extracted", note + body), cell, ref_ports
