@@ -33,11 +33,13 @@ def snapshot(folder: Path) -> dict[str, bytes | None]:
 
 
 def assert_refused(r: subprocess.CompletedProcess, *names: str) -> str:
-    """Exit code 2, a refusal naming each of `names` on standard error, no traceback. Returns stderr."""
+    """Exit code 2, a refusal in one line naming each of `names` on standard error, no traceback.
+    Returns stderr."""
     err = r.stderr
     assert r.returncode == 2, f"exit {r.returncode}, 2 expected\nstdout:\n{r.stdout}\nstderr:\n{err}"
     assert "Traceback" not in err and "Traceback" not in r.stdout, err
     assert "refused" in err, err
+    assert len([ln for ln in err.splitlines() if ln.strip()]) == 1, f"a refusal in more than one line:\n{err}"
     for n in names:
         assert n in err, f"{n!r} not named in the refusal:\n{err}"
     return err

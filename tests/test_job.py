@@ -68,9 +68,15 @@ def test_published_files_hold_only_arcs_that_passed(job):
     assert sorted({c["kind"] for c in cov}) == ["extracted", "plain"]
     for c in cov:
         stem = c["stem"]
-        for p in (out / "liberty" / f"{stem}.lib", out / "kit" / f"{stem}.kit_errors.png"):
-            assert p.is_file() and p.stat().st_size > 0, p
-        cell = lw.read_liberty_cells(out / "liberty" / f"{stem}.lib")[c["cell"]]
+        png = out / "kit" / f"{stem}.kit_errors.png"
+        assert png.is_file() and png.stat().st_size > 0, png
+        lib = out / "liberty" / f"{stem}.lib"
+        if not c["published"]:          # a cell with no arc left: no Liberty, no side file, neither listed
+            assert not lib.exists() and not (out / "waveforms" / f"{stem}.waveforms.json").exists()
+            assert str(lib) not in job["summary"]["files"]
+            continue
+        assert lib.is_file() and lib.stat().st_size > 0, lib
+        cell = lw.read_liberty_cells(lib)[c["cell"]]
         arcs = {f"{a.related_pin}->{a.pin}" for a in cell["arcs"]}
         assert arcs == set(c["published"])
         left = {x["arc"] for x in job["summary"]["left_out"] if (x["cell"], x["kind"]) == (c["cell"], c["kind"])}
@@ -113,11 +119,19 @@ def test_report_holds_coverage_and_a_summary_row_per_arc_and_table(job):
 
 
 def test_report_first_line_gives_the_verdict_and_names_each_arc_left_out(job):
+    """PASS when every arc was published, else PARTIAL; the line names every arc published and every arc
+    left out, with each gate it missed, its figure and the limit."""
     first = (job["out"] / "report.md").read_text().splitlines()[0]
-    assert first.startswith("# usable-droop: PASS")
-    for x in job["summary"]["left_out"]:
+    s = job["summary"]
+    assert first.startswith("# usable-droop: PARTIAL:" if s["left_out"] else "# usable-droop: PASS:")
+    for c in s["coverage"]:
+        for a in c["published"]:
+            assert f"{c['cell'].split('__', 1)[1]} {a} ({c['kind']}, {c['corner']})" in first
+    for x in s["left_out"]:
         assert f"{x['cell']} {x['arc']} ({x['kind']}, {x['corner']}" in first
-    assert job["summary"]["verdict"] in first
+        for g in x["gates"]:
+            assert f"(limit {g['limit']})" in first and g["figure"].split(" (")[0].split(" at slew")[0] in first
+    assert s["verdict"] in first
 
 
 def test_report_states_units_and_where_the_worst_unseen_point_is(job):

@@ -16,7 +16,7 @@ from pathlib import Path
 import pytest
 
 from cli_helpers import CELL, SMALL, assert_refused, cli_command, run_cli, snapshot
-from usable_droop import job
+from usable_droop import folders, job
 
 PUBLISHED_GLOBS = ("liberty/*.lib", "waveforms/*.json")
 
@@ -104,7 +104,8 @@ def test_the_resume_finishes_and_writes_report_and_summary_last(runs):
     rep, summ = b / "report.md", b / "summary.json"
     assert rep.is_file() and summ.is_file()
     assert r.stdout.strip() == rep.read_text().strip()
-    others = [p for p in b.rglob("*") if p.is_file() and p not in (rep, summ)]
+    others = [p for p in b.rglob("*") if p.is_file() and p not in (rep, summ)
+              and p.name not in folders.RESERVED]       # the folder's own records, not results
     assert others
     latest = max(p.stat().st_mtime_ns for p in others)
     assert latest <= rep.stat().st_mtime_ns <= summ.stat().st_mtime_ns
@@ -129,21 +130,21 @@ def test_a_resumed_sweep_publishes_byte_identical_files(runs):
 
 
 def test_a_garbled_result_file_fails_the_rerun_naming_it(tmp_path):
-    """A result file that does not parse is an error on the rerun (exit 1, the file named), neither
-    run again nor skipped: it is left as it was and no later unit runs."""
+    """A result file that does not parse refuses the rerun before anything runs or is removed (exit 2,
+    the file named), neither run again nor skipped: it is left as it was and no later unit runs."""
     out = tmp_path / "out"
     r = run_cli(*SMALL, "--jobs", 1, "--stop-after-units", 1, "--quiet", "--out", out, cwd=tmp_path)
     assert r.returncode == 3, r.stderr
     [res] = result_files(out)
     res.write_text('{"version": 2, "digest": "')
+    before = snapshot(out)
     r = run_cli(*SMALL, "--jobs", 1, "--quiet", "--out", out, cwd=tmp_path)
-    assert r.returncode == 1, r.stderr
-    assert "Traceback" not in r.stderr
-    assert str(res.resolve()) in r.stderr, r.stderr
+    assert_refused(r, str(res.resolve()), "does not parse")
     assert res.read_text() == '{"version": 2, "digest": "'
     assert result_files(out) == [res]
+    assert snapshot(out) == before
     assert not (out / "report.md").exists() and not (out / "summary.json").exists()
-    assert "without finishing" in (out / job.INCOMPLETE).read_text()
+    assert "without finishing" in (out / job.INCOMPLETE).read_text()      # the stopped run's record
     assert not (out / job.LOCK).exists()
 
 
@@ -173,6 +174,7 @@ def test_a_folder_whose_lock_is_held_is_refused_naming_the_holder(tmp_path):
     file; the run is refused naming that id, and the folder is unchanged, byte for byte."""
     out = tmp_path / "out"
     (out / "liberty").mkdir(parents=True)
+    (out / folders.MARKER).write_text("made by usable-droop\n")       # the tool's own folder
     (out / "liberty" / "earlier.lib").write_text("library (earlier) { }\n")
     (out / "report.md").write_text("# an earlier report\n")
     (out / job.INCOMPLETE).write_text("usable-droop run started by another process and not finished.\n")

@@ -1,5 +1,5 @@
-"""The committed Liberty samples (libs/): one per roster cell at tt from its plain netlist, and one from
-its extracted netlist where any of its arcs passed every gate. Each is read strictly (the project's
+"""The committed Liberty samples (libs/): one per roster cell at tt from each netlist kind where any of
+its arcs passed every gate (a cell with no arc left has no file). Each is read strictly (the project's
 lint, OpenSTA, Yosys), and for each cell and netlist kind the arcs it holds and the arcs UNMET.md lists
 as misses are, between them, every arc the kit lists, with none in both.
 """
@@ -51,13 +51,10 @@ def test_each_kit_arc_is_in_the_sample_or_on_unmet(kit_lib, cell, kind):
     want = {a.name for a in arcs_mod.cell_arcs(kitmod.kit_cell(kit_lib, cell))}
     missed = _misses(cell, kind)
     path = _sample(cell, kind)
-    if kind == "plain":
-        assert path.is_file(), f"{path} is missing: every roster cell has a plain sample"
     held = set()
     if path.is_file():
         held = {arcs_mod.arc_name(a) for a in read_liberty_cells(path)[cell]["arcs"]}
-        if kind == "extracted":
-            assert held, f"{path}: an extracted sample is committed only where an arc passed"
+        assert held, f"{path}: a sample is committed only where an arc passed"
     assert not held & missed, f"{cell} {kind}: {sorted(held & missed)} both published and on UNMET.md"
     assert held | missed == want, f"{cell} {kind}: the sample holds {sorted(held)}, UNMET.md lists {sorted(missed)}, " \
                                   f"the kit lists {sorted(want)}"

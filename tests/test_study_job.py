@@ -151,8 +151,10 @@ def test_noisy_chain_case_refused_by_the_opensta_check(tmp_path):
                               "input": {"edge": "rise", "slew_ns": 0.05}, "load_pf": 0.005,
                               "kapwr_dip": {"start_ns": 0, "rise_ns": 0.02, "width_ns": 0.1, "fall_ns": 0.02,
                                             "depth_v": 0.1}}]))
-    with pytest.raises(sj.StudyError, match="carries noise"):
+    from usable_droop.commands import Refusal
+    with pytest.raises(Refusal, match="carries noise"):
         sj.run_study(sj.StudyRequest(out=tmp_path / "o", sample="ci", corners=("tt",), chains=f))
+    assert not (tmp_path / "o").exists()
 
 
 def _quiet_example():

@@ -1,23 +1,25 @@
 """The job: characterise, write candidate Liberty and side files, run every gate on them, and publish
 only the arcs that passed every gate.
 
-Stages in order: request checked (nothing is written before it passes) -> output folder locked ->
-sweep (decks, runs, raw, measurement, tables) -> candidates (side file, Liberty; staging/) -> checks
-(kit tables, library reads, unseen points, playback, timed path; each reads the candidate files back,
-so that a fault in a writer or a reader is seen by a gate) -> published files (liberty/, waveforms/)
-holding the arcs that passed every gate -> report.md and summary.json, written last.
+Stages in order: request checked (nothing is written or removed before it passes: its values, the
+kit, the tools, the output folder and the result files already in it) -> output folder made or
+taken, locked (usable_droop.folders) -> sweep (decks, runs, raw, measurement, tables; runs/ in the
+output folder, kept for a resume) -> candidates (side file, Liberty; staging/) -> checks (kit tables,
+library reads, unseen points, playback, timed path; each reads the candidate files back, so that a
+fault in a writer or a reader is seen by a gate) -> published files (liberty/, waveforms/) holding the
+arcs that passed every gate -> report.md and summary.json, written last.
 
-An arc that misses any gate is left out of its Liberty and its side file; summary.json lists it with
-every gate it missed, and the report's first line names it. A check that cannot run stops the job:
-nothing of that run is published.
+Everything but runs/ is built in the folder's building area and replaces the previous run's results
+only once it is complete (folders.OwnFolder.publish): a run that fails or is interrupted leaves the
+previous results as they were, and its INCOMPLETE record says so.
 
-One run per output folder: a lock (fcntl) held for the whole job, and an INCOMPLETE marker that says
-what was started and when; it is removed only after report.md and summary.json are written.
+An arc that misses any gate is left out of its Liberty and its side file; a cell with no arc left gets
+neither file. summary.json lists each arc left out with every gate it missed, and the report's first
+line names it with its missed figures and limits. A check that cannot run stops the job: nothing of
+that run is published.
 """
 from __future__ import annotations
 
-import datetime as dt
-import fcntl
 import json
 import os
 import shutil
@@ -26,19 +28,17 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import arcs as arcs_mod, config, kit as kitmod, sweep
+from . import arcs as arcs_mod, config, folders, kit as kitmod, runs as runs_mod, sweep
 from .arcs import arc_name
+from .commands import Refusal, cores, plain_name  # noqa: F401 - Refusal and cores are the job's API too
 
 CHECKS = ("kit", "library", "unseen", "playback", "timed_path")
 KINDS = ("plain", "extracted")
-LOCK = ".usable-droop.lock"
-INCOMPLETE = "INCOMPLETE"
-PUBLISHED = ("liberty", "waveforms", "kit", "staging", "unseen", "playback", "timed_path", "withheld")
+LOCK, INCOMPLETE = folders.LOCK, folders.INCOMPLETE
 LAST = ("report.md", "summary.json")
-
-
-class Refusal(Exception):
-    """The request is refused before anything is written (the command line exits 2)."""
+# Names an earlier run of the tool (before the folder kept a list of what it published) may have left.
+EARLIER = ("liberty", "waveforms", "kit", "staging", "unseen", "playback", "timed_path", "roster.json",
+           "traceback.txt")
 
 
 # ---------------------------------------------------------------------------------------------------
@@ -66,10 +66,6 @@ class JobRequest:
         return self.window is not None and (self.window.slews is not None or self.window.loads is not None)
 
 
-def cores() -> int:
-    return len(os.sched_getaffinity(0))
-
-
 def built_corners() -> list[str]:
     return list(config.load()["build"]["corners_built"])
 
@@ -86,22 +82,24 @@ def tools_needed(req: JobRequest) -> list[str]:
 
 
 def check_request(req: JobRequest) -> tuple[kitmod.Kit, list[str]]:
-    """Every refusal, before anything is written: (the kit, notices to print). Raises Refusal."""
+    """Every refusal, before anything is written or removed: (the kit, notices to print). Raises
+    Refusal. The request's values, the kit, the tools, the output folder (usable_droop.folders) and the
+    result files an earlier run left in it are all checked here."""
     notices = []
+    out = folders.check_folder(req.out)
     unknown = set(req.checks) - set(CHECKS)
     if unknown or not req.checks:
         raise Refusal(f"unknown or no checks {sorted(unknown)}; known: {', '.join(CHECKS)}")
     bad_kinds = [k for k in req.kinds if k not in KINDS] or ([] if req.kinds else ["(none)"])
     if bad_kinds:
         raise Refusal(f"unknown netlist kind {bad_kinds}; known: {', '.join(KINDS)}")
-    if req.jobs < 1:
-        raise Refusal(f"--jobs {req.jobs}: give 1 or more worker processes")
-    if req.jobs > cores():
-        notices.append(f"--jobs {req.jobs} is more than the {cores()} cores this process may use; using {cores()}")
-        req.jobs = cores()
+    from .commands import workers
+    req.jobs, said = workers(req.jobs)
+    notices += said
     if req.stop_after is not None and req.stop_after < 1:
         raise Refusal(f"--stop-after-units {req.stop_after}: give 1 or more")
     corners = config.load()["corners"]
+    plain_name(req.corner, "corner")
     if req.corner not in corners:
         raise Refusal(f"unknown corner {req.corner!r}; the configuration pairs {', '.join(corners)}")
     if req.corner not in built_corners():
@@ -120,6 +118,7 @@ def check_request(req: JobRequest) -> tuple[kitmod.Kit, list[str]]:
     if not req.cells:
         raise Refusal("no cell given")
     for cell in req.cells:
+        plain_name(cell, "cell")
         where = kitmod.roster(kit, [cell], {req.corner: lib})
         if where:
             raise Refusal(f"unknown cell {cell}: not in the kit's " + ", ".join(w["where"] for w in where))
@@ -140,83 +139,32 @@ def check_request(req: JobRequest) -> tuple[kitmod.Kit, list[str]]:
                 req.window.apply(s_ax, l_ax, kitmod.read_header(lib).voltage_map[rail], cell)
         except (arcs_mod.ArcError, kitmod.KitError, sweep.WindowError, ValueError) as e:
             raise Refusal(str(e)) from None
-    out = Path(req.out)
-    if out.exists() and not out.is_dir():
-        raise Refusal(f"output folder {out} is a file")
-    holder = lock_holder(out)
-    if holder is not None:
-        raise Refusal(f"output folder {out} is in use by process {holder}; one run per folder")
+    check_results(out)
     return kit, notices
 
 
+def check_results(out: Path) -> None:
+    """Every result file an earlier run left under the folder's runs/ parses as JSON: a garbled one is
+    refused here, naming it, before anything is removed (the sweep reads the ones whose inputs match)."""
+    for path in sorted((Path(out) / "runs").rglob(sweep.RESULT)) if (Path(out) / "runs").is_dir() else []:
+        try:
+            json.loads(path.read_text())
+        except (OSError, UnicodeDecodeError, json.JSONDecodeError) as e:
+            raise Refusal(f"result file {path} of an earlier run does not parse ({type(e).__name__}); remove it "
+                          f"to run its unit again") from None
+
+
 # ---------------------------------------------------------------------------------------------------
-# The output folder: lock, INCOMPLETE marker, files of an earlier run
+# The output folder: usable_droop.folders (one implementation for every command)
 
-def lock_holder(out: Path) -> str | None:
-    """The process id written in the folder's lock file while another process holds the lock; None
-    when the folder is free. Opens the lock file read-only: nothing is written."""
-    path = Path(out) / LOCK
-    if not path.exists():
-        return None
-    with open(path) as fh:
-        try:
-            fcntl.flock(fh, fcntl.LOCK_SH | fcntl.LOCK_NB)
-        except BlockingIOError:
-            return fh.read().strip() or "?"
-        fcntl.flock(fh, fcntl.LOCK_UN)
-    return None
-
-
-class OutputFolder:
-    """Holds the folder's lock for the length of a job."""
-
-    def __init__(self, out: Path, req: JobRequest):
-        self.out, self.req, self.fh = Path(out), req, None
-
-    def __enter__(self) -> "OutputFolder":
-        self.out.mkdir(parents=True, exist_ok=True)
-        self.fh = open(self.out / LOCK, "a+")
-        try:
-            fcntl.flock(self.fh, fcntl.LOCK_EX | fcntl.LOCK_NB)
-        except BlockingIOError:
-            self.fh.seek(0)
-            holder = self.fh.read().strip() or "?"
-            self.fh.close()
-            raise Refusal(f"output folder {self.out} is in use by process {holder}; one run per folder") from None
-        self.fh.seek(0)
-        self.fh.truncate()
-        self.fh.write(f"{os.getpid()}\n")
-        self.fh.flush()
-        for name in LAST:                       # an earlier run's report is not this run's
-            (self.out / name).unlink(missing_ok=True)
-        for name in PUBLISHED:                  # nor its published files (runs/ stays, for a resume)
-            shutil.rmtree(self.out / name, ignore_errors=True)
-        r = self.req
-        (self.out / INCOMPLETE).write_text(
-            f"usable-droop run started {now()} by process {os.getpid()} and not finished.\n"
-            f"command: {r.command or '(from Python)'}\ncells: {', '.join(r.cells)}\ncorner: {r.corner}\n"
-            f"netlist kinds: {', '.join(r.kinds)}\nchecks: {', '.join(r.checks)}\n"
-            f"This file is removed when report.md and summary.json have been written.\n")
-        return self
-
-    def ended(self, why: str) -> None:
-        """The job ended without finishing: say so in the marker, which stays."""
-        with open(self.out / INCOMPLETE, "a") as fh:
-            fh.write(f"ended {now()} without finishing: {why}\n")
-
-    def finished(self) -> None:
-        (self.out / INCOMPLETE).unlink(missing_ok=True)
-
-    def __exit__(self, *exc):
-        if self.fh is not None:
-            (self.out / LOCK).unlink(missing_ok=True)
-            fcntl.flock(self.fh, fcntl.LOCK_UN)
-            self.fh.close()
-        return False
+def record(req: JobRequest) -> str:
+    """The INCOMPLETE record of a run: what was started and by which command."""
+    return (f"usable-droop run: command: {req.command or '(from Python)'}\ncells: {', '.join(req.cells)}\n"
+            f"corner: {req.corner}\nnetlist kinds: {', '.join(req.kinds)}\nchecks: {', '.join(req.checks)}")
 
 
 def now() -> str:
-    return dt.datetime.now().astimezone().isoformat(timespec="seconds")
+    return folders.now()
 
 
 # ---------------------------------------------------------------------------------------------------
@@ -293,15 +241,23 @@ def cap_unit(h) -> str:
 
 def run_job(req: JobRequest) -> JobResult:
     """The whole job for a request; raises Refusal before writing anything when the request is refused,
-    sweep.SweepStopped when asked to stop early, and the error of a check that could not run."""
+    sweep.SweepStopped when asked to stop early, and the error of a check that could not run (its
+    traceback is then in the folder's traceback.txt). The previous run's results are replaced only when
+    this run's are complete."""
+    import traceback
     kit, notices = check_request(req)
     for n in notices:
         print(f"usable-droop: {n}", file=sys.stderr)
     out = Path(req.out).resolve()   # decks run in their own folders: every path in them is absolute
     req.out = out
-    with OutputFolder(out, req) as folder:
+    with folders.OwnFolder(out, record(req), last=LAST) as folder:
+        if (out / "traceback.txt").exists():        # an earlier failure's, not this run's
+            folders.remove(out / "traceback.txt", out)
         try:
-            res = _run(req, kit, out)
+            res = _run(req, kit, out, folder.building)
+            res.files = [str(out / Path(f).relative_to(folder.building)) for f in res.files]
+            write_report(res, folder.building)
+            folder.publish(also_replace=EARLIER)
         except sweep.SweepStopped as e:
             folder.ended(str(e))
             raise
@@ -310,8 +266,8 @@ def run_job(req: JobRequest) -> JobResult:
             raise
         except BaseException as e:
             folder.ended(f"{type(e).__name__}: {str(e).splitlines()[0] if str(e) else ''}")
+            folder.note("traceback.txt", traceback.format_exc())
             raise
-        write_report(res, out)
         folder.finished()
     return res
 
@@ -321,7 +277,27 @@ def _say(req: JobRequest, text: str) -> None:
         print(f"usable-droop: {text}", file=sys.stderr, flush=True)
 
 
-def _run(req: JobRequest, kit: kitmod.Kit, out: Path) -> JobResult:
+class CheckSteps:
+    """Progress of the checks: a line as each check step starts (step k of all, time so far, the time
+    left estimated from the steps done), and, inside a step, a line as each of its runs ends
+    (runs.watching)."""
+
+    def __init__(self, req: JobRequest, chs: list):
+        per = sum(c in req.checks for c in ("kit", "library", "unseen", "playback"))
+        self.total = sum(per + ("timed_path" in req.checks) * len(ch.arcs) for ch in chs)
+        self.req, self.done, self.start = req, 0, time.monotonic()
+
+    def step(self, label: str):
+        el = time.monotonic() - self.start
+        left = f", about {runs_mod._clock(el / self.done * (self.total - self.done))} left" if self.done else ""
+        self.done += 1
+        _say(self.req, f"checks: step {self.done}/{self.total}: {label} ({runs_mod._clock(el)} so far{left})")
+        return runs_mod.watching(f"checks: {label}" if self.req.progress else None)
+
+
+def _run(req: JobRequest, kit: kitmod.Kit, own: Path, out: Path) -> JobResult:
+    """The job's work: the sweep's runs in `own`/runs (kept for a resume), every result in `out` (the
+    folder's building area, published when complete)."""
     for sub in ("waveforms", "liberty", "kit", "staging/liberty", "staging/waveforms"):
         (out / sub).mkdir(parents=True, exist_ok=True)
     res = JobResult(command=req.command or "usable_droop.job.run_job (from Python)", started=now())
@@ -330,20 +306,21 @@ def _run(req: JobRequest, kit: kitmod.Kit, out: Path) -> JobResult:
     t0 = time.monotonic()
     specs = [sweep.Spec(kit, req.corner, c, k, window=req.window)
              for c in req.cells for k in req.kinds]
-    chs = sweep.characterise_many(specs, out / "runs", req.jobs, keep_raw=req.keep_raw, stop_after=req.stop_after,
+    chs = sweep.characterise_many(specs, own / "runs", req.jobs, keep_raw=req.keep_raw, stop_after=req.stop_after,
                                   progress=req.progress)
     res.stats["sweep_wall_s"] = time.monotonic() - t0
     res.stats["sweep_transients"] = sum(c.transients for c in chs)
     res.stats["jobs"] = req.jobs
     res.stats["sweep"] = _sum_stats([c.stats for c in chs])
     res.units = dict(time=time_unit(chs[0].header), cap=cap_unit(chs[0].header))
+    steps = CheckSteps(req, chs)
     for ch in chs:
-        _one(req, kit, ch, out, res)
+        _one(req, kit, ch, out, res, steps)
     if not req.keep_raw:       # the checks' raw files, measured by now (the sweep deletes its own as it goes)
         for raw in out.rglob("*.raw"):
             raw.unlink()
     res.stats["total_wall_s"] = time.monotonic() - t0
-    res.stats["disk_bytes"] = disk_use(out)
+    res.stats["disk_bytes"] = disk_use(own)
     return res
 
 
@@ -366,7 +343,8 @@ def disk_use(folder: Path) -> int:
     return n
 
 
-def _one(req: JobRequest, kit: kitmod.Kit, ch: sweep.Characterisation, out: Path, res: JobResult) -> None:
+def _one(req: JobRequest, kit: kitmod.Kit, ch: sweep.Characterisation, out: Path, res: JobResult,
+         steps: CheckSteps) -> None:
     """Candidates, gates and published files of one cell, corner and netlist kind."""
     from .checks import kit_compare, unseen
     from .writers import liberty as lw, sidefile as sf
@@ -385,7 +363,7 @@ def _one(req: JobRequest, kit: kitmod.Kit, ch: sweep.Characterisation, out: Path
     names = [arc_name(a) for a in ch.arcs]
 
     if "kit" in req.checks:   # on the candidate library; a table the kit's cell lacks cannot be compared
-        _say(req, f"checks: kit tables, {s}")
+        steps.step(f"kit tables, {s}")
         limit = kit_compare.limit_for(ch.kind)
         verdicts = []
         for a, ka in kit_compare.match_arcs(written["arcs"], kc.arcs):
@@ -399,29 +377,30 @@ def _one(req: JobRequest, kit: kitmod.Kit, ch: sweep.Characterisation, out: Path
             res.stats.setdefault("kit_all", []).append([s, x.arc, x.table, round(100 * x.median, 2), x.passed])
     if "library" in req.checks:
         from .checks import check_library
-        _say(req, f"checks: library reads (lint, OpenSTA, Yosys), candidate {s}")
-        check_library(lib)
+        with steps.step(f"library reads (lint, OpenSTA, Yosys), candidate {s}"):
+            check_library(lib)
         gates.append(Gate("library reads", f"{s} candidate library", "lint, OpenSTA and Yosys clean",
                           "no warning or error", True, [arc_name(a) for a in written["arcs"]], s))
     if "unseen" in req.checks:
-        _say(req, f"checks: unseen points, {s}")
-        misses = unseen.check_tables(ch, written["arcs"], out / "unseen" / s, req.jobs, written["inputs"])
-        misses += unseen.check_sidefile(ch, ws, out / "unseen" / f"{s}.sidefile", req.jobs)
+        with steps.step(f"unseen points, {s}"):
+            misses = unseen.check_tables(ch, written["arcs"], out / "unseen" / s, req.jobs, written["inputs"])
+            misses += unseen.check_sidefile(ch, ws, out / "unseen" / f"{s}.sidefile", req.jobs)
         gates += [unseen_gate(s, m, names, tu, cu) for m in misses]
     if "playback" in req.checks:
         from .checks import playback
-        _say(req, f"checks: playback, {s}")
-        gated, reported = playback_gates(s, playback.check_playback(ch, ws, out / "playback" / s, req.jobs), tu, cu)
+        with steps.step(f"playback, {s}"):
+            rows = playback.check_playback(ch, ws, out / "playback" / s, req.jobs)
+        gated, reported = playback_gates(s, rows, tu, cu)
         gates += gated
         res.reported += reported
     if "timed_path" in req.checks:
         from .checks import timed_path
         for a in written["arcs"]:
             k = names.index(arc_name(a))
-            _say(req, f"checks: timed path, {s} {names[k]}")
-            tp = timed_path.check_timed_path(lib, kit, ch.corner, ch.cell, ch.netlist, ch.subckt, ch.ports,
-                                             float(ch.supplies[0]), out / "timed_path" / s / ch.cell_arcs[k].folder,
-                                             arc=ch.cell_arcs[k])
+            with steps.step(f"timed path, {s} {names[k]}"):
+                tp = timed_path.check_timed_path(lib, kit, ch.corner, ch.cell, ch.netlist, ch.subckt, ch.ports,
+                                                 float(ch.supplies[0]), out / "timed_path" / s / ch.cell_arcs[k].folder,
+                                                 arc=ch.cell_arcs[k])
             res.stats[f"{s}.timed_path_sdc"] = tp["sdc"]
             gates += timed_path_gates(s, names[k], tp, tu)
     res.gates.extend(gates)
@@ -430,6 +409,12 @@ def _one(req: JobRequest, kit: kitmod.Kit, ch: sweep.Characterisation, out: Path
     keep, missed = arcs_to_publish([arc_name(a) for a in ch.arcs], gates)
     for a, bad in missed.items():
         _left_out(res, ch, a, bad, [g for g in gates if a in g.arcs and g.passed])
+    res.coverage.append(dict(stem=s, cell=ch.cell, kind=ch.kind, corner=ch.corner, arcs=names, published=keep,
+                             kit_arcs=[arc_name(a) for a in kc.arcs]))
+    if not keep:        # a cell with no arc left: neither its Liberty nor its side file is written
+        res.stats[f"{s}.liberty"] = "not published: no arc passed every gate"
+        res.stats[f"{s}.sidefile"] = "not published: no arc passed every gate"
+        return
     model.arcs = [m for m in model.arcs if arc_name(m) in keep]
     final = lw.write_liberty([model], ch.header, out / "liberty" / f"{s}.lib", f"usable_droop_{s}")
     if "library" in req.checks:
@@ -439,15 +424,10 @@ def _one(req: JobRequest, kit: kitmod.Kit, ch: sweep.Characterisation, out: Path
                               "no warning or error", True, keep, s))
     _same_tables(final, lib, ch.cell, keep)
     res.files.append(str(final))
-    res.coverage.append(dict(stem=s, cell=ch.cell, kind=ch.kind, corner=ch.corner, arcs=names, published=keep,
-                             kit_arcs=[arc_name(a) for a in kc.arcs]))
     kept_arcs = [a for a in ch.arcs if arc_name(a) in keep]
-    if kept_arcs:
-        side = sf.write_sidefile(waveform_set(ch, kept_arcs), out / "waveforms" / f"{s}.waveforms.json")
-        sf.read_sidefile(side)
-        res.files.append(str(side))
-    else:
-        res.stats[f"{s}.sidefile"] = "not published: no arc passed every gate"
+    side = sf.write_sidefile(waveform_set(ch, kept_arcs), out / "waveforms" / f"{s}.waveforms.json")
+    sf.read_sidefile(side)
+    res.files.append(str(side))
 
 
 # ---------------------------------------------------------------------------------------------------
@@ -552,12 +532,26 @@ def _left_out(res: JobResult, ch, arc: str, missed: list[Gate], passed: list[Gat
 # ---------------------------------------------------------------------------------------------------
 # The report
 
+def missed_text(g: dict) -> str:
+    """One missed gate of an arc left out, for the verdict line: the gate, the table where it judges one,
+    the figure (its short form) and the limit."""
+    what = g["name"] + (f" {g['item'].split()[-1]}" if g["name"] == "kit median" else "")
+    fig = g["figure"].split(" (")[0].split(" at slew")[0]
+    return f"{what} {fig} (limit {g['limit']})"
+
+
 def verdict(res: JobResult) -> str:
+    """The report's first line: PASS when every arc was published; else PARTIAL, naming what was
+    published and each arc left out with every gate it missed, its figure and limit."""
+    pub = [(c["cell"], a, c["kind"], c["corner"]) for c in res.coverage for a in c["published"]]
+    total = sum(len(c["arcs"]) for c in res.coverage)
+    short = lambda cell: cell.split("__", 1)[-1]  # noqa: E731
+    published = "; ".join(f"{short(c)} {a} ({k}, {co})" for c, a, k, co in pub) or "none"
     if not res.left_out:
-        return "PASS: every arc passed every gate and was published"
+        return f"PASS: every arc passed every gate and was published ({len(pub)} of {total}: {published})"
     names = "; ".join(f"{x['cell']} {x['arc']} ({x['kind']}, {x['corner']}: missed "
-                      f"{', '.join(sorted({g['name'] for g in x['gates']}))})" for x in res.left_out)
-    return f"PASS for what was published; {len(res.left_out)} arc(s) left out: {names}"
+                      + ", ".join(missed_text(g) for g in x["gates"]) + ")" for x in res.left_out)
+    return (f"PARTIAL: published {len(pub)} of {total} arcs ({published}); left out {len(res.left_out)}: {names}")
 
 
 def summary_rows(res: JobResult) -> list[dict]:
@@ -651,9 +645,9 @@ def write_report(res: JobResult, out: Path) -> Path:
         lines += ["", "## Timed path constraints (SDC, as OpenSTA read them)", ""]
         for k, v in sdcs.items():
             lines += [f"{k.removesuffix('.timed_path_sdc')}:", "", "```", v.strip(), "```", ""]
-    notes = {k: v for k, v in st.items() if k.endswith(".sidefile")}
     lines += ["", "## Files written", ""] + [f"- {f}" for f in res.files]
-    lines += [f"- {k.removesuffix('.sidefile')}.waveforms.json: {v}" for k, v in notes.items()]
+    for suffix, ext in ((".liberty", ".lib"), (".sidefile", ".waveforms.json")):
+        lines += [f"- {k.removesuffix(suffix)}{ext}: {v}" for k, v in st.items() if k.endswith(suffix)]
     lines += ["", "Candidates (every arc, as checked) are in staging/; run folders with decks and logs in runs/."]
     p = Path(out) / "report.md"
     p.write_text("\n".join(lines) + "\n")

@@ -25,6 +25,7 @@ import signal
 import subprocess
 import sys
 import time
+from contextlib import contextmanager
 from dataclasses import dataclass
 from functools import lru_cache
 from pathlib import Path
@@ -186,14 +187,58 @@ def _call(item):
     return k, fn(task)
 
 
+_WATCH: list[str] = []      # what the pools started here are doing, for their progress lines (innermost last)
+
+
+@contextmanager
+def watching(what: str | None):
+    """While inside, every pool_map of this process prints a line on standard error as each of its
+    tasks ends (RunMeter), labelled `what`. None: no lines."""
+    if what is None:
+        yield
+        return
+    _WATCH.append(what)
+    try:
+        yield
+    finally:
+        _WATCH.pop()
+
+
+class RunMeter:
+    """A line on standard error as each run of a pool ends: runs done of all, the rate, and the time
+    left estimated from the runs so far."""
+
+    def __init__(self, total: int, what: str, stream=None):
+        self.total, self.what, self.done = total, what, 0
+        self.stream = sys.stderr if stream is None else stream
+        self.start = time.monotonic()
+
+    def update(self) -> str:
+        self.done += 1
+        el = time.monotonic() - self.start
+        left = self.total - self.done
+        line = (f"usable-droop: {self.what}: {self.done}/{self.total} runs, {self.done / el if el > 0 else 0:.2f} "
+                f"runs/s, {_clock(el)} so far" + (f", about {_clock(el / self.done * left)} left" if left else ""))
+        print(line, file=self.stream, flush=True)
+        return line
+
+
 def pool_map(fn, tasks: list, jobs: int, on_done=None) -> list:
     """fn over tasks in a process pool of at most `jobs` workers; results in task order. `on_done(k,
     result)` is called in this process as each task ends (in the order they end); it may raise Stop, or
     anything else, to stop the pool. An error in any task is raised here; the pool's workers and their
-    ngspice runs are ended before it is."""
+    ngspice runs are ended before it is. Inside `watching`, a progress line as each task ends."""
     if jobs < 1:
         raise ValueError(f"jobs must be 1 or more, not {jobs}")
     results: list = [None] * len(tasks)
+    meter = RunMeter(len(tasks), _WATCH[-1]) if _WATCH and tasks else None
+    if meter is not None:
+        user = on_done
+
+        def on_done(k, r):  # noqa: F811 - the caller's, after the progress line
+            meter.update()
+            if user is not None:
+                user(k, r)
     if jobs == 1 or len(tasks) <= 1:
         for k, t in enumerate(tasks):
             results[k] = fn(t)

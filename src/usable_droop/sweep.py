@@ -78,8 +78,11 @@ class Window:
                 given = self.text.get(f"--{name}")
                 raise WindowError((f"--{name} {given!r}: " if given else "") + f"{cell}: the window keeps {len(ax)} of "
                                   f"the {len(full)} {name} of its grid; a table needs 2 or more")
-        if self.supply_count is not None and self.supply_count < 2:
-            raise WindowError(f"--supply-count {self.supply_count}: give 2 or more")
+        most = max_supply_count()
+        if self.supply_count is not None and not 2 <= self.supply_count <= most:
+            raise WindowError(f"--supply-count {self.supply_count}: give 2 to {most} (at most one supply per "
+                              f"{1000 * finest_dip_step_v():g} mV, the study's finest step of dip amplitude, over the "
+                              f"{config.sweep()['supply_span_v']:g} V span)")
         return s, c, supplies(nominal, self.supply_count)
 
 
@@ -150,6 +153,19 @@ def arc_deck(arc: arcmod.Arc, b: Bench, supply: float, tmax_ns: float | None = N
                          ramp_factor=h.full_ramp(1.0),
                          tmax=(cfg["tmax_ns"] if tmax_ns is None else tmax_ns) * 1e-9,
                          t0=cfg["t0_ns"] * 1e-9)
+
+
+def finest_dip_step_v() -> float:
+    """The study's finest step between two of its dip amplitudes ([study.sweep] amplitude_v)."""
+    amps = sorted(set(config.load()["study"]["sweep"]["amplitude_v"]))
+    return min(b - a for a, b in zip([0.0] + amps, amps))
+
+
+def max_supply_count() -> int:
+    """The most supplies a sweep may take over the configured span: one per finest step of the study's
+    dip amplitudes. A finer supply axis adds runs at depths between those the study applies, each a
+    whole unit of runs per arc (--supply-count 100 asked for 200 units of a two-arc cell)."""
+    return int(round(config.sweep()["supply_span_v"] / finest_dip_step_v())) + 1
 
 
 def supplies(nominal: float, count: int | None = None) -> np.ndarray:

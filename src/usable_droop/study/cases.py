@@ -7,10 +7,12 @@ A case file holds one case, or a list of cases (the list form):
      "kapwr_dip": {"start_ns": -0.05, "rise_ns": 0.02, "width_ns": 0.1, "fall_ns": 0.02, "depth_v": 0.1},
      "vgnd_bump": {"start_ns": -0.05, "rise_ns": 0.02, "width_ns": 0.1, "fall_ns": 0.02, "height_v": 0.1}}
 
-"id" is optional (the file's name, with the list index, stands in for it). Either trapezoid may be
-absent, null or of amplitude 0. Every other field is required; an unknown field, a wrong type, a value
-that is not finite, a negative slew, load, width or amplitude, and a rise or fall that is not positive
-are refused with a CaseError that names the file, the case and the field.
+"id" is optional (the file's name, with the list index, stands in for it); it names the case's run
+folder, so it must be a plain name (commands.plain_name: no separator, not . or .., nothing hidden).
+Either trapezoid may be absent, null or of amplitude 0. Every other field is required; an unknown
+field, a key given twice in one object, a wrong type, a value that is not finite, a negative slew,
+load, width or amplitude, and a rise or fall that is not positive are refused with a CaseError that
+names the file, the case and the field.
 """
 from __future__ import annotations
 
@@ -152,6 +154,11 @@ def parse_case(d, where: str, default_id: str) -> ChainCase:
     cid = d.get("id", default_id)
     if not isinstance(cid, str) or not cid.strip():
         raise CaseError(f"{where}: id must be a non-empty string, not {json.dumps(cid)}")
+    from ..commands import Refusal, plain_name
+    try:
+        plain_name(cid, "id")
+    except Refusal as e:
+        raise CaseError(f"{where}: {e}") from None
     corners = list(config.load()["corners"])
     if d["corner"] not in corners:
         raise CaseError(f"{where}: corner {json.dumps(d['corner'])} is not one of {corners}")
@@ -174,10 +181,25 @@ def parse_case(d, where: str, default_id: str) -> ChainCase:
                      _trapezoid(d.get("vgnd_bump"), "vgnd_bump", where))
 
 
+class DuplicateKey(ValueError):
+    pass
+
+
+def _no_duplicate_keys(pairs: list[tuple]) -> dict:
+    """A JSON object's pairs as a dict; a key given twice is refused (json keeps the last silently)."""
+    keys = [k for k, _ in pairs]
+    dup = sorted({k for k in keys if keys.count(k) > 1})
+    if dup:
+        raise DuplicateKey(f"key(s) {dup} given more than once in one object")
+    return dict(pairs)
+
+
 def parse_cases(text: str, source: str = "the case file") -> tuple[list[ChainCase], bool]:
     """The cases of a file's text, and whether it was in the list form."""
     try:
-        data = json.loads(text)
+        data = json.loads(text, object_pairs_hook=_no_duplicate_keys)
+    except DuplicateKey as e:
+        raise CaseError(f"{source}: {e}") from None
     except json.JSONDecodeError as e:
         raise CaseError(f"{source}: not valid JSON ({e.msg}; line {e.lineno}, column {e.colno}); "
                         f"the file may be truncated or garbled") from None

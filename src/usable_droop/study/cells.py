@@ -18,8 +18,11 @@ CHOICES = ("plain", "extracted", "extracted-where-passed")
 
 
 def folder_name(name: str) -> str:
-    """A run's folder name made from a case or run id."""
-    return re.sub(r"[^A-Za-z0-9_.-]+", "_", name)
+    """A run's folder name made from a case or run id: characters other than letters, digits and
+    _ . - become _, and the result must be a plain name (commands.plain_name: not . or .., nothing
+    hidden), else commands.Refusal."""
+    from ..commands import plain_name
+    return plain_name(re.sub(r"[^A-Za-z0-9_.-]+", "_", name), "run folder name")
 
 
 def corner_conditions(kit: kitmod.Kit, corner: str) -> tuple[Path, kitmod.LibertyHeader, float]:

@@ -6,6 +6,11 @@ the output folder; summary.json holds the same figures.
 Runs go through one process pool (usable_droop.runs.pool_map), each in its own folder: first the
 quiet run of each corner (the chain cases of the delay line need its clock-to-NOR delay and the NOR's
 output slew), then every other run at once.
+
+The request is checked whole before anything is written (check_request: the sample, corners, netlist
+choice, stages, the chains file, the kit, the tools, the output folder); the study is then built in
+the output folder's building area and replaces the previous study only once it is complete
+(usable_droop.folders).
 """
 from __future__ import annotations
 
@@ -20,7 +25,8 @@ from pathlib import Path
 import numpy as np
 import pandas as pd
 
-from .. import config, kit as kitmod, runs
+from .. import config, folders, kit as kitmod, runs
+from ..commands import Refusal, plain_name, workers
 from ..measurement import crossing
 from . import cells, checks, figures, monitor as mon, sta_check
 from .cases import ChainCase, InputEdge, Trapezoid, load_cases
@@ -40,13 +46,14 @@ class StudyRequest:
     out: Path
     sample: str = "full"
     corners: tuple[str, ...] | None = None
-    jobs: int = 1
+    jobs: int | None = 1                 # None: the cores (at most 8)
     kind: str = "plain"
     stages: tuple[str, ...] | None = None
     keep_raw: bool = False
     command: str = "usable-droop monitor"
     chains: Path | None = DEFAULT_CHAINS
     libs: Path = sta_check.LIBS
+    progress: bool = False               # a line on standard error as each run ends
     started: str = field(default_factory=lambda: time.strftime("%Y-%m-%dT%H:%M:%S"))
 
     @property
@@ -132,24 +139,102 @@ def line_case(corner: str, design: mon.Design, slew_ns: float, shift_ns: float, 
     return ChainCase(f"line.{p['id']}", corner, design.stages, InputEdge("fall", slew_ns), load, mv(n.dip), mv(n.bump))
 
 
-def run_study(req: StudyRequest) -> dict:
+@dataclass
+class Checked:
+    """A study request that passed check_request: what the run needs."""
+    kit: kitmod.Kit
+    design: mon.Design
+    corners: tuple[str, ...]
+    chain_cases: list
+    notices: list[str]
+
+
+def check_request(req: StudyRequest) -> Checked:
+    """Every refusal (commands.Refusal), before anything is written or removed."""
+    jobs, notices = workers(req.jobs)
+    req.jobs = jobs
     if req.sample not in SAMPLES:
-        raise StudyError(f"sample {req.sample!r} is not one of {SAMPLES}")
+        raise Refusal(f"--sample {req.sample!r} is not one of {SAMPLES}")
     st = config.load()["study"]
+    known = list(config.load()["corners"])
+    for c in req.corners or ():
+        plain_name(c, "corner")
+    bad = [c for c in req.corners or () if c not in known]
+    if bad or (req.corners is not None and not req.corners):
+        raise Refusal(f"corner(s) {bad or '(none)'} are not among {known}")
     corners = tuple(req.corners or (st["sweep"]["corners"] if req.sample == "full" else
                                     [c for c in st["sweep"]["corners"] if st["ci"].get(f"{c}_amplitude_v")]))
-    out = Path(req.out)
-    out.mkdir(parents=True, exist_ok=True)
-    for old in ("traceback.txt", "study.md", "summary.json"):
-        (out / old).unlink(missing_ok=True)      # nothing of an earlier run stands for this one
+    kinds = ("plain", "extracted-where-passed")
+    if req.kind not in kinds:
+        raise Refusal(f"--netlists {req.kind!r} is not one of {kinds}")
+    for s_ in req.stages or ():
+        plain_name(s_, "stage")
+    if req.stages is not None and not req.stages:
+        raise Refusal("--stages names no stage")
     chain_cases = []
     if req.chains is not None:
-        chain_cases, _ = load_cases(req.chains)
+        from .cases import CaseError
+        try:
+            chain_cases, _ = load_cases(req.chains)
+        except CaseError as e:
+            raise Refusal(f"--chains: {e}") from None
         for cc in chain_cases:
             if cc.noisy:
-                raise StudyError(f"{req.chains}: case {cc.id} carries noise; the OpenSTA check times quiet chains")
-    kit = kitmod.find_kit()
+                raise Refusal(f"{req.chains}: case {cc.id} carries noise; the OpenSTA check times quiet chains")
+    import shutil
+    need = ["ngspice"] + (["sta"] if chain_cases else [])
+    missing = [t for t in need if shutil.which(t) is None]
+    if missing:
+        raise Refusal(f"not on PATH: {', '.join(missing)} (needed by the study: {', '.join(need)})")
+    try:
+        kit = kitmod.find_kit()
+    except kitmod.KitError as e:
+        raise Refusal(str(e)) from None
     design = mon.Design.from_config(kind=req.kind, stages=list(req.stages) if req.stages else None)
+    with folders.TemporaryFolder("usable-droop-monitor-check-") as tmp:    # the deck's own checks
+        for c in corners:
+            try:
+                mon.deck(mon.MonitorRun(f"{c}.check", c, design, mon.Clock.single_edge()), kit, tmp.path / c)
+            except (mon.MonitorError, kitmod.KitError) as e:
+                raise Refusal(f"the monitor at {c}: {e}") from None
+    folders.check_folder(req.out)
+    return Checked(kit, design, corners, chain_cases, notices)
+
+
+def run_study(req: StudyRequest) -> dict:
+    """The whole study for a request: refused (commands.Refusal) before anything is written, else
+    built in the output folder's building area and published when complete. Returns the summary."""
+    import sys
+    import traceback
+    ok = check_request(req)
+    for n in ok.notices:
+        print(f"usable-droop: {n}", file=sys.stderr)
+    req.out = Path(req.out).resolve()
+    rec = (f"usable-droop monitor: command: {req.command}\nsample: {req.sample}\ncorners: {', '.join(ok.corners)}\n"
+           f"netlists: {req.kind}")
+    with folders.OwnFolder(req.out, rec, last=("study.md", "summary.json")) as folder:
+        if (req.out / "traceback.txt").exists():      # an earlier failure's, not this run's
+            folders.remove(req.out / "traceback.txt", req.out)
+        try:
+            with runs.watching("monitor" if req.progress else None):
+                summary = _study(req, ok, folder.building)
+            folder.publish()
+        except KeyboardInterrupt:
+            folder.ended("interrupted (Ctrl-C)")
+            raise
+        except BaseException as e:
+            folder.ended(f"{type(e).__name__}: {str(e).splitlines()[0] if str(e) else ''}")
+            folder.note("traceback.txt", traceback.format_exc())
+            raise
+        folder.finished()
+    return summary
+
+
+def _study(req: StudyRequest, ok: Checked, out: Path) -> dict:
+    """The study's runs, tables, checks, figures and report, into `out`."""
+    st = config.load()["study"]
+    corners, chain_cases, kit = ok.corners, ok.chain_cases, ok.kit
+    design = ok.design
     clock = mon.Clock.single_edge()
     t0 = time.monotonic()
 

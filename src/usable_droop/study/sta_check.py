@@ -9,9 +9,11 @@ case's slew as the input transition and its load as the output load, and a Tcl s
 from each input edge (usable_droop.checks.timed_path parses it, strictly). The case's input edge is
 judged; its output edge must be the one ngspice shows.
 
-A case with a cell whose Liberty holds no timing arc from the chain pin (its arcs all missed a gate)
-is not timed: its result says so ('no_liberty'), and it stands on UNMET.md. An absent or unreadable
-Liberty file fails the check (TimedPathError).
+A case with a cell whose Liberty holds no timing arc from the chain pin is not timed: its result says so
+('no_liberty'), and it stands on UNMET.md. A cell whose arcs all missed a gate has no Liberty file at
+all (the job writes none): its absence is accepted only where UNMET.md lists the cell's chain arc as a
+miss at that corner and netlist kind. Any other absent, and every unreadable, Liberty file fails the
+check (TimedPathError).
 """
 from __future__ import annotations
 
@@ -32,15 +34,20 @@ def liberty_path(libs: Path, cell: str, corner: str = "tt", kind: str = "plain")
 
 
 def missing_liberty(case: ChainCase, libs: Path, kind: str = "plain") -> list[str]:
-    """The stages whose Liberty (at the case's corner) has no timing arc from the chain pin (a cell whose
-    arcs all missed a gate: the written file holds its pins only). A Liberty file that is absent, or
-    that does not parse, raises TimedPathError: the check cannot run."""
+    """The stages whose Liberty (at the case's corner) has no timing arc from the chain pin: a file
+    without that arc, or no file where UNMET.md lists the chain arc as left out (left_out_on_unmet).
+    Any other absent Liberty file, and one that does not parse, raises TimedPathError: the check
+    cannot run."""
     pin = config.load()["study"]["chain_pin"]
     out = []
     for cell in dict.fromkeys(case.stages):
         p = liberty_path(libs, cell, case.corner, kind)
         if not p.is_file():
-            raise tp.TimedPathError(f"case {case.id}: no Liberty {p} for {cell}; the chain cannot be timed")
+            if left_out_on_unmet(cell, case.corner, kind):
+                out.append(cell)
+                continue
+            raise tp.TimedPathError(f"case {case.id}: no Liberty {p} for {cell}, and UNMET.md does not list its "
+                                    f"chain arc as left out; the chain cannot be timed")
         try:
             kc = kitmod.kit_cell(p, cell)
         except Exception as e:  # noqa: BLE001 - liberty-parser's errors have no common base
@@ -48,6 +55,17 @@ def missing_liberty(case: ChainCase, libs: Path, kind: str = "plain") -> list[st
         if not any(a.related_pin == pin for a in kc.arcs):
             out.append(cell)
     return out
+
+
+def left_out_on_unmet(cell: str, corner: str, kind: str) -> bool:
+    """UNMET.md lists the cell's chain arc (from [study] chain_pin) as a miss at `corner` from `kind`
+    netlists: the arc was left out of the written library."""
+    from ..unmet import read_unmet
+    from . import cells
+    kit = kitmod.find_kit()
+    arc = cells.chain_arc(kitmod.kit_cell(kitmod.corner_pairs(kit)[corner], cell))
+    item = f"{cell} {arc.name} arc, {kind} netlist, {corner}"
+    return any(r["kind"] == "miss" and r["item"] == item for r in read_unmet(REPO / "UNMET.md"))
 
 
 def sta_delay(case: ChainCase, libs: Path, workdir: Path, kind: str = "plain") -> dict:

@@ -12,7 +12,6 @@ A name that is registered but not built raises NotBuilt; an unknown name raises 
 """
 from __future__ import annotations
 
-import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -29,6 +28,10 @@ class UnknownMethod(PredictError):
 
 class NotBuilt(PredictError):
     pass
+
+
+class Unbounded(PredictError):
+    """A case whose run would take more time steps than the project allows: refused before it runs."""
 
 
 @dataclass
@@ -94,9 +97,20 @@ def require(method: str) -> None:
         PREDICTORS[method](None, None)
 
 
+def check_case(case: ChainCase, method: str, ctx: Context) -> None:
+    """Refusals of a case before any run (method c, the run the others are judged against): a
+    trapezoid of half the nominal rail or more (PredictError), a run of more time steps than allowed
+    (Unbounded)."""
+    require(method)
+    if method == "c":
+        from .transient import check_bounded
+        check_bounded(case, ctx)
+
+
 def predict(case: ChainCase, method: str, ctx: Context | None = None) -> Prediction:
     """The chain delay of `case` by the predictor named `method`."""
     require(method)
     if ctx is None:
-        ctx = Context(Path(tempfile.mkdtemp(prefix="usable-droop-predict-")))
+        from ...folders import TemporaryFolder
+        ctx = Context(TemporaryFolder("usable-droop-predict-").path)      # marked as the tool's; left in place
     return PREDICTORS[method](case, ctx)

@@ -18,18 +18,22 @@ The crossings are read from ngspice's binary raw file with NumPy (usable_droop.m
 output must cross half the rail once, in its expected direction, after the input has; a trapezoid of
 half the nominal rail or more is refused, since it would move a settled output across that level. The
 run is repeated with a doubled window while the last output has not settled.
+
+Bounded work: a case whose first run would need more than [study] max_steps time steps of [study]
+tmax_ns (its lead, input ramp and trapezoids, and the first window) is refused before ngspice starts,
+naming its longest time field (check_bounded).
 """
 from __future__ import annotations
 
-import shutil
+from dataclasses import dataclass
 from pathlib import Path
 
-from ... import config, decks, kit as kitmod, runs
+from ... import config, decks, folders, kit as kitmod, runs
 from ...decks import fmt
 from ...measurement import MeasureError, only_crossing
 from .. import cells, stimulus
 from ..cases import ChainCase
-from . import Context, PredictError, Prediction
+from . import Context, PredictError, Prediction, Unbounded
 
 TEMPLATE = "chain_case.sp"
 METHOD = "c"
@@ -43,6 +47,59 @@ def stage_nodes(stage: cells.Stage, n_in: str, n_out: str) -> dict[str, str]:
     return nodes
 
 
+@dataclass(frozen=True)
+class Timing:
+    """When a case's first run places its events (s): the input ramp's 0-100% time, its 50% crossing,
+    the latest event (ramp end or trapezoid end), and the first run's stop time and step count."""
+    full: float
+    t50: float
+    latest: float
+    tstop: float
+    steps: int
+
+
+def timing(case: ChainCase, header: kitmod.LibertyHeader) -> Timing:
+    st = config.load()["study"]
+    full = header.full_ramp(case.input.slew_ns * 1e-9 / header.time_scale_s) * header.time_scale_s
+    starts = [t.start_ns * 1e-9 for t in (case.kapwr_dip, case.vgnd_bump) if t is not None and t.active]
+    margin = 0.01e-9
+    t50 = max(st["lead_ns"] * 1e-9, full / 2 + margin, *(margin - s for s in starts))
+    latest = max(t50 + full / 2, stimulus.end_time(t50, case.kapwr_dip), stimulus.end_time(t50, case.vgnd_bump))
+    tstop = latest + st["window_ns"] * 1e-9
+    return Timing(full, t50, latest, tstop, int(round(tstop / (st["tmax_ns"] * 1e-9))))
+
+
+def time_fields(case: ChainCase) -> dict[str, float]:
+    """The case's time fields (ns) by name, as its file names them."""
+    f = {"input.slew_ns": case.input.slew_ns}
+    for key, t in (("kapwr_dip", case.kapwr_dip), ("vgnd_bump", case.vgnd_bump)):
+        if t is not None and t.active:
+            f.update({f"{key}.{n}": getattr(t, n) for n in ("start_ns", "rise_ns", "width_ns", "fall_ns")})
+    return f
+
+
+def check_bounded(case: ChainCase, ctx: Context) -> Timing:
+    """The case's Timing when it can be run: each trapezoid under half the nominal rail (else
+    PredictError), and its first run at most [study] max_steps steps (else Unbounded, naming the time
+    field of largest magnitude)."""
+    try:
+        _, header, vnom = cells.corner_conditions(ctx.kit, case.corner)
+    except cells.CellError as e:
+        raise PredictError(str(e)) from None
+    for name, t in (("kapwr_dip.depth_v", case.kapwr_dip), ("vgnd_bump.height_v", case.vgnd_bump)):
+        if t is not None and not t.amplitude_v < vnom / 2:
+            raise PredictError(f"case {case.id}: {name} {t.amplitude_v} V is not under half the nominal rail "
+                               f"({vnom / 2} V at {case.corner}); the delay is read at that level")
+    tm = timing(case, header)
+    st = config.load()["study"]
+    if tm.steps > st["max_steps"]:
+        name, value = max(time_fields(case).items(), key=lambda kv: abs(kv[1]))
+        raise Unbounded(f"case {case.id}: {name} {value:g} makes its first run {tm.tstop * 1e9:.4g} ns long, "
+                        f"{tm.steps} steps of {st['tmax_ns'] * 1e3:g} ps, more than the {st['max_steps']} allowed "
+                        f"(project.toml [study] max_steps)")
+    return tm
+
+
 def predict(case: ChainCase, ctx: Context) -> Prediction:
     st = config.load()["study"]
     sw = config.sweep()
@@ -50,28 +107,21 @@ def predict(case: ChainCase, ctx: Context) -> Prediction:
         kit_lib, header, vnom = cells.corner_conditions(ctx.kit, case.corner)
     except cells.CellError as e:
         raise PredictError(str(e)) from None
-    for name, t in (("kapwr_dip.depth_v", case.kapwr_dip), ("vgnd_bump.height_v", case.vgnd_bump)):
-        if t is not None and not t.amplitude_v < vnom / 2:
-            raise PredictError(f"case {case.id}: {name} {t.amplitude_v} V is not under half the nominal rail "
-                               f"({vnom / 2} V at {case.corner}); the delay is read at that level")
+    tm = check_bounded(case, ctx)
     folder = ctx.work / cells.folder_name(case.id)
     if folder.exists():
-        shutil.rmtree(folder)
+        folders.remove(folder)
     folder.mkdir(parents=True)
     try:
         stages = [cells.load_stage(ctx.kit, kit_lib, c, cells.netlist_kind(ctx.kind, c, case.corner), folder / "netlists") for c in case.stages]
     except (cells.CellError, kitmod.KitError) as e:
         raise PredictError(f"case {case.id}: {e}") from None
 
-    full = header.full_ramp(case.input.slew_ns * 1e-9 / header.time_scale_s) * header.time_scale_s
-    starts = [t.start_ns * 1e-9 for t in (case.kapwr_dip, case.vgnd_bump) if t is not None and t.active]
-    margin = 0.01e-9
-    t50 = max(st["lead_ns"] * 1e-9, full / 2 + margin, *(margin - s for s in starts))
+    full, t50, latest = tm.full, tm.t50, tm.latest
     rising = case.input.edge == "rise"
     in_knots = stimulus.ramp(t50, full, 0.0 if rising else vnom, vnom if rising else 0.0)
     kapwr = stimulus.trapezoids(vnom, -1, [stimulus.Placed(t50, case.kapwr_dip)] if case.kapwr_dip else [])
     vgnd = stimulus.trapezoids(0.0, +1, [stimulus.Placed(t50, case.vgnd_bump)] if case.vgnd_bump else [])
-    latest = max(t50 + full / 2, stimulus.end_time(t50, case.kapwr_dip), stimulus.end_time(t50, case.vgnd_bump))
 
     nodes = [f"n{k}" for k in range(len(stages) + 1)]
     lines = [cells.instance(f"X{k + 1}", s, stage_nodes(s, nodes[k], nodes[k + 1])) for k, s in enumerate(stages)]

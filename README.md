@@ -81,34 +81,55 @@ planted-fault tests and CI's sample use a window), the checks to run, `--keep-ra
 
 - **Progress.** A long run prints a line on standard error as each unit of the sweep ends: units done
   out of all, points, transients run, the rate, and the time left estimated from the units run so far;
-  then a line as each check starts.
-- **One run per folder.** The job holds a lock on its output folder (`.usable-droop.lock`, with its
-  process id) for as long as it runs; a second job into the same folder is refused with that process
-  id. While it runs, `INCOMPLETE` says what was started, when and by which command; `report.md` and
-  `summary.json` are written last, and `INCOMPLETE` is removed after them. A run that stops early
-  (Ctrl-C, a check that cannot run, `--stop-after-units`) leaves `INCOMPLETE` with a line saying how it
-  ended, and no report. A new run into a folder removes the published files of the one before it
-  (`liberty/`, `waveforms/`, `kit/`, `staging/`, the check folders, the report); `runs/` stays.
+  then a line as each check step starts (step k of all, the time so far, the time left estimated from
+  the steps done) and a line as each run of a check ends (runs done of all, the rate, the time left).
+- **Own folders only** (`folders.py`, one implementation for `run`, `monitor` and `predict --work`). A
+  folder is the tool's own when it holds `.usable-droop-folder`, written when the tool makes it (or
+  takes an empty one). An empty path, the filesystem root, a file, and a folder that exists, is not
+  empty and holds no marker are refused; nothing is ever removed outside an own folder. A name made
+  from user input (a cell, a corner, a stage, a case id) must be one plain name (letters, digits and
+  `_ . + - =`, not starting with a dot) before it is used.
+- **One command per folder.** The command holds a lock on its folder (`.usable-droop.lock`, with its
+  process id) for as long as it runs; a second command into the same folder is refused with that
+  process id. While it runs, `INCOMPLETE` says what was started, when and by which command.
+- **Check first, replace last.** The whole request is checked before anything is written or removed:
+  its values, the kit, the tools, the folder, and every `result.json` already under its `runs/` (one
+  that does not parse is refused, named). The results are built in the folder's `.building/` and
+  replace the previous run's only once complete (`report.md` and `summary.json` last), after which
+  `INCOMPLETE` is removed. A run that stops early (Ctrl-C, a check that cannot run,
+  `--stop-after-units`) leaves the previous results as they were, and `INCOMPLETE` with a line saying how
+  it ended; `runs/` stays, for the resume.
 - **Resume.** The sweep's unit of work is one arc at one supply: one ngspice process runs every grid
   point of it. Each unit writes its measured results into its run folder (`result.json`, written under
   a temporary name and renamed, so it is whole or absent). Run the same command again and the finished
   units are read back, not run: only units whose inputs are unchanged (the deck's text, the model
-  library's section and every file it includes, the netlist, the measurement settings, all hashed). A
-  result file that does not parse stops the job with its name; it is never skipped or run over.
+  library's section and every file it includes, the netlist, the measurement settings, all hashed). An
+  extracted netlist is written in a canonical form (its capacitor lines sorted: Magic writes them in a
+  different order on each run), so extracted units resume as plain ones do
+  (`tests/test_bad_invocations.py` interrupts a job over both kinds and counts no finished unit run
+  again).
 - **Raw files** are deleted once measured; `--keep-raw` keeps them.
 - **Nothing unchecked is published.** The job writes every arc into candidate files (`staging/`), runs
   every gate on them, and publishes into `liberty/` and `waveforms/` only the arcs that passed every
-  gate. An arc that misses any gate is left out of its Liberty and its side file (a side file with no
-  arc left is not written); `summary.json` lists it under `left_out` with the gates it missed, and the
-  report's first line gives the verdict and names it.
-- **Refusals.** Exit code 2, one line, no traceback, and nothing written into the output folder, for:
-  an unknown cell; a cell not on the roster (without `--any-cell`); an unknown corner or one not built
-  yet (`project.toml` [build]); `--jobs` below 1 (above the cores it is capped at them, with a notice);
-  a missing or garbled kit Liberty (the file and its line); a missing tool; an output folder in use;
-  a garbled window of the grid.
-- **Exit codes.** 0: the job ran to its end (the report's first line gives the verdict); 1: a check
-  could not run (nothing published; the error is in `INCOMPLETE` and `traceback.txt`); 2: refused;
-  3: stopped as asked by `--stop-after-units` (the same command resumes); 130: interrupted.
+  gate. An arc that misses any gate is left out of its Liberty and its side file; a cell with no arc
+  left gets neither file (and its arcs stand on UNMET.md). `summary.json` lists each arc left out under
+  `left_out` with the gates it missed. The report's first line is `PASS` when every arc was published,
+  else `PARTIAL`, naming every arc published and every arc left out with each missed figure and its
+  limit.
+- **Refusals.** Exit code 2, one line, no traceback, and nothing written or removed, for: an unknown
+  cell, an empty cell list (`--cells ,`); a cell not on the roster (without `--any-cell`); an unknown
+  corner or one not built yet (`project.toml` [build]); `--jobs` below 1 (above the cores it is capped
+  at them, with a notice); a missing or garbled kit Liberty (the file and its line); a missing tool; a
+  folder that is not the tool's own or is in use; a garbled window of the grid; a supply count outside
+  2 to 17 (17: one supply per 25 mV over the 0.4 V span, the study's finest step between dip amplitudes;
+  a finer axis adds a whole unit of runs per arc at depths the study never applies); a garbled result
+  file of an earlier run.
+- **Exit codes**, one set for every command (`commands.py`): 0 the command ran to its end (the report's
+  first line, or the output, gives the verdict); 1 it failed (a check could not run, or a case could
+  not be predicted; the previous results stand; the error is in `INCOMPLETE` and `traceback.txt`); 2
+  refused; 3 stopped as asked by `--stop-after-units` (the same command resumes); 130 interrupted
+  (Ctrl-C), with one line. A bare `usable-droop` prints its usage and exits 2; `--version` prints the
+  version.
 
 ## Arcs, side inputs and the swept rail
 
@@ -326,8 +347,15 @@ calculator: `c` is built; `a` and `b` are refused as not built yet (UNMET.md). C
   half the nominal rail, on the edge the stages' senses give; every output must cross that level once;
 - the load capacitor goes to the global ground.
 
-A case file that is truncated or garbled, lacks a field, or holds a negative width, slew, load or
-amplitude, or a rise or fall that is not positive, is refused (exit 2) with a message naming the field.
+A case file that is truncated or garbled, lacks a field, gives a key twice in one object, or holds a
+negative width, slew, load or amplitude, a rise or fall that is not positive, or an id that is not a
+plain name (it names the case's run folder), is refused (exit 2) with a message naming the field. So is
+a case whose first run would take more than 20,000 steps of 0.5 ps (`project.toml` [study] max_steps:
+four times the study's own longest first run; a start of 1e6 ns once asked ngspice for 2x10^9 steps),
+naming its longest time field, before any run starts. `predict` checks every case before it runs any,
+then runs them in a pool (`--jobs`, one folder per case under `--work`, or under a temporary folder
+removed at the end, which the output then does not name); a case that fails is named with its reason on
+standard error while the others complete, and the exit status is 1.
 
 ### The checks
 
@@ -394,7 +422,8 @@ at the end of the sampling window.
 - `libs/`: the committed Liberty samples: one per roster cell at tt from its plain netlist, and one from
   its extracted netlist where any arc passed every gate (see its README).
 - `build/study/`: what `usable-droop monitor` writes (`runs/` one folder per monitor run, `chains/`
-  one per method-(c) run, `sta/` the OpenSTA runs, the CSV tables, figures and report). Not committed.
+  one per method-(c) run, `sta/` the OpenSTA runs, the CSV tables, figures and report), with the same
+  folder rules, lock, `INCOMPLETE` record, progress lines and exit codes as `run`. Not committed.
 - `reports/`: short committed reports of runs named in this README (`roster-tt.md`, `study-full.md`).
 - `tests/cases/`: test inputs the project writes itself; `tests/fixtures/`: files taken from
   elsewhere; `tests/faults/`: patches that plant a deliberate bug in a copy of the project.
@@ -436,7 +465,8 @@ kit -> functions, arcs -> netlists -> decks -> runs -> raw -> measurement -> swe
 | H0 and its DC check | method (b)'s sensitivity and its check against a DC-supply pair | not built (see UNMET.md) |
 | `config.py` | reads `project.toml` | present |
 | `unmet.py` | reads and writes UNMET.md strictly | present |
-| `job.py`, `cli.py` | the job (request checks and refusals, the folder's lock and INCOMPLETE marker, candidates, gates, what is published, the report) and the `usable-droop` command | present |
+| `commands.py`, `folders.py` | what every command shares: the refusal, the exit codes, plain names, the worker count; the folder rules (own folders, lock, INCOMPLETE record, results replaced only when complete) | present |
+| `job.py`, `cli.py` | the job (request checks and refusals, candidates, gates, what is published, the report) and the `usable-droop` command | present |
 
 ## Packages used
 

@@ -32,4 +32,4 @@ a pass or a failure. A row leaves the list only when its part is built and passe
 | sky130_fd_sc_hd__nor2_1 B->Y arc, extracted netlist, tt | miss | kit median of \|error\|: cell_rise 22.97% (signed +22.97%) MISS, cell_fall 0.49% (signed -0.36%), rise_transition 24.38% (signed +24.38%) MISS, fall_transition 1.05% (signed +0.93%); every other gate run on the arc passed (unseen points worst ratio 0.564, playback stored crossings worst 1.11% of the rail, timed path +0.91%, +1.33%) | kit median at most 10% (extracted) | usable-droop run --cells all --jobs 7 (whole roster, tt, plain and extracted, refined 13x13 grid, 5 supplies; report.md of that run, started 2026-12-17T16:50; its Coverage and Summary sections are in reports/roster-tt.md) | left out of the published Liberty and side file: the extracted netlist's rising output is slower than the kit's tables (the missed tables' signed medians are positive); the open issue on the layout's diffusion-length stress (SA/SB) measures this offset |
 | playback receiver-output figure of the roster cells at tt (plain and extracted) | miss | worst over the five supplies, per cell and netlist: lpflow_clkinvkapwr_1 plain 6.58%; lpflow_clkinvkapwr_1 extracted 4.30%; lpflow_clkinvkapwr_4 plain 6.80%; lpflow_clkinvkapwr_4 extracted 4.37%; lpflow_clkbufkapwr_2 plain 15.59%; lpflow_clkbufkapwr_2 extracted 15.99%; lpflow_clkbufkapwr_8 plain 26.49%; lpflow_clkbufkapwr_8 extracted 20.85%; lpflow_isobufsrc_1 plain 23.42%; lpflow_isobufsrc_1 extracted 17.40%; lpflow_inputiso1p_1 plain 17.05%; lpflow_inputiso1p_1 extracted 13.59%; lpflow_isobufsrckapwr_16 plain 14.17%; lpflow_isobufsrckapwr_16 extracted 11.48%; nor2_1 plain 6.45%; nor2_1 extracted 4.26% | 2% of the rail (the playback bound, applied here to the receiver's own output; the specification's sentence judges the stored crossings) | usable-droop run --cells all --jobs 7 (whole roster, tt, plain and extracted, refined 13x13 grid, 5 supplies; report.md of that run, started 2026-12-17T16:50; its Coverage and Summary sections are in reports/roster-tt.md) | reported, not gated: the receiver (the same cell) driven by the stored waveform as a PWL source, against the receiver driven by the cell, compared at the receiver output's crossings; the receiver magnifies the small differences at its input, most for the buffers (two stages). The gated figure (the stored crossings against the simulated output) is within 2% everywhere: worst 1.27% of the rail |
 | independent estimate of dVX (the delay line's delay change by method c on the line alone, times CX's charging rate) against the monitor's dVX, full sweep at tt, ff and ss | miss | points outside a factor of 2 or of the wrong sign, of those judged (\|dVX\| of 5 mV or more; dVX read at the end of the sampling window): tt 20 of 83, ff 13 of 75, ss 15 of 112. Bump-only runs (start 0, 100 ps) at every amplitude: estimate/measured 0.410 to 0.458 (tt), 0.370 to 0.390 (ff), 0.181 to 0.265 (ss). Dip+bump runs: tt.both.s+100 at 150 and 200 mV, every width (2.253, 2.442: the noise arrives as the window closes); tt.both.s-50.w25.a200 (0.336), tt.both.s+0.w25.a75 to .a200 (-0.083 to -0.490), tt.both.s+0.w50.a25 (0.497); ff.both.s-50.w25.a200 (0.336), ff.both.s+0.w25.a25 to .a200 (0.395 to 0.418); ss.both.s-50.w25.a150 and .a200 (0.403, 0.410), ss.both.s-50.w100.a75 and .a100 (-0.344, -0.513), ss.both.s+0.w50.a50 to .a150 (0.005 to -0.143), ss.both.s+50.w25.a200 (0.476). Every other judged point is within the factor: dip+bump 0.502 to 1.395, dip only 0.97 to 1.03 | none of the specification's own; the issue's check fails on a factor of 2 or a wrong sign | usable-droop monitor --out /work/runs/study-full --jobs 6 (the full study: 5 starts x 4 widths x 6 amplitudes and the dip-only and bump-only runs at tt, ff and ss; started 2026-12-17T21:31:21; its dvx_check.csv; reports/study-full.md) | listed, not gating CI (the CI sample, the paper's dip+bump setting at tt and ss, passes: tests/test_study_job.py). Bump: the chain case's input is referenced to the global ground (the chain convention), while in the monitor the NOR's output, which drives the line, has its low level on the bumped VGND; with the line's input source referenced to VGND instead (a copy of the line's deck with VIN's reference node changed from 0 to vgnd by sed, run in ngspice; tt, 100 mV bump) the line's output moved 8.0 ps against 3.9 ps by the chain convention, and the monitor's window from the NOR's output moved 7.6 ps. Narrow, early or late dips: dVX of 5 to 9 mV at the window's end with a line delay change that does not match it, from noise that ends before the line switches (VY recharged through MP1 before the edge), that falls on the NOR only, or that arrives as MP2 opens (the estimate's constant rate then overstates the charge); not measured further. The point-by-point figures of this row were read from the run's dvx_check.csv |
-| quiet chain tt.isobufsrckapwr16 (lpflow_clkbufkapwr_2 then lpflow_isobufsrckapwr_16) not timed by OpenSTA | not run | method (c) gives its delay (0.2878 ns, rise to rise); OpenSTA has no arc to time | 10% over whole timed paths | usable-droop monitor --sample ci (tests/test_study_job.py), and the full study of 2026-12-17T21:31:21 | the project's tt Liberty of lpflow_isobufsrckapwr_16 (libs/, plain) holds its pins and no timing group: both its arcs missed the kit gate (rows above); the case stays in tests/cases/study/quiet_chains.json and is timed when the cell's arcs pass |
+| quiet chain tt.isobufsrckapwr16 (lpflow_clkbufkapwr_2 then lpflow_isobufsrckapwr_16) not timed by OpenSTA | not run | method (c) gives its delay (0.2878 ns, rise to rise); OpenSTA has no arc to time | 10% over whole timed paths | usable-droop monitor --sample ci (tests/test_study_job.py), and the full study of 2026-12-17T21:31:21 | the project has no tt Liberty of lpflow_isobufsrckapwr_16 from its plain netlist (libs/): both its arcs missed the kit gate (rows above), and a cell with no arc left is not written; the case stays in tests/cases/study/quiet_chains.json and is timed when the cell's arcs pass |
