@@ -11,7 +11,8 @@ netlist, the refined grid, every supply) two ways in one run, alternating:
   sweep.first_points) one process per point, so that the model loading and the step can be told apart
   from the sharing of one process by a unit's points;
 - the sweep: sweep.run_unit on the units of sweep.plan, one ngspice process per arc and supply running
-  every grid point with `alter` (and its re-runs), in a fresh folder so that nothing is read back.
+  every grid point with `alter` (and its re-runs), in a fresh folder so that nothing is read back; the
+  arc is probed first (sweep.fit_units), as the sweep does, and the probes' cost is printed apart.
 
 Per-point processes for the whole grid would cost hours of CPU, so they run on a fixed sample of each
 supply's (slew, load) points (`--sample`, evenly strided over the slew-major list); the sweep runs the
@@ -247,6 +248,9 @@ def compare(args) -> dict:
     start = time.monotonic()
     load_before = os.getloadavg()
     benches, units = sweep.plan([sweep.Spec(kit, corner, cell, KIND)], folder / "sweep")
+    probe_cost = sweep.fit_units(units, args.jobs)[0]      # the arc's probes first, as the sweep runs it
+    say(f"  probes: {probe_cost['units']} units, {probe_cost['transients']} transients, "
+        f"{probe_cost['cpu_s']:.1f} ngspice CPU s (not in the sweep's rows)")
     if len(benches[0].kit_cell.arcs) != 1:
         raise SystemExit(f"{cell} has {len(benches[0].kit_cell.arcs)} arcs; the rounds assume one arc per supply")
     n_points = len(units[0].points)

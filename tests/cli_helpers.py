@@ -23,6 +23,12 @@ def run_cli(*args, env: dict | None = None, cwd: Path | None = None, timeout: fl
                           capture_output=True, text=True, timeout=timeout, stdin=subprocess.DEVNULL)
 
 
+def unit_results(folder: Path) -> list[Path]:
+    """The sweep units' result files under `folder`, without the probes' (each arc's probes run first
+    and keep result files of their own, in probe-v<k> folders)."""
+    return sorted(p for p in Path(folder).rglob("result.json") if not p.parent.name.startswith("probe-"))
+
+
 def snapshot(folder: Path) -> dict[str, bytes | None]:
     """Every entry under `folder` (relative path -> bytes of a file, None for a folder)."""
     out: dict[str, bytes | None] = {}

@@ -22,7 +22,7 @@ from pathlib import Path
 
 import pytest
 
-from cli_helpers import CELL, SMALL, snapshot
+from cli_helpers import CELL, SMALL, snapshot, unit_results
 from usable_droop import config, folders
 
 BASE_CASE = {"corner": "tt", "stages": ["lpflow_clkinvkapwr_1"], "input": {"edge": "rise", "slew_ns": 0.05},
@@ -353,7 +353,7 @@ def test_a_garbled_result_refuses_the_rerun_and_keeps_the_last_results(tmp_path,
     import shutil
     out = tmp_path / "out"
     shutil.copytree(finished, out)
-    res = sorted(out.rglob("result.json"))[0]
+    res = unit_results(out)[0]
     res.write_text(res.read_text()[:20])
     before = snapshot(out)
     r = subprocess.run([sys.executable, "-m", "usable_droop.cli", "run", *SMALL, "--jobs", "1", "--out", str(out)],
@@ -385,22 +385,28 @@ def test_a_rerun_that_stops_early_keeps_the_last_results(tmp_path, finished):
 # run: every unit resumes, plain and extracted, after Ctrl-C
 
 def test_ctrl_c_then_rerun_reruns_no_finished_unit_of_either_kind(sb):
-    """A job over both netlist kinds is interrupted once two units have finished; the same command again
-    reads every finished unit back (their result files unchanged) and runs only the rest."""
+    """A job over both netlist kinds (four supplies each) is interrupted once five units have finished
+    (the four plain ones and an extracted one; every arc's probes ran before them); the same command
+    again reads every finished unit and probe back (their result files unchanged) and runs only the
+    rest."""
     out = sb.root / "out"
-    args = ["run", "--kind", "plain", "--kind", "extracted", *SMALL[2:], "--jobs", 1, "--out", out]
+    window = ["--slews", "4:9", "--loads", "4:9", "--supply-count", "4", "--checks", "kit,unseen"]
+    args = ["run", "--kind", "plain", "--kind", "extracted", *window, "--jobs", 1, "--out", out]
     proc = sb.popen(*args)
-    rc, _, err = _interrupt(proc, lambda: len(list(out.rglob("result.json"))) >= 4, "the job")
+    rc, _, err = _interrupt(proc, lambda: len(unit_results(out)) >= 5, "the job")
     assert rc == 130, err
     _interrupted_line(err)
-    done = {p: p.read_bytes() for p in out.rglob("result.json")}
-    kinds = {p.relative_to(out / "runs").parts[0].rsplit(".", 1)[1] for p in done}
-    assert kinds == {"plain", "extracted"}, sorted(done)
+    done = {p: p.read_bytes() for p in unit_results(out)}
+    probes = {p: p.read_bytes() for p in out.rglob("result.json") if p not in done}
+    kind = lambda p: p.relative_to(out / "runs").parts[0].rsplit(".", 1)[1]  # noqa: E731
+    assert {kind(p) for p in done} == {"plain", "extracted"}, sorted(done)
+    assert {kind(p) for p in probes} == {"plain", "extracted"} and len(probes) == 4, sorted(probes)
     r = sb.ud(*args, "--quiet")
     assert r.returncode == 0, r.stderr
     sw = json.loads((out / "summary.json").read_text())["stats"]["sweep"]
-    assert sw["resumed"] == len(done) and sw["units"] == 6, sw
-    for p, data in done.items():
+    assert sw["resumed"] == len(done) and sw["units"] == 8, sw
+    assert sw["probe_resumed"] == sw["probe_units"] == 4, sw
+    for p, data in {**done, **probes}.items():
         assert p.read_bytes() == data, f"{p} was run again"
     sb.sentinels_survive()
 

@@ -12,7 +12,7 @@ from pathlib import Path
 
 import pytest
 
-from cli_helpers import CELL, CHEAP, SMALL, assert_refused, run_cli
+from cli_helpers import CELL, CHEAP, SMALL, assert_refused, run_cli, unit_results
 from usable_droop.kit import SPEC_CELLS, cell_text, corner_pairs, find_kit
 
 
@@ -68,7 +68,7 @@ def test_any_cell_lets_a_kit_cell_off_the_roster_run(tmp_path):
                 "--quiet", "--out", out, cwd=tmp_path)
     assert r.returncode == 3, r.stderr
     assert "Traceback" not in r.stderr
-    assert len(list(out.rglob("result.json"))) == 1
+    assert len(unit_results(out)) == 1
 
 
 def test_a_corner_not_built_is_refused(tmp_path):

@@ -15,7 +15,7 @@ from pathlib import Path
 
 import pytest
 
-from cli_helpers import CELL, SMALL, assert_refused, cli_command, run_cli, snapshot
+from cli_helpers import CELL, SMALL, assert_refused, cli_command, run_cli, snapshot, unit_results
 from usable_droop import folders, job
 
 PUBLISHED_GLOBS = ("liberty/*.lib", "waveforms/*.json")
@@ -27,7 +27,23 @@ def published(out: Path) -> dict[str, bytes]:
 
 
 def result_files(out: Path) -> list[Path]:
-    return sorted(out.rglob("result.json"))
+    return unit_results(out)
+
+
+def processes_under(folder: Path) -> list[str]:
+    """The processes (pid and command) whose working folder lies under `folder`: ngspice runs of a job
+    that outlived it."""
+    folder = Path(folder).resolve()
+    out = []
+    for d in Path("/proc").glob("[0-9]*"):
+        try:
+            cwd = Path(os.readlink(d / "cwd"))
+            cmd = (d / "cmdline").read_bytes().replace(b"\0", b" ").decode(errors="replace")
+        except OSError:
+            continue
+        if cwd == folder or folder in cwd.parents:
+            out.append(f"{d.name} {cmd}")
+    return out
 
 
 def summary(out: Path) -> dict:
@@ -44,6 +60,7 @@ def runs(tmp_path_factory):
     ra = run_cli(*SMALL, "--jobs", 1, "--out", a, cwd=base)
     rb1 = run_cli(*SMALL, "--jobs", 1, "--stop-after-units", 1, "--out", b, cwd=base)
     stopped = dict(
+        left_running=processes_under(b),
         names=sorted(p.name for p in b.iterdir()),
         incomplete=(b / job.INCOMPLETE).read_text() if (b / job.INCOMPLETE).exists() else None,
         results={str(p.relative_to(b)): p.read_bytes() for p in result_files(b)},
@@ -84,6 +101,7 @@ def test_a_stopped_sweep_leaves_the_incomplete_marker_and_no_report(runs):
     r, st = runs["rb1"], runs["stopped"]
     assert r.returncode == 3, r.stderr
     assert "Traceback" not in r.stderr
+    assert st["left_running"] == [], st["left_running"]      # no ngspice outlives the job
     assert "stopped after 1 units" in r.stderr
     text = st["incomplete"]
     assert text is not None, st["names"]

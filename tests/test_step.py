@@ -1,11 +1,14 @@
-"""The sweep's time step, chosen per point (sweep.first_points, sweep.step_for), against a 0.1 ps
-reference: on a fixed sample that spans the grid's corners at tt and ss, at the nominal and the lowest
-supply, every delay must stay within 0.2% and every transition within 0.5% of the reference.
+"""The sweep's time step, chosen per point (sweep.first_points from the arc's probed drive,
+sweep.step_for), against a 0.1 ps reference: on a fixed sample that spans the grid's corners at tt and
+ss, at the nominal and the lowest supply, every delay must stay within 0.2% and every transition within
+0.5% of the reference.
 
 The sample: the four corners of the refined slew x load grid and its middle point. The sweep's unit is
-run as the sweep runs it (sweep.run_unit, windows and steps of its own); the reference runs the same
-deck, points and windows (read back from the unit's result) with a 0.1 ps largest step, and is measured
-by the same code (sweep.measure_point), so that the step alone differs.
+run as the sweep runs it (its arc probed first, sweep.fit_units, then sweep.run_unit, windows and steps
+of its own); the reference runs the same deck, points and windows (read back from the unit's result)
+with a 0.1 ps largest step, and is measured by the same code (sweep.measure_point), so that the step
+alone differs. The probes' own points (the grid's corners) run by the first rule, which the coarse-step
+test below also measures.
 """
 from __future__ import annotations
 
@@ -28,6 +31,8 @@ def _sample_units(corner: str, workdir: Path) -> list[sweep.Unit]:
     kit = K.find_kit()
     s_ax, l_ax, _ = sweep.default_axes(kit, corner, CELL)
     _, units = sweep.plan([sweep.Spec(kit, corner, CELL, "plain")], workdir)
+    sweep.fit_units(units, 2)
+    assert all(u.fit is not None for u in units)
     pts = [(float(s_ax[i]), float(l_ax[j])) for i in (0, -1) for j in (0, -1)]
     pts.append((float(s_ax[len(s_ax) // 2]), float(l_ax[len(l_ax) // 2])))
     chosen = [units[0], units[-1]]                  # nominal and lowest supply

@@ -114,7 +114,9 @@ def test_run_stats_hold_cpu_memory_and_the_transient_time(tmp_path):
     runs.run_deck(u.deck.text(sweep.first_points(u), "out.raw"), tmp_path / "one", len(u.points), stats=st)
     assert st.cpu_s > 0 and st.wall_s > 0
     assert 10_000 < st.maxrss_kb < 2_000_000          # an ngspice process, not this Python's
-    assert 0 < st.tran_s <= st.cpu_s * 1.05
+    # ngspice's transient analysis time is its own wall-clock figure (not CPU): within the run's wall time,
+    # whatever the machine's load
+    assert 0 < st.tran_s <= st.wall_s
     assert st.tran_points > 4 * 100
 
 
@@ -208,8 +210,8 @@ def test_stop_after_a_count_of_units_then_resume(small, tmp_path):
     specs = small["specs"]
     with pytest.raises(sweep.SweepStopped, match="after 1 units"):
         sweep.characterise_many(specs, tmp_path, jobs=1, stop_after=1)
-    done = [p for p in tmp_path.rglob(sweep.RESULT)]
-    assert len(done) == 1
+    done = [p for p in tmp_path.rglob(sweep.RESULT) if not p.parent.name.startswith("probe")]
+    assert len(done) == 1                       # and the arc's probes, which run before any unit
     ch = sweep.characterise_many(specs, tmp_path, jobs=1)[0]
     assert ch.stats["resumed"] == 1 and ch.stats["units"] == 2
     whole = sweep.characterise_many(specs, tmp_path / "whole", jobs=1)[0]

@@ -24,7 +24,9 @@ import json
 import os
 import shutil
 import sys
+import threading
 import time
+from contextlib import contextmanager
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -278,21 +280,64 @@ def _say(req: JobRequest, text: str) -> None:
 
 
 class CheckSteps:
-    """Progress of the checks: a line as each check step starts (step k of all, time so far, the time
-    left estimated from the steps done), and, inside a step, a line as each of its runs ends
-    (runs.watching)."""
+    """Progress and cost of the checks: a line as each check step starts (step k of all, time so far,
+    the time left estimated from the steps done), and, inside a step, a line as each of its runs ends
+    (runs.watching); each step's wall time and the CPU of its ngspice runs (wait4; runs.costing), summed
+    per check in `cost`. The library reads' OpenSTA and Yosys runs (about 0.1 s each) are not counted.
+    Steps of several cells run at once (one thread each), so their wall times overlap."""
 
-    def __init__(self, req: JobRequest, chs: list):
-        per = sum(c in req.checks for c in ("kit", "library", "unseen", "playback"))
-        self.total = sum(per + ("timed_path" in req.checks) * len(ch.arcs) for ch in chs)
-        self.req, self.done, self.start = req, 0, time.monotonic()
+    def __init__(self, req: JobRequest, total: int):
+        self.req, self.total, self.done, self.start = req, total, 0, time.monotonic()
+        self.cost: dict[str, dict] = {}
+        self.lock = threading.Lock()
 
-    def step(self, label: str):
-        el = time.monotonic() - self.start
-        left = f", about {runs_mod._clock(el / self.done * (self.total - self.done))} left" if self.done else ""
-        self.done += 1
-        _say(self.req, f"checks: step {self.done}/{self.total}: {label} ({runs_mod._clock(el)} so far{left})")
-        return runs_mod.watching(f"checks: {label}" if self.req.progress else None)
+    @contextmanager
+    def step(self, check: str, label: str):
+        with self.lock:
+            el = time.monotonic() - self.start
+            left = f", about {runs_mod._clock(el / self.done * (self.total - self.done))} left" if self.done else ""
+            self.done += 1
+            _say(self.req, f"checks: step {self.done}/{self.total}: {check}, {label} ({runs_mod._clock(el)} so far{left})")
+        with runs_mod.costing() as cost, runs_mod.watching(f"checks: {check}, {label}" if self.req.progress else None):
+            yield
+        with self.lock:
+            c = self.cost.setdefault(check, {"wall_s": 0.0, "cpu_s": 0.0, "steps": 0})
+            c["wall_s"] += cost["wall_s"]
+            c["cpu_s"] += cost["cpu_s"]
+            c["steps"] += 1
+
+
+class _CheckThread(threading.Thread):
+    """The checks of one cell and netlist kind, started as soon as its sweep units have ended."""
+
+    def __init__(self, fn):
+        super().__init__(daemon=True)
+        self.fn, self.error = fn, None
+
+    def run(self):
+        try:
+            self.fn()
+        except BaseException as e:  # noqa: BLE001 - raised again in the job's thread
+            self.error = e
+
+
+def _merge(res: JobResult, part: JobResult) -> None:
+    for name in ("gates", "misses", "reported", "files", "left_out", "coverage"):
+        getattr(res, name).extend(getattr(part, name))
+    for k, v in part.stats.items():
+        if isinstance(v, list):
+            res.stats.setdefault(k, []).extend(v)
+        else:
+            res.stats[k] = v
+
+
+def check_steps(req: JobRequest, kit: kitmod.Kit) -> int:
+    """How many check steps the job has: per cell and netlist kind, one for each of the kit, library,
+    unseen and playback checks asked for, and one timed path per arc."""
+    lib = kitmod.corner_pairs(kit)[req.corner]
+    per = sum(c in req.checks for c in ("kit", "library", "unseen", "playback"))
+    arcs = {c: len(arcs_mod.cell_arcs(kitmod.kit_cell(lib, c))) for c in req.cells}
+    return sum(per + ("timed_path" in req.checks) * arcs[c] for c in req.cells for _ in req.kinds)
 
 
 def _run(req: JobRequest, kit: kitmod.Kit, own: Path, out: Path) -> JobResult:
@@ -306,16 +351,42 @@ def _run(req: JobRequest, kit: kitmod.Kit, own: Path, out: Path) -> JobResult:
     t0 = time.monotonic()
     specs = [sweep.Spec(kit, req.corner, c, k, window=req.window)
              for c in req.cells for k in req.kinds]
-    chs = sweep.characterise_many(specs, own / "runs", req.jobs, keep_raw=req.keep_raw, stop_after=req.stop_after,
-                                  progress=req.progress)
-    res.stats["sweep_wall_s"] = time.monotonic() - t0
+    header = kitmod.read_header(kitmod.corner_pairs(kit)[req.corner])
+    res.units = dict(time=time_unit(header), cap=cap_unit(header))
+    steps = CheckSteps(req, check_steps(req, kit))
+    parts: dict[tuple, JobResult] = {}
+    threads: list[_CheckThread] = []
+
+    def ready(ch: sweep.Characterisation) -> None:        # a cell's sweep has ended: its checks start
+        part = parts[(ch.cell, ch.kind)] = JobResult(units=res.units)
+        t = _CheckThread(lambda: _one(req, kit, ch, out, part, steps))
+        threads.append(t)
+        t.start()
+
+    # One pool for the sweep's units and every check's runs; a cell's checks start as soon as its units
+    # have ended. With --stop-after-units the sweep may stop early, so no check starts before it ends.
+    with runs_mod.sharing(req.jobs):
+        chs = sweep.characterise_many(specs, own / "runs", req.jobs, keep_raw=req.keep_raw,
+                                      stop_after=req.stop_after, progress=req.progress,
+                                      on_ready=None if req.stop_after is not None else ready)
+        res.stats["sweep_wall_s"] = time.monotonic() - t0
+        for ch in chs if req.stop_after is not None else ():
+            ready(ch)
+        while any(t.is_alive() for t in threads):
+            bad = [t.error for t in threads if t.error is not None]
+            if bad:
+                raise bad[0]
+            time.sleep(0.1)
+    bad = [t.error for t in threads if t.error is not None]
+    if bad:
+        raise bad[0]
     res.stats["sweep_transients"] = sum(c.transients for c in chs)
     res.stats["jobs"] = req.jobs
     res.stats["sweep"] = _sum_stats([c.stats for c in chs])
-    res.units = dict(time=time_unit(chs[0].header), cap=cap_unit(chs[0].header))
-    steps = CheckSteps(req, chs)
-    for ch in chs:
-        _one(req, kit, ch, out, res, steps)
+    for ch in chs:                                          # the report's order: the request's
+        _merge(res, parts[(ch.cell, ch.kind)])
+    res.stats["checks"] = steps.cost
+    res.stats["checks_wall_s"] = time.monotonic() - t0 - res.stats["sweep_wall_s"]
     if not req.keep_raw:       # the checks' raw files, measured by now (the sweep deletes its own as it goes)
         for raw in out.rglob("*.raw"):
             raw.unlink()
@@ -325,7 +396,8 @@ def _run(req: JobRequest, kit: kitmod.Kit, own: Path, out: Path) -> JobResult:
 
 
 def _sum_stats(rows: list[dict]) -> dict:
-    total = dict(units=0, resumed=0, runs=0, reruns=0, cpu_s=0.0, tran_s=0.0, tran_points=0.0, maxrss_kb=0)
+    total = dict(units=0, resumed=0, runs=0, reruns=0, cpu_s=0.0, wall_s=0.0, tran_s=0.0, tran_points=0.0, maxrss_kb=0,
+                 probe_units=0, probe_resumed=0, probe_transients=0, probe_cpu_s=0.0)
     for r in rows:
         for k in total:
             total[k] = sweep.peak(total[k], r.get(k)) if k == "maxrss_kb" else total[k] + r.get(k, 0)
@@ -363,32 +435,32 @@ def _one(req: JobRequest, kit: kitmod.Kit, ch: sweep.Characterisation, out: Path
     names = [arc_name(a) for a in ch.arcs]
 
     if "kit" in req.checks:   # on the candidate library; a table the kit's cell lacks cannot be compared
-        steps.step(f"kit tables, {s}")
-        limit = kit_compare.limit_for(ch.kind)
-        verdicts = []
-        for a, ka in kit_compare.match_arcs(written["arcs"], kc.arcs):
-            verdicts += kit_compare.compare_arc(ch.cell, a, ka, limit, req.windowed)
+        with steps.step("kit", s):
+            limit = kit_compare.limit_for(ch.kind)
+            verdicts = []
+            for a, ka in kit_compare.match_arcs(written["arcs"], kc.arcs):
+                verdicts += kit_compare.compare_arc(ch.cell, a, ka, limit, req.windowed)
+            png = out / "kit" / f"{s}.kit_errors.png"
+            kit_compare.histogram(verdicts, png, f"{ch.cell} {ch.corner} {ch.kind}: tables against the kit's, kit "
+                                                 f"points (run: {req.command or 'usable_droop.job.run_job'})")
         gates += kit_gates(s, verdicts, tu, cu)
-        png = out / "kit" / f"{s}.kit_errors.png"
-        kit_compare.histogram(verdicts, png, f"{ch.cell} {ch.corner} {ch.kind}: tables against the kit's, kit points "
-                                             f"(run: {req.command or 'usable_droop.job.run_job'})")
         res.files.append(str(png))
         for x in verdicts:
             res.stats.setdefault("kit_all", []).append([s, x.arc, x.table, round(100 * x.median, 2), x.passed])
     if "library" in req.checks:
         from .checks import check_library
-        with steps.step(f"library reads (lint, OpenSTA, Yosys), candidate {s}"):
+        with steps.step("library", f"lint, OpenSTA, Yosys, candidate {s}"):
             check_library(lib)
         gates.append(Gate("library reads", f"{s} candidate library", "lint, OpenSTA and Yosys clean",
                           "no warning or error", True, [arc_name(a) for a in written["arcs"]], s))
     if "unseen" in req.checks:
-        with steps.step(f"unseen points, {s}"):
+        with steps.step("unseen", s):
             misses = unseen.check_tables(ch, written["arcs"], out / "unseen" / s, req.jobs, written["inputs"])
             misses += unseen.check_sidefile(ch, ws, out / "unseen" / f"{s}.sidefile", req.jobs)
         gates += [unseen_gate(s, m, names, tu, cu) for m in misses]
     if "playback" in req.checks:
         from .checks import playback
-        with steps.step(f"playback, {s}"):
+        with steps.step("playback", s):
             rows = playback.check_playback(ch, ws, out / "playback" / s, req.jobs)
         gated, reported = playback_gates(s, rows, tu, cu)
         gates += gated
@@ -397,7 +469,7 @@ def _one(req: JobRequest, kit: kitmod.Kit, ch: sweep.Characterisation, out: Path
         from .checks import timed_path
         for a in written["arcs"]:
             k = names.index(arc_name(a))
-            with steps.step(f"timed path, {s} {names[k]}"):
+            with steps.step("timed_path", f"{s} {names[k]}"):
                 tp = timed_path.check_timed_path(lib, kit, ch.corner, ch.cell, ch.netlist, ch.subckt, ch.ports,
                                                  float(ch.supplies[0]), out / "timed_path" / s / ch.cell_arcs[k].folder,
                                                  arc=ch.cell_arcs[k])
@@ -595,18 +667,26 @@ def _pct(v) -> str:
 def write_report(res: JobResult, out: Path) -> Path:
     st = res.stats
     sw = st.get("sweep", {})
-    share = (sw.get("tran_s", 0) / sw["cpu_s"]) if sw.get("cpu_s") else float("nan")
+    share = (sw.get("tran_s", 0) / sw["wall_s"]) if sw.get("wall_s") else float("nan")
+    checks = st.get("checks", {})
     lines = [f"# usable-droop: {verdict(res)}", "", f"Run: `{res.command}`, started {res.started}. Every figure below comes from this run.", "",
              f"Sweep: {sw.get('units', 0)} units ({sw.get('resumed', 0)} read back from an earlier run), "
              f"{st.get('sweep_transients')} transients ({sw.get('reruns', 0)} unit re-runs), "
              f"{st.get('sweep_wall_s', 0):.1f} s wall on {st.get('jobs')} workers; ngspice CPU of the runs behind these "
              f"results (read-back units included, as they ran) {sw.get('cpu_s', 0):.1f} s, "
-             f"ngspice's own transient analysis time (rusage trantime, its clock, not wait4's) {sw.get('tran_s', 0):.1f} s, "
-             f"{100 * share:.1f}% of that CPU; peak memory of one ngspice run "
+             f"ngspice's own transient analysis time (its rusage figure, a wall-clock time, not CPU) "
+             f"{sw.get('tran_s', 0):.1f} s, {100 * share:.1f}% of the runs' wall time; peak memory of one ngspice run "
              + (f"{sw['maxrss_kb'] / 1024:.0f} MiB (GNU time)" if sw.get("maxrss_kb") else
                 "not measured (GNU time not found)")
-             + f". Whole job {st.get('total_wall_s', 0):.1f} s; output folder "
+             + f". Each arc was probed first (the grid's corners at the nominal and the lowest supply, to fit "
+             f"its windows and steps): {sw.get('probe_units', 0)} probe units ({sw.get('probe_resumed', 0)} read "
+             f"back), {sw.get('probe_transients', 0)} transients, {sw.get('probe_cpu_s', 0):.1f} ngspice CPU s, "
+             f"not counted above. Whole job {st.get('total_wall_s', 0):.1f} s; output folder "
              f"{st.get('disk_bytes', 0) / 2**20:.1f} MiB.", "",
+             "Checks (each check's wall time, summed over its steps, which overlap when several cells are "
+             "checked at once; and the CPU of its ngspice runs, from wait4; the library reads' OpenSTA and Yosys "
+             "runs are not counted): " + ("; ".join(f"{k} {v['wall_s']:.1f} s wall, {v['cpu_s']:.1f} s CPU ({v['steps']} "
+                                              f"steps)" for k, v in checks.items()) or "none run") + ".", "",
              f"Units: time {res.units.get('time', '?')}, capacitance {res.units.get('cap', '?')} (the kit's Liberty "
              f"header), voltages V.", "",
              "## Gates", "", "| gate | item | measured | the specification's limit | verdict |", "|---|---|---|---|---|"]

@@ -19,11 +19,13 @@ from __future__ import annotations
 
 import multiprocessing
 import os
+import queue
 import re
 import shutil
 import signal
 import subprocess
 import sys
+import threading
 import time
 from contextlib import contextmanager
 from dataclasses import dataclass
@@ -65,6 +67,7 @@ def ngspice() -> str:
 
 def _child_signals():       # in the ngspice child, before exec: Ctrl-C ends it as it ends the job
     signal.signal(signal.SIGINT, signal.SIG_DFL)
+    signal.pthread_sigmask(signal.SIG_UNBLOCK, {signal.SIGTERM})   # blocked by run_deck around the start
 
 
 @lru_cache(maxsize=1)
@@ -117,9 +120,15 @@ def run_deck(text: str, folder: Path, expect_plots: int, name: str = "deck", raw
         cmd = [gnu_time(), "-f", "%M", "-o", mem.name] + cmd
     start = time.monotonic()
     with open(log, "w") as fh:
-        proc = subprocess.Popen(cmd, cwd=folder, stdout=fh, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
-                                env=env, preexec_fn=_child_signals, process_group=0)
-        _CHILD = proc
+        # SIGTERM (a pool worker being ended) is held back until the run is known as _CHILD, so that the
+        # worker's handler always ends it: an ngspice started just before would otherwise outlive the job
+        old = signal.pthread_sigmask(signal.SIG_BLOCK, {signal.SIGTERM})
+        try:
+            proc = subprocess.Popen(cmd, cwd=folder, stdout=fh, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
+                                    env=env, preexec_fn=_child_signals, process_group=0)
+            _CHILD = proc
+        finally:
+            signal.pthread_sigmask(signal.SIG_SETMASK, old)
         try:
             _, status, ru = os.wait4(proc.pid, 0)
         except BaseException:
@@ -130,6 +139,7 @@ def run_deck(text: str, folder: Path, expect_plots: int, name: str = "deck", raw
             _CHILD = None
         proc.returncode = os.waitstatus_to_exitcode(status)
     lines = log.read_text(errors="replace").splitlines()
+    _ran(ru.ru_utime + ru.ru_stime)
     if stats is not None:
         stats.cpu_s = ru.ru_utime + ru.ru_stime
         stats.maxrss_kb = _peak_kb(mem) if gnu_time() else None
@@ -182,26 +192,76 @@ def _worker_init():
     signal.signal(signal.SIGTERM, _end_child_and_exit)
 
 
+def _cpu_now() -> float:
+    """CPU seconds of this process and of the children it has waited for."""
+    import resource
+    a, b = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return a.ru_utime + a.ru_stime + b.ru_utime + b.ru_stime
+
+
+_TL = threading.local()     # per thread: the task being run (its ngspice CPU), what is watched, what is costed
+
+
+def _stack(name: str) -> list:
+    if not hasattr(_TL, name):
+        setattr(_TL, name, [])
+    return getattr(_TL, name)
+
+
+def _ran(cpu: float) -> None:
+    """An ngspice run ended having used `cpu` s (wait4): counted to the task it ran in, or, outside any
+    task, to every `costing` open in this thread."""
+    task = getattr(_TL, "task_cpu", None)
+    if task is not None:
+        task[0] += cpu
+    else:
+        _count(cpu, tasks=0)
+
+
 def _call(item):
+    """One task: (its index, its result, the CPU of the ngspice runs it made, from wait4)."""
     fn, k, task = item
-    return k, fn(task)
-
-
-_WATCH: list[str] = []      # what the pools started here are doing, for their progress lines (innermost last)
+    _TL.task_cpu = [0.0]
+    try:
+        r = fn(task)
+        return k, r, _TL.task_cpu[0]
+    finally:
+        _TL.task_cpu = None
 
 
 @contextmanager
 def watching(what: str | None):
-    """While inside, every pool_map of this process prints a line on standard error as each of its
+    """While inside, every pool_map of this thread prints a line on standard error as each of its
     tasks ends (RunMeter), labelled `what`. None: no lines."""
     if what is None:
         yield
         return
-    _WATCH.append(what)
+    _stack("watch").append(what)
     try:
         yield
     finally:
-        _WATCH.pop()
+        _stack("watch").pop()
+
+
+@contextmanager
+def costing():
+    """Yields a dict that, on leaving, holds what the pools of this thread started inside took: cpu_s
+    (the CPU of the ngspice runs of their tasks, and of the runs made in this thread, from wait4), tasks,
+    and wall_s (the time inside)."""
+    cost = {"cpu_s": 0.0, "tasks": 0, "wall_s": 0.0}
+    _stack("cost").append(cost)
+    t0 = time.monotonic()
+    try:
+        yield cost
+    finally:
+        cost["wall_s"] = time.monotonic() - t0
+        _stack("cost").pop()
+
+
+def _count(cpu: float, tasks: int = 1) -> None:
+    for c in _stack("cost"):
+        c["cpu_s"] += cpu
+        c["tasks"] += tasks
 
 
 class RunMeter:
@@ -223,6 +283,73 @@ class RunMeter:
         return line
 
 
+class PoolClosed(RuntimeError):
+    """The shared pool was ended (an error elsewhere, Ctrl-C) while this thread waited on it."""
+
+
+class SharedPool:
+    """One pool of `jobs` worker processes for a whole job: while it is `sharing`, every pool_map call,
+    from any thread of this process, runs its tasks here, so that sweep units and check runs share the
+    workers. Leaving it ends the workers and their ngspice runs (as pool_map does), and any thread still
+    waiting on it gets PoolClosed."""
+
+    def __init__(self, jobs: int):
+        if jobs < 1:
+            raise ValueError(f"jobs must be 1 or more, not {jobs}")
+        ctx = multiprocessing.get_context("fork" if sys.platform.startswith("linux") else "spawn")
+        self.jobs = jobs
+        self.pool = ctx.Pool(jobs, initializer=_worker_init)
+        self.closed = threading.Event()
+
+    def map(self, fn, tasks: list, on_done=None) -> list:
+        results: list = [None] * len(tasks)
+        q: queue.Queue = queue.Queue()
+        for k, t in enumerate(tasks):
+            self.pool.apply_async(_call, ((fn, k, t),), callback=q.put, error_callback=lambda e: q.put(("error", e)))
+        for _ in tasks:
+            while True:
+                if self.closed.is_set():
+                    raise PoolClosed("the job's pool was ended while this check waited on it")
+                try:
+                    item = q.get(timeout=0.2)
+                    break
+                except queue.Empty:
+                    continue
+            if item[0] == "error":
+                raise item[1]
+            k, r, cpu = item
+            results[k] = r
+            _count(cpu)
+            if on_done is not None:
+                on_done(k, r)
+        return results
+
+    def close(self, ok: bool) -> None:
+        self.closed.set()
+        if ok:
+            self.pool.close()
+        else:
+            self.pool.terminate()
+        self.pool.join()
+
+
+@contextmanager
+def sharing(jobs: int):
+    """A SharedPool of `jobs` workers for everything inside (module docstring)."""
+    pool = SharedPool(jobs)
+    _SHARED.append(pool)
+    ok = False
+    try:
+        yield pool
+        ok = True
+    finally:
+        _SHARED.remove(pool)
+        pool.close(ok)
+
+
+_SHARED: list[SharedPool] = []
+
+
 def pool_map(fn, tasks: list, jobs: int, on_done=None) -> list:
     """fn over tasks in a process pool of at most `jobs` workers; results in task order. `on_done(k,
     result)` is called in this process as each task ends (in the order they end); it may raise Stop, or
@@ -231,7 +358,8 @@ def pool_map(fn, tasks: list, jobs: int, on_done=None) -> list:
     if jobs < 1:
         raise ValueError(f"jobs must be 1 or more, not {jobs}")
     results: list = [None] * len(tasks)
-    meter = RunMeter(len(tasks), _WATCH[-1]) if _WATCH and tasks else None
+    watched = _stack("watch")
+    meter = RunMeter(len(tasks), watched[-1]) if watched and tasks else None
     if meter is not None:
         user = on_done
 
@@ -239,17 +367,21 @@ def pool_map(fn, tasks: list, jobs: int, on_done=None) -> list:
             meter.update()
             if user is not None:
                 user(k, r)
+    if _SHARED:                              # the job's one pool, whatever `jobs` says
+        return _SHARED[-1].map(fn, tasks, on_done)
     if jobs == 1 or len(tasks) <= 1:
         for k, t in enumerate(tasks):
-            results[k] = fn(t)
+            _, results[k], cpu = _call((fn, k, t))
+            _count(cpu)
             if on_done is not None:
                 on_done(k, results[k])
         return results
     ctx = multiprocessing.get_context("fork" if sys.platform.startswith("linux") else "spawn")
     pool = ctx.Pool(min(jobs, len(tasks)), initializer=_worker_init)
     try:
-        for k, r in pool.imap_unordered(_call, [(fn, k, t) for k, t in enumerate(tasks)]):
+        for k, r, cpu in pool.imap_unordered(_call, [(fn, k, t) for k, t in enumerate(tasks)]):
             results[k] = r
+            _count(cpu)
             if on_done is not None:
                 on_done(k, r)
     except BaseException:

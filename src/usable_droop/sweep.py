@@ -245,6 +245,7 @@ class Unit:
     out_rail: str
     digest_of_inputs: str      # kit.model_digest and the netlist's text, hashed in the parent
     keep_raw: bool = False
+    fit: "DriveFit | None" = None   # the arc's probed drive (fit_units); None: the first rule (probes)
 
 
 @dataclass
@@ -264,16 +265,23 @@ def _half_guess(deck: decks.ArcDeck, slew: float, load: float) -> float:
     return tr + 2e-10 + 40e-9 * (load * deck.cap_scale / 1e-12)
 
 
+def settled_need(deck: decks.ArcDeck, p: decks.PointSpec, edges: tuple[Edge, Edge]) -> float:
+    """s: what a half window of point p needs for its measured edges: for each half, the time from its
+    start to the output's last stored crossing, and 1.5 times the span of its stored crossings after
+    that for the tail; the longer of the two halves."""
+    need = []
+    for e, start in zip(edges, (deck.t0, deck.t0 + p.half)):
+        span = float(np.max(e.times) - np.min(e.times))
+        need.append(e.t_in - start + float(np.max(e.times)) + 1.5 * span)
+    return max(need)
+
+
 def settled_half(deck: decks.ArcDeck, p: decks.PointSpec, edges: tuple[Edge, Edge]) -> float:
     """A window for a point that runs again, from its own measured edges: for each half, the time from
     its start to the output's last stored crossing, and 1.5 times the span of its stored crossings
     after that for the tail, the longer of the two halves; never shorter than the input ramp plus 0.2 ns,
     nor longer than the window the point had."""
-    need = []
-    for e, start in zip(edges, (deck.t0, deck.t0 + p.half)):
-        span = float(np.max(e.times) - np.min(e.times))
-        need.append(e.t_in - start + float(np.max(e.times)) + 1.5 * span)
-    return min(p.half, max(max(need), deck.ramp(p) + 2e-10))
+    return min(p.half, max(settled_need(deck, p, edges), deck.ramp(p) + 2e-10))
 
 
 def first_step(deck: decks.ArcDeck, slew: float, load: float) -> float:
@@ -285,8 +293,113 @@ def first_step(deck: decks.ArcDeck, slew: float, load: float) -> float:
 
 
 def first_points(unit: Unit) -> list[decks.PointSpec]:
-    """The unit's points as its first run takes them: the window guess and the first step."""
+    """The unit's points as its first run takes them: from its arc's probed drive (DriveFit.point)
+    where the unit has one, else the window guess and the first step (the probes' own rule)."""
+    if unit.fit is not None:
+        return [unit.fit.point(unit.deck, s, c) for s, c in unit.points]
     return [decks.PointSpec(s, c, _half_guess(unit.deck, s, c), first_step(unit.deck, s, c)) for s, c in unit.points]
+
+
+@dataclass(frozen=True)
+class DriveFit:
+    """An arc's drive as its probe measured it: at the probed supplies (nominal and lowest) and the four
+    corners of its slew x load grid, each point's `need` (s: the input's threshold crossing from the
+    start of its edge, the output's last stored crossing after it, and 1.5 times the span of its stored
+    crossings, the later of the two edges: settled_half's measure) and `fastest` (s: the faster output
+    edge's transition between the kit's slew thresholds). A point between them is estimated bilinearly
+    in slew and load and linearly in supply (held at the ends outside them)."""
+    supplies: tuple[float, float]
+    slews: tuple[float, float]
+    loads: tuple[float, float]
+    need: tuple          # [supply][slew][load]
+    fastest: tuple
+
+    def estimate(self, supply: float, slew: float, load: float) -> tuple[float, float]:
+        def bilinear(t, v):
+            x = 0.0 if self.slews[1] == self.slews[0] else (slew - self.slews[0]) / (self.slews[1] - self.slews[0])
+            y = 0.0 if self.loads[1] == self.loads[0] else (load - self.loads[0]) / (self.loads[1] - self.loads[0])
+            x, y = min(max(x, 0.0), 1.0), min(max(y, 0.0), 1.0)
+            a = t[v]
+            return (a[0][0] * (1 - x) * (1 - y) + a[1][0] * x * (1 - y) + a[0][1] * (1 - x) * y + a[1][1] * x * y)
+        v0, v1 = self.supplies
+        w = 0.0 if v1 == v0 else min(max((supply - v0) / (v1 - v0), 0.0), 1.0)
+        return tuple((1 - w) * bilinear(t, 0) + w * bilinear(t, 1) for t in (self.need, self.fastest))
+
+    def point(self, deck: decks.ArcDeck, slew: float, load: float) -> decks.PointSpec:
+        """A point's first window and step: its estimated need times [sweep] fit_window_factor (never
+        shorter than its input ramp and 20 ps); the largest step the smaller of the whole transient
+        (both halves) / [sweep] step_divisor (as the first rule, on the fitted window) and its estimated
+        faster transition / [sweep] fit_steps_per_transition (so that the step check passes at once)."""
+        cfg = config.sweep()
+        need, fastest = self.estimate(deck.supply, slew, load)
+        tr = slew * deck.ramp_factor * deck.time_scale
+        half = max(cfg["fit_window_factor"] * need, tr + 2e-11)
+        tmax = min(2 * half / cfg["step_divisor"], max(fastest, 1e-13) / cfg["fit_steps_per_transition"])
+        return decks.PointSpec(slew, load, half, tmax)
+
+
+def probe_units(units: list[Unit]) -> dict[tuple, list[Unit]]:
+    """(spec index, arc index) -> the probes of that arc: at its first and last supply (nominal and
+    lowest), the four corners of its grid, each a unit of its own folder, run by the first rule."""
+    out: dict[tuple, list[Unit]] = {}
+    for u in units:
+        si, ai, vi = u.key
+        last = max(x.key[2] for x in units if x.key[:2] == (si, ai))
+        if vi not in (0, last):
+            continue
+        ss = sorted({p[0] for p in u.points})
+        cs = sorted({p[1] for p in u.points})
+        corners = [(ss[0], cs[0]), (ss[0], cs[-1]), (ss[-1], cs[0]), (ss[-1], cs[-1])]
+        out.setdefault((si, ai), []).append(dataclasses.replace(
+            u, points=corners, folder=str(Path(u.folder).parent / f"probe-v{vi}"), fit=None,
+            name=u.name + " probe"))
+    return out
+
+
+def drive_fit(probes: list[Unit], results: list[UnitResult]) -> DriveFit:
+    """The DriveFit of an arc from its two probes' results (probe_units' order: nominal, lowest)."""
+    need, fastest = [], []
+    for u, r in zip(probes, results):
+        n = [[0.0, 0.0], [0.0, 0.0]]
+        f = [[0.0, 0.0], [0.0, 0.0]]
+        for k, (e1, e2) in enumerate(r.results):
+            i, j = divmod(k, 2)
+            p = decks.PointSpec(u.points[k][0], u.points[k][1], r.windows[k][0])
+            n[i][j] = settled_need(u.deck, p, (e1, e2))
+            f[i][j] = min(transition_of(u, e) for e in (e1, e2))
+        need.append(n)
+        fastest.append(f)
+    if len(need) == 1:                   # a sweep of one supply: one probe
+        need, fastest = need * 2, fastest * 2
+    u0 = probes[0]
+    ss = (u0.points[0][0], u0.points[-1][0])
+    cs = (u0.points[0][1], u0.points[-1][1])
+    return DriveFit((probes[0].deck.supply, probes[-1].deck.supply), ss, cs,
+                    tuple(tuple(map(tuple, n)) for n in need), tuple(tuple(map(tuple, f)) for f in fastest))
+
+
+def fit_units(units: list[Unit], jobs: int) -> dict[int, dict]:
+    """Run each arc's probes (probe_units; resumed from their result files like any unit) and give
+    every unit of the arc its DriveFit. Returns, per spec index, what its probes cost (units, resumed,
+    transients, cpu_s)."""
+    probes = probe_units(units)
+    flat = [p for ps in probes.values() for p in ps]
+    done = runs.pool_map(run_unit, flat, jobs)
+    k = 0
+    fits, cost = {}, {}
+    for key, ps in probes.items():
+        got = done[k:k + len(ps)]
+        fits[key] = drive_fit(ps, got)
+        c = cost.setdefault(key[0], dict(units=0, resumed=0, transients=0, cpu_s=0.0))
+        for r in got:
+            c["units"] += 1
+            c["resumed"] += int(r.resumed)
+            c["transients"] += r.transients
+            c["cpu_s"] += r.stats.get("cpu_s", 0.0)
+        k += len(ps)
+    for u in units:
+        u.fit = fits[u.key[:2]]
+    return cost
 
 
 def unit_digest(unit: Unit) -> str:
@@ -361,7 +474,7 @@ def run_unit(unit: Unit) -> UnitResult:
     out: dict[int, tuple[Edge, Edge]] = {}
     todo = list(range(len(pts)))
     n_tran, attempt = 0, 0
-    stats = dict(cpu_s=0.0, tran_s=0.0, tran_points=0.0, maxrss_kb=0, runs=0)
+    stats = dict(cpu_s=0.0, wall_s=0.0, tran_s=0.0, tran_points=0.0, maxrss_kb=0, runs=0)
     while todo:
         folder = Path(unit.folder) / f"try{attempt}"
         sub = [pts[k] for k in todo]
@@ -371,6 +484,7 @@ def run_unit(unit: Unit) -> UnitResult:
             (folder / "out.raw").unlink()
         n_tran += len(sub)
         stats["cpu_s"] += st.cpu_s
+        stats["wall_s"] += st.wall_s
         stats["tran_s"] += st.tran_s
         stats["tran_points"] += st.tran_points
         stats["maxrss_kb"] = peak(stats["maxrss_kb"], st.maxrss_kb)
@@ -487,15 +601,20 @@ def plan(specs: list[Spec], workdir: Path, keep_raw: bool = False) -> tuple[list
 
 
 def characterise_many(specs: list, workdir: Path, jobs: int = 1, *, keep_raw: bool = False,
-                      stop_after: int | None = None, progress: bool = False) -> list[Characterisation]:
+                      stop_after: int | None = None, progress: bool = False, on_ready=None) -> list[Characterisation]:
     """Every (cell, corner, kind) of `specs` in one process pool of `jobs` workers, one unit a task.
     `stop_after`: stop (SweepStopped) once that many units have run in this call (units read back from
     an earlier run do not count); what finished is kept for a resume. `progress`: a line on standard
-    error as each unit ends."""
+    error as each unit ends. `on_ready(ch)`: called with each spec's Characterisation as soon as its
+    last unit has ended (in the order they end), so that its checks can start while other units run."""
     start = time.monotonic()
     benches, units = plan(specs, workdir, keep_raw)
+    with runs.watching("sweep: probes" if progress else None):
+        probe_cost = fit_units(units, jobs)
     meter = runs.Progress(len(units), sum(len(u.points) for u in units), "sweep") if progress else None
     ran = [0]
+    left = [sum(u.key[0] == si for u in units) for si in range(len(benches))]
+    partial: list = [None] * len(units)
 
     def on_done(k: int, r: UnitResult):
         if meter is not None:
@@ -504,6 +623,11 @@ def characterise_many(specs: list, workdir: Path, jobs: int = 1, *, keep_raw: bo
             ran[0] += 1
             if stop_after is not None and ran[0] >= stop_after:
                 raise runs.Stop()
+        partial[k] = r
+        si = units[k].key[0]
+        left[si] -= 1
+        if on_ready is not None and left[si] == 0:
+            on_ready(_assemble(si, benches[si], units, partial, time.monotonic() - start, probe_cost.get(si)))
 
     try:
         results = runs.pool_map(run_unit, units, jobs, on_done)
@@ -511,15 +635,17 @@ def characterise_many(specs: list, workdir: Path, jobs: int = 1, *, keep_raw: bo
         raise SweepStopped(f"stopped after {ran[0]} units had run, as asked; {len(units)} units in all. "
                            f"Run the same command again to resume.") from None
     wall = time.monotonic() - start
-    return [_assemble(si, b, units, results, wall) for si, b in enumerate(benches)]
+    return [_assemble(si, b, units, results, wall, probe_cost.get(si)) for si, b in enumerate(benches)]
 
 
-def _assemble(si: int, b: Bench, units: list[Unit], results: list[UnitResult], wall: float) -> Characterisation:
+def _assemble(si: int, b: Bench, units: list[Unit], results: list[UnitResult], wall: float,
+              probes: dict | None = None) -> Characterisation:
     h = b.header
     fr = np.asarray(config.sweep()["fractions"], float)
     S, I, J, F = len(b.supplies), len(b.slews), len(b.loads), len(fr)
     arcs, n_tran = [], 0
-    stats = dict(units=0, resumed=0, runs=0, cpu_s=0.0, tran_s=0.0, tran_points=0.0, maxrss_kb=0, reruns=0)
+    stats = dict(units=0, resumed=0, runs=0, cpu_s=0.0, wall_s=0.0, tran_s=0.0, tran_points=0.0, maxrss_kb=0,
+                 reruns=0)
     for ai, arc in enumerate(b.cell_arcs):
         cross = {"rise": np.full((S, I, J, F), np.nan), "fall": np.full((S, I, J, F), np.nan)}
         charge = {"rise": np.full((S, I, J), np.nan), "fall": np.full((S, I, J), np.nan)}
@@ -532,7 +658,7 @@ def _assemble(si: int, b: Bench, units: list[Unit], results: list[UnitResult], w
             stats["units"] += 1
             stats["resumed"] += int(res.resumed)
             stats["reruns"] += res.attempts - 1
-            for key in ("runs", "cpu_s", "tran_s", "tran_points"):
+            for key in ("runs", "cpu_s", "wall_s", "tran_s", "tran_points"):
                 stats[key] += res.stats.get(key, 0)
             stats["maxrss_kb"] = peak(stats["maxrss_kb"], res.stats.get("maxrss_kb"))
             for k, (e1, e2) in enumerate(res.results):
@@ -553,6 +679,8 @@ def _assemble(si: int, b: Bench, units: list[Unit], results: list[UnitResult], w
                 raise MeasureError(f"{b.cell} {arc.name}: points left unmeasured")
         arcs.append(ArcCrossings(arc.related_pin, arc.pin, sense, "combinational", cross, charge, arc.side, arc.when,
                                  arc.sdf_cond))
+    for key, v in (probes or {}).items():
+        stats[f"probe_{key}"] = v
     return Characterisation(**{f.name: getattr(b, f.name) for f in dataclasses.fields(Bench)},
                             fractions=fr, arcs=arcs, transients=n_tran, wall_s=wall, stats=stats)
 

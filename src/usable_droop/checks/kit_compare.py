@@ -118,10 +118,11 @@ def match_arcs(ours: list[ArcModel], kit: list[KitArc]) -> list[tuple[ArcModel, 
 
 
 def histogram(verdicts: list[TableVerdict], path: Path, title: str) -> Path:
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-    fig, ax = plt.subplots(figsize=(6, 4))
+    """A figure of its own (matplotlib's Figure, not pyplot's state), so that the checks of several
+    cells can draw at once, each in its own thread."""
+    from matplotlib.figure import Figure
+    fig = Figure(figsize=(6, 4))
+    ax = fig.subplots()
     for v in verdicts:
         ax.hist(100 * v.errors.ravel(), bins=25, alpha=0.5, label=f"{v.table} (median |e| {100 * v.median:.1f}%)")
     ax.axvline(0, color="k", lw=0.5)
@@ -133,5 +134,4 @@ def histogram(verdicts: list[TableVerdict], path: Path, title: str) -> Path:
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     fig.savefig(path, dpi=90)
-    plt.close(fig)
     return path

@@ -157,6 +157,7 @@ class PointPlan:
     thresholds: tuple[float, float, float] = (0.0, 0.0, 0.0)
     # fractions of the driven node's rail, in the judged edge's order: the slew threshold at the start
     # of the edge, the delay threshold, the slew threshold at the end (receiver_thresholds)
+    tmax: float = float("nan")  # s: the largest time step (point_step)
 
     def extra_by_level(self) -> tuple[float, float, float]:
         """(C_extra above, C_extra below, the delay threshold in V) of the judged edge: C_extra is
@@ -336,6 +337,8 @@ def plan_supply(ch, ws: WaveformSet, ai: int, vi: int, c_edges: dict | None = No
                     kn = edge_knots(off, wa.edges[e][k, wi, wj, :] * deck.time_scale, ch.fractions, vlow, vhigh, e)
                     ends.append(kn[-1][0])
             half = max(2.0 * max(ends), tr) + MARGIN_S
+            step = point_step(stored, ch.fractions, (h.slew_lower_threshold_pct_rise / 100,
+                                                     h.slew_upper_threshold_pct_rise / 100))
             t0 = deck.t0
             e1 = EdgePlan(+1, first, rx[first], t0, t0 + thr_r * tr, stored[first], [])
             e2 = EdgePlan(-1, second, rx[second], t0 + half, t0 + half + (1.0 - thr_f) * tr, stored[second], [])
@@ -365,8 +368,19 @@ def plan_supply(ch, ws: WaveformSet, ai: int, vi: int, c_edges: dict | None = No
                 (_, c_b), (_, c_a) = caps
                 out.append(PointPlan(n, ai, name, vi, supply, i, slew, j, load, c_b, load - c_b, tr, half,
                                      vlow, vhigh, copy.deepcopy([e1, e2]), c_a, load - c_a,
-                                     receiver_thresholds(h, ep.out_edge)))
+                                     receiver_thresholds(h, ep.out_edge), step))
     return out
+
+
+def point_step(times: dict[str, np.ndarray], fractions, slew_fractions: tuple[float, float]) -> float:
+    """s: a point's largest time step: the faster of its two stored edges' transitions (between the
+    kit's slew thresholds) / [sweep] playback_steps_per_transition."""
+    fr = [round(float(f), 12) for f in fractions]
+    lo, hi = (fr.index(round(x, 12)) for x in slew_fractions)
+    fastest = min(abs(float(t[hi] - t[lo])) for t in times.values())
+    if not (np.isfinite(fastest) and fastest > 0):
+        raise PlaybackError(f"a stored transition of {fastest!r} s is not positive")
+    return fastest / config.sweep()["playback_steps_per_transition"]
 
 
 def pwl_knots(p: PointPlan) -> list[tuple[float, float]]:
@@ -402,7 +416,6 @@ def render_deck(ch, ai: int, vi: int, points: list[PointPlan]) -> str:
     pwl = " ".join([f"0 {fmt(values[0])}"] + [f"{{pk{m}}} {fmt(values[m])}" for m in range(1, n)])
     params = "\n".join(decks.render("spice", "playback_param.sp", name=f"pk{m}", value=fmt(pwls[0][m][0])).rstrip()
                        for m in range(1, n))
-    tmax = deck.tmax
     blocks = []
     for k, (p, kn) in enumerate(zip(points, pwls)):
         alters = "\n".join(decks.render("spice", "playback_alter.sp", name=f"pk{m}", value=fmt(kn[m][0])).rstrip()
@@ -413,8 +426,8 @@ def render_deck(ch, ai: int, vi: int, points: list[PointPlan]) -> str:
             "spice", "playback_point.sp", index=k, edge=p.edges[p.judged].out_edge, slew=fmt(p.slew),
             load=fmt(p.load), c_in=fmt(p.c_in), c_in_after=fmt(p.c_in_after), c_extra=fmt(p.c_extra),
             c_extra_after=fmt(p.c_extra_after), tr=fmt(p.tr), th=fmt(p.half), cx=fmt(cx * deck.cap_scale),
-            csh=fmt(csh * deck.cap_scale), csl=fmt(csl * deck.cap_scale), vth=fmt(vth), alters=alters, tstep=fmt(tmax),
-            tstop=fmt(deck.t0 + 2 * p.half), tmax=fmt(tmax), raw=RAW).rstrip())
+            csh=fmt(csh * deck.cap_scale), csl=fmt(csl * deck.cap_scale), vth=fmt(vth), alters=alters,
+            tstep=fmt(p.tmax), tstop=fmt(deck.t0 + 2 * p.half), tmax=fmt(p.tmax), raw=RAW).rstrip())
     p0 = points[0]
     vth0 = p0.extra_by_level()[2]
     cx0, csh0, csl0 = p0.extra_parts()

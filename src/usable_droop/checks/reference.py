@@ -1,10 +1,22 @@
 """Independent reference runs: the cell at given points, on its own deck (templates/spice/reference.sp),
-with a finer time step than the table runs, measured by ngspice's own `meas` statements (parsed from
-the log), not by usable_droop.measurement.
+measured by ngspice's own `meas` statements (parsed from the log), not by usable_droop.measurement, and
+sized by their own first pass, not by the sweep's results.
 
 For each point and each half window (input rising, then falling) it gives the output's edge and the
 times, after the input crosses the kit's input threshold, at which the output crosses the requested
 fractions of the rail.
+
+Two passes, each one ngspice process over the points (`Plan`):
+- the probe: a window guessed wide (twice the input ramp, 0.2 ns, and 80 ns per pF of load per half)
+  at a coarse step (the window / [sweep] reference_probe_steps), which finds each output edge's
+  crossings and so its transition and how long it takes;
+- the reference: each point's half window cut to what its probed edges need (as the sweep's
+  settled_half: the last crossing after the input's, and 1.5 times the span of the crossings for the
+  tail; never shorter than the input ramp plus 0.2 ns), at a largest step of its faster probed edge's
+  transition (between the kit's slew thresholds) / [sweep] reference_steps_per_transition.
+The output must have settled within [sweep] settle_frac of its rail at the end of each half window of
+the reference pass, or the runs fail (ReferenceError). How close this comes to a much finer fixed step
+is measured by benchmarks/reference_accuracy.py and held by tests/test_reference.py.
 """
 from __future__ import annotations
 
@@ -32,21 +44,66 @@ class RefHalf:
 
 
 def _half_guess(deck: decks.ArcDeck, slew: float, load: float) -> float:
+    """The probe's half window: wide for any roster cell (the cell's drive is not known yet)."""
     tr = slew * deck.ramp_factor * deck.time_scale
     return 2 * tr + 2e-10 + 80e-9 * (load * deck.cap_scale / 1e-12)
 
 
-def run_reference(deck: decks.ArcDeck, points: list[tuple[float, float]], fractions, folder: Path,
-                  in_threshold: tuple[float, float]) -> list[tuple[RefHalf, RefHalf]]:
-    """Run every (slew, load) point; fractions of the rail at which to time the output."""
+@dataclass(frozen=True)
+class Plan:
+    """How one point runs: its half window and its largest step (s)."""
+    half: float
+    tmax: float
+
+
+def probe_plans(deck: decks.ArcDeck, points: list[tuple[float, float]]) -> list[Plan]:
+    n = config.sweep()["reference_probe_steps"]
+    return [Plan(h, 2 * h / n) for h in (_half_guess(deck, s, c) for s, c in points)]
+
+
+def fitted_plan(deck: decks.ArcDeck, slew: float, probed: tuple["RefHalf", "RefHalf"], fractions,
+                slew_fractions: tuple[float, float], in_threshold: tuple[float, float]) -> Plan:
+    """A point's reference window and step from its probed edges (module docstring)."""
     cfg = config.sweep()
-    tmax = cfg["tmax_reference_ns"] * 1e-9
+    tr = slew * deck.ramp_factor * deck.time_scale
+    fr = [round(float(f), 12) for f in fractions]
+    lo, hi = (fr.index(round(x, 12)) for x in slew_fractions)
+    need, fastest = [], float("inf")
+    for h, off in zip(probed, (in_threshold[0] * tr, (1 - in_threshold[1]) * tr)):
+        t = h.times * deck.time_scale
+        span = float(np.max(t) - np.min(t))
+        need.append(off + float(np.max(t)) + 1.5 * span)
+        fastest = min(fastest, abs(float(t[hi] - t[lo])))
+    if not (np.isfinite(fastest) and fastest > 0):
+        raise ReferenceError(f"probed transition {fastest!r} s is not positive")
+    return Plan(max(max(need), tr + 2e-10), fastest / cfg["reference_steps_per_transition"])
+
+
+def run_reference(deck: decks.ArcDeck, points: list[tuple[float, float]], fractions, folder: Path,
+                  in_threshold: tuple[float, float], slew_fractions: tuple[float, float] = (0.2, 0.8),
+                  plans: list[Plan] | None = None) -> list[tuple[RefHalf, RefHalf]]:
+    """Every (slew, load) point: the probe, then the reference pass (module docstring). `plans` gives
+    each point's window and step instead (one pass; a test's fixed step). `slew_fractions`: the kit's
+    slew thresholds as fractions of the rail (each one of the configured fractions, at which the probe
+    measures)."""
+    folder = Path(folder)
+    if plans is None:
+        every = [float(f) for f in config.sweep()["fractions"]]      # they hold the kit's slew thresholds
+        probed = run_pass(deck, points, every, folder / "probe", in_threshold, probe_plans(deck, points), 0.05)
+        plans = [fitted_plan(deck, s, p, every, slew_fractions, in_threshold) for (s, _), p in zip(points, probed)]
+    return run_pass(deck, points, fractions, folder, in_threshold, plans, config.sweep()["settle_frac"])
+
+
+def run_pass(deck: decks.ArcDeck, points: list[tuple[float, float]], fractions, folder: Path,
+             in_threshold: tuple[float, float], plans: list[Plan], settled: float) -> list[tuple[RefHalf, RefHalf]]:
+    """One ngspice process over the points, each with its Plan; the output must lie within `settled`
+    (a fraction of the rail) of a rail at the end of each half window."""
     rails = deck.rail_values()
     vin = deck.input_swing()
     vlow, vhigh = rails["vgnd"], rails[deck.hook.swept]
-    blocks, specs = [], []
-    for k, (s, c) in enumerate(points):
-        half = _half_guess(deck, s, c)
+    blocks = []
+    for k, ((s, c), pl) in enumerate(zip(points, plans)):
+        half, tmax = pl.half, pl.tmax
         tr = s * deck.ramp_factor * deck.time_scale
         t1 = deck.t0 + half
         meas = []
@@ -61,13 +118,12 @@ def run_reference(deck: decks.ArcDeck, points: list[tuple[float, float]], fracti
                                    tmax=decks.fmt(tmax), tstop=decks.fmt(deck.t0 + 2 * half), p=f"p{k}",
                                    t_start1=decks.fmt(deck.t0), t_end1=decks.fmt(t1 - 1e-13), t_end2=decks.fmt(deck.t0 + 2 * half - 1e-13),
                                    measures="\n".join(meas), raw="ref.raw").rstrip())
-        specs.append(half)
     s0, c0 = points[0]
     text = decks.render("spice", "reference.sp", cell=deck.cell, kind=deck.kind, related_pin=deck.related_pin,
                         pin=deck.pin, corner=deck.corner, rail=deck.hook.swept.upper(), supply=decks.fmt(deck.supply),
                         models=deck.models(), netlist=deck.netlist, temperature=decks.fmt(deck.temperature),
                         vin=decks.fmt(vin), t0=decks.fmt(deck.t0),
-                        tr0=decks.fmt(s0 * deck.ramp_factor * deck.time_scale), th0=decks.fmt(specs[0]),
+                        tr0=decks.fmt(s0 * deck.ramp_factor * deck.time_scale), th0=decks.fmt(plans[0].half),
                         load0=decks.fmt(c0 * deck.cap_scale),
                         rails=deck.rails_text(), ports=deck.hook.port_line(), subckt=deck.subckt,
                         points="\n".join(blocks))
@@ -79,12 +135,13 @@ def run_reference(deck: decks.ArcDeck, points: list[tuple[float, float]], fracti
         halves = []
         for hi, in_edge in enumerate(("rise", "fall")):
             end = _need(vals, f"p{k}_v{hi + 1}", folder)
-            if abs(end - vlow) <= 0.05 * (vhigh - vlow):
+            if abs(end - vlow) <= settled * (vhigh - vlow):
                 out_edge = "fall"
-            elif abs(end - vhigh) <= 0.05 * (vhigh - vlow):
+            elif abs(end - vhigh) <= settled * (vhigh - vlow):
                 out_edge = "rise"
             else:
-                raise ReferenceError(f"{folder}: point {k} half {hi}: output not settled ({end:.4g} V)")
+                raise ReferenceError(f"{folder}: point {k} half {hi}: output not settled within {settled:g} of a "
+                                     f"rail ({end:.4g} V)")
             times = np.array([_need(vals, f"p{k}_h{hi}_f{fi}", folder) for fi in range(len(fractions))])
             halves.append(RefHalf(in_edge, out_edge, times / deck.time_scale,
                                   _need(vals, f"p{k}_q{hi + 1}", folder)))

@@ -38,9 +38,12 @@ TOP = "chain"
 IN_PORT, OUT_PORT = "in", "out"
 CLOCK = "vclk"
 EDGES = ("rise", "fall")
-# First half window past the input ramp; doubled while the output has not settled (at most
-# project.toml [sweep] settle_retries times).
+# First half window past the input ramp: the deck's stage count is checked on it; the runs then take
+# WINDOW_ARRIVALS times OpenSTA's later path arrival past the ramp (at least MIN_PAST_RAMP_NS), doubled
+# while the output has not settled (at most project.toml [sweep] settle_retries times).
 WINDOW_PAST_RAMP_NS = 2.0
+WINDOW_ARRIVALS = 4.0
+MIN_PAST_RAMP_NS = 0.1
 LOG_TAIL = 25
 
 
@@ -261,6 +264,11 @@ def _liberty_nom_voltage(path: Path) -> float:
     return float(m.group(1))
 
 
+def _run_chain(item) -> None:
+    text, folder = item
+    runs.run_deck(text, Path(folder), expect_plots=1, name="chain", raw="chain.raw")
+
+
 def check_timed_path(lib_path, kit: kitmod.Kit, corner: str, cell: str, netlist_path, subckt: str,
                      ports: list[str], supply: float, workdir, kind: str = "netlist",
                      arc: arcmod.Arc | None = None) -> dict:
@@ -354,12 +362,16 @@ def check_timed_path(lib_path, kit: kitmod.Kit, corner: str, cell: str, netlist_
     nom = _liberty_nom_voltage(lib_path)
     if not math.isclose(nom, float(supply), rel_tol=0, abs_tol=1e-9):
         raise TimedPathError(f"{lib_path}: nom_voltage {nom} V is not the simulated supply {supply} V")
+    # the window from the path itself (its arrival as OpenSTA reads it from the library under test); a
+    # library too fast for the cell leaves the output unsettled, and the window doubles, as before
+    latest = max(max(float(sta[e]["arrival_ns"]) for e in EDGES), 0.0) * 1e-9
+    half = ramp_s + max(WINDOW_ARRIVALS * latest, MIN_PAST_RAMP_NS * 1e-9)
 
     meas, spice_edges, folder = None, None, None
     for attempt in range(sweep_cfg["settle_retries"] + 1):
         folder = workdir / "spice" / f"try{attempt}"
-        try:
-            runs.run_deck(deck_text(half), folder, expect_plots=1, name="chain", raw="chain.raw")
+        try:                 # through pool_map: in a job, on its one pool's workers
+            runs.pool_map(_run_chain, [(deck_text(half), str(folder))], 1)
         except runs.RunError as e:
             raise TimedPathError(f"the ngspice run of the chain failed: {e}") from None
         meas = parse_meas((folder / "chain.log").read_text(errors="replace"))

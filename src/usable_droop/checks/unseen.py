@@ -60,7 +60,7 @@ def judge(what: str, predicted, reference, where: list[tuple]) -> Miss:
 
 
 def _ref_task(t: dict):
-    return run_reference(t["deck"], t["points"], t["fractions"], Path(t["folder"]), t["thr"])
+    return run_reference(t["deck"], t["points"], t["fractions"], Path(t["folder"]), t["thr"], t["slew"])
 
 
 def reference_many(ch, arc_index: int, supply: float, points: list[tuple], workdir: Path, jobs: int,
@@ -72,7 +72,8 @@ def reference_many(ch, arc_index: int, supply: float, points: list[tuple], workd
     thr = (h.input_threshold_pct_rise / 100, h.input_threshold_pct_fall / 100)
     n = max(1, min(len(points), 2 * max(jobs, 1)))
     size = -(-len(points) // n)
-    tasks = [dict(deck=deck, points=points[i:i + size], fractions=fr, thr=thr,
+    slew = (h.slew_lower_threshold_pct_rise / 100, h.slew_upper_threshold_pct_rise / 100)
+    tasks = [dict(deck=deck, points=points[i:i + size], fractions=fr, thr=thr, slew=slew,
                   folder=str(Path(workdir) / f"c{i // size}")) for i in range(0, len(points), size)]
     del cfg
     res = runs.pool_map(_ref_task, tasks, jobs)
