@@ -69,8 +69,7 @@ def one(task) -> dict:
     fr = [float(f) for f in config.sweep()["fractions"]]
     pts = sample(b)
     new, cpu_new, wall_new = _cpu(lambda: ref.run_reference(deck, pts, fr, Path(folder) / "new", thr, slew))
-    probed = ref.run_pass(deck, pts, fr, Path(folder) / "probe", thr, ref.probe_plans(deck, pts), 0.05)
-    plans = [ref.fitted_plan(deck, s, p, fr, slew, thr) for (s, _), p in zip(pts, probed)]
+    plans = ref.probed_plans(deck, pts, Path(folder) / "probe", thr, slew)
     fine_plans = [ref.Plan(p.half, min(FINE_S, p.tmax / 10)) for p in plans]
     fine = ref.run_pass(deck, pts, fr, Path(folder) / "fine", thr, fine_plans, config.sweep()["settle_frac"])
     old_plans = [ref.Plan(ref._half_guess(deck, s, c), OLD_S) for s, c in pts]

@@ -46,8 +46,7 @@ def _case(cell: str, corner: str, where: list[tuple[int, int]], folder: Path) ->
     s, c = unseen_axis(b.slews), unseen_axis(b.loads)
     pts = [(float(s[i]), float(c[j])) for i, j in where]
     got = ref.run_reference(deck, pts, fr, folder / "ref", thr, slew)
-    probed = ref.run_pass(deck, pts, fr, folder / "probe", thr, ref.probe_plans(deck, pts), 0.05)
-    plans = [ref.fitted_plan(deck, p[0], q, fr, slew, thr) for p, q in zip(pts, probed)]
+    plans = ref.probed_plans(deck, pts, folder / "probe", thr, slew)
     settled = config.sweep()["settle_frac"]
     truth = ref.run_pass(deck, pts, fr, folder / "fine", thr, [ref.Plan(p.half, min(FINE_S, p.tmax / 10)) for p in plans],
                          settled)

@@ -9,7 +9,9 @@ fractions of the rail.
 Two passes, each one ngspice process over the points (`Plan`):
 - the probe: a window guessed wide (twice the input ramp, 0.2 ns, and 80 ns per pF of load per half)
   at a coarse step (the window / [sweep] reference_probe_steps), which finds each output edge's
-  crossings and so its transition and how long it takes;
+  crossings and so its transition and how long it takes; where an edge has not ended within it (a
+  measure out of its interval, an output not settled within 5% of a rail), the probe runs again with
+  window and step doubled, at most [sweep] settle_retries times;
 - the reference: each point's half window cut to what its probed edges need (as the sweep's
   settled_half: the last crossing after the input's, and 1.5 times the span of the crossings for the
   tail; never shorter than the input ramp plus 0.2 ns), at a largest step of its faster probed edge's
@@ -88,10 +90,27 @@ def run_reference(deck: decks.ArcDeck, points: list[tuple[float, float]], fracti
     measures)."""
     folder = Path(folder)
     if plans is None:
-        every = [float(f) for f in config.sweep()["fractions"]]      # they hold the kit's slew thresholds
-        probed = run_pass(deck, points, every, folder / "probe", in_threshold, probe_plans(deck, points), 0.05)
-        plans = [fitted_plan(deck, s, p, every, slew_fractions, in_threshold) for (s, _), p in zip(points, probed)]
+        plans = probed_plans(deck, points, folder, in_threshold, slew_fractions)
     return run_pass(deck, points, fractions, folder, in_threshold, plans, config.sweep()["settle_frac"])
+
+
+def probed_plans(deck: decks.ArcDeck, points: list[tuple[float, float]], folder: Path,
+                 in_threshold: tuple[float, float], slew_fractions: tuple[float, float]) -> list[Plan]:
+    """Each point's reference window and step from its probe (module docstring), the probe run in
+    `folder`/probe<attempt>."""
+    every = [float(f) for f in config.sweep()["fractions"]]      # they hold the kit's slew thresholds
+    probe = probe_plans(deck, points)
+    retries = config.sweep()["settle_retries"]
+    for attempt in range(retries + 1):
+        try:
+            probed = run_pass(deck, points, every, Path(folder) / f"probe{attempt}", in_threshold, probe, 0.05)
+            break
+        except (runs.RunError, ReferenceError) as e:   # an edge not done within the guess: twice as long
+            if attempt == retries:
+                raise ReferenceError(f"{folder}: the probe's edges did not end within {retries} doublings "
+                                     f"of its window: {str(e).splitlines()[0]}") from None
+            probe = [Plan(p.half * 2, p.tmax * 2) for p in probe]
+    return [fitted_plan(deck, s, p, every, slew_fractions, in_threshold) for (s, _), p in zip(points, probed)]
 
 
 def run_pass(deck: decks.ArcDeck, points: list[tuple[float, float]], fractions, folder: Path,
