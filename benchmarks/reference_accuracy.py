@@ -73,12 +73,17 @@ def one(task) -> dict:
     fine_plans = [ref.Plan(p.half, min(FINE_S, p.tmax / 10)) for p in plans]
     fine = ref.run_pass(deck, pts, fr, Path(folder) / "fine", thr, fine_plans, config.sweep()["settle_frac"])
     old_plans = [ref.Plan(ref._half_guess(deck, s, c), OLD_S) for s, c in pts]
-    old, cpu_old, wall_old = _cpu(lambda: ref.run_pass(deck, pts, fr, Path(folder) / "old", thr, old_plans, 0.05))
+    try:         # the old runs' window could be too short for an edge (it had no probe)
+        old, cpu_old, wall_old = _cpu(lambda: ref.run_pass(deck, pts, fr, Path(folder) / "old", thr, old_plans, 0.05))
+        w_old, r_old, a_old = worst_ratio(old, fine)
+        old_note = ""
+    except (runs.RunError, ref.ReferenceError) as e:
+        cpu_old = wall_old = w_old = r_old = a_old = float("nan")
+        old_note = f"the old runs could not run: {str(e).splitlines()[0][:160]}"
     w_new, r_new, a_new = worst_ratio(new, fine)
-    w_old, r_old, a_old = worst_ratio(old, fine)
     return dict(cell=cell, corner=corner, arc=arc.name, points=pts, worst_ratio_new=w_new, rel50_new=r_new,
                 abs_ps_new=a_new, worst_ratio_old=w_old, rel50_old=r_old, abs_ps_old=a_old, cpu_new_s=cpu_new,
-                cpu_old_s=cpu_old, wall_new_s=wall_new, wall_old_s=wall_old,
+                cpu_old_s=cpu_old, wall_new_s=wall_new, wall_old_s=wall_old, old_note=old_note,
                 steps_new=[round(2 * p.half / p.tmax) for p in plans],
                 steps_old=[round(2 * p.half / p.tmax) for p in old_plans])
 
@@ -100,12 +105,13 @@ def main() -> None:
     print(f"reference_accuracy.py, started {started}; ratio: worst error over every crossing / a tenth of the "
           f"bound (0.5% or 0.2 ps) against a fixed step of min(0.1 ps, fitted / 10)\n")
     print("| cell | corner | arc | new: ratio | new: worst 50% error | old: ratio | new CPU s | old CPU s | "
-          "steps a point, new | steps a point, old |")
-    print("|---|---|---|---|---|---|---|---|---|---|")
+          "steps a point, new | steps a point, old | note |")
+    print("|---|---|---|---|---|---|---|---|---|---|---|")
     for r in rows:
         print(f"| {r['cell'].split('__')[1]} | {r['corner']} | {r['arc']} | {r['worst_ratio_new']:.3f} | "
               f"{100 * r['rel50_new']:.3f}% | {r['worst_ratio_old']:.3f} | {r['cpu_new_s']:.1f} | {r['cpu_old_s']:.1f} | "
-              f"{min(r['steps_new'])}-{max(r['steps_new'])} | {min(r['steps_old'])}-{max(r['steps_old'])} |")
+              f"{min(r['steps_new'])}-{max(r['steps_new'])} | {min(r['steps_old'])}-{max(r['steps_old'])} | "
+              f"{r['old_note']} |")
 
 
 if __name__ == "__main__":

@@ -365,18 +365,25 @@ def _run(req: JobRequest, kit: kitmod.Kit, own: Path, out: Path) -> JobResult:
 
     # One pool for the sweep's units and every check's runs; a cell's checks start as soon as its units
     # have ended. With --stop-after-units the sweep may stop early, so no check starts before it ends.
-    with runs_mod.sharing(req.jobs):
-        chs = sweep.characterise_many(specs, own / "runs", req.jobs, keep_raw=req.keep_raw,
-                                      stop_after=req.stop_after, progress=req.progress,
-                                      on_ready=None if req.stop_after is not None else ready)
-        res.stats["sweep_wall_s"] = time.monotonic() - t0
-        for ch in chs if req.stop_after is not None else ():
-            ready(ch)
-        while any(t.is_alive() for t in threads):
-            bad = [t.error for t in threads if t.error is not None]
-            if bad:
-                raise bad[0]
-            time.sleep(0.1)
+    try:
+        with runs_mod.sharing(req.jobs):
+            chs = sweep.characterise_many(specs, own / "runs", req.jobs, keep_raw=req.keep_raw,
+                                          stop_after=req.stop_after, progress=req.progress,
+                                          on_ready=None if req.stop_after is not None else ready)
+            res.stats["sweep_wall_s"] = time.monotonic() - t0
+            for ch in chs if req.stop_after is not None else ():
+                ready(ch)
+            while any(t.is_alive() for t in threads):
+                bad = [t.error for t in threads if t.error is not None]
+                if bad:
+                    raise bad[0]
+                time.sleep(0.1)
+    finally:
+        # On an error or Ctrl-C the pool is closed by now, so a thread waiting on it ends (PoolClosed); a
+        # thread is waited for before the job goes on, so that none is cut off at the interpreter's exit
+        # (matplotlib drawing in a thread then aborted the process).
+        for t in threads:
+            t.join(timeout=300)
     bad = [t.error for t in threads if t.error is not None]
     if bad:
         raise bad[0]

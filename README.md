@@ -199,26 +199,56 @@ How the sweep drives ngspice, and why; each figure names the run that made it.
 - **One process per unit, `alter` between points.** A unit (one arc at one supply) is one ngspice
   process over all its grid points; each point changes the input source's PWL and the load capacitor
   with `alter` and runs its own `tran`, with no `reset` and no re-parse of the deck.
-- **The step, per point.** Each point's first largest step is (2 x its input ramp + 0.2 ns + 40 ns per
-  pF of load) / 1000 (`step_divisor`; `sweep.first_step`); its window is shorter for a slow input: the
-  ramp, then 0.2 ns and 40 ns per pF of load. After the run, each output edge's transition (20% to
-  80%) must span at least 20 such steps (`min_steps_per_transition`), or the point runs again with its
-  step at that transition / 50 (`steps_per_transition`) in a window cut to what its measured edges need
-  (`sweep.settled_half`). A point whose output has not settled runs again with its window doubled and
-  the same step.
+- **The step and the window, per point, from the arc's own probe.** Each arc is first probed: the four
+  corners of its slew x load grid at the nominal and the lowest supply (`sweep.probe_units`, two units
+  of four points, resumed like any unit), by the first rule: a largest step of (2 x the input ramp +
+  0.2 ns + 40 ns per pF of load) / 1000 (`step_divisor`; `sweep.first_step`) over a window of the ramp,
+  0.2 ns and 40 ns per pF. Every point of the arc then starts from what the probe measured
+  (`sweep.DriveFit`, bilinear in slew and load between the corners, linear in supply): a half window of
+  1.5 times what its edges are estimated to need (`fit_window_factor`: the input's threshold crossing,
+  the output's last stored crossing, and 1.5 times the span of its crossings for the tail), and a
+  largest step of the smaller of the whole transient / 1000 and the faster edge's estimated transition
+  (20% to 80%) / 40 (`fit_steps_per_transition`, twice the check below). After the run, each output
+  edge's transition must span at least 20 steps (`min_steps_per_transition`), or the point runs again
+  with its step at that transition / 50 (`steps_per_transition`) in a window cut to what its measured
+  edges need (`sweep.settled_half`); a point whose output has not settled runs again with its window
+  doubled and the same step. The 40 ns per pF of the first rule was several times too long for the x8
+  and x16 cells, whose points then took a step too coarse for their edges and ran twice.
   Measured against a 0.1 ps reference on lpflow_clkinvkapwr_1 (plain netlist, the refined grid's rows
   and columns 0, 3, 6, 9, 12, at the nominal and the lowest supply, tt and ss; an exploration run of
   the sweep's decks, 2026-12-17, whose script is not in the tree, with the first window of that time,
   2 x ramp + 0.2 ns + 40 ns/pF, as the measure of the step, and windows three times as long): that
   measure / 1000 kept every delay within 0.09% and every transition within 0.07%; / 400 reached 0.35%
-  in delay; a step of the point's own transition / 50 alone reached 0.36% in delay at small slews and large
-  loads, where the input's ramp is short against the step. `tests/test_step.py` holds the sweep, as it runs, to
-  0.2% in delay and 0.5% in transition against a 0.1 ps reference on a fixed sample (the grid's four
-  corners and its middle, nominal and lowest supply, tt and ss) on every run of the tests.
+  in delay; a step of the point's own transition / 50 alone reached 0.36% in delay at small slews and
+  large loads, where the input's ramp is short against the step. `tests/test_step.py` holds the sweep,
+  as it runs (probe first), to 0.2% in delay and 0.5% in transition against a 0.1 ps reference on a
+  fixed sample (the grid's four corners and its middle, nominal and lowest supply, tt and ss) on every
+  run of the tests.
+- **The checks' own runs, sized to the point.** The unseen-point reference runs (`checks/reference.py`)
+  keep their own deck and ngspice's own `meas`, and size each point by a probe of their own (not by
+  the sweep's results): a wide window at a coarse step finds each edge, and the reference pass then
+  takes the window those edges need at a largest step of the faster edge's transition / 100
+  (`reference_steps_per_transition`), where a fixed 0.5 ps over 80 ns per pF was taken before. Their
+  accuracy against a fixed step of min(0.1 ps, their own / 10) is measured for every roster cell at tt
+  and ss by `benchmarks/reference_accuracy.py` (figures below) and held by `tests/test_reference.py`
+  within a tenth of the unseen-point bound (0.5% or 0.2 ps) on a fixed sample, where a step ten times
+  coarser misses it. The playback runs take a largest step of the point's faster stored transition / 50
+  (`playback_steps_per_transition`) where a fixed 1 ps was taken; the timed path's window follows
+  OpenSTA's arrival on the path (4 times it past the input ramp, doubled while the output has not
+  settled) where 2 ns was taken. The playback and the other checks sample the points of the job's own
+  grid window: playback the first, middle and last of its slews and two of its loads (module docstring
+  of `checks/playback.py`), the unseen points one inside every interval of its axes.
+- **One pool.** The sweep's units and every check's runs share one pool of `--jobs` workers
+  (`runs.sharing`); the checks of a cell and netlist kind start, in a thread of their own, as soon as
+  that cell's last unit has ended, while the other cells' units still run. The report gives each
+  check's wall time (summed over its steps, which overlap between cells) and the CPU of its ngspice runs
+  (wait4); the library reads' OpenSTA and Yosys runs (about 0.1 s each) are not counted.
 - **What a run costs** is read from the system, not from Python: each ngspice process's CPU from
-  wait4, its transient time from ngspice's `rusage trantime`, its peak memory from GNU time
-  (`time -f %M`; wait4's ru_maxrss holds the starting Python process's peak, about 98 MiB here, not
-  ngspice's). The report gives them for every job.
+  wait4, its peak memory from GNU time (`time -f %M`; wait4's ru_maxrss holds the starting Python
+  process's peak, about 98 MiB here, not ngspice's). ngspice's own `rusage` transient analysis time is a
+  wall-clock figure, not CPU (two copies on one core each reported 8.92 s against 4.3 s of CPU): the
+  report gives it as a share of the runs' wall time, and no test compares it with CPU. The report gives
+  these for every job.
 - **The benchmark** (`benchmarks/sweep_cost.py`, see `benchmarks/README.md`) runs the default sweep
   two ways, alternating: one ngspice process per point (the `.lib` line, a fixed 1 ps step) and the
   sweep. Figures are in "Measured figures" below.

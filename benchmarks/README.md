@@ -105,3 +105,32 @@ CX 10 fF, CY 0.5 pF), at tt, ff and ss: VX without noise, VX and VY's least valu
 sweep's largest noise (200 mV dip and 200 mV bump, 200 ps flat top from the clock edge), and what is
 left on CX and on the delay line's output at each rising edge of a 1 GHz clock with noise in every
 other cycle. It prints a Markdown table; the README's "The monitor" cites its run of 2026-12-17.
+
+## `reference_accuracy.py`: the unseen-point reference runs against a much finer fixed step
+
+```
+python3 benchmarks/reference_accuracy.py [--jobs N] [--cells a,b] [--corners tt,ss] [--out DIR]
+```
+
+For each roster cell (its first arc, plain netlist) at tt and ss, nominal supply, at five points no
+table uses (the first and last unseen slew x the first and last unseen load, and the middle one): the
+reference as the checks run it (`checks.reference.run_reference`: its probe, then the fitted window and
+step), the same windows at a fixed step of min(0.1 ps, the fitted step / 10), taken as the truth, and
+the runs the reference replaced (a fixed 0.5 ps step over a window of 2 x ramp + 0.2 ns + 80 ns per pF).
+Each crossing time of both output edges is compared with the truth; the figure is the worst ratio of
+the error to a tenth of the specification's unseen-point bound (0.5% or 0.2 ps, whichever is larger).
+It prints one Markdown row per cell and corner, with the CPU of the new and the old runs (getrusage of
+the process and its children) and their steps a point (window / largest step).
+
+## `corner_cost.py`: a corner with the old and the new checks, side by side
+
+```
+python3 benchmarks/corner_cost.py --cores 2-7 --jobs 6 [--repeat 1] [--old COMMIT] [--out DIR] -- RUN ARGS
+```
+
+Runs the same `usable-droop run` request with two source trees, alternating, pinned to the same cores:
+the old one a commit checked out by `git worktree` into a scratch folder outside the repository (by
+default 3201912, the tree before the checks were sized to the point), and this tree. For each run it
+reads the job's summary.json (the sweep's wall time and ngspice CPU, the whole job's wall time, and in
+the new tree each check's wall time and ngspice CPU) and the CPU of the whole process tree
+(getrusage of the children), and prints a Markdown table and the ratios.
