@@ -48,8 +48,11 @@ def _deck(d: decks.ArcDeck, blocks: list[str], first_pwl: str, first_load: float
                         subckt=d.subckt, points="\n".join(blocks))
 
 
-def one(task) -> list[dict]:
+def one(task, arcs: list[str] | None = None, holds: list[float] | None = None, points: int | None = None
+        ) -> list[dict]:
+    """The rows of one cell (every arc, hold and point; `arcs`, `holds`, `points` take part of them)."""
     cell, folder = task
+    holds = HOLDS_NS if holds is None else holds
     kit = kitmod.find_kit()
     b = sweep.prepare(sweep.Spec(kit, "tt", cell, "plain"), Path(folder))
     h = b.header
@@ -57,28 +60,31 @@ def one(task) -> list[dict]:
     lo, hi = h.slew_lower_threshold_pct_rise / 100, h.slew_upper_threshold_pct_rise / 100
     rows = []
     for ai, arc in enumerate(b.cell_arcs):
+        if arcs is not None and arc_name(arc) not in arcs:
+            continue
         d = sweep.arc_deck(arc, b, float(b.supplies[0]))
         v = d.input_swing()
         rails = d.rail_values()
         out_rail = b.kit_cell.related_power[arc.pin].lower()
         vlow, vhigh = rails["vgnd"], rails[out_rail]
         runs_ = []       # (slew, load, measured input direction, hold or None, pwl, t_start, t_stop)
-        for s, c in _points(b):
+        for s, c in _points(b)[:points]:
             tr = s * d.ramp_factor * d.time_scale
             tail = tr + 3e-9 + 60e-9 * c * d.cap_scale / 1e-12
             for in_dir in (+1, -1):
                 a, z = (0.0, v) if in_dir > 0 else (v, 0.0)        # the measured edge goes from a to z
                 t0 = d.t0
                 runs_.append((s, c, in_dir, None, [(0, a), (t0, a), (t0 + tr, z)], t0, t0 + tail))
-                for hold in HOLDS_NS:
+                for hold in holds:
                     # the opposite edge first (from z to a, starting from the DC point at z), then the hold
                     t1 = t0 + tr + hold * 1e-9
                     runs_.append((s, c, in_dir, hold, [(0, z), (t0, z), (t0 + tr, a), (t1, a), (t1 + tr, z)], t1,
                                   t1 + tail))
         blocks = []
-        for k, (s, c, _, _, knots, _, t_stop) in enumerate(runs_):
+        for k, (s, c, in_dir, _, knots, _, t_stop) in enumerate(runs_):
             pwl = " ".join(f"{decks.fmt(t)} {decks.fmt(x)}" for t, x in knots)
-            blocks.append(decks.render("spice", "point.sp", index=k, slew=decks.fmt(s), load=decks.fmt(c),
+            blocks.append(decks.render("spice", "point.sp", index=k, edge="rise" if in_dir > 0 else "fall",
+                                       slew=decks.fmt(s), load=decks.fmt(c),
                                        th=decks.fmt(t_stop), pwl=pwl, cl=decks.fmt(c * d.cap_scale),
                                        tstop=decks.fmt(t_stop), tmax=decks.fmt(STEP_S), raw="h.raw").rstrip())
         first = " ".join(f"{decks.fmt(t)} {decks.fmt(x)}" for t, x in runs_[0][4])

@@ -113,14 +113,16 @@ def peak_file_kb(path: Path) -> int:
 
 def one_point_deck(unit: sweep.Unit, p: decks.PointSpec, raw: str) -> str:
     """The straightforward deck of one point: the unit's own bench (rails, input ramp, load, window),
-    the models through the library's .lib line, one transient at FIXED_STEP_S."""
+    the models through the library's .lib line, two transients (one per input edge, each from the DC
+    operating point) at FIXED_STEP_S."""
     d = unit.deck
     return render(ONE_POINT, cell=d.cell, kind=d.kind, related_pin=d.related_pin, pin=d.pin, corner=d.corner,
                             rail=d.hook.swept.upper(), supply=decks.fmt(d.supply), slew=decks.fmt(p.slew),
                             load=decks.fmt(p.load), model_lib=d.model_lib, netlist=d.netlist,
-                            temperature=decks.fmt(d.temperature), rails=d.rails_text(), pwl=d.pwl(p),
+                            temperature=decks.fmt(d.temperature), rails=d.rails_text(), pwl_rise=d.pwl(p, "rise"),
+                            pwl_fall=d.pwl(p, "fall"),
                             cl=decks.fmt(p.load * d.cap_scale), ports=d.hook.port_line(), subckt=d.subckt,
-                            step=decks.fmt(FIXED_STEP_S), tstop=decks.fmt(d.t0 + 2 * p.half), raw=raw)
+                            step=decks.fmt(FIXED_STEP_S), tstop=decks.fmt(d.t0 + p.half), raw=raw)
 
 
 # ---------------------------------------------------------------------------------------------------
@@ -142,10 +144,10 @@ def run_point(task: PointTask) -> dict:
     measured; the parent stops on it), and its delays measured by the sweep's own code (None when its
     output had not settled in the window)."""
     st = runs.RunStats()
-    plots = runs.run_deck(task.text, Path(task.folder), expect_plots=1, stats=st)
+    plots = runs.run_deck(task.text, Path(task.folder), expect_plots=2, stats=st)
     (Path(task.folder) / "out.raw").unlink()
     try:
-        edges = sweep.measure_point(task.unit, task.point, plots[0])
+        edges = sweep.measure_point(task.unit, task.point, sweep.point_plots(plots)[0])
     except MeasureError:
         edges = None
     return dict(way=task.way, supply_index=task.supply_index, point_index=task.point_index, cpu_s=st.cpu_s,

@@ -10,7 +10,7 @@ import pytest
 
 from liberty_models import kit_header, kit_lib
 from usable_droop import runs
-from usable_droop.decks import ArcDeck, DeckError, PointSpec, hookup, render
+from usable_droop.decks import ArcDeck, DeckError, PointSpec, fmt, hookup, render
 from usable_droop.kit import SPEC_CELLS, cells_in_spice, find_kit, kit_cell
 
 INV = "sky130_fd_sc_hd__lpflow_clkinvkapwr_1"
@@ -126,7 +126,12 @@ def test_arc_deck_text_renders_points_and_rails():
     tr = slew * d.ramp_factor * d.time_scale
     text = d.text([PointSpec(slew, 0.005, 3 * tr), PointSpec(2 * slew, 0.01, 5 * tr)], "x.raw")
     assert "${" not in text
-    assert text.count("\ntran ") == 2 and text.count("write x.raw") == 2
+    assert text.count("\ntran ") == 4 and text.count("write x.raw") == 4       # two input edges a point
+    # each input edge from the DC operating point: the rising one starts low, the falling one high
+    v = d.input_swing()
+    assert f"alter @vin[pwl] = [ 0 0 {fmt(d.t0)} 0 {fmt(d.t0 + tr)} {fmt(v)} ]" in text
+    assert f"alter @vin[pwl] = [ 0 {fmt(v)} {fmt(d.t0)} {fmt(v)} {fmt(d.t0 + tr)} 0 ]" in text
+    assert f"tran {fmt(1e-12)} {fmt(d.t0 + 3 * tr)} 0" in text
     assert "VKAPWR kapwr 0 {vsup}" in text
     assert f"XDUT {d.hook.port_line()} {INV}" in text
 

@@ -92,7 +92,7 @@ def test_playing_back_run_1s_own_crossings_passes(real, tmp_path):
     for task, done in zip(tasks, done2):
         plots = read_raw(Path(done.folder) / PB.RAW)
         for p, pl in zip(task.points, plots):
-            for ep in p.edges:
+            for ep in [p.edges[p.judged]]:           # each run holds its judged edge only
                 d = 1 if ep.out_edge == "rise" else -1
                 ep.times = np.array([crossing(pl.time, pl["v(out)"], p.vlow + f * (p.vhigh - p.vlow), d, ep.t_start)
                                      for f in fr]) - ep.t_in
@@ -124,7 +124,8 @@ def test_sample_is_first_middle_last_slew_and_two_qualifying_loads(real):
             assert p.c_in == pytest.approx(c_edge, rel=1e-12)
             assert p.c_extra == pytest.approx(p.load - p.c_in, rel=1e-12)
             assert p.load >= 4 * c_in
-        assert {p.judged for p in pts} == {0, 1}
+        assert {p.judged for p in pts} == {0}                 # the judged edge first, from the DC point
+        assert {p.edges[0].in_dir for p in pts} == {+1, -1}   # the rising and the falling input edge
         fall = [p.c_in for p in pts if p.edges[p.judged].out_edge == "fall"]
         rise = [p.c_in for p in pts if p.edges[p.judged].out_edge == "rise"]
         assert fall[0] != rise[0] and 0.5 * (fall[0] + rise[0]) == pytest.approx(c_in, rel=0.2)
@@ -459,7 +460,8 @@ def _edge(ep, p, fractions, plant):
     return out, r1, r2, d_out
 
 
-def synthetic_plot(p, fractions, plant=None, plant_edge=1) -> Plot:
+def synthetic_plot(p, fractions, plant=None, plant_edge=None) -> Plot:
+    plant_edge = p.judged if plant_edge is None else plant_edge
     t_end = p.edges[1].t_start + p.half
     series = {"out": [(0.0, p.edges[0].knots[0][1])], "r1": [], "r2": []}
     for n, ep in enumerate(p.edges):
@@ -516,9 +518,9 @@ def test_one_supply_just_past_the_limit_fails_while_the_others_pass(real, verdic
             assert np.sign(r["signed"]) == sign
             assert r["passed"] is (vi != bad)
             p = plans[vi][-1]
-            assert p.judged == 1
+            assert p.judged == 0 and p.edges[0].in_dir == -1     # the falling input edge, first in its run
             assert r["at"] == dict(arc=p.arc, supply=p.supply, slew=p.slew, load=p.load,
-                                   edge=p.edges[1].out_edge, fraction=fr[fi])
+                                   edge=p.edges[0].out_edge, fraction=fr[fi])
 
 
 def test_a_step_not_smaller_than_the_linear_part_fails(real):
@@ -544,10 +546,10 @@ def test_pass_2_without_c1_or_c2_fails(real):
 def test_an_output_that_did_not_settle_fails(real):
     fr = list(real.ws.fractions)
     p = _plans(real)[0][1]
-    assert p.judged == 1
+    assert p.judged == 0 and p.edges[0].in_dir == -1
     pl = synthetic_plot(p, fr)
-    pl.data[-1, NAMES.index("v(rout2)")] = 0.5 * (p.vlow + p.vhigh)
-    pl.data[-2, NAMES.index("v(rout2)")] = 0.5 * (p.vlow + p.vhigh)
+    k = int(np.searchsorted(pl.time, p.edges[1].t_start))        # the end of the judged edge's half
+    pl.data[k - 2:k + 2, NAMES.index("v(rout2)")] = 0.5 * (p.vlow + p.vhigh)
     with pytest.raises(PB.PlaybackError, match="not settled"):
         PB.measure_point(p, pl, fr)
 
@@ -583,17 +585,21 @@ def test_sample_indices():
 
 
 def test_deck_is_rendered_from_the_templates(real):
-    pts = PB.plan_supply(real.ch, real.ws, 0, 0)
+    every = PB.plan_supply(real.ch, real.ws, 0, 0)
+    with pytest.raises(PB.PlaybackError, match="same input edge"):
+        PB.render_deck(real.ch, 0, 0, every)                    # one deck, one first input edge
+    pts = [p for p in every if p.edges[0].in_dir < 0]
     text = PB.render_deck(real.ch, 0, 0, pts)
     assert "${" not in text
     assert text.count("\ntran ") == len(pts)
+    assert "VIN in 0 PWL(0 {va} {t0} {va} {t0+tr} {vb}" in text and f"va={decks.fmt(pts[0].vhigh)}" in text
     assert "VPLAY pout 0 PWL(" in text and "XR1 " in text and "XR2 " in text
     assert "\nVRX1 out rin1 0\n" in text and "\nVRX2 pout rin2 0\n" in text and "i(vrx1)" in text
     assert "\nVCX1 out cx1 0\nCX1 cx1 vgnd {cx}\n" in text and "\nCX2 pout vgnd {cx}\n" in text
     assert "\nBX1 cx1 vgnd I=ddt({csh}*max(v(cx1,vgnd)-{vth},0)+{csl}*min(v(cx1,vgnd)-{vth},0))\n" in text
     assert "\nBX2 pout vgnd I=ddt({csh}*max(v(pout,vgnd)-{vth},0)+{csl}*min(v(pout,vgnd)-{vth},0))\n" in text
     cs = real.ch.header.cap_scale_farad
-    for p2 in _pass2_plans(real)[0], pts:
+    for p2 in [p for p in _pass2_plans(real)[0] if p.edges[0].in_dir > 0], pts:
         text = PB.render_deck(real.ch, 0, 0, p2)
         blocks = text.split("* playback point ")[1:]
         assert len(blocks) == len(p2)

@@ -56,8 +56,8 @@ def _compare(unit: sweep.Unit) -> list[tuple]:
     rows = []
     res = sweep.run_unit(unit)
     ref_pts = [decks.PointSpec(s, c, half, REFERENCE_STEP_S) for (s, c), (half, _) in zip(unit.points, res.windows)]
-    plots = runs.run_deck(unit.deck.text(ref_pts, "ref.raw"), Path(unit.folder) / "reference", len(ref_pts),
-                          raw="ref.raw")
+    plots = sweep.point_plots(runs.run_deck(unit.deck.text(ref_pts, "ref.raw"), Path(unit.folder) / "reference",
+                                            2 * len(ref_pts), raw="ref.raw"))
     for p, pl, got in zip(ref_pts, plots, res.results):
         ref = _figures(unit, sweep.measure_point(unit, p, pl))
         mine = _figures(unit, got)
@@ -97,8 +97,9 @@ def test_a_coarse_step_misses(tmp_path):
     coarse = [decks.PointSpec(s, c, sweep._half_guess(unit.deck, s, c),
                               sweep._half_guess(unit.deck, s, c) / 25) for s, c in unit.points]
     fine = [dataclasses.replace(p, tmax=REFERENCE_STEP_S) for p in coarse]
-    pc = runs.run_deck(unit.deck.text(coarse, "c.raw"), tmp_path / "coarse", len(coarse), raw="c.raw")
-    pf = runs.run_deck(unit.deck.text(fine, "f.raw"), tmp_path / "fine", len(fine), raw="f.raw")
+    pc = sweep.point_plots(runs.run_deck(unit.deck.text(coarse, "c.raw"), tmp_path / "coarse", 2 * len(coarse),
+                                         raw="c.raw"))
+    pf = sweep.point_plots(runs.run_deck(unit.deck.text(fine, "f.raw"), tmp_path / "fine", 2 * len(fine), raw="f.raw"))
     worst = 0.0
     for p, a, b in zip(coarse, pc, pf):
         ma, mb = _figures(unit, sweep.measure_point(unit, p, a)), _figures(unit, sweep.measure_point(unit, p, b))

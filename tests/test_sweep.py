@@ -4,6 +4,7 @@ from __future__ import annotations
 
 import numpy as np
 import pytest
+from types import SimpleNamespace
 
 from usable_droop import arcs as arcs_mod, kit as kitmod, sweep
 
@@ -123,3 +124,37 @@ def test_a_pin_with_several_arcs_gets_the_median_of_their_capacitances(kitbits, 
     ch.arcs = arcs
     one = 1e-15 / ch.supplies[0] / ch.header.cap_scale_farad
     assert sweep.input_capacitance(ch, 0)["A"] == pytest.approx(2.0 * one, rel=1e-12)
+
+
+# --- the arc's probed drive (sweep.DriveFit) --------------------------------------------------------
+def test_drive_fit_is_bilinear_on_a_table_whose_corners_all_differ_and_held_outside():
+    """need and fastest at the four corners of two supplies, all different: the corners come back
+    exactly, a point off the grid in both axes and in the last interval of supply is interpolated
+    bilinearly in slew and load and linearly in supply, and a point beyond the grid is held at its end."""
+    fit = sweep.DriveFit((1.8, 1.4), (0.1, 1.1), (0.01, 0.21),
+                         (((1.0, 2.0), (3.0, 5.0)), ((2.0, 4.0), (7.0, 11.0))),
+                         (((0.1, 0.2), (0.3, 0.4)), ((0.5, 0.6), (0.7, 0.9))))
+    for vi, v in enumerate((1.8, 1.4)):
+        for i, s in enumerate((0.1, 1.1)):
+            for j, c in enumerate((0.01, 0.21)):
+                assert fit.estimate(v, s, c) == pytest.approx((fit.need[vi][i][j], fit.fastest[vi][i][j]))
+    # off the grid: slew 0.35 (x = 0.25), load 0.16 (y = 0.75), supply 1.5 (w = 0.75)
+    def bil(t, x, y):
+        return t[0][0] * (1 - x) * (1 - y) + t[1][0] * x * (1 - y) + t[0][1] * (1 - x) * y + t[1][1] * x * y
+    want = [0.25 * bil(a[0], 0.25, 0.75) + 0.75 * bil(a[1], 0.25, 0.75) for a in (fit.need, fit.fastest)]
+    assert fit.estimate(1.5, 0.35, 0.16) == pytest.approx(tuple(want))
+    assert fit.estimate(2.0, 5.0, 1.0) == pytest.approx((5.0, 0.4))          # held at the nominal, largest corner
+    assert fit.estimate(1.0, 0.0, 0.0) == pytest.approx((2.0, 0.5))          # held at the lowest, smallest corner
+
+
+def test_drive_fit_point_takes_the_window_and_the_smaller_step():
+    from usable_droop import config
+    cfg = config.sweep()
+    fit = sweep.DriveFit((1.8, 1.4), (0.1, 1.1), (0.01, 0.21),
+                         (((1e-9, 1e-9), (1e-9, 1e-9)),) * 2, (((50e-12, 50e-12), (50e-12, 50e-12)),) * 2)
+    d = SimpleNamespace(supply=1.8, ramp_factor=1 / 0.6, time_scale=1e-9)
+    p = fit.point(d, 0.1, 0.01)
+    assert p.half == pytest.approx(cfg["fit_window_factor"] * 1e-9)
+    assert p.tmax == pytest.approx(min(2 * p.half / cfg["step_divisor"], 50e-12 / cfg["fit_steps_per_transition"]))
+    slow = fit.point(d, 12.0, 0.01)           # a ramp longer than the need: the window covers it
+    assert slow.half == pytest.approx(12.0 / 0.6 * 1e-9 + 2e-11)

@@ -111,7 +111,7 @@ def test_run_stats_hold_cpu_memory_and_the_transient_time(tmp_path):
     _, units = sweep.plan([sweep.Spec(kit, "tt", CELL, "plain", [1.8], [0.01, 0.1], [0.001, 0.01])], tmp_path)
     st = runs.RunStats()
     u = units[0]
-    runs.run_deck(u.deck.text(sweep.first_points(u), "out.raw"), tmp_path / "one", len(u.points), stats=st)
+    runs.run_deck(u.deck.text(sweep.first_points(u), "out.raw"), tmp_path / "one", 2 * len(u.points), stats=st)
     assert st.cpu_s > 0 and st.wall_s > 0
     assert 10_000 < st.maxrss_kb < 2_000_000          # an ngspice process, not this Python's
     # ngspice's transient analysis time is its own wall-clock figure (not CPU): within the run's wall time,
@@ -132,7 +132,7 @@ def small(tmp_path_factory):
 
 def test_a_unit_writes_its_result_whole_and_reads_it_back(small):
     u, first = small["units"][0], small["first"][0]
-    assert not first.resumed and first.transients == len(u.points)
+    assert not first.resumed and first.transients == 2 * len(u.points)     # one transient per input edge
     assert (Path(u.folder) / sweep.RESULT).is_file()
     assert not list(Path(u.folder).glob(".*.tmp"))
     again = sweep.run_unit(u)
@@ -192,16 +192,16 @@ def test_the_points_input_must_reach_the_run(small, tmp_path):
     pts = sweep.first_points(u)
     text = u.deck.text(pts, "out.raw")
     blocks = text.split("alter @vin[pwl]")
-    assert len(blocks) == len(pts) + 1
+    assert len(blocks) == 2 * len(pts) + 1                   # one alter per input edge of each point
     slews = {p.slew for p in pts}
     k = next(i for i, p in enumerate(pts) if p.slew != pts[0].slew)
     lines = text.splitlines()
     alters = [i for i, ln in enumerate(lines) if ln.startswith("alter @vin[pwl]")]
-    del lines[alters[k]]
-    plots = runs.run_deck("\n".join(lines) + "\n", tmp_path / "noalter", len(pts))
-    sweep.measure_point(u, pts[0], plots[0])                 # the first point is its own
+    del lines[alters[2 * k]]                                 # point k's rising edge keeps the ramp before it
+    pairs = sweep.point_plots(runs.run_deck("\n".join(lines) + "\n", tmp_path / "noalter", 2 * len(pts)))
+    sweep.measure_point(u, pts[0], pairs[0])                 # the first point is its own
     with pytest.raises(sweep.SweepError, match="did not apply"):
-        sweep.measure_point(u, pts[k], plots[k])
+        sweep.measure_point(u, pts[k], pairs[k])
     assert len(slews) > 1
 
 
@@ -364,11 +364,15 @@ def test_input_ramp_check_just_inside_and_just_past_its_tolerance(tmp_path, fact
     t = np.linspace(0, 2 * p.half, 4001)
     t = np.unique(np.concatenate([t, [u.deck.t0, u.deck.t0 + ramp]]))
     vin = np.interp(t, [0, u.deck.t0, u.deck.t0 + ramp, 1], [0, 0, u.deck.input_swing(), u.deck.input_swing()])
+    vfall = u.deck.input_swing() - vin                      # the falling edge's own transient
     if ok:
         sweep.check_input_ramp(u, p, t, vin)
+        sweep.check_input_ramp(u, p, t, vfall, -1)
     else:
         with pytest.raises(sweep.SweepError, match="did not apply"):
             sweep.check_input_ramp(u, p, t, vin)
+        with pytest.raises(sweep.SweepError, match="did not apply"):
+            sweep.check_input_ramp(u, p, t, vfall, -1)
 
 
 # --- the published library against the checked candidate -----------------------------------------
@@ -441,20 +445,20 @@ def test_a_point_whose_step_is_coarse_for_its_output_runs_again_finer(small, tmp
 
 
 def test_the_window_of_a_rerun_is_cut_to_what_its_edges_need(small):
-    """settled_half: for each half, from its start to the output's last stored crossing plus 1.5 times
-    the span of the crossings; the longer half decides (either order); never under the ramp plus
-    0.2 ns, never over the window the point had."""
+    """settled_half: for each edge (its own transient, its input edge at t0), from t0 to the output's last
+    stored crossing plus 1.5 times the span of the crossings; the longer decides (either order); never
+    under the ramp plus 0.2 ns, never over the window the point had."""
     from usable_droop.measurement import Edge
     u = small["units"][0]
     d = u.deck
     p = decks.PointSpec(0.01, 0.01, 4e-9, 1e-12)
     fr = np.asarray(u.fractions)
     rise = Edge(+1, -1, d.t0 + 1e-11, (1 - fr) * 100e-12, 0.0)                 # span 80 ps, last at 90 ps
-    fall = Edge(-1, +1, d.t0 + p.half + 1e-11, fr * 300e-12, 0.0)              # span 240 ps, last at 270 ps
+    fall = Edge(-1, +1, d.t0 + 1e-11, fr * 300e-12, 0.0)                       # span 240 ps, last at 270 ps
     want = 1e-11 + 270e-12 + 1.5 * 240e-12
     assert sweep.settled_half(d, p, (rise, fall)) == pytest.approx(want)
     rise2 = Edge(+1, -1, d.t0 + 1e-11, (1 - fr) * 300e-12, 0.0)
-    fall2 = Edge(-1, +1, d.t0 + p.half + 1e-11, fr * 100e-12, 0.0)
+    fall2 = Edge(-1, +1, d.t0 + 1e-11, fr * 100e-12, 0.0)
     assert sweep.settled_half(d, p, (rise2, fall2)) == pytest.approx(want)
     tiny = Edge(+1, -1, d.t0, (1 - fr) * 1e-12, 0.0)
     assert sweep.settled_half(d, p, (tiny, tiny)) == pytest.approx(d.ramp(p) + 2e-10)

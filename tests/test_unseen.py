@@ -12,7 +12,8 @@ import pytest
 
 from liberty_models import INV, kit_header, kit_lib
 from usable_droop import config
-from usable_droop.checks.unseen import UnseenError, allowed, between_supply, judge, sidefile_points
+from usable_droop.checks.unseen import (Miss, UnseenError, allowed, between_supply, interval_supplies, judge,
+                                        sidefile_points, sidefile_what, worst_by_interval)
 from usable_droop.kit import kit_cell
 from usable_droop.sweep import supplies
 from usable_droop.tables import refine_axis, unseen_axis
@@ -146,6 +147,52 @@ def test_sidefile_points_cover_every_interval_of_unequal_axes(n_slew, n_load):
     pts = sidefile_points(ch)
     assert _covers_every_interval([s for s, _ in pts], slews)
     assert _covers_every_interval([c for _, c in pts], loads)
+
+
+def test_every_supply_interval_is_drawn_strictly_inside_with_a_fixed_seed():
+    sup = supplies(kit_header().voltage)
+    ch = SimpleNamespace(slews=None, loads=None, supplies=sup)
+    got = interval_supplies(ch)
+    assert len(got) == sup.size - 1
+    for (hi, lo, v), a, b in zip(got, sup[:-1], sup[1:]):
+        assert (hi, lo) == (a, b) and lo + 0.2 * (hi - lo) <= v <= lo + 0.8 * (hi - lo)
+        assert not np.any(np.isclose(v, sup, rtol=0, atol=1e-6))        # never a stored supply
+    assert interval_supplies(ch) == got                                  # the same draw every time
+    # in both orders of the supplies, the same intervals
+    assert interval_supplies(SimpleNamespace(supplies=sup[::-1])) == got
+
+
+def _interval_misses(ratios: dict[str, float]) -> list[Miss]:
+    """Side-file figures of arc A->Y, one per interval (label -> its worst ratio), every edge and fraction
+    at that ratio."""
+    out = []
+    for label, r in ratios.items():
+        lo, hi = (float(x) for x in label.split(" to "))
+        for oe in ("rise", "fall"):
+            for f in (0.1, 0.5, 0.9):
+                out.append(Miss(sidefile_what("A->Y", oe, f, hi, lo, 0.5 * (hi + lo)), r, 0.0, 0.0, (0.1, 0.01), 4))
+    return out
+
+
+@pytest.mark.parametrize("bad", [0, 1, 2, 3])
+@pytest.mark.parametrize("side", ["just past", "just inside"])
+def test_one_supply_interval_fails_while_the_others_pass(bad, side):
+    """Four intervals at 0.9999 of the bound, one of them moved just past it (1.0001) or left just
+    inside: only that one fails, and its worst ratio is reported as its own."""
+    labels = ["1.700 to 1.800", "1.600 to 1.700", "1.500 to 1.600", "1.400 to 1.500"]
+    ratios = {lab: (1.0001 if (k == bad and side == "just past") else 0.9999) for k, lab in enumerate(labels)}
+    got = worst_by_interval(_interval_misses(ratios))
+    assert sorted(got) == sorted(f"A->Y {lab} V" for lab in labels)
+    for k, lab in enumerate(labels):
+        w, ok = got[f"A->Y {lab} V"]
+        assert w == pytest.approx(ratios[lab])
+        assert ok is not (k == bad and side == "just past")
+
+
+def test_the_worst_of_an_interval_is_its_greatest_ratio_in_either_order():
+    ms = _interval_misses({"1.700 to 1.800": 0.3}) + _interval_misses({"1.700 to 1.800": 0.7})
+    for seq in (ms, ms[::-1]):
+        assert worst_by_interval(seq)["A->Y 1.700 to 1.800 V"] == (0.7, True)
 
 
 def test_between_supply_lies_strictly_between_the_first_two():

@@ -93,11 +93,14 @@ def hookup(ports: list[str], pg_voltage: dict[str, float], pin: str, related_pin
     return Hookup(list(ports), nodes, rails, swept, inp.lower())
 
 
+EDGES = ("rise", "fall")        # the input edges of a point, each a transient of its own, in this order
+
+
 @dataclass
 class PointSpec:
     slew: float       # library time unit
     load: float       # library capacitance unit
-    half: float       # s: from the start of the rising input edge to the start of the falling one
+    half: float       # s: each input edge's transient, from t = 0 (it starts at the deck's t0)
     tmax: float = 0.0 # s: the largest time step of this point's transient (0: the deck's default)
 
 
@@ -143,16 +146,20 @@ class ArcDeck:
         """s: the 0-100% duration of the input ramp of point p."""
         return p.slew * self.ramp_factor * self.time_scale
 
-    def pwl(self, p: PointSpec) -> str:
-        """The input source's knots for point p: rising at t0, falling at t0 + half, each a linear ramp."""
+    def pwl(self, p: PointSpec, edge: str = "rise") -> str:
+        """The input source's knots for one input edge of point p, from a settled start: held at its
+        starting level from t = 0 (ngspice's DC operating point), then a linear ramp at t0."""
         tr, v = self.ramp(p), self.input_swing()
-        knots = [(0.0, 0.0), (self.t0, 0.0), (self.t0 + tr, v), (self.t0 + p.half, v), (self.t0 + p.half + tr, 0.0)]
+        a, b = (0.0, v) if edge == "rise" else (v, 0.0)
+        knots = [(0.0, a), (self.t0, a), (self.t0 + tr, b)]
         return " ".join(f"{fmt(t)} {fmt(x)}" for t, x in knots)
 
     def text(self, points: list[PointSpec], raw: str) -> str:
-        """The deck of a list of points: one transient each, the input ramp and the load changed with
-        `alter` (the deck is not parsed again), each with its own largest step (PointSpec.tmax, or the
-        deck's tmax where it is 0)."""
+        """The deck of a list of points: two transients each, one per input edge (rising, then falling),
+        each from the DC operating point with the input at its starting value, so that every measured
+        edge starts from a settled state; the input ramp and the load changed with `alter` (the deck is
+        not parsed again), each with its own largest step (PointSpec.tmax, or the deck's tmax where it is
+        0), each over its half window. The raw file holds two plots per point, in that order."""
         if not points:
             raise DeckError("a deck needs one point or more")
         blocks = []
@@ -163,9 +170,10 @@ class ArcDeck:
             tmax = p.tmax or self.tmax
             if not tmax > 0:
                 raise DeckError(f"point {k}: largest step {tmax} is not positive")
-            blocks.append(render("spice", "point.sp", index=k, slew=fmt(p.slew), load=fmt(p.load), th=fmt(p.half),
-                                 pwl=self.pwl(p), cl=fmt(p.load * self.cap_scale), tstop=fmt(self.t0 + 2 * p.half),
-                                 tmax=fmt(tmax), raw=raw).rstrip())
+            for edge in EDGES:
+                blocks.append(render("spice", "point.sp", index=k, edge=edge, slew=fmt(p.slew), load=fmt(p.load),
+                                     th=fmt(p.half), pwl=self.pwl(p, edge), cl=fmt(p.load * self.cap_scale),
+                                     tstop=fmt(self.t0 + p.half), tmax=fmt(tmax), raw=raw).rstrip())
         p0 = points[0]
         return render("spice", "arc.sp", cell=self.cell, kind=self.kind, related_pin=self.related_pin,
                       pin=self.pin, corner=self.corner, rail=self.hook.swept.upper(), supply=fmt(self.supply),

@@ -463,7 +463,9 @@ def _one(req: JobRequest, kit: kitmod.Kit, ch: sweep.Characterisation, out: Path
     if "unseen" in req.checks:
         with steps.step("unseen", s):
             misses = unseen.check_tables(ch, written["arcs"], out / "unseen" / s, req.jobs, written["inputs"])
-            misses += unseen.check_sidefile(ch, ws, out / "unseen" / f"{s}.sidefile", req.jobs)
+            side = unseen.check_sidefile(ch, ws, out / "unseen" / f"{s}.sidefile", req.jobs)
+        misses += side
+        res.stats[f"{s}.sidefile_intervals"] = {k: list(v) for k, v in unseen.worst_by_interval(side).items()}
         gates += [unseen_gate(s, m, names, tu, cu) for m in misses]
     if "playback" in req.checks:
         from .checks import playback
@@ -688,7 +690,9 @@ def write_report(res: JobResult, out: Path) -> Path:
              + f". Each arc was probed first (the grid's corners at the nominal and the lowest supply, to fit "
              f"its windows and steps): {sw.get('probe_units', 0)} probe units ({sw.get('probe_resumed', 0)} read "
              f"back), {sw.get('probe_transients', 0)} transients, {sw.get('probe_cpu_s', 0):.1f} ngspice CPU s, "
-             f"not counted above. Whole job {st.get('total_wall_s', 0):.1f} s; output folder "
+             f"not counted above. The checks of each cell started when its units had ended, in the same pool, "
+             f"and ended {st.get('checks_wall_s', 0):.1f} s after the sweep. Whole job "
+             f"{st.get('total_wall_s', 0):.1f} s; output folder "
              f"{st.get('disk_bytes', 0) / 2**20:.1f} MiB.", "",
              "Checks (each check's wall time, summed over its steps, which overlap when several cells are "
              "checked at once; and the CPU of its ngspice runs, from wait4; the library reads' OpenSTA and Yosys "
@@ -720,6 +724,16 @@ def write_report(res: JobResult, out: Path) -> Path:
                 ("" if r["unseen_passed"] in (None, True) else " (miss)")
             lines.append(f"| {r['cell']} | {r['kind']} | {r['arc']} | {r['table']} | {km} | {un} | "
                          f"{'yes' if r['published'] else 'no'} |")
+    intervals = {k.removesuffix(".sidefile_intervals"): v for k, v in st.items() if k.endswith(".sidefile_intervals")}
+    if intervals:
+        lines += ["", "## Side file, worst ratio per supply interval", "",
+                  "Crossing times read back from the side file at a supply drawn inside each interval between the "
+                  "characterised supplies (fixed seed), at points no table uses, against reference runs: the worst "
+                  "ratio to the specification's bound over both edges and every fraction (above 1 misses).", "",
+                  "| cell, corner, netlist | arc and supply interval | worst ratio | passed |", "|---|---|---|---|"]
+        for stem_, rows in intervals.items():
+            for key, (w, ok) in rows.items():
+                lines.append(f"| {stem_} | {key} | {w:.3f} | {'yes' if ok else 'NO'} |")
     lines += ["", "## Left out of the published Liberty and side files", ""]
     if res.misses:
         lines += ["| item | kind | measured | limit |", "|---|---|---|---|"]

@@ -4,19 +4,27 @@ The grid is the kit's own index points for the cell, refined (every kit point ke
 added inside each interval).
 
 Units. The unit of work is one arc at one supply: one ngspice process runs every grid point of it in
-a loop, changing the input ramp and the load with `alter` (decks.ArcDeck.text). A unit's measured
-results are written into its run folder atomically (result.json, written under a temporary name and
-renamed); a later sweep with the same inputs reads them back instead of running the unit again. The
-inputs are hashed: the deck's text, the model library's section and every file it includes
-(kit.model_digest), the netlist's text, and the measurement settings. A changed input is never reused.
+a loop, changing the input ramp and the load with `alter` (decks.ArcDeck.text). Each point is two
+transients, one per input edge, each starting from the DC operating point with the input at its
+starting value, so that every measured edge starts from a settled state (an edge that followed the
+other after a short hold came out early on arcs whose input drives two pfets in series:
+benchmarks/history_effect.py). A unit's measured results are written into its run folder atomically
+(result.json, written under a temporary name and renamed); a later sweep with the same inputs reads them
+back instead of running the unit again. The inputs are hashed: the deck's text, the model library's
+section and every file it includes (kit.model_digest), the netlist's text, and the measurement
+settings. A changed input is never reused.
 
-The step. Each point's first largest time step is first_step: (2 x its input ramp + 0.2 ns + 40 ns per
-pF of load) / `step_divisor` (project.toml). After the run it is checked against the point's own output: each output edge's transition between the
-kit's slew thresholds must span at least `min_steps_per_transition` steps, or the point runs again with
-its step set to that transition divided by `steps_per_transition`, in a window cut to what its measured
-edges need (settled_half).
+The probe. Each arc is first probed at the four corners of its grid at the nominal and the lowest
+supply (probe_units), each point by the first rule: a largest step of (2 x its input ramp + 0.2 ns +
+40 ns per pF of load) / `step_divisor` over a window of the ramp, 0.2 ns and 40 ns per pF. Every other
+point starts from what the probe measured (DriveFit: its window and its step).
 
-Windows. A point whose output has not settled at the end of a half window runs again with its window
+The step. After a run each point is checked against its own output: each output edge's transition
+between the kit's slew thresholds must span at least `min_steps_per_transition` steps, or the point runs
+again with its step set to that transition divided by `steps_per_transition`, in a window cut to what
+its measured edges need (settled_half).
+
+Windows. A point whose output has not settled at the end of its window runs again with its window
 doubled. Re-runs of either kind are counted; after `settle_retries` of them the sweep raises.
 """
 from __future__ import annotations
@@ -36,7 +44,8 @@ from .measurement import Edge, MeasureError, crossing, delay_and_transition, edg
 from .tables import ArcModel, CellModel, Table, refine_axis
 
 RESULT = "result.json"
-RESULT_VERSION = 2       # bumped when the measurement or the result file changes: older results rerun
+RESULT_VERSION = 3       # bumped when the measurement or the result file changes: older results rerun
+                         # (3: each input edge its own transient from the DC operating point)
 
 
 class SweepError(RuntimeError):
@@ -266,11 +275,11 @@ def _half_guess(deck: decks.ArcDeck, slew: float, load: float) -> float:
 
 
 def settled_need(deck: decks.ArcDeck, p: decks.PointSpec, edges: tuple[Edge, Edge]) -> float:
-    """s: what a half window of point p needs for its measured edges: for each half, the time from its
-    start to the output's last stored crossing, and 1.5 times the span of its stored crossings after
-    that for the tail; the longer of the two halves."""
+    """s: what a half window of point p needs for its measured edges: for each edge (its own transient,
+    its input edge at t0), the time from t0 to the output's last stored crossing, and 1.5 times the span
+    of its stored crossings after that for the tail; the longer of the two."""
     need = []
-    for e, start in zip(edges, (deck.t0, deck.t0 + p.half)):
+    for e, start in zip(edges, (deck.t0, deck.t0)):           # each edge its own transient from t0
         span = float(np.max(e.times) - np.min(e.times))
         need.append(e.t_in - start + float(np.max(e.times)) + 1.5 * span)
     return max(need)
@@ -479,10 +488,11 @@ def run_unit(unit: Unit) -> UnitResult:
         folder = Path(unit.folder) / f"try{attempt}"
         sub = [pts[k] for k in todo]
         st = runs.RunStats()
-        plots = runs.run_deck(unit.deck.text(sub, "out.raw"), folder, expect_plots=len(sub), stats=st)
+        plots = point_plots(runs.run_deck(unit.deck.text(sub, "out.raw"), folder, expect_plots=2 * len(sub),
+                                          stats=st))
         if not unit.keep_raw:
             (folder / "out.raw").unlink()
-        n_tran += len(sub)
+        n_tran += 2 * len(sub)                 # two transients a point, one per input edge
         stats["cpu_s"] += st.cpu_s
         stats["wall_s"] += st.wall_s
         stats["tran_s"] += st.tran_s
@@ -516,27 +526,43 @@ def run_unit(unit: Unit) -> UnitResult:
     return res
 
 
-def measure_point(unit: Unit, p: decks.PointSpec, pl) -> tuple[Edge, Edge]:
+def point_plots(plots: list) -> list[tuple]:
+    """The plots of a deck (decks.ArcDeck.text: two per point, its rising and its falling input edge) as
+    one pair per point."""
+    if len(plots) % 2:
+        raise SweepError(f"{len(plots)} plots: two per point expected")
+    return [(plots[k], plots[k + 1]) for k in range(0, len(plots), 2)]
+
+
+def measure_point(unit: Unit, p: decks.PointSpec, pair) -> tuple[Edge, Edge]:
+    """A point's two edges, each from its own transient (point_plots' pair: input rising, falling),
+    each over [t0, t0 + half]."""
     deck = unit.deck
-    t, vin, vout, iin = pl.time, pl["v(in)"], pl["v(out)"], pl["i(vin)"]
     rails = deck.rail_values()
     vlow, vhigh = rails["vgnd"], rails[unit.out_rail]
-    check_input_ramp(unit, p, t, vin)
     t0 = deck.t0
-    e1 = edge(t, vin, vout, iin, t0, t0 + p.half, deck.input_swing(), vlow, vhigh, +1, unit.in_threshold["rise"],
-              unit.fractions, config.sweep()["settle_frac"])
-    e2 = edge(t, vin, vout, iin, t0 + p.half, t0 + 2 * p.half, deck.input_swing(), vlow, vhigh, -1,
-              unit.in_threshold["fall"], unit.fractions, config.sweep()["settle_frac"])
-    return e1, e2
+    out = []
+    for pl, in_dir, thr in ((pair[0], +1, unit.in_threshold["rise"]), (pair[1], -1, unit.in_threshold["fall"])):
+        t, vin, vout, iin = pl.time, pl["v(in)"], pl["v(out)"], pl["i(vin)"]
+        check_input_ramp(unit, p, t, vin, in_dir)
+        out.append(edge(t, vin, vout, iin, t0, t0 + p.half, deck.input_swing(), vlow, vhigh, in_dir, thr,
+                        unit.fractions, config.sweep()["settle_frac"]))
+    return out[0], out[1]
 
 
-def check_input_ramp(unit: Unit, p: decks.PointSpec, t, vin) -> None:
+def check_input_ramp(unit: Unit, p: decks.PointSpec, t, vin, in_dir: int = +1) -> None:
     """The input ramp in the raw file is the point's own (the deck's alter of the input took effect):
-    its rising edge, timed between the kit's slew thresholds and divided by the derate, is the slew."""
+    its edge (rising for in_dir +1, falling for -1), timed between the kit's slew thresholds and divided
+    by the derate, is the slew."""
     lo, hi = unit.slew_fractions
     swing = unit.deck.input_swing()
-    t_lo = crossing(t, vin, lo * swing, +1)
-    t_hi = crossing(t, vin, hi * swing, +1)
+    a, b = (lo, hi) if in_dir > 0 else (hi, lo)
+    try:
+        t_lo = crossing(t, vin, a * swing, in_dir)
+        t_hi = crossing(t, vin, b * swing, in_dir)
+    except MeasureError:
+        raise SweepError(f"{unit.folder}: the input in the raw file has no {'rising' if in_dir > 0 else 'falling'} "
+                         f"edge: the deck did not apply the point's input") from None
     measured = (t_hi - t_lo) / unit.derate / unit.deck.time_scale
     if not np.isclose(measured, p.slew, rtol=1e-6, atol=0.0):
         raise SweepError(f"{unit.folder}: the input ramp in the raw file has slew {measured:.9g}, the point's is "

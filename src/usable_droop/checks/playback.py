@@ -34,9 +34,13 @@ Sample, fixed at each supply. Slews: the first, the middle (index n // 2) and th
 slews. Loads: among the sweep's loads of at least 4 x C_in at that supply (C_in the charge-averaged
 usable_droop.sweep.input_capacitance), the smallest and the middle one (index m // 2 of those m loads);
 when one load qualifies it alone is used, and when none does the gate cannot run and raises. Each
-sample point is two transients, one per output edge (the judged edge); both input edges run in each,
-so that the PWL and the windows are the same in both. Every sample point is a grid point of the side
-file: its crossing times are read as they are stored, with no interpolation.
+sample point is two transients, one per output edge (the judged edge). The judged edge comes first in
+its transient, from the DC operating point with the input at its starting value (a settled state, as
+the sweep's stored edges start from), and the transient ends with its half window (the input's PWL
+holds the other edge, a half window later, which is not run); the points whose judged edge follows a
+rising input share one deck, those after a falling input another. Every sample
+point is a grid point of the side file: its crossing times are read as they are stored, with no
+interpolation.
 
 Each transient holds two runs on the same ideal rails:
 - run 1 (direct): the cell, driven by the sweep's input ramp (usable_droop.sweep.Characterisation.deck),
@@ -46,8 +50,9 @@ Each transient holds two runs on the same ideal rails:
   ramp), at their fractions of the rail; before the first stored fraction it holds the start rail from
   a time extrapolated from the first two crossings, and after the last one it reaches the end rail at
   a time extrapolated from the last two crossings.
-Each half window (input rising, then falling) lasts twice the slowest extrapolated end of either output
-edge at that slew and load over every supply of the side file, at least the input ramp, plus 0.1 ns.
+Each half window lasts twice the slowest extrapolated end of either output edge at that slew and load
+over every supply of the side file, at least the input ramp, plus 0.1 ns. The largest step is the
+faster stored edge's transition at the point / [sweep] playback_steps_per_transition.
 Every output (the run-1 cell, both receivers) must lie within settle_frac (the project configuration's
 sweep settings) of its rail before and after the judged edge.
 
@@ -340,11 +345,18 @@ def plan_supply(ch, ws: WaveformSet, ai: int, vi: int, c_edges: dict | None = No
             step = point_step(stored, ch.fractions, (h.slew_lower_threshold_pct_rise / 100,
                                                      h.slew_upper_threshold_pct_rise / 100))
             t0 = deck.t0
-            e1 = EdgePlan(+1, first, rx[first], t0, t0 + thr_r * tr, stored[first], [])
-            e2 = EdgePlan(-1, second, rx[second], t0 + half, t0 + half + (1.0 - thr_f) * tr, stored[second], [])
-            for ep in (e1, e2):
-                ep.knots = edge_knots(ep.t_in, ep.times, ch.fractions, vlow, vhigh, ep.out_edge)
-            for n, ep in enumerate((e1, e2)):
+            for n in (0, 1):
+                # the judged edge first, from the DC operating point (a settled state, as the sweep's
+                # stored edges); the other input edge follows it, unjudged
+                if n == 0:
+                    e1 = EdgePlan(+1, first, rx[first], t0, t0 + thr_r * tr, stored[first], [])
+                    e2 = EdgePlan(-1, second, rx[second], t0 + half, t0 + half + (1.0 - thr_f) * tr, stored[second], [])
+                else:
+                    e1 = EdgePlan(-1, second, rx[second], t0, t0 + (1.0 - thr_f) * tr, stored[second], [])
+                    e2 = EdgePlan(+1, first, rx[first], t0 + half, t0 + half + thr_r * tr, stored[first], [])
+                for ep in (e1, e2):
+                    ep.knots = edge_knots(ep.t_in, ep.times, ch.fractions, vlow, vhigh, ep.out_edge)
+                ep = e1
                 if c_edges is None:
                     caps = [("C_in", c_edge[ep.out_edge])] * 2
                 else:
@@ -366,7 +378,7 @@ def plan_supply(ch, ws: WaveformSet, ai: int, vi: int, c_edges: dict | None = No
                         raise PlaybackError(f"{name} at {supply} V, load {load:g}: the receiver's {ep.out_edge} "
                                             f"{cap_name} {c_e:.6g} leaves no added capacitor")
                 (_, c_b), (_, c_a) = caps
-                out.append(PointPlan(n, ai, name, vi, supply, i, slew, j, load, c_b, load - c_b, tr, half,
+                out.append(PointPlan(0, ai, name, vi, supply, i, slew, j, load, c_b, load - c_b, tr, half,
                                      vlow, vhigh, copy.deepcopy([e1, e2]), c_a, load - c_a,
                                      receiver_thresholds(h, ep.out_edge), step))
     return out
@@ -406,6 +418,11 @@ def render_deck(ch, ai: int, vi: int, points: list[PointPlan]) -> str:
     deck = ch.deck(ai, supply)
     hook = deck.hook
     fmt = decks.fmt
+    dirs = {p.edges[0].in_dir for p in points}
+    if len(dirs) != 1:
+        raise PlaybackError(f"{points[0].arc} at {supply} V: the points of one deck must start with the same "
+                            f"input edge (the judged one, from the DC operating point)")
+    va, vb = (0.0, deck.input_swing()) if dirs.pop() > 0 else (deck.input_swing(), 0.0)
     pwls = [pwl_knots(p) for p in points]
     n = len(pwls[0])
     values = [v for _, v in pwls[0]]
@@ -427,14 +444,16 @@ def render_deck(ch, ai: int, vi: int, points: list[PointPlan]) -> str:
             load=fmt(p.load), c_in=fmt(p.c_in), c_in_after=fmt(p.c_in_after), c_extra=fmt(p.c_extra),
             c_extra_after=fmt(p.c_extra_after), tr=fmt(p.tr), th=fmt(p.half), cx=fmt(cx * deck.cap_scale),
             csh=fmt(csh * deck.cap_scale), csl=fmt(csl * deck.cap_scale), vth=fmt(vth), alters=alters,
-            tstep=fmt(p.tmax), tstop=fmt(deck.t0 + 2 * p.half), tmax=fmt(p.tmax), raw=RAW).rstrip())
+            tstep=fmt(p.tmax), tstop=fmt(p.edges[p.judged].t_start + p.half), tmax=fmt(p.tmax),
+            raw=RAW).rstrip())
     p0 = points[0]
     vth0 = p0.extra_by_level()[2]
     cx0, csh0, csl0 = p0.extra_parts()
     return decks.render(
         "spice", "playback.sp", cell=deck.cell, kind=deck.kind, related_pin=deck.related_pin, pin=deck.pin,
         corner=deck.corner, rail=hook.swept.upper(), supply=fmt(supply), models=deck.models(),
-        netlist=deck.netlist, temperature=fmt(deck.temperature), vin=fmt(deck.input_swing()), t0=fmt(deck.t0),
+        netlist=deck.netlist, temperature=fmt(deck.temperature), vin=fmt(deck.input_swing()), va=fmt(va),
+        vb=fmt(vb), t0=fmt(deck.t0),
         tr0=fmt(p0.tr), th0=fmt(p0.half), cx0=fmt(cx0 * deck.cap_scale),
         csh0=fmt(csh0 * deck.cap_scale), csl0=fmt(csl0 * deck.cap_scale), vth0=fmt(vth0),
         crl=fmt(float(np.min(ch.loads)) * deck.cap_scale), pwl_params=params, rails=deck.rails_text(),
@@ -444,13 +463,16 @@ def render_deck(ch, ai: int, vi: int, points: list[PointPlan]) -> str:
 
 
 def plan(ch, ws: WaveformSet, workdir: Path, c_edges: dict | None = None) -> list[SupplyTask]:
-    """One task (one ngspice process) per arc and supply; c_edges as in plan_supply."""
+    """One task (one ngspice process) per arc, supply and judged input edge (each transient's first,
+    from the DC operating point); c_edges as in plan_supply."""
     tasks = []
     for ai, arc in enumerate(ch.arcs):
         for vi, v in enumerate(ch.supplies):
             pts = plan_supply(ch, ws, ai, vi, c_edges)
-            folder = Path(workdir) / ch.cell_arcs[ai].folder / f"v{vi}"
-            tasks.append(SupplyTask(ai, vi, float(v), str(folder), render_deck(ch, ai, vi, pts), pts))
+            for d, edge in ((+1, "rise"), (-1, "fall")):
+                mine = [p for p in pts if p.edges[0].in_dir == d]
+                folder = Path(workdir) / ch.cell_arcs[ai].folder / f"v{vi}-{edge}"
+                tasks.append(SupplyTask(ai, vi, float(v), str(folder), render_deck(ch, ai, vi, mine), mine))
     return tasks
 
 
@@ -521,10 +543,10 @@ def measure_point(p: PointPlan, plot, fractions) -> list[Figure]:
     t = plot.time
     vout, r1, r2 = (_signal(plot, s, where) for s in ("v(out)", "v(rout1)", "v(rout2)"))
     rail = p.vhigh - p.vlow
-    if t.size < 10 or t[-1] < p.edges[1].t_start + p.half * 0.999:
+    ep = p.edges[p.judged]
+    t_end = ep.t_start + p.half           # the end of the judged edge's half window, where its run ends
+    if t.size < 10 or t[-1] < t_end - 1e-15:
         raise PlaybackError(f"{where}: the run is short ({t.size} points, ends at {t[-1] if t.size else 0:.4g} s)")
-    ends = (p.edges[1].t_start, p.edges[1].t_start + p.half)
-    ep, t_end = p.edges[p.judged], ends[p.judged]
     lv = {+1: p.vhigh, -1: p.vlow}
     o_dir = +1 if ep.out_edge == "rise" else -1
     for name, v, d in (("run-1 output", vout, o_dir), ("run-1 receiver output", r1, ep.rx_dir),

@@ -2,9 +2,12 @@
 measured by ngspice's own `meas` statements (parsed from the log), not by usable_droop.measurement, and
 sized by their own first pass, not by the sweep's results.
 
-For each point and each half window (input rising, then falling) it gives the output's edge and the
-times, after the input crosses the kit's input threshold, at which the output crosses the requested
-fractions of the rail.
+For each point and each input edge (rising, then falling), each a transient of its own that starts
+from the DC operating point with the input at its starting value (the deck's own parameters and
+`reset`, not the table runs' `alter`: a settled state reached by its own means, so that a history
+effect in the table runs shows up as an error), it gives the output's edge and the times, after the
+input crosses the kit's input threshold, at which the output crosses the requested fractions of the
+rail.
 
 Two passes, each one ngspice process over the points (`Plan`):
 - the probe: a window guessed wide (twice the input ramp, 0.2 ns, and 80 ns per pF of load per half)
@@ -71,7 +74,7 @@ def fitted_plan(deck: decks.ArcDeck, slew: float, probed: tuple["RefHalf", "RefH
     fr = [round(float(f), 12) for f in fractions]
     lo, hi = (fr.index(round(x, 12)) for x in slew_fractions)
     need, fastest = [], float("inf")
-    for h, off in zip(probed, (in_threshold[0] * tr, (1 - in_threshold[1]) * tr)):
+    for h, off in zip(probed, (in_threshold[0] * tr, (1 - in_threshold[1]) * tr)):   # each edge from t0
         t = h.times * deck.time_scale
         span = float(np.max(t) - np.min(t))
         need.append(off + float(np.max(t)) + 1.5 * span)
@@ -121,49 +124,45 @@ def run_pass(deck: decks.ArcDeck, points: list[tuple[float, float]], fractions, 
     vin = deck.input_swing()
     vlow, vhigh = rails["vgnd"], rails[deck.hook.swept]
     blocks = []
+    t0 = deck.t0
+    edges = (("rise", in_threshold[0], 0.0, vin), ("fall", in_threshold[1], vin, 0.0))
     for k, ((s, c), pl) in enumerate(zip(points, plans)):
         half, tmax = pl.half, pl.tmax
         tr = s * deck.ramp_factor * deck.time_scale
-        t1 = deck.t0 + half
-        meas = []
-        for hi, (td, in_edge, thr) in enumerate(((deck.t0, "rise", in_threshold[0]),
-                                                 (t1, "fall", in_threshold[1]))):
-            for fi, f in enumerate(fractions):
-                meas.append(decks.render("spice", "refmeas.sp", name=f"p{k}_h{hi}_f{fi}", vtrig=decks.fmt(thr * vin),
-                                         td=decks.fmt(td), in_edge=in_edge,
-                                         vtarg=decks.fmt(vlow + f * (vhigh - vlow))).rstrip())
-        blocks.append(decks.render("spice", "refpoint.sp", index=k, slew=decks.fmt(s), load=decks.fmt(c),
-                                   tr=decks.fmt(tr), th=decks.fmt(half), cl=decks.fmt(c * deck.cap_scale),
-                                   tmax=decks.fmt(tmax), tstop=decks.fmt(deck.t0 + 2 * half), p=f"p{k}",
-                                   t_start1=decks.fmt(deck.t0), t_end1=decks.fmt(t1 - 1e-13), t_end2=decks.fmt(deck.t0 + 2 * half - 1e-13),
-                                   measures="\n".join(meas), raw="ref.raw").rstrip())
+        for hi, (in_edge, thr, va, vb) in enumerate(edges):
+            meas = [decks.render("spice", "refmeas.sp", name=f"p{k}_h{hi}_f{fi}", vtrig=decks.fmt(thr * vin),
+                                 td=decks.fmt(t0), in_edge=in_edge, vtarg=decks.fmt(vlow + f * (vhigh - vlow))).rstrip()
+                    for fi, f in enumerate(fractions)]
+            blocks.append(decks.render("spice", "refpoint.sp", index=k, in_edge=in_edge, slew=decks.fmt(s),
+                                       load=decks.fmt(c), tr=decks.fmt(tr), va=decks.fmt(va), vb=decks.fmt(vb),
+                                       cl=decks.fmt(c * deck.cap_scale), tmax=decks.fmt(tmax),
+                                       tstop=decks.fmt(t0 + half), p=f"p{k}_h{hi}", t_start=decks.fmt(t0),
+                                       t_end=decks.fmt(t0 + half - 1e-13), measures="\n".join(meas),
+                                       raw="ref.raw").rstrip())
     s0, c0 = points[0]
     text = decks.render("spice", "reference.sp", cell=deck.cell, kind=deck.kind, related_pin=deck.related_pin,
                         pin=deck.pin, corner=deck.corner, rail=deck.hook.swept.upper(), supply=decks.fmt(deck.supply),
                         models=deck.models(), netlist=deck.netlist, temperature=decks.fmt(deck.temperature),
-                        vin=decks.fmt(vin), t0=decks.fmt(deck.t0),
-                        tr0=decks.fmt(s0 * deck.ramp_factor * deck.time_scale), th0=decks.fmt(plans[0].half),
-                        load0=decks.fmt(c0 * deck.cap_scale),
-                        rails=deck.rails_text(), ports=deck.hook.port_line(), subckt=deck.subckt,
-                        points="\n".join(blocks))
-    runs.run_deck(text, folder, expect_plots=len(points), name="reference", raw="ref.raw")
+                        vin=decks.fmt(vin), t0=decks.fmt(t0), tr0=decks.fmt(s0 * deck.ramp_factor * deck.time_scale),
+                        load0=decks.fmt(c0 * deck.cap_scale), rails=deck.rails_text(), ports=deck.hook.port_line(),
+                        subckt=deck.subckt, points="\n".join(blocks))
+    runs.run_deck(text, folder, expect_plots=2 * len(points), name="reference", raw="ref.raw")
     log = (Path(folder) / "reference.log").read_text(errors="replace")
     vals = {m.group(1): float(m.group(2)) for m in MEAS_LINE.finditer(log)}
     out = []
     for k in range(len(points)):
         halves = []
         for hi, in_edge in enumerate(("rise", "fall")):
-            end = _need(vals, f"p{k}_v{hi + 1}", folder)
+            end = _need(vals, f"p{k}_h{hi}_v", folder)
             if abs(end - vlow) <= settled * (vhigh - vlow):
                 out_edge = "fall"
             elif abs(end - vhigh) <= settled * (vhigh - vlow):
                 out_edge = "rise"
             else:
-                raise ReferenceError(f"{folder}: point {k} half {hi}: output not settled within {settled:g} of a "
-                                     f"rail ({end:.4g} V)")
+                raise ReferenceError(f"{folder}: point {k} input {in_edge}: output not settled within {settled:g} "
+                                     f"of a rail ({end:.4g} V)")
             times = np.array([_need(vals, f"p{k}_h{hi}_f{fi}", folder) for fi in range(len(fractions))])
-            halves.append(RefHalf(in_edge, out_edge, times / deck.time_scale,
-                                  _need(vals, f"p{k}_q{hi + 1}", folder)))
+            halves.append(RefHalf(in_edge, out_edge, times / deck.time_scale, _need(vals, f"p{k}_h{hi}_q", folder)))
         out.append(tuple(halves))
     return out
 

@@ -164,15 +164,35 @@ def sidefile_points(ch) -> list[tuple[float, float]]:
     return out
 
 
-def between_supply(ch) -> float:
+SEED = 20261218     # the draw of each supply interval's supply: fixed, the same on every run
+
+
+def interval_supplies(ch) -> list[tuple[float, float, float]]:
+    """(upper, lower, drawn) per interval between adjacent characterised supplies, the highest first:
+    the drawn supply lies strictly inside the interval, between 20% and 80% of it, from a generator of
+    fixed seed (SEED), so that no drawn supply is a stored one."""
     s = np.sort(np.asarray(ch.supplies, float))[::-1]
-    return float(0.5 * (s[0] + s[1]))
+    if s.size < 2:
+        raise UnseenError(f"{s.size} supplies: the side file's supply axis needs 2 or more")
+    rng = np.random.default_rng(SEED)
+    return [(float(a), float(b), float(b + (a - b) * rng.uniform(0.2, 0.8))) for a, b in zip(s[:-1], s[1:])]
+
+
+def between_supply(ch) -> float:
+    """The drawn supply of the top interval (interval_supplies)."""
+    return interval_supplies(ch)[0][2]
+
+
+def sidefile_what(arc: str, edge: str, fraction: float, upper: float, lower: float, v: float) -> str:
+    return f"{arc} sidefile {edge} f={fraction:g} at {v:.3f} V ({lower:.3f} to {upper:.3f} V)"
 
 
 def check_sidefile(ch, ws, workdir: Path, jobs: int = 1) -> list[Miss]:
-    """Crossing times read back from the side file, at a supply between the characterised ones."""
+    """Crossing times read back from the side file against reference runs, in every interval between
+    the characterised supplies (at its drawn supply, interval_supplies) and at points no table uses in
+    every interval of both grid axes, the last ones included (sidefile_points): one figure per arc,
+    supply interval, output edge and fraction."""
     from ..writers.sidefile import crossing_times
-    v = between_supply(ch)
     pts = sidefile_points(ch)
     out = []
     if list(np.round(ws.fractions, 12)) != list(np.round(ch.fractions, 12)):
@@ -181,11 +201,27 @@ def check_sidefile(ch, ws, workdir: Path, jobs: int = 1) -> list[Miss]:
         ai = [k for k, a in enumerate(ch.cell_arcs) if arc_name(a) == arc_name(warc)]
         if len(ai) != 1:
             raise UnseenError(f"side file arc {arc_name(warc)} is not an arc of the cell")
-        refs = reference_many(ch, ai[0], v, pts, Path(workdir) / f"{ch.cell_arcs[ai[0]].folder}-v{v:.3f}", jobs)
-        for oe in ("rise", "fall"):
-            pred = np.array([crossing_times(ws, wi, oe, v, s, c) for (s, c) in pts])
-            ref = np.array([[x for x in halves if x.out_edge == oe][0].times for halves in refs])
-            for fi, f in enumerate(ws.fractions):
-                out.append(judge(f"{arc_name(warc)} sidefile {oe} f={f:g} at {v:.3f} V",
-                                 pred[:, fi], ref[:, fi], pts))
+        for hi_v, lo_v, v in interval_supplies(ch):
+            refs = reference_many(ch, ai[0], v, pts, Path(workdir) / f"{ch.cell_arcs[ai[0]].folder}-v{v:.3f}", jobs)
+            for oe in ("rise", "fall"):
+                pred = np.array([crossing_times(ws, wi, oe, v, s, c) for (s, c) in pts])
+                ref = np.array([[x for x in halves if x.out_edge == oe][0].times for halves in refs])
+                for fi, f in enumerate(ws.fractions):
+                    out.append(judge(sidefile_what(arc_name(warc), oe, f, hi_v, lo_v, v), pred[:, fi], ref[:, fi],
+                                     pts))
+    return out
+
+
+def worst_by_interval(misses: list[Miss]) -> dict[str, tuple[float, bool]]:
+    """The side file's figures (check_sidefile) per arc and supply interval: '<arc> <lower> to <upper> V'
+    -> (the worst ratio to the bound over its edges and fractions, whether every one passed)."""
+    out: dict[str, tuple[float, bool]] = {}
+    for m in misses:
+        if " sidefile " not in m.what:
+            continue
+        arc = m.what.split(" sidefile ")[0]
+        interval = m.what[m.what.rindex("(") + 1:m.what.rindex(")")]
+        key = f"{arc} {interval}"
+        w, ok = out.get(key, (0.0, True))
+        out[key] = (max(w, m.worst_ratio), ok and m.passed)
     return out

@@ -379,8 +379,8 @@ def crossing_times(ws: WaveformSet, arc_index: int, edge: str, supply: float, sl
     2.7 times at the largest slew and smallest load, where the crossing times bend most with supply;
     the quadratic stayed within it. Those two figures come from an exploration run over the default job's
     grid made before this function changed; its script is not in the tree. The unseen-point gate
-    (checks.unseen.check_sidefile) measures the lookup at a supply between the characterised ones on
-    every run of the job."""
+    (checks.unseen.check_sidefile) measures the lookup at a supply drawn inside every interval between
+    the characterised ones on every run of the job."""
     if not 0 <= arc_index < len(ws.arcs):
         raise IndexError(f"{ws.cell}: no arc {arc_index} (has {len(ws.arcs)})")
     arc = ws.arcs[arc_index]

@@ -1,6 +1,7 @@
 * usable-droop playback deck: ${cell} (${kind} netlist), arc ${related_pin} -> ${pin}, corner ${corner}
 * Swept rail ${rail} at ${supply} V; other rails at their kit voltages; wells follow their rails.
-* Run 1 (direct): the cell, driven by the sweep's input ramp, drives node out, loaded by a receiver
+* Run 1 (direct): the cell, driven by the sweep's input ramp (from va to vb at t0, the judged edge from
+* the DC operating point, and back at t0 + th), drives node out, loaded by a receiver
 * (one instance of the same cell, its input rin1 fed from out through the 0 V source VRX1, whose current
 * is the receiver's input current; its output rout1 loaded by crl) and by the added capacitor CX1
 * (through the 0 V source VCX1, whose current is its current).
@@ -16,10 +17,10 @@
 ${models}
 .include "${netlist}"
 .temp ${temperature}
-.param vsup=${supply} vin=${vin} t0=${t0} tr=${tr0} th=${th0} cx=${cx0} csh=${csh0} csl=${csl0} vth=${vth0} crl=${crl}
+.param vsup=${supply} vin=${vin} va=${va} vb=${vb} t0=${t0} tr=${tr0} th=${th0} cx=${cx0} csh=${csh0} csl=${csl0} vth=${vth0} crl=${crl}
 ${pwl_params}
 ${rails}
-VIN in 0 PWL(0 0 {t0} 0 {t0+tr} {vin} {t0+th} {vin} {t0+th+tr} 0)
+VIN in 0 PWL(0 {va} {t0} {va} {t0+tr} {vb} {t0+th} {vb} {t0+th+tr} {va})
 XDUT ${dut_ports} ${subckt}
 VCX1 out cx1 0
 CX1 cx1 vgnd {cx}

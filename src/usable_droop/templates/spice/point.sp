@@ -1,4 +1,4 @@
-* point ${index}: slew ${slew} load ${load} (library units), half window ${th} s, largest step ${tmax} s
+* point ${index}, input ${edge}: slew ${slew} load ${load} (library units), window ${th} s, largest step ${tmax} s
 alter @vin[pwl] = [ ${pwl} ]
 alter @cl[capacitance] = ${cl}
 tran ${tmax} ${tstop} 0 ${tmax}

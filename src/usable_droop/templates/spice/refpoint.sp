@@ -1,13 +1,12 @@
-* reference point ${index}: slew ${slew} load ${load}
+* reference point ${index}, input ${in_edge}: slew ${slew} load ${load}
 alterparam tr=${tr}
-alterparam th=${th}
+alterparam va=${va}
+alterparam vb=${vb}
 alterparam cl=${cl}
 reset
 tran ${tmax} ${tstop} 0 ${tmax}
-meas tran ${p}_v1 find v(out) at=${t_end1}
-meas tran ${p}_v2 find v(out) at=${t_end2}
-meas tran ${p}_q1 integ i(vin) from=${t_start1} to=${t_end1}
-meas tran ${p}_q2 integ i(vin) from=${t_end1} to=${t_end2}
+meas tran ${p}_v find v(out) at=${t_end}
+meas tran ${p}_q integ i(vin) from=${t_start} to=${t_end}
 ${measures}
 write ${raw} v(out)
 destroy all

@@ -199,6 +199,18 @@ How the sweep drives ngspice, and why; each figure names the run that made it.
 - **One process per unit, `alter` between points.** A unit (one arc at one supply) is one ngspice
   process over all its grid points; each point changes the input source's PWL and the load capacitor
   with `alter` and runs its own `tran`, with no `reset` and no re-parse of the deck.
+- **Every measured edge from a settled state.** Each point is two transients, one per input edge, each
+  starting from ngspice's DC operating point with the input at its starting value. Before, both edges
+  ran in one transient and the second followed the first after a short hold (about 0.22 ns at the points
+  checked); on arcs whose input drives two pfets in series the output's rising edge then came out early:
+  nor2_1 A->Y by 3.7% at 0.25 ns of hold and still 1.1% after 30 ns (figures per arc below, "The history
+  effect"). The reference runs of the checks start each edge from the operating point by their own
+  means (their own deck's parameters and `reset`), and playback judges each edge first in its own
+  transient, from the operating point. `tests/test_history.py` holds the stored delay and transition of
+  nor2_1 A->Y and lpflow_isobufsrc_1 SLEEP->X to a tenth of the unseen-point bound against such a run,
+  and catches the planted fault `tests/faults/sweep_hold_shortened.patch` (the old short hold) on nor2_1
+  A->Y. A point costs two operating points more than before, and its two windows are each as long as
+  one half window was.
 - **The step and the window, per point, from the arc's own probe.** Each arc is first probed: the four
   corners of its slew x load grid at the nominal and the lowest supply (`sweep.probe_units`, two units
   of four points, resumed like any unit), by the first rule: a largest step of (2 x the input ramp +
