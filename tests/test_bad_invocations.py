@@ -208,7 +208,7 @@ def test_predict_reports_a_failing_case_by_id_and_completes_the_rest(sb):
     assert re.search(r"^one: method c, tt, input rise -> output fall: \d\.\d{6} ns$", r.stdout, re.M), r.stdout
     assert re.search(r"^three: method c, tt, input fall -> output rise: \d\.\d{6} ns$", r.stdout, re.M), r.stdout
     assert "two:" not in r.stdout
-    err = [ln for ln in r.stderr.splitlines() if ln.strip()]
+    err = [ln for ln in r.stderr.splitlines() if ln.strip() and not ln.startswith("usable-droop: --jobs ")]
     assert err[0].startswith("usable-droop: case two failed: ") and "did not settle" in err[0], err
     assert err[-1] == "usable-droop: 1 of 3 cases failed; the others are above", err
     assert not (sb.root / "w" / folders.INCOMPLETE).exists() and not (sb.root / "w" / folders.LOCK).exists()
@@ -469,7 +469,7 @@ def test_a_monitor_that_fails_keeps_the_previous_study(sb):
     out = sb.root / "study"
     kept = own_folder(out, PREVIOUS_STUDY)
     chains = sb.case("chains.json", [{**BASE_CASE, "id": "heavy", "load_pf": 200.0}])
-    r = sb.ud("monitor", "--sample", "ci", "--corners", "tt", "--chains", chains, "--jobs", 2, "--quiet",
+    r = sb.ud("monitor", "--sample", "ci", "--corners", "tt", "--chains", chains, "--jobs", 1, "--quiet",
               "--out", out)
     line = one_line(r, 1, "the study stopped", "previous results stand")
     assert str(out / "traceback.txt") in line

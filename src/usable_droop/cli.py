@@ -13,6 +13,7 @@ from __future__ import annotations
 import argparse
 import shlex
 import sys
+from contextlib import nullcontext
 from pathlib import Path
 
 from . import __version__, config
@@ -200,17 +201,14 @@ def _predict(a, argv) -> int:
     record = f"usable-droop predict: command: usable-droop {shlex.join(argv)}\ncases: {', '.join(c.id for c in found)}"
     place = folders.OwnFolder(a.work, record, "work folder", building=False) if a.work is not None else \
         folders.TemporaryFolder("usable-droop-predict-")
-    with place:
-        work = place.path
-        try:
+    try:
+        with place, (place.ending() if a.work is not None else nullcontext()):
             with runs.watching(None if a.quiet else "predict"):
-                done = runs.pool_map(_predict_task, [(c, a.method, work, a.kind, kit) for c in found], jobs)
-        except KeyboardInterrupt:
-            if a.work is not None:
-                place.ended("interrupted (Ctrl-C)")
-            raise
-        if a.work is not None:
-            place.finished()
+                done = runs.pool_map(_predict_task, [(c, a.method, place.path, a.kind, kit) for c in found], jobs)
+    except (Refusal, KeyboardInterrupt):
+        raise
+    except Exception as e:  # noqa: BLE001 - the error's first line; its traceback in the work folder
+        return _failed("the predictions stopped", e, place.path if a.work is not None else None)
     failed = [r for r in done if not r["ok"]]
     got = [r["prediction"] for r in done if r["ok"]]
     if a.work is None:                   # the temporary folder is gone: name nothing in it

@@ -21,6 +21,8 @@ import fcntl
 import os
 import shutil
 import tempfile
+import traceback
+from contextlib import contextmanager
 from pathlib import Path
 
 from .commands import Refusal
@@ -32,6 +34,7 @@ BUILDING = ".building"
 PREVIOUS = ".previous"
 PUBLISHED_LIST = ".published"
 RESERVED = (MARKER, LOCK, INCOMPLETE, BUILDING, PREVIOUS, PUBLISHED_LIST)
+TRACEBACK = "traceback.txt"      # a failed command's traceback, in its folder beside the results
 
 
 def now() -> str:
@@ -195,6 +198,27 @@ class OwnFolder:
         p = child(self.path, name)
         p.write_text(text)
         return p
+
+    @contextmanager
+    def ending(self, stopped: tuple[type, ...] = ()):
+        """Around a command's work in its folder: an earlier failure's traceback.txt goes first; a stop
+        asked for (an exception of `stopped`), Ctrl-C, or an error is written into INCOMPLETE (an error's
+        traceback into traceback.txt) and raised again; INCOMPLETE is removed when the work ends."""
+        if (self.path / TRACEBACK).exists():
+            remove(self.path / TRACEBACK, self.path)
+        try:
+            yield self
+        except stopped as e:
+            self.ended(str(e))
+            raise
+        except KeyboardInterrupt:
+            self.ended("interrupted (Ctrl-C)")
+            raise
+        except BaseException as e:
+            self.ended(f"{type(e).__name__}: {str(e).splitlines()[0] if str(e) else ''}")
+            self.note(TRACEBACK, traceback.format_exc())
+            raise
+        self.finished()
 
     def ended(self, why: str) -> None:
         """The command ended without publishing: say so in the record, which stays."""

@@ -246,31 +246,16 @@ def run_job(req: JobRequest) -> JobResult:
     sweep.SweepStopped when asked to stop early, and the error of a check that could not run (its
     traceback is then in the folder's traceback.txt). The previous run's results are replaced only when
     this run's are complete."""
-    import traceback
     kit, notices = check_request(req)
     for n in notices:
         print(f"usable-droop: {n}", file=sys.stderr)
     out = Path(req.out).resolve()   # decks run in their own folders: every path in them is absolute
     req.out = out
-    with folders.OwnFolder(out, record(req), last=LAST) as folder:
-        if (out / "traceback.txt").exists():        # an earlier failure's, not this run's
-            folders.remove(out / "traceback.txt", out)
-        try:
-            res = _run(req, kit, out, folder.building)
-            res.files = [str(out / Path(f).relative_to(folder.building)) for f in res.files]
-            write_report(res, folder.building)
-            folder.publish(also_replace=EARLIER)
-        except sweep.SweepStopped as e:
-            folder.ended(str(e))
-            raise
-        except KeyboardInterrupt:
-            folder.ended("interrupted (Ctrl-C)")
-            raise
-        except BaseException as e:
-            folder.ended(f"{type(e).__name__}: {str(e).splitlines()[0] if str(e) else ''}")
-            folder.note("traceback.txt", traceback.format_exc())
-            raise
-        folder.finished()
+    with folders.OwnFolder(out, record(req), last=LAST) as folder, folder.ending(stopped=(sweep.SweepStopped,)):
+        res = _run(req, kit, out, folder.building)
+        res.files = [str(out / Path(f).relative_to(folder.building)) for f in res.files]
+        write_report(res, folder.building)
+        folder.publish(also_replace=EARLIER)
     return res
 
 

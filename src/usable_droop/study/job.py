@@ -205,28 +205,16 @@ def run_study(req: StudyRequest) -> dict:
     """The whole study for a request: refused (commands.Refusal) before anything is written, else
     built in the output folder's building area and published when complete. Returns the summary."""
     import sys
-    import traceback
     ok = check_request(req)
     for n in ok.notices:
         print(f"usable-droop: {n}", file=sys.stderr)
     req.out = Path(req.out).resolve()
     rec = (f"usable-droop monitor: command: {req.command}\nsample: {req.sample}\ncorners: {', '.join(ok.corners)}\n"
            f"netlists: {req.kind}")
-    with folders.OwnFolder(req.out, rec, last=("study.md", "summary.json")) as folder:
-        if (req.out / "traceback.txt").exists():      # an earlier failure's, not this run's
-            folders.remove(req.out / "traceback.txt", req.out)
-        try:
-            with runs.watching("monitor" if req.progress else None):
-                summary = _study(req, ok, folder.building)
-            folder.publish()
-        except KeyboardInterrupt:
-            folder.ended("interrupted (Ctrl-C)")
-            raise
-        except BaseException as e:
-            folder.ended(f"{type(e).__name__}: {str(e).splitlines()[0] if str(e) else ''}")
-            folder.note("traceback.txt", traceback.format_exc())
-            raise
-        folder.finished()
+    with folders.OwnFolder(req.out, rec, last=("study.md", "summary.json")) as folder, folder.ending():
+        with runs.watching("monitor" if req.progress else None):
+            summary = _study(req, ok, folder.building)
+        folder.publish()
     return summary
 
 
