@@ -283,6 +283,28 @@ class RunMeter:
         return line
 
 
+def end_pool(pool, grace_s: float = 20.0) -> None:
+    """End a pool's workers at once with the pool's own terminate (SIGTERM to each: its handler ends the
+    worker's ngspice run and exits); a worker still alive `grace_s` later is killed (SIGKILL), so that
+    the pool's join cannot wait on it for good (seen once in CI: a worker blocked on a lock through
+    SIGTERM, and the job, or the test, waiting on it until the deadline)."""
+    workers = list(getattr(pool, "_pool", []))
+    done = threading.Event()
+
+    def reap():
+        if not done.wait(grace_s):
+            for p in workers:
+                if p.exitcode is None:
+                    p.kill()
+
+    threading.Thread(target=reap, daemon=True).start()
+    try:
+        pool.terminate()
+        pool.join()
+    finally:
+        done.set()
+
+
 class PoolClosed(RuntimeError):
     """The shared pool was ended (an error elsewhere, Ctrl-C) while this thread waited on it."""
 
@@ -328,9 +350,9 @@ class SharedPool:
         self.closed.set()
         if ok:
             self.pool.close()
+            self.pool.join()
         else:
-            self.pool.terminate()
-        self.pool.join()
+            end_pool(self.pool)
 
 
 @contextmanager
@@ -385,8 +407,7 @@ def pool_map(fn, tasks: list, jobs: int, on_done=None) -> list:
             if on_done is not None:
                 on_done(k, r)
     except BaseException:
-        pool.terminate()
-        pool.join()
+        end_pool(pool)
         raise
     pool.close()
     pool.join()
