@@ -34,6 +34,10 @@ PLAN = {
     "pfet_length_doubled": "kit",
     "supply_axis_reversed": "unseen,playback",
 }
+# faults caught by a test of their own, not by the small job's gates: fault -> that test
+ELSEWHERE = {
+    "sweep_hold_shortened": "tests/test_history.py::test_the_shortened_hold_is_caught_on_nor2_1",
+}
 SMALL_JOB = ["--kind", "plain", "--slews", "4:9", "--loads", "4:9", "--supply-count", "3", "--jobs", "2"]
 
 
@@ -82,8 +86,13 @@ def _left_out(r, gate: str) -> bool:
 
 
 def test_every_fault_has_a_patch_and_a_plan():
+    """Every patch is run: by the small job here (PLAN) or by the test ELSEWHERE names, which exists."""
     names = sorted(p.stem for p in FAULTS.glob("*.patch"))
-    assert names == sorted(n for n in PLAN if n != "baseline")
+    assert names == sorted([n for n in PLAN if n != "baseline"] + list(ELSEWHERE))
+    assert not set(PLAN) & set(ELSEWHERE)
+    for test in ELSEWHERE.values():
+        path, name = test.split("::")
+        assert f"def {name}(" in (ROOT / path).read_text(), test
 
 
 def test_baseline_passes_every_gate(runs):
