@@ -8,7 +8,7 @@ step of min(0.1 ps, the fitted step / 10) (the truth here), and the old runs. Ea
 output edges is compared with the truth; the figure is the worst ratio of the error to a tenth of the
 specification's unseen-point bound (0.5% or 0.2 ps, whichever is larger): at most 1 is within it.
 
-    python3 benchmarks/reference_accuracy.py [--jobs N] [--cells a,b] [--corners tt,ss] [--out DIR]
+    python3 benchmarks/reference_accuracy.py [--jobs N] [--cells a,b] [--corners tt,ss] [--skip-old] [--out DIR]
 
 Prints one Markdown row per cell and corner and writes them to DIR/reference_accuracy.json.
 """
@@ -58,7 +58,7 @@ def worst_ratio(got, truth) -> tuple[float, float, float]:
 
 
 def one(task) -> dict:
-    cell, corner, folder = task
+    cell, corner, folder, skip_old = task
     kit = kitmod.find_kit()
     b = sweep.prepare(sweep.Spec(kit, corner, cell, "plain"), Path(folder))
     arc = b.cell_arcs[0]
@@ -74,6 +74,8 @@ def one(task) -> dict:
     fine = ref.run_pass(deck, pts, fr, Path(folder) / "fine", thr, fine_plans, config.sweep()["settle_frac"])
     old_plans = [ref.Plan(ref._half_guess(deck, s, c), OLD_S) for s, c in pts]
     try:         # the old runs' window could be too short for an edge (it had no probe)
+        if skip_old:
+            raise ref.ReferenceError("not run (--skip-old)")
         old, cpu_old, wall_old = _cpu(lambda: ref.run_pass(deck, pts, fr, Path(folder) / "old", thr, old_plans, 0.05))
         w_old, r_old, a_old = worst_ratio(old, fine)
         old_note = ""
@@ -94,11 +96,12 @@ def main() -> None:
     ap.add_argument("--cells", default=",".join(kitmod.SPEC_CELLS))
     ap.add_argument("--corners", default="tt,ss")
     ap.add_argument("--out", default="build/reference_accuracy")
+    ap.add_argument("--skip-old", action="store_true", help="do not run the old runs (their cost and accuracy)")
     a = ap.parse_args()
     out = Path(a.out).resolve()
     out.mkdir(parents=True, exist_ok=True)
     cells = [c if c.startswith(kitmod.LIBRARY) else f"{kitmod.LIBRARY}__{c}" for c in a.cells.split(",")]
-    tasks = [(c, k, str(out / f"{c}.{k}")) for c in cells for k in a.corners.split(",")]
+    tasks = [(c, k, str(out / f"{c}.{k}"), a.skip_old) for c in cells for k in a.corners.split(",")]
     started = time.strftime("%Y-%m-%dT%H:%M:%S")
     rows = runs.pool_map(one, tasks, a.jobs)
     (out / "reference_accuracy.json").write_text(json.dumps({"started": started, "rows": rows}, indent=1))

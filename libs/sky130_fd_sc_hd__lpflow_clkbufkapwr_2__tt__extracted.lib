@@ -64,7 +64,7 @@ library ("usable_droop_sky130_fd_sc_hd__lpflow_clkbufkapwr_2__tt__extracted") {
         }
         pin ("A") {
             direction : input;
-            capacitance : 0.00232349707748;
+            capacitance : 0.00232347501111;
             max_transition : 1.5;
             related_power_pin : "KAPWR";
             related_ground_pin : "VGND";
@@ -84,70 +84,70 @@ library ("usable_droop_sky130_fd_sc_hd__lpflow_clkbufkapwr_2__tt__extracted") {
                 cell_rise ("delay_13x13") {
                     index_1 ("0.01, 0.0151824240489, 0.0230506, 0.0349963601642, 0.0531329, 0.0806684498091, 0.122474, 0.185945576484, 0.282311, 0.428616270192, 0.650743, 0.987985070737, 1.5");
                     index_2 ("0.0005, 0.000847699828949, 0.00143719, 0.00243661432681, 0.00413104, 0.00700377006818, 0.0118742, 0.0201314960393, 0.0341309, 0.057865582144, 0.0981054, 0.166327802717, 0.281992");
-                    values ("0.0639271380268, 0.0658222072211, 0.0688398514902, 0.0735781129374, 0.0809810719289, 0.0926445935426, 0.111407494538, 0.142344975664, 0.194195470139, 0.281708109847, 0.429802839182, 0.680742174919, 1.10639971599", \
-                        "0.0656808728665, 0.0675763241083, 0.0705925680842, 0.0753293245051, 0.0827312699999, 0.0943947140035, 0.113161940703, 0.144107131898, 0.195965988001, 0.283490708039, 0.431621055773, 0.682572387914, 1.10785270147", \
-                        "0.0683980510093, 0.0702933889164, 0.0733081877651, 0.0780416027134, 0.0854376575767, 0.0970940639492, 0.115862257028, 0.146816930576, 0.198686308272, 0.286223363539, 0.434373053565, 0.685374034788, 1.11078883815", \
-                        "0.072623380172, 0.0745176941592, 0.0775301377718, 0.0822531533721, 0.0896324960964, 0.101271027362, 0.120031927809, 0.150996117972, 0.202885679748, 0.290440912798, 0.438612474533, 0.689652761154, 1.11515868871", \
-                        "0.0792017468415, 0.0810894333357, 0.0840897720953, 0.0887945669744, 0.0961436247858, 0.107751007671, 0.126495407635, 0.157473415925, 0.209397094261, 0.296990818822, 0.445202181859, 0.696315973636, 1.12198024257", \
-                        "0.0893385665964, 0.0912128616095, 0.0941944062312, 0.0988739559123, 0.106191254745, 0.117770564068, 0.136501358697, 0.167496339273, 0.219466314632, 0.30711326563, 0.455359674502, 0.70646736455, 1.13201870574", \
-                        "0.103482481435, 0.105416207763, 0.108459763061, 0.113192670411, 0.120543954432, 0.132124423556, 0.15084147465, 0.18183303229, 0.23383357515, 0.321532517337, 0.469833913518, 0.720988470456, 1.1466339279", \
-                        "0.120155944126, 0.12221117372, 0.125429620518, 0.130387649016, 0.137990378737, 0.149802683469, 0.168695549665, 0.199683640796, 0.251669206872, 0.339392047921, 0.48773692688, 0.73894617799, 1.1646602978", \
-                        "0.13912946694, 0.141402445144, 0.144909218301, 0.150202610103, 0.158147139238, 0.170232976923, 0.189268775821, 0.220444854725, 0.272569867053, 0.36026172169, 0.508615065123, 0.759844836157, 1.1855713868", \
-                        "0.1596798297, 0.16228453563, 0.166253611599, 0.172122657692, 0.180666744382, 0.19326861512, 0.21259773235, 0.243794405085, 0.295921096211, 0.383889420071, 0.532196657541, 0.783416642045, 1.20915854958", \
-                        "0.180434562332, 0.183462951578, 0.188062486871, 0.194796619634, 0.204359552452, 0.217892955483, 0.237858247836, 0.269246046623, 0.321248679945, 0.409084356032, 0.557757511626, 0.808921491594, 1.2346203717", \
-                        "0.199025589871, 0.202571110127, 0.207950211755, 0.215797580141, 0.226830895464, 0.241983061866, 0.263194913573, 0.295157966072, 0.347124512455, 0.43473986277, 0.583211874322, 0.834787282392, 1.26040910218", \
-                        "0.211552578169, 0.215698513906, 0.222001686895, 0.231208619292, 0.244101200484, 0.261602844852, 0.285147269772, 0.318477915314, 0.370720802485, 0.458082543735, 0.606309645049, 0.857643604433, 1.283697289");
+                    values ("0.0639265493949, 0.0658228160927, 0.0688413736181, 0.0735804409791, 0.0809809687834, 0.0926424913813, 0.111404025994, 0.142334300363, 0.194169188818, 0.281635005176, 0.429704140889, 0.680807625903, 1.10657318594", \
+                        "0.0656802880035, 0.0675764154065, 0.0705942801057, 0.0753325014475, 0.0827313450875, 0.0943936093368, 0.113160323075, 0.144102330153, 0.195952102284, 0.283450485434, 0.431504112259, 0.682209238232, 1.10815484591", \
+                        "0.0683978107379, 0.0702940894467, 0.0733106911835, 0.0780444794675, 0.0854371889131, 0.0970937661528, 0.115861038368, 0.146813063766, 0.198676256307, 0.286198883811, 0.434308156551, 0.685185638055, 1.11098963386", \
+                        "0.0726241600611, 0.0745178996196, 0.0775301532053, 0.0822553462222, 0.0896331206513, 0.101271336052, 0.120031184873, 0.150994891001, 0.202879513323, 0.290428722741, 0.438578670915, 0.689576392095, 1.11489165219", \
+                        "0.0792015311093, 0.0810896362572, 0.0840905090008, 0.088796321677, 0.0961460793635, 0.107751680665, 0.126495799468, 0.157473546595, 0.20939654182, 0.296990323065, 0.445211371796, 0.696376882824, 1.12211920135", \
+                        "0.0893389060119, 0.0912133454764, 0.0941944947432, 0.0988735317604, 0.106194414825, 0.117771905455, 0.136502100851, 0.167496479492, 0.219467137628, 0.307112120692, 0.45535065282, 0.706391011929, 1.13189018959", \
+                        "0.103481211442, 0.105414701578, 0.108459168663, 0.113192255949, 0.120543894614, 0.1321246621, 0.15084249769, 0.181835613826, 0.233836522542, 0.321533203923, 0.469834474464, 0.720976962497, 1.14642763626", \
+                        "0.120155546601, 0.122211688632, 0.125430225622, 0.130386811999, 0.137987885777, 0.149802180736, 0.168696395421, 0.199687169428, 0.251672546993, 0.339399462871, 0.487751870692, 0.738988189846, 1.16470857237", \
+                        "0.139133279821, 0.14140570122, 0.144909764508, 0.150204081718, 0.158144558943, 0.170231777017, 0.189268863529, 0.220444650785, 0.272574081408, 0.360266516862, 0.508626905323, 0.759878955418, 1.18569093778", \
+                        "0.159684267215, 0.162287593828, 0.166255893098, 0.172122721275, 0.180666460276, 0.193265727307, 0.212595735141, 0.243793081728, 0.295920983025, 0.383897339611, 0.532213132593, 0.783449166701, 1.20920657541", \
+                        "0.180437661556, 0.183466890905, 0.188065636704, 0.194799826933, 0.204359626872, 0.217894102106, 0.237849503396, 0.269238707931, 0.321245399596, 0.409088115439, 0.55777428308, 0.808951012551, 1.23468611532", \
+                        "0.199028758985, 0.202574313058, 0.207953323471, 0.215797431667, 0.226830653843, 0.241983587148, 0.263195881935, 0.29514380647, 0.347113889069, 0.434741990183, 0.583219613324, 0.834809944691, 1.2604793474", \
+                        "0.211555526609, 0.215700644693, 0.222002876295, 0.231205731604, 0.244100403701, 0.26160207898, 0.285147467478, 0.318481191352, 0.370699721924, 0.45807226968, 0.606308331489, 0.857663165096, 1.28373788171");
                 }
                 cell_fall ("delay_13x13") {
                     index_1 ("0.01, 0.0151824240489, 0.0230506, 0.0349963601642, 0.0531329, 0.0806684498091, 0.122474, 0.185945576484, 0.282311, 0.428616270192, 0.650743, 0.987985070737, 1.5");
                     index_2 ("0.0005, 0.000847699828949, 0.00143719, 0.00243661432681, 0.00413104, 0.00700377006818, 0.0118742, 0.0201314960393, 0.0341309, 0.057865582144, 0.0981054, 0.166327802717, 0.281992");
-                    values ("0.0771480700103, 0.0789720903255, 0.0818282320598, 0.086195563397, 0.0927444991062, 0.102479458756, 0.117107174929, 0.139802341335, 0.176487887877, 0.237647322032, 0.340913218379, 0.515864317765, 0.812017990541", \
-                        "0.0792468221098, 0.0810695194186, 0.083923962331, 0.0882911347696, 0.0948424093114, 0.104579339714, 0.119212677538, 0.141913550141, 0.178604950983, 0.239778535658, 0.343072822571, 0.517949373309, 0.814526974929", \
-                        "0.0825420651089, 0.0843626847617, 0.0872138529934, 0.0915772790615, 0.0981257604265, 0.107863444047, 0.12249989162, 0.14520640658, 0.181904106061, 0.243088545863, 0.346414377985, 0.521388788147, 0.817677560113", \
-                        "0.0877079097758, 0.0895241266589, 0.0923699809521, 0.096727521296, 0.103267886971, 0.11300094072, 0.127638846168, 0.150352329321, 0.187058745389, 0.248253914847, 0.351599480125, 0.526612403004, 0.8231077416", \
-                        "0.0957804019977, 0.0975928415412, 0.100432471623, 0.104777785709, 0.11130151916, 0.121021558266, 0.135658403115, 0.158382213384, 0.195103930739, 0.256315409599, 0.359679924778, 0.534733498591, 0.831378359181", \
-                        "0.108319020809, 0.110124785783, 0.112951389047, 0.117277489901, 0.123778001359, 0.133480844735, 0.148118115503, 0.170861083544, 0.207610288408, 0.268848957797, 0.372241511894, 0.547342037709, 0.844130835954", \
-                        "0.127593884256, 0.129388404268, 0.132199879095, 0.136506560174, 0.142987866967, 0.152681794767, 0.167330229334, 0.190105039945, 0.226897971668, 0.288180285546, 0.391612105787, 0.566751875712, 0.863554892184", \
-                        "0.155545669928, 0.157425190734, 0.160334655753, 0.16473851012, 0.171307603953, 0.181077587077, 0.195794793146, 0.218630919248, 0.255473618138, 0.316795784004, 0.420259439345, 0.595414994152, 0.892191681971", \
-                        "0.191593435529, 0.193697401769, 0.19689383464, 0.201703432944, 0.208752756882, 0.219052299692, 0.234313316525, 0.257549613987, 0.294512172699, 0.355843884585, 0.459313221293, 0.634489464159, 0.931329194846", \
-                        "0.237238917813, 0.239632641996, 0.24329859041, 0.24871025971, 0.256489188269, 0.267542626822, 0.283498454569, 0.307386802718, 0.344977725459, 0.40662258178, 0.510027556923, 0.685161058827, 0.981980910951", \
-                        "0.2947191593, 0.29748506871, 0.301715897629, 0.30794866421, 0.31682071821, 0.329130892742, 0.346265586609, 0.37109225987, 0.409198065999, 0.471133161301, 0.575069099252, 0.750086495479, 1.04682071281", \
-                        "0.367114262492, 0.370329749956, 0.375231455695, 0.382452656348, 0.392705698032, 0.406794121319, 0.425868733333, 0.452306330015, 0.491434101883, 0.553628908443, 0.657414131964, 0.833112424926, 1.12971210093", \
-                        "0.458972630118, 0.462671691394, 0.468348605569, 0.476719462766, 0.488597342211, 0.504865896044, 0.526653359759, 0.555797227076, 0.596803127669, 0.659759584445, 0.763400230452, 0.938716729591, 1.2360527837");
+                    values ("0.0771392526321, 0.0789623084514, 0.0818182840053, 0.0861882100172, 0.0927400336318, 0.102475607513, 0.117101433297, 0.1397902316, 0.17645747003, 0.237561641022, 0.340692651305, 0.515752671579, 0.812530943799", \
+                        "0.0792388209889, 0.0810613936148, 0.0839163393359, 0.0882856156119, 0.0948380416174, 0.104577664287, 0.119208911553, 0.141905476052, 0.178585717605, 0.239726006063, 0.342943502613, 0.517374304845, 0.814119533231", \
+                        "0.0825356451491, 0.0843556005355, 0.0872084409766, 0.0915739004526, 0.098123035857, 0.107862067433, 0.122498012494, 0.145201207136, 0.181891176941, 0.24305567958, 0.346312447061, 0.521097338478, 0.816997687173", \
+                        "0.0877047246987, 0.0895222361802, 0.092369766988, 0.0967274044208, 0.103267478463, 0.113000434805, 0.127637866383, 0.150349047545, 0.187051472984, 0.248233542412, 0.351543204638, 0.526440744376, 0.822793132819", \
+                        "0.0957799905484, 0.0975929295867, 0.100432678932, 0.104777529731, 0.111301348504, 0.121021306978, 0.13565791899, 0.158380946465, 0.195100115676, 0.256304103321, 0.359646373551, 0.534636951151, 0.831246060903", \
+                        "0.108320075814, 0.110125199992, 0.112951728633, 0.117277038574, 0.123777403562, 0.133480977897, 0.148118143516, 0.17086078043, 0.207609440717, 0.268846274259, 0.372233670222, 0.547352994929, 0.844161456716", \
+                        "0.127597535356, 0.129389294737, 0.13220105956, 0.136507013078, 0.142987987389, 0.152682173477, 0.167330478443, 0.190106328696, 0.22689861756, 0.288180846691, 0.391619022211, 0.56675822751, 0.863572159135", \
+                        "0.155551777057, 0.157430332173, 0.160336640135, 0.16473994617, 0.171307806395, 0.181077383508, 0.195795128745, 0.218632091156, 0.255474759071, 0.316798601279, 0.420256489671, 0.59538774199, 0.891995435082", \
+                        "0.191592529816, 0.193682838095, 0.196896493996, 0.201706387646, 0.208755780009, 0.219053909562, 0.234312773066, 0.257550735177, 0.294515709446, 0.35584815332, 0.459322871242, 0.634511564745, 0.931388539833", \
+                        "0.237236813134, 0.239626987536, 0.243288415057, 0.248705594772, 0.256492509821, 0.267544043898, 0.283499215413, 0.307386389311, 0.344980312312, 0.406627957472, 0.510040976682, 0.68518424285, 0.982046446228", \
+                        "0.29471525079, 0.297484075721, 0.301707564893, 0.307942532099, 0.316817602467, 0.329131202519, 0.346264024674, 0.371091691568, 0.409198655961, 0.471138033333, 0.575081495043, 0.750110132368, 1.04687300812", \
+                        "0.367113528902, 0.370323542926, 0.375227682017, 0.382450704785, 0.392700909543, 0.406793213759, 0.425870522489, 0.452303243881, 0.491429792216, 0.553630182619, 0.657425254326, 0.833130899095, 1.12975787973", \
+                        "0.458967138259, 0.462665080483, 0.468347832266, 0.47671250376, 0.488584309454, 0.504865035751, 0.526652671601, 0.555799925314, 0.596793141157, 0.659750966027, 0.763405033226, 0.938739856676, 1.23609374218");
                 }
                 rise_transition ("delay_13x13") {
                     index_1 ("0.01, 0.0151824240489, 0.0230506, 0.0349963601642, 0.0531329, 0.0806684498091, 0.122474, 0.185945576484, 0.282311, 0.428616270192, 0.650743, 0.987985070737, 1.5");
                     index_2 ("0.0005, 0.000847699828949, 0.00143719, 0.00243661432681, 0.00413104, 0.00700377006818, 0.0118742, 0.0201314960393, 0.0341309, 0.057865582144, 0.0981054, 0.166327802717, 0.281992");
-                    values ("0.0177297630814, 0.0194479739591, 0.0223327675824, 0.027190435243, 0.0354650904009, 0.0497413511802, 0.0745163068723, 0.117292115457, 0.190483634281, 0.314914604735, 0.525939992007, 0.883716886351, 1.49026987122", \
-                        "0.0177321541241, 0.019448802446, 0.0223330462315, 0.0271920396229, 0.0354660076542, 0.0497420095976, 0.0745161330167, 0.11729242672, 0.190487089714, 0.314917852937, 0.52594124894, 0.883714940821, 1.49029532015", \
-                        "0.0177323381292, 0.0194525731275, 0.0223338420097, 0.0271933870564, 0.0354681994307, 0.0497444558732, 0.0745177027064, 0.11729311206, 0.190486223228, 0.314915124278, 0.525942623418, 0.883718092529, 1.49027865249", \
-                        "0.0177344968533, 0.0194554503726, 0.022340437984, 0.0271987693565, 0.0354769484945, 0.049752961604, 0.0745210522726, 0.117292951834, 0.190486769498, 0.314918174195, 0.52594322816, 0.883716886991, 1.49028086385", \
-                        "0.0177431003416, 0.0194681297351, 0.0223590524158, 0.027222134713, 0.0355004169492, 0.049771445192, 0.0745317166388, 0.117297165633, 0.190485560594, 0.314919275944, 0.525947972934, 0.883716193559, 1.49027160794", \
-                        "0.0178493075474, 0.0195731867266, 0.0224603080856, 0.0273161753304, 0.0355773034593, 0.0498236208104, 0.0745578711248, 0.117305750265, 0.190487870534, 0.31492057877, 0.525949573874, 0.883723223115, 1.49029759616", \
-                        "0.0189783841363, 0.02061933613, 0.0233861259923, 0.0280761115922, 0.0361188571433, 0.0501418062677, 0.0747057264485, 0.117353036396, 0.190497279813, 0.314921282068, 0.525946620949, 0.883725217949, 1.49027416725", \
-                        "0.0210580952478, 0.0226441540766, 0.0253224706681, 0.0298788938173, 0.0377513009827, 0.0514481761098, 0.0755420801248, 0.117745871124, 0.190569068111, 0.314921122257, 0.525948652827, 0.883727795014, 1.49029321642", \
-                        "0.024157135696, 0.0256836511652, 0.0282541834648, 0.0325594592797, 0.0400175871019, 0.0532113773911, 0.0768525621348, 0.118645235621, 0.19112441566, 0.315133595035, 0.525949069846, 0.883728652271, 1.49029585323", \
-                        "0.028515859447, 0.0300579273942, 0.0325543472962, 0.0366563421539, 0.0436793400761, 0.0561033438738, 0.0787593518797, 0.119747754123, 0.191883440155, 0.315680559677, 0.526306557179, 0.883725175885, 1.49030169454", \
-                        "0.0341926108685, 0.0358627741033, 0.0384880059322, 0.0425928639181, 0.0492467399418, 0.0607960401374, 0.082098257585, 0.121619198552, 0.192700050983, 0.316320087913, 0.526847037082, 0.884184175929, 1.49028352516", \
-                        "0.0413423671557, 0.0432335653593, 0.046157864407, 0.0505735143032, 0.0572841482894, 0.0681649144095, 0.0877860016056, 0.125136436921, 0.194312060207, 0.316891037616, 0.527464940319, 0.884758558097, 1.49079740945", \
-                        "0.050211012776, 0.0524209314915, 0.0557889593766, 0.0607700179153, 0.0680350700039, 0.0789200081857, 0.0970984395289, 0.131460274033, 0.197574534454, 0.318124969159, 0.527920327597, 0.885405439325, 1.49142210976");
+                    values ("0.0177339507192, 0.0194542019517, 0.0223369726878, 0.0271940843181, 0.0354669079297, 0.0497408983415, 0.0745174919661, 0.117292580316, 0.190482307565, 0.314909971163, 0.525942907564, 0.883721052118, 1.49028449905", \
+                        "0.0177346906413, 0.019454418903, 0.0223393339648, 0.0271949627234, 0.0354655029067, 0.049743312308, 0.0745171484729, 0.117293976883, 0.190484211501, 0.314915614332, 0.525946478093, 0.883714713933, 1.49028791683", \
+                        "0.0177348487697, 0.0194532019792, 0.0223390768777, 0.0271978948187, 0.0354714292262, 0.0497467735511, 0.0745188716363, 0.117292058286, 0.190484006858, 0.314913687618, 0.525949301678, 0.883734922368, 1.49025941026", \
+                        "0.017735728813, 0.0194572619014, 0.0223434210556, 0.0272054841404, 0.0354804365765, 0.0497518484065, 0.0745224130145, 0.117296117171, 0.190483589675, 0.314920395805, 0.525943641237, 0.883741506053, 1.49029215124", \
+                        "0.0177439418831, 0.0194690795988, 0.0223581375725, 0.027226308628, 0.0355025989672, 0.0497734627233, 0.07453134779, 0.117299105706, 0.190489548133, 0.314922870891, 0.525955840787, 0.883725090573, 1.49029047825", \
+                        "0.0178507296161, 0.0195716604049, 0.0224582617806, 0.0273161812557, 0.0355800158037, 0.0498232287333, 0.0745578869525, 0.117308009858, 0.190488048231, 0.314923080095, 0.525945661203, 0.88372652154, 1.4902979065", \
+                        "0.0189752657552, 0.0206183093173, 0.0233833891404, 0.0280746422495, 0.0361188380099, 0.050142482529, 0.0747065395871, 0.117356686894, 0.190498232099, 0.314927522625, 0.525955736515, 0.883726857682, 1.49030584905", \
+                        "0.0210448709215, 0.0226337884323, 0.0253156447003, 0.0298720634496, 0.0377418599596, 0.0514488298917, 0.0755435540035, 0.117747003889, 0.190574204031, 0.314924354335, 0.525961906382, 0.883738282098, 1.49030718091", \
+                        "0.0241591018763, 0.0256880075451, 0.0282363794737, 0.032547181946, 0.0399987070208, 0.0532015245054, 0.0768516065435, 0.118644405872, 0.191127118071, 0.315141945194, 0.525950908796, 0.883745245483, 1.49031522659", \
+                        "0.0285201891933, 0.0300594827232, 0.0325511187596, 0.0366584056634, 0.0436495455783, 0.0560809621322, 0.078746127507, 0.119746816382, 0.191883874009, 0.315682791995, 0.526306573176, 0.883752819773, 1.49030232038", \
+                        "0.034194090443, 0.0358657753216, 0.0384894400611, 0.0425996339686, 0.0492521620541, 0.0608024722563, 0.0820812462674, 0.121606018579, 0.192699127988, 0.316328202349, 0.526861780267, 0.884176167466, 1.49031501573", \
+                        "0.0413403205722, 0.0432400363634, 0.0461588185227, 0.0505727003775, 0.0572889589363, 0.0681663444045, 0.0878015721822, 0.125079590963, 0.194295950951, 0.31688534468, 0.527462680969, 0.884762536335, 1.49084372405", \
+                        "0.0502177724462, 0.052425733319, 0.0557932301946, 0.060776883292, 0.0680489604468, 0.078918622292, 0.0970982728827, 0.131469364749, 0.197541549594, 0.318104581228, 0.527932464875, 0.885412717851, 1.49144053973");
                 }
                 fall_transition ("delay_13x13") {
                     index_1 ("0.01, 0.0151824240489, 0.0230506, 0.0349963601642, 0.0531329, 0.0806684498091, 0.122474, 0.185945576484, 0.282311, 0.428616270192, 0.650743, 0.987985070737, 1.5");
                     index_2 ("0.0005, 0.000847699828949, 0.00143719, 0.00243661432681, 0.00413104, 0.00700377006818, 0.0118742, 0.0201314960393, 0.0341309, 0.057865582144, 0.0981054, 0.166327802717, 0.281992");
-                    values ("0.016552535471, 0.017837674425, 0.019928490425, 0.0233227154029, 0.0288543721242, 0.0379788901362, 0.0533221846767, 0.0796754137387, 0.125478986455, 0.204752770783, 0.340487865011, 0.571207285484, 0.962462473545", \
-                        "0.0165525974777, 0.017837717049, 0.0199293281641, 0.0233235679821, 0.0288541464467, 0.0379782337248, 0.0533210187069, 0.0796753095308, 0.125479281748, 0.204752815469, 0.340488662403, 0.571197040372, 0.962464083983", \
-                        "0.0165542261025, 0.0178391930251, 0.0199316343624, 0.0233265806256, 0.0288585004396, 0.0379816163278, 0.0533209411438, 0.079675641368, 0.125475967134, 0.204747703551, 0.340489780143, 0.571204780535, 0.962455083266", \
-                        "0.0165563535345, 0.0178414471706, 0.0199358144145, 0.0233339697443, 0.0288688650853, 0.037991002232, 0.0533276677072, 0.0796798476837, 0.125478691446, 0.204752360282, 0.340491821728, 0.571208340842, 0.962467452774", \
-                        "0.0165617982822, 0.0178508770402, 0.0199489876884, 0.023352047864, 0.0288898760708, 0.0380125733417, 0.0533458185433, 0.0796852105639, 0.125481256321, 0.204751115853, 0.340487179983, 0.571208016091, 0.962458632538", \
-                        "0.0165881258465, 0.0178802824537, 0.0199856804442, 0.023396117867, 0.0289401739499, 0.0380623929445, 0.0533799895878, 0.0797056919869, 0.125488475631, 0.204753143961, 0.34049221111, 0.571205607561, 0.96247124", \
-                        "0.0167143296126, 0.018011552648, 0.0201151927505, 0.0235276003654, 0.0290669986741, 0.0381695569702, 0.0534565553886, 0.079743576503, 0.125504869439, 0.204760194972, 0.340493928489, 0.571212984211, 0.96246049053", \
-                        "0.0182732936443, 0.0194849268167, 0.0214684256363, 0.0247059976774, 0.0300133782505, 0.0388628733138, 0.0539116566497, 0.0799994662365, 0.125610758737, 0.20478323359, 0.340495965674, 0.571211798051, 0.962450343825", \
-                        "0.0214243642771, 0.0226749422279, 0.0246784794472, 0.0278575879991, 0.0330274392677, 0.0416463946691, 0.0562195752758, 0.0815656417572, 0.126375446134, 0.204993308264, 0.340528169237, 0.571204088822, 0.962449998355", \
-                        "0.0257721029623, 0.0271210916436, 0.02920325484, 0.0324063276956, 0.0374437991993, 0.045672919374, 0.0597148909541, 0.0845077644642, 0.12858907256, 0.206237754797, 0.340918367699, 0.571216184626, 0.962471726505", \
-                        "0.0314276075444, 0.0329366310849, 0.0352546269272, 0.0387112202854, 0.0438536168511, 0.0518081996426, 0.065141254235, 0.0886436323385, 0.131442669803, 0.208311390696, 0.342179265876, 0.571885973418, 0.962479179598", \
-                        "0.0385317515125, 0.0402624090481, 0.0429053724536, 0.046799023976, 0.0524146033922, 0.0605848446867, 0.0733232797149, 0.0954661901872, 0.136017549061, 0.210745788408, 0.343888658543, 0.573053222071, 0.963340515043", \
-                        "0.0472706445111, 0.0492605088933, 0.0522996744694, 0.0567650131918, 0.0631119251742, 0.0720338863607, 0.08496523415, 0.105824073466, 0.143821830535, 0.215162964785, 0.345675139554, 0.574399270885, 0.964532314462");
+                    values ("0.0165541804262, 0.0178399185078, 0.0199316520649, 0.0233243099413, 0.0288566824866, 0.0379824728339, 0.0533239392346, 0.079677463941, 0.125485210791, 0.204762562259, 0.340506788315, 0.571228778601, 0.96247674763", \
+                        "0.0165558695369, 0.0178408845645, 0.0199323239025, 0.0233245745474, 0.0288575015844, 0.0379829859124, 0.053322837962, 0.0796804431421, 0.125485701305, 0.204762663376, 0.340493172238, 0.571235106901, 0.962497491346", \
+                        "0.0165560259256, 0.0178415118589, 0.0199323809739, 0.0233297090211, 0.0288619265029, 0.0379838136078, 0.0533232217279, 0.0796813613597, 0.12548543093, 0.204750432689, 0.34049051002, 0.571212311853, 0.962469319555", \
+                        "0.0165570434454, 0.0178447981665, 0.0199380137831, 0.0233367336493, 0.0288723536894, 0.037995486886, 0.0533328982987, 0.0796799938344, 0.125481347822, 0.204755779402, 0.340499179866, 0.571225093563, 0.96251449074", \
+                        "0.0165641447727, 0.017851812865, 0.0199492752599, 0.0233543874821, 0.0288951583459, 0.0380155082088, 0.0533514593729, 0.0796938427187, 0.12548461405, 0.204758765032, 0.340489629244, 0.571216569356, 0.962472695789", \
+                        "0.016587192088, 0.0178804568385, 0.0199826128063, 0.0233977678721, 0.0289420727205, 0.038062749208, 0.0533857698814, 0.0797098529366, 0.125489365878, 0.204766202829, 0.340504052215, 0.571241100959, 0.96245905554", \
+                        "0.0167111730434, 0.018006020873, 0.0201146468996, 0.0235279885023, 0.0290669088589, 0.038170810858, 0.0534621469054, 0.0797435640312, 0.125507964202, 0.204762459628, 0.340508391723, 0.571219688059, 0.962513570303", \
+                        "0.0182638943955, 0.0194795652083, 0.0214655179805, 0.0247018326144, 0.0300112797558, 0.0388624805147, 0.0539165047282, 0.0800113396901, 0.125623260161, 0.20479822758, 0.340516263368, 0.57124129314, 0.962522739864", \
+                        "0.0214263352364, 0.0226732671904, 0.0246631495482, 0.0278436986206, 0.0330188274854, 0.0416405875453, 0.0562208001019, 0.0815689568978, 0.126392313136, 0.205014089005, 0.340534847361, 0.571205948063, 0.962482401127", \
+                        "0.0257737829189, 0.0271164952968, 0.0292035022116, 0.0324060113865, 0.0374262093761, 0.0456405675954, 0.0596962718735, 0.0845134286031, 0.128598938424, 0.206235375819, 0.340930717128, 0.571261613446, 0.962520999811", \
+                        "0.0314292950147, 0.0329396826033, 0.0352556037197, 0.0387144095906, 0.0438548652983, 0.0518132457544, 0.0651022032498, 0.0886365867932, 0.131422187014, 0.208330607707, 0.342203739045, 0.571918529796, 0.962524491417", \
+                        "0.038534192296, 0.0402651401055, 0.0429066820557, 0.046802224527, 0.052417332819, 0.060592062316, 0.0733337119578, 0.0954070345604, 0.135992167258, 0.210727042615, 0.343920820275, 0.573073091878, 0.963408533235", \
+                        "0.0472739430324, 0.0492637266323, 0.0523008652185, 0.0567685745529, 0.0631166859217, 0.072037786523, 0.0849708241794, 0.105836451608, 0.143710309822, 0.215109779809, 0.345685564988, 0.574456812621, 0.964552115347");
                 }
             }
         }

@@ -64,7 +64,7 @@ library ("usable_droop_sky130_fd_sc_hd__lpflow_clkbufkapwr_8__tt__plain") {
         }
         pin ("A") {
             direction : input;
-            capacitance : 0.00341675861394;
+            capacitance : 0.00341642475916;
             max_transition : 1.5;
             related_power_pin : "KAPWR";
             related_ground_pin : "VGND";
@@ -84,70 +84,70 @@ library ("usable_droop_sky130_fd_sc_hd__lpflow_clkbufkapwr_8__tt__plain") {
                 cell_rise ("delay_13x13") {
                     index_1 ("0.01, 0.0151824240489, 0.0230506, 0.0349963601642, 0.0531329, 0.0806684498091, 0.122474, 0.185945576484, 0.282311, 0.428616270192, 0.650743, 0.987985070737, 1.5");
                     index_2 ("0.0005, 0.000938019189569, 0.00175976, 0.00330137982595, 0.00619352, 0.0116192765551, 0.0217982, 0.0408943128696, 0.0767194, 0.143928682028, 0.270016, 0.506560455654, 0.950327");
-                    values ("0.0636180670462, 0.0645973284715, 0.0662987498625, 0.069147134953, 0.0737578368386, 0.0810751541479, 0.0927772371214, 0.112185650646, 0.146151149965, 0.208375516898, 0.324631660976, 0.542519039088, 0.950857500124", \
-                        "0.0654469711529, 0.0664261556421, 0.068126530058, 0.0709755830222, 0.0755856394341, 0.0829033649711, 0.0946059294577, 0.11402317451, 0.148024685105, 0.210229008903, 0.326154773559, 0.54403862415, 0.952331697859", \
-                        "0.0682519026296, 0.0692323137007, 0.070932631006, 0.0737814218215, 0.0783910400758, 0.085707848009, 0.0974070714601, 0.116825163652, 0.150845979135, 0.213129319496, 0.329162226819, 0.54698817552, 0.955303968547", \
-                        "0.072573404158, 0.073553350708, 0.0752541164153, 0.078102370677, 0.0827098680854, 0.0900229965246, 0.101714966228, 0.121121747169, 0.155151249786, 0.217481908178, 0.333580325293, 0.55062675081, 0.959171972016", \
-                        "0.0792412483007, 0.0802187165811, 0.0819213211662, 0.084771331769, 0.0893793209884, 0.0966818103099, 0.108349766858, 0.127729847615, 0.161765573299, 0.224139824756, 0.340426494417, 0.558048235619, 0.965878825389", \
-                        "0.0895666787566, 0.0905421672349, 0.092236355949, 0.0950736447499, 0.0996624739183, 0.10694025151, 0.118573798856, 0.137923121811, 0.171955659048, 0.234392645404, 0.350749930469, 0.56852909534, 0.975441636679", \
-                        "0.104802525968, 0.105803096681, 0.107529090943, 0.110397385125, 0.11500812258, 0.122294083847, 0.133924971559, 0.153259333598, 0.18728255798, 0.249706288703, 0.366030589348, 0.583611432368, 0.989533264275", \
-                        "0.123249252561, 0.124384602489, 0.126331126677, 0.129526452315, 0.134551129393, 0.14225129693, 0.154232709019, 0.173746997996, 0.207768705471, 0.270191587086, 0.386661642114, 0.604594153793, 1.01240132041", \
-                        "0.144262586259, 0.145569856277, 0.147809868027, 0.151468284436, 0.15712021802, 0.165538450359, 0.17817393159, 0.198197393638, 0.232495516939, 0.294921534328, 0.411288224106, 0.629314569984, 1.03794131341", \
-                        "0.167344289257, 0.168853636327, 0.17144729008, 0.17568670973, 0.182207470398, 0.191742462311, 0.205481286496, 0.22632307174, 0.260970338488, 0.323479061304, 0.43986946043, 0.657690249531, 1.06671686445", \
-                        "0.191414746353, 0.193148058862, 0.19614074347, 0.201060118294, 0.208647382745, 0.219685896543, 0.235180687342, 0.257459855755, 0.292833675263, 0.355362933144, 0.471713591573, 0.689562719919, 1.09822339455", \
-                        "0.214409687147, 0.216368352362, 0.219789595416, 0.225484759254, 0.234313429723, 0.24719617553, 0.265118055509, 0.289838586026, 0.326675926349, 0.389472481727, 0.505571644753, 0.723383563453, 1.13168684553", \
-                        "0.232828672275, 0.235022962842, 0.238864531486, 0.245353749103, 0.255565003073, 0.270612999657, 0.291556266092, 0.319923772789, 0.359596809606, 0.423278252929, 0.539117253874, 0.756602187541, 1.1649254077");
+                    values ("0.0636172322256, 0.0645969425417, 0.0662980847712, 0.0691474017684, 0.0737579605336, 0.0810744403509, 0.0927813494767, 0.112203618043, 0.146227763311, 0.208551122853, 0.324724074245, 0.542322020349, 0.950693117869", \
+                        "0.0654452631397, 0.0664256653881, 0.06812701087, 0.070975174615, 0.0755857179945, 0.0829019257521, 0.0946084390906, 0.114032618254, 0.148065439797, 0.21040300628, 0.32661363743, 0.544044863302, 0.952197197872", \
+                        "0.0682520542563, 0.0692312368554, 0.0709328589753, 0.0737814254069, 0.0783912377782, 0.0857060472955, 0.0974086243996, 0.116829964375, 0.150868372149, 0.213217734124, 0.329454203021, 0.547068214749, 0.955191040389", \
+                        "0.0725735532201, 0.0735529875129, 0.0752542575545, 0.0781025293077, 0.082709968527, 0.0900214117631, 0.101712773631, 0.121123081346, 0.155162823957, 0.217528526509, 0.33378846183, 0.551452533246, 0.959429266098", \
+                        "0.0792429183657, 0.0802200373013, 0.0819198540455, 0.0847680759268, 0.0893767999889, 0.0966794914193, 0.108348573301, 0.127731778393, 0.161766386448, 0.224153619193, 0.340446906344, 0.558194027717, 0.96651828496", \
+                        "0.0895670661302, 0.0905430824532, 0.0922367607672, 0.095070269769, 0.099658617796, 0.106934303876, 0.118569594376, 0.137921410368, 0.171951212792, 0.23437054461, 0.350722137562, 0.568539488298, 0.976844873298", \
+                        "0.104797355506, 0.105796779795, 0.107521266856, 0.110392386178, 0.115007471172, 0.122291055787, 0.133919817429, 0.153255855067, 0.187275743184, 0.249717433569, 0.366102143902, 0.583895452225, 0.991992646635", \
+                        "0.123269169532, 0.124405179612, 0.126354240633, 0.129545140394, 0.134553425179, 0.142249756789, 0.154227188302, 0.173747590017, 0.207770914533, 0.270193350057, 0.386607085538, 0.604494260155, 1.01288963103", \
+                        "0.144277165033, 0.145586947585, 0.147829638931, 0.151484980904, 0.157129111669, 0.165537949296, 0.178174574829, 0.198197792185, 0.232499463732, 0.294925750501, 0.411292192407, 0.629183183007, 1.03760015881", \
+                        "0.167360780803, 0.168874298487, 0.171469468395, 0.175702584378, 0.182219314786, 0.191744190976, 0.205480732189, 0.226323193199, 0.260969781132, 0.323487106552, 0.439878131666, 0.65769402, 1.0661073295", \
+                        "0.191437648987, 0.193171488202, 0.196167348084, 0.201076530582, 0.208657159823, 0.219691211755, 0.235182222896, 0.257460195212, 0.292833271582, 0.355366895307, 0.471723869112, 0.689571989795, 1.09788957535", \
+                        "0.214462293338, 0.216428282855, 0.219847864857, 0.225509555029, 0.234323661199, 0.247203485586, 0.265120265424, 0.289841929065, 0.326676818287, 0.389475960926, 0.505577726277, 0.723401174058, 1.13169668312", \
+                        "0.232901531823, 0.235096473965, 0.238949503126, 0.245401351161, 0.255582246218, 0.270621381022, 0.291557707111, 0.319926072771, 0.359603031249, 0.423281936207, 0.539125493867, 0.756620926435, 1.16493726309");
                 }
                 cell_fall ("delay_13x13") {
                     index_1 ("0.01, 0.0151824240489, 0.0230506, 0.0349963601642, 0.0531329, 0.0806684498091, 0.122474, 0.185945576484, 0.282311, 0.428616270192, 0.650743, 0.987985070737, 1.5");
                     index_2 ("0.0005, 0.000938019189569, 0.00175976, 0.00330137982595, 0.00619352, 0.0116192765551, 0.0217982, 0.0408943128696, 0.0767194, 0.143928682028, 0.270016, 0.506560455654, 0.950327");
-                    values ("0.0836188375316, 0.0846009764736, 0.0863101995865, 0.089157458997, 0.0936803460969, 0.100618930609, 0.111120418682, 0.127260167301, 0.153162978246, 0.197599040893, 0.278409329143, 0.430843882433, 0.71570994974", \
-                        "0.0858675646967, 0.0868488073656, 0.0885595926266, 0.0914052328366, 0.0959286823128, 0.102867390407, 0.113373676058, 0.129523363024, 0.155462835004, 0.199978981636, 0.281091365449, 0.432952829502, 0.717965875572", \
-                        "0.0893248012851, 0.090310933031, 0.0920205551504, 0.0948647042512, 0.0993875029016, 0.106325544653, 0.116831990146, 0.132989526, 0.158949015849, 0.203518429282, 0.284473173083, 0.436213175072, 0.721473015596", \
-                        "0.0946573452624, 0.0956417252605, 0.0973505578293, 0.100191481618, 0.104713629949, 0.111647674852, 0.12215078223, 0.138306947026, 0.164282680653, 0.208903301773, 0.290029494481, 0.441191882355, 0.724905049256", \
-                        "0.102868002492, 0.103850205766, 0.105556341891, 0.108399189087, 0.112919450995, 0.119846738332, 0.130338356467, 0.146487614542, 0.172471675042, 0.217132278666, 0.298384012963, 0.449869468291, 0.734278871823", \
-                        "0.115500375156, 0.116485652664, 0.118192439211, 0.121035265157, 0.125549469865, 0.132464515394, 0.142936095958, 0.159068364199, 0.185058279373, 0.229753513153, 0.311097129683, 0.462905273981, 0.747179194853", \
-                        "0.134911893595, 0.135895404508, 0.137597016065, 0.140433262842, 0.144934061425, 0.151827469192, 0.162268072828, 0.17838127383, 0.204384211319, 0.249128589966, 0.330607885691, 0.482671278881, 0.767318376848", \
-                        "0.164389476468, 0.165356866169, 0.167051706523, 0.169873372194, 0.174367763225, 0.181229874545, 0.191655776092, 0.207762812013, 0.233780977382, 0.278550147811, 0.360035940508, 0.511835466534, 0.796184511241", \
-                        "0.204188982006, 0.205296410092, 0.207211014468, 0.210367401057, 0.215321127676, 0.222731927719, 0.233631450274, 0.250095271164, 0.276284470327, 0.321117775179, 0.402610845509, 0.554635687276, 0.838763118669", \
-                        "0.254790377823, 0.25606119464, 0.2582563661, 0.261879658959, 0.267546246006, 0.275939793428, 0.2879536714, 0.305450819617, 0.332554723563, 0.377952573048, 0.45945265911, 0.611346177565, 0.896745522813", \
-                        "0.318867312127, 0.320318818293, 0.322833309094, 0.327005476731, 0.333555093807, 0.343242592292, 0.356938775095, 0.37612367454, 0.404551118445, 0.450747565735, 0.532741648193, 0.68462094071, 0.96969394921", \
-                        "0.399879408028, 0.401530529019, 0.404404870208, 0.409188726804, 0.416743455627, 0.427991231445, 0.443869734431, 0.465654918626, 0.496329978305, 0.543899955993, 0.626193524556, 0.778303058548, 1.06284113903", \
-                        "0.502634683925, 0.504493368177, 0.507737936063, 0.513191742558, 0.521864717606, 0.534877149963, 0.55335354027, 0.578550356299, 0.61287199346, 0.662907710834, 0.746036062641, 0.897839878198, 1.18260476605");
+                    values ("0.0836128851934, 0.0845988018408, 0.0863080615265, 0.0891547700741, 0.0936810133186, 0.100620653639, 0.111130260035, 0.127284810765, 0.153254040266, 0.197888611202, 0.279129681464, 0.430431018681, 0.715563046948", \
+                        "0.085864016782, 0.0868489501993, 0.0885575145027, 0.0914045303137, 0.0959299888912, 0.10287081326, 0.11338058857, 0.129540761229, 0.155516931018, 0.200169097779, 0.281471333367, 0.433086942129, 0.717313273777", \
+                        "0.0893260475997, 0.0903112570237, 0.0920195162243, 0.0948647008884, 0.0993883608931, 0.106327221621, 0.116836692068, 0.132997603141, 0.158982214879, 0.203646684326, 0.284982652808, 0.436689450672, 0.720733259458", \
+                        "0.0946584037643, 0.095642375914, 0.097349939745, 0.100192996273, 0.104713947332, 0.111648314578, 0.12215243267, 0.138312628055, 0.164301158447, 0.208976893907, 0.290335304701, 0.442108648148, 0.726405557273", \
+                        "0.102868649635, 0.103852232483, 0.10555925348, 0.108400168349, 0.112918802775, 0.119847729183, 0.130340040965, 0.146490076509, 0.172480800609, 0.217168643679, 0.298549574445, 0.450382061758, 0.734814851592", \
+                        "0.11550582512, 0.116489857007, 0.118195896296, 0.121034868672, 0.12555026095, 0.132465562102, 0.142935917791, 0.159068559435, 0.18506092673, 0.229766712434, 0.311173339665, 0.463050063829, 0.747661773225", \
+                        "0.134914093048, 0.135894433521, 0.137598770957, 0.140433020155, 0.144935647627, 0.151828281551, 0.162268713277, 0.178380243769, 0.204379612516, 0.249114493868, 0.330564371641, 0.482512640369, 0.767299792467", \
+                        "0.164365178163, 0.165340528293, 0.16703533176, 0.169869667879, 0.174358746528, 0.181231315979, 0.191656185419, 0.207763543426, 0.233782426213, 0.278557727108, 0.360050502743, 0.51201869505, 0.796710040334", \
+                        "0.2041818987, 0.205284943702, 0.20720229319, 0.210365473018, 0.215316324969, 0.222716689812, 0.233632172504, 0.250094101509, 0.276286161823, 0.321123929185, 0.402630320821, 0.554624623807, 0.839385342966", \
+                        "0.254796102951, 0.256066135356, 0.258258713667, 0.261877426125, 0.267540883396, 0.275930309373, 0.287949627484, 0.305449747168, 0.332554821, 0.377956871623, 0.459465455758, 0.611393389232, 0.89618294805", \
+                        "0.318872785235, 0.320317405068, 0.322839688591, 0.32700743428, 0.333554882591, 0.343238192099, 0.356924458062, 0.376124577828, 0.404554347925, 0.450749816073, 0.53275207984, 0.684650129213, 0.969295064605", \
+                        "0.39988493132, 0.401533380042, 0.404404708408, 0.409191656274, 0.41674780372, 0.42799409247, 0.443849383644, 0.465654515341, 0.496332811693, 0.543905322994, 0.626187606714, 0.778325319617, 1.06291830606", \
+                        "0.502640527175, 0.504491580282, 0.507742975999, 0.513197585893, 0.52186451649, 0.534873908852, 0.5533453316, 0.578550801116, 0.612873128241, 0.662913207188, 0.746044072984, 0.897845304593, 1.1826449265");
                 }
                 rise_transition ("delay_13x13") {
                     index_1 ("0.01, 0.0151824240489, 0.0230506, 0.0349963601642, 0.0531329, 0.0806684498091, 0.122474, 0.185945576484, 0.282311, 0.428616270192, 0.650743, 0.987985070737, 1.5");
                     index_2 ("0.0005, 0.000938019189569, 0.00175976, 0.00330137982595, 0.00619352, 0.0116192765551, 0.0217982, 0.0408943128696, 0.0767194, 0.143928682028, 0.270016, 0.506560455654, 0.950327");
-                    values ("0.0137501937003, 0.0143969640129, 0.0155633583847, 0.0176528137509, 0.0213670928303, 0.0280325774796, 0.0403169944153, 0.0637845836802, 0.109296312629, 0.196650117586, 0.361822061903, 0.671987711836, 1.25392045572", \
-                        "0.0137521563925, 0.0143967049638, 0.0155649688388, 0.0176525834324, 0.0213685872051, 0.0280295509039, 0.0403118781098, 0.0637822152103, 0.109300684093, 0.196640534106, 0.361825892575, 0.671975635993, 1.25392791649", \
-                        "0.0137506282417, 0.014397747361, 0.0155632904623, 0.0176543041159, 0.0213674228625, 0.0280312418692, 0.0403196507792, 0.063785984428, 0.109301273776, 0.196628685827, 0.36179488073, 0.671951209919, 1.25390591484", \
-                        "0.013750844027, 0.014398375297, 0.0155661358412, 0.0176551394614, 0.0213701559445, 0.0280325356901, 0.0403277329589, 0.063796346742, 0.109305862539, 0.196656192857, 0.36181724087, 0.672026546989, 1.25380541445", \
-                        "0.0137523103728, 0.0144002621612, 0.0155660689944, 0.0176582523287, 0.0213722283543, 0.0280433600804, 0.0403380708022, 0.0638119555117, 0.109318591103, 0.196649556394, 0.361846181374, 0.671912068873, 1.25392360818", \
-                        "0.0137732948472, 0.0144190541021, 0.0155942098379, 0.0176895305401, 0.0214096672301, 0.0280969628031, 0.0403891516117, 0.0638423741569, 0.1093320814, 0.196661195261, 0.361823587469, 0.671923186535, 1.2537487095", \
-                        "0.0146931702057, 0.0152934219916, 0.016396562014, 0.0183752940101, 0.0219639182966, 0.0284920744465, 0.0406579909026, 0.0639765400541, 0.109375995182, 0.19666694724, 0.361857804422, 0.672033945086, 1.25393914077", \
-                        "0.0172927528333, 0.017909140431, 0.01900557409, 0.020934876493, 0.0243482731261, 0.0305645695197, 0.0421853481137, 0.0648501457022, 0.10969013631, 0.196714330224, 0.36179851991, 0.672025952367, 1.25382100418", \
-                        "0.0206960017765, 0.0213742487147, 0.02255580868, 0.0245580856141, 0.0279261621724, 0.0338365874678, 0.04491611687, 0.0668495970081, 0.110821533888, 0.197127130279, 0.361831144575, 0.67204981546, 1.25383479254", \
-                        "0.0249924652715, 0.0257659620452, 0.0271050997103, 0.0293243172316, 0.032890543432, 0.03871019632, 0.0491734779693, 0.0699377512787, 0.112623129327, 0.197980930989, 0.362210519373, 0.671983748271, 1.25374994218", \
-                        "0.0303325067767, 0.0312284626949, 0.0327821491327, 0.0353372997522, 0.0393370013734, 0.0454757066787, 0.0555811784253, 0.0749542876659, 0.115593265854, 0.199294685677, 0.362804970232, 0.672363227105, 1.25400034646", \
-                        "0.0369769712125, 0.0379993335674, 0.0397975705982, 0.0427837503045, 0.0474248549543, 0.0542923386948, 0.0646802109974, 0.0828566737102, 0.1207450385, 0.201626633525, 0.363640017804, 0.672875865104, 1.25416304495", \
-                        "0.0453241099616, 0.0464515313554, 0.0484833565635, 0.0519406556868, 0.0574007393876, 0.0653750317456, 0.0767925903206, 0.0946420981784, 0.129503086195, 0.20602671886, 0.365115488938, 0.673530443512, 1.25469451496");
+                    values ("0.0137542713341, 0.0143990632059, 0.0155652149461, 0.017653900647, 0.0213673454987, 0.0280259447142, 0.0403099028246, 0.0637768548382, 0.109289964172, 0.196638355073, 0.361776892463, 0.671912690624, 1.25373648237", \
+                        "0.0137518994628, 0.0143972400624, 0.01556641482, 0.0176543533619, 0.0213655238243, 0.02802517044, 0.040310992401, 0.0637762727376, 0.109292395144, 0.196636530294, 0.361782845651, 0.671926123019, 1.25372071473", \
+                        "0.0137534130454, 0.0143976212761, 0.0155665485009, 0.0176542327803, 0.0213675850156, 0.028027353873, 0.0403131671089, 0.0637800575091, 0.109291604149, 0.19663904267, 0.361791635128, 0.671927743822, 1.25374519916", \
+                        "0.0137524176916, 0.0143976738642, 0.0155667605341, 0.0176521181405, 0.0213664890323, 0.0280285958648, 0.0403177385688, 0.0637855309206, 0.10929616441, 0.196640276748, 0.36178729767, 0.671930641905, 1.25372140589", \
+                        "0.0137543835124, 0.0143971455914, 0.0155663612634, 0.0176547225625, 0.0213704788272, 0.0280388358325, 0.0403329864484, 0.0637982400699, 0.109298053016, 0.196644073182, 0.361788844768, 0.671935893832, 1.25371738766", \
+                        "0.0137683567551, 0.0144169552166, 0.0155887747348, 0.0176848065058, 0.0214110988314, 0.0280856539173, 0.0403775344384, 0.0638290675859, 0.109311692625, 0.196641885598, 0.361793003533, 0.67193145704, 1.25375680801", \
+                        "0.0146863233843, 0.0152857781727, 0.0163879230848, 0.0183756192136, 0.0219525393573, 0.0284799664642, 0.0406401104164, 0.0639689766332, 0.109362731754, 0.19665835001, 0.361798582756, 0.671935680908, 1.25374655874", \
+                        "0.0172933038317, 0.0179075408156, 0.0190076937001, 0.0209338419103, 0.0243483318146, 0.0305478052308, 0.0421690923816, 0.0648512856402, 0.10968994221, 0.196715279166, 0.361793916897, 0.671942659008, 1.25374631234", \
+                        "0.0206976512044, 0.0213753064821, 0.0225563968444, 0.024555262851, 0.0279244176128, 0.0338408219255, 0.0449230155859, 0.0668518959341, 0.110825678156, 0.197126122132, 0.361837530132, 0.671946771466, 1.25375773334", \
+                        "0.0249910509454, 0.0257647209046, 0.0271053310492, 0.0293258143385, 0.0328893956721, 0.0387119067787, 0.0491770038458, 0.0699424511375, 0.112626950427, 0.197993122949, 0.362208042567, 0.67196475681, 1.25376732829", \
+                        "0.0303336041297, 0.0312286905434, 0.0327822682637, 0.0353397687416, 0.039338884168, 0.0454801598376, 0.055581780431, 0.0749581389374, 0.115599104616, 0.199299660803, 0.362802043973, 0.672377802758, 1.25379687863", \
+                        "0.0369740077493, 0.0379957662421, 0.0397895830176, 0.0427827672909, 0.0474224132017, 0.0542888544998, 0.0646815098973, 0.0828620516983, 0.120749732574, 0.20163924599, 0.363643482651, 0.672878965417, 1.25417347393", \
+                        "0.0453175983662, 0.046445516661, 0.0484725202848, 0.0519378323639, 0.0574029334941, 0.0653743298295, 0.0767949784058, 0.0946527731905, 0.129514138416, 0.206037553071, 0.365120666032, 0.673516325237, 1.25472443323");
                 }
                 fall_transition ("delay_13x13") {
                     index_1 ("0.01, 0.0151824240489, 0.0230506, 0.0349963601642, 0.0531329, 0.0806684498091, 0.122474, 0.185945576484, 0.282311, 0.428616270192, 0.650743, 0.987985070737, 1.5");
                     index_2 ("0.0005, 0.000938019189569, 0.00175976, 0.00330137982595, 0.00619352, 0.0116192765551, 0.0217982, 0.0408943128696, 0.0767194, 0.143928682028, 0.270016, 0.506560455654, 0.950327");
-                    values ("0.0145460254168, 0.0151577852952, 0.0162144069825, 0.0179725144342, 0.0208335281475, 0.0255739674158, 0.0337907905258, 0.0486630636469, 0.0766832054553, 0.130920970454, 0.235830403867, 0.435247423164, 0.810756876869", \
-                        "0.0145441204549, 0.0151574877724, 0.0162145698835, 0.017971558604, 0.0208333350344, 0.0255765806119, 0.0337890487628, 0.0486765412505, 0.0766949938625, 0.130898143902, 0.235791499458, 0.435405620879, 0.810708889274", \
-                        "0.0145444846605, 0.0151575853614, 0.0162145508505, 0.0179717199287, 0.0208344380761, 0.0255756980943, 0.0337945704726, 0.0486790958397, 0.0766671595695, 0.130923007818, 0.235800513778, 0.435335034999, 0.810884186999", \
-                        "0.0145447305972, 0.0151585166677, 0.0162153045452, 0.0179737204773, 0.0208372143232, 0.0255800957295, 0.0337981171253, 0.048683901902, 0.0766761894329, 0.13091981977, 0.235812986338, 0.435341199827, 0.810704896643", \
-                        "0.0145454055539, 0.0151592718222, 0.0162159964728, 0.0179744080302, 0.0208380883066, 0.0255842722691, 0.0338121133352, 0.0486907665527, 0.0766878074419, 0.130895405467, 0.235838458474, 0.435421834526, 0.810750702641", \
-                        "0.0145472484952, 0.0151597410981, 0.0162155031407, 0.0179742176512, 0.0208451171898, 0.0255980331111, 0.0338291291611, 0.0487307011808, 0.0767083972226, 0.130932239712, 0.235825633578, 0.435355665681, 0.810845609574", \
-                        "0.0145533343649, 0.0151665420105, 0.0162240271187, 0.0179939650926, 0.020870899589, 0.0256388733483, 0.0338919790495, 0.0487831252944, 0.0767410731978, 0.13094445204, 0.235839771877, 0.435324034173, 0.810633385059", \
-                        "0.0149886599507, 0.015587718786, 0.0166265678441, 0.0183626327876, 0.0212071088236, 0.0259551779405, 0.0341519256454, 0.0489275000586, 0.0768127677155, 0.130900613721, 0.23576486595, 0.43544077449, 0.810754242456", \
-                        "0.0179616808484, 0.0186001385873, 0.0196882874641, 0.0214631976367, 0.0242538461466, 0.0287240709096, 0.0363966219023, 0.0505049898359, 0.0776756639644, 0.131250758438, 0.235816503173, 0.435432545211, 0.810571907946", \
-                        "0.0219691228798, 0.0226860244278, 0.0239122933193, 0.0259052102329, 0.0289689941649, 0.0335864954813, 0.0410354978103, 0.054543473577, 0.0808198118145, 0.133041438997, 0.236414672332, 0.435278652851, 0.810611634354", \
-                        "0.0272306164654, 0.0280330280052, 0.0294194628557, 0.0316931026314, 0.0351838447667, 0.0402862231417, 0.0478697041562, 0.0607055189703, 0.0855601753592, 0.136267803447, 0.238157714221, 0.435943724519, 0.810810717976", \
-                        "0.034056749677, 0.0349366298936, 0.036483645846, 0.0390642915378, 0.0430853182203, 0.0489318191864, 0.0572207493069, 0.0698932972973, 0.093160906791, 0.141197594398, 0.24078128808, 0.437216285845, 0.811184670815", \
-                        "0.0428030801203, 0.0437450471472, 0.0454288364935, 0.0483072310772, 0.0529046336374, 0.0596909884865, 0.0691535131965, 0.0826023521499, 0.104753201584, 0.149458277382, 0.244960094278, 0.439028452956, 0.812262735277");
+                    values ("0.0145446844135, 0.0151583069369, 0.0162155457122, 0.0179719023349, 0.0208348590036, 0.0255729747165, 0.0337827450429, 0.0486555030734, 0.0766514786754, 0.130847288288, 0.235719100829, 0.435212184482, 0.810462494", \
+                        "0.0145450791966, 0.0151583500951, 0.0162152392899, 0.0179726905079, 0.0208336628562, 0.0255725062603, 0.033782834292, 0.0486585439491, 0.0766554950901, 0.130851977042, 0.235711621709, 0.435188813053, 0.810430532549", \
+                        "0.0145451045868, 0.0151576963457, 0.0162147721438, 0.0179716256021, 0.0208343962889, 0.0255745134805, 0.033785728472, 0.0486578580454, 0.0766561247433, 0.130846556042, 0.235720679417, 0.435211814341, 0.810470951603", \
+                        "0.0145448377448, 0.0151579013435, 0.0162155549666, 0.0179726157945, 0.0208341766038, 0.0255747565217, 0.0337903943735, 0.0486650851274, 0.0766578665099, 0.130852200441, 0.235713200669, 0.435214179399, 0.810456092229", \
+                        "0.0145439955409, 0.0151583853527, 0.0162151122196, 0.017973174387, 0.0208358584883, 0.0255775625389, 0.0338001662813, 0.0486763039324, 0.0766668475294, 0.13084587299, 0.235720103348, 0.435191189965, 0.810479140209", \
+                        "0.014545353312, 0.0151577655502, 0.0162152444987, 0.0179747175473, 0.0208400043885, 0.0255897932804, 0.0338192025855, 0.0487018877879, 0.0766784800323, 0.130857829496, 0.235725243117, 0.435202530366, 0.810473457486", \
+                        "0.0145489737414, 0.0151637851073, 0.0162235054597, 0.0179884847597, 0.0208640229231, 0.0256343707695, 0.033875645269, 0.0487519430292, 0.0767145679753, 0.130873027109, 0.235724326986, 0.43521235272, 0.810474582965", \
+                        "0.0149934301263, 0.0155922613231, 0.0166304592877, 0.0183657520834, 0.021208708586, 0.0259384584929, 0.0341260182606, 0.0489349309644, 0.0768144836967, 0.130907053118, 0.235727058466, 0.435207526377, 0.810462280171", \
+                        "0.0179639428863, 0.01860225968, 0.0196908866245, 0.0214650505523, 0.0242553896648, 0.0287269893113, 0.0363983464883, 0.0505099690571, 0.0776867849194, 0.131260431802, 0.235816992456, 0.435229801961, 0.810480753623", \
+                        "0.0219676408747, 0.0226863831941, 0.0239121864981, 0.0259070627444, 0.0289706653733, 0.0335920005703, 0.0410404775586, 0.0545477039425, 0.0808277191946, 0.133045462753, 0.236416567128, 0.435272855564, 0.810486920531", \
+                        "0.0272302302216, 0.0280342292481, 0.0294199459187, 0.031693008407, 0.0351839102946, 0.0402862647668, 0.0478751150634, 0.0607085308824, 0.0855788961836, 0.136290094862, 0.238177396712, 0.435946379844, 0.810473031069", \
+                        "0.0340567675986, 0.0349392196341, 0.0364837250956, 0.0390622525567, 0.043083400568, 0.0489341041206, 0.0572277418905, 0.069900061427, 0.0931812475499, 0.141214367301, 0.240782337935, 0.437273155244, 0.811235576717", \
+                        "0.0428031569561, 0.0437459916653, 0.0454301593024, 0.0483060017991, 0.05290670956, 0.0596934841578, 0.0691566026455, 0.0826059124108, 0.104765230597, 0.149468956043, 0.244982642661, 0.439059108695, 0.812285889123");
                 }
             }
         }

@@ -64,7 +64,7 @@ library ("usable_droop_sky130_fd_sc_hd__lpflow_clkinvkapwr_1__tt__plain") {
         }
         pin ("A") {
             direction : input;
-            capacitance : 0.00245200706606;
+            capacitance : 0.00245201992179;
             max_transition : 1.5;
             related_power_pin : "KAPWR";
             related_ground_pin : "VGND";
@@ -84,70 +84,70 @@ library ("usable_droop_sky130_fd_sc_hd__lpflow_clkinvkapwr_1__tt__plain") {
                 cell_rise ("delay_13x13") {
                     index_1 ("0.01, 0.0151824240489, 0.0230506, 0.0349963601642, 0.0531329, 0.0806684498091, 0.122474, 0.185945576484, 0.282311, 0.428616270192, 0.650743, 0.987985070737, 1.5");
                     index_2 ("0.0005, 0.000820746611324, 0.00134725, 0.00221150322914, 0.00363017, 0.00595889851846, 0.00978149, 0.0160562419868, 0.0263562, 0.0432635599527, 0.0710169, 0.116573748758, 0.191355");
-                    values ("0.0132458858519, 0.0148950376259, 0.0174829382722, 0.0215424955684, 0.0279742293213, 0.0383122435032, 0.055101467817, 0.0825268516313, 0.127451906995, 0.201129524803, 0.322009445039, 0.520347121627, 0.845982361032", \
-                        "0.0155635163878, 0.0171632741051, 0.0197167607441, 0.023772755014, 0.0302301983368, 0.040607629217, 0.0574346473435, 0.0848911248354, 0.129841190674, 0.203540368244, 0.324450920407, 0.522852830185, 0.848423005045", \
-                        "0.0191934153459, 0.0207552872, 0.0232449874792, 0.0272635572855, 0.0337206869534, 0.044126278835, 0.0609925316558, 0.0884855874727, 0.1334654467, 0.207190510876, 0.328129529683, 0.526574251434, 0.852223523716", \
-                        "0.0233709018365, 0.0255830650858, 0.02867412424, 0.0327071406905, 0.0391238589006, 0.0495304490184, 0.0664259796388, 0.093957276115, 0.138972386476, 0.212726616672, 0.333693079693, 0.532177847936, 0.857898798468", \
-                        "0.028672761793, 0.0314703944099, 0.0353589476587, 0.0406170055557, 0.0474752359207, 0.0578374806746, 0.07473412819, 0.102295147988, 0.147346070664, 0.221133946432, 0.342130397636, 0.540646666944, 0.866421506589", \
-                        "0.0353111907673, 0.0388906331594, 0.0438484534887, 0.0505091489174, 0.0592704554944, 0.0706014057002, 0.0874511704071, 0.115010785172, 0.160088555278, 0.233909513536, 0.354937542629, 0.553486102008, 0.879307237556", \
-                        "0.0435500507605, 0.048148874157, 0.0545139000637, 0.0630379859541, 0.074176668689, 0.0885254343377, 0.106914625637, 0.134422086862, 0.179491996619, 0.25333504503, 0.374392716606, 0.572971346014, 0.898826834469", \
-                        "0.0537610085347, 0.0596486436746, 0.0678184135185, 0.078769602437, 0.0930366657406, 0.111293368905, 0.134465558466, 0.164056292068, 0.209065140344, 0.28288997032, 0.403961655465, 0.602564101521, 0.928451692475", \
-                        "0.0665176925753, 0.0739766439787, 0.0843899899056, 0.0984117468304, 0.116726165395, 0.140107336619, 0.169580151895, 0.206640305527, 0.254141207287, 0.327885970297, 0.448921868742, 0.647528783412, 0.973433106464", \
-                        "0.0827164072501, 0.0920309767189, 0.105134011199, 0.12293046034, 0.146347450958, 0.176333708176, 0.214056858156, 0.261145830213, 0.320037798488, 0.396405287401, 0.517328152137, 0.71587236383, 1.04176349618", \
-                        "0.103670112006, 0.11515665134, 0.131431401574, 0.153740403689, 0.18339912328, 0.22168501482, 0.270029638207, 0.330252834078, 0.404985434306, 0.498195149113, 0.621433743433, 0.819809546092, 1.14560395363", \
-                        "0.131274247466, 0.145293160378, 0.165287072644, 0.192915756284, 0.230020121817, 0.278456332998, 0.34015935568, 0.41729923677, 0.512793573699, 0.630898722067, 0.778083077966, 0.977929584596, 1.30347385922", \
-                        "0.168312808437, 0.185272096847, 0.209602108493, 0.243481398785, 0.289346215948, 0.349920089787, 0.427977155746, 0.5264472496, 0.648739341127, 0.799514393444, 0.98568273185, 1.21780625072, 1.54357497665");
+                    values ("0.0132460343796, 0.0148952204076, 0.017483048636, 0.0215416571909, 0.0279742353713, 0.0383111824637, 0.0550986967535, 0.0825162582006, 0.127418491834, 0.20103963, 0.321795532768, 0.519988076067, 0.846010889097", \
+                        "0.0155630396471, 0.0171629561376, 0.0197166528015, 0.0237726054645, 0.0302300402577, 0.0406070514332, 0.0574322394432, 0.0848842474143, 0.129819668678, 0.203482211723, 0.324290384813, 0.522388312563, 0.847986026688", \
+                        "0.0191933412733, 0.0207548682844, 0.0232447195065, 0.027263533978, 0.0337210257902, 0.0441262503051, 0.0609910377717, 0.0884807866363, 0.133452195254, 0.20715172812, 0.328021599063, 0.526272131276, 0.85158852324", \
+                        "0.0233710098667, 0.0255830745097, 0.0286741669243, 0.0327070978414, 0.039124265326, 0.049530221041, 0.0664251231709, 0.0939548097905, 0.138964134939, 0.212702028589, 0.3336225843, 0.531981202234, 0.85735592682", \
+                        "0.0286728492486, 0.031470513609, 0.0353591947951, 0.0406169635543, 0.0474763714152, 0.0578374872518, 0.0747341271039, 0.102293142579, 0.147339991423, 0.221118141763, 0.342084897573, 0.540518162455, 0.86606911571", \
+                        "0.0353114359797, 0.0388904198941, 0.0438481906187, 0.0505087439599, 0.0592703593781, 0.0706013009339, 0.0874509579655, 0.115010566578, 0.160084091402, 0.233899049691, 0.354908685344, 0.553404449409, 0.879074323444", \
+                        "0.0435506689032, 0.0481491657731, 0.0545136825362, 0.0630377738024, 0.0741770817597, 0.08852537436, 0.106914936803, 0.134420562835, 0.17949282274, 0.253329558448, 0.37437406156, 0.572918535537, 0.898682109198", \
+                        "0.0537604469993, 0.0596482137249, 0.0678171969743, 0.0787672064194, 0.0930367427116, 0.111292118872, 0.134464757637, 0.164055973885, 0.209063807069, 0.282889132634, 0.403947079829, 0.602528434335, 0.928350711892", \
+                        "0.066519114391, 0.0739746143712, 0.0843812586424, 0.0984083842801, 0.116725879512, 0.140106721401, 0.169578009388, 0.206638641366, 0.254141601809, 0.327884749943, 0.448919229247, 0.647505703949, 0.973373131133", \
+                        "0.0827184994168, 0.0920305041581, 0.105128331572, 0.122936983988, 0.146351955617, 0.176334691825, 0.214053311911, 0.261144034388, 0.320034143518, 0.396404976534, 0.517321991699, 0.715866091475, 1.04172579253", \
+                        "0.103667764832, 0.115152641867, 0.131422027169, 0.15375009203, 0.183405343483, 0.221690085286, 0.270030774457, 0.330244647791, 0.404975809753, 0.498189889193, 0.621433596526, 0.819806442378, 1.14559022425", \
+                        "0.131272231067, 0.145286280178, 0.16526904465, 0.19291732588, 0.230023693844, 0.278461743699, 0.340157031799, 0.41730160041, 0.512786410194, 0.630883069558, 0.778072613412, 0.977929259574, 1.30347867372", \
+                        "0.168319318869, 0.185268597785, 0.209582925386, 0.243467203612, 0.289358956691, 0.349927635883, 0.42798446876, 0.526451980072, 0.648740342116, 0.799502824335, 0.985671580296, 1.217790811, 1.54357454387");
                 }
                 cell_fall ("delay_13x13") {
                     index_1 ("0.01, 0.0151824240489, 0.0230506, 0.0349963601642, 0.0531329, 0.0806684498091, 0.122474, 0.185945576484, 0.282311, 0.428616270192, 0.650743, 0.987985070737, 1.5");
                     index_2 ("0.0005, 0.000820746611324, 0.00134725, 0.00221150322914, 0.00363017, 0.00595889851846, 0.00978149, 0.0160562419868, 0.0263562, 0.0432635599527, 0.0710169, 0.116573748758, 0.191355");
-                    values ("0.0152022878396, 0.0172432845213, 0.0204449836298, 0.0254297619101, 0.0332172681832, 0.0455657621011, 0.0654582278059, 0.097833388326, 0.150788255033, 0.237587985533, 0.379978669112, 0.613664600986, 0.997241329117", \
-                        "0.0167072130629, 0.0187152824512, 0.0219052424496, 0.0269211420335, 0.0347881917988, 0.0472382943202, 0.0672238899527, 0.0996697402374, 0.152675127727, 0.239511947607, 0.381936738859, 0.615625848019, 0.999016483192", \
-                        "0.0193319840762, 0.0212718450059, 0.0244016011079, 0.0293959301094, 0.0373032732125, 0.0498440754242, 0.0699340452341, 0.102469611741, 0.155541755903, 0.242427282099, 0.384891604173, 0.618629204801, 1.00220188488", \
-                        "0.0224567417361, 0.0249404413351, 0.0284986813637, 0.0334572456086, 0.041335774749, 0.0539244451675, 0.0741100423934, 0.106747925975, 0.159904439967, 0.246852643014, 0.389364813081, 0.623147752365, 1.00677791728", \
-                        "0.0260217257414, 0.0290837950781, 0.0334717992722, 0.0395658572335, 0.0477829529776, 0.0603343460365, 0.0805699994998, 0.113301879817, 0.166554215832, 0.253580523457, 0.396151304438, 0.629983823774, 1.013671387", \
-                        "0.0299632397708, 0.0337617461586, 0.0391945391845, 0.0467347016549, 0.0569288689006, 0.0704098069195, 0.0905949200453, 0.123370528133, 0.176708993669, 0.2638212641, 0.406462568962, 0.640351219695, 1.02409336387", \
-                        "0.0340678338812, 0.0388053387284, 0.0455677990804, 0.0549354299844, 0.0675832036097, 0.0843244066781, 0.106181333732, 0.138881930753, 0.192247825673, 0.279430944599, 0.422146008939, 0.656096956958, 1.03989297034", \
-                        "0.0379390703138, 0.0438596562798, 0.0523046997726, 0.0639879240524, 0.0797349977188, 0.100543929543, 0.127666794402, 0.162830180063, 0.216080207305, 0.303261752722, 0.446024134748, 0.680032428321, 1.06388329241", \
-                        "0.0409614805726, 0.0483442384518, 0.0588793480449, 0.0734625491267, 0.0931129875787, 0.119044107167, 0.152783765519, 0.196309168702, 0.25271265044, 0.339712879545, 0.482428974093, 0.716451838149, 1.10033789842", \
-                        "0.0422141214993, 0.0513651407503, 0.0644496482631, 0.0825939651057, 0.107091830005, 0.139442313169, 0.181499359794, 0.235649202093, 0.305047839074, 0.395581978793, 0.538016665669, 0.771925429009, 1.15578200642", \
-                        "0.040311571341, 0.051575163132, 0.0677063768014, 0.0901478958044, 0.120554970298, 0.160836451321, 0.213282357703, 0.280775080815, 0.367094333716, 0.477282783129, 0.623061286273, 0.856541103845, 1.24018414884", \
-                        "0.0331311648838, 0.0468869652925, 0.066629678649, 0.0941802482656, 0.131671335725, 0.181578807841, 0.246831729552, 0.330965855718, 0.438535079611, 0.575530561171, 0.750029090947, 0.985835641771, 1.36883463809", \
-                        "0.0173259741323, 0.0340089040544, 0.0580063401494, 0.0916103837778, 0.13751323925, 0.198941699738, 0.279715211957, 0.384355463579, 0.518423070451, 0.689098875396, 0.905944635772, 1.18183703458, 1.565238415");
+                    values ("0.0152025462871, 0.017244584705, 0.0204449878608, 0.0254297174914, 0.0332172066611, 0.0455652107869, 0.0654561023604, 0.0978256880865, 0.150765334693, 0.237515795632, 0.379870504971, 0.613570313133, 0.99722827256", \
+                        "0.016708937237, 0.0187162972075, 0.021905287234, 0.0269211785998, 0.0347881670967, 0.0472379487996, 0.0672223706348, 0.0996648505017, 0.152659983726, 0.239467747098, 0.381796968064, 0.615234943272, 0.998921254645", \
+                        "0.0193322303083, 0.021271706501, 0.0244016049124, 0.029395778062, 0.0373032656933, 0.0498438232955, 0.0699329544993, 0.102466493118, 0.155531524817, 0.242398503912, 0.384808327152, 0.618438781988, 1.00193453415", \
+                        "0.0224570624853, 0.0249404103297, 0.0284987727259, 0.0334573739569, 0.0413358307605, 0.0539243617811, 0.074109600489, 0.106745860956, 0.15989778007, 0.246833619349, 0.389311240471, 0.623004058452, 1.0063094804", \
+                        "0.0260234695395, 0.029084405017, 0.0334718265168, 0.0395660439437, 0.0477827373761, 0.0603340697257, 0.0805696199176, 0.113300488053, 0.166550214716, 0.253568305178, 0.39611610092, 0.629886296439, 1.01340556139", \
+                        "0.029965220417, 0.0337633995782, 0.0391942896917, 0.0467344751863, 0.056929102021, 0.0704101005722, 0.0905946497408, 0.123369710294, 0.176705650805, 0.263813608916, 0.406440593707, 0.640287665203, 1.02391791091", \
+                        "0.0340693371166, 0.0388076228319, 0.045569181709, 0.0549351460567, 0.067583050736, 0.0843241952323, 0.106181151218, 0.138881787176, 0.192246314012, 0.279425791227, 0.422130956555, 0.656055512281, 1.03977868785", \
+                        "0.0379403599999, 0.0438614655967, 0.0523063894388, 0.0639897990398, 0.0797350274775, 0.100542825599, 0.127666878919, 0.162830374074, 0.216079035626, 0.303258896381, 0.446014065091, 0.680004547757, 1.06380647433", \
+                        "0.0409630224611, 0.0483452761379, 0.058880592758, 0.0734640253953, 0.0931134012122, 0.119043671241, 0.1527832419, 0.196308728632, 0.252711894943, 0.33971150888, 0.482423220747, 0.716433975012, 1.10028953842", \
+                        "0.0422153925928, 0.0513665690919, 0.0644495147897, 0.082596162148, 0.107092844323, 0.139444579519, 0.1814980758, 0.235649644526, 0.305045308483, 0.395581882116, 0.538011901815, 0.771913227249, 1.15575015646", \
+                        "0.0403150847213, 0.0515779725133, 0.0677076372726, 0.0901486060805, 0.120555954682, 0.160836479876, 0.213282604289, 0.280772672419, 0.367090677809, 0.477279182248, 0.623060361421, 0.856532067971, 1.24016009474", \
+                        "0.0331349540682, 0.0468923697759, 0.0666337979701, 0.0941855856772, 0.131670096134, 0.181579592, 0.246828995794, 0.330966905711, 0.438530192676, 0.575525435514, 0.750019451074, 0.985828928684, 1.36881973364", \
+                        "0.017330604719, 0.0340095436789, 0.0580114623628, 0.0916136042924, 0.137513897729, 0.198942113067, 0.279715393523, 0.384358638455, 0.518425980563, 0.689093046304, 0.905939108891, 1.18183003653, 1.56523361356");
                 }
                 rise_transition ("delay_13x13") {
                     index_1 ("0.01, 0.0151824240489, 0.0230506, 0.0349963601642, 0.0531329, 0.0806684498091, 0.122474, 0.185945576484, 0.282311, 0.428616270192, 0.650743, 0.987985070737, 1.5");
                     index_2 ("0.0005, 0.000820746611324, 0.00134725, 0.00221150322914, 0.00363017, 0.00595889851846, 0.00978149, 0.0160562419868, 0.0263562, 0.0432635599527, 0.0710169, 0.116573748758, 0.191355");
-                    values ("0.00753555053928, 0.00953507900783, 0.0128149604507, 0.0181960055173, 0.0270188165246, 0.0414965742495, 0.0652527216408, 0.104242930058, 0.168238416757, 0.273285576062, 0.445715093247, 0.728750884671, 1.19335510559", \
-                        "0.00758968433693, 0.00953660412899, 0.0128155060487, 0.018196074159, 0.0270191752145, 0.0414964240358, 0.0652530508574, 0.104243398966, 0.168239842036, 0.273285389627, 0.445715053157, 0.728750756072, 1.19336431973", \
-                        "0.00897218189416, 0.0104575045193, 0.0131997567359, 0.0181992197425, 0.0270187197885, 0.0414956940475, 0.0652537077961, 0.104243121774, 0.168238651411, 0.273284853689, 0.445716246513, 0.728758330576, 1.19336671566", \
-                        "0.0119249764472, 0.0129561649325, 0.0151529011499, 0.0194234233554, 0.0273033263325, 0.0414958261336, 0.0652535817673, 0.104243292422, 0.168238933171, 0.273286288123, 0.445716702939, 0.72875426805, 1.19336208743", \
-                        "0.0148995421533, 0.0167529543683, 0.0193399309604, 0.0226805874847, 0.0294626423379, 0.0422189296425, 0.0652540292534, 0.104243909173, 0.168238003699, 0.273286268194, 0.445717715124, 0.728759621263, 1.19336862139", \
-                        "0.0191321220159, 0.0212908158098, 0.02440473633, 0.028832955378, 0.034607517709, 0.0456057614229, 0.0664829578659, 0.104243873644, 0.168237816507, 0.273286595423, 0.445717098674, 0.728758087256, 1.19336709037", \
-                        "0.025011082159, 0.0276651129212, 0.0314050801941, 0.0365923453117, 0.0437628130213, 0.0534700748255, 0.071573617454, 0.106006629399, 0.168240752009, 0.27328566872, 0.445717454626, 0.728755543764, 1.1933692672", \
-                        "0.0328239590202, 0.0362163311709, 0.0409176698345, 0.0472701441864, 0.055805238965, 0.0673541902481, 0.0833297305822, 0.113415930546, 0.170492394745, 0.273286616946, 0.445716620406, 0.728755455981, 1.19336494055", \
-                        "0.0429606533261, 0.0473831528375, 0.053459300901, 0.0615444660877, 0.0721246742141, 0.0859999190453, 0.104497104652, 0.130743019281, 0.18100650488, 0.275884501393, 0.445718390374, 0.728760129282, 1.19336064288", \
-                        "0.0561039685872, 0.0618055511302, 0.0697089332557, 0.0802175338983, 0.0937799418998, 0.111079326788, 0.133384206322, 0.162909099702, 0.206248692891, 0.29045004322, 0.448377394308, 0.728756710119, 1.19336856702", \
-                        "0.0733576073427, 0.0805618939191, 0.090697222911, 0.104329599449, 0.121974903779, 0.144206842445, 0.17208300922, 0.207698870196, 0.254737881519, 0.326848572339, 0.468079339845, 0.731065058715, 1.1933672637", \
-                        "0.0965348814861, 0.105437257811, 0.118130350932, 0.135516971824, 0.158360103219, 0.187297554566, 0.223138991521, 0.267637266077, 0.324268953959, 0.399178358847, 0.520105302981, 0.756982683247, 1.19484666383", \
-                        "0.128483805774, 0.139147124074, 0.154701096701, 0.176394870007, 0.205447100403, 0.242890614446, 0.289542029346, 0.346699637883, 0.417298783572, 0.507138297528, 0.626424376663, 0.830599765026, 1.2277667948");
+                    values ("0.00753541540856, 0.00953425954129, 0.0128150006413, 0.0181949055718, 0.0270182674597, 0.0414967060953, 0.0652545528942, 0.10424411137, 0.168242432792, 0.273286066162, 0.445721853497, 0.728754113385, 1.19337772806", \
+                        "0.0075886191699, 0.0095360305583, 0.0128146248762, 0.0181950450234, 0.0270185584004, 0.0414965422457, 0.0652534977308, 0.10424550827, 0.16824307308, 0.273284598274, 0.445715663988, 0.728772690957, 1.19337337177", \
+                        "0.00897133810025, 0.0104560973036, 0.0131995068598, 0.0181986424298, 0.0270198375691, 0.0414968686105, 0.0652547728165, 0.104244675021, 0.168239663021, 0.273291009782, 0.445718699223, 0.728762704618, 1.19338650883", \
+                        "0.0119244548659, 0.01295653394, 0.0151535049096, 0.0194220306827, 0.0273050787163, 0.0414975560038, 0.0652535795237, 0.104244673432, 0.16823885205, 0.273288982378, 0.445723920822, 0.728767752489, 1.19337929308", \
+                        "0.0148967273583, 0.0167505583609, 0.0193392987578, 0.0226784949048, 0.0294632919928, 0.0422171714895, 0.0652529707299, 0.10424449964, 0.168243582364, 0.273288846813, 0.445718885011, 0.728772689201, 1.19338315426", \
+                        "0.0191261386344, 0.0212905079904, 0.0244034765223, 0.0288319301273, 0.0346079483593, 0.0456047599004, 0.0664858137147, 0.104246678004, 0.16824438878, 0.273289890599, 0.445727295378, 0.728760050359, 1.19339482804", \
+                        "0.0250049566833, 0.0276607089769, 0.0314000950243, 0.0365905995646, 0.0437610798179, 0.053468442541, 0.0715764610083, 0.106011556263, 0.168245236968, 0.273290727473, 0.44572668746, 0.728772935604, 1.19338656546", \
+                        "0.0328167935443, 0.0362088504145, 0.0409083992334, 0.0472689268648, 0.055803217626, 0.0673512947032, 0.0833375299209, 0.113424133978, 0.17049871571, 0.273292498058, 0.445717660194, 0.728765139781, 1.19336945085", \
+                        "0.042957904113, 0.0473736265905, 0.0534472934118, 0.0615380102373, 0.0721242298738, 0.0859998558242, 0.104495308286, 0.130746892442, 0.181015761967, 0.275882758472, 0.445723225106, 0.728759886974, 1.19339713454", \
+                        "0.0560900209734, 0.0617937326916, 0.0696921426238, 0.0802049498617, 0.0937706361565, 0.111072949333, 0.133385753269, 0.162916624421, 0.206265176701, 0.2904595052, 0.448400294074, 0.728782209876, 1.19338988138", \
+                        "0.0733466889349, 0.0805524939077, 0.0906744711053, 0.104314568193, 0.121961093258, 0.1441997517, 0.17209064244, 0.207714973626, 0.254764996286, 0.326874093762, 0.468124316217, 0.731105516708, 1.19340555643", \
+                        "0.0965302429314, 0.105415487695, 0.118100499404, 0.135494443351, 0.158346829405, 0.187290370116, 0.223131687578, 0.267650666505, 0.324266629711, 0.39920157597, 0.520147345803, 0.75702374423, 1.19492624721", \
+                        "0.128429814647, 0.139122974411, 0.154667730671, 0.176352239413, 0.205430351017, 0.242885587099, 0.28955224705, 0.346700724996, 0.417287159422, 0.507137875269, 0.626492868356, 0.830668577055, 1.22780456688");
                 }
                 fall_transition ("delay_13x13") {
                     index_1 ("0.01, 0.0151824240489, 0.0230506, 0.0349963601642, 0.0531329, 0.0806684498091, 0.122474, 0.185945576484, 0.282311, 0.428616270192, 0.650743, 0.987985070737, 1.5");
                     index_2 ("0.0005, 0.000820746611324, 0.00134725, 0.00221150322914, 0.00363017, 0.00595889851846, 0.00978149, 0.0160562419868, 0.0263562, 0.0432635599527, 0.0710169, 0.116573748758, 0.191355");
-                    values ("0.00757896571354, 0.00974592232656, 0.0133053241436, 0.0191502114626, 0.0287457695656, 0.0444992903201, 0.0703602536568, 0.112810770495, 0.18249181947, 0.296874863834, 0.484636373556, 0.792842191064, 1.29875381535", \
-                        "0.00757843689896, 0.00974638212918, 0.0133054841809, 0.0191496083752, 0.0287465139531, 0.0444993412106, 0.0703601616523, 0.112810933137, 0.182493106975, 0.296875343097, 0.484635889501, 0.792843322983, 1.29875619514", \
-                        "0.00844660338846, 0.0102471035856, 0.013444218545, 0.01915064418, 0.0287460953597, 0.0445000283437, 0.0703607018738, 0.112810771322, 0.18249284603, 0.296876085593, 0.484634176273, 0.792843011449, 1.298753483", \
-                        "0.0108219141421, 0.0124337998475, 0.0150790305922, 0.0199838730836, 0.0288570285585, 0.0444995749928, 0.0703604315214, 0.112811059745, 0.182492006394, 0.296876739839, 0.484636753896, 0.792839583789, 1.29876010063", \
-                        "0.0138304707289, 0.0159330773547, 0.0189447452883, 0.0231224633089, 0.0307999558097, 0.0449999441336, 0.0703609707021, 0.112811460905, 0.182492359863, 0.296875532063, 0.484637324138, 0.792841253918, 1.29876221777", \
-                        "0.0179121817366, 0.0204834669026, 0.0241267510963, 0.0291981371278, 0.036131940625, 0.0484077791763, 0.0714246772277, 0.112811780009, 0.182494040921, 0.296875236819, 0.484636942651, 0.79284208578, 1.29876043767", \
-                        "0.0233468795047, 0.0265472256822, 0.031035034145, 0.0371967337693, 0.0455616393574, 0.0569031986832, 0.076871593992, 0.114555490101, 0.182494677833, 0.296876922322, 0.484638195921, 0.792838141231, 1.29875500627", \
-                        "0.030469289059, 0.0345089028725, 0.0401210938868, 0.0477405584458, 0.0579332821404, 0.071527755794, 0.0899266131924, 0.122803187906, 0.184945229696, 0.296879192446, 0.48463687559, 0.792845567879, 1.29876232539", \
-                        "0.0397773951162, 0.0448823497882, 0.0519652828287, 0.061509183274, 0.0741283943019, 0.0907137070579, 0.11258235521, 0.142398159984, 0.196979627989, 0.299929679111, 0.484639971279, 0.792846555398, 1.29876154531", \
-                        "0.0520391255916, 0.0584382828541, 0.067347221065, 0.0793597206125, 0.0951676440685, 0.115716986181, 0.142393272555, 0.177351348615, 0.225881459021, 0.316977467923, 0.487997699803, 0.792841910842, 1.29876528136", \
-                        "0.0684564897139, 0.0763527258798, 0.0874377981302, 0.102500050141, 0.122374965644, 0.148097014181, 0.181145482251, 0.223765580911, 0.279440430204, 0.359082272888, 0.511507433791, 0.796026808423, 1.29876968057", \
-                        "0.0907803206674, 0.100412534478, 0.114037173757, 0.132711884046, 0.157587502418, 0.189899326441, 0.231271950276, 0.284023043195, 0.351805012785, 0.440312298757, 0.57215404326, 0.82753553579, 1.30111329783", \
-                        "0.121721420366, 0.13327348652, 0.149800379862, 0.172696510516, 0.203529625775, 0.243965702231, 0.295911791337, 0.36189645279, 0.445692471189, 0.553229379291, 0.693815696344, 0.914013954327, 1.34191376046");
+                    values ("0.00757780302609, 0.00974498972505, 0.0133042420348, 0.0191491149515, 0.0287459459945, 0.0445005531765, 0.0703599975896, 0.11281294976, 0.182496971446, 0.296881115995, 0.484648231627, 0.792855185811, 1.29879140965", \
+                        "0.00757807152253, 0.00974489355306, 0.0133046910659, 0.0191498588077, 0.028746589058, 0.0445006156757, 0.0703615618081, 0.112812497946, 0.182497193941, 0.296878869444, 0.484644990263, 0.792857731671, 1.29879107562", \
+                        "0.00844418315843, 0.0102459448762, 0.0134434718657, 0.0191498568967, 0.0287466305316, 0.0445006610415, 0.0703609313444, 0.112813036179, 0.182496693624, 0.296879095136, 0.484648573323, 0.792862629921, 1.29877498642", \
+                        "0.0108216362689, 0.0124318348925, 0.0150788920749, 0.0199836549739, 0.0288573242313, 0.0445012764457, 0.0703623310041, 0.112811841946, 0.182497220811, 0.296878626108, 0.48464772466, 0.792859832248, 1.2987922541", \
+                        "0.0138270439319, 0.0159302783856, 0.0189426464848, 0.023122549382, 0.0308010078171, 0.0450020271235, 0.070362625628, 0.112811718157, 0.182494864751, 0.296884302304, 0.484644259194, 0.792862642751, 1.29878585945", \
+                        "0.0179094556079, 0.020480556381, 0.024127479358, 0.0291967997198, 0.0361316731489, 0.048407524324, 0.0714252319821, 0.11281506913, 0.182499001731, 0.296881525536, 0.484647593621, 0.792850824086, 1.29879511983", \
+                        "0.0233432407901, 0.0265431898411, 0.031032271766, 0.0371961143247, 0.0455616514021, 0.0569038867515, 0.0768711784056, 0.11455992942, 0.182499790607, 0.296883113799, 0.484648130146, 0.792844993911, 1.29876333798", \
+                        "0.0304671111094, 0.0345049037876, 0.0401206184246, 0.0477384642317, 0.0579331592039, 0.0715318055746, 0.0899317167227, 0.122811861351, 0.184957332144, 0.296881994269, 0.484645619173, 0.792862803224, 1.2987897143", \
+                        "0.0397722047612, 0.0448779867215, 0.0519605729237, 0.0615041899297, 0.0741289186518, 0.0907152022091, 0.112587772613, 0.142403074492, 0.196983960142, 0.29994131155, 0.484655105446, 0.792860671362, 1.29878596324", \
+                        "0.0520350366842, 0.0584326427988, 0.0673423782389, 0.0793554558638, 0.0951669239687, 0.115714024429, 0.142396123529, 0.177362044808, 0.225895795788, 0.316990518894, 0.488019385982, 0.792850129841, 1.29877562401", \
+                        "0.0684444390373, 0.0763479373878, 0.0874367074287, 0.102492503573, 0.122369780002, 0.148095713192, 0.181149266126, 0.223769485848, 0.279456291669, 0.35909967427, 0.511530729959, 0.796060864759, 1.29880935035", \
+                        "0.0907684003015, 0.100395559227, 0.114016885844, 0.132702354024, 0.157575885557, 0.189897485708, 0.231270608235, 0.284025327161, 0.351824119593, 0.440341476322, 0.572193011699, 0.82755861416, 1.30114607309", \
+                        "0.121692914829, 0.133237835286, 0.149772051093, 0.172680936377, 0.203509811752, 0.243947562404, 0.295908890321, 0.361903385781, 0.445707283053, 0.553259115335, 0.693882616155, 0.914043075267, 1.34201748673");
                 }
             }
         }

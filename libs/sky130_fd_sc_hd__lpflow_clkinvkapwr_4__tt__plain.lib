@@ -64,7 +64,7 @@ library ("usable_droop_sky130_fd_sc_hd__lpflow_clkinvkapwr_4__tt__plain") {
         }
         pin ("A") {
             direction : input;
-            capacitance : 0.00898933352537;
+            capacitance : 0.00898958543495;
             max_transition : 1.5;
             related_power_pin : "KAPWR";
             related_ground_pin : "VGND";
@@ -84,70 +84,70 @@ library ("usable_droop_sky130_fd_sc_hd__lpflow_clkinvkapwr_4__tt__plain") {
                 cell_rise ("delay_13x13") {
                     index_1 ("0.01, 0.0151824240489, 0.0230506, 0.0349963601642, 0.0531329, 0.0806684498091, 0.122474, 0.185945576484, 0.282311, 0.428616270192, 0.650743, 0.987985070737, 1.5");
                     index_2 ("0.0005, 0.00092316033277, 0.00170445, 0.00314696407344, 0.00581031, 0.010727704699, 0.0198068, 0.0365697040174, 0.0675194, 0.124662495322, 0.230167, 0.424962281902, 0.784617");
-                    values ("0.0114644588689, 0.012119173508, 0.0132953351941, 0.0153829263076, 0.0190367059837, 0.0254406274638, 0.0368620267171, 0.0575944990625, 0.0956038434481, 0.165549448801, 0.294511771657, 0.533669837071, 0.974765376104", \
-                        "0.0138885101256, 0.0145003717498, 0.0156194678232, 0.0176418379506, 0.0212538107774, 0.0276675295059, 0.0391368990094, 0.0599284858655, 0.0980035003272, 0.16803311166, 0.297111421, 0.536075192496, 0.976860605076", \
-                        "0.0170601600778, 0.0178945190578, 0.0192766985846, 0.0212299264544, 0.024762045212, 0.0311422788623, 0.0426369375227, 0.0634826739334, 0.101619750726, 0.171738431982, 0.300862338163, 0.53927189355, 0.980572689322", \
-                        "0.0207372942595, 0.0217769893207, 0.0235028138552, 0.0262368744116, 0.0302616996875, 0.0365555749288, 0.0480292685263, 0.0689120849955, 0.107110765537, 0.177302900107, 0.306585841996, 0.54485173061, 0.985868228802", \
-                        "0.0253804671578, 0.0266995793179, 0.0288845419585, 0.0323325086301, 0.0375109283546, 0.044954063499, 0.0563430781664, 0.0772202830304, 0.115462399999, 0.185719336516, 0.315121065234, 0.553636906643, 0.99427300833", \
-                        "0.0311800484756, 0.0328691834671, 0.0356650807132, 0.0400659028268, 0.0466434625247, 0.0560610966939, 0.069146527757, 0.0899476257347, 0.128192982415, 0.198508418182, 0.327996559724, 0.566692314001, 1.00674982165", \
-                        "0.0383910551302, 0.0405556706411, 0.0441419380807, 0.049788245559, 0.0582112613834, 0.0702008920981, 0.086754823971, 0.109443727442, 0.147623258378, 0.217948798798, 0.347505934744, 0.586339769984, 1.02685947836", \
-                        "0.04741336534, 0.0501661096106, 0.0547387173663, 0.0619651247301, 0.0727679284641, 0.0881265413037, 0.109188433114, 0.137615609504, 0.177292569982, 0.247557865598, 0.37713112647, 0.616082988659, 1.05684921204", \
-                        "0.0589080776185, 0.0623588179616, 0.0681119524103, 0.0772664554578, 0.0910474163519, 0.110723069583, 0.137679178739, 0.173765618556, 0.221873583133, 0.292674265738, 0.422185999011, 0.661149439497, 1.10208994805", \
-                        "0.0738911855051, 0.0781502755757, 0.0852868061333, 0.0967203228453, 0.11409409248, 0.139145054067, 0.173663716402, 0.219779196091, 0.280643583126, 0.361435740802, 0.490751396875, 0.729671023096, 1.17065951661", \
-                        "0.0938484513582, 0.0990390910289, 0.107781477244, 0.121877149467, 0.14350481609, 0.175050494181, 0.219004499528, 0.278013841648, 0.355621497543, 0.45740215982, 0.595157315717, 0.833835278651, 1.27475605626", \
-                        "0.120964970625, 0.127217242991, 0.137817324771, 0.15500608061, 0.181603305566, 0.220837290133, 0.276252916792, 0.351476655986, 0.450739478933, 0.580164795458, 0.749711658096, 0.992336301242, 1.43292364092", \
-                        "0.158516344177, 0.165974889015, 0.178670531049, 0.199430545338, 0.231819268641, 0.280070532305, 0.349116964691, 0.444177742392, 0.570885011087, 0.736239246918, 0.951064821665, 1.2332840564, 1.67351835389");
+                    values ("0.0114645010556, 0.0121183914529, 0.0132956633659, 0.0153833212399, 0.0190372228244, 0.025440973544, 0.0368669167156, 0.0576173624003, 0.0956789021905, 0.165775846469, 0.295013646904, 0.533725331614, 0.974868456371", \
+                        "0.0138887586729, 0.0145007456879, 0.015619190673, 0.0176416492932, 0.0212539494553, 0.0276668096182, 0.0391394557091, 0.059943421559, 0.0980501737981, 0.168190625755, 0.297518021246, 0.536015987193, 0.976826473811", \
+                        "0.0170600811627, 0.0178944238373, 0.0192770865066, 0.0212291537785, 0.0247615274034, 0.0311411112022, 0.042636572583, 0.0634922952254, 0.101651040844, 0.171839351399, 0.301226871481, 0.539889402002, 0.980801209002", \
+                        "0.0207374338594, 0.0217770803745, 0.0235029343299, 0.0262370177806, 0.0302614058032, 0.0365546552955, 0.0480278711125, 0.0689169736724, 0.107127881451, 0.177367011114, 0.306814341765, 0.545598912183, 0.986082962555", \
+                        "0.0253802878627, 0.0266995708028, 0.0288847668922, 0.0323327501979, 0.0375114988099, 0.0449528409568, 0.0563406331129, 0.0772210831503, 0.115471696289, 0.185763248417, 0.315266735103, 0.554133581982, 0.994864048845", \
+                        "0.0311802169415, 0.0328695114866, 0.0356650815926, 0.0400662409955, 0.0466431056959, 0.0560575153525, 0.0691428374929, 0.0899453687033, 0.1281979462, 0.198530626087, 0.328085937139, 0.567027183619, 1.00792772468", \
+                        "0.0383910242827, 0.0405563961717, 0.0441425188802, 0.0497889634781, 0.0582101899492, 0.0701984741045, 0.0867555441577, 0.109442009762, 0.14762172299, 0.21796236751, 0.347558486814, 0.586561914903, 1.02757049218", \
+                        "0.0474143343765, 0.0501666544327, 0.0547397391561, 0.061959870168, 0.072764380979, 0.0881234169587, 0.109191027313, 0.137618083368, 0.177290716318, 0.247560837559, 0.377161459676, 0.616207393316, 1.05730475586", \
+                        "0.0589102373024, 0.0623577736758, 0.0681145145446, 0.0772610390595, 0.0910413486558, 0.110718972357, 0.137682081615, 0.173771331777, 0.221878183028, 0.292673274435, 0.422199943755, 0.661240405909, 1.10238335756", \
+                        "0.0738953091642, 0.0781513693005, 0.0852896308714, 0.0967189546617, 0.114096957842, 0.139154722899, 0.173671085619, 0.219784554233, 0.280648784327, 0.36143932176, 0.490751289624, 0.729705159999, 1.17084339316", \
+                        "0.0938561746182, 0.0990437500458, 0.107781048096, 0.121872735731, 0.143500164282, 0.175064334459, 0.21901826389, 0.278027629525, 0.355634847975, 0.457415204883, 0.595157258228, 0.833842288124, 1.27487224606", \
+                        "0.120975978108, 0.127228775396, 0.137815226116, 0.15499600088, 0.181589663907, 0.220852302286, 0.276268966334, 0.351489498261, 0.450754151695, 0.580169748535, 0.749721131734, 0.992320609271, 1.43299983487", \
+                        "0.158530453916, 0.165987227891, 0.178679433701, 0.199426115363, 0.231799598355, 0.280086310427, 0.349133120292, 0.4441961676, 0.570893412766, 0.736260181893, 0.951082589763, 1.23329814031, 1.67352621057");
                 }
                 cell_fall ("delay_13x13") {
                     index_1 ("0.01, 0.0151824240489, 0.0230506, 0.0349963601642, 0.0531329, 0.0806684498091, 0.122474, 0.185945576484, 0.282311, 0.428616270192, 0.650743, 0.987985070737, 1.5");
                     index_2 ("0.0005, 0.00092316033277, 0.00170445, 0.00314696407344, 0.00581031, 0.010727704699, 0.0198068, 0.0365697040174, 0.0675194, 0.124662495322, 0.230167, 0.424962281902, 0.784617");
-                    values ("0.0120536460712, 0.0127688134895, 0.0140573572174, 0.0163421731469, 0.0203291141105, 0.0272280377283, 0.0393469236778, 0.0611490722223, 0.100985778642, 0.174284671024, 0.309581603776, 0.559442115618, 1.02077597933", \
-                        "0.0136920296377, 0.0143778413903, 0.0156253098309, 0.0178738204543, 0.0218553386928, 0.0288150591392, 0.041041630773, 0.0629496934959, 0.102872678495, 0.176196721661, 0.311229408511, 0.561133052564, 1.02247732947", \
-                        "0.015861571847, 0.0167221055605, 0.0181838749408, 0.0204835879847, 0.0244028141366, 0.0313681088584, 0.0436805661078, 0.0657041838987, 0.10573141104, 0.179160905768, 0.314388117029, 0.564090076812, 1.02543591124", \
-                        "0.0182086048195, 0.0192663095321, 0.021063975933, 0.0239922460995, 0.0285335569285, 0.0354716064795, 0.0478098259603, 0.0699354916025, 0.110076095186, 0.183613078046, 0.318942880907, 0.568253897676, 1.02929536114", \
-                        "0.0207829619486, 0.0220945444511, 0.024318690874, 0.0279384888355, 0.0335521238991, 0.0418621351628, 0.0542905823828, 0.0764598422167, 0.116705635691, 0.190352290323, 0.325809731632, 0.575472232439, 1.03633087612", \
-                        "0.02343921021, 0.0250767368884, 0.027848567054, 0.032347620548, 0.0393102092582, 0.0496159991329, 0.0643203196445, 0.0865603512478, 0.126858953445, 0.20060496734, 0.33617891233, 0.58598843636, 1.04649244721", \
-                        "0.0258806794952, 0.0279342558602, 0.0314047059726, 0.0370273188955, 0.0457068623497, 0.0585244110551, 0.0767958653934, 0.102223848909, 0.142445758731, 0.216240754502, 0.351905476371, 0.601857003584, 1.06278236277", \
-                        "0.0276124666337, 0.0301849021637, 0.0345356201225, 0.0415759645208, 0.0524350999123, 0.0684386941938, 0.0911993367185, 0.122813372369, 0.166438690907, 0.240141315744, 0.375845785771, 0.625891831755, 1.08706217863", \
-                        "0.0278730598317, 0.0310891085805, 0.036526758211, 0.0453317957749, 0.0589146024534, 0.0789322244411, 0.10736201867, 0.146756976127, 0.200623615997, 0.276760031403, 0.412337127124, 0.662401856843, 1.12370488931", \
-                        "0.025527109149, 0.0295274798994, 0.0362896532584, 0.0472495984814, 0.0641808093114, 0.0891797452683, 0.124721941698, 0.173919536509, 0.241003850146, 0.331956389395, 0.468086027922, 0.717979135701, 1.17930175887", \
-                        "0.0188998376978, 0.0238355018729, 0.0321821436309, 0.0457237888981, 0.0666990305018, 0.0977845636677, 0.142129604999, 0.203605791934, 0.287338443471, 0.40048862377, 0.553439879862, 0.802723161768, 1.26380316814", \
-                        "0.00545486503277, 0.0114884763717, 0.0216957343097, 0.0382963777293, 0.0640947439635, 0.102484330625, 0.157548957818, 0.234230126292, 0.338830503219, 0.479948361936, 0.669839674995, 0.932220345906, 1.39251634226", \
-                        "-0.0187078337094, -0.0114192056435, 0.000946669370629, 0.0211264493015, 0.0526204633353, 0.0997157260399, 0.167662190515, 0.262881858483, 0.393387590393, 0.569612074139, 0.806168542163, 1.12400278054, 1.58889701365");
+                    values ("0.0120537202329, 0.012768833568, 0.0140574330065, 0.0163443831085, 0.020329184882, 0.0272295448064, 0.03935125984, 0.061164449662, 0.10103766319, 0.17439788445, 0.309681301282, 0.559467468216, 1.02077714525", \
+                        "0.0136920567198, 0.0143777521753, 0.0156265534339, 0.017873698485, 0.0218553430351, 0.028815776467, 0.0410444132908, 0.0629599246492, 0.102908189546, 0.176326224335, 0.311648986328, 0.561164213618, 1.02247434917", \
+                        "0.0158633271896, 0.0167231302389, 0.0181841779378, 0.0204833550235, 0.024402866237, 0.0313685034182, 0.0436820434922, 0.0657104765574, 0.105753240027, 0.179240659957, 0.314626349647, 0.564374493465, 1.02546998805", \
+                        "0.0182106338077, 0.0192677349727, 0.0210646039129, 0.0239928983528, 0.0285343148989, 0.0354721379688, 0.0478105071516, 0.0699391623246, 0.110089559049, 0.183662203431, 0.319119121708, 0.568939949324, 1.02976544406", \
+                        "0.0207864813968, 0.0220966884135, 0.0243206245606, 0.0279386849634, 0.03355256251, 0.0418632161774, 0.0542914244998, 0.0764627997894, 0.116715631642, 0.190385298381, 0.325921491093, 0.575827205708, 1.03692260921", \
+                        "0.0234415696782, 0.0250785361664, 0.0278508207928, 0.0323491349521, 0.0393109610708, 0.0496172084061, 0.0643217474164, 0.0865611110841, 0.126863948, 0.200626872818, 0.336247762289, 0.586236872638, 1.04746090239", \
+                        "0.0258824079586, 0.0279353364413, 0.0314065929504, 0.0370286964076, 0.045708604024, 0.058525498159, 0.0767974750632, 0.102224975016, 0.142448374967, 0.216254178723, 0.351954322153, 0.602020245869, 1.06335051781", \
+                        "0.0276139726633, 0.0301872818202, 0.034537511359, 0.0415786004143, 0.0524383103866, 0.0684404794306, 0.0912007463125, 0.122815110266, 0.166439265313, 0.240147730295, 0.375870205145, 0.625999501812, 1.08741726352", \
+                        "0.0278742785082, 0.0310912914219, 0.0365290500927, 0.0453328667292, 0.058917543733, 0.0789357437084, 0.107363876457, 0.146759140106, 0.200626076936, 0.276762515498, 0.412351965235, 0.662469380909, 1.12393803538", \
+                        "0.0255293670316, 0.0295295814896, 0.0362915671953, 0.0472490434821, 0.0641825346341, 0.0891849091642, 0.124727499215, 0.173923783769, 0.241010565606, 0.331966849275, 0.468094150668, 0.718017965848, 1.17944357416", \
+                        "0.0189032818008, 0.0238371015466, 0.0321839969727, 0.0457258635525, 0.0667019856381, 0.0977862015534, 0.14213282502, 0.203609082614, 0.287339435924, 0.400496947106, 0.553442588566, 0.802749562638, 1.26389845929", \
+                        "0.00546202568243, 0.0114888900632, 0.0217001933419, 0.0383010977944, 0.0640985077023, 0.102490913332, 0.157553659523, 0.234234462643, 0.338833909794, 0.479956126466, 0.66984178435, 0.932232157635, 1.39256545271", \
+                        "-0.018707129628, -0.0114276432985, 0.000940211765308, 0.0211289778213, 0.0526268272289, 0.0997231526532, 0.167664317839, 0.262889711265, 0.39338965464, 0.569620064997, 0.806192824898, 1.12401484783, 1.58891886026");
                 }
                 rise_transition ("delay_13x13") {
                     index_1 ("0.01, 0.0151824240489, 0.0230506, 0.0349963601642, 0.0531329, 0.0806684498091, 0.122474, 0.185945576484, 0.282311, 0.428616270192, 0.650743, 0.987985070737, 1.5");
                     index_2 ("0.0005, 0.00092316033277, 0.00170445, 0.00314696407344, 0.00581031, 0.010727704699, 0.0198068, 0.0365697040174, 0.0675194, 0.124662495322, 0.230167, 0.424962281902, 0.784617");
-                    values ("0.00540006085081, 0.00614194411272, 0.00750984851331, 0.0100387825558, 0.0147048659015, 0.0233163856752, 0.0391998345533, 0.0685136503565, 0.122617955888, 0.222524543319, 0.406958082315, 0.747442500661, 1.37608289713", \
-                        "0.00583776804613, 0.00640668042693, 0.00754633941135, 0.010040145014, 0.014706677347, 0.0233175292998, 0.0392013470051, 0.0685109243285, 0.122615681148, 0.222517569552, 0.406951555261, 0.747476816341, 1.37622905268", \
-                        "0.00763611118877, 0.00804033473879, 0.00892088766897, 0.0108361323457, 0.014873039825, 0.0233175930957, 0.0392014808716, 0.0685145449305, 0.122626595005, 0.222529407988, 0.406970699109, 0.747441663704, 1.37622534283", \
-                        "0.0100612048756, 0.0107834556788, 0.0118513666998, 0.0132182545648, 0.0165561267732, 0.023888722393, 0.0392002037379, 0.0685130902221, 0.122626349523, 0.222517659581, 0.406974014202, 0.747510290092, 1.37625054292", \
-                        "0.0126272468815, 0.0134461929029, 0.0148446174661, 0.0171572760116, 0.0203450363602, 0.0264414819826, 0.0400883197959, 0.0685154745372, 0.122622213332, 0.222532666992, 0.406960496528, 0.747471747527, 1.37620161671", \
-                        "0.0164219713255, 0.0174112263153, 0.0190712786415, 0.0217583932149, 0.0259868507498, 0.0321050903993, 0.0436934531653, 0.0694936078612, 0.122630361274, 0.222531700958, 0.406964296259, 0.747496957604, 1.37626320955", \
-                        "0.0216087046156, 0.0228615115259, 0.0249397884189, 0.0282308630403, 0.0332676479283, 0.0408128469278, 0.0518076654078, 0.0742203014073, 0.123354250818, 0.222531990023, 0.406953275037, 0.747467146523, 1.37626786282", \
-                        "0.0284277188408, 0.0300503702732, 0.0327372547905, 0.0369417262202, 0.0432170340957, 0.0523112371622, 0.0655111729804, 0.0854700338011, 0.129035552837, 0.222712294189, 0.406987971663, 0.747466382088, 1.37628859322", \
-                        "0.0372939858949, 0.0393848573683, 0.0428679471582, 0.048327468825, 0.056411452472, 0.0678330854438, 0.0837994621381, 0.106572385667, 0.144066251605, 0.228685508233, 0.40697734688, 0.747515941194, 1.37615669509", \
-                        "0.0489132067237, 0.0515496320378, 0.0559850761858, 0.0630520498234, 0.0735604335173, 0.0883095497158, 0.108356197039, 0.135804281925, 0.174802077219, 0.247824741445, 0.411460139653, 0.747500648041, 1.37630259429", \
-                        "0.064479855321, 0.0677457320298, 0.0732623854224, 0.0821804685749, 0.0957022938385, 0.114873976404, 0.140724426081, 0.175026872205, 0.221733608388, 0.289977144804, 0.434293839887, 0.749378083355, 1.37623687057", \
-                        "0.085941744238, 0.0898385378818, 0.0965097916835, 0.107487214734, 0.124498789159, 0.149160479698, 0.182779900023, 0.22684348853, 0.284716535342, 0.363994107244, 0.490199720144, 0.773535941583, 1.37628669261", \
-                        "0.116281153356, 0.120791478567, 0.128649825153, 0.141816901523, 0.162696785001, 0.19370360539, 0.237036448887, 0.294338909029, 0.368179866526, 0.465252088038, 0.600159030914, 0.844646234509, 1.3961847744");
+                    values ("0.00540031033571, 0.00614020453146, 0.00750916743552, 0.010037804047, 0.0147047985269, 0.0233123296593, 0.0391942386744, 0.0685067393974, 0.122615695292, 0.22250486337, 0.406936308871, 0.747455798826, 1.37613085817", \
+                        "0.00583791165745, 0.00640739378713, 0.00754470452615, 0.0100385654487, 0.0147053081595, 0.0233125361922, 0.0391941445353, 0.0685065487013, 0.122614625036, 0.222510441234, 0.406932361582, 0.747452585027, 1.37615910043", \
+                        "0.00763393466214, 0.00803667904702, 0.00891936013857, 0.0108322783731, 0.0148686210745, 0.023312174639, 0.0391946133524, 0.0685066376848, 0.122614355656, 0.222507926708, 0.406940755539, 0.747449052135, 1.37613237235", \
+                        "0.0100564504586, 0.0107795341112, 0.0118481407244, 0.0132167249408, 0.0165515512597, 0.0238815735775, 0.0391949697007, 0.0685069483826, 0.122614236125, 0.222507175041, 0.406939249521, 0.747444131016, 1.3761585468", \
+                        "0.0126207683014, 0.0134420443797, 0.0148408577122, 0.0171514315124, 0.020338464071, 0.0264386793397, 0.0400820303549, 0.0685071816463, 0.122614460875, 0.222504661145, 0.40693534606, 0.74746150672, 1.37616127282", \
+                        "0.0164162264775, 0.017403658595, 0.0190656048035, 0.0217533162423, 0.0259795014369, 0.0320957604846, 0.0436805830769, 0.0694822037683, 0.122615613918, 0.22250566411, 0.406939526403, 0.747449386715, 1.37615238358", \
+                        "0.021604522069, 0.0228558690014, 0.0249307138484, 0.0282250456651, 0.0332595668665, 0.0408011920758, 0.0518021911326, 0.0742043985668, 0.123328315186, 0.222511770112, 0.406940974744, 0.747464059937, 1.37616297688", \
+                        "0.0284250142682, 0.030048756523, 0.0327293194981, 0.0369281128093, 0.0432046670938, 0.0523038300592, 0.065500896287, 0.085460310088, 0.129012049606, 0.222702206455, 0.406945297968, 0.747457094174, 1.37617445605", \
+                        "0.0372815297145, 0.0393797033168, 0.0428576802682, 0.048316421076, 0.0563933109232, 0.0678218690809, 0.0837894760795, 0.106552933347, 0.144033314939, 0.228631834127, 0.406940104678, 0.747461975533, 1.37614474456", \
+                        "0.0488929357026, 0.0515401452663, 0.055980486823, 0.0630352355347, 0.0735363552973, 0.0882886706441, 0.108337847019, 0.135790571831, 0.17478730974, 0.247781582468, 0.41144716554, 0.747471742959, 1.3761779713", \
+                        "0.064466473459, 0.0677147270575, 0.0732459476744, 0.0821607762006, 0.0956691793767, 0.114853859227, 0.140711620089, 0.175009412105, 0.221704594109, 0.289935906329, 0.434263681956, 0.749222181691, 1.37618165158", \
+                        "0.0859060592436, 0.0897935016712, 0.0964888500723, 0.107475331921, 0.124468139448, 0.149132665343, 0.182768884028, 0.226825498045, 0.28467951112, 0.363944552393, 0.490147449654, 0.77342006603, 1.3761637923", \
+                        "0.116207843364, 0.120719771567, 0.128597533266, 0.141779696183, 0.16264489889, 0.193681707717, 0.2370311656, 0.29432142611, 0.368140021302, 0.465201630628, 0.600072422556, 0.844498694766, 1.39585245435");
                 }
                 fall_transition ("delay_13x13") {
                     index_1 ("0.01, 0.0151824240489, 0.0230506, 0.0349963601642, 0.0531329, 0.0806684498091, 0.122474, 0.185945576484, 0.282311, 0.428616270192, 0.650743, 0.987985070737, 1.5");
                     index_2 ("0.0005, 0.00092316033277, 0.00170445, 0.00314696407344, 0.00581031, 0.010727704699, 0.0198068, 0.0365697040174, 0.0675194, 0.124662495322, 0.230167, 0.424962281902, 0.784617");
-                    values ("0.00474126244874, 0.0054558952055, 0.00677534490942, 0.00921225558416, 0.0137130463077, 0.0220291130995, 0.0373873449342, 0.0657428193786, 0.118095685824, 0.214754774464, 0.393222058213, 0.722732160219, 1.33111154274", \
-                        "0.00500551215188, 0.00561618651561, 0.00680247668913, 0.00921274924036, 0.0137137569118, 0.0220311296604, 0.0373845190697, 0.0657435533264, 0.1180964263, 0.214755197578, 0.393219330262, 0.722723252763, 1.33111130867", \
-                        "0.00651718157226, 0.00700124198513, 0.00794428267364, 0.00988440492808, 0.0138819001839, 0.0220321324202, 0.0373859444506, 0.0657437956265, 0.118093225432, 0.214754567676, 0.393210091164, 0.722731484482, 1.33109016592", \
-                        "0.00827338945351, 0.00901398259399, 0.0102682218321, 0.0122448211085, 0.0155339437596, 0.0226464519302, 0.037389347954, 0.0657410197847, 0.118094772402, 0.214754534696, 0.393183115155, 0.722672835192, 1.33111270748", \
-                        "0.0107406568896, 0.0116487160557, 0.0131710759903, 0.0156291198612, 0.0194444195077, 0.0254710730807, 0.0385104904996, 0.0657401477387, 0.118098353619, 0.214757256244, 0.393210063394, 0.722725110956, 1.33104232822", \
-                        "0.0140990804386, 0.0152343006991, 0.0171151948553, 0.0201261139915, 0.024743594051, 0.0316470254568, 0.042802766671, 0.0672480783178, 0.118096722404, 0.214734189198, 0.393187139383, 0.722732251151, 1.33111507706", \
-                        "0.0185722702882, 0.0200043746768, 0.0223794180778, 0.0261274445798, 0.0318043833926, 0.0401531159128, 0.0522885876132, 0.0732666407537, 0.119598026417, 0.214763968007, 0.393227511037, 0.722703692755, 1.33107834594", \
-                        "0.0244665724917, 0.0262946220236, 0.0293078849964, 0.034039312976, 0.0411271196043, 0.0513928469777, 0.0660426232361, 0.0870195525254, 0.127432178185, 0.215696638644, 0.393233144252, 0.722742001723, 1.33112268668", \
-                        "0.032303121494, 0.0346091562512, 0.0384205421512, 0.0444056151153, 0.0533346885781, 0.0661243210637, 0.0841006911831, 0.109347165468, 0.146461296997, 0.224939151151, 0.393326718804, 0.722737352623, 1.33110379865", \
-                        "0.0428957181112, 0.0457642841721, 0.0505182396199, 0.0580258709649, 0.0692605448853, 0.0853397226878, 0.107691167055, 0.138542951995, 0.181646542477, 0.250279801092, 0.402615738991, 0.722750955221, 1.33100004462", \
-                        "0.0574678303859, 0.0609775950638, 0.0668148703745, 0.076106730755, 0.0901434941017, 0.110339627638, 0.138370746958, 0.176618177449, 0.229064869361, 0.302396518733, 0.434648645816, 0.729024780783, 1.33100227469", \
-                        "0.0778482809279, 0.0820453992484, 0.0891101840338, 0.100449483147, 0.117789115357, 0.143002638969, 0.178209250825, 0.226081496124, 0.290842719012, 0.379546776392, 0.506114863096, 0.766633512206, 1.33297207066", \
-                        "0.106855336936, 0.111782166635, 0.120155426139, 0.133789571098, 0.154931532417, 0.186098993279, 0.230104659375, 0.290235684067, 0.371063966528, 0.480020004115, 0.630003697506, 0.86097022357, 1.37144879358");
+                    values ("0.00474177606483, 0.00545466370317, 0.00677277615926, 0.00920943312906, 0.0137115357014, 0.0220271959636, 0.0373823981874, 0.0657345134866, 0.118080619564, 0.214728328173, 0.393175720992, 0.72264520944, 1.33093378903", \
+                        "0.00500574351126, 0.00561662122088, 0.00679845704257, 0.00920934351896, 0.0137115520018, 0.0220268683348, 0.037381792892, 0.0657338481764, 0.118080558939, 0.214732490289, 0.393174349947, 0.722650158206, 1.33094246", \
+                        "0.00651177076632, 0.00699574605666, 0.00793934632161, 0.0098833994791, 0.0138782042529, 0.0220271727052, 0.0373825195777, 0.065733161613, 0.118081919681, 0.214728527418, 0.393179930835, 0.722641621854, 1.33096162436", \
+                        "0.00826912718928, 0.00901138762672, 0.0102634777203, 0.0122432426571, 0.0155311711494, 0.022641343936, 0.0373824916874, 0.0657349184729, 0.118079393846, 0.214730246012, 0.393179692789, 0.722651127863, 1.33093427225", \
+                        "0.0107347261447, 0.0116433870635, 0.013166964118, 0.0156244493213, 0.0194433605978, 0.0254631315307, 0.0385059125847, 0.0657350921176, 0.118079836833, 0.214731389294, 0.393176449073, 0.722643199242, 1.33094075777", \
+                        "0.0140964744726, 0.0152282841892, 0.0171129764491, 0.0201216784341, 0.0247393088761, 0.0316396278475, 0.0427955862464, 0.067230054097, 0.118082133638, 0.214726836661, 0.393181942999, 0.722644879038, 1.33096404079", \
+                        "0.0185672495742, 0.0200005187735, 0.0223729291464, 0.0261220208152, 0.0318000294733, 0.0401467522158, 0.0522837554305, 0.0732482626947, 0.119576566941, 0.214732264931, 0.393175451671, 0.722647046321, 1.33093173597", \
+                        "0.024461681882, 0.0262879201465, 0.0293013584629, 0.0340337033896, 0.0411204329568, 0.0513847295031, 0.0660320033804, 0.0870013458079, 0.127401337556, 0.21567525561, 0.393183981912, 0.722656888883, 1.33096639291", \
+                        "0.0322960690751, 0.0346028031051, 0.0384130838711, 0.0443971852844, 0.053326636536, 0.0661203753122, 0.0840943475186, 0.109331163835, 0.146443901705, 0.224933521326, 0.393316068102, 0.722655239755, 1.33096961272", \
+                        "0.0428872264028, 0.04575526959, 0.0505109437925, 0.0580173314127, 0.069257038968, 0.0853335193762, 0.107679648453, 0.138540471271, 0.1816213862, 0.250233284201, 0.402546106585, 0.722638984804, 1.33097266307", \
+                        "0.0574631111706, 0.0609646540668, 0.0668073768578, 0.0761004220497, 0.0901371148598, 0.110335782561, 0.138359126132, 0.176610609996, 0.229047382031, 0.302340589155, 0.434535490921, 0.728914498093, 1.33098160067", \
+                        "0.0778266530913, 0.0820283702912, 0.0890910717241, 0.100443891786, 0.117780346522, 0.142994402059, 0.178197098145, 0.22607433004, 0.290804387109, 0.379494477059, 0.506058810968, 0.766484888981, 1.33270097935", \
+                        "0.106838458882, 0.111754937771, 0.120123445147, 0.133769097469, 0.154906861978, 0.18606785376, 0.230079711467, 0.290219323061, 0.371024969195, 0.480012028008, 0.629887930629, 0.860819043409, 1.37116762278");
                 }
             }
         }

@@ -12,7 +12,7 @@ import pytest
 
 from liberty_models import INV, kit_header, kit_lib
 from usable_droop import config
-from usable_droop.checks.unseen import (Miss, UnseenError, allowed, between_supply, interval_supplies, judge,
+from usable_droop.checks.unseen import (Miss, UnseenError, allowed, interval_supplies, judge,
                                         sidefile_points, sidefile_what, worst_by_interval)
 from usable_droop.kit import kit_cell
 from usable_droop.sweep import supplies
@@ -195,10 +195,3 @@ def test_the_worst_of_an_interval_is_its_greatest_ratio_in_either_order():
         assert worst_by_interval(seq)["A->Y 1.700 to 1.800 V"] == (0.7, True)
 
 
-def test_between_supply_lies_strictly_between_the_first_two():
-    sup = supplies(kit_header().voltage)
-    assert sup.size >= 2 and sup[0] > sup[1]
-    ch = SimpleNamespace(slews=None, loads=None, supplies=sup)
-    v = between_supply(ch)
-    assert sup[1] < v < sup[0]
-    assert not np.any(np.isclose(v, sup, rtol=0, atol=1e-6))

@@ -4,8 +4,9 @@ and no refinement used.
 Points: one inside every interval of both refined axes (tables.unseen_axis), so every interval of
 both axes is probed, the last included. Tables are read back from the written Liberty file and
 interpolated as OpenSTA does (tables.interpolate); the side file is read back with its reader and
-interpolated at a supply between the characterised ones. Reference: checks.reference (finer step,
-ngspice's own measure statements). The bound is the specification's: worst |error| at most
+interpolated at a supply drawn inside every interval between the characterised ones (interval_supplies,
+a fixed seed). Reference: checks.reference (its own deck, window and step, each edge from the DC
+operating point, ngspice's own measure statements). The bound is the specification's: worst |error| at most
 max(unseen_rel * |reference|, unseen_abs_ns).
 """
 from __future__ import annotations
@@ -176,11 +177,6 @@ def interval_supplies(ch) -> list[tuple[float, float, float]]:
         raise UnseenError(f"{s.size} supplies: the side file's supply axis needs 2 or more")
     rng = np.random.default_rng(SEED)
     return [(float(a), float(b), float(b + (a - b) * rng.uniform(0.2, 0.8))) for a, b in zip(s[:-1], s[1:])]
-
-
-def between_supply(ch) -> float:
-    """The drawn supply of the top interval (interval_supplies)."""
-    return interval_supplies(ch)[0][2]
 
 
 def sidefile_what(arc: str, edge: str, fraction: float, upper: float, lower: float, v: float) -> str:

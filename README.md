@@ -178,7 +178,10 @@ ws.arcs[arc].edges["fall"][0, 4, 6]  # the nine stored times at the nominal supp
 ```
 
 `crossing_times` is bilinear in slew and load (OpenSTA's interval logic) and quadratic in supply
-through the three nearest stored supplies. The edge is the output's: for the inverter's A->Y, a falling
+through the three nearest stored supplies. The job's unseen-point gate reads the side file this way at
+a supply drawn inside every interval between the stored supplies (a fixed seed, never a stored supply)
+and at points no table uses in every interval of the slew and load axes, the last ones included, and
+the report gives the worst ratio to the bound per supply interval. The edge is the output's: for the inverter's A->Y, a falling
 output follows a rising input. Each arc also holds the values its other inputs were held at (`side`)
 and its `when` (null unless several assignments sensitise it); the file holds the swept rail
 (`swept_rail`: `supplies` are its voltages) and the rails held with their voltages (`held`). The format's
@@ -529,8 +532,34 @@ The tools are not Python packages: ngspice 45, OpenSTA, Yosys and Magic must be 
 
 ## Measured figures
 
-From runs on this project's 8-core machine, 2026-12-17. Its speed drifted by about a third over the
-day, so that costs are given in pairs run back to back.
+From runs on this project's 8-core machine. The figures of 2026-12-18 come first; those of 2026-12-17
+below them were made by the code of that day (each names its run), before the checks were sized to the
+point and before every edge started from a settled state. The machine's speed drifted by about a third
+over 2026-12-17, so that costs of that day are given in pairs run back to back.
+
+- **Whole roster at tt, 2026-12-18** (`usable-droop run --cells all --jobs 6`, commit 8d13439, started
+  04:38, pinned to 6 of the 8 cores; `reports/roster-tt.md` holds its coverage, every kit median and
+  unseen-point ratio beside those of 2026-12-17, and the side file per supply interval): 8 cells, 12 arcs,
+  plain and extracted, refined grids, 5 supplies. Sweep: 120 units, 40,560 transients (two a point, one
+  per input edge, each from the DC operating point), 1045 s wall, 5552 ngspice CPU s; each arc's probe
+  48 units, 145 CPU s. Checks, ngspice CPU: unseen points 8093 s, playback 2551 s, timed path 76 s; they
+  ended 1760 s after the sweep. Whole job 2806 s (46.8 min; the run of 2026-12-17, below, took 8727 s on
+  7 workers). Scaled to 8 workers about 35 min: the issue's target of 15 min is missed (UNMET.md, with
+  the measured reason). Coverage as on 2026-12-17: plain 10 of 12 arcs, extracted 2 of 12, the same arcs.
+  Every published arc passed every gate: tables' unseen-point worst ratio 0.698 (nor2_1 plain B->Y
+  cell_fall), side file worst ratio per supply interval 0.541 (1.7 to 1.8 V), 0.576 (1.6 to 1.7 V),
+  0.538 (1.5 to 1.6 V), 0.586 (1.4 to 1.5 V), written input capacitance within 0.14% of the reference
+  runs' charge, playback stored crossings within 1.27% of the rail, timed path within 1.96%. Kit medians
+  moved most on the arcs whose edges depended on the hold before them: nor2_1 A->Y cell_rise 12.02% to
+  10.97% (plain) and 18.09% to 20.16% (extracted), lpflow_isobufsrc_1 SLEEP->X cell_rise (extracted)
+  12.64% to 13.81%; no arc changed between published and left out.
+- **The checks sized to the point, before the settled start** (the same command at commit b4e2b85,
+  started 2026-12-18 03:54, the same 6 cores): sweep 1150 s wall, 5627 ngspice CPU s (one transient a
+  point, fitted windows), probes 156 CPU s; checks' ngspice CPU: unseen points 3712 s (the side file at
+  one supply), playback 4626 s (both edges in each run), timed path 87 s; whole job 2530 s. Every kit
+  median within 0.47 points and every unseen ratio within 0.125 of the run of 2026-12-17 (the largest
+  changes: nor2_1 extracted A->Y cell_rise 18.09% to 18.56%, whose fitted window changed the hold before
+  its edge; lpflow_isobufsrckapwr_16 extracted SLEEP->X cell_rise unseen ratio 0.186 to 0.061).
 
 - **Default job** (`usable-droop run --jobs 8`: lpflow_clkinvkapwr_1, tt, plain and extracted
   netlists, 13 x 13 refined grid, 5 supplies, every check): 117 s wall, output folder 6.9 MiB
