@@ -247,7 +247,14 @@ How the sweep drives ngspice, and why; each figure names the run that made it.
   accuracy against a fixed step of min(0.1 ps, their own / 10) is measured for every roster cell at tt
   and ss by `benchmarks/reference_accuracy.py` (figures below) and held by `tests/test_reference.py`
   within a tenth of the unseen-point bound (0.5% or 0.2 ps) on a fixed sample, where a step ten times
-  coarser misses it. The playback runs take a largest step of the point's faster stored transition / 50
+  coarser misses it. Measured (`python3 benchmarks/reference_accuracy.py --jobs 1 --skip-old --cells
+  lpflow_clkinvkapwr_1,lpflow_clkbufkapwr_8,lpflow_isobufsrckapwr_16,nor2_1 --corners tt,ss`, commit
+  66c8f7e, started 2026-12-18 05:55; five unseen points a cell, the largest unseen load among
+  them, every crossing of both edges), the worst error as a ratio to a tenth of the bound: 0.306 (tt) and
+  0.870 (ss) for lpflow_clkinvkapwr_1, 0.102 and 0.556 for lpflow_clkbufkapwr_8, 0.084 and 0.357 for
+  lpflow_isobufsrckapwr_16, 0.150 and 0.397 for nor2_1; the worst 50% crossing 0.085% from the finer step.
+  Steps a point: 1,600 to 59,000 (the fastest edges of the x16 cell take the most), where the old runs'
+  window and 0.5 ps step gave 1,100 to 786,000 (counted, not run: `--skip-old`). The playback runs take a largest step of the point's faster stored transition / 50
   (`playback_steps_per_transition`) where a fixed 1 ps was taken; the timed path's window follows
   OpenSTA's arrival on the path (4 times it past the input ramp, doubled while the output has not
   settled) where 2 ns was taken. The playback and the other checks sample the points of the job's own
@@ -258,6 +265,18 @@ How the sweep drives ngspice, and why; each figure names the run that made it.
   that cell's last unit has ended, while the other cells' units still run. The report gives each
   check's wall time (summed over its steps, which overlap between cells) and the CPU of its ngspice runs
   (wait4); the library reads' OpenSTA and Yosys runs (about 0.1 s each) are not counted.
+- **The checks, old against new, side by side** (`python3 benchmarks/corner_cost.py --cores 2-7 --jobs 6
+  --old 3201912 -- --cells all --slews 4:7 --loads 10:13 --supply-count 2`, started 2026-12-18 05:26,
+  new = commit df88fe3; every roster cell, both netlist kinds, every gate, a window of three slews, the
+  three largest loads and two supplies; the old tree first, then the new, on the same 6 cores): old
+  2274 s wall, 7024 s CPU of the whole process tree (sweep 37 s wall, 183 ngspice CPU s; checks 2231 s
+  after it); new 220 s wall, 1138 s CPU (sweep 37 s wall, 74 ngspice CPU s; its checks' ngspice CPU:
+  unseen points 256 s, playback 592 s, timed path 73 s). Old / new: 10.4 in wall time, 6.2 in CPU. The
+  whole roster at tt took 2806 s on 6 workers with the new checks (below, "Measured figures"), against
+  8727 s on 7 workers with the old ones on 2026-12-17; scaled to 8 workers about 35 min, past the
+  issue's target of 15 min (UNMET.md). Seven corners (tt, ff and ss, and the kit's four lower-supply
+  ones) at that cost would take about 4 hours on 8 workers, a figure scaled from tt's, not a run (ss's
+  slower edges cost more).
 - **What a run costs** is read from the system, not from Python: each ngspice process's CPU from
   wait4, its peak memory from GNU time (`time -f %M`; wait4's ru_maxrss holds the starting Python
   process's peak, about 98 MiB here, not ngspice's). ngspice's own `rusage` transient analysis time is a
@@ -553,6 +572,16 @@ over 2026-12-17, so that costs of that day are given in pairs run back to back.
   moved most on the arcs whose edges depended on the hold before them: nor2_1 A->Y cell_rise 12.02% to
   10.97% (plain) and 18.09% to 20.16% (extracted), lpflow_isobufsrc_1 SLEEP->X cell_rise (extracted)
   12.64% to 13.81%; no arc changed between published and left out.
+- **The history effect** (`python3 benchmarks/history_effect.py --jobs 2`, commit df88fe3, started
+  2026-12-18 05:03; `reports/history-effect.md`, `.csv` and `.png`): each roster arc at tt, plain,
+  nominal supply, at four grid points, the delay of each output edge after a hold of 0.25 to 30 ns
+  against the same edge from the DC operating point. Largest where the input drives two pfets in series
+  and the output rises: nor2_1 A->Y -3.77% (-1.74 ps) at 0.25 ns, -2.23% at 2 ns, -1.13% at 30 ns;
+  lpflow_isobufsrc_1 SLEEP->X -3.81% at 0.25 ns, -1.13% at 30 ns; lpflow_inputiso1p_1 SLEEP->X -4.89%
+  at 0.25 ns, -0.36% at 30 ns; lpflow_isobufsrckapwr_16 SLEEP->X -1.35% at 0.25 ns, -0.38% at 30 ns.
+  The inverters and buffers stay within 0.25% once their output has settled. A hold of 30 ns does not
+  settle these arcs: the sweep and the reference runs therefore start each edge from the operating
+  point rather than from any hold.
 - **The checks sized to the point, before the settled start** (the same command at commit b4e2b85,
   started 2026-12-18 03:54, the same 6 cores): sweep 1150 s wall, 5627 ngspice CPU s (one transient a
   point, fitted windows), probes 156 CPU s; checks' ngspice CPU: unseen points 3712 s (the side file at

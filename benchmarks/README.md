@@ -109,7 +109,7 @@ other cycle. It prints a Markdown table; the README's "The monitor" cites its ru
 ## `reference_accuracy.py`: the unseen-point reference runs against a much finer fixed step
 
 ```
-python3 benchmarks/reference_accuracy.py [--jobs N] [--cells a,b] [--corners tt,ss] [--out DIR]
+python3 benchmarks/reference_accuracy.py [--jobs N] [--cells a,b] [--corners tt,ss] [--skip-old] [--out DIR]
 ```
 
 For each roster cell (its first arc, plain netlist) at tt and ss, nominal supply, at five points no
@@ -120,7 +120,21 @@ the runs the reference replaced (a fixed 0.5 ps step over a window of 2 x ramp +
 Each crossing time of both output edges is compared with the truth; the figure is the worst ratio of
 the error to a tenth of the specification's unseen-point bound (0.5% or 0.2 ps, whichever is larger).
 It prints one Markdown row per cell and corner, with the CPU of the new and the old runs (getrusage of
-the process and its children) and their steps a point (window / largest step).
+the process and its children) and their steps a point (window / largest step). `--skip-old` leaves the
+old runs out (the x16 cell's take long at its largest loads, and at ss its smallest point's edge does not
+end within their window).
+
+## `history_effect.py`: how long an input must be held before an edge
+
+```
+python3 benchmarks/history_effect.py [--jobs N] [--cells a,b] [--out DIR]
+```
+
+Each roster arc at tt (plain netlist, nominal supply), at four points of its refined grid: the delay
+and transition of each output edge after its input was held 0.25 to 30 ns at the opposite level, and
+from the DC operating point, measured as the sweep measures them at a fixed 0.5 ps step. Writes a CSV
+and a figure, and prints the worst difference from the settled value per arc and hold; the README's
+"Measured figures" and `reports/history-effect.md` cite its run.
 
 ## `corner_cost.py`: a corner with the old and the new checks, side by side
 
