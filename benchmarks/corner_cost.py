@@ -11,7 +11,8 @@ wall time and ngspice CPU) and measures the CPU of the whole process tree (getru
     python3 benchmarks/corner_cost.py --cores 2-7 --jobs 6 [--repeat 1] [--old 3201912] [--out DIR] -- RUN ARGS
 
 RUN ARGS are the `usable-droop run` options after `--` (cells, kinds, window; not --out or --jobs).
-Prints a Markdown table and writes DIR/corner_cost.json.
+Prints a Markdown table and writes DIR/corner_cost.json. DIR is a folder of the tool's own
+(usable_droop.folders: new, empty, or made by it); nothing outside it is removed.
 """
 from __future__ import annotations
 
@@ -19,11 +20,12 @@ import argparse
 import json
 import os
 import resource
-import shutil
 import subprocess
 import sys
 import time
 from pathlib import Path
+
+from usable_droop import folders
 
 REPO = Path(__file__).resolve().parents[1]
 
@@ -37,7 +39,8 @@ def worktree(commit: str, where: Path) -> Path:
     if where.exists():
         subprocess.run(["git", "-C", str(REPO), "worktree", "remove", "--force", str(where)], check=False,
                        capture_output=True)
-        shutil.rmtree(where, ignore_errors=True)
+        if where.exists():
+            folders.remove(where)           # inside the benchmark's own folder, or an error
     subprocess.run(["git", "-C", str(REPO), "worktree", "add", "--detach", str(where), commit], check=True,
                    capture_output=True)
     return where
@@ -71,8 +74,18 @@ def main() -> None:
     ap.add_argument("--old", default="3201912")
     ap.add_argument("--out", default=str(REPO / "build" / "corner_cost"))
     a = ap.parse_args(argv)
-    out = Path(a.out).resolve()
-    out.mkdir(parents=True, exist_ok=True)
+    from usable_droop.commands import Refusal
+    try:
+        own = folders.OwnFolder(a.out, "benchmarks/corner_cost.py", building=False)
+    except Refusal as e:
+        print(f"corner_cost.py: refused: {e}", file=sys.stderr)
+        raise SystemExit(2) from None
+    with own:
+        run(a, run_args, own.path)
+        own.finished()
+
+
+def run(a, run_args: list[str], out: Path) -> None:
     old = worktree(a.old, out / "old-tree")
     started = time.strftime("%Y-%m-%dT%H:%M:%S")
     rows = []
@@ -80,7 +93,7 @@ def main() -> None:
         for name, src in (("old", old), ("new", REPO)):
             folder = out / f"{name}-{k}"
             if folder.exists():
-                shutil.rmtree(folder)
+                folders.remove(folder, out)
             r = one(src, run_args, folder, a.cores, a.jobs)
             r.update(tree=name, repeat=k)
             rows.append(r)
