@@ -22,7 +22,7 @@ from pathlib import Path
 
 import pytest
 
-from cli_helpers import CELL, SMALL, snapshot, unit_results
+from cli_helpers import SMALL, snapshot, unit_results
 from usable_droop import config, folders
 
 BASE_CASE = {"corner": "tt", "stages": ["lpflow_clkinvkapwr_1"], "input": {"edge": "rise", "slew_ns": 0.05},

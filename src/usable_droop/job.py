@@ -32,7 +32,7 @@ from pathlib import Path
 
 from . import arcs as arcs_mod, config, folders, kit as kitmod, runs as runs_mod, sweep
 from .arcs import arc_name
-from .commands import Refusal, cores, plain_name  # noqa: F401 - Refusal and cores are the job's API too
+from .commands import Refusal, plain_name  # noqa: F401 - Refusal is the job's API too (job.Refusal)
 
 CHECKS = ("kit", "library", "unseen", "playback", "timed_path")
 KINDS = ("plain", "extracted")
