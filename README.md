@@ -213,7 +213,8 @@ How the sweep drives ngspice, and why; each figure names the run that made it.
   nor2_1 A->Y and lpflow_isobufsrc_1 SLEEP->X to a tenth of the unseen-point bound against such a run,
   and catches the planted fault `tests/faults/sweep_hold_shortened.patch` (the old short hold) on nor2_1
   A->Y. A point costs two operating points more than before, and its two windows are each as long as
-  one half window was.
+  one half window was: the whole roster's sweep at tt took 5552 ngspice CPU s with the settled start
+  (commit 8d13439) against 5627 s without it (commit b4e2b85), the same 6 cores, 2026-12-18.
 - **The step and the window, per point, from the arc's own probe.** Each arc is first probed: the four
   corners of its slew x load grid at the nominal and the lowest supply (`sweep.probe_units`, two units
   of four points, resumed like any unit), by the first rule: a largest step of (2 x the input ramp +
