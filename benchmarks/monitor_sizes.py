@@ -14,6 +14,7 @@ For each design and corner, three runs of usable_droop.study.monitor:
 from __future__ import annotations
 
 import argparse
+import sys
 import tempfile
 from dataclasses import replace
 from pathlib import Path
@@ -45,6 +46,19 @@ def main() -> None:
     ap.add_argument("--out", default=None)
     a = ap.parse_args()
     out = Path(a.out or tempfile.mkdtemp(prefix="monitor-sizes-"))
+    from usable_droop import folders                 # a folder of the tool's own: runs are removed only there
+    from usable_droop.commands import Refusal
+    try:
+        own = folders.OwnFolder(out, "benchmarks/monitor_sizes.py", building=False)
+    except Refusal as e:
+        print(f"monitor_sizes.py: refused: {e}", file=sys.stderr)
+        raise SystemExit(2) from None
+    with own:
+        measure(a, out)
+        own.finished()
+
+
+def measure(a, out: Path) -> None:
     base = mon.Design.from_config()
     big = sj.trapezoid(0.0, 0.2, 0.2)
     head = config.load()["study"]["monitor"]["vx_headroom_v"]

@@ -18,13 +18,12 @@ Measured per clock cycle k (its rising ramp starts at r_k):
 """
 from __future__ import annotations
 
-import shutil
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
 import numpy as np
 
-from .. import config, decks, kit as kitmod, runs
+from .. import config, decks, folders, kit as kitmod, runs
 from ..decks import fmt
 from ..measurement import MeasureError, crossing
 from . import cells, stimulus
@@ -249,10 +248,11 @@ def measure(plot, run: MonitorRun, vnom: float, line_out: str) -> tuple[list[Cyc
 
 
 def run_one(run: MonitorRun, kit: kitmod.Kit, folder: Path) -> Result:
-    """Render, run and measure one monitor run in its own folder."""
+    """Render, run and measure one monitor run in its own folder (an earlier one there is removed, only
+    inside a folder of the tool's own: usable_droop.folders.remove)."""
     folder = Path(folder)
     if folder.exists():
-        shutil.rmtree(folder)
+        folders.remove(folder)
     folder.mkdir(parents=True)
     text, vnom, line = deck(run, kit, folder)
     stats = runs.RunStats()
