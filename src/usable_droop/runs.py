@@ -67,7 +67,7 @@ def ngspice() -> str:
 
 def _child_signals():       # in the ngspice child, before exec: Ctrl-C ends it as it ends the job
     signal.signal(signal.SIGINT, signal.SIG_DFL)
-    signal.pthread_sigmask(signal.SIG_UNBLOCK, {signal.SIGTERM})   # blocked by run_deck around the start
+    signal.pthread_sigmask(signal.SIG_UNBLOCK, {signal.SIGTERM, signal.SIGINT})   # held back by run_deck
 
 
 @lru_cache(maxsize=1)
@@ -120,16 +120,20 @@ def run_deck(text: str, folder: Path, expect_plots: int, name: str = "deck", raw
         cmd = [gnu_time(), "-f", "%M", "-o", mem.name] + cmd
     start = time.monotonic()
     with open(log, "w") as fh:
-        # SIGTERM (a pool worker being ended) is held back until the run is known as _CHILD, so that the
-        # worker's handler always ends it: an ngspice started just before would otherwise outlive the job
-        old = signal.pthread_sigmask(signal.SIG_BLOCK, {signal.SIGTERM})
+        # SIGTERM (a pool worker being ended) and SIGINT (Ctrl-C) are held back while the run starts: until
+        # it is known as _CHILD, a worker's handler could not end it and it would outlive the job; and a
+        # Ctrl-C landing in the fork's own after-fork handlers was swallowed there ("Exception ignored"),
+        # so that the command ran on. Held back, either arrives once the run is known, and ends it.
+        old = signal.pthread_sigmask(signal.SIG_BLOCK, {signal.SIGTERM, signal.SIGINT})
         try:
             proc = subprocess.Popen(cmd, cwd=folder, stdout=fh, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
                                     env=env, preexec_fn=_child_signals, process_group=0)
-            _CHILD = proc
-        finally:
+        except BaseException:
             signal.pthread_sigmask(signal.SIG_SETMASK, old)
+            raise
+        _CHILD = proc
         try:
+            signal.pthread_sigmask(signal.SIG_SETMASK, old)     # a signal held back is acted on here
             _, status, ru = os.wait4(proc.pid, 0)
         except BaseException:
             _kill(proc)
