@@ -5,7 +5,8 @@ time; an unpatched copy runs the same job and must pass every gate and publish t
 catch is the fault's doing.
 
 The small job: lpflow_clkinvkapwr_1, tt, plain netlist, the refined grid's slews and loads 4 to 8
-(kit points 2 to 4 of each axis and the points refined between them), three supplies.
+(kit points 2 to 4 of each axis and the points refined between them), three supplies. A fault of the
+extracted netlist runs the same job on the extracted netlist, beside an unpatched copy of that kind.
 """
 from __future__ import annotations
 
@@ -33,18 +34,23 @@ PLAN = {
     "wrong_timing_sense": "unseen,timed_path",
     "pfet_length_doubled": "kit",
     "supply_axis_reversed": "unseen,playback",
+    "baseline_extracted": "kit",
+    "sasb_at_reference_distance": "kit",
 }
+# the netlist kind of each small job: plain unless named here
+KIND = {"baseline_extracted": "extracted", "sasb_at_reference_distance": "extracted"}
+BASELINES = ("baseline", "baseline_extracted")
 # faults caught by a test of their own, not by the small job's gates: fault -> that test
 ELSEWHERE = {
     "sweep_hold_shortened": "tests/test_history.py::test_the_shortened_hold_is_caught_on_nor2_1",
 }
-SMALL_JOB = ["--kind", "plain", "--slews", "4:9", "--loads", "4:9", "--supply-count", "3", "--jobs", "2"]
+SMALL_JOB = ["--slews", "4:9", "--loads", "4:9", "--supply-count", "3", "--jobs", "2"]
 
 
 def _copy_and_run(name: str, base: Path) -> dict:
     work = base / name
     shutil.copytree(ROOT / "src", work / "src", ignore=shutil.ignore_patterns("__pycache__", "*.egg-info"))
-    if name != "baseline":
+    if name not in BASELINES:
         patch = FAULTS / f"{name}.patch"
         head = patch.read_text().splitlines()[:5]
         assert any("deliberate test bug" in ln.lower() for ln in head), f"{patch} must say it is a deliberate test bug"
@@ -52,7 +58,8 @@ def _copy_and_run(name: str, base: Path) -> dict:
         assert r.returncode == 0, f"{patch} did not apply: {r.stderr}"
     env = dict(os.environ, PYTHONPATH=str(work / "src"), MPLBACKEND="Agg")
     out = work / "build"
-    r = subprocess.run([sys.executable, "-m", "usable_droop.cli", "run", *SMALL_JOB, "--checks", PLAN[name],
+    r = subprocess.run([sys.executable, "-m", "usable_droop.cli", "run", "--kind", KIND.get(name, "plain"),
+                        *SMALL_JOB, "--checks", PLAN[name],
                         "--out", str(out)], cwd=work, env=env, capture_output=True, text=True)
     summary = out / "summary.json"
     return {"rc": r.returncode, "stdout": r.stdout, "stderr": r.stderr,
@@ -88,7 +95,7 @@ def _left_out(r, gate: str) -> bool:
 def test_every_fault_has_a_patch_and_a_plan():
     """Every patch is run: by the small job here (PLAN) or by the test ELSEWHERE names, which exists."""
     names = sorted(p.stem for p in FAULTS.glob("*.patch"))
-    assert names == sorted([n for n in PLAN if n != "baseline"] + list(ELSEWHERE))
+    assert names == sorted([n for n in PLAN if n not in BASELINES] + list(ELSEWHERE))
     assert not set(PLAN) & set(ELSEWHERE)
     for test in ELSEWHERE.values():
         path, name = test.split("::")
@@ -153,3 +160,24 @@ def test_supply_axis_reversed_caught(runs):
     worst, ref = _playback_worst(r), _playback_worst(base)
     assert worst > 100 * config.limits()["playback_rail"] and worst > 3 * ref, (worst, ref)
     assert not any(f.endswith(".waveforms.json") for f in r["summary"]["files"])
+
+
+def test_baseline_extracted_passes_the_kit_gate(runs):
+    """The unpatched extracted netlist, with the layout's SA/SB, passes the kit gate on the small job."""
+    r = runs["baseline_extracted"]
+    _no_simulator_error(r)
+    assert r["rc"] == 0, r["stdout"][-3000:]
+    assert r["summary"]["passed"] and not r["summary"]["left_out"], r["summary"]["misses"]
+    assert any(g["name"] == "kit median" and ARC in g["item"] for g in r["summary"]["gates"])
+
+
+def test_sasb_at_reference_distance_caught_by_kit_gate(runs):
+    """SA/SB at the models' reference distance (as if the netlist had none): the extracted arc's rising
+    edge is slower than the kit's table past the extracted limit."""
+    r = runs["sasb_at_reference_distance"]
+    _no_simulator_error(r)
+    assert _left_out(r, "kit median")
+    miss = [m for m in r["summary"]["misses"] if ARC in m["item"]]
+    assert miss, "the arc should have missed the kit gate"
+    tables = {t[0]: t for t in miss[0]["tables"]}
+    assert tables["cell_rise"][2] is False and tables["cell_rise"][1] > config.limits()["kit_median_extracted"]

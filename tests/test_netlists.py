@@ -133,6 +133,8 @@ def extracted_once(kit, tmp_path_factory):
     out = tmp_path_factory.mktemp("extracted")
     res = N.extracted(kit, CELL, out)
     assert kit_layout_names(kit) == before, "the extraction wrote into the kit"
+    global REAL_EXT
+    REAL_EXT = out / f"{CELL}.magic" / f"{CELL}.ext"
     return res
 
 
@@ -206,7 +208,10 @@ def test_extracted_twice_is_byte_identical(kit, tmp_path, cell):
     for path in (first, second):   # the same circuit as Magic's own output of that run
         raw = (path.parent / f"{cell}.magic" / f"{cell}.ext.spice").read_text()
         assert cap_tuples(path.read_text(), cell) == cap_tuples(raw, cell)
-        assert fet_lines(path.read_text()) == fet_lines(raw)
+        # each transistor line is Magic's, with the layout's sa and sb added at its end
+        written = fet_lines(path.read_text())
+        assert all(re.search(r" sa=[0-9.]+ sb=[0-9.]+$", ln) for ln in written), written
+        assert [re.sub(r" sa=\S+ sb=\S+$", "", ln) for ln in written] == fet_lines(raw)
 
 
 CANON_CAPS = [("A", "Y", "0.12f"), ("VPWR", "A", "0.03f"), ("Y", "VGND", "0"), ("A", "VGND", "0.5f"),
@@ -251,14 +256,20 @@ def test_canonical_capacitors_refuses_a_continued_capacitor():
 
 # ---------------------------------------------------------------- each check, on a stand-in for Magic
 
+REAL_EXT = None   # Magic's .ext file of CELL from the module's real extraction, which the stand-in writes too
+
+
 def fake_magic(tmp_path: Path, monkeypatch, *, output: str | None, log: str = "", rc: int = 0,
-               sleep: float = 0.0) -> None:
-    """A stand-in `magic` on PATH that writes `output` as the cell's .ext.spice and prints `log`."""
+               sleep: float = 0.0, ext: Path | None = None) -> None:
+    """A stand-in `magic` on PATH that writes `output` as the cell's .ext.spice (and `ext`, by default
+    the real extraction's .ext file, as the cell's .ext) and prints `log`."""
     bin_dir = tmp_path / "fakebin"
     bin_dir.mkdir()
     data = tmp_path / "fake_output.spice"
+    ext_data = tmp_path / "fake_output.ext"
     if output is not None:
         data.write_text(output)
+        ext_data.write_text((ext or REAL_EXT).read_text())
     script = bin_dir / "magic"
     script.write_text(
         f"#!{sys.executable}\n"
@@ -266,7 +277,8 @@ def fake_magic(tmp_path: Path, monkeypatch, *, output: str | None, log: str = ""
         f"print({log!r})\n"
         "sys.stdout.flush()\n"
         f"time.sleep({sleep!r})\n"
-        + (f"shutil.copyfile({str(data)!r}, {CELL + '.ext.spice'!r})\n" if output is not None else "")
+        + (f"shutil.copyfile({str(data)!r}, {CELL + '.ext.spice'!r})\n"
+           f"shutil.copyfile({str(ext_data)!r}, {CELL + '.ext'!r})\n" if output is not None else "")
         + f"sys.exit({rc})\n")
     script.chmod(script.stat().st_mode | stat.S_IXUSR)
     monkeypatch.setenv("PATH", str(bin_dir))
@@ -333,7 +345,7 @@ def test_stand_in_error_in_log_raises(kit, tmp_path, monkeypatch, extracted_once
         N.extracted(kit, CELL, tmp_path / "out")
 
 
-def test_stand_in_no_output_raises(kit, tmp_path, monkeypatch):
+def test_stand_in_no_output_raises(kit, tmp_path, monkeypatch, extracted_once):
     fake_magic(tmp_path, monkeypatch, output=None)
     with pytest.raises(N.NetlistError, match="no .*ext.spice written"):
         N.extracted(kit, CELL, tmp_path / "out")
@@ -368,3 +380,35 @@ def test_missing_kit_netlist_raises(kit, tmp_path):
         N.plain(part, CELL, tmp_path / "out")
     with pytest.raises(N.NetlistError, match="SPICE netlist .* is missing"):
         N.extract_layout(part, CELL, kit.mag_dir / f"{CELL}.mag", tmp_path / "out")
+
+
+def test_stand_in_without_ext_file_raises(kit, tmp_path, monkeypatch, extracted_once):
+    """Magic wrote its SPICE text but no .ext file: SA/SB cannot be measured, so no netlist."""
+    good = (extracted_once[0].parent / f"{CELL}.magic" / f"{CELL}.ext.spice").read_text()
+    empty = tmp_path / "no_devices.ext"
+    empty.write_text("tech sky130A\n")
+    fake_magic(tmp_path, monkeypatch, output=good, ext=empty)
+    with pytest.raises(N.NetlistError, match="SA/SB not measured.*no device record"):
+        N.extracted(kit, CELL, tmp_path / "out")
+
+
+@pytest.mark.parametrize("how", ["width", "gate node", "device dropped", "location off the gate"])
+def test_stand_in_ext_file_that_does_not_match_raises(kit, tmp_path, monkeypatch, extracted_once, how):
+    """A .ext file whose devices are not those of the SPICE text, or not on a gate of the layout."""
+    good = (extracted_once[0].parent / f"{CELL}.magic" / f"{CELL}.ext.spice").read_text()
+    lines = REAL_EXT.read_text().splitlines(keepends=True)
+    k = next(i for i, ln in enumerate(lines) if ln.startswith("device "))
+    if how == "width":
+        lines[k] = re.sub(r" w=(\d+) ", lambda m: f" w={int(m.group(1)) * 2} ", lines[k])
+    elif how == "gate node":
+        lines[k] = lines[k].replace('"A"', '"Y"', 1)
+    elif how == "device dropped":
+        del lines[k]
+    else:
+        parts = lines[k].split()
+        lines[k] = " ".join(parts[:3] + ["-500", "-500", "-499", "-499"] + parts[7:]) + "\n"
+    bad = tmp_path / "garbled.ext"
+    bad.write_text("".join(lines))
+    fake_magic(tmp_path, monkeypatch, output=good, ext=bad)
+    with pytest.raises(N.NetlistError, match="SA/SB not measured"):
+        N.extracted(kit, CELL, tmp_path / "out")

@@ -3,7 +3,8 @@
 - plain: the cell's .subckt copied from the kit's SPICE netlist, with every subckt it instantiates;
 - extracted: from the kit's layout with Magic, capacitances only, as "Facts about the kit and the tools on this machine" describes
   ("Magic: a cell's netlist from its layout"), and checked against the plain netlist (same ports, same
-  transistor count, at least one capacitor).
+  transistor count, at least one capacitor); each transistor is given the SA and SB measured from the
+  layout (`usable_droop.layout`), which Magic does not write.
 
 Each returns (path, subckt name, port list); the port order is always the plain netlist's. Every netlist
 is written by `_write`, the one place a netlist file is made; an extracted one has its capacitor lines put
@@ -21,6 +22,7 @@ from functools import lru_cache
 from pathlib import Path
 from string import Template
 
+from . import layout as layout_stress
 from .kit import Kit
 
 KINDS = ("plain", "extracted")
@@ -293,15 +295,10 @@ def extracted(kit: Kit, cell: str, out_dir: Path, *, timeout: float = MAGIC_TIME
     return extract_layout(kit, cell, kit.mag_dir / f"{cell}.mag", out_dir, timeout=timeout)
 
 
-def extract_layout(kit: Kit, cell: str, layout: Path, out_dir: Path, *, timeout: float = MAGIC_TIMEOUT_S
-                   ) -> tuple[Path, str, list[str]]:
-    """Extract `cell` with Magic from the layout file `layout` (the kit's, or another for a test)."""
-    blocks = kit_subckts(kit)
-    if cell not in blocks:
-        raise NetlistError(f"cell {cell} has no subckt in the kit's SPICE netlist {kit.spice_netlist}: "
-                           "the extracted netlist is checked against it")
-    ref_ports = list(blocks[cell].ports)
-    ref_fets = transistors(blocks[cell].text, cell)
+def run_magic(kit: Kit, cell: str, layout: Path, scratch: Path, *, timeout: float = MAGIC_TIMEOUT_S
+              ) -> tuple[str, Path, Path]:
+    """Run Magic's extraction of `cell` on a read-only copy of `layout` in the folder `scratch`, which it
+    makes afresh. Returns (the SPICE text Magic wrote, the copied .mag, Magic's .ext file of the cell)."""
     layout = Path(layout)
     if not layout.is_file():
         raise NetlistError(f"cell {cell} has no layout: {layout} is missing")
@@ -317,13 +314,10 @@ def extract_layout(kit: Kit, cell: str, layout: Path, out_dir: Path, *, timeout:
         raise NetlistError(f"cell {cell}: '{MAGIC}' is not found on PATH; the extracted netlist needs Magic")
     if not kit.magicrc.is_file():
         raise NetlistError(f"cell {cell}: the kit's Magic startup file {kit.magicrc} is missing")
-
-    out_dir = Path(out_dir)
-    out_dir.mkdir(parents=True, exist_ok=True)
-    scratch = out_dir / f"{cell}.magic"
+    scratch = Path(scratch)
     if scratch.exists():
         shutil.rmtree(scratch)
-    scratch.mkdir()
+    scratch.mkdir(parents=True)
     mag = scratch / f"{cell}.mag"
     shutil.copyfile(layout, mag)
     os.chmod(mag, 0o444)
@@ -349,7 +343,32 @@ def extract_layout(kit: Kit, cell: str, layout: Path, out_dir: Path, *, timeout:
     out_file = scratch / result
     if not out_file.is_file():
         fail(f"no {result} written")
-    text = out_file.read_text()
+    ext = scratch / f"{cell}.ext"
+    if not ext.is_file():
+        fail(f"no {ext.name} written")
+    return out_file.read_text(), mag, ext
+
+
+def extract_layout(kit: Kit, cell: str, layout: Path, out_dir: Path, *, timeout: float = MAGIC_TIMEOUT_S
+                   ) -> tuple[Path, str, list[str]]:
+    """Extract `cell` with Magic from the layout file `layout` (the kit's, or another for a test), and
+    give each transistor the SA and SB measured from the layout (`usable_droop.layout`)."""
+    blocks = kit_subckts(kit)
+    if cell not in blocks:
+        raise NetlistError(f"cell {cell} has no subckt in the kit's SPICE netlist {kit.spice_netlist}: "
+                           "the extracted netlist is checked against it")
+    ref_ports = list(blocks[cell].ports)
+    ref_fets = transistors(blocks[cell].text, cell)
+    out_dir = Path(out_dir)
+    scratch = out_dir / f"{cell}.magic"
+    text, mag, ext = run_magic(kit, cell, layout, scratch, timeout=timeout)
+    out_file = scratch / f"{cell}.ext.spice"
+    log_path = scratch / "magic.log"
+
+    def fail(why: str):
+        log = log_path.read_text() if log_path.is_file() else ""
+        raise NetlistError(f"cell {cell}: extraction with Magic failed: {why}; log {log_path} tail:\n{_tail(log)}")
+
     try:
         got = subckts(text, source=str(out_file))
         fets = transistors(text, cell) if cell in got else []
@@ -364,16 +383,87 @@ def extract_layout(kit: Kit, cell: str, layout: Path, out_dir: Path, *, timeout:
         fail(f"{len(fets)} transistors where the plain netlist has {len(ref_fets)}")
     if not capacitors(text, cell):
         fail("no capacitor in the extracted netlist")
+    try:
+        measured = layout_stress.stresses(mag, ext)
+        text = with_stress(text, cell, measured, layout_stress.read_mag(mag).unit_um)
+    except (layout_stress.LayoutError, NetlistError) as e:
+        raise NetlistError(f"cell {cell}: SA/SB not measured from the layout: {e}") from None
 
     header = f".subckt {cell} {' '.join(ref_ports)}\n"
-    body = text.replace(got[cell].header, header, 1)
+    body = text.replace(subckts(text)[cell].header, header, 1)
     try:
         body = canonical_capacitors(body)
     except NetlistError as e:
         fail(str(e))
-    note = (f"* {cell}: extracted from the kit's layout {layout.name} with Magic, capacitances only\n"
+    note = (f"* {cell}: extracted from the kit's layout {Path(layout).name} with Magic, capacitances only;\n"
+            "* each transistor's sa and sb (um) measured from the layout (usable_droop.layout)\n"
             + ("* the .subckt line is put in the plain netlist's port order\n" if ports != ref_ports else ""))
     return _write(out_dir, cell, "extracted", note + body), cell, ref_ports
+
+
+def _close(a: float, b: float) -> bool:
+    """Two sizes equal as Magic prints them (six significant digits)."""
+    return abs(a - b) <= 1e-5 * max(abs(a), abs(b), 1e-9)
+
+
+def with_stress(text: str, cell: str, measured: list, unit_um: float) -> str:
+    """`text` (Magic's SPICE output) with ` sa=... sb=...` (um) added to each transistor line of `cell`.
+
+    Each X line is matched to its .ext record by model, gate, bulk, w, l and its two source/drain
+    terminals (node, area, perimeter, in either order). Records that match the same line are devices in
+    parallel with the same nodes and sizes, so which of them gets which distances does not change the
+    circuit; they are taken in the .ext file's order. A line or a record left without a partner, a
+    transistor line continued over several lines, or one that already has sa or sb, is refused."""
+    lines = text.splitlines(keepends=True)
+    blocks = subckts(text)
+    if cell not in blocks:
+        raise NetlistError(f"no subckt {cell} in the netlist")
+    start = next(i for i, ln in enumerate(lines) if ln.lstrip().lower().startswith(".subckt")
+                 and ln.split()[1:2] == [cell])
+    free = list(measured)
+    out = list(lines)
+    i = start + 1
+    while i < len(lines) and not lines[i].lstrip().lower().startswith(".ends"):
+        raw = lines[i]
+        if raw[:1] in "Xx":
+            name, nodes, model, params = _instance(_strip_comment(raw.strip()))
+            if _is_transistor(model):
+                if i + 1 < len(lines) and lines[i + 1].lstrip().startswith("+"):
+                    raise NetlistError(f"transistor line {name} is continued on the next line; not read here")
+                if "sa" in params or "sb" in params:
+                    raise NetlistError(f"transistor line {name} already has sa or sb")
+                d, g, s_, b = nodes
+                size = {k: spice_number(params[k]) for k in ("w", "l", "ad", "as", "pd", "ps")}
+                k = next((n for n, (dev, _) in enumerate(free) if _matches(dev, model, d, g, s_, b, size, unit_um)),
+                         None)
+                if k is None:
+                    raise NetlistError(f"transistor line {name} ({model}, gate {g}) matches no device of "
+                                       "Magic's .ext file")
+                st = free.pop(k)[1]
+                out[i] = raw.rstrip("\r\n") + f" sa={_um(st.sa)} sb={_um(st.sb)}\n"
+        i += 1
+    if free:
+        dev = free[0][0]
+        raise NetlistError(f"{len(free)} device(s) of Magic's .ext file match no transistor line, the first "
+                           f"{dev.model} at ({dev.x}, {dev.y})")
+    return "".join(out)
+
+
+def _um(x: float) -> str:
+    return f"{round(x, 6):.6g}"
+
+
+def _matches(dev, model: str, d: str, g: str, s: str, b: str, size: dict, u: float) -> bool:
+    if dev.model != model or dev.gate != g or dev.bulk != b:
+        return False
+    if not (_close(dev.w * u, size["w"]) and _close(dev.l * u, size["l"])):
+        return False
+    (n1, a1, p1), (n2, a2, p2) = dev.terminals
+
+    def term(node, area, perim, n, a, p):
+        return node == n and _close(area, a * u * u) and _close(perim, p * u)
+    return ((term(d, size["ad"], size["pd"], n1, a1, p1) and term(s, size["as"], size["ps"], n2, a2, p2))
+            or (term(d, size["ad"], size["pd"], n2, a2, p2) and term(s, size["as"], size["ps"], n1, a1, p1)))
 
 
 def netlist(kit: Kit, cell: str, kind: str, out_dir: Path) -> tuple[Path, str, list[str]]:
