@@ -6,7 +6,9 @@ catch is the fault's doing.
 
 The small job: lpflow_clkinvkapwr_1, tt, plain netlist, the refined grid's slews and loads 4 to 8
 (kit points 2 to 4 of each axis and the points refined between them), three supplies. A fault of the
-extracted netlist runs the same job on the extracted netlist, beside an unpatched copy of that kind.
+extracted netlist runs the kit gate alone on the extracted netlist over the whole grid at two supplies
+(the kit median is judged at the nominal supply on every kit point: 9 kit points of the small window
+left the SA/SB fault only 0.4 points past the limit), beside an unpatched copy of that kind.
 """
 from __future__ import annotations
 
@@ -45,6 +47,7 @@ ELSEWHERE = {
     "sweep_hold_shortened": "tests/test_history.py::test_the_shortened_hold_is_caught_on_nor2_1",
 }
 SMALL_JOB = ["--slews", "4:9", "--loads", "4:9", "--supply-count", "3", "--jobs", "2"]
+EXTRACTED_JOB = ["--supply-count", "2", "--jobs", "2"]
 
 
 def _copy_and_run(name: str, base: Path) -> dict:
@@ -58,8 +61,9 @@ def _copy_and_run(name: str, base: Path) -> dict:
         assert r.returncode == 0, f"{patch} did not apply: {r.stderr}"
     env = dict(os.environ, PYTHONPATH=str(work / "src"), MPLBACKEND="Agg")
     out = work / "build"
-    r = subprocess.run([sys.executable, "-m", "usable_droop.cli", "run", "--kind", KIND.get(name, "plain"),
-                        *SMALL_JOB, "--checks", PLAN[name],
+    kind = KIND.get(name, "plain")
+    job = SMALL_JOB if kind == "plain" else EXTRACTED_JOB
+    r = subprocess.run([sys.executable, "-m", "usable_droop.cli", "run", "--kind", kind, *job, "--checks", PLAN[name],
                         "--out", str(out)], cwd=work, env=env, capture_output=True, text=True)
     summary = out / "summary.json"
     return {"rc": r.returncode, "stdout": r.stdout, "stderr": r.stderr,

@@ -483,7 +483,8 @@ at the end of the sampling window.
   gate's error histograms (PNG); `unseen/`, `playback/`, `timed_path/`: the checks' own runs; `runs/`:
   one folder per sweep unit (decks, logs, `result.json`); `report.md`, `summary.json`. Not committed.
 - `benchmarks/`: `sweep_cost.py`, which measures what a sweep costs against one ngspice process per
-  point (see its README).
+  point, and the other measuring scripts its README lists (`layout_stress.py`: the SA and SB of each
+  roster transistor beside the kit CDL's).
 - `libs/`: the committed Liberty samples: one per roster cell at tt from its plain netlist, and one from
   its extracted netlist where any arc passed every gate (see its README).
 - `build/study/`: what `usable-droop monitor` writes (`runs/` one folder per monitor run, `chains/`
@@ -506,7 +507,8 @@ kit -> functions, arcs -> netlists -> decks -> runs -> raw -> measurement -> swe
 | `kit.py` | finds sky130A under `$PDK_ROOT`; pairs tt, ff, ss with the kit's Liberty through its OpenLane configuration; reads the Liberty header and a cell's groups with liberty-parser (a parse error names the file and line); the model library's corner section as include lines, and its hash; the roster of the specification's cells | present |
 | `functions.py` | Liberty function strings: parser, evaluator, truth tables; the side-input values that sensitise an arc, its `when` and `sdf_cond` | present |
 | `arcs.py` | the arcs to characterise: each kit timing arc, once per sensitising assignment of the other inputs; the bench node each side input is tied to | present |
-| `netlists.py` | a cell's transistor netlist: plain (from the kit's SPICE) or extracted (from its layout with Magic, on a copy) | present |
+| `netlists.py` | a cell's transistor netlist: plain (from the kit's SPICE, as shipped) or extracted (from its layout with Magic, on a copy, each transistor with the SA and SB that `layout.py` measures) | present |
+| `layout.py` | a cell's layout as the extraction reads it: each transistor's diffusion-length stress distances SA and SB, measured in the .mag at the devices Magic's .ext file names (BSIM4's definitions: the distance to the diffusion's edge through any neighbouring gate, an irregular edge averaged over the width by BSIM4's form) | present |
 | `decks.py` | renders the SPICE deck templates (`templates/spice/`, named placeholders) per arc and point; each point's input and load changed with `alter`, each with its own step | present |
 | `runs.py` | runs `ngspice -b`, one run folder each, and reads each run's CPU time and peak memory from the system (wait4) and its transient time from ngspice; a process pool that ends its workers' ngspice runs when stopped; progress lines; a missing or short raw file, or an error in the log, raises | present |
 | `raw.py` | NumPy reader of ngspice's binary raw files, several plots in one file | present |

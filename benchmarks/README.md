@@ -148,3 +148,15 @@ default 3201912, the tree before the checks were sized to the point), and this t
 reads the job's summary.json (the sweep's wall time and ngspice CPU, the whole job's wall time, and in
 the new tree each check's wall time and ngspice CPU) and the CPU of the whole process tree
 (getrusage of the children), and prints a Markdown table and the ratios.
+
+## `layout_stress.py`: SA and SB of each roster transistor
+
+```
+python3 benchmarks/layout_stress.py [--cells a,b] [--out FILE.md]
+```
+
+Extracts each cell as the extracted netlist does (Magic on a copy of the kit's .mag, in a temporary
+folder of the tool's own) and prints, per transistor, its w, l, and the SA and SB that
+`usable_droop.layout` measured (with the number of strips of constant distance its width was cut
+into), then the (sa, sb, sd) the kit's CDL netlist gives the same cell's devices. `reports/sasb-tt.md`
+cites its run.
