@@ -10,6 +10,7 @@ receiver verdict is measured and reported (gated=False) and does not.
 from __future__ import annotations
 
 import importlib.util
+import re
 import shutil
 import subprocess
 import sys
@@ -609,3 +610,24 @@ def test_deck_is_rendered_from_the_templates(real):
             assert (cx + csh, cx + csl) == pytest.approx((above, below), rel=1e-12) and min(csh, csl) == 0
             for name, value in (("cx", cx * cs), ("csh", csh * cs), ("csl", csl * cs), ("vth", vth)):
                 assert f"\nalterparam {name}={decks.fmt(value)}\n" in b
+
+
+def test_no_input_knot_falls_at_the_end_of_a_transient(real):
+    """Each transient ends at t0 + th (its half window); the input source holds its level until one
+    ramp after that, so no knot of it lies at or a hair before the transient's last time point (one
+    that rounding put 1e-21 s before it stopped ngspice with "Timestep too small" on
+    lpflow_clkbufkapwr_8, extracted, tt, 2026-12-18)."""
+    every = PB.plan_supply(real.ch, real.ws, 0, 0)
+    for first in (+1, -1):
+        pts = [p for p in every if p.edges[0].in_dir == first]
+        text = PB.render_deck(real.ch, 0, 0, pts)
+        vin = next(ln for ln in text.splitlines() if ln.startswith("VIN "))
+        assert vin == "VIN in 0 PWL(0 {va} {t0} {va} {t0+tr} {vb} {t0+th+tr} {vb} {t0+th+2*tr} {va})"
+        t0 = float(re.search(r"\bt0=(\S+)", text).group(1))
+        for p, b in zip(pts, text.split("* playback point ")[1:]):
+            tstop = float(re.search(r"\ntran \S+ (\S+) ", b).group(1))
+            th = float(re.search(r"\nalterparam th=(\S+)", b).group(1))
+            tr = float(re.search(r"\nalterparam tr=(\S+)", b).group(1))
+            assert tstop == pytest.approx(t0 + th, rel=1e-9)
+            knots = [0.0, t0, t0 + tr, t0 + th + tr, t0 + th + 2 * tr]
+            assert min(abs(k - tstop) for k in knots) >= 0.99 * tr

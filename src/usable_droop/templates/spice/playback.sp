@@ -1,7 +1,10 @@
 * usable-droop playback deck: ${cell} (${kind} netlist), arc ${related_pin} -> ${pin}, corner ${corner}
 * Swept rail ${rail} at ${supply} V; other rails at their kit voltages; wells follow their rails.
 * Run 1 (direct): the cell, driven by the sweep's input ramp (from va to vb at t0, the judged edge from
-* the DC operating point, and back at t0 + th), drives node out, loaded by a receiver
+* the DC operating point; each transient ends at t0 + th, the end of its half window, and the input holds
+* vb until one ramp after it, so that no knot of the source falls at the transient's last time point:
+* a knot that rounding put a hair before it stopped ngspice with "Timestep too small" on
+* lpflow_clkbufkapwr_8, extracted, tt, 2026-12-18), drives node out, loaded by a receiver
 * (one instance of the same cell, its input rin1 fed from out through the 0 V source VRX1, whose current
 * is the receiver's input current; its output rout1 loaded by crl) and by the added capacitor CX1
 * (through the 0 V source VCX1, whose current is its current).
@@ -20,7 +23,7 @@ ${models}
 .param vsup=${supply} vin=${vin} va=${va} vb=${vb} t0=${t0} tr=${tr0} th=${th0} cx=${cx0} csh=${csh0} csl=${csl0} vth=${vth0} crl=${crl}
 ${pwl_params}
 ${rails}
-VIN in 0 PWL(0 {va} {t0} {va} {t0+tr} {vb} {t0+th} {vb} {t0+th+tr} {va})
+VIN in 0 PWL(0 {va} {t0} {va} {t0+tr} {vb} {t0+th+tr} {vb} {t0+th+2*tr} {va})
 XDUT ${dut_ports} ${subckt}
 VCX1 out cx1 0
 CX1 cx1 vgnd {cx}
