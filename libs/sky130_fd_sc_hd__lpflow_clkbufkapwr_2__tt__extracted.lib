@@ -64,7 +64,7 @@ library ("usable_droop_sky130_fd_sc_hd__lpflow_clkbufkapwr_2__tt__extracted") {
         }
         pin ("A") {
             direction : input;
-            capacitance : 0.00232347501111;
+            capacitance : 0.00233890947306;
             max_transition : 1.5;
             related_power_pin : "KAPWR";
             related_ground_pin : "VGND";
@@ -84,70 +84,70 @@ library ("usable_droop_sky130_fd_sc_hd__lpflow_clkbufkapwr_2__tt__extracted") {
                 cell_rise ("delay_13x13") {
                     index_1 ("0.01, 0.0151824240489, 0.0230506, 0.0349963601642, 0.0531329, 0.0806684498091, 0.122474, 0.185945576484, 0.282311, 0.428616270192, 0.650743, 0.987985070737, 1.5");
                     index_2 ("0.0005, 0.000847699828949, 0.00143719, 0.00243661432681, 0.00413104, 0.00700377006818, 0.0118742, 0.0201314960393, 0.0341309, 0.057865582144, 0.0981054, 0.166327802717, 0.281992");
-                    values ("0.0639265493949, 0.0658228160927, 0.0688413736181, 0.0735804409791, 0.0809809687834, 0.0926424913813, 0.111404025994, 0.142334300363, 0.194169188818, 0.281635005176, 0.429704140889, 0.680807625903, 1.10657318594", \
-                        "0.0656802880035, 0.0675764154065, 0.0705942801057, 0.0753325014475, 0.0827313450875, 0.0943936093368, 0.113160323075, 0.144102330153, 0.195952102284, 0.283450485434, 0.431504112259, 0.682209238232, 1.10815484591", \
-                        "0.0683978107379, 0.0702940894467, 0.0733106911835, 0.0780444794675, 0.0854371889131, 0.0970937661528, 0.115861038368, 0.146813063766, 0.198676256307, 0.286198883811, 0.434308156551, 0.685185638055, 1.11098963386", \
-                        "0.0726241600611, 0.0745178996196, 0.0775301532053, 0.0822553462222, 0.0896331206513, 0.101271336052, 0.120031184873, 0.150994891001, 0.202879513323, 0.290428722741, 0.438578670915, 0.689576392095, 1.11489165219", \
-                        "0.0792015311093, 0.0810896362572, 0.0840905090008, 0.088796321677, 0.0961460793635, 0.107751680665, 0.126495799468, 0.157473546595, 0.20939654182, 0.296990323065, 0.445211371796, 0.696376882824, 1.12211920135", \
-                        "0.0893389060119, 0.0912133454764, 0.0941944947432, 0.0988735317604, 0.106194414825, 0.117771905455, 0.136502100851, 0.167496479492, 0.219467137628, 0.307112120692, 0.45535065282, 0.706391011929, 1.13189018959", \
-                        "0.103481211442, 0.105414701578, 0.108459168663, 0.113192255949, 0.120543894614, 0.1321246621, 0.15084249769, 0.181835613826, 0.233836522542, 0.321533203923, 0.469834474464, 0.720976962497, 1.14642763626", \
-                        "0.120155546601, 0.122211688632, 0.125430225622, 0.130386811999, 0.137987885777, 0.149802180736, 0.168696395421, 0.199687169428, 0.251672546993, 0.339399462871, 0.487751870692, 0.738988189846, 1.16470857237", \
-                        "0.139133279821, 0.14140570122, 0.144909764508, 0.150204081718, 0.158144558943, 0.170231777017, 0.189268863529, 0.220444650785, 0.272574081408, 0.360266516862, 0.508626905323, 0.759878955418, 1.18569093778", \
-                        "0.159684267215, 0.162287593828, 0.166255893098, 0.172122721275, 0.180666460276, 0.193265727307, 0.212595735141, 0.243793081728, 0.295920983025, 0.383897339611, 0.532213132593, 0.783449166701, 1.20920657541", \
-                        "0.180437661556, 0.183466890905, 0.188065636704, 0.194799826933, 0.204359626872, 0.217894102106, 0.237849503396, 0.269238707931, 0.321245399596, 0.409088115439, 0.55777428308, 0.808951012551, 1.23468611532", \
-                        "0.199028758985, 0.202574313058, 0.207953323471, 0.215797431667, 0.226830653843, 0.241983587148, 0.263195881935, 0.29514380647, 0.347113889069, 0.434741990183, 0.583219613324, 0.834809944691, 1.2604793474", \
-                        "0.211555526609, 0.215700644693, 0.222002876295, 0.231205731604, 0.244100403701, 0.26160207898, 0.285147467478, 0.318481191352, 0.370699721924, 0.45807226968, 0.606308331489, 0.857663165096, 1.28373788171");
+                    values ("0.0640821228997, 0.0659254072464, 0.0688510489694, 0.073426978876, 0.0805389870263, 0.0916854543633, 0.109531025248, 0.138870866876, 0.188000761179, 0.270882548444, 0.411193617031, 0.649114578328, 1.05251754686", \
+                        "0.0658408380843, 0.0676834121188, 0.0706083591601, 0.0751835425661, 0.082294141648, 0.0934405199202, 0.111291441772, 0.140639921218, 0.189781913645, 0.272703939038, 0.412988781708, 0.65057711449, 1.05399926119", \
+                        "0.0685732083918, 0.0704159494944, 0.0733397766585, 0.0779112367105, 0.085016786698, 0.0961573673094, 0.114009009872, 0.143367606128, 0.192523821968, 0.275463992441, 0.415811178753, 0.653547492646, 1.05696277667", \
+                        "0.0728358673588, 0.0746764562544, 0.0775962805819, 0.0821598962465, 0.0892513828749, 0.100375809832, 0.118220113314, 0.14758959612, 0.196764240151, 0.279727944567, 0.420118523989, 0.657989751473, 1.06108831115", \
+                        "0.0794897197118, 0.0813246947247, 0.0842344380565, 0.0887813551852, 0.0958477924436, 0.106940699035, 0.124769829989, 0.154151512435, 0.20335898226, 0.286364453255, 0.426814698766, 0.664821180142, 1.06823188742", \
+                        "0.089785157972, 0.0916079323884, 0.0944988396422, 0.0990198803727, 0.106058333753, 0.117124690179, 0.134939476776, 0.164336408641, 0.21358846879, 0.296643199748, 0.437125829604, 0.675067753596, 1.07807248855", \
+                        "0.104378641587, 0.106254386289, 0.109201539787, 0.113771303785, 0.120839033699, 0.131910745236, 0.14971601052, 0.179110529368, 0.228388949254, 0.311492383884, 0.452023500792, 0.690009870092, 1.09340846338", \
+                        "0.121820284003, 0.123834281781, 0.12697408044, 0.131786179556, 0.139118668618, 0.15043541777, 0.168421575141, 0.197818270179, 0.247083899268, 0.33020718499, 0.470783984348, 0.708840384219, 1.11233003632", \
+                        "0.141956510557, 0.144205647339, 0.147658206422, 0.152838464271, 0.160544294329, 0.172174246286, 0.190338182806, 0.219927624082, 0.269335348492, 0.352428890703, 0.493007147863, 0.731083286802, 1.13456958103", \
+                        "0.164323931446, 0.166913481733, 0.170852773902, 0.176651304933, 0.185019788823, 0.197220183255, 0.215736384865, 0.245389839384, 0.294790578357, 0.378156507742, 0.51869089911, 0.756751632529, 1.1602117176", \
+                        "0.188040504534, 0.191057575981, 0.195632579616, 0.202319133711, 0.21176655711, 0.224998356939, 0.24423588856, 0.274154228783, 0.323462672059, 0.406676513797, 0.547553917789, 0.785573555563, 1.18898314103", \
+                        "0.211553538923, 0.215078624904, 0.220426030024, 0.228220954781, 0.239155679199, 0.254098371708, 0.274736969221, 0.305343602845, 0.354679925287, 0.437690011151, 0.578360016221, 0.816747693824, 1.22011138125", \
+                        "0.232271113793, 0.236377261541, 0.242626857731, 0.251755900394, 0.264540659684, 0.28184270553, 0.30496564988, 0.337174145928, 0.386904784946, 0.469702377748, 0.610134015492, 0.848297159676, 1.25202368104");
                 }
                 cell_fall ("delay_13x13") {
                     index_1 ("0.01, 0.0151824240489, 0.0230506, 0.0349963601642, 0.0531329, 0.0806684498091, 0.122474, 0.185945576484, 0.282311, 0.428616270192, 0.650743, 0.987985070737, 1.5");
                     index_2 ("0.0005, 0.000847699828949, 0.00143719, 0.00243661432681, 0.00413104, 0.00700377006818, 0.0118742, 0.0201314960393, 0.0341309, 0.057865582144, 0.0981054, 0.166327802717, 0.281992");
-                    values ("0.0771392526321, 0.0789623084514, 0.0818182840053, 0.0861882100172, 0.0927400336318, 0.102475607513, 0.117101433297, 0.1397902316, 0.17645747003, 0.237561641022, 0.340692651305, 0.515752671579, 0.812530943799", \
-                        "0.0792388209889, 0.0810613936148, 0.0839163393359, 0.0882856156119, 0.0948380416174, 0.104577664287, 0.119208911553, 0.141905476052, 0.178585717605, 0.239726006063, 0.342943502613, 0.517374304845, 0.814119533231", \
-                        "0.0825356451491, 0.0843556005355, 0.0872084409766, 0.0915739004526, 0.098123035857, 0.107862067433, 0.122498012494, 0.145201207136, 0.181891176941, 0.24305567958, 0.346312447061, 0.521097338478, 0.816997687173", \
-                        "0.0877047246987, 0.0895222361802, 0.092369766988, 0.0967274044208, 0.103267478463, 0.113000434805, 0.127637866383, 0.150349047545, 0.187051472984, 0.248233542412, 0.351543204638, 0.526440744376, 0.822793132819", \
-                        "0.0957799905484, 0.0975929295867, 0.100432678932, 0.104777529731, 0.111301348504, 0.121021306978, 0.13565791899, 0.158380946465, 0.195100115676, 0.256304103321, 0.359646373551, 0.534636951151, 0.831246060903", \
-                        "0.108320075814, 0.110125199992, 0.112951728633, 0.117277038574, 0.123777403562, 0.133480977897, 0.148118143516, 0.17086078043, 0.207609440717, 0.268846274259, 0.372233670222, 0.547352994929, 0.844161456716", \
-                        "0.127597535356, 0.129389294737, 0.13220105956, 0.136507013078, 0.142987987389, 0.152682173477, 0.167330478443, 0.190106328696, 0.22689861756, 0.288180846691, 0.391619022211, 0.56675822751, 0.863572159135", \
-                        "0.155551777057, 0.157430332173, 0.160336640135, 0.16473994617, 0.171307806395, 0.181077383508, 0.195795128745, 0.218632091156, 0.255474759071, 0.316798601279, 0.420256489671, 0.59538774199, 0.891995435082", \
-                        "0.191592529816, 0.193682838095, 0.196896493996, 0.201706387646, 0.208755780009, 0.219053909562, 0.234312773066, 0.257550735177, 0.294515709446, 0.35584815332, 0.459322871242, 0.634511564745, 0.931388539833", \
-                        "0.237236813134, 0.239626987536, 0.243288415057, 0.248705594772, 0.256492509821, 0.267544043898, 0.283499215413, 0.307386389311, 0.344980312312, 0.406627957472, 0.510040976682, 0.68518424285, 0.982046446228", \
-                        "0.29471525079, 0.297484075721, 0.301707564893, 0.307942532099, 0.316817602467, 0.329131202519, 0.346264024674, 0.371091691568, 0.409198655961, 0.471138033333, 0.575081495043, 0.750110132368, 1.04687300812", \
-                        "0.367113528902, 0.370323542926, 0.375227682017, 0.382450704785, 0.392700909543, 0.406793213759, 0.425870522489, 0.452303243881, 0.491429792216, 0.553630182619, 0.657425254326, 0.833130899095, 1.12975787973", \
-                        "0.458967138259, 0.462665080483, 0.468347832266, 0.47671250376, 0.488584309454, 0.504865035751, 0.526652671601, 0.555799925314, 0.596793141157, 0.659750966027, 0.763405033226, 0.938739856676, 1.23609374218");
+                    values ("0.0739392405986, 0.0757398079242, 0.07856748667, 0.0829068720682, 0.0894335026438, 0.0991685677047, 0.113864566938, 0.136790556552, 0.174016028657, 0.236180457997, 0.341149754133, 0.519266329917, 0.821364284896", \
+                        "0.0760102802873, 0.0778092193407, 0.0806362792033, 0.0849749010546, 0.0915023440889, 0.10124054678, 0.115942474246, 0.138876472193, 0.176111636081, 0.238318078551, 0.343373538151, 0.521030283616, 0.822904799891", \
+                        "0.0792508769393, 0.0810483418597, 0.0838725982093, 0.0882069778995, 0.0947309237683, 0.104469008663, 0.119175497437, 0.142116002848, 0.179361784812, 0.241589312685, 0.346692529491, 0.524607585625, 0.825919481549", \
+                        "0.084319649155, 0.0861139514692, 0.0889330174996, 0.0932588499181, 0.0997724987117, 0.109504225836, 0.124212328268, 0.147162346072, 0.184421315183, 0.246664841231, 0.351810687867, 0.529844655022, 0.831484660954", \
+                        "0.0922215286527, 0.0940106988907, 0.0968201651884, 0.101132073682, 0.10762760063, 0.117345018902, 0.132053592441, 0.155017398188, 0.192295722359, 0.254562155482, 0.359742598231, 0.537863055735, 0.839732631029", \
+                        "0.104470166795, 0.106249893862, 0.109044645645, 0.113334749181, 0.119805860869, 0.12950680372, 0.144217627007, 0.167204620435, 0.204516650654, 0.266820430235, 0.372052030007, 0.550282842809, 0.852386754163", \
+                        "0.123199653584, 0.124967490253, 0.127747974121, 0.132020457984, 0.138475247232, 0.148170364283, 0.162896517782, 0.185920428809, 0.223279172573, 0.285630802666, 0.390893823775, 0.569099469518, 0.870964757992", \
+                        "0.149512732672, 0.151386956854, 0.154305795737, 0.158757866088, 0.165371118824, 0.175193797583, 0.190018596686, 0.21311502521, 0.25052545746, 0.312916634414, 0.418217444046, 0.59648343816, 0.898506983226", \
+                        "0.182734824135, 0.18482061438, 0.188032998236, 0.192846095708, 0.19991987186, 0.210283032416, 0.225682537979, 0.249287481293, 0.286857336199, 0.349254239975, 0.454561155308, 0.632850451987, 0.934983716665", \
+                        "0.22406541583, 0.226451066635, 0.230105310466, 0.235520477515, 0.243314140119, 0.254414862878, 0.270502879762, 0.294674515056, 0.332842758369, 0.395656657678, 0.500903287528, 0.679147431559, 0.981249222935", \
+                        "0.275030737672, 0.277791935021, 0.28200316124, 0.288226209769, 0.297092823842, 0.309422428613, 0.326646881854, 0.351732961531, 0.390386954467, 0.453381018212, 0.559236991447, 0.737387477015, 1.03939792023", \
+                        "0.337744681277, 0.340930449151, 0.345807114359, 0.352991850856, 0.363215578753, 0.377291202373, 0.396387000199, 0.422998911617, 0.462620905632, 0.525843329619, 0.631480334552, 0.810305095771, 1.1122720359", \
+                        "0.415403813217, 0.419056028125, 0.424673542159, 0.432968711245, 0.444764127338, 0.46097721682, 0.482709974368, 0.511880934912, 0.553237078536, 0.61714576762, 0.722626107245, 0.901093851597, 1.2037174297");
                 }
                 rise_transition ("delay_13x13") {
                     index_1 ("0.01, 0.0151824240489, 0.0230506, 0.0349963601642, 0.0531329, 0.0806684498091, 0.122474, 0.185945576484, 0.282311, 0.428616270192, 0.650743, 0.987985070737, 1.5");
                     index_2 ("0.0005, 0.000847699828949, 0.00143719, 0.00243661432681, 0.00413104, 0.00700377006818, 0.0118742, 0.0201314960393, 0.0341309, 0.057865582144, 0.0981054, 0.166327802717, 0.281992");
-                    values ("0.0177339507192, 0.0194542019517, 0.0223369726878, 0.0271940843181, 0.0354669079297, 0.0497408983415, 0.0745174919661, 0.117292580316, 0.190482307565, 0.314909971163, 0.525942907564, 0.883721052118, 1.49028449905", \
-                        "0.0177346906413, 0.019454418903, 0.0223393339648, 0.0271949627234, 0.0354655029067, 0.049743312308, 0.0745171484729, 0.117293976883, 0.190484211501, 0.314915614332, 0.525946478093, 0.883714713933, 1.49028791683", \
-                        "0.0177348487697, 0.0194532019792, 0.0223390768777, 0.0271978948187, 0.0354714292262, 0.0497467735511, 0.0745188716363, 0.117292058286, 0.190484006858, 0.314913687618, 0.525949301678, 0.883734922368, 1.49025941026", \
-                        "0.017735728813, 0.0194572619014, 0.0223434210556, 0.0272054841404, 0.0354804365765, 0.0497518484065, 0.0745224130145, 0.117296117171, 0.190483589675, 0.314920395805, 0.525943641237, 0.883741506053, 1.49029215124", \
-                        "0.0177439418831, 0.0194690795988, 0.0223581375725, 0.027226308628, 0.0355025989672, 0.0497734627233, 0.07453134779, 0.117299105706, 0.190489548133, 0.314922870891, 0.525955840787, 0.883725090573, 1.49029047825", \
-                        "0.0178507296161, 0.0195716604049, 0.0224582617806, 0.0273161812557, 0.0355800158037, 0.0498232287333, 0.0745578869525, 0.117308009858, 0.190488048231, 0.314923080095, 0.525945661203, 0.88372652154, 1.4902979065", \
-                        "0.0189752657552, 0.0206183093173, 0.0233833891404, 0.0280746422495, 0.0361188380099, 0.050142482529, 0.0747065395871, 0.117356686894, 0.190498232099, 0.314927522625, 0.525955736515, 0.883726857682, 1.49030584905", \
-                        "0.0210448709215, 0.0226337884323, 0.0253156447003, 0.0298720634496, 0.0377418599596, 0.0514488298917, 0.0755435540035, 0.117747003889, 0.190574204031, 0.314924354335, 0.525961906382, 0.883738282098, 1.49030718091", \
-                        "0.0241591018763, 0.0256880075451, 0.0282363794737, 0.032547181946, 0.0399987070208, 0.0532015245054, 0.0768516065435, 0.118644405872, 0.191127118071, 0.315141945194, 0.525950908796, 0.883745245483, 1.49031522659", \
-                        "0.0285201891933, 0.0300594827232, 0.0325511187596, 0.0366584056634, 0.0436495455783, 0.0560809621322, 0.078746127507, 0.119746816382, 0.191883874009, 0.315682791995, 0.526306573176, 0.883752819773, 1.49030232038", \
-                        "0.034194090443, 0.0358657753216, 0.0384894400611, 0.0425996339686, 0.0492521620541, 0.0608024722563, 0.0820812462674, 0.121606018579, 0.192699127988, 0.316328202349, 0.526861780267, 0.884176167466, 1.49031501573", \
-                        "0.0413403205722, 0.0432400363634, 0.0461588185227, 0.0505727003775, 0.0572889589363, 0.0681663444045, 0.0878015721822, 0.125079590963, 0.194295950951, 0.31688534468, 0.527462680969, 0.884762536335, 1.49084372405", \
-                        "0.0502177724462, 0.052425733319, 0.0557932301946, 0.060776883292, 0.0680489604468, 0.078918622292, 0.0970982728827, 0.131469364749, 0.197541549594, 0.318104581228, 0.527932464875, 0.885412717851, 1.49144053973");
+                    values ("0.0174429629664, 0.019079783685, 0.0218208099487, 0.0264276459237, 0.0342551470375, 0.0477562590191, 0.0712087794627, 0.111785203972, 0.181323697174, 0.299626954628, 0.500305170113, 0.840534839952, 1.41731595052", \
+                        "0.0174423417217, 0.0190810294463, 0.021819623493, 0.0264271787399, 0.0342548899709, 0.0477545119879, 0.0712105379482, 0.11178485861, 0.181325367717, 0.299627995497, 0.500307537248, 0.840515124061, 1.417319799", \
+                        "0.0174431795334, 0.0190794363608, 0.0218207270583, 0.0264279746734, 0.0342582329604, 0.047758971601, 0.0712118799637, 0.111785434434, 0.181327056676, 0.299630303727, 0.500309016259, 0.840536401891, 1.4173372414", \
+                        "0.0174445391116, 0.0190827201688, 0.0218261470001, 0.026434478519, 0.034268029194, 0.0477676793058, 0.0712144602013, 0.111786736523, 0.181327036226, 0.299636941231, 0.500309192789, 0.840547518662, 1.41732536617", \
+                        "0.0174510658867, 0.0190927105122, 0.021841655976, 0.0264542919462, 0.0342911348052, 0.0477888190752, 0.0712270753139, 0.111792085115, 0.181325372236, 0.299638299576, 0.500313470785, 0.840527487152, 1.4173449317", \
+                        "0.0175494633403, 0.0191892708008, 0.0219366110081, 0.026545444395, 0.0343682220336, 0.0478421288057, 0.0712562577306, 0.111800031454, 0.181325222085, 0.299640008507, 0.500316528854, 0.840548401024, 1.41732810971", \
+                        "0.0186698778922, 0.0202262784011, 0.0228468233254, 0.0272881668492, 0.0348943913291, 0.0481573194253, 0.0714098206631, 0.11185475941, 0.181341746743, 0.299635143101, 0.500311870879, 0.840544102011, 1.41732319723", \
+                        "0.0208709250491, 0.0223761690273, 0.0249060004632, 0.0291968661427, 0.0366129869166, 0.0495231319785, 0.0722782250262, 0.112266240434, 0.181425286441, 0.299647745042, 0.500314635654, 0.840533415866, 1.41734487232", \
+                        "0.0241208006651, 0.0255772960621, 0.0279867696704, 0.032046675466, 0.0390347021366, 0.0514315961941, 0.0736957398624, 0.113225381791, 0.181995925589, 0.299863946636, 0.500316134308, 0.840541326022, 1.41736415294", \
+                        "0.0285545102691, 0.0300577967472, 0.0324614048809, 0.0363564649673, 0.0429255578459, 0.0545402324936, 0.0757907835205, 0.114442635785, 0.182801716559, 0.300413716689, 0.500684184914, 0.840556789707, 1.41735338019", \
+                        "0.0342290292831, 0.0358788434459, 0.038458026639, 0.042436061442, 0.0487573631824, 0.0595721667573, 0.0794258172118, 0.116524621397, 0.183727450712, 0.301074163371, 0.501226449625, 0.841026128243, 1.41733517938", \
+                        "0.0412760953332, 0.0431667431701, 0.0460685830108, 0.0504184629008, 0.0569228362982, 0.0672304612893, 0.0855413611892, 0.120361528945, 0.18553303252, 0.301696356354, 0.501838717573, 0.841581769291, 1.41787429702", \
+                        "0.0499440750827, 0.0521595669007, 0.0555318423671, 0.0604821315647, 0.0676199118887, 0.0781363191146, 0.0952536517633, 0.127270071242, 0.189182839619, 0.303117351827, 0.502344766747, 0.842240807516, 1.41849488994");
                 }
                 fall_transition ("delay_13x13") {
                     index_1 ("0.01, 0.0151824240489, 0.0230506, 0.0349963601642, 0.0531329, 0.0806684498091, 0.122474, 0.185945576484, 0.282311, 0.428616270192, 0.650743, 0.987985070737, 1.5");
                     index_2 ("0.0005, 0.000847699828949, 0.00143719, 0.00243661432681, 0.00413104, 0.00700377006818, 0.0118742, 0.0201314960393, 0.0341309, 0.057865582144, 0.0981054, 0.166327802717, 0.281992");
-                    values ("0.0165541804262, 0.0178399185078, 0.0199316520649, 0.0233243099413, 0.0288566824866, 0.0379824728339, 0.0533239392346, 0.079677463941, 0.125485210791, 0.204762562259, 0.340506788315, 0.571228778601, 0.96247674763", \
-                        "0.0165558695369, 0.0178408845645, 0.0199323239025, 0.0233245745474, 0.0288575015844, 0.0379829859124, 0.053322837962, 0.0796804431421, 0.125485701305, 0.204762663376, 0.340493172238, 0.571235106901, 0.962497491346", \
-                        "0.0165560259256, 0.0178415118589, 0.0199323809739, 0.0233297090211, 0.0288619265029, 0.0379838136078, 0.0533232217279, 0.0796813613597, 0.12548543093, 0.204750432689, 0.34049051002, 0.571212311853, 0.962469319555", \
-                        "0.0165570434454, 0.0178447981665, 0.0199380137831, 0.0233367336493, 0.0288723536894, 0.037995486886, 0.0533328982987, 0.0796799938344, 0.125481347822, 0.204755779402, 0.340499179866, 0.571225093563, 0.96251449074", \
-                        "0.0165641447727, 0.017851812865, 0.0199492752599, 0.0233543874821, 0.0288951583459, 0.0380155082088, 0.0533514593729, 0.0796938427187, 0.12548461405, 0.204758765032, 0.340489629244, 0.571216569356, 0.962472695789", \
-                        "0.016587192088, 0.0178804568385, 0.0199826128063, 0.0233977678721, 0.0289420727205, 0.038062749208, 0.0533857698814, 0.0797098529366, 0.125489365878, 0.204766202829, 0.340504052215, 0.571241100959, 0.96245905554", \
-                        "0.0167111730434, 0.018006020873, 0.0201146468996, 0.0235279885023, 0.0290669088589, 0.038170810858, 0.0534621469054, 0.0797435640312, 0.125507964202, 0.204762459628, 0.340508391723, 0.571219688059, 0.962513570303", \
-                        "0.0182638943955, 0.0194795652083, 0.0214655179805, 0.0247018326144, 0.0300112797558, 0.0388624805147, 0.0539165047282, 0.0800113396901, 0.125623260161, 0.20479822758, 0.340516263368, 0.57124129314, 0.962522739864", \
-                        "0.0214263352364, 0.0226732671904, 0.0246631495482, 0.0278436986206, 0.0330188274854, 0.0416405875453, 0.0562208001019, 0.0815689568978, 0.126392313136, 0.205014089005, 0.340534847361, 0.571205948063, 0.962482401127", \
-                        "0.0257737829189, 0.0271164952968, 0.0292035022116, 0.0324060113865, 0.0374262093761, 0.0456405675954, 0.0596962718735, 0.0845134286031, 0.128598938424, 0.206235375819, 0.340930717128, 0.571261613446, 0.962520999811", \
-                        "0.0314292950147, 0.0329396826033, 0.0352556037197, 0.0387144095906, 0.0438548652983, 0.0518132457544, 0.0651022032498, 0.0886365867932, 0.131422187014, 0.208330607707, 0.342203739045, 0.571918529796, 0.962524491417", \
-                        "0.038534192296, 0.0402651401055, 0.0429066820557, 0.046802224527, 0.052417332819, 0.060592062316, 0.0733337119578, 0.0954070345604, 0.135992167258, 0.210727042615, 0.343920820275, 0.573073091878, 0.963408533235", \
-                        "0.0472739430324, 0.0492637266323, 0.0523008652185, 0.0567685745529, 0.0631166859217, 0.072037786523, 0.0849708241794, 0.105836451608, 0.143710309822, 0.215109779809, 0.345685564988, 0.574456812621, 0.964552115347");
+                    values ("0.0161230073831, 0.0174216889732, 0.0195395873632, 0.0229781751577, 0.0285886162922, 0.0378648864265, 0.0535091645169, 0.0804404772457, 0.127221557551, 0.208040497345, 0.346196592957, 0.580934491749, 0.97891962348", \
+                        "0.0161243906214, 0.0174222145887, 0.0195387034625, 0.0229787172556, 0.0285890914426, 0.0378644391161, 0.0535105197289, 0.0804432284824, 0.127226418881, 0.208040763687, 0.346212619552, 0.580906958625, 0.978893098387", \
+                        "0.0161250232497, 0.0174244041974, 0.0195405263803, 0.0229816115785, 0.0285913043032, 0.0378683706677, 0.0535124754277, 0.0804429310114, 0.127223554879, 0.208030207233, 0.346213011391, 0.580934622744, 0.978945318259", \
+                        "0.0161274534165, 0.0174257952363, 0.0195463099521, 0.0229892690846, 0.0286036476524, 0.0378797471818, 0.0535172451808, 0.080448837929, 0.127227072644, 0.208037670041, 0.346200857369, 0.580929530625, 0.978934022047", \
+                        "0.0161354314341, 0.0174372356235, 0.0195607916143, 0.0230108162253, 0.0286295460944, 0.0379059396608, 0.0535389681027, 0.0804576200248, 0.127225881378, 0.208042565619, 0.346202671701, 0.580937854471, 0.978951821045", \
+                        "0.0161636301036, 0.0174733686022, 0.0196032000752, 0.0230593674171, 0.0286854395673, 0.0379562992756, 0.0535781082919, 0.080474630267, 0.127237421188, 0.208040544885, 0.346207792554, 0.580924409489, 0.978946826379", \
+                        "0.0163568832972, 0.0176636646471, 0.0197901373759, 0.0232380193638, 0.0288451779178, 0.0380910029663, 0.0536654999385, 0.0805267425772, 0.12725479317, 0.208035525974, 0.34621370744, 0.580928565113, 0.978900785448", \
+                        "0.0182332458176, 0.0194790021237, 0.0214963253739, 0.0247654141385, 0.0301276900822, 0.0390531718034, 0.0542893076788, 0.0808650519966, 0.127390405699, 0.208084931326, 0.346220946376, 0.580935868953, 0.978948102569", \
+                        "0.021335876628, 0.0225973802431, 0.024610393951, 0.027835596351, 0.0330878082022, 0.0418534896052, 0.0567707450692, 0.0826225538134, 0.128320921867, 0.208337740793, 0.3462341833, 0.580921339699, 0.978926128212", \
+                        "0.0256580843298, 0.0270144765529, 0.0291215599891, 0.0323640192241, 0.0374530496732, 0.0458119733369, 0.0601320968098, 0.0854528347609, 0.130524053682, 0.209668048537, 0.346753669588, 0.580966362802, 0.978937560731", \
+                        "0.0312366632235, 0.0327673370455, 0.035109031159, 0.0386025932384, 0.0438001000703, 0.051877733144, 0.0654331648936, 0.0894957666205, 0.133199693955, 0.211687780403, 0.348004886704, 0.581732225877, 0.978986889355", \
+                        "0.0381732118102, 0.0399267320999, 0.0426033352511, 0.0465488200822, 0.0522199406655, 0.0604729620466, 0.0734421287838, 0.0960329027058, 0.137595392094, 0.21393006403, 0.349637405901, 0.582913038972, 0.97994202253", \
+                        "0.0466208176965, 0.0486291257175, 0.0517011365372, 0.0562230560539, 0.0626434043032, 0.0716442476444, 0.0847165376823, 0.106026080902, 0.144899543612, 0.218067287886, 0.351251727601, 0.584204767484, 0.981176947148");
                 }
             }
         }

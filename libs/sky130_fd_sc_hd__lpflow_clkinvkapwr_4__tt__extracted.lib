@@ -64,7 +64,7 @@ library ("usable_droop_sky130_fd_sc_hd__lpflow_clkinvkapwr_4__tt__extracted") {
         }
         pin ("A") {
             direction : input;
-            capacitance : 0.0110484186392;
+            capacitance : 0.0110604214018;
             max_transition : 1.5;
             related_power_pin : "KAPWR";
             related_ground_pin : "VGND";
@@ -84,70 +84,70 @@ library ("usable_droop_sky130_fd_sc_hd__lpflow_clkinvkapwr_4__tt__extracted") {
                 cell_rise ("delay_13x13") {
                     index_1 ("0.01, 0.0151824240489, 0.0230506, 0.0349963601642, 0.0531329, 0.0806684498091, 0.122474, 0.185945576484, 0.282311, 0.428616270192, 0.650743, 0.987985070737, 1.5");
                     index_2 ("0.0005, 0.00092316033277, 0.00170445, 0.00314696407344, 0.00581031, 0.010727704699, 0.0198068, 0.0365697040174, 0.0675194, 0.124662495322, 0.230167, 0.424962281902, 0.784617");
-                    values ("0.0160181580163, 0.016643949947, 0.0177779485963, 0.0198111589462, 0.0234206101436, 0.0298154425042, 0.0412663952423, 0.0620530516911, 0.10014582475, 0.170262203699, 0.299511814453, 0.538232887851, 0.979382499565", \
-                        "0.0182462952952, 0.0188543422602, 0.0199633070637, 0.0219704256878, 0.0255707858559, 0.031992520972, 0.0435012769789, 0.0643516086342, 0.102498513506, 0.172666235074, 0.302012848814, 0.540518166834, 0.981340986569", \
-                        "0.0218177483274, 0.0224011583086, 0.0234728755604, 0.0254319610485, 0.028989255423, 0.0354017960559, 0.0469471399352, 0.0678627468621, 0.106073926975, 0.176298400634, 0.305712555314, 0.544389974325, 0.985310561314", \
-                        "0.0269487731168, 0.027682079528, 0.0289616737995, 0.0309035298614, 0.0343805791339, 0.040733685857, 0.0522733057351, 0.073236482366, 0.11151483, 0.181805367666, 0.311282280068, 0.550089629622, 0.990585145133", \
-                        "0.0330329393011, 0.0339498510241, 0.0355463267626, 0.0382317884122, 0.0425575217601, 0.0490418674409, 0.0605105078843, 0.0814765773423, 0.119811189675, 0.190169746181, 0.319715710028, 0.558613858695, 0.99936048203", \
-                        "0.0407575448229, 0.0419223327861, 0.0439472345476, 0.0473438470634, 0.0527872367659, 0.0610987697432, 0.0732312145228, 0.0941264537478, 0.132475795939, 0.202892156129, 0.332508556383, 0.571488645947, 1.01241321517", \
-                        "0.0504661511337, 0.0519578150172, 0.0545500248891, 0.0588910194472, 0.0658243673419, 0.0763456560394, 0.0916439003552, 0.113547753965, 0.15182808136, 0.222266293329, 0.351939759583, 0.590997291314, 1.03203651619", \
-                        "0.0626092893049, 0.0645214498612, 0.0678454790554, 0.0734133152688, 0.0822958926959, 0.0957407206356, 0.115139832348, 0.142261641383, 0.181420793519, 0.251791814025, 0.381493645688, 0.620609365103, 1.06175032033", \
-                        "0.0778462366402, 0.0802800928366, 0.0845191667577, 0.0916332752894, 0.103010006679, 0.120244419861, 0.145031842274, 0.179392807773, 0.226236370536, 0.296832838903, 0.426463576202, 0.665593446145, 1.10680185108", \
-                        "0.0971945384963, 0.100254001709, 0.105595659306, 0.114595872059, 0.129064107203, 0.151092362832, 0.182838931727, 0.226699867402, 0.285889223394, 0.365530121233, 0.494944028975, 0.734002662546, 1.17522314427", \
-                        "0.122204041336, 0.125992589645, 0.132630463042, 0.143868244542, 0.162047160647, 0.189962230584, 0.230488131422, 0.286623495531, 0.362042447591, 0.462265848744, 0.599278146812, 0.838052076693, 1.27919555963", \
-                        "0.155149313147, 0.159789373405, 0.167937775283, 0.181786402891, 0.204340575641, 0.239291129036, 0.290582372862, 0.362233574306, 0.458686143766, 0.586065109174, 0.754209028942, 0.996466100743, 1.4372446854", \
-                        "0.199372301013, 0.204997719159, 0.214897690211, 0.231793718248, 0.259461332086, 0.302687944971, 0.366855349706, 0.457604228881, 0.580793949179, 0.743519927154, 0.956489842735, 1.23743775362, 1.6776772832");
+                    values ("0.0159039066271, 0.0165231791328, 0.017644692827, 0.019655609701, 0.0232254568807, 0.0295505684873, 0.040877567173, 0.0614419512402, 0.0991294896796, 0.16850290509, 0.296382340294, 0.532570546928, 0.969039209309", \
+                        "0.0181270368877, 0.0187283315638, 0.0198252191379, 0.0218107956947, 0.0253718156899, 0.0317237599224, 0.0431077684896, 0.0637343273772, 0.101474731938, 0.170900270113, 0.29887358176, 0.534847497866, 0.970992227893", \
+                        "0.0216887070414, 0.0222655433657, 0.0233251622842, 0.0252632718009, 0.0287819792199, 0.0351246058883, 0.0465452695049, 0.067235597082, 0.105039044138, 0.174518480509, 0.302559253764, 0.538708344717, 0.974947024564", \
+                        "0.0267556530766, 0.0274870161116, 0.0287632158475, 0.0307187165924, 0.0341568897568, 0.0404420093352, 0.0518568207677, 0.0725936905019, 0.110463933812, 0.180005916638, 0.308110755283, 0.544385726516, 0.980215736999", \
+                        "0.0327573978525, 0.0336728109837, 0.035266337902, 0.0379461318882, 0.0422617725559, 0.0487230542804, 0.0600686198752, 0.0808092097225, 0.118733502471, 0.188342476446, 0.316513415523, 0.55287490398, 0.98895562273", \
+                        "0.0403522485889, 0.0415156499084, 0.0435385752837, 0.0469307436992, 0.0523653924433, 0.060659969754, 0.0727472701216, 0.0934172826155, 0.131355215679, 0.2010205494, 0.329260688246, 0.565703814113, 1.00195431553", \
+                        "0.0498583837896, 0.0513496347227, 0.0539396916179, 0.0582774203124, 0.0652042347299, 0.0757118262273, 0.0909812446563, 0.112771631156, 0.150640740178, 0.220330120909, 0.348625511727, 0.585144386233, 1.02150899401", \
+                        "0.0616888781971, 0.0636012667105, 0.0669245738274, 0.0724911115695, 0.0813698617995, 0.0948043347539, 0.114178638163, 0.141249889541, 0.180132198046, 0.249753515212, 0.378071885611, 0.614649716321, 1.05111117227", \
+                        "0.0764473540972, 0.0788820573685, 0.0831210344511, 0.0902351878197, 0.101610895812, 0.118839530508, 0.143611478165, 0.17792744924, 0.224675695053, 0.29463151, 0.422883179263, 0.659477886344, 1.09600058216", \
+                        "0.0950686106976, 0.098127612762, 0.103469923532, 0.112471924569, 0.126940244655, 0.148967077345, 0.180706664019, 0.224537297655, 0.283641362529, 0.363078826017, 0.491118352629, 0.727632844971, 1.16416706645", \
+                        "0.118972892812, 0.122763857673, 0.129399941814, 0.140637596151, 0.158820720588, 0.186736874375, 0.227264547121, 0.283383483961, 0.358740331433, 0.458799492852, 0.595072396253, 0.831317981105, 1.2677606579", \
+                        "0.150248016893, 0.154888298339, 0.163033584168, 0.176882658767, 0.199436339705, 0.234389925469, 0.285686838446, 0.357336474371, 0.453749584629, 0.581003657402, 0.748836068021, 0.989147130369, 1.42523566054", \
+                        "0.191936070051, 0.197562224196, 0.207459168858, 0.224349578807, 0.252015915415, 0.295239397488, 0.359410479441, 0.450174657334, 0.573349963365, 0.735993600958, 0.948706570922, 1.22907731625, 1.66481838365");
                 }
                 cell_fall ("delay_13x13") {
                     index_1 ("0.01, 0.0151824240489, 0.0230506, 0.0349963601642, 0.0531329, 0.0806684498091, 0.122474, 0.185945576484, 0.282311, 0.428616270192, 0.650743, 0.987985070737, 1.5");
                     index_2 ("0.0005, 0.00092316033277, 0.00170445, 0.00314696407344, 0.00581031, 0.010727704699, 0.0198068, 0.0365697040174, 0.0675194, 0.124662495322, 0.230167, 0.424962281902, 0.784617");
-                    values ("0.0174853998984, 0.0181467627261, 0.0193466405084, 0.0215040010779, 0.0253366896051, 0.0321105824009, 0.0441727963495, 0.0659760047878, 0.105857188793, 0.179226747875, 0.314520758528, 0.56431392046, 1.02562271593", \
-                        "0.018958738015, 0.0196156761339, 0.0208129277526, 0.0229755676618, 0.0268401900092, 0.0336881400902, 0.04585503619, 0.0677597153574, 0.10771900486, 0.181149511216, 0.316480266386, 0.566000702522, 1.02731685446", \
-                        "0.0215089427406, 0.0221500536377, 0.0233248512463, 0.0254640069955, 0.0293218714885, 0.036209733002, 0.0484714957646, 0.0704915546309, 0.110549651245, 0.184054905, 0.319454475969, 0.569209112842, 1.03031184585", \
-                        "0.0251057254756, 0.0258917307551, 0.0272730709045, 0.0295890259076, 0.0333844637756, 0.0402487952643, 0.052561956075, 0.0746916577006, 0.114864880504, 0.188462671657, 0.32393858612, 0.573770802984, 1.03459879233", \
-                        "0.029030881813, 0.0300023361524, 0.0317108293381, 0.0346217624472, 0.0393799741621, 0.0467043428871, 0.0589797437173, 0.0811729288406, 0.121459811338, 0.195165510491, 0.33072713321, 0.580650785444, 1.04175831982", \
-                        "0.0334132778825, 0.0346199213852, 0.0367397713749, 0.0403504159877, 0.0462503558661, 0.0554417969703, 0.0690626714982, 0.0912093440062, 0.13156414981, 0.20537628853, 0.34103687731, 0.591050261321, 1.05228737759", \
-                        "0.0380639370384, 0.039570414764, 0.0422150392826, 0.0467133327312, 0.0540536685705, 0.0654766032492, 0.082461002137, 0.106789624096, 0.147088696633, 0.220962726254, 0.356714759126, 0.606817953549, 1.06817079676", \
-                        "0.0425794159554, 0.0444664283979, 0.0477773672183, 0.0534042671519, 0.0625728132818, 0.0768167150597, 0.0979586468271, 0.128217202786, 0.171002270815, 0.244800497702, 0.380594753886, 0.630772461363, 1.09222330143", \
-                        "0.0462894119426, 0.048650499689, 0.0527933425686, 0.0598345857053, 0.071307861142, 0.0891144727721, 0.115502483614, 0.153189999036, 0.205716061453, 0.281341647764, 0.41702176856, 0.66721050784, 1.12872383866", \
-                        "0.0481486434518, 0.0510896905502, 0.0562532001228, 0.0650363415881, 0.0793608012127, 0.101619205748, 0.134605757945, 0.181651050363, 0.247048658458, 0.336737224021, 0.472697808228, 0.722713207703, 1.18419844461", \
-                        "0.0465507654212, 0.0501911780606, 0.0565867164472, 0.0674770917357, 0.0852725947349, 0.112997379599, 0.154184668743, 0.21296838118, 0.294576450568, 0.406130654059, 0.557965990358, 0.807383519244, 1.26861146589", \
-                        "0.0390255816562, 0.0434973060052, 0.051358517265, 0.0647667881557, 0.0867279329473, 0.121057374164, 0.172274144602, 0.245632103641, 0.347569704905, 0.486674573676, 0.675074349861, 0.936787900692, 1.3972319577", \
-                        "0.0217224732163, 0.0271776325687, 0.0367681724961, 0.0531590650842, 0.0800768307313, 0.122301141394, 0.185611978948, 0.276796067506, 0.404004504916, 0.577706489721, 0.812405875511, 1.12889035297, 1.59350792084");
+                    values ("0.017616317821, 0.0182839070803, 0.0194953604201, 0.0216725368141, 0.0255406977009, 0.0323757249812, 0.0445436921832, 0.0665328951732, 0.106749858036, 0.180733887614, 0.317155034841, 0.569031145125, 1.03419380761", \
+                        "0.0190919029776, 0.0197548656432, 0.0209631623915, 0.0231457034977, 0.0270457950195, 0.0339557891687, 0.0462298371744, 0.068322399644, 0.108618900605, 0.182664781783, 0.319130324518, 0.570732307006, 1.03588797896", \
+                        "0.0216502880787, 0.0222972530549, 0.0234827545676, 0.0256412883203, 0.0295340372806, 0.0364839145676, 0.0488541922101, 0.0710643332163, 0.111461844532, 0.185583788925, 0.322117257923, 0.573961087548, 1.03891105273", \
+                        "0.0253059463377, 0.026093362453, 0.0274772633759, 0.0297820732927, 0.033611571068, 0.0405373179457, 0.0529591612787, 0.0752807467682, 0.115795757177, 0.190012309194, 0.326622491405, 0.578545770862, 1.04322879787", \
+                        "0.0293160647223, 0.0302895495965, 0.0320003245951, 0.0349160104705, 0.0396823284709, 0.0470195751214, 0.0594032139197, 0.0817889887748, 0.122419839842, 0.196746867746, 0.333444760379, 0.585457450872, 1.05042003366", \
+                        "0.0338270985109, 0.0350355397981, 0.0371585920661, 0.0407740159932, 0.0466829988311, 0.0558897967958, 0.0695304276899, 0.0918694330087, 0.132570400736, 0.207006239948, 0.34380523445, 0.59590959036, 1.06100189914", \
+                        "0.0386715506419, 0.0401797880529, 0.0428275129351, 0.047331589351, 0.0546820268206, 0.0661219269335, 0.0831342413733, 0.107521968929, 0.14816776803, 0.222667582975, 0.359560768598, 0.611757498184, 1.07696769868", \
+                        "0.0434809099934, 0.0453702853362, 0.0486835542235, 0.0543169885911, 0.0634962480252, 0.0777593443451, 0.0989321724551, 0.129240246055, 0.172195441351, 0.246621639146, 0.383559193707, 0.635833290627, 1.10114222935", \
+                        "0.0476416296724, 0.0500036657462, 0.0541487547153, 0.0611957132336, 0.0726780701703, 0.090504777674, 0.116927294463, 0.15467232632, 0.207282963532, 0.283341148061, 0.420169123027, 0.672455811898, 1.13783020102", \
+                        "0.0501924318916, 0.0531334188364, 0.0582976128644, 0.0670830117313, 0.0814162390067, 0.103690871611, 0.136711439573, 0.183819061608, 0.249317410917, 0.339153463255, 0.476121946347, 0.728238929906, 1.19359054277", \
+                        "0.049655735277, 0.0532956878953, 0.0596892643225, 0.0705777985843, 0.08837522428, 0.116110168927, 0.157324103565, 0.216173839796, 0.297888887157, 0.409616822329, 0.561811051594, 0.813335265463, 1.27843810235", \
+                        "0.0437561814291, 0.0482263089087, 0.0560839823365, 0.0694842683573, 0.0914378896224, 0.12576577382, 0.176996297705, 0.25040733278, 0.352462052703, 0.491759733419, 0.680460907644, 0.943389279614, 1.40770854347", \
+                        "0.028933158298, 0.0343797993151, 0.0439688397642, 0.0603453985952, 0.0872451878343, 0.129458599603, 0.192759990612, 0.28397701731, 0.411285419129, 0.585192170777, 0.820231278696, 1.13722878781, 1.60498718411");
                 }
                 rise_transition ("delay_13x13") {
                     index_1 ("0.01, 0.0151824240489, 0.0230506, 0.0349963601642, 0.0531329, 0.0806684498091, 0.122474, 0.185945576484, 0.282311, 0.428616270192, 0.650743, 0.987985070737, 1.5");
                     index_2 ("0.0005, 0.00092316033277, 0.00170445, 0.00314696407344, 0.00581031, 0.010727704699, 0.0198068, 0.0365697040174, 0.0675194, 0.124662495322, 0.230167, 0.424962281902, 0.784617");
-                    values ("0.00990109770087, 0.0106416183621, 0.0120103446617, 0.0145360673814, 0.0191978493872, 0.0278014052541, 0.0436818302644, 0.0729912026986, 0.127100280603, 0.226995486306, 0.411421016032, 0.751943075344, 1.38062190779", \
-                        "0.00990095045321, 0.0106424314125, 0.0120100174516, 0.0145359163218, 0.019198883646, 0.0278013439811, 0.0436816416977, 0.0729931428771, 0.127101839187, 0.226994249078, 0.411423789805, 0.751935387522, 1.38064444008", \
-                        "0.0104668779453, 0.0110775348492, 0.0122451586178, 0.0145476423868, 0.0191989423388, 0.0278026232702, 0.0436810194104, 0.0729927054459, 0.127101960464, 0.226996567738, 0.411424983807, 0.751940881245, 1.38062783698", \
-                        "0.0128338020146, 0.0133113987587, 0.014255919183, 0.0161580876347, 0.0200277004479, 0.0278619561268, 0.0436820423095, 0.0729932924663, 0.127098411362, 0.226994471716, 0.411420551466, 0.751937481694, 1.38065009749", \
-                        "0.0169304193333, 0.0175631186957, 0.0185499988656, 0.019933892644, 0.023057241216, 0.029847451572, 0.0440839395502, 0.0729938881234, 0.12709892157, 0.226995824117, 0.411422864267, 0.751948322963, 1.38065290223", \
-                        "0.0214542039262, 0.022178975445, 0.0234613703003, 0.0256665651012, 0.0293646030232, 0.0347807888891, 0.0471390204434, 0.0735740692249, 0.127100807307, 0.226996741257, 0.411421852637, 0.751930338281, 1.38063095878", \
-                        "0.0278750236569, 0.0287485629931, 0.0302796492281, 0.032888116896, 0.0371797514165, 0.044039893863, 0.0545851667345, 0.0777871813459, 0.127554232614, 0.226995811164, 0.411423486934, 0.751948256119, 1.38063966664", \
-                        "0.0365553385443, 0.037659567889, 0.0395741873981, 0.0427976082466, 0.0480059302432, 0.0561267476946, 0.068548094002, 0.0884133868477, 0.132767983761, 0.227071459433, 0.411430928458, 0.751942418434, 1.38065396882", \
-                        "0.0479372020926, 0.0493644220931, 0.0518381609956, 0.0559707416662, 0.0625453203151, 0.0725658350282, 0.08740668144, 0.109393146778, 0.147205032557, 0.2325873143, 0.411422918059, 0.751946980903, 1.38063690077", \
-                        "0.0626460627869, 0.0645039258921, 0.0677215470398, 0.073102745037, 0.0816264386423, 0.0944204348217, 0.11285519442, 0.139161878309, 0.17735830644, 0.251186556994, 0.41557838628, 0.751954035972, 1.38065951097", \
-                        "0.0817545745578, 0.0841251903487, 0.0882628575748, 0.0952136471083, 0.106299262014, 0.122933694321, 0.146550964456, 0.179201989214, 0.22482374086, 0.29273646433, 0.437890130459, 0.753541699062, 1.38066434714", \
-                        "0.107034618772, 0.109990119932, 0.115176092725, 0.123971453117, 0.138181761595, 0.159746798777, 0.190471208747, 0.23222106827, 0.288493666931, 0.366801364587, 0.49321541149, 0.777283971765, 1.38067894077", \
-                        "0.141311554117, 0.144898548225, 0.151238851328, 0.162097677739, 0.179880468709, 0.207367325213, 0.247169254652, 0.301432308436, 0.373037526536, 0.468695984403, 0.602712978946, 0.847781464217, 1.39995977167");
+                    values ("0.00981829671072, 0.0105517427601, 0.0119056312442, 0.0144069887514, 0.0190239373574, 0.0275418430115, 0.0432644910501, 0.0722848733713, 0.125856621192, 0.224762185283, 0.407362444436, 0.744512690288, 1.36695866659", \
+                        "0.00981849147436, 0.01055153298, 0.0119064116672, 0.0144073303116, 0.0190238600564, 0.0275419380841, 0.0432646086163, 0.0722855908738, 0.125858316902, 0.224763769775, 0.407362280361, 0.744494429396, 1.36699171698", \
+                        "0.0104220687793, 0.0110238846219, 0.0121751280988, 0.0144236392907, 0.0190244025117, 0.0275426521026, 0.0432643027835, 0.0722835132836, 0.125858551217, 0.224764325545, 0.40736871065, 0.7445065982, 1.36696268361", \
+                        "0.0128273538019, 0.0132955590034, 0.0142214766858, 0.0160908014156, 0.0199029919644, 0.0276335704717, 0.0432645147155, 0.0722845950897, 0.125857689754, 0.224759270187, 0.407366092045, 0.744500234817, 1.3669884893", \
+                        "0.0169027160783, 0.0175332209491, 0.0185769976277, 0.0199271205442, 0.0229870679352, 0.0296718981105, 0.0437192613143, 0.0722836924666, 0.125857895945, 0.224761266901, 0.407363139284, 0.744515653661, 1.36699192154", \
+                        "0.0214357971503, 0.0221616030185, 0.0234371420545, 0.0256369993669, 0.0293167525461, 0.0346930587162, 0.0468524018977, 0.0729372985042, 0.125858311524, 0.224761734724, 0.407368514026, 0.744507268609, 1.36698499416", \
+                        "0.0278697220236, 0.02874299629, 0.0302709000749, 0.0328685088802, 0.0371479935286, 0.0439746487123, 0.0544269297285, 0.0772754592832, 0.126390537953, 0.224765264602, 0.407372213181, 0.744513873431, 1.36699212724", \
+                        "0.0365639211536, 0.037664123868, 0.0395776267249, 0.0427938561372, 0.0479895883, 0.0560828714709, 0.0684540491004, 0.0880950952126, 0.131788680523, 0.224900478139, 0.407365627303, 0.744502701662, 1.36700093353", \
+                        "0.0479553858666, 0.0493806983252, 0.0518544424077, 0.0559834186729, 0.0625499836182, 0.0725473585454, 0.0873500523227, 0.109244156669, 0.146528773332, 0.23068087765, 0.407374448068, 0.744522854319, 1.36697490179", \
+                        "0.0626780304323, 0.0645316695047, 0.0677547570977, 0.0731322220628, 0.0816494753832, 0.0944329779449, 0.112825675698, 0.139042527131, 0.177087706878, 0.249741686591, 0.411912031797, 0.74451930165, 1.36699904678", \
+                        "0.0817938340859, 0.0841673418611, 0.0883022524107, 0.0952623371454, 0.106348610268, 0.122976147062, 0.146564717118, 0.179144344465, 0.22461447075, 0.291926820239, 0.434896130611, 0.746396220682, 1.36699168272", \
+                        "0.107090644357, 0.110042884091, 0.115234665334, 0.124036159379, 0.138245245069, 0.159822652257, 0.190533446453, 0.232233743093, 0.288389648832, 0.36640560982, 0.491225418511, 0.771185089727, 1.36697473522", \
+                        "0.141394505486, 0.144980140328, 0.151320687882, 0.162177661821, 0.179972311529, 0.207457148635, 0.247274010734, 0.301517966047, 0.373025071705, 0.468438994215, 0.601926149479, 0.843278603925, 1.38777314827");
                 }
                 fall_transition ("delay_13x13") {
                     index_1 ("0.01, 0.0151824240489, 0.0230506, 0.0349963601642, 0.0531329, 0.0806684498091, 0.122474, 0.185945576484, 0.282311, 0.428616270192, 0.650743, 0.987985070737, 1.5");
                     index_2 ("0.0005, 0.00092316033277, 0.00170445, 0.00314696407344, 0.00581031, 0.010727704699, 0.0198068, 0.0365697040174, 0.0675194, 0.124662495322, 0.230167, 0.424962281902, 0.784617");
-                    values ("0.00909615374116, 0.00981034111725, 0.0111296392141, 0.0135656752827, 0.0180678066868, 0.0263813243489, 0.0417348772328, 0.0700852414251, 0.122433162177, 0.219083106416, 0.397529288229, 0.727000921986, 1.33528313904", \
-                        "0.00909656069407, 0.00981003069216, 0.0111298484733, 0.013565703899, 0.0180679291359, 0.026382025689, 0.0417354366302, 0.0700851446914, 0.122433118139, 0.219082536361, 0.397523417943, 0.726996513657, 1.33529961905", \
-                        "0.00954449984436, 0.0101612923917, 0.0113299191184, 0.0135735158602, 0.0180681220384, 0.0263816986315, 0.0417358217255, 0.0700861094121, 0.122432895027, 0.219082880797, 0.397529534499, 0.726985297729, 1.33530743019", \
-                        "0.0118344160483, 0.0123235306827, 0.0132727688913, 0.0151521530134, 0.0189268596585, 0.0265263708502, 0.041736283675, 0.0700862821382, 0.122430065402, 0.219083443217, 0.397531352077, 0.726996860971, 1.33528193292", \
-                        "0.0152674087971, 0.0159324038123, 0.0171008394265, 0.0191007818982, 0.0222111971099, 0.028715220739, 0.0423504095027, 0.0700873692439, 0.122432157506, 0.219081742508, 0.397531041854, 0.726986856201, 1.33528016732", \
-                        "0.019695400991, 0.0205029850411, 0.0219184924739, 0.0243253353771, 0.0282733250775, 0.0343857882195, 0.0460367376215, 0.071118193382, 0.122430270117, 0.219085344919, 0.397530212729, 0.726999562801, 1.33531603026", \
-                        "0.0256325395738, 0.0266317062808, 0.0283744366048, 0.0313211048359, 0.0361132815509, 0.0436078993227, 0.0549196070152, 0.0765732842766, 0.123564178428, 0.219085305526, 0.397522926369, 0.727002353425, 1.33529454998", \
-                        "0.0334819528363, 0.0347338417969, 0.0369136256738, 0.040579724745, 0.0464888226274, 0.0556236561853, 0.0693215208283, 0.089675454409, 0.13087800132, 0.219813778383, 0.39753521595, 0.727007058222, 1.33531361627", \
-                        "0.0437744589043, 0.0453554253987, 0.04810665085, 0.0527159117807, 0.0601024418928, 0.0714131985517, 0.0881264002112, 0.112389576685, 0.149288771835, 0.228582633003, 0.397603652673, 0.7270070339, 1.33531686207", \
-                        "0.0572952917858, 0.0592873743381, 0.0627506648699, 0.0685614318281, 0.0778604387494, 0.0920193843092, 0.112715552074, 0.142289037179, 0.184441506527, 0.253306154006, 0.406389782871, 0.72699351811, 1.33532586301", \
-                        "0.0752415283577, 0.0777247543771, 0.0820494292115, 0.0893263138096, 0.101012019418, 0.118818537014, 0.144717238691, 0.181285224315, 0.23248378383, 0.304944534184, 0.437864977985, 0.732973131334, 1.33533306977", \
-                        "0.0994149522578, 0.102461672274, 0.107800845705, 0.116815525726, 0.131381990262, 0.153708034844, 0.186265837511, 0.231969566307, 0.295095764575, 0.382652260027, 0.50876296302, 0.770027367639, 1.33694003367", \
-                        "0.13251226371, 0.136218898409, 0.142718824391, 0.153754970894, 0.17171103421, 0.199478865659, 0.240280194987, 0.297700534803, 0.376417853139, 0.483903725357, 0.632793679308, 0.863822454742, 1.37494925841");
+                    values ("0.0091674183312, 0.00988728083324, 0.0112165825236, 0.0136737621161, 0.0182114941024, 0.026593414374, 0.042071018047, 0.0706527985842, 0.123425745842, 0.220861318503, 0.400748377842, 0.732905483565, 1.346129991", \
+                        "0.00916765533788, 0.0098874076095, 0.0112171464491, 0.0136739263339, 0.0182112587731, 0.0265927152331, 0.0420710815072, 0.0706529740667, 0.123425914887, 0.220859916909, 0.400750345665, 0.732901543628, 1.34614783853", \
+                        "0.00958403887474, 0.0102087756944, 0.0113921221475, 0.0136748061222, 0.0182121311747, 0.0265938989479, 0.0420716040742, 0.0706538822283, 0.123423991168, 0.220859152349, 0.400759485316, 0.732894320106, 1.34615903688", \
+                        "0.0118356342445, 0.0123331330478, 0.0132961225885, 0.0152032350033, 0.0190255054442, 0.0267129710013, 0.042071798627, 0.0706541907564, 0.123425296853, 0.220861560058, 0.400759096137, 0.732905680386, 1.34613564616", \
+                        "0.0152900709453, 0.015954808745, 0.0171268307299, 0.0191296005585, 0.0222552569306, 0.0288448960956, 0.0426382725776, 0.0706540335555, 0.12342562256, 0.220856954453, 0.400755878184, 0.73289886797, 1.3461396082", \
+                        "0.0197213959719, 0.0205301861113, 0.0219489274907, 0.0243599827849, 0.0283167963119, 0.0344366064922, 0.0462409106071, 0.0716143919388, 0.123427756261, 0.220857869625, 0.400760463294, 0.73289877578, 1.34616129362", \
+                        "0.0256628433024, 0.0266631420763, 0.0284095361306, 0.0313616929119, 0.0361612089665, 0.0436738838321, 0.0550119730285, 0.0769446416231, 0.124467198731, 0.220861110675, 0.400759303854, 0.732896063099, 1.34613560038", \
+                        "0.0335141149061, 0.0347688160127, 0.0369531994039, 0.0406249513536, 0.0465464615535, 0.0556995318867, 0.0694236629059, 0.0898697664003, 0.131587227466, 0.22149510171, 0.40075767069, 0.732905616096, 1.34617043156", \
+                        "0.0438068682434, 0.0453911965994, 0.0481472500819, 0.0527649678634, 0.0601640222225, 0.0714975000452, 0.0882437773835, 0.112564005626, 0.149738554788, 0.229985557635, 0.400797073974, 0.732899064663, 1.34617130498", \
+                        "0.0573299930349, 0.0593239595832, 0.0627918559252, 0.0686120415844, 0.0779249841161, 0.09211063182, 0.112850748003, 0.142480689542, 0.18472664865, 0.2543026375, 0.40916086958, 0.732919257795, 1.34614639004", \
+                        "0.0752882053273, 0.0777691144168, 0.082100072953, 0.0893786849119, 0.101077457997, 0.118907685092, 0.144861427669, 0.181507929724, 0.232817153564, 0.305404175678, 0.439992180131, 0.738402863833, 1.34613398449", \
+                        "0.0994829551469, 0.102537261772, 0.107871717201, 0.11688999428, 0.131460227664, 0.1538032979, 0.186410196639, 0.232204967388, 0.295472103729, 0.383202683108, 0.510014525162, 0.774499168239, 1.34747565123", \
+                        "0.132636993999, 0.136331847364, 0.142829294634, 0.153856542462, 0.171808656291, 0.199595699837, 0.240430715402, 0.297943998361, 0.376813352095, 0.48454407649, 0.633737163615, 0.866850165695, 1.38401520568");
                 }
             }
         }

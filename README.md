@@ -159,6 +159,26 @@ planted-fault tests and CI's sample use a window), the checks to run, `--keep-ra
   not limits of the cell. Each output's power_down_function is copied from the kit's cell, as its
   function string is.
 
+## The extracted netlist's diffusion-length stress (SA/SB)
+
+The combined sky130 models carry BSIM4's layout-dependent stress model (saref = sbref = 1.1 um in the
+bins the roster's devices use; ku0 of opposite signs for the nfet and the pfet). Magic's SPICE output
+gives no SA or SB, and a device without them is simulated at the reference distance, while the cells'
+diffusions end 0.26 um from the outer gates. `layout.py` measures each transistor in the cell's .mag at
+the place Magic's .ext file names it, and `netlists.extracted` appends `sa=... sb=...` (um, like w and l:
+ngspice scales them by the models' `.option scale=1.0u`, which `tests/test_layout.py` reads back from
+ngspice) to its line. The definitions are BSIM4's: SA and SB are the distances from the two gate edges
+to the diffusion's edge along the channel, through any neighbouring gate on a shared diffusion (BSIM4's
+multi-finger form counts SA + i(SD + L) for the i-th finger the same way); a diffusion edge that is not
+straight along the width is cut into strips of constant distance and averaged by BSIM4's form for an
+irregular diffusion, 1/(SAeff + L/2) = sum_i (w_i / W) / (sa_i + L/2); SA is the side of the smaller
+coordinate (the one-finger stress term is the same with the two exchanged); SD is not written (every
+device is one finger). A test layout of the project's own (`tests/cases/layout/sasb_test.mag`) holds an
+asymmetric device, two gates on one diffusion, a diffusion that is not a rectangle and a channel along
+y, each with distances worked out by hand. The planted fault `tests/faults/sasb_at_reference_distance.patch`
+(every device at 1.1 um) is caught by the kit gate on lpflow_clkinvkapwr_1's extracted arc
+(`tests/test_faults.py`). What the SA/SB changed is in "Measured figures" and `reports/sasb-tt.md`.
+
 ## Reading the side file
 
 A side file (`build/waveforms/<cell>__<corner>__<kind>.waveforms.json`) is JSON: for each arc and
@@ -559,6 +579,18 @@ below them were made by the code of that day (each names its run), before the ch
 point and before every edge started from a settled state. The machine's speed drifted by about a third
 over 2026-12-17, so that costs of that day are given in pairs run back to back.
 
+- **The extracted netlists with the layout's SA/SB, 2026-12-18** (`usable-droop run --cells all --jobs 6`:
+  its sweep at commit 445c603, started 07:45; its first pass stopped in the playback check on an ngspice
+  "Timestep too small" (a knot of the input source a hair before the transient's end), mended in
+  7b8c620, and the same command then read every sweep unit back and ran every check again, started
+  08:17, 1765 s; `reports/roster-tt.md` and `reports/sasb-tt.md` hold its figures). Extracted arcs in the
+  written library: 5 of 12 (lpflow_clkinvkapwr_1, lpflow_clkinvkapwr_4, lpflow_clkbufkapwr_2 and both
+  arcs of lpflow_inputiso1p_1), where 2 passed before; lpflow_clkinvkapwr_1's extracted kit medians went
+  from +13.07 / -9.78 / +11.11 / -7.40% to +4.50 / -4.59 / +4.57 / -4.02% (cell_rise / cell_fall /
+  rise_transition / fall_transition, signed). The plain arcs are unchanged. Its measured SA and SB of
+  lpflow_clkinvkapwr_1 (`python3 benchmarks/layout_stress.py`): the nfet 0.26 / 0.285 um, the two pfets
+  0.26 / 0.70 and 0.68 / 0.28 um (each finger's far side reaches the diffusion's edge through the other
+  finger), where the kit's CDL gives every device 0.265 / 0.265.
 - **Whole roster at tt, 2026-12-18** (`usable-droop run --cells all --jobs 6`, commit 8d13439, started
   04:38, pinned to 6 of the 8 cores; `reports/roster-tt.md` holds its coverage, every kit median and
   unseen-point ratio beside those of 2026-12-17, and the side file per supply interval): 8 cells, 12 arcs,
@@ -636,9 +668,11 @@ over 2026-12-17, so that costs of that day are given in pairs run back to back.
   1.8 V, slew 1.5 ns, load 0.0005 pF, output fall), worst transition error 0.049% (ss, 1.6 V, slew
   5 ns, load 0.0005 pF, output fall); limits 0.2% and 0.5%.
 - **Kit gate**, median |error| against the kit's tables on the kit's 7 x 7 points, plain: cell_rise
-  10.60%, cell_fall 15.87%, rise_transition 10.44%, fall_transition 12.37% (limit 25%); extracted:
-  cell_rise 13.07%, rise_transition 11.10% (limit 10%: missed, so the A->Y arc is left out of the
-  published extracted Liberty and side file, see UNMET.md), cell_fall 9.78%, fall_transition 7.39%.
+  10.60%, cell_fall 15.87%, rise_transition 10.44%, fall_transition 12.37% (limit 25%); extracted
+  (before its netlist carried SA/SB): cell_rise 13.07%, rise_transition 11.10% (limit 10%: missed, so
+  the arc was left out), cell_fall 9.78%, fall_transition 7.39%. With the layout's SA/SB (the run of
+  08:17 above, lpflow_clkinvkapwr_1 within the whole roster): 4.50%, 4.59%, 4.57%, 4.02%, and the arc
+  passed every gate and is in the written library.
 - **Unseen points** (144 points, one inside every interval of both refined axes, against reference runs
   at a 0.5 ps step measured by ngspice's own `meas`): worst ratio to the 5%-or-2-ps bound, plain 0.228
   (cell_rise), 0.369 (cell_fall), 0.222 (rise_transition), 0.223 (fall_transition); extracted 0.219,
