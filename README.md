@@ -510,7 +510,7 @@ at the end of the sampling window.
 - `build/study/`: what `usable-droop monitor` writes (`runs/` one folder per monitor run, `chains/`
   one per method-(c) run, `sta/` the OpenSTA runs, the CSV tables, figures and report), with the same
   folder rules, lock, `INCOMPLETE` record, progress lines and exit codes as `run`. Not committed.
-- `reports/`: short committed reports of runs named in this README (`roster-tt.md`, `study-full.md`).
+- `reports/`: short committed reports of runs named in this README (`roster-tt.md`, `sasb-tt.md`, `study-full.md`, `history-effect.md`).
 - `tests/cases/`: test inputs the project writes itself; `tests/fixtures/`: files taken from
   elsewhere; `tests/faults/`: patches that plant a deliberate bug in a copy of the project.
 - `src/usable_droop/project.toml`: the project's limits (the specification's, checked against it by
