@@ -492,3 +492,49 @@ def test_monitor_ctrl_c_ends_with_one_line_and_keeps_the_previous_study(sb):
         assert (out / rel).read_bytes() == data
     assert "interrupted" in (out / folders.INCOMPLETE).read_text()
     sb.sentinels_survive()
+
+
+def _ngspice_under(folder: Path) -> list[int]:
+    """The ngspice processes whose working folder lies under `folder`."""
+    out = []
+    for d in Path("/proc").iterdir():
+        if not d.name.isdigit():
+            continue
+        try:
+            if (d / "comm").read_text().strip() == "ngspice" and str(Path(os.readlink(d / "cwd"))).startswith(str(folder)):
+                out.append(int(d.name))
+        except OSError:
+            continue
+    return out
+
+
+def test_run_sigterm_ends_its_workers_and_ngspice_runs_with_one_line(sb):
+    """SIGTERM to the command's own process (not its group: as `kill PID` sends it) ends it as Ctrl-C
+    does: exit 143, one line, INCOMPLETE saying so, the lock released, and no ngspice run of its left
+    behind (before, SIGTERM ended the command at once and its pool workers and their ngspice runs went
+    on)."""
+    out = sb.root / "out"
+    proc = sb.popen("run", "--kind", "plain", "--slews", "4:9", "--loads", "4:9", "--supply-count", "4",
+                    "--checks", "kit", "--jobs", 2, "--out", out)
+    end = time.monotonic() + 300
+    while not _ngspice_under(out):
+        assert proc.poll() is None, f"the job ended (exit {proc.returncode}) first: {proc.communicate()[1]}"
+        assert time.monotonic() < end, "no ngspice run started within 300 s"
+        time.sleep(0.05)
+    os.kill(proc.pid, signal.SIGTERM)
+    try:
+        _, err = proc.communicate(timeout=120)
+    finally:
+        if proc.poll() is None:
+            os.killpg(proc.pid, signal.SIGKILL)
+            proc.wait()
+    assert proc.returncode == 143, err
+    last = [ln for ln in err.splitlines() if ln.strip()][-1]
+    assert last.startswith("usable-droop: terminated (SIGTERM)") and "Traceback" not in err, err
+    assert "terminated (SIGTERM)" in (out / folders.INCOMPLETE).read_text()
+    assert not (out / folders.LOCK).exists()
+    deadline = time.monotonic() + 30        # the pool's workers end their runs as they exit
+    while _ngspice_under(out) and time.monotonic() < deadline:
+        time.sleep(0.2)
+    assert not _ngspice_under(out), "ngspice runs of the terminated job are still going"
+    sb.sentinels_survive()

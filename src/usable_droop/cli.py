@@ -6,7 +6,7 @@ report's first line, or the output, gives the verdict); 1 it failed (a check cou
 case could not be predicted; the previous results stay in place, and the error is in INCOMPLETE and
 traceback.txt of the folder); 2 the request was refused before anything was written or removed (one
 line on standard error, no traceback); 3 the sweep stopped as asked (--stop-after-units) and can be
-resumed; 130 interrupted (Ctrl-C), with one line.
+resumed; 130 interrupted (Ctrl-C), 143 terminated (SIGTERM), each with one line.
 """
 from __future__ import annotations
 
@@ -17,7 +17,8 @@ from contextlib import nullcontext
 from pathlib import Path
 
 from . import __version__, config
-from .commands import EXIT_FAILED, EXIT_INTERRUPTED, EXIT_OK, EXIT_REFUSED, EXIT_STOPPED, Refusal
+from .commands import (EXIT_FAILED, EXIT_INTERRUPTED, EXIT_OK, EXIT_REFUSED, EXIT_STOPPED, EXIT_TERMINATED, Refusal,
+                       Terminated, stop_on_sigterm)
 
 
 class Parser(argparse.ArgumentParser):
@@ -30,7 +31,8 @@ class Parser(argparse.ArgumentParser):
 def parser() -> argparse.ArgumentParser:
     ap = Parser(prog="usable-droop", description="Characterise sky130_fd_sc_hd lpflow cells with ngspice across "
                 "supply voltage, and study how supply noise becomes delay.",
-                epilog="exit codes: 0 ran to its end, 1 failed, 2 refused, 3 stopped as asked, 130 interrupted")
+                epilog="exit codes: 0 ran to its end, 1 failed, 2 refused, 3 stopped as asked, 130 interrupted, "
+                       "143 terminated")
     ap.add_argument("--version", action="version", version=f"usable-droop {__version__}")
     sub = ap.add_subparsers(dest="cmd", parser_class=Parser)
     r = sub.add_parser("run", help="characterise and check (no options: the project's default job)")
@@ -95,6 +97,7 @@ def _say(text: str) -> None:
 
 def main(argv=None) -> int:
     argv = sys.argv[1:] if argv is None else list(argv)
+    stop_on_sigterm()
     try:
         try:
             ap = parser()
@@ -107,6 +110,10 @@ def main(argv=None) -> int:
         except Refusal as e:
             _say(f"refused: {e}")
             return EXIT_REFUSED
+    except Terminated:
+        _say("terminated (SIGTERM); the folder's INCOMPLETE says what was started, and its previous results "
+             "stand as they were")
+        return EXIT_TERMINATED
     except KeyboardInterrupt:
         _say("interrupted (Ctrl-C); the folder's INCOMPLETE says what was started, and its previous results "
              "stand as they were")

@@ -211,8 +211,8 @@ class OwnFolder:
         except stopped as e:
             self.ended(str(e))
             raise
-        except KeyboardInterrupt:
-            self.ended("interrupted (Ctrl-C)")
+        except KeyboardInterrupt as e:
+            self.ended("terminated (SIGTERM)" if type(e).__name__ == "Terminated" else "interrupted (Ctrl-C)")
             raise
         except BaseException as e:
             self.ended(f"{type(e).__name__}: {str(e).splitlines()[0] if str(e) else ''}")
