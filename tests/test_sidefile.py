@@ -102,39 +102,61 @@ def test_supplies_are_stored_descending(header, tmp_path):
 
 # ---------------------------------------------------------------- lookup
 
-def hand(ws, arc, edge, v, x, y, k, i, j):
-    """Bilinear in (slew, load) over the cell (i, j) at each stored supply, worked out here, then the
-    quadratic through the three stored supplies (the test set has exactly three)."""
+def _lagrange(nodes, x):
+    """The quadratic Lagrange weights through three nodes, written out here."""
+    a, b, c = nodes
+    return [(x - b) * (x - c) / ((a - b) * (a - c)), (x - a) * (x - c) / ((b - a) * (b - c)),
+            (x - a) * (x - b) / ((c - a) * (c - b))]
+
+
+def hand(ws, arc, edge, v, x, y, i3, j):
+    """Worked out here: linear in load over the interval j, quadratic in slew through the slews i3 (three
+    indices), at each of the three stored supplies, then the quadratic through the three supplies (the
+    test set has exactly three)."""
     T = ws.arcs[arc].edges[edge]
     S, X, Y = ws.supplies, ws.slews, ws.loads
-    b = (x - X[i]) / (X[i + 1] - X[i])
     c = (y - Y[j]) / (Y[j + 1] - Y[j])
-    at = [(1 - b) * (1 - c) * T[n, i, j] + (1 - b) * c * T[n, i, j + 1]
-          + b * (1 - c) * T[n, i + 1, j] + b * c * T[n, i + 1, j + 1] for n in range(3)]
-    l0 = (v - S[1]) * (v - S[2]) / ((S[0] - S[1]) * (S[0] - S[2]))
-    l1 = (v - S[0]) * (v - S[2]) / ((S[1] - S[0]) * (S[1] - S[2]))
-    l2 = (v - S[0]) * (v - S[1]) / ((S[2] - S[0]) * (S[2] - S[1]))
-    return l0 * at[0] + l1 * at[1] + l2 * at[2]
+    ls = _lagrange([X[i] for i in i3], x)
+    at = [sum(w * ((1 - c) * T[n, i, j] + c * T[n, i, j + 1]) for w, i in zip(ls, i3)) for n in range(3)]
+    lv = _lagrange(list(S), v)
+    return sum(w * a for w, a in zip(lv, at))
 
 
 @pytest.mark.parametrize("edge", SF.EDGES)
 @pytest.mark.parametrize("arc", [0, 1])
-@pytest.mark.parametrize("v, x, y, k, i, j", [
-    (1.5, 0.9, 0.03, 1, 2, 1),       # last interval of every stored axis
-    (1.7, 0.02, 0.001, 0, 0, 0),     # first interval of every axis
-    (1.43, 0.07, 0.004, 1, 1, 0),    # inner slew interval
-    (1.9, 2.0, 0.06, 0, 2, 1),       # past the nominal supply and the largest slew and load
-    (1.3, 0.005, 0.0002, 1, 0, 0),   # below the lowest supply, slew and load
+@pytest.mark.parametrize("v, x, y, i3, j", [
+    (1.5, 0.9, 0.03, (1, 2, 3), 1),       # last interval of every stored axis (slews 0.2 .. 1.5)
+    (1.7, 0.02, 0.001, (0, 1, 2), 0),     # first interval of every axis
+    (1.43, 0.15, 0.004, (1, 2, 3), 0),    # inner slew interval 0.05 .. 0.2, nearer its upper end
+    (1.62, 0.07, 0.004, (0, 1, 2), 0),    # the same interval nearer its lower end: the other triple
 ])
-def test_crossing_times_off_grid(header, arc, edge, v, x, y, k, i, j):
+def test_crossing_times_off_grid(header, arc, edge, v, x, y, i3, j):
     ws = make_ws(header)
     T = ws.arcs[arc].edges[edge]
-    corners = T[k:k + 2, i:i + 2, j:j + 2, :].reshape(8, -1)
-    assert all(len(set(corners[:, f])) == 8 for f in range(corners.shape[1])), "corners must all differ"
+    corners = T[:, list(i3), j:j + 2, :].reshape(18, -1)
+    assert all(len(set(corners[:, f])) == 18 for f in range(corners.shape[1])), "the points used must all differ"
     got = SF.crossing_times(ws, arc, edge, v, x, y)
-    want = hand(ws, arc, edge, v, x, y, k, i, j)
+    want = hand(ws, arc, edge, v, x, y, i3, j)
     assert got.shape == (len(ws.fractions),)
     np.testing.assert_allclose(got, want, rtol=1e-12, atol=1e-15)
+
+
+@pytest.mark.parametrize("v, x, y, what", [
+    (1.9, 0.9, 0.03, "supply"), (1.3, 0.9, 0.03, "supply"),        # past the nominal, below the lowest
+    (1.5, 2.0, 0.03, "slew"), (1.5, 0.005, 0.03, "slew"),
+    (1.5, 0.9, 0.06, "load"), (1.5, 0.9, 0.0002, "load"),
+    (1.8 + 1e-6, 0.9, 0.03, "supply"),                              # just past the stored end
+])
+def test_crossing_times_outside_the_stored_axes_are_refused(header, v, x, y, what):
+    ws = make_ws(header)
+    with pytest.raises(SF.OutsideAxis, match=f"{what} .* outside the side file's stored {what}s"):
+        SF.crossing_times(ws, 0, "rise", v, x, y)
+
+
+def test_crossing_times_at_the_stored_ends_are_read(header):
+    ws = make_ws(header)
+    got = SF.crossing_times(ws, 0, "fall", ws.supplies[-1], ws.slews[-1], ws.loads[0])
+    np.testing.assert_allclose(got, ws.arcs[0].edges["fall"][-1, -1, 0], rtol=1e-12, atol=1e-15)
 
 
 def test_crossing_times_on_grid(header):

@@ -33,7 +33,7 @@ def synthetic(kitbits, charge_rise, charge_fall, supplies=(1.8, 1.6)):
         cell=CELL, corner="tt", kind="plain", kit_lib=lib, header=h, kit_cell=kc,
         cell_arcs=arcs_mod.cell_arcs(kc), model_lib=None, netlist=None,
         subckt="", ports=[], pg_voltage=pg, rail="KAPWR", supplies=np.array(supplies), slews=np.array([0.01, 0.1]),
-        loads=np.array([0.001, 0.01, 0.1]), fractions=fr, arcs=[arc])
+        loads=np.array([0.001, 0.01, 0.1]), library="tt", fractions=fr, arcs=[arc])
 
 
 def test_tables_from_crossings(kitbits):

@@ -222,7 +222,7 @@ def held_rails(ch) -> dict[str, float]:
 
 
 def stem(ch) -> str:
-    return f"{ch.cell}__{ch.corner}__{ch.kind}"
+    return f"{ch.cell}__{ch.library}__{ch.kind}"
 
 
 def time_unit(h) -> str:
@@ -318,11 +318,15 @@ def _merge(res: JobResult, part: JobResult) -> None:
 
 def check_steps(req: JobRequest, kit: kitmod.Kit) -> int:
     """How many check steps the job has: per cell and netlist kind, one for each of the kit, library,
-    unseen and playback checks asked for, and one timed path per arc."""
+    unseen and playback checks asked for and one timed path per arc; and for each lower-supply library of
+    the corner (kit.lower_supply_libs) the same but playback (it has no side file)."""
     lib = kitmod.corner_pairs(kit)[req.corner]
     per = sum(c in req.checks for c in ("kit", "library", "unseen", "playback"))
+    per_lower = sum(c in req.checks for c in ("kit", "library", "unseen"))
+    lower = len(kitmod.lower_supply_libs(kit, req.corner))
     arcs = {c: len(arcs_mod.cell_arcs(kitmod.kit_cell(lib, c))) for c in req.cells}
-    return sum(per + ("timed_path" in req.checks) * arcs[c] for c in req.cells for _ in req.kinds)
+    tp = "timed_path" in req.checks
+    return sum(per + tp * arcs[c] + lower * (per_lower + tp * arcs[c]) for c in req.cells for _ in req.kinds)
 
 
 def _run(req: JobRequest, kit: kitmod.Kit, own: Path, out: Path) -> JobResult:
@@ -334,8 +338,8 @@ def _run(req: JobRequest, kit: kitmod.Kit, own: Path, out: Path) -> JobResult:
     (out / "roster.json").write_text(json.dumps({"cells": req.cells, "missing": kitmod.roster(kit, req.cells)},
                                                 indent=1))
     t0 = time.monotonic()
-    specs = [sweep.Spec(kit, req.corner, c, k, window=req.window)
-             for c in req.cells for k in req.kinds]
+    specs = [sweep.Spec(kit, req.corner, c, k, window=req.window, library=lib_name)
+             for c in req.cells for k in req.kinds for lib_name in [None, *kitmod.lower_supply_libs(kit, req.corner)]]
     header = kitmod.read_header(kitmod.corner_pairs(kit)[req.corner])
     res.units = dict(time=time_unit(header), cap=cap_unit(header))
     steps = CheckSteps(req, check_steps(req, kit))
@@ -343,7 +347,7 @@ def _run(req: JobRequest, kit: kitmod.Kit, own: Path, out: Path) -> JobResult:
     threads: list[_CheckThread] = []
 
     def ready(ch: sweep.Characterisation) -> None:        # a cell's sweep has ended: its checks start
-        part = parts[(ch.cell, ch.kind)] = JobResult(units=res.units)
+        part = parts[(ch.cell, ch.library, ch.kind)] = JobResult(units=res.units)
         t = _CheckThread(lambda: _one(req, kit, ch, out, part, steps))
         threads.append(t)
         t.start()
@@ -376,7 +380,7 @@ def _run(req: JobRequest, kit: kitmod.Kit, own: Path, out: Path) -> JobResult:
     res.stats["jobs"] = req.jobs
     res.stats["sweep"] = _sum_stats([c.stats for c in chs])
     for ch in chs:                                          # the report's order: the request's
-        _merge(res, parts[(ch.cell, ch.kind)])
+        _merge(res, parts[(ch.cell, ch.library, ch.kind)])
     res.stats["checks"] = steps.cost
     res.stats["checks_wall_s"] = time.monotonic() - t0 - res.stats["sweep_wall_s"]
     if not req.keep_raw:       # the checks' raw files, measured by now (the sweep deletes its own as it goes)
@@ -409,15 +413,19 @@ def disk_use(folder: Path) -> int:
 
 def _one(req: JobRequest, kit: kitmod.Kit, ch: sweep.Characterisation, out: Path, res: JobResult,
          steps: CheckSteps) -> None:
-    """Candidates, gates and published files of one cell, corner and netlist kind."""
+    """Candidates, gates and published files of one cell, corner and netlist kind. A lower-supply library
+    of the corner (one supply: sweep.Spec.library) gets a Liberty file and its gates, and no side file:
+    the side file of the corner's own sweep spans the supplies."""
     from .checks import kit_compare, unseen
     from .writers import liberty as lw, sidefile as sf
     s = stem(ch)
     tu, cu = res.units["time"], res.units["cap"]
     staged = out / "staging"
+    side_file = ch.library == ch.corner
     # candidates: every arc, read back before any check uses them
-    wpath = sf.write_sidefile(waveform_set(ch), staged / "waveforms" / f"{s}.waveforms.json")
-    ws = sf.read_sidefile(wpath)
+    if side_file:
+        wpath = sf.write_sidefile(waveform_set(ch), staged / "waveforms" / f"{s}.waveforms.json")
+        ws = sf.read_sidefile(wpath)
     model = sweep.cell_model(ch, 0)
     lib = lw.write_liberty([model], ch.header, staged / "liberty" / f"{s}.lib", f"usable_droop_{s}")
     written = lw.read_liberty_cells(lib)[ch.cell]
@@ -433,7 +441,7 @@ def _one(req: JobRequest, kit: kitmod.Kit, ch: sweep.Characterisation, out: Path
             for a, ka in kit_compare.match_arcs(written["arcs"], kc.arcs):
                 verdicts += kit_compare.compare_arc(ch.cell, a, ka, limit, req.windowed)
             png = out / "kit" / f"{s}.kit_errors.png"
-            kit_compare.histogram(verdicts, png, f"{ch.cell} {ch.corner} {ch.kind}: tables against the kit's, kit "
+            kit_compare.histogram(verdicts, png, f"{ch.cell} {ch.library} {ch.kind}: tables against the kit's, kit "
                                                  f"points (run: {req.command or 'usable_droop.job.run_job'})")
         gates += kit_gates(s, verdicts, tu, cu)
         res.files.append(str(png))
@@ -448,11 +456,12 @@ def _one(req: JobRequest, kit: kitmod.Kit, ch: sweep.Characterisation, out: Path
     if "unseen" in req.checks:
         with steps.step("unseen", s):
             misses = unseen.check_tables(ch, written["arcs"], out / "unseen" / s, req.jobs, written["inputs"])
-            side = unseen.check_sidefile(ch, ws, out / "unseen" / f"{s}.sidefile", req.jobs)
+            side = unseen.check_sidefile(ch, ws, out / "unseen" / f"{s}.sidefile", req.jobs) if side_file else []
         misses += side
-        res.stats[f"{s}.sidefile_intervals"] = {k: list(v) for k, v in unseen.worst_by_interval(side).items()}
+        if side_file:
+            res.stats[f"{s}.sidefile_intervals"] = {k: list(v) for k, v in unseen.worst_by_interval(side).items()}
         gates += [unseen_gate(s, m, names, tu, cu) for m in misses]
-    if "playback" in req.checks:
+    if "playback" in req.checks and side_file:
         from .checks import playback
         with steps.step("playback", s):
             rows = playback.check_playback(ch, ws, out / "playback" / s, req.jobs)
@@ -466,7 +475,7 @@ def _one(req: JobRequest, kit: kitmod.Kit, ch: sweep.Characterisation, out: Path
             with steps.step("timed_path", f"{s} {names[k]}"):
                 tp = timed_path.check_timed_path(lib, kit, ch.corner, ch.cell, ch.netlist, ch.subckt, ch.ports,
                                                  float(ch.supplies[0]), out / "timed_path" / s / ch.cell_arcs[k].folder,
-                                                 arc=ch.cell_arcs[k])
+                                                 arc=ch.cell_arcs[k], kit_lib=ch.kit_lib)
             res.stats[f"{s}.timed_path_sdc"] = tp["sdc"]
             gates += timed_path_gates(s, names[k], tp, tu)
     res.gates.extend(gates)
@@ -475,11 +484,12 @@ def _one(req: JobRequest, kit: kitmod.Kit, ch: sweep.Characterisation, out: Path
     keep, missed = arcs_to_publish([arc_name(a) for a in ch.arcs], gates)
     for a, bad in missed.items():
         _left_out(res, ch, a, bad, [g for g in gates if a in g.arcs and g.passed])
-    res.coverage.append(dict(stem=s, cell=ch.cell, kind=ch.kind, corner=ch.corner, arcs=names, published=keep,
+    res.coverage.append(dict(stem=s, cell=ch.cell, kind=ch.kind, corner=ch.library, arcs=names, published=keep,
                              kit_arcs=[arc_name(a) for a in kc.arcs]))
     if not keep:        # a cell with no arc left: neither its Liberty nor its side file is written
         res.stats[f"{s}.liberty"] = "not published: no arc passed every gate"
-        res.stats[f"{s}.sidefile"] = "not published: no arc passed every gate"
+        if side_file:
+            res.stats[f"{s}.sidefile"] = "not published: no arc passed every gate"
         return
     model.arcs = [m for m in model.arcs if arc_name(m) in keep]
     final = lw.write_liberty([model], ch.header, out / "liberty" / f"{s}.lib", f"usable_droop_{s}")
@@ -490,6 +500,8 @@ def _one(req: JobRequest, kit: kitmod.Kit, ch: sweep.Characterisation, out: Path
                               "no warning or error", True, keep, s))
     _same_tables(final, lib, ch.cell, keep)
     res.files.append(str(final))
+    if not side_file:
+        return
     kept_arcs = [a for a in ch.arcs if arc_name(a) in keep]
     side = sf.write_sidefile(waveform_set(ch, kept_arcs), out / "waveforms" / f"{s}.waveforms.json")
     sf.read_sidefile(side)
@@ -579,8 +591,8 @@ def _same_tables(final: Path, candidate: Path, cell: str, keep: list[str]) -> No
 
 
 def _left_out(res: JobResult, ch, arc: str, missed: list[Gate], passed: list[Gate]) -> None:
-    item = f"{ch.cell} {arc} arc, {ch.kind} netlist, {ch.corner}"
-    res.left_out.append(dict(cell=ch.cell, arc=arc, kind=ch.kind, corner=ch.corner,
+    item = f"{ch.cell} {arc} arc, {ch.kind} netlist, {ch.library}"
+    res.left_out.append(dict(cell=ch.cell, arc=arc, kind=ch.kind, corner=ch.library,
                              gates=[dict(name=g.name, item=g.item, figure=g.figure, limit=g.limit) for g in missed]))
     kit_miss = [g for g in missed if g.name == "kit median"]
     measured = "; ".join(f"{g.name} {g.item.split(' ', 1)[1]}: {g.figure.split(' (')[0]}" for g in missed)

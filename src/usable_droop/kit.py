@@ -95,6 +95,47 @@ def corner_pairs(kit: Kit) -> dict[str, Path]:
     return pairs
 
 
+_LIB_NAME = re.compile(rf"^{re.escape(LIBRARY)}__(?P<proc>[a-z]+)_(?P<temp>n?\d+C)_(?P<v>\d+v\d+)\.lib$")
+
+
+def liberty_corner_name(path: Path) -> str:
+    """The kit's name of a Liberty file's corner, e.g. ff_n40C_1v56 for sky130_fd_sc_hd__ff_n40C_1v56.lib."""
+    m = _LIB_NAME.match(Path(path).name)
+    if not m:
+        raise KitError(f"{Path(path).name} is not named as the kit names its Liberty files "
+                       f"({LIBRARY}__<process>_<temperature>_<voltage>.lib)")
+    return f"{m['proc']}_{m['temp']}_{m['v']}"
+
+
+def name_voltage(name: str) -> float:
+    """The supply a kit corner name states, e.g. 1.56 for ff_n40C_1v56."""
+    return float(name.rsplit("_", 1)[1].replace("v", "."))
+
+
+def lower_supply_libs(kit: Kit, corner: str) -> dict[str, Path]:
+    """The kit's Liberty files of the same process corner and temperature as the corner's paired file,
+    at lower supplies: kit corner name -> path, highest supply first. A file with a suffix after its
+    voltage (the _ccsnoise files) is another model kind and is not one of them; the supply in a file's
+    name must be its nom_voltage."""
+    paired = corner_pairs(kit)[corner]
+    base = liberty_corner_name(paired)
+    proc_temp, nominal = base.rsplit("_", 1)[0], name_voltage(base)
+    out = {}
+    for p in sorted(kit.lib_dir.glob(f"{LIBRARY}__{proc_temp}_*.lib")):
+        m = _LIB_NAME.match(p.name)
+        if not m or f"{m['proc']}_{m['temp']}" != proc_temp:
+            continue
+        name = liberty_corner_name(p)
+        v = name_voltage(name)
+        if v >= nominal:
+            continue
+        h = read_header(p)
+        if abs(h.nom_voltage - v) > 1e-9:
+            raise KitError(f"{p}: its name states {v} V, its nom_voltage is {h.nom_voltage} V")
+        out[name] = p
+    return dict(sorted(out.items(), key=lambda kv: -name_voltage(kv[0])))
+
+
 @lru_cache(maxsize=8)
 def _lib_text(path: str) -> str:
     try:

@@ -111,6 +111,8 @@ class Spec:
     slews: np.ndarray | None = None
     loads: np.ndarray | None = None
     window: Window | None = None
+    library: str | None = None     # a lower-supply Liberty of the corner (kit.lower_supply_libs), by its
+                                   # kit name: its grid, its rails, its one supply (None: the corner's own)
 
 
 @dataclass
@@ -133,6 +135,9 @@ class Bench:
     supplies: np.ndarray
     slews: np.ndarray
     loads: np.ndarray
+    library: str                       # the corner as the Liberty files name it: the model corner (tt) for
+                                       # the corner's own kit file, the kit's name (ff_n40C_1v56) for a
+                                       # lower-supply one
 
 
 @dataclass
@@ -217,8 +222,18 @@ def grid(kit_arc: kitmod.KitArc, splits: int) -> tuple[np.ndarray, np.ndarray]:
 
 
 def prepare(spec: Spec, workdir: Path) -> Bench:
+    """The bench of a spec. A spec of a lower-supply library (Spec.library) takes that kit file's header,
+    grid and rail voltages (every rail at its supply, as the kit's file states them) and its one supply;
+    the model corner's section stays the corner's."""
     kit, corner, cell, kind = spec.kit, spec.corner, spec.cell, spec.kind
-    lib = kitmod.corner_pairs(kit)[corner]
+    if spec.library is None:
+        lib = kitmod.corner_pairs(kit)[corner]
+    else:
+        lower = kitmod.lower_supply_libs(kit, corner)
+        if spec.library not in lower:
+            raise kitmod.KitError(f"{spec.library} is not a lower-supply Liberty of corner {corner} "
+                                  f"(the kit has: {', '.join(lower) or 'none'})")
+        lib = lower[spec.library]
     header = kitmod.read_header(lib)
     kc = kitmod.kit_cell(lib, cell)
     net, subckt, ports = netlists.netlist(kit, cell, kind, Path(workdir) / "netlists" / kind)
@@ -230,11 +245,13 @@ def prepare(spec: Spec, workdir: Path) -> Bench:
     sup = supplies(pg_voltage[rail])
     if spec.window is not None:
         s_ax, l_ax, sup = spec.window.apply(s_ax, l_ax, pg_voltage[rail], cell)
+    if spec.library is not None:
+        sup = np.array([pg_voltage[rail]])
     sup = sup if spec.supply_values is None else np.asarray(spec.supply_values, float)
     s_ax = s_ax if spec.slews is None else np.asarray(spec.slews, float)
     l_ax = l_ax if spec.loads is None else np.asarray(spec.loads, float)
     return Bench(cell, corner, kind, lib, header, kc, cell_arcs, kit.model_lib, net, subckt, ports, pg_voltage,
-                 rail, sup, s_ax, l_ax)
+                 rail, sup, s_ax, l_ax, corner if spec.library is None else spec.library)
 
 
 # ---------------------------------------------------------------------------------------------------
@@ -606,7 +623,7 @@ def plan(specs: list[Spec], workdir: Path, keep_raw: bool = False) -> tuple[list
     benches, units = [], []
     for si, sp in enumerate(specs):
         sp = sp if isinstance(sp, Spec) else Spec(**sp)
-        base = Path(workdir) / f"{sp.cell}.{sp.corner}.{sp.kind}"
+        base = Path(workdir) / f"{sp.cell}.{sp.library or sp.corner}.{sp.kind}"
         b = prepare(sp, base)
         benches.append(b)
         h = b.header
@@ -615,7 +632,7 @@ def plan(specs: list[Spec], workdir: Path, keep_raw: bool = False) -> tuple[list
         for ai, arc in enumerate(b.cell_arcs):
             for vi, v in enumerate(b.supplies):
                 units.append(Unit(
-                    key=(si, ai, vi), name=f"{sp.cell}.{sp.corner}.{sp.kind} {arc.name} {v:.3f} V",
+                    key=(si, ai, vi), name=f"{sp.cell}.{sp.library or sp.corner}.{sp.kind} {arc.name} {v:.3f} V",
                     folder=str(base / "runs" / arc.folder / f"v{vi}"),
                     deck=arc_deck(arc, b, v), points=points, fractions=fr,
                     in_threshold=dict(rise=h.input_threshold_pct_rise / 100, fall=h.input_threshold_pct_fall / 100),

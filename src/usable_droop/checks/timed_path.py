@@ -271,12 +271,14 @@ def _run_chain(item) -> None:
 
 def check_timed_path(lib_path, kit: kitmod.Kit, corner: str, cell: str, netlist_path, subckt: str,
                      ports: list[str], supply: float, workdir, kind: str = "netlist",
-                     arc: arcmod.Arc | None = None) -> dict:
+                     arc: arcmod.Arc | None = None, kit_lib: Path | None = None) -> dict:
     """Time the chain with OpenSTA and the Liberty `lib_path`, simulate it with ngspice and the cell
     netlist `netlist_path` (subckt `subckt`, port order `ports`) at `supply` on the swept rail, and
     compare per input edge. The chain runs through `arc` (usable_droop.arcs.Arc; may be omitted for a
     cell with one arc): each stage's related pin driven by the stage before, its output driving the next,
     its other inputs held at the arc's side values (constants in the Verilog, rails in the deck).
+    The rails other than the swept one, the thresholds and the temperature are those of the kit's Liberty
+    `kit_lib` (by default the corner's own; a lower-supply library's for a chain at that supply).
     Raises TimedPathError when the check cannot run."""
     cfg = config.load()["timed_path"]
     limit = config.limits()["timed_path_rel"]
@@ -290,7 +292,7 @@ def check_timed_path(lib_path, kit: kitmod.Kit, corner: str, cell: str, netlist_
         raise TimedPathError(f"OpenSTA ('{STA}') is not found on PATH; the timed path cannot be timed")
     workdir.mkdir(parents=True, exist_ok=True)
 
-    kit_lib = kitmod.corner_pairs(kit)[corner]
+    kit_lib = kitmod.corner_pairs(kit)[corner] if kit_lib is None else Path(kit_lib)
     header = kitmod.read_header(kit_lib)
     kc = kitmod.kit_cell(kit_lib, cell)
     arc = _one_arc(kc) if arc is None else arc

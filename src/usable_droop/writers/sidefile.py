@@ -6,9 +6,9 @@ so a file read back holds the very same values. Every array of crossing times ha
 (supply, slew, load, fraction), in the library time unit, with t = 0 at the related (input) pin's
 crossing of the kit's input threshold; "rise" and "fall" name the edge of the OUTPUT.
 
-Lookup (`crossing_times`) is bilinear in slew and load, with the interval logic of usable_droop.tables
-(OpenSTA's: the enclosing interval, clamped to the first or last one, so that values past the ends are
-extrapolated linearly), and quadratic in supply through the three nearest characterised supplies.
+Lookup (`crossing_times`) is quadratic in slew through the three nearest characterised slews, linear
+in load, and quadratic in supply through the three nearest characterised supplies; a supply, slew or
+load outside the stored axes is refused (the reader never extrapolates).
 """
 from __future__ import annotations
 
@@ -344,9 +344,9 @@ def _array(obj, name: str, bad) -> np.ndarray:
 # Lookup
 
 def supply_window(axis: np.ndarray, supply: float) -> list[int]:
-    """Indices (on the rising supply axis) of the characterised supplies used at `supply`: the three
-    nearest consecutive ones (two where only two exist). Within the enclosing interval, the third point is
-    the neighbour on the side nearer to `supply`; past an end, the three at that end."""
+    """Indices (on a rising axis) of the three nearest consecutive points used at `supply` (two where
+    only two exist): within the enclosing interval, the third point is the neighbour on the side nearer
+    to `supply`; in the first or last interval, the three at that end."""
     n = axis.size
     if n < 3:
         return list(range(n))
@@ -368,32 +368,58 @@ def lagrange_weights(nodes: np.ndarray, x: float) -> np.ndarray:
     return w
 
 
+class OutsideAxis(ValueError):
+    """A lookup outside the stored axes: the reader does not extrapolate."""
+
+
+def _inside(name: str, axis: np.ndarray, x: float, unit: str) -> None:
+    lo, hi = float(np.min(axis)), float(np.max(axis))
+    tol = 1e-9 * max(abs(lo), abs(hi))
+    if not (lo - tol <= x <= hi + tol):
+        raise OutsideAxis(f"{name} {x:g} {unit} is outside the side file's stored {name}s, {lo:g} to {hi:g} {unit}; "
+                          "the reader does not extrapolate")
+
+
 def crossing_times(ws: WaveformSet, arc_index: int, edge: str, supply: float, slew: float, load: float
                    ) -> np.ndarray:
-    """Crossing times (one per fraction) at (supply, slew, load): bilinear in slew and load at each
-    characterised supply as OpenSTA interpolates a table (usable_droop.tables), then quadratic in supply
-    through the three nearest characterised supplies (supply_window; linear where only two exist).
+    """Crossing times (one per fraction) at (supply, slew, load), inside the stored axes: quadratic in slew
+    through the three nearest characterised slews, linear in load (its enclosing interval), at each of the
+    three nearest characterised supplies, then quadratic in supply through them (supply_window picks both
+    triples; linear where only two exist). A supply, slew or load outside the stored axes is refused.
 
     Quadratic, not linear, in supply: on lpflow_clkinvkapwr_1 at tt (plain and extracted netlists,
     supplies 1.8, 1.6 and 1.4 V), linear interpolation at 1.7 V missed the unseen-point bound by up to
     2.7 times at the largest slew and smallest load, where the crossing times bend most with supply;
     the quadratic stayed within it. Those two figures come from an exploration run over the default job's
-    grid made before this function changed; its script is not in the tree. The unseen-point gate
-    (checks.unseen.check_sidefile) measures the lookup at a supply drawn inside every interval between
+    grid made before this function changed; its script is not in the tree.
+
+    Quadratic, not linear, in slew: at ss (lpflow_clkinvkapwr_1, plain netlist, the refined 13 x 13 grid,
+    supplies 1.6 to 1.2 V in 0.1 V steps), the side file read bilinearly in slew and load missed the
+    unseen-point bound in the top supply interval (ratio 1.184 at 1.565 V, the largest slews, 2.4 to 5 ns,
+    and the smallest load, the 10% crossing of the rising output), and was already at 0.593 of it at the
+    stored 1.6 V, where no supply is interpolated: the slew axis, not the supply spacing, was the reason
+    (0.05 V spacing left the top interval at 0.959). Read quadratically in slew, the same points gave
+    0.558 at 1.565 V and 0.156 at 1.6 V (README, "Measured figures", the ss side file). The unseen-point
+    gate (checks.unseen.check_sidefile) measures the lookup at a supply drawn inside every interval between
     the characterised ones on every run of the job."""
     if not 0 <= arc_index < len(ws.arcs):
         raise IndexError(f"{ws.cell}: no arc {arc_index} (has {len(ws.arcs)})")
     arc = ws.arcs[arc_index]
     if edge not in arc.edges:
         raise KeyError(f"{ws.cell} arc {arc.related_pin}->{arc.pin}: no {edge!r} edge (has {sorted(arc.edges)})")
+    _inside("supply", ws.supplies, float(supply), "V")
+    _inside("slew", ws.slews, float(slew), ws.units.time)
+    _inside("load", ws.loads, float(load), ws.units.capacitance)
     values = arc.edges[edge]
     # Supplies are stored from nominal down; the interval search runs on a rising axis.
     axis = ws.supplies[::-1]
     values = values[::-1]
     idx = supply_window(axis, float(supply))
     w = lagrange_weights(axis[idx], float(supply))
-    out = np.empty(values.shape[-1])
-    for f in range(values.shape[-1]):
-        at = [tables.interpolate(ws.slews, ws.loads, values[k, :, :, f], slew, load) for k in idx]
-        out[f] = float(np.dot(w, at))
-    return out
+    slews = np.asarray(ws.slews, float)
+    sidx = supply_window(slews, float(slew))
+    sw = lagrange_weights(slews[sidx], float(slew))
+    j, d = tables._interval(np.asarray(ws.loads, float), float(load))
+    at_load = (1 - d) * values[:, :, j, :] + d * values[:, :, j + 1, :]     # (supply, slew, fraction)
+    at_slew = np.einsum("k,nkf->nf", sw, at_load[:, sidx, :])                # (supply, fraction)
+    return np.einsum("n,nf->f", w, at_slew[idx, :])
