@@ -4,7 +4,10 @@
   extracted netlists, the refined grid;
 - "sample": the fixed sample CI writes afresh on every run besides it: lpflow_isobufsrc_1 (both arcs,
   A->X and SLEEP->X) and nor2_1 (A->Y and B->Y), plain and extracted netlists, on a window of each cell's
-  own grid (refined slews and loads 4 to 8, three supplies), to keep CI within its time.
+  own grid (refined slews and loads 4 to 8, three supplies), to keep CI within its time;
+- "ff" and "ss": one cell at each of the other two corners, on the same window, plain and extracted:
+  its nominal Liberty and side file, and a Liberty at each of the kit's lower supplies of that corner
+  (ff_n40C_1v76, _1v65, _1v56; ss_100C_1v40), each on the window of its own kit file's grid.
 
 Each must end (exit 0) with every gate run on every arc; every gate of every published arc passed; each
 arc that missed a gate is left out of both the Liberty and the side file, is named on the report's first
@@ -26,10 +29,20 @@ from usable_droop.unmet import read_unmet
 ROOT = Path(__file__).resolve().parents[1]
 CELL = config.load()["default_job"]["cell"]
 SAMPLE_CELLS = ["sky130_fd_sc_hd__lpflow_isobufsrc_1", "sky130_fd_sc_hd__nor2_1"]
+WINDOW = ["--slews", "4:9", "--loads", "4:9", "--supply-count", "3"]
+CORNER_CELLS = {"ff": "sky130_fd_sc_hd__lpflow_clkinvkapwr_4", "ss": "sky130_fd_sc_hd__lpflow_clkbufkapwr_2"}
 JOBS = {
     "default": [],
-    "sample": ["--cells", ",".join(SAMPLE_CELLS), "--slews", "4:9", "--loads", "4:9", "--supply-count", "3"],
+    "sample": ["--cells", ",".join(SAMPLE_CELLS), *WINDOW],
+    "ff": ["--corner", "ff", "--cells", CORNER_CELLS["ff"], *WINDOW],
+    "ss": ["--corner", "ss", "--cells", CORNER_CELLS["ss"], *WINDOW],
 }
+LOWER = {"ff": ["ff_n40C_1v76", "ff_n40C_1v65", "ff_n40C_1v56"], "ss": ["ss_100C_1v40"]}
+
+
+def lower_supply(c: dict) -> bool:
+    """A coverage row of a Liberty at one of the kit's lower supplies (no side file, no playback)."""
+    return c["corner"] not in config.load()["corners"]
 
 
 @pytest.fixture(scope="module", params=sorted(JOBS))
@@ -63,9 +76,11 @@ def test_published_files_hold_only_arcs_that_passed(job):
     from usable_droop.writers import liberty as lw, sidefile as sf
     out = job["out"]
     cov = job["summary"]["coverage"]
-    want = [CELL] if job["name"] == "default" else SAMPLE_CELLS
+    want = {"default": [CELL], "sample": SAMPLE_CELLS}.get(job["name"]) or [CORNER_CELLS[job["name"]]]
     assert sorted({c["cell"] for c in cov}) == sorted(want)
     assert sorted({c["kind"] for c in cov}) == ["extracted", "plain"]
+    corner = job["name"] if job["name"] in LOWER else "tt"
+    assert sorted({c["corner"] for c in cov}) == sorted([corner] + LOWER.get(corner, []))
     for c in cov:
         stem = c["stem"]
         png = out / "kit" / f"{stem}.kit_errors.png"
@@ -79,10 +94,18 @@ def test_published_files_hold_only_arcs_that_passed(job):
         cell = lw.read_liberty_cells(lib)[c["cell"]]
         arcs = {f"{a.related_pin}->{a.pin}" for a in cell["arcs"]}
         assert arcs == set(c["published"])
-        left = {x["arc"] for x in job["summary"]["left_out"] if (x["cell"], x["kind"]) == (c["cell"], c["kind"])}
+        left = {x["arc"] for x in job["summary"]["left_out"]
+                if (x["cell"], x["kind"], x["corner"]) == (c["cell"], c["kind"], c["corner"])}
         assert not arcs & left and arcs | left == set(c["arcs"])
         side = out / "waveforms" / f"{stem}.waveforms.json"
-        if side.exists():
+        if lower_supply(c):
+            assert not side.exists()
+            # named as the kit names its file, at the supply that file states
+            from usable_droop.kit import name_voltage
+            text = lib.read_text()
+            assert c["corner"] in lib.name and f'operating_conditions ("{c["corner"]}")' in text
+            assert f"nom_voltage : {name_voltage(c['corner']):g};" in text
+        elif side.exists():
             ws = sf.read_sidefile(side)
             assert {f"{a.related_pin}->{a.pin}" for a in ws.arcs} == arcs
             assert ws.swept_rail == cell["related_power"][next(iter(cell["functions"]))]
@@ -101,9 +124,10 @@ def test_every_gate_ran_on_every_arc(job):
     gates (the library reads judge the file)."""
     gates = job["summary"]["gates"]
     for c in job["summary"]["coverage"]:
+        need = {"kit median", "unseen points", "timed path", "library reads"} | (set() if lower_supply(c) else {"playback"})
         for a in c["arcs"]:
             names = {g["name"] for g in gates if g["stem"] == c["stem"] and a in g["arcs"]}
-            assert {"kit median", "unseen points", "playback", "timed path", "library reads"} <= names, (c["stem"], a)
+            assert need <= names, (c["stem"], a)
 
 
 def test_report_holds_coverage_and_a_summary_row_per_arc_and_table(job):

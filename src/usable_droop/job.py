@@ -383,12 +383,41 @@ def _run(req: JobRequest, kit: kitmod.Kit, own: Path, out: Path) -> JobResult:
         _merge(res, parts[(ch.cell, ch.library, ch.kind)])
     res.stats["checks"] = steps.cost
     res.stats["checks_wall_s"] = time.monotonic() - t0 - res.stats["sweep_wall_s"]
+    res.stats["h0"] = supply_h0(req, kit, out)
     if not req.keep_raw:       # the checks' raw files, measured by now (the sweep deletes its own as it goes)
         for raw in out.rglob("*.raw"):
             raw.unlink()
     res.stats["total_wall_s"] = time.monotonic() - t0
     res.stats["disk_bytes"] = disk_use(own)
     return res
+
+
+def supply_h0(req: JobRequest, kit: kitmod.Kit, out: Path) -> list[dict]:
+    """H0 between the corner's nominal supply and each of the kit's lower supplies of that corner
+    (checks.h0), per cell, netlist kind and arc, from the candidate Liberty files of the two (every arc)
+    and from the kit's two files. Reported, not gated."""
+    from .checks import h0, kit_compare
+    from .writers import liberty as lw
+    nominal = kitmod.corner_pairs(kit)[req.corner]
+    v_nom = kitmod.name_voltage(kitmod.liberty_corner_name(nominal))
+    rows = []
+    for name, low in kitmod.lower_supply_libs(kit, req.corner).items():
+        v_low = kitmod.name_voltage(name)
+        for cell in req.cells:
+            kit_nom, kit_low = kitmod.kit_cell(nominal, cell).arcs, kitmod.kit_cell(low, cell).arcs
+            for kind in req.kinds:
+                paths = [out / "staging" / "liberty" / f"{cell}__{c}__{kind}.lib" for c in (req.corner, name)]
+                ours = [lw.read_liberty_tables(p)[cell] for p in paths]
+                pairs = [{arc_name(a): (a.tables, k.tables) for a, k in kit_compare.match_arcs(o, kc)}
+                         for o, kc in zip(ours, (kit_nom, kit_low))]
+                names = sorted(pairs[0])
+                for r in h0.h0_rows({a: pairs[0][a][0] for a in names}, {a: pairs[1][a][0] for a in names},
+                                    {a: pairs[0][a][1] for a in names}, {a: pairs[1][a][1] for a in names},
+                                    v_nom, v_low):
+                    rows.append(dict(cell=cell, kind=kind, library=name, v_nominal=v_nom, v_low=v_low, arc=r.arc,
+                                     table=r.table, project_ns_per_v=r.project, kit_ns_per_v=r.kit,
+                                     ratio=r.ratio, points=r.points))
+    return rows
 
 
 def _sum_stats(rows: list[dict]) -> dict:
@@ -713,13 +742,13 @@ def write_report(res: JobResult, out: Path) -> Path:
         lines += ["", "## Summary by cell, arc and table", "",
                   "Kit median: the median |error| against the kit's table on its own points; unseen: the worst ratio "
                   "of the error to the specification's bound over points no table used (above 1 misses).", "",
-                  "| cell | netlist | arc | table | kit median | unseen, worst ratio | published |",
-                  "|---|---|---|---|---|---|---|"]
+                  "| cell | corner | netlist | arc | table | kit median | unseen, worst ratio | published |",
+                  "|---|---|---|---|---|---|---|---|"]
         for r in summary_rows(res):
             km = _pct(r["kit_median"]) + ("" if r["kit_passed"] in (None, True) else " (miss)")
             un = ("not run" if r["unseen_ratio"] is None else f"{r['unseen_ratio']:.3f}") + \
                 ("" if r["unseen_passed"] in (None, True) else " (miss)")
-            lines.append(f"| {r['cell']} | {r['kind']} | {r['arc']} | {r['table']} | {km} | {un} | "
+            lines.append(f"| {r['cell']} | {r['corner']} | {r['kind']} | {r['arc']} | {r['table']} | {km} | {un} | "
                          f"{'yes' if r['published'] else 'no'} |")
     intervals = {k.removesuffix(".sidefile_intervals"): v for k, v in st.items() if k.endswith(".sidefile_intervals")}
     if intervals:
@@ -731,6 +760,17 @@ def write_report(res: JobResult, out: Path) -> Path:
         for stem_, rows in intervals.items():
             for key, (w, ok) in rows.items():
                 lines.append(f"| {stem_} | {key} | {w:.3f} | {'yes' if ok else 'NO'} |")
+    if st.get("h0"):
+        lines += ["", "## H0 between the nominal and each lower supply (reported, not gated)", "",
+                  "The change of each delay per volt, (d(V_low) - d(V_nominal)) / (V_nominal - V_low), median over the "
+                  "lower-supply kit file's index points inside every grid compared (checks.h0): from this run's two "
+                  "candidate Liberty files, and from the kit's two files.", "",
+                  "| cell | netlist | arc | table | supplies (V) | project (ns/V) | kit (ns/V) | project / kit | points |",
+                  "|---|---|---|---|---|---|---|---|---|"]
+        for r in st["h0"]:
+            lines.append(f"| {r['cell']} | {r['kind']} | {r['arc']} | {r['table']} | {r['v_nominal']:g} to "
+                         f"{r['v_low']:g} | {r['project_ns_per_v']:.5f} | {r['kit_ns_per_v']:.5f} | {r['ratio']:.3f} | "
+                         f"{r['points']} |")
     lines += ["", "## Left out of the published Liberty and side files", ""]
     if res.misses:
         lines += ["| item | kind | measured | limit |", "|---|---|---|---|"]
