@@ -399,7 +399,7 @@ def crossing_times(ws: WaveformSet, arc_index: int, edge: str, supply: float, sl
     and the smallest load, the 10% crossing of the rising output), and was already at 0.593 of it at the
     stored 1.6 V, where no supply is interpolated: the slew axis, not the supply spacing, was the reason
     (0.05 V spacing left the top interval at 0.959). Read quadratically in slew, the same points gave
-    0.558 at 1.565 V and 0.156 at 1.6 V (README, "Measured figures", the ss side file). The unseen-point
+    0.558 at 1.565 V and 0.156 at 1.6 V (README, "Reading the side file", names the run). The unseen-point
     gate (checks.unseen.check_sidefile) measures the lookup at a supply drawn inside every interval between
     the characterised ones on every run of the job."""
     if not 0 <= arc_index < len(ws.arcs):

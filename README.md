@@ -197,8 +197,17 @@ dict(zip(ws.fractions, t))          # {0.1: ..., 0.5: the delay at the kit's 50%
 ws.arcs[arc].edges["fall"][0, 4, 6]  # the nine stored times at the nominal supply, 5th slew, 7th load
 ```
 
-`crossing_times` is bilinear in slew and load (OpenSTA's interval logic) and quadratic in supply
-through the three nearest stored supplies. The job's unseen-point gate reads the side file this way at
+`crossing_times` is quadratic in slew through the three nearest stored slews, linear in load, and
+quadratic in supply through the three nearest stored supplies; a supply, slew or load outside the stored
+axes is refused (`OutsideAxis`): the reader never extrapolates. Quadratic in slew because bilinear
+missed at ss: on lpflow_clkinvkapwr_1 (plain, the refined grid, supplies 1.6 to 1.2 V) the bilinear
+lookup was at 1.184 times the unseen-point bound at 1.565 V, and already at 0.593 at the stored 1.6 V,
+where no supply is interpolated; the largest slews (2.4 to 5 ns at ss) put the output's 10% crossing
+close to the input's threshold crossing, where the bound's 2 ps floor holds, and the crossing bends with
+slew there. Halving the supply spacing left the top interval at 0.959; reading the same side file
+quadratically in slew gave 0.558 at 1.565 V and 0.156 at 1.6 V (measured on the run
+`usable-droop run --corner ss --kind plain --checks kit,unseen --jobs 2` of 2026-12-18 08:08 (the issue-9 code before this change), its side
+file read both ways against the same reference runs by a script outside the tree). The job's unseen-point gate reads the side file this way at
 a supply drawn inside every interval between the stored supplies (a fixed seed, never a stored supply)
 and at points no table uses in every interval of the slew and load axes, the last ones included, and
 the report gives the worst ratio to the bound per supply interval. The edge is the output's: for the inverter's A->Y, a falling
@@ -206,6 +215,29 @@ output follows a rising input. Each arc also holds the values its other inputs w
 and its `when` (null unless several assignments sensitise it); the file holds the swept rail
 (`swept_rail`: `supplies` are its voltages) and the rails held with their voltages (`held`). The format's
 version is 2; the reader refuses version 1.
+
+## Corners and the kit's lower-supply libraries
+
+`--corner tt|ff|ss` runs the model corner's section of the combined sky130 models, paired with the
+kit's Liberty as the kit's OpenLane configuration pairs them: tt_025C_1v80, ff_n40C_1v95,
+ss_100C_1v60 (temperature, thresholds, grids and rail voltages from that file). The side file's supply
+axis spans nominal down to nominal minus 0.4 V ([sweep] supply_span_v): the study's deepest stimulus,
+a 0.2 V dip on KAPWR with an equal 0.2 V bump on VGND ([study.sweep] amplitude_v, applied to both rails),
+which a test holds equal.
+
+Beside its own file, the kit ships Liberty files of the same process corner and temperature at lower
+supplies: ff_n40C_1v76, ff_n40C_1v65 and ff_n40C_1v56 beside ff_n40C_1v95, and ss_100C_1v40 beside
+ss_100C_1v60 (`kit.lower_supply_libs`; tt has none). Each is characterised as extra points: a sweep of its
+own at its one supply, on its own file's index points refined (its loads differ from the nominal file's,
+and ss_100C_1v40's slews reach 10 ns), with every rail at its voltage as that file states them, and
+written as a Liberty file named as the kit names it (`<cell>__ff_n40C_1v56__plain.lib`, its
+operating_conditions `ff_n40C_1v56`). Each is gated exactly like the nominal one: the kit median against
+the kit's file of that supply, unseen points at that supply, the library reads, and a timed path per arc
+at that supply; an arc that misses is left out of that file alone and listed. They carry no side file:
+the corner's own side file spans the supplies. The report adds H0 between the nominal and each lower
+supply, per cell, netlist kind, arc and delay table, from the project's two Liberty files and from the
+kit's two (`checks/h0.py`): the change of delay per volt, (d(V_low) - d(V_nom)) / (V_nom - V_low),
+median over the lower file's index points inside every grid compared. It is reported, not gated.
 
 ## Runs and their cost
 
