@@ -14,7 +14,7 @@ Two passes, each one ngspice process over the points (`Plan`):
   at a coarse step (the window / [sweep] reference_probe_steps), which finds each output edge's
   crossings and so its transition and how long it takes; where an edge has not ended within it (a
   measure out of its interval, an output not settled within 5% of a rail), the probe runs again with
-  window and step doubled, at most [sweep] settle_retries times;
+  window lengthened by 1, 2, 4 ns (its step with it), at most [sweep] settle_retries times;
 - the reference: each point's half window cut to what its probed edges need (as the sweep's
   settled_half: the last crossing after the input's, and 1.5 times the span of the crossings for the
   tail; never shorter than the input ramp plus 0.2 ns), at a largest step of its faster probed edge's
@@ -110,9 +110,15 @@ def probed_plans(deck: decks.ArcDeck, points: list[tuple[float, float]], folder:
             break
         except (runs.RunError, ReferenceError) as e:   # an edge not done within the guess: twice as long
             if attempt == retries:
-                raise ReferenceError(f"{folder}: the probe's edges did not end within {retries} doublings "
+                raise ReferenceError(f"{folder}: the probe's edges did not end within {retries} retries "
                                      f"of its window: {str(e).splitlines()[0]}") from None
-            probe = [Plan(p.half * 2, p.tmax * 2) for p in probe]
+            # Each retry adds 1, 2, 4 ns to every half window, not a doubling: what a wide guess lacks
+            # is a cell's own delay, not the load's share (lpflow_isobufsrckapwr_16 at ss_100C_1v40,
+            # 2026-12-18: 0.44 ns was too short for its output to settle at 3 fF; doubling every window
+            # took the 3.3 pF point to 2.1 us, where ngspice's measure at the window's end found no point).
+            extra = 1e-9 * 2 ** attempt
+            probe = [Plan(p.half + extra, 2 * (p.half + extra) / config.sweep()["reference_probe_steps"])
+                     for p in probe]
     return [fitted_plan(deck, s, p, every, slew_fractions, in_threshold) for (s, _), p in zip(points, probed)]
 
 
