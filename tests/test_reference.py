@@ -104,3 +104,24 @@ def test_the_fitted_window_and_step_follow_the_probed_edges():
     # the order of the halves does not matter to the step (the faster edge sets it)
     q = ref.fitted_plan(Deck, 0.06, (fall, rise), fr, (0.2, 0.8), (0.5, 0.5))
     assert q.tmax == pytest.approx(p.tmax)
+
+
+def test_a_probe_too_short_for_the_cells_own_delay_is_lengthened_by_a_nanosecond(tmp_path):
+    """lpflow_isobufsrckapwr_16 (extracted) at ss_100C_1v40, its smallest slew: at 3 fF the wide guess
+    (0.44 ns a half) ends before its output settles, so the probe runs again 1 ns longer, and the 3.3 pF
+    point of the same pass keeps a window of its own size (it is not doubled three times over, as before,
+    to 2.1 us, where ngspice's measure at the window's end failed)."""
+    kit = kitmod.find_kit()
+    b = sweep.prepare(sweep.Spec(kit, "ss", "sky130_fd_sc_hd__lpflow_isobufsrckapwr_16", "extracted",
+                                 library="ss_100C_1v40"), tmp_path)
+    deck = sweep.arc_deck(b.cell_arcs[0], b, float(b.supplies[0]))
+    h = b.header
+    pts = [(0.0121152780803, 0.00305833431294), (0.0121152780803, 3.30511672723)]
+    first = ref.probe_plans(deck, pts)
+    assert first[0].half < 0.5e-9
+    got = ref.run_reference(deck, pts, config.sweep()["fractions"], tmp_path / "ref",
+                            (h.input_threshold_pct_rise / 100, h.input_threshold_pct_fall / 100),
+                            (h.slew_lower_threshold_pct_rise / 100, h.slew_upper_threshold_pct_rise / 100))
+    assert sorted(p.name for p in (tmp_path / "ref").glob("probe*")) == ["probe0", "probe1"]
+    delays = [r[0].times[4] for r in got]
+    assert 0.3 < delays[0] < 1.0 and delays[1] > 2.0, delays       # ns: the cell's delay, then the load's
