@@ -5,9 +5,9 @@
 - "sample": the fixed sample CI writes afresh on every run besides it: lpflow_isobufsrc_1 (both arcs,
   A->X and SLEEP->X) and nor2_1 (A->Y and B->Y), plain and extracted netlists, on a window of each cell's
   own grid (refined slews and loads 4 to 8, three supplies), to keep CI within its time;
-- "ff" and "ss": one cell at each of the other two corners, on the same window, plain and extracted:
-  its nominal Liberty and side file, and a Liberty at each of the kit's lower supplies of that corner
-  (ff_n40C_1v76, _1v65, _1v56; ss_100C_1v40), each on the window of its own kit file's grid.
+- "ff": one cell at the ff corner, on the same window, plain and extracted: its nominal Liberty and side
+  file, and a Liberty at each of the kit's lower supplies of that corner (ff_n40C_1v76, _1v65, _1v56),
+  each on the window of its own kit file's grid. (ss joins when its corner is built: UNMET.md.)
 
 Each must end (exit 0) with every gate run on every arc; every gate of every published arc passed; each
 arc that missed a gate is left out of both the Liberty and the side file, is named on the report's first
@@ -35,7 +35,6 @@ JOBS = {
     "default": [],
     "sample": ["--cells", ",".join(SAMPLE_CELLS), *WINDOW],
     "ff": ["--corner", "ff", "--cells", CORNER_CELLS["ff"], *WINDOW],
-    "ss": ["--corner", "ss", "--cells", CORNER_CELLS["ss"], *WINDOW],
 }
 LOWER = {"ff": ["ff_n40C_1v76", "ff_n40C_1v65", "ff_n40C_1v56"], "ss": ["ss_100C_1v40"]}
 

@@ -611,6 +611,17 @@ below them were made by the code of that day (each names its run), before the ch
 point and before every edge started from a settled state. The machine's speed drifted by about a third
 over 2026-12-17, so that costs of that day are given in pairs run back to back.
 
+- **Whole roster at ff and at the kit's lower ff supplies, 2026-12-18** (`usable-droop run --corner ff
+  --cells all --jobs 6`, the issue-9 code (commit 7a44d79 of its working branch), started 08:58, 7451 s,
+  its last 80 minutes sharing the cores with a run at ss; `reports/roster-ff.md` holds every cell, arc,
+  library and kind). Published, of 12 arcs each: ff plain 7, extracted 0; ff_n40C_1v76 plain 8,
+  extracted 0; ff_n40C_1v65 plain 7, extracted 1; ff_n40C_1v56 plain 7, extracted 3. Every one of the 63
+  arcs left out missed the kit gate alone (UNMET.md lists each); every other gate passed on every arc of
+  every library: unseen points worst ratio 0.940, the side file in each of its four supply intervals at
+  most 0.338, playback stored crossings within 1.66% of the rail, timed paths within 3.7%. H0 between
+  1.95 V and each lower supply, the project's tables against the kit's two files (144 rows: 12 arcs, 2
+  kinds, 2 delay tables, 3 supplies): project / kit median 1.072, from 0.843 to 1.435; the rows past
+  1.25 are the SLEEP arcs of the isolation cells and nor2_1's rising edges, those at 1.76 V most.
 - **The extracted netlists with the layout's SA/SB, 2026-12-18** (`usable-droop run --cells all --jobs 6`:
   its sweep at commit 445c603, started 07:45; its first pass stopped in the playback check on an ngspice
   "Timestep too small" (a knot of the input source a hair before the transient's end), mended in

@@ -7,8 +7,7 @@ a pass or a failure. A row leaves the list only when its part is built and passe
 
 | item | kind | measured | the specification's limit | run | reason |
 |---|---|---|---|---|---|
-| corner ff (ff_n40C_1v95) not characterised | not built | not measured | kit median at most 25% (plain), 10% (extracted); 5% or 2 ps on unseen points; playback within 2% of the rail | no run | the project sweeps only the tt corner; ff is paired with its kit Liberty (kit.corner_pairs) but no run, Liberty or waveform table is made for it |
-| corner ss (ss_100C_1v60) not characterised | not built | not measured | kit median at most 25% (plain), 10% (extracted); 5% or 2 ps on unseen points; playback within 2% of the rail | no run | the project sweeps only the tt corner; ss is paired with its kit Liberty (kit.corner_pairs) but no run, Liberty or waveform table is made for it |
+| corner ss (ss_100C_1v60) and its lower-supply library ss_100C_1v40 not characterised | not run | not measured | kit median at most 25% (plain), 10% (extracted); 5% or 2 ps on unseen points; playback within 2% of the rail | usable-droop run --corner ss --cells all --jobs 6 (the issue-9 code, started 2026-12-18 09:44; stopped; run again 10:49, not ended when this list was written) | the code runs ss as it runs ff (usable-droop run --corner ss, refused until this row leaves: project.toml [build]); the first whole-roster run at ss stopped on a reference probe of lpflow_isobufsrckapwr_16 at ss_100C_1v40 (extracted) whose window was too short for the cell's own delay at 3 fF and, doubled three times, 2.1 us long at 3.3 pF, where ngspice's measure found no point; the probe now lengthens every window by 1, 2, 4 ns instead (tests/test_reference.py), and the run was started again |
 | method (a): chain delay by stepping through the stored waveforms, indexed by the instantaneous supply | not built | not measured | worst error at most 5% or 2 ps, whichever is larger, against method (c) on grid points and dip shapes it never saw | no run | no predictor steps through the waveform side file yet |
 | method (b): chain delay by the linear DC sensitivity H0 (Analysis of Power Supply Noise Induced Jitter of I/O Subsystems with Multiple Power Domains) | not built | not measured | not gated; reported beside (a) with its own error histogram | no run | no H0 predictor, report or histogram |
 | H0 and its DC check against a separate pair of DC-supply runs | not built | not measured | H0 must agree with the separate pair of DC-supply runs | no run | H0 is not computed and no DC-supply pair is run |
@@ -31,3 +30,66 @@ a pass or a failure. A row leaves the list only when its part is built and passe
 | independent estimate of dVX (the delay line's delay change by method c on the line alone, times CX's charging rate) against the monitor's dVX, full sweep at tt, ff and ss | miss | points outside a factor of 2 or of the wrong sign, of those judged (\|dVX\| of 5 mV or more; dVX read at the end of the sampling window): tt 20 of 83, ff 13 of 75, ss 15 of 112. Bump-only runs (start 0, 100 ps) at every amplitude: estimate/measured 0.410 to 0.458 (tt), 0.370 to 0.390 (ff), 0.181 to 0.265 (ss). Dip+bump runs: tt.both.s+100 at 150 and 200 mV, every width (2.253, 2.442: the noise arrives as the window closes); tt.both.s-50.w25.a200 (0.336), tt.both.s+0.w25.a75 to .a200 (-0.083 to -0.490), tt.both.s+0.w50.a25 (0.497); ff.both.s-50.w25.a200 (0.336), ff.both.s+0.w25.a25 to .a200 (0.395 to 0.418); ss.both.s-50.w25.a150 and .a200 (0.403, 0.410), ss.both.s-50.w100.a75 and .a100 (-0.344, -0.513), ss.both.s+0.w50.a50 to .a150 (0.005 to -0.143), ss.both.s+50.w25.a200 (0.476). Every other judged point is within the factor: dip+bump 0.502 to 1.395, dip only 0.97 to 1.03 | none of the specification's own; the issue's check fails on a factor of 2 or a wrong sign | usable-droop monitor --out /work/runs/study-full --jobs 6 (the full study: 5 starts x 4 widths x 6 amplitudes and the dip-only and bump-only runs at tt, ff and ss; started 2026-12-17T21:31:21; its dvx_check.csv; reports/study-full.md) | listed, not gating CI (the CI sample, the paper's dip+bump setting at tt and ss, passes: tests/test_study_job.py). Bump: the chain case's input is referenced to the global ground (the chain convention), while in the monitor the NOR's output, which drives the line, has its low level on the bumped VGND; with the line's input source referenced to VGND instead (a copy of the line's deck with VIN's reference node changed from 0 to vgnd by sed, run in ngspice; tt, 100 mV bump) the line's output moved 8.0 ps against 3.9 ps by the chain convention, and the monitor's window from the NOR's output moved 7.6 ps. Narrow, early or late dips: dVX of 5 to 9 mV at the window's end with a line delay change that does not match it, from noise that ends before the line switches (VY recharged through MP1 before the edge), that falls on the NOR only, or that arrives as MP2 opens (the estimate's constant rate then overstates the charge); not measured further. The point-by-point figures of this row were read from the run's dvx_check.csv |
 | quiet chain tt.isobufsrckapwr16 (lpflow_clkbufkapwr_2 then lpflow_isobufsrckapwr_16) not timed by OpenSTA | not run | method (c) gives its delay (0.2878 ns, rise to rise); OpenSTA has no arc to time | 10% over whole timed paths | usable-droop monitor --sample ci (tests/test_study_job.py), and the full study of 2026-12-17T21:31:21 | the project has no tt Liberty of lpflow_isobufsrckapwr_16 from its plain netlist (libs/): both its arcs missed the kit gate (rows above), and a cell with no arc left is not written; the case stays in tests/cases/study/quiet_chains.json and is timed when the cell's arcs pass |
 | a corner in minutes: the whole roster at tt, plain and extracted, every gate, within 15 minutes on 8 workers (the issue "A corner in minutes") | miss | 2806 s (46.8 min) wall on 6 workers, scaled to 8 workers about 35 min (2806 x 6 / 8 s; by CPU alone 16,417 ngspice CPU s / 8 = 34 min); sweep 1045 s wall, 5552 ngspice CPU s, probes 145 CPU s; checks ngspice CPU: unseen points 8093 s, playback 2551 s, timed path 76 s; the checks ended 1760 s after the sweep. The run of 2026-12-17 with the checks of that day took 8727 s on 7 workers (reports/roster-tt.md before this run) | 15 minutes on 8 workers: the issue's target, not a limit of the specification's | usable-droop run --cells all --jobs 6 (commit 8d13439, started 2026-12-18T04:38, cores 2 to 7 of 8; reports/roster-tt.md) | the path that ends last is lpflow_isobufsrckapwr_16: its sweep units (about 256 ngspice CPU s each for 169 points, a step costing about 0.2 ms) and then its unseen-point reference runs and playback. Measured in the run's decks, not changed yet: the reference pass keeps a window of at least the input ramp and 0.2 ns at 200 steps a probed transition, so that the x16 cell's fastest points (smallest loads, 14 ps edges) take 0.07 ps steps over 0.26 ns, about 3,600 steps an edge; the side file is now checked at a supply in each of the 4 supply intervals, where it was checked at 1.75 V only |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 A->Y arc, extracted netlist, ff | miss | kit median of \|error\|: cell_rise 9.10% (signed +9.10%), cell_fall 3.60% (signed -0.64%), rise_transition 13.66% (signed +13.66%) MISS, fall_transition 3.59% (signed -3.59%); every other gate run on the arc passed (unseen points worst ratio 0.359, playback stored crossings worst 0.80% of the rail, timed path +1.52%, +0.97%) | kit median 10% | usable-droop run --corner ff --cells all --jobs 6 (whole roster at ff and at the kit's three lower ff supplies, plain and extracted, refined grids, 5 supplies on the nominal side file; the issue-9 code of 2026-12-18, commit 7a44d79 of its working branch, started 2026-12-18T08:58; reports/roster-ff.md) | left out of the published Liberty and side file: it missed the kit gate only (kit median); every other gate run on the arc passed. At ff the extracted netlist, with the layout's SA/SB, still differs from the kit's tables by the process corner's offset (the notes on this machine: the pfet too weak at ff against the kit's tables), which no extraction change removes |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 A->Y arc, extracted netlist, ff_n40C_1v76 | miss | kit median of \|error\|: cell_rise 10.02% (signed +10.02%) MISS, cell_fall 3.02% (signed +0.51%), rise_transition 13.66% (signed +13.66%) MISS, fall_transition 3.33% (signed -3.33%); every other gate run on the arc passed (unseen points worst ratio 0.294, timed path +0.58%, +0.46%) | kit median 10% | usable-droop run --corner ff --cells all --jobs 6 (whole roster at ff and at the kit's three lower ff supplies, plain and extracted, refined grids, 5 supplies on the nominal side file; the issue-9 code of 2026-12-18, commit 7a44d79 of its working branch, started 2026-12-18T08:58; reports/roster-ff.md) | left out of the published Liberty: it missed the kit gate only (kit median); every other gate run on the arc passed. At ff the extracted netlist, with the layout's SA/SB, still differs from the kit's tables by the process corner's offset (the notes on this machine: the pfet too weak at ff against the kit's tables), which no extraction change removes |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 A->Y arc, extracted netlist, ff_n40C_1v65 | miss | kit median of \|error\|: cell_rise 10.89% (signed +10.89%) MISS, cell_fall 2.53% (signed +1.16%), rise_transition 14.31% (signed +14.31%) MISS, fall_transition 2.59% (signed -2.56%); every other gate run on the arc passed (unseen points worst ratio 0.260, timed path -0.03%, +0.03%) | kit median 10% | usable-droop run --corner ff --cells all --jobs 6 (whole roster at ff and at the kit's three lower ff supplies, plain and extracted, refined grids, 5 supplies on the nominal side file; the issue-9 code of 2026-12-18, commit 7a44d79 of its working branch, started 2026-12-18T08:58; reports/roster-ff.md) | left out of the published Liberty: it missed the kit gate only (kit median); every other gate run on the arc passed. At ff the extracted netlist, with the layout's SA/SB, still differs from the kit's tables by the process corner's offset (the notes on this machine: the pfet too weak at ff against the kit's tables), which no extraction change removes |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 A->Y arc, extracted netlist, ff_n40C_1v56 | miss | kit median of \|error\|: cell_rise 10.54% (signed +10.54%) MISS, cell_fall 1.78% (signed +1.49%), rise_transition 14.52% (signed +14.52%) MISS, fall_transition 1.97% (signed -1.96%); every other gate run on the arc passed (unseen points worst ratio 0.256, timed path -0.57%, -0.45%) | kit median 10% | usable-droop run --corner ff --cells all --jobs 6 (whole roster at ff and at the kit's three lower ff supplies, plain and extracted, refined grids, 5 supplies on the nominal side file; the issue-9 code of 2026-12-18, commit 7a44d79 of its working branch, started 2026-12-18T08:58; reports/roster-ff.md) | left out of the published Liberty: it missed the kit gate only (kit median); every other gate run on the arc passed. At ff the extracted netlist, with the layout's SA/SB, still differs from the kit's tables by the process corner's offset (the notes on this machine: the pfet too weak at ff against the kit's tables), which no extraction change removes |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_4 A->Y arc, extracted netlist, ff | miss | kit median of \|error\|: cell_rise 5.70% (signed +3.62%), cell_fall 6.89% (signed -3.80%), rise_transition 13.20% (signed +13.20%) MISS, fall_transition 6.64% (signed -6.64%); every other gate run on the arc passed (unseen points worst ratio 0.802, playback stored crossings worst 1.25% of the rail, timed path +3.66%, +2.40%) | kit median 10% | usable-droop run --corner ff --cells all --jobs 6 (whole roster at ff and at the kit's three lower ff supplies, plain and extracted, refined grids, 5 supplies on the nominal side file; the issue-9 code of 2026-12-18, commit 7a44d79 of its working branch, started 2026-12-18T08:58; reports/roster-ff.md) | left out of the published Liberty and side file: it missed the kit gate only (kit median); every other gate run on the arc passed. At ff the extracted netlist, with the layout's SA/SB, still differs from the kit's tables by the process corner's offset (the notes on this machine: the pfet too weak at ff against the kit's tables), which no extraction change removes |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_4 A->Y arc, extracted netlist, ff_n40C_1v76 | miss | kit median of \|error\|: cell_rise 4.35% (signed +2.80%), cell_fall 5.92% (signed -1.69%), rise_transition 11.12% (signed +11.12%) MISS, fall_transition 6.37% (signed -6.37%); every other gate run on the arc passed (unseen points worst ratio 0.594, timed path +2.46%, +1.85%) | kit median 10% | usable-droop run --corner ff --cells all --jobs 6 (whole roster at ff and at the kit's three lower ff supplies, plain and extracted, refined grids, 5 supplies on the nominal side file; the issue-9 code of 2026-12-18, commit 7a44d79 of its working branch, started 2026-12-18T08:58; reports/roster-ff.md) | left out of the published Liberty: it missed the kit gate only (kit median); every other gate run on the arc passed. At ff the extracted netlist, with the layout's SA/SB, still differs from the kit's tables by the process corner's offset (the notes on this machine: the pfet too weak at ff against the kit's tables), which no extraction change removes |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_4 A->Y arc, extracted netlist, ff_n40C_1v65 | miss | kit median of \|error\|: cell_rise 2.54% (signed +2.54%), cell_fall 5.09% (signed -0.42%), rise_transition 10.04% (signed +10.04%) MISS, fall_transition 6.06% (signed -5.95%); every other gate run on the arc passed (unseen points worst ratio 0.482, timed path +1.83%, +1.28%) | kit median 10% | usable-droop run --corner ff --cells all --jobs 6 (whole roster at ff and at the kit's three lower ff supplies, plain and extracted, refined grids, 5 supplies on the nominal side file; the issue-9 code of 2026-12-18, commit 7a44d79 of its working branch, started 2026-12-18T08:58; reports/roster-ff.md) | left out of the published Liberty: it missed the kit gate only (kit median); every other gate run on the arc passed. At ff the extracted netlist, with the layout's SA/SB, still differs from the kit's tables by the process corner's offset (the notes on this machine: the pfet too weak at ff against the kit's tables), which no extraction change removes |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A->X arc, extracted netlist, ff | miss | kit median of \|error\|: cell_rise 14.33% (signed +14.33%) MISS, cell_fall 5.88% (signed +5.88%), rise_transition 12.51% (signed +12.51%) MISS, fall_transition 4.22% (signed +0.68%); every other gate run on the arc passed (unseen points worst ratio 0.210, playback stored crossings worst 0.53% of the rail, timed path -1.15%, +0.86%) | kit median 10% | usable-droop run --corner ff --cells all --jobs 6 (whole roster at ff and at the kit's three lower ff supplies, plain and extracted, refined grids, 5 supplies on the nominal side file; the issue-9 code of 2026-12-18, commit 7a44d79 of its working branch, started 2026-12-18T08:58; reports/roster-ff.md) | left out of the published Liberty and side file: it missed the kit gate only (kit median); every other gate run on the arc passed. At ff the extracted netlist, with the layout's SA/SB, still differs from the kit's tables by the process corner's offset (the notes on this machine: the pfet too weak at ff against the kit's tables), which no extraction change removes |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A->X arc, extracted netlist, ff_n40C_1v76 | miss | kit median of \|error\|: cell_rise 12.11% (signed +12.11%) MISS, cell_fall 7.01% (signed +7.01%), rise_transition 11.30% (signed +11.30%) MISS, fall_transition 3.28% (signed +1.43%); every other gate run on the arc passed (unseen points worst ratio 0.181, timed path -1.38%, +0.59%) | kit median 10% | usable-droop run --corner ff --cells all --jobs 6 (whole roster at ff and at the kit's three lower ff supplies, plain and extracted, refined grids, 5 supplies on the nominal side file; the issue-9 code of 2026-12-18, commit 7a44d79 of its working branch, started 2026-12-18T08:58; reports/roster-ff.md) | left out of the published Liberty: it missed the kit gate only (kit median); every other gate run on the arc passed. At ff the extracted netlist, with the layout's SA/SB, still differs from the kit's tables by the process corner's offset (the notes on this machine: the pfet too weak at ff against the kit's tables), which no extraction change removes |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A->X arc, extracted netlist, ff_n40C_1v65 | miss | kit median of \|error\|: cell_rise 10.71% (signed +10.71%) MISS, cell_fall 7.11% (signed +7.11%), rise_transition 11.08% (signed +11.08%) MISS, fall_transition 2.37% (signed +2.07%); every other gate run on the arc passed (unseen points worst ratio 0.157, timed path -1.53%, +0.41%) | kit median 10% | usable-droop run --corner ff --cells all --jobs 6 (whole roster at ff and at the kit's three lower ff supplies, plain and extracted, refined grids, 5 supplies on the nominal side file; the issue-9 code of 2026-12-18, commit 7a44d79 of its working branch, started 2026-12-18T08:58; reports/roster-ff.md) | left out of the published Liberty: it missed the kit gate only (kit median); every other gate run on the arc passed. At ff the extracted netlist, with the layout's SA/SB, still differs from the kit's tables by the process corner's offset (the notes on this machine: the pfet too weak at ff against the kit's tables), which no extraction change removes |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A->X arc, extracted netlist, ff_n40C_1v56 | miss | kit median of \|error\|: cell_rise 10.10% (signed +10.10%) MISS, cell_fall 7.06% (signed +7.06%), rise_transition 11.19% (signed +11.19%) MISS, fall_transition 2.16% (signed +2.16%); every other gate run on the arc passed (unseen points worst ratio 0.179, timed path -1.70%, +0.25%) | kit median 10% | usable-droop run --corner ff --cells all --jobs 6 (whole roster at ff and at the kit's three lower ff supplies, plain and extracted, refined grids, 5 supplies on the nominal side file; the issue-9 code of 2026-12-18, commit 7a44d79 of its working branch, started 2026-12-18T08:58; reports/roster-ff.md) | left out of the published Liberty: it missed the kit gate only (kit median); every other gate run on the arc passed. At ff the extracted netlist, with the layout's SA/SB, still differs from the kit's tables by the process corner's offset (the notes on this machine: the pfet too weak at ff against the kit's tables), which no extraction change removes |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 A->X arc, extracted netlist, ff | miss | kit median of \|error\|: cell_rise 3.66% (signed +3.66%), cell_fall 6.79% (signed +4.40%), rise_transition 2.11% (signed +2.11%), fall_transition 12.31% (signed +1.67%) MISS; every other gate run on the arc passed (unseen points worst ratio 0.216, playback stored crossings worst 0.35% of the rail, timed path -1.53%, +0.22%) | kit median 10% | usable-droop run --corner ff --cells all --jobs 6 (whole roster at ff and at the kit's three lower ff supplies, plain and extracted, refined grids, 5 supplies on the nominal side file; the issue-9 code of 2026-12-18, commit 7a44d79 of its working branch, started 2026-12-18T08:58; reports/roster-ff.md) | left out of the published Liberty and side file: it missed the kit gate only (kit median); every other gate run on the arc passed. At ff the extracted netlist, with the layout's SA/SB, still differs from the kit's tables by the process corner's offset (the notes on this machine: the pfet too weak at ff against the kit's tables), which no extraction change removes |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 A->X arc, extracted netlist, ff_n40C_1v76 | miss | kit median of \|error\|: cell_rise 1.53% (signed +1.07%), cell_fall 6.63% (signed +5.32%), rise_transition 0.68% (signed +0.68%), fall_transition 10.73% (signed +1.53%) MISS; every other gate run on the arc passed (unseen points worst ratio 0.226, timed path -1.63%, +0.01%) | kit median 10% | usable-droop run --corner ff --cells all --jobs 6 (whole roster at ff and at the kit's three lower ff supplies, plain and extracted, refined grids, 5 supplies on the nominal side file; the issue-9 code of 2026-12-18, commit 7a44d79 of its working branch, started 2026-12-18T08:58; reports/roster-ff.md) | left out of the published Liberty: it missed the kit gate only (kit median); every other gate run on the arc passed. At ff the extracted netlist, with the layout's SA/SB, still differs from the kit's tables by the process corner's offset (the notes on this machine: the pfet too weak at ff against the kit's tables), which no extraction change removes |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 A->X arc, plain netlist, ff | miss | kit median of \|error\|: cell_rise 21.13% (signed +10.04%), cell_fall 3.56% (signed -3.55%), rise_transition 26.56% (signed +26.56%) MISS, fall_transition 14.33% (signed -14.33%); every other gate run on the arc passed (unseen points worst ratio 0.496, playback stored crossings worst 1.17% of the rail, timed path +0.45%, +0.34%) | kit median 25% | usable-droop run --corner ff --cells all --jobs 6 (whole roster at ff and at the kit's three lower ff supplies, plain and extracted, refined grids, 5 supplies on the nominal side file; the issue-9 code of 2026-12-18, commit 7a44d79 of its working branch, started 2026-12-18T08:58; reports/roster-ff.md) | left out of the published Liberty and side file: it missed the kit gate only (kit median); every other gate run on the arc passed. The plain netlist is the kit's SPICE as shipped (no wiring capacitance, no SA/SB); at ff the notes on this machine measured the combined models' pfet too weak against the kit's tables, which no netlist change here removes |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 A->X arc, extracted netlist, ff | miss | kit median of \|error\|: cell_rise 26.44% (signed +26.44%) MISS, cell_fall 12.36% (signed +12.36%) MISS, rise_transition 29.65% (signed +29.65%) MISS, fall_transition 3.42% (signed +3.42%); every other gate run on the arc passed (unseen points worst ratio 0.291, playback stored crossings worst 0.79% of the rail, timed path +0.42%, +0.40%) | kit median 10% | usable-droop run --corner ff --cells all --jobs 6 (whole roster at ff and at the kit's three lower ff supplies, plain and extracted, refined grids, 5 supplies on the nominal side file; the issue-9 code of 2026-12-18, commit 7a44d79 of its working branch, started 2026-12-18T08:58; reports/roster-ff.md) | left out of the published Liberty and side file: it missed the kit gate only (kit median); every other gate run on the arc passed. At ff the extracted netlist, with the layout's SA/SB, still differs from the kit's tables by the process corner's offset (the notes on this machine: the pfet too weak at ff against the kit's tables), which no extraction change removes |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 SLEEP->X arc, extracted netlist, ff | miss | kit median of \|error\|: cell_rise 19.27% (signed +19.27%) MISS, cell_fall 14.21% (signed +8.61%) MISS, rise_transition 28.89% (signed +28.89%) MISS, fall_transition 2.95% (signed +2.95%); every other gate run on the arc passed (unseen points worst ratio 0.606, playback stored crossings worst 0.84% of the rail, timed path +0.66%, +1.79%) | kit median 10% | usable-droop run --corner ff --cells all --jobs 6 (whole roster at ff and at the kit's three lower ff supplies, plain and extracted, refined grids, 5 supplies on the nominal side file; the issue-9 code of 2026-12-18, commit 7a44d79 of its working branch, started 2026-12-18T08:58; reports/roster-ff.md) | left out of the published Liberty and side file: it missed the kit gate only (kit median); every other gate run on the arc passed. At ff the extracted netlist, with the layout's SA/SB, still differs from the kit's tables by the process corner's offset (the notes on this machine: the pfet too weak at ff against the kit's tables), which no extraction change removes |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 A->X arc, extracted netlist, ff_n40C_1v76 | miss | kit median of \|error\|: cell_rise 23.18% (signed +23.18%) MISS, cell_fall 14.13% (signed +14.13%) MISS, rise_transition 27.16% (signed +27.16%) MISS, fall_transition 5.24% (signed +5.24%); every other gate run on the arc passed (unseen points worst ratio 0.176, timed path +0.31%, +0.21%) | kit median 10% | usable-droop run --corner ff --cells all --jobs 6 (whole roster at ff and at the kit's three lower ff supplies, plain and extracted, refined grids, 5 supplies on the nominal side file; the issue-9 code of 2026-12-18, commit 7a44d79 of its working branch, started 2026-12-18T08:58; reports/roster-ff.md) | left out of the published Liberty: it missed the kit gate only (kit median); every other gate run on the arc passed. At ff the extracted netlist, with the layout's SA/SB, still differs from the kit's tables by the process corner's offset (the notes on this machine: the pfet too weak at ff against the kit's tables), which no extraction change removes |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 SLEEP->X arc, extracted netlist, ff_n40C_1v76 | miss | kit median of \|error\|: cell_rise 17.86% (signed +17.86%) MISS, cell_fall 14.86% (signed +12.52%) MISS, rise_transition 26.17% (signed +26.17%) MISS, fall_transition 4.93% (signed +4.93%); every other gate run on the arc passed (unseen points worst ratio 0.444, timed path +0.41%, +1.64%) | kit median 10% | usable-droop run --corner ff --cells all --jobs 6 (whole roster at ff and at the kit's three lower ff supplies, plain and extracted, refined grids, 5 supplies on the nominal side file; the issue-9 code of 2026-12-18, commit 7a44d79 of its working branch, started 2026-12-18T08:58; reports/roster-ff.md) | left out of the published Liberty: it missed the kit gate only (kit median); every other gate run on the arc passed. At ff the extracted netlist, with the layout's SA/SB, still differs from the kit's tables by the process corner's offset (the notes on this machine: the pfet too weak at ff against the kit's tables), which no extraction change removes |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 A->X arc, extracted netlist, ff_n40C_1v65 | miss | kit median of \|error\|: cell_rise 21.92% (signed +21.92%) MISS, cell_fall 14.92% (signed +14.92%) MISS, rise_transition 26.46% (signed +26.46%) MISS, fall_transition 7.20% (signed +7.20%); every other gate run on the arc passed (unseen points worst ratio 0.201, timed path +0.29%, +0.09%) | kit median 10% | usable-droop run --corner ff --cells all --jobs 6 (whole roster at ff and at the kit's three lower ff supplies, plain and extracted, refined grids, 5 supplies on the nominal side file; the issue-9 code of 2026-12-18, commit 7a44d79 of its working branch, started 2026-12-18T08:58; reports/roster-ff.md) | left out of the published Liberty: it missed the kit gate only (kit median); every other gate run on the arc passed. At ff the extracted netlist, with the layout's SA/SB, still differs from the kit's tables by the process corner's offset (the notes on this machine: the pfet too weak at ff against the kit's tables), which no extraction change removes |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 SLEEP->X arc, extracted netlist, ff_n40C_1v65 | miss | kit median of \|error\|: cell_rise 17.33% (signed +17.33%) MISS, cell_fall 15.53% (signed +14.76%) MISS, rise_transition 25.99% (signed +25.99%) MISS, fall_transition 5.54% (signed +5.54%); every other gate run on the arc passed (unseen points worst ratio 0.260, timed path +0.16%, +1.48%) | kit median 10% | usable-droop run --corner ff --cells all --jobs 6 (whole roster at ff and at the kit's three lower ff supplies, plain and extracted, refined grids, 5 supplies on the nominal side file; the issue-9 code of 2026-12-18, commit 7a44d79 of its working branch, started 2026-12-18T08:58; reports/roster-ff.md) | left out of the published Liberty: it missed the kit gate only (kit median); every other gate run on the arc passed. At ff the extracted netlist, with the layout's SA/SB, still differs from the kit's tables by the process corner's offset (the notes on this machine: the pfet too weak at ff against the kit's tables), which no extraction change removes |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 A->X arc, extracted netlist, ff_n40C_1v56 | miss | kit median of \|error\|: cell_rise 20.62% (signed +20.62%) MISS, cell_fall 15.37% (signed +15.37%) MISS, rise_transition 26.08% (signed +26.08%) MISS, fall_transition 9.76% (signed +9.76%); every other gate run on the arc passed (unseen points worst ratio 0.177, timed path +0.15%, -0.04%) | kit median 10% | usable-droop run --corner ff --cells all --jobs 6 (whole roster at ff and at the kit's three lower ff supplies, plain and extracted, refined grids, 5 supplies on the nominal side file; the issue-9 code of 2026-12-18, commit 7a44d79 of its working branch, started 2026-12-18T08:58; reports/roster-ff.md) | left out of the published Liberty: it missed the kit gate only (kit median); every other gate run on the arc passed. At ff the extracted netlist, with the layout's SA/SB, still differs from the kit's tables by the process corner's offset (the notes on this machine: the pfet too weak at ff against the kit's tables), which no extraction change removes |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 SLEEP->X arc, extracted netlist, ff_n40C_1v56 | miss | kit median of \|error\|: cell_rise 17.45% (signed +17.45%) MISS, cell_fall 16.31% (signed +16.31%) MISS, rise_transition 25.31% (signed +25.31%) MISS, fall_transition 5.05% (signed +5.05%); every other gate run on the arc passed (unseen points worst ratio 0.193, timed path -0.03%, +1.41%) | kit median 10% | usable-droop run --corner ff --cells all --jobs 6 (whole roster at ff and at the kit's three lower ff supplies, plain and extracted, refined grids, 5 supplies on the nominal side file; the issue-9 code of 2026-12-18, commit 7a44d79 of its working branch, started 2026-12-18T08:58; reports/roster-ff.md) | left out of the published Liberty: it missed the kit gate only (kit median); every other gate run on the arc passed. At ff the extracted netlist, with the layout's SA/SB, still differs from the kit's tables by the process corner's offset (the notes on this machine: the pfet too weak at ff against the kit's tables), which no extraction change removes |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 A->X arc, plain netlist, ff | miss | kit median of \|error\|: cell_rise 23.20% (signed +12.08%), cell_fall 3.24% (signed -2.86%), rise_transition 30.99% (signed +30.99%) MISS, fall_transition 11.75% (signed -11.75%); every other gate run on the arc passed (unseen points worst ratio 0.644, playback stored crossings worst 0.97% of the rail, timed path -0.26%, +0.89%) | kit median 25% | usable-droop run --corner ff --cells all --jobs 6 (whole roster at ff and at the kit's three lower ff supplies, plain and extracted, refined grids, 5 supplies on the nominal side file; the issue-9 code of 2026-12-18, commit 7a44d79 of its working branch, started 2026-12-18T08:58; reports/roster-ff.md) | left out of the published Liberty and side file: it missed the kit gate only (kit median); every other gate run on the arc passed. The plain netlist is the kit's SPICE as shipped (no wiring capacitance, no SA/SB); at ff the notes on this machine measured the combined models' pfet too weak against the kit's tables, which no netlist change here removes |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 SLEEP->X arc, plain netlist, ff | miss | kit median of \|error\|: cell_rise 22.86% (signed +15.83%), cell_fall 4.41% (signed -4.41%), rise_transition 30.59% (signed +30.59%) MISS, fall_transition 11.88% (signed -11.88%); every other gate run on the arc passed (unseen points worst ratio 0.617, playback stored crossings worst 0.58% of the rail, timed path -0.60%, +1.42%) | kit median 25% | usable-droop run --corner ff --cells all --jobs 6 (whole roster at ff and at the kit's three lower ff supplies, plain and extracted, refined grids, 5 supplies on the nominal side file; the issue-9 code of 2026-12-18, commit 7a44d79 of its working branch, started 2026-12-18T08:58; reports/roster-ff.md) | left out of the published Liberty and side file: it missed the kit gate only (kit median); every other gate run on the arc passed. The plain netlist is the kit's SPICE as shipped (no wiring capacitance, no SA/SB); at ff the notes on this machine measured the combined models' pfet too weak against the kit's tables, which no netlist change here removes |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 A->X arc, plain netlist, ff_n40C_1v76 | miss | kit median of \|error\|: cell_rise 17.31% (signed +5.53%), cell_fall 3.11% (signed -2.18%), rise_transition 27.56% (signed +27.56%) MISS, fall_transition 11.15% (signed -11.15%); every other gate run on the arc passed (unseen points worst ratio 0.329, timed path -0.54%, +0.74%) | kit median 25% | usable-droop run --corner ff --cells all --jobs 6 (whole roster at ff and at the kit's three lower ff supplies, plain and extracted, refined grids, 5 supplies on the nominal side file; the issue-9 code of 2026-12-18, commit 7a44d79 of its working branch, started 2026-12-18T08:58; reports/roster-ff.md) | left out of the published Liberty: it missed the kit gate only (kit median); every other gate run on the arc passed. The plain netlist is the kit's SPICE as shipped (no wiring capacitance, no SA/SB); at ff the notes on this machine measured the combined models' pfet too weak against the kit's tables, which no netlist change here removes |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 SLEEP->X arc, plain netlist, ff_n40C_1v76 | miss | kit median of \|error\|: cell_rise 17.15% (signed +9.98%), cell_fall 3.40% (signed -3.40%), rise_transition 27.35% (signed +27.35%) MISS, fall_transition 11.36% (signed -11.36%); every other gate run on the arc passed (unseen points worst ratio 0.282, timed path -0.80%, +1.31%) | kit median 25% | usable-droop run --corner ff --cells all --jobs 6 (whole roster at ff and at the kit's three lower ff supplies, plain and extracted, refined grids, 5 supplies on the nominal side file; the issue-9 code of 2026-12-18, commit 7a44d79 of its working branch, started 2026-12-18T08:58; reports/roster-ff.md) | left out of the published Liberty: it missed the kit gate only (kit median); every other gate run on the arc passed. The plain netlist is the kit's SPICE as shipped (no wiring capacitance, no SA/SB); at ff the notes on this machine measured the combined models' pfet too weak against the kit's tables, which no netlist change here removes |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 A->X arc, plain netlist, ff_n40C_1v65 | miss | kit median of \|error\|: cell_rise 15.60% (signed +5.05%), cell_fall 2.72% (signed -1.31%), rise_transition 26.08% (signed +26.08%) MISS, fall_transition 10.02% (signed -10.02%); every other gate run on the arc passed (unseen points worst ratio 0.220, timed path -0.75%, +0.63%) | kit median 25% | usable-droop run --corner ff --cells all --jobs 6 (whole roster at ff and at the kit's three lower ff supplies, plain and extracted, refined grids, 5 supplies on the nominal side file; the issue-9 code of 2026-12-18, commit 7a44d79 of its working branch, started 2026-12-18T08:58; reports/roster-ff.md) | left out of the published Liberty: it missed the kit gate only (kit median); every other gate run on the arc passed. The plain netlist is the kit's SPICE as shipped (no wiring capacitance, no SA/SB); at ff the notes on this machine measured the combined models' pfet too weak against the kit's tables, which no netlist change here removes |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 SLEEP->X arc, plain netlist, ff_n40C_1v65 | miss | kit median of \|error\|: cell_rise 16.36% (signed +9.23%), cell_fall 3.00% (signed -3.00%), rise_transition 26.33% (signed +26.33%) MISS, fall_transition 10.04% (signed -10.04%); every other gate run on the arc passed (unseen points worst ratio 0.203, timed path -0.96%, +1.21%) | kit median 25% | usable-droop run --corner ff --cells all --jobs 6 (whole roster at ff and at the kit's three lower ff supplies, plain and extracted, refined grids, 5 supplies on the nominal side file; the issue-9 code of 2026-12-18, commit 7a44d79 of its working branch, started 2026-12-18T08:58; reports/roster-ff.md) | left out of the published Liberty: it missed the kit gate only (kit median); every other gate run on the arc passed. The plain netlist is the kit's SPICE as shipped (no wiring capacitance, no SA/SB); at ff the notes on this machine measured the combined models' pfet too weak against the kit's tables, which no netlist change here removes |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 A->X arc, plain netlist, ff_n40C_1v56 | miss | kit median of \|error\|: cell_rise 14.70% (signed +4.91%), cell_fall 2.28% (signed -0.69%), rise_transition 25.67% (signed +25.67%) MISS, fall_transition 9.36% (signed -9.36%); every other gate run on the arc passed (unseen points worst ratio 0.276, timed path -0.93%, +0.54%) | kit median 25% | usable-droop run --corner ff --cells all --jobs 6 (whole roster at ff and at the kit's three lower ff supplies, plain and extracted, refined grids, 5 supplies on the nominal side file; the issue-9 code of 2026-12-18, commit 7a44d79 of its working branch, started 2026-12-18T08:58; reports/roster-ff.md) | left out of the published Liberty: it missed the kit gate only (kit median); every other gate run on the arc passed. The plain netlist is the kit's SPICE as shipped (no wiring capacitance, no SA/SB); at ff the notes on this machine measured the combined models' pfet too weak against the kit's tables, which no netlist change here removes |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 SLEEP->X arc, plain netlist, ff_n40C_1v56 | miss | kit median of \|error\|: cell_rise 15.06% (signed +8.71%), cell_fall 2.55% (signed -2.55%), rise_transition 25.76% (signed +25.76%) MISS, fall_transition 9.07% (signed -9.07%); every other gate run on the arc passed (unseen points worst ratio 0.202, timed path -1.10%, +1.13%) | kit median 25% | usable-droop run --corner ff --cells all --jobs 6 (whole roster at ff and at the kit's three lower ff supplies, plain and extracted, refined grids, 5 supplies on the nominal side file; the issue-9 code of 2026-12-18, commit 7a44d79 of its working branch, started 2026-12-18T08:58; reports/roster-ff.md) | left out of the published Liberty: it missed the kit gate only (kit median); every other gate run on the arc passed. The plain netlist is the kit's SPICE as shipped (no wiring capacitance, no SA/SB); at ff the notes on this machine measured the combined models' pfet too weak against the kit's tables, which no netlist change here removes |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 A->X arc, extracted netlist, ff | miss | kit median of \|error\|: cell_rise 25.39% (signed +24.58%) MISS, cell_fall 17.16% (signed +17.16%) MISS, rise_transition 29.01% (signed +29.01%) MISS, fall_transition 5.87% (signed +5.87%); every other gate run on the arc passed (unseen points worst ratio 0.397, playback stored crossings worst 0.61% of the rail, timed path -0.49%, +0.87%) | kit median 10% | usable-droop run --corner ff --cells all --jobs 6 (whole roster at ff and at the kit's three lower ff supplies, plain and extracted, refined grids, 5 supplies on the nominal side file; the issue-9 code of 2026-12-18, commit 7a44d79 of its working branch, started 2026-12-18T08:58; reports/roster-ff.md) | left out of the published Liberty and side file: it missed the kit gate only (kit median); every other gate run on the arc passed. At ff the extracted netlist, with the layout's SA/SB, still differs from the kit's tables by the process corner's offset (the notes on this machine: the pfet too weak at ff against the kit's tables), which no extraction change removes |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 SLEEP->X arc, extracted netlist, ff | miss | kit median of \|error\|: cell_rise 27.29% (signed +26.26%) MISS, cell_fall 13.06% (signed +13.06%) MISS, rise_transition 29.20% (signed +29.20%) MISS, fall_transition 7.64% (signed +7.64%); every other gate run on the arc passed (unseen points worst ratio 0.352, playback stored crossings worst 0.48% of the rail, timed path -0.54%, +1.69%) | kit median 10% | usable-droop run --corner ff --cells all --jobs 6 (whole roster at ff and at the kit's three lower ff supplies, plain and extracted, refined grids, 5 supplies on the nominal side file; the issue-9 code of 2026-12-18, commit 7a44d79 of its working branch, started 2026-12-18T08:58; reports/roster-ff.md) | left out of the published Liberty and side file: it missed the kit gate only (kit median); every other gate run on the arc passed. At ff the extracted netlist, with the layout's SA/SB, still differs from the kit's tables by the process corner's offset (the notes on this machine: the pfet too weak at ff against the kit's tables), which no extraction change removes |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 A->X arc, extracted netlist, ff_n40C_1v76 | miss | kit median of \|error\|: cell_rise 21.46% (signed +21.46%) MISS, cell_fall 18.14% (signed +18.14%) MISS, rise_transition 25.65% (signed +25.65%) MISS, fall_transition 8.46% (signed +8.46%); every other gate run on the arc passed (unseen points worst ratio 0.278, timed path -0.85%, +0.76%) | kit median 10% | usable-droop run --corner ff --cells all --jobs 6 (whole roster at ff and at the kit's three lower ff supplies, plain and extracted, refined grids, 5 supplies on the nominal side file; the issue-9 code of 2026-12-18, commit 7a44d79 of its working branch, started 2026-12-18T08:58; reports/roster-ff.md) | left out of the published Liberty: it missed the kit gate only (kit median); every other gate run on the arc passed. At ff the extracted netlist, with the layout's SA/SB, still differs from the kit's tables by the process corner's offset (the notes on this machine: the pfet too weak at ff against the kit's tables), which no extraction change removes |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 SLEEP->X arc, extracted netlist, ff_n40C_1v76 | miss | kit median of \|error\|: cell_rise 23.28% (signed +23.28%) MISS, cell_fall 15.82% (signed +15.82%) MISS, rise_transition 25.71% (signed +25.71%) MISS, fall_transition 8.66% (signed +8.66%); every other gate run on the arc passed (unseen points worst ratio 0.199, timed path -0.84%, +1.59%) | kit median 10% | usable-droop run --corner ff --cells all --jobs 6 (whole roster at ff and at the kit's three lower ff supplies, plain and extracted, refined grids, 5 supplies on the nominal side file; the issue-9 code of 2026-12-18, commit 7a44d79 of its working branch, started 2026-12-18T08:58; reports/roster-ff.md) | left out of the published Liberty: it missed the kit gate only (kit median); every other gate run on the arc passed. At ff the extracted netlist, with the layout's SA/SB, still differs from the kit's tables by the process corner's offset (the notes on this machine: the pfet too weak at ff against the kit's tables), which no extraction change removes |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 A->X arc, extracted netlist, ff_n40C_1v65 | miss | kit median of \|error\|: cell_rise 19.47% (signed +19.47%) MISS, cell_fall 18.67% (signed +18.67%) MISS, rise_transition 24.42% (signed +24.42%) MISS, fall_transition 10.75% (signed +10.75%) MISS; every other gate run on the arc passed (unseen points worst ratio 0.179, timed path -1.12%, +0.67%) | kit median 10% | usable-droop run --corner ff --cells all --jobs 6 (whole roster at ff and at the kit's three lower ff supplies, plain and extracted, refined grids, 5 supplies on the nominal side file; the issue-9 code of 2026-12-18, commit 7a44d79 of its working branch, started 2026-12-18T08:58; reports/roster-ff.md) | left out of the published Liberty: it missed the kit gate only (kit median); every other gate run on the arc passed. At ff the extracted netlist, with the layout's SA/SB, still differs from the kit's tables by the process corner's offset (the notes on this machine: the pfet too weak at ff against the kit's tables), which no extraction change removes |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 SLEEP->X arc, extracted netlist, ff_n40C_1v65 | miss | kit median of \|error\|: cell_rise 21.33% (signed +21.33%) MISS, cell_fall 17.18% (signed +17.18%) MISS, rise_transition 24.41% (signed +24.41%) MISS, fall_transition 10.76% (signed +10.76%) MISS; every other gate run on the arc passed (unseen points worst ratio 0.163, timed path -1.06%, +1.50%) | kit median 10% | usable-droop run --corner ff --cells all --jobs 6 (whole roster at ff and at the kit's three lower ff supplies, plain and extracted, refined grids, 5 supplies on the nominal side file; the issue-9 code of 2026-12-18, commit 7a44d79 of its working branch, started 2026-12-18T08:58; reports/roster-ff.md) | left out of the published Liberty: it missed the kit gate only (kit median); every other gate run on the arc passed. At ff the extracted netlist, with the layout's SA/SB, still differs from the kit's tables by the process corner's offset (the notes on this machine: the pfet too weak at ff against the kit's tables), which no extraction change removes |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 A->X arc, extracted netlist, ff_n40C_1v56 | miss | kit median of \|error\|: cell_rise 18.39% (signed +18.39%) MISS, cell_fall 20.02% (signed +20.02%) MISS, rise_transition 23.31% (signed +23.31%) MISS, fall_transition 13.26% (signed +13.26%) MISS; every other gate run on the arc passed (unseen points worst ratio 0.424, timed path -1.37%, +0.58%) | kit median 10% | usable-droop run --corner ff --cells all --jobs 6 (whole roster at ff and at the kit's three lower ff supplies, plain and extracted, refined grids, 5 supplies on the nominal side file; the issue-9 code of 2026-12-18, commit 7a44d79 of its working branch, started 2026-12-18T08:58; reports/roster-ff.md) | left out of the published Liberty: it missed the kit gate only (kit median); every other gate run on the arc passed. At ff the extracted netlist, with the layout's SA/SB, still differs from the kit's tables by the process corner's offset (the notes on this machine: the pfet too weak at ff against the kit's tables), which no extraction change removes |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 SLEEP->X arc, extracted netlist, ff_n40C_1v56 | miss | kit median of \|error\|: cell_rise 19.57% (signed +19.57%) MISS, cell_fall 18.62% (signed +18.62%) MISS, rise_transition 23.49% (signed +23.49%) MISS, fall_transition 13.51% (signed +13.51%) MISS; every other gate run on the arc passed (unseen points worst ratio 0.310, timed path -1.28%, +1.41%) | kit median 10% | usable-droop run --corner ff --cells all --jobs 6 (whole roster at ff and at the kit's three lower ff supplies, plain and extracted, refined grids, 5 supplies on the nominal side file; the issue-9 code of 2026-12-18, commit 7a44d79 of its working branch, started 2026-12-18T08:58; reports/roster-ff.md) | left out of the published Liberty: it missed the kit gate only (kit median); every other gate run on the arc passed. At ff the extracted netlist, with the layout's SA/SB, still differs from the kit's tables by the process corner's offset (the notes on this machine: the pfet too weak at ff against the kit's tables), which no extraction change removes |
+| sky130_fd_sc_hd__lpflow_isobufsrckapwr_16 A->X arc, plain netlist, ff | miss | kit median of \|error\|: cell_rise 19.52% (signed -19.52%), cell_fall 4.59% (signed +2.89%), rise_transition 28.71% (signed -28.71%) MISS, fall_transition 30.06% (signed -30.06%) MISS; every other gate run on the arc passed (unseen points worst ratio 0.141, playback stored crossings worst 0.37% of the rail, timed path -0.78%, -0.15%) | kit median 25% | usable-droop run --corner ff --cells all --jobs 6 (whole roster at ff and at the kit's three lower ff supplies, plain and extracted, refined grids, 5 supplies on the nominal side file; the issue-9 code of 2026-12-18, commit 7a44d79 of its working branch, started 2026-12-18T08:58; reports/roster-ff.md) | left out of the published Liberty and side file: it missed the kit gate only (kit median); every other gate run on the arc passed. The plain netlist is the kit's SPICE as shipped (no wiring capacitance, no SA/SB); at ff the notes on this machine measured the combined models' pfet too weak against the kit's tables, which no netlist change here removes |
+| sky130_fd_sc_hd__lpflow_isobufsrckapwr_16 SLEEP->X arc, plain netlist, ff | miss | kit median of \|error\|: cell_rise 18.99% (signed -18.99%), cell_fall 14.41% (signed -13.54%), rise_transition 28.36% (signed -28.36%) MISS, fall_transition 30.86% (signed -30.86%) MISS; every other gate run on the arc passed (unseen points worst ratio 0.252, playback stored crossings worst 0.50% of the rail, timed path +0.04%, +0.52%) | kit median 25% | usable-droop run --corner ff --cells all --jobs 6 (whole roster at ff and at the kit's three lower ff supplies, plain and extracted, refined grids, 5 supplies on the nominal side file; the issue-9 code of 2026-12-18, commit 7a44d79 of its working branch, started 2026-12-18T08:58; reports/roster-ff.md) | left out of the published Liberty and side file: it missed the kit gate only (kit median); every other gate run on the arc passed. The plain netlist is the kit's SPICE as shipped (no wiring capacitance, no SA/SB); at ff the notes on this machine measured the combined models' pfet too weak against the kit's tables, which no netlist change here removes |
+| sky130_fd_sc_hd__lpflow_isobufsrckapwr_16 A->X arc, plain netlist, ff_n40C_1v76 | miss | kit median of \|error\|: cell_rise 17.16% (signed -17.16%), cell_fall 4.14% (signed +3.13%), rise_transition 29.71% (signed -29.71%) MISS, fall_transition 30.40% (signed -30.40%) MISS; every other gate run on the arc passed (unseen points worst ratio 0.118, timed path -0.77%, -0.20%) | kit median 25% | usable-droop run --corner ff --cells all --jobs 6 (whole roster at ff and at the kit's three lower ff supplies, plain and extracted, refined grids, 5 supplies on the nominal side file; the issue-9 code of 2026-12-18, commit 7a44d79 of its working branch, started 2026-12-18T08:58; reports/roster-ff.md) | left out of the published Liberty: it missed the kit gate only (kit median); every other gate run on the arc passed. The plain netlist is the kit's SPICE as shipped (no wiring capacitance, no SA/SB); at ff the notes on this machine measured the combined models' pfet too weak against the kit's tables, which no netlist change here removes |
+| sky130_fd_sc_hd__lpflow_isobufsrckapwr_16 SLEEP->X arc, plain netlist, ff_n40C_1v76 | miss | kit median of \|error\|: cell_rise 18.28% (signed -18.28%), cell_fall 14.71% (signed -13.67%), rise_transition 29.76% (signed -29.76%) MISS, fall_transition 31.24% (signed -31.24%) MISS; every other gate run on the arc passed (unseen points worst ratio 0.176, timed path -0.11%, +0.44%) | kit median 25% | usable-droop run --corner ff --cells all --jobs 6 (whole roster at ff and at the kit's three lower ff supplies, plain and extracted, refined grids, 5 supplies on the nominal side file; the issue-9 code of 2026-12-18, commit 7a44d79 of its working branch, started 2026-12-18T08:58; reports/roster-ff.md) | left out of the published Liberty: it missed the kit gate only (kit median); every other gate run on the arc passed. The plain netlist is the kit's SPICE as shipped (no wiring capacitance, no SA/SB); at ff the notes on this machine measured the combined models' pfet too weak against the kit's tables, which no netlist change here removes |
+| sky130_fd_sc_hd__lpflow_isobufsrckapwr_16 A->X arc, plain netlist, ff_n40C_1v65 | miss | kit median of \|error\|: cell_rise 17.36% (signed -17.36%), cell_fall 3.89% (signed +3.24%), rise_transition 30.10% (signed -30.10%) MISS, fall_transition 30.26% (signed -30.26%) MISS; every other gate run on the arc passed (unseen points worst ratio 0.098, timed path -0.79%, -0.26%) | kit median 25% | usable-droop run --corner ff --cells all --jobs 6 (whole roster at ff and at the kit's three lower ff supplies, plain and extracted, refined grids, 5 supplies on the nominal side file; the issue-9 code of 2026-12-18, commit 7a44d79 of its working branch, started 2026-12-18T08:58; reports/roster-ff.md) | left out of the published Liberty: it missed the kit gate only (kit median); every other gate run on the arc passed. The plain netlist is the kit's SPICE as shipped (no wiring capacitance, no SA/SB); at ff the notes on this machine measured the combined models' pfet too weak against the kit's tables, which no netlist change here removes |
+| sky130_fd_sc_hd__lpflow_isobufsrckapwr_16 SLEEP->X arc, plain netlist, ff_n40C_1v65 | miss | kit median of \|error\|: cell_rise 18.72% (signed -18.72%), cell_fall 14.49% (signed -12.99%), rise_transition 29.99% (signed -29.99%) MISS, fall_transition 31.18% (signed -31.18%) MISS; every other gate run on the arc passed (unseen points worst ratio 0.144, timed path -0.22%, +0.36%) | kit median 25% | usable-droop run --corner ff --cells all --jobs 6 (whole roster at ff and at the kit's three lower ff supplies, plain and extracted, refined grids, 5 supplies on the nominal side file; the issue-9 code of 2026-12-18, commit 7a44d79 of its working branch, started 2026-12-18T08:58; reports/roster-ff.md) | left out of the published Liberty: it missed the kit gate only (kit median); every other gate run on the arc passed. The plain netlist is the kit's SPICE as shipped (no wiring capacitance, no SA/SB); at ff the notes on this machine measured the combined models' pfet too weak against the kit's tables, which no netlist change here removes |
+| sky130_fd_sc_hd__lpflow_isobufsrckapwr_16 A->X arc, plain netlist, ff_n40C_1v56 | miss | kit median of \|error\|: cell_rise 17.01% (signed -17.01%), cell_fall 3.76% (signed +3.43%), rise_transition 30.28% (signed -30.28%) MISS, fall_transition 29.69% (signed -29.69%) MISS; every other gate run on the arc passed (unseen points worst ratio 0.083, timed path -0.81%, -0.32%) | kit median 25% | usable-droop run --corner ff --cells all --jobs 6 (whole roster at ff and at the kit's three lower ff supplies, plain and extracted, refined grids, 5 supplies on the nominal side file; the issue-9 code of 2026-12-18, commit 7a44d79 of its working branch, started 2026-12-18T08:58; reports/roster-ff.md) | left out of the published Liberty: it missed the kit gate only (kit median); every other gate run on the arc passed. The plain netlist is the kit's SPICE as shipped (no wiring capacitance, no SA/SB); at ff the notes on this machine measured the combined models' pfet too weak against the kit's tables, which no netlist change here removes |
+| sky130_fd_sc_hd__lpflow_isobufsrckapwr_16 SLEEP->X arc, plain netlist, ff_n40C_1v56 | miss | kit median of \|error\|: cell_rise 18.54% (signed -18.54%), cell_fall 14.51% (signed -13.01%), rise_transition 30.13% (signed -30.13%) MISS, fall_transition 31.10% (signed -31.10%) MISS; every other gate run on the arc passed (unseen points worst ratio 0.120, timed path -0.33%, +0.29%) | kit median 25% | usable-droop run --corner ff --cells all --jobs 6 (whole roster at ff and at the kit's three lower ff supplies, plain and extracted, refined grids, 5 supplies on the nominal side file; the issue-9 code of 2026-12-18, commit 7a44d79 of its working branch, started 2026-12-18T08:58; reports/roster-ff.md) | left out of the published Liberty: it missed the kit gate only (kit median); every other gate run on the arc passed. The plain netlist is the kit's SPICE as shipped (no wiring capacitance, no SA/SB); at ff the notes on this machine measured the combined models' pfet too weak against the kit's tables, which no netlist change here removes |
+| sky130_fd_sc_hd__lpflow_isobufsrckapwr_16 A->X arc, extracted netlist, ff | miss | kit median of \|error\|: cell_rise 3.42% (signed -1.47%), cell_fall 13.40% (signed +10.57%) MISS, rise_transition 9.23% (signed -9.23%), fall_transition 11.13% (signed -11.13%) MISS; every other gate run on the arc passed (unseen points worst ratio 0.096, playback stored crossings worst 0.28% of the rail, timed path -0.66%, -0.11%) | kit median 10% | usable-droop run --corner ff --cells all --jobs 6 (whole roster at ff and at the kit's three lower ff supplies, plain and extracted, refined grids, 5 supplies on the nominal side file; the issue-9 code of 2026-12-18, commit 7a44d79 of its working branch, started 2026-12-18T08:58; reports/roster-ff.md) | left out of the published Liberty and side file: it missed the kit gate only (kit median); every other gate run on the arc passed. At ff the extracted netlist, with the layout's SA/SB, still differs from the kit's tables by the process corner's offset (the notes on this machine: the pfet too weak at ff against the kit's tables), which no extraction change removes |
+| sky130_fd_sc_hd__lpflow_isobufsrckapwr_16 SLEEP->X arc, extracted netlist, ff | miss | kit median of \|error\|: cell_rise 4.99% (signed -4.99%), cell_fall 12.45% (signed +6.65%) MISS, rise_transition 8.84% (signed -8.84%), fall_transition 12.09% (signed -12.09%) MISS; every other gate run on the arc passed (unseen points worst ratio 0.180, playback stored crossings worst 0.39% of the rail, timed path -0.01%, +0.86%) | kit median 10% | usable-droop run --corner ff --cells all --jobs 6 (whole roster at ff and at the kit's three lower ff supplies, plain and extracted, refined grids, 5 supplies on the nominal side file; the issue-9 code of 2026-12-18, commit 7a44d79 of its working branch, started 2026-12-18T08:58; reports/roster-ff.md) | left out of the published Liberty and side file: it missed the kit gate only (kit median); every other gate run on the arc passed. At ff the extracted netlist, with the layout's SA/SB, still differs from the kit's tables by the process corner's offset (the notes on this machine: the pfet too weak at ff against the kit's tables), which no extraction change removes |
+| sky130_fd_sc_hd__lpflow_isobufsrckapwr_16 A->X arc, extracted netlist, ff_n40C_1v76 | miss | kit median of \|error\|: cell_rise 4.25% (signed -1.06%), cell_fall 12.88% (signed +11.33%) MISS, rise_transition 9.84% (signed -9.84%), fall_transition 10.70% (signed -10.70%) MISS; every other gate run on the arc passed (unseen points worst ratio 0.091, timed path -0.68%, -0.21%) | kit median 10% | usable-droop run --corner ff --cells all --jobs 6 (whole roster at ff and at the kit's three lower ff supplies, plain and extracted, refined grids, 5 supplies on the nominal side file; the issue-9 code of 2026-12-18, commit 7a44d79 of its working branch, started 2026-12-18T08:58; reports/roster-ff.md) | left out of the published Liberty: it missed the kit gate only (kit median); every other gate run on the arc passed. At ff the extracted netlist, with the layout's SA/SB, still differs from the kit's tables by the process corner's offset (the notes on this machine: the pfet too weak at ff against the kit's tables), which no extraction change removes |
+| sky130_fd_sc_hd__lpflow_isobufsrckapwr_16 SLEEP->X arc, extracted netlist, ff_n40C_1v76 | miss | kit median of \|error\|: cell_rise 5.23% (signed -5.23%), cell_fall 12.55% (signed +6.59%) MISS, rise_transition 9.57% (signed -9.57%), fall_transition 11.85% (signed -11.85%) MISS; every other gate run on the arc passed (unseen points worst ratio 0.140, timed path -0.17%, +0.77%) | kit median 10% | usable-droop run --corner ff --cells all --jobs 6 (whole roster at ff and at the kit's three lower ff supplies, plain and extracted, refined grids, 5 supplies on the nominal side file; the issue-9 code of 2026-12-18, commit 7a44d79 of its working branch, started 2026-12-18T08:58; reports/roster-ff.md) | left out of the published Liberty: it missed the kit gate only (kit median); every other gate run on the arc passed. At ff the extracted netlist, with the layout's SA/SB, still differs from the kit's tables by the process corner's offset (the notes on this machine: the pfet too weak at ff against the kit's tables), which no extraction change removes |
+| sky130_fd_sc_hd__lpflow_isobufsrckapwr_16 A->X arc, extracted netlist, ff_n40C_1v65 | miss | kit median of \|error\|: cell_rise 4.19% (signed -0.81%), cell_fall 12.59% (signed +12.18%) MISS, rise_transition 9.74% (signed -9.74%), fall_transition 9.81% (signed -9.81%); every other gate run on the arc passed (unseen points worst ratio 0.089, timed path -0.71%, -0.26%) | kit median 10% | usable-droop run --corner ff --cells all --jobs 6 (whole roster at ff and at the kit's three lower ff supplies, plain and extracted, refined grids, 5 supplies on the nominal side file; the issue-9 code of 2026-12-18, commit 7a44d79 of its working branch, started 2026-12-18T08:58; reports/roster-ff.md) | left out of the published Liberty: it missed the kit gate only (kit median); every other gate run on the arc passed. At ff the extracted netlist, with the layout's SA/SB, still differs from the kit's tables by the process corner's offset (the notes on this machine: the pfet too weak at ff against the kit's tables), which no extraction change removes |
+| sky130_fd_sc_hd__lpflow_isobufsrckapwr_16 SLEEP->X arc, extracted netlist, ff_n40C_1v65 | miss | kit median of \|error\|: cell_rise 4.84% (signed -4.84%), cell_fall 9.93% (signed +6.73%), rise_transition 9.41% (signed -9.41%), fall_transition 10.52% (signed -10.52%) MISS; every other gate run on the arc passed (unseen points worst ratio 0.120, timed path -0.27%, +0.70%) | kit median 10% | usable-droop run --corner ff --cells all --jobs 6 (whole roster at ff and at the kit's three lower ff supplies, plain and extracted, refined grids, 5 supplies on the nominal side file; the issue-9 code of 2026-12-18, commit 7a44d79 of its working branch, started 2026-12-18T08:58; reports/roster-ff.md) | left out of the published Liberty: it missed the kit gate only (kit median); every other gate run on the arc passed. At ff the extracted netlist, with the layout's SA/SB, still differs from the kit's tables by the process corner's offset (the notes on this machine: the pfet too weak at ff against the kit's tables), which no extraction change removes |
+| sky130_fd_sc_hd__lpflow_isobufsrckapwr_16 A->X arc, extracted netlist, ff_n40C_1v56 | miss | kit median of \|error\|: cell_rise 3.52% (signed +0.05%), cell_fall 12.69% (signed +12.21%) MISS, rise_transition 9.29% (signed -9.29%), fall_transition 7.74% (signed -7.74%); every other gate run on the arc passed (unseen points worst ratio 0.084, timed path -0.74%, -0.32%) | kit median 10% | usable-droop run --corner ff --cells all --jobs 6 (whole roster at ff and at the kit's three lower ff supplies, plain and extracted, refined grids, 5 supplies on the nominal side file; the issue-9 code of 2026-12-18, commit 7a44d79 of its working branch, started 2026-12-18T08:58; reports/roster-ff.md) | left out of the published Liberty: it missed the kit gate only (kit median); every other gate run on the arc passed. At ff the extracted netlist, with the layout's SA/SB, still differs from the kit's tables by the process corner's offset (the notes on this machine: the pfet too weak at ff against the kit's tables), which no extraction change removes |
+| sky130_fd_sc_hd__nor2_1 A->Y arc, plain netlist, ff_n40C_1v65 | miss | kit median of \|error\|: cell_rise 20.16% (signed +20.16%), cell_fall 8.13% (signed +5.35%), rise_transition 27.27% (signed +27.27%) MISS, fall_transition 4.71% (signed -3.65%); every other gate run on the arc passed (unseen points worst ratio 0.510, timed path +0.62%, +1.55%) | kit median 25% | usable-droop run --corner ff --cells all --jobs 6 (whole roster at ff and at the kit's three lower ff supplies, plain and extracted, refined grids, 5 supplies on the nominal side file; the issue-9 code of 2026-12-18, commit 7a44d79 of its working branch, started 2026-12-18T08:58; reports/roster-ff.md) | left out of the published Liberty: it missed the kit gate only (kit median); every other gate run on the arc passed. The plain netlist is the kit's SPICE as shipped (no wiring capacitance, no SA/SB); at ff the notes on this machine measured the combined models' pfet too weak against the kit's tables, which no netlist change here removes |
+| sky130_fd_sc_hd__nor2_1 A->Y arc, plain netlist, ff_n40C_1v56 | miss | kit median of \|error\|: cell_rise 20.05% (signed +20.05%), cell_fall 8.42% (signed +6.33%), rise_transition 29.00% (signed +29.00%) MISS, fall_transition 5.77% (signed -4.61%); every other gate run on the arc passed (unseen points worst ratio 0.283, timed path +0.45%, +1.52%) | kit median 25% | usable-droop run --corner ff --cells all --jobs 6 (whole roster at ff and at the kit's three lower ff supplies, plain and extracted, refined grids, 5 supplies on the nominal side file; the issue-9 code of 2026-12-18, commit 7a44d79 of its working branch, started 2026-12-18T08:58; reports/roster-ff.md) | left out of the published Liberty: it missed the kit gate only (kit median); every other gate run on the arc passed. The plain netlist is the kit's SPICE as shipped (no wiring capacitance, no SA/SB); at ff the notes on this machine measured the combined models' pfet too weak against the kit's tables, which no netlist change here removes |
+| sky130_fd_sc_hd__nor2_1 A->Y arc, extracted netlist, ff | miss | kit median of \|error\|: cell_rise 23.05% (signed +23.05%) MISS, cell_fall 13.55% (signed +8.49%) MISS, rise_transition 34.16% (signed +34.16%) MISS, fall_transition 2.88% (signed +2.88%); every other gate run on the arc passed (unseen points worst ratio 0.610, playback stored crossings worst 0.85% of the rail, timed path +0.80%, +1.91%) | kit median 10% | usable-droop run --corner ff --cells all --jobs 6 (whole roster at ff and at the kit's three lower ff supplies, plain and extracted, refined grids, 5 supplies on the nominal side file; the issue-9 code of 2026-12-18, commit 7a44d79 of its working branch, started 2026-12-18T08:58; reports/roster-ff.md) | left out of the published Liberty and side file: it missed the kit gate only (kit median); every other gate run on the arc passed. At ff the extracted netlist, with the layout's SA/SB, still differs from the kit's tables by the process corner's offset (the notes on this machine: the pfet too weak at ff against the kit's tables), which no extraction change removes |
+| sky130_fd_sc_hd__nor2_1 B->Y arc, extracted netlist, ff | miss | kit median of \|error\|: cell_rise 23.60% (signed +23.60%) MISS, cell_fall 17.92% (signed +8.62%) MISS, rise_transition 33.98% (signed +33.98%) MISS, fall_transition 2.77% (signed +2.77%); every other gate run on the arc passed (unseen points worst ratio 0.736, playback stored crossings worst 1.42% of the rail, timed path +1.90%, +1.75%) | kit median 10% | usable-droop run --corner ff --cells all --jobs 6 (whole roster at ff and at the kit's three lower ff supplies, plain and extracted, refined grids, 5 supplies on the nominal side file; the issue-9 code of 2026-12-18, commit 7a44d79 of its working branch, started 2026-12-18T08:58; reports/roster-ff.md) | left out of the published Liberty and side file: it missed the kit gate only (kit median); every other gate run on the arc passed. At ff the extracted netlist, with the layout's SA/SB, still differs from the kit's tables by the process corner's offset (the notes on this machine: the pfet too weak at ff against the kit's tables), which no extraction change removes |
+| sky130_fd_sc_hd__nor2_1 A->Y arc, extracted netlist, ff_n40C_1v76 | miss | kit median of \|error\|: cell_rise 21.34% (signed +21.34%) MISS, cell_fall 13.75% (signed +12.38%) MISS, rise_transition 30.48% (signed +30.48%) MISS, fall_transition 4.97% (signed +4.97%); every other gate run on the arc passed (unseen points worst ratio 0.368, timed path +0.52%, +1.73%) | kit median 10% | usable-droop run --corner ff --cells all --jobs 6 (whole roster at ff and at the kit's three lower ff supplies, plain and extracted, refined grids, 5 supplies on the nominal side file; the issue-9 code of 2026-12-18, commit 7a44d79 of its working branch, started 2026-12-18T08:58; reports/roster-ff.md) | left out of the published Liberty: it missed the kit gate only (kit median); every other gate run on the arc passed. At ff the extracted netlist, with the layout's SA/SB, still differs from the kit's tables by the process corner's offset (the notes on this machine: the pfet too weak at ff against the kit's tables), which no extraction change removes |
+| sky130_fd_sc_hd__nor2_1 B->Y arc, extracted netlist, ff_n40C_1v76 | miss | kit median of \|error\|: cell_rise 22.84% (signed +22.84%) MISS, cell_fall 17.44% (signed +11.74%) MISS, rise_transition 31.33% (signed +31.33%) MISS, fall_transition 5.37% (signed +5.37%); every other gate run on the arc passed (unseen points worst ratio 0.538, timed path +1.61%, +1.55%) | kit median 10% | usable-droop run --corner ff --cells all --jobs 6 (whole roster at ff and at the kit's three lower ff supplies, plain and extracted, refined grids, 5 supplies on the nominal side file; the issue-9 code of 2026-12-18, commit 7a44d79 of its working branch, started 2026-12-18T08:58; reports/roster-ff.md) | left out of the published Liberty: it missed the kit gate only (kit median); every other gate run on the arc passed. At ff the extracted netlist, with the layout's SA/SB, still differs from the kit's tables by the process corner's offset (the notes on this machine: the pfet too weak at ff against the kit's tables), which no extraction change removes |
+| sky130_fd_sc_hd__nor2_1 A->Y arc, extracted netlist, ff_n40C_1v65 | miss | kit median of \|error\|: cell_rise 21.05% (signed +21.05%) MISS, cell_fall 14.26% (signed +13.91%) MISS, rise_transition 29.97% (signed +29.97%) MISS, fall_transition 5.53% (signed +5.53%); every other gate run on the arc passed (unseen points worst ratio 0.237, timed path +0.22%, +1.53%) | kit median 10% | usable-droop run --corner ff --cells all --jobs 6 (whole roster at ff and at the kit's three lower ff supplies, plain and extracted, refined grids, 5 supplies on the nominal side file; the issue-9 code of 2026-12-18, commit 7a44d79 of its working branch, started 2026-12-18T08:58; reports/roster-ff.md) | left out of the published Liberty: it missed the kit gate only (kit median); every other gate run on the arc passed. At ff the extracted netlist, with the layout's SA/SB, still differs from the kit's tables by the process corner's offset (the notes on this machine: the pfet too weak at ff against the kit's tables), which no extraction change removes |
+| sky130_fd_sc_hd__nor2_1 B->Y arc, extracted netlist, ff_n40C_1v65 | miss | kit median of \|error\|: cell_rise 22.39% (signed +22.39%) MISS, cell_fall 17.10% (signed +14.01%) MISS, rise_transition 30.03% (signed +30.03%) MISS, fall_transition 5.32% (signed +5.32%); every other gate run on the arc passed (unseen points worst ratio 0.332, timed path +1.32%, +1.33%) | kit median 10% | usable-droop run --corner ff --cells all --jobs 6 (whole roster at ff and at the kit's three lower ff supplies, plain and extracted, refined grids, 5 supplies on the nominal side file; the issue-9 code of 2026-12-18, commit 7a44d79 of its working branch, started 2026-12-18T08:58; reports/roster-ff.md) | left out of the published Liberty: it missed the kit gate only (kit median); every other gate run on the arc passed. At ff the extracted netlist, with the layout's SA/SB, still differs from the kit's tables by the process corner's offset (the notes on this machine: the pfet too weak at ff against the kit's tables), which no extraction change removes |
+| sky130_fd_sc_hd__nor2_1 A->Y arc, extracted netlist, ff_n40C_1v56 | miss | kit median of \|error\|: cell_rise 20.86% (signed +20.86%) MISS, cell_fall 15.19% (signed +15.19%) MISS, rise_transition 30.47% (signed +30.47%) MISS, fall_transition 5.10% (signed +5.10%); every other gate run on the arc passed (unseen points worst ratio 0.191, timed path +0.02%, +1.41%) | kit median 10% | usable-droop run --corner ff --cells all --jobs 6 (whole roster at ff and at the kit's three lower ff supplies, plain and extracted, refined grids, 5 supplies on the nominal side file; the issue-9 code of 2026-12-18, commit 7a44d79 of its working branch, started 2026-12-18T08:58; reports/roster-ff.md) | left out of the published Liberty: it missed the kit gate only (kit median); every other gate run on the arc passed. At ff the extracted netlist, with the layout's SA/SB, still differs from the kit's tables by the process corner's offset (the notes on this machine: the pfet too weak at ff against the kit's tables), which no extraction change removes |
+| sky130_fd_sc_hd__nor2_1 B->Y arc, extracted netlist, ff_n40C_1v56 | miss | kit median of \|error\|: cell_rise 23.10% (signed +23.10%) MISS, cell_fall 17.02% (signed +14.80%) MISS, rise_transition 29.80% (signed +29.80%) MISS, fall_transition 4.55% (signed +4.55%); every other gate run on the arc passed (unseen points worst ratio 0.222, timed path +1.17%, +1.19%) | kit median 10% | usable-droop run --corner ff --cells all --jobs 6 (whole roster at ff and at the kit's three lower ff supplies, plain and extracted, refined grids, 5 supplies on the nominal side file; the issue-9 code of 2026-12-18, commit 7a44d79 of its working branch, started 2026-12-18T08:58; reports/roster-ff.md) | left out of the published Liberty: it missed the kit gate only (kit median); every other gate run on the arc passed. At ff the extracted netlist, with the layout's SA/SB, still differs from the kit's tables by the process corner's offset (the notes on this machine: the pfet too weak at ff against the kit's tables), which no extraction change removes |
