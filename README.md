@@ -218,7 +218,8 @@ version is 2; the reader refuses version 1.
 
 ## Corners and the kit's lower-supply libraries
 
-`--corner tt|ff|ss` runs the model corner's section of the combined sky130 models, paired with the
+`--corner tt|ff` (ss is written the same way and refused until its roster run is done: UNMET.md) runs
+the model corner's section of the combined sky130 models, paired with the
 kit's Liberty as the kit's OpenLane configuration pairs them: tt_025C_1v80, ff_n40C_1v95,
 ss_100C_1v60 (temperature, thresholds, grids and rail voltages from that file). The side file's supply
 axis spans nominal down to nominal minus 0.4 V ([sweep] supply_span_v): the study's deepest stimulus,
