@@ -13,6 +13,7 @@ from pathlib import Path
 import pytest
 
 from cli_helpers import CELL, CHEAP, SMALL, assert_refused, run_cli, unit_results
+from usable_droop import config
 from usable_droop.kit import SPEC_CELLS, cell_text, corner_pairs, find_kit
 
 
@@ -72,10 +73,15 @@ def test_any_cell_lets_a_kit_cell_off_the_roster_run(tmp_path):
 
 
 def test_a_corner_not_built_is_refused(tmp_path):
+    """A configured corner that project.toml [build] does not list yet (ss, while UNMET.md lists it)."""
+    cfg = config.load()
+    built = cfg["build"]["corners_built"]
+    waiting = [c for c in cfg["corners"] if c not in built]
+    assert waiting == ["ss"], f"the corners not built are {waiting}: this test and UNMET.md's corner row go together"
     out = tmp_path / "out"
-    r = run_cli(*CHEAP, "--corner", "ff", "--out", out, cwd=tmp_path)
-    err = assert_refused(r, "corner ff", "not built")
-    assert "built: tt" in err, err
+    r = run_cli(*CHEAP, "--corner", "ss", "--out", out, cwd=tmp_path)
+    err = assert_refused(r, "corner ss", "not built")
+    assert f"built: {', '.join(built)}" in err, err
     assert not out.exists()
 
 

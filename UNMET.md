@@ -7,7 +7,7 @@ a pass or a failure. A row leaves the list only when its part is built and passe
 
 | item | kind | measured | the specification's limit | run | reason |
 |---|---|---|---|---|---|
-| corner ss (ss_100C_1v60) and its lower-supply library ss_100C_1v40 not characterised | not run | not measured | kit median at most 25% (plain), 10% (extracted); 5% or 2 ps on unseen points; playback within 2% of the rail | usable-droop run --corner ss --cells all --jobs 6 (the issue-9 code, started 2026-12-18 09:44; stopped; run again 10:49, not ended when this list was written) | the code runs ss as it runs ff (usable-droop run --corner ss, refused until this row leaves: project.toml [build]); the first whole-roster run at ss stopped on a reference probe of lpflow_isobufsrckapwr_16 at ss_100C_1v40 (extracted) whose window was too short for the cell's own delay at 3 fF and, doubled three times, 2.1 us long at 3.3 pF, where ngspice's measure found no point; the probe now lengthens every window by 1, 2, 4 ns instead (tests/test_reference.py), and the run was started again |
+| corner ss (ss_100C_1v60) and its lower-supply library ss_100C_1v40 not characterised | not run | not measured | kit median at most 25% (plain), 10% (extracted); 5% or 2 ps on unseen points; playback within 2% of the rail | usable-droop run --corner ss --cells all --jobs 6 (the issue-9 code; started 2026-12-18 09:44, stopped; run again 10:49 at commit aef599b of the issue's working branch, stopped 11:40) | the code runs ss as it runs ff (usable-droop run --corner ss is refused until this row leaves: project.toml [build]). Both whole-roster runs at ss stopped on a check of lpflow_isobufsrckapwr_16 at ss_100C_1v40 (slews to 10 ns, loads to 5.5 pF) that could not run: first its unseen-point reference probe (a window too short for the cell's own delay at 3 fF, then, doubled three times, 2.1 us at 3.3 pF, where ngspice's `meas ... find v(out) at=` the window's end answered 'out of interval'; the probe now lengthens each window by 1, 2, 4 ns instead); then its timed path's chain (extracted), where the same `meas ... at=` the window's end answered 'out of interval'. A measure at a transient's last time point is what fails in both; not mended yet, so no ss library, side file or figure is published |
 | method (a): chain delay by stepping through the stored waveforms, indexed by the instantaneous supply | not built | not measured | worst error at most 5% or 2 ps, whichever is larger, against method (c) on grid points and dip shapes it never saw | no run | no predictor steps through the waveform side file yet |
 | method (b): chain delay by the linear DC sensitivity H0 (Analysis of Power Supply Noise Induced Jitter of I/O Subsystems with Multiple Power Domains) | not built | not measured | not gated; reported beside (a) with its own error histogram | no run | no H0 predictor, report or histogram |
 | H0 and its DC check against a separate pair of DC-supply runs | not built | not measured | H0 must agree with the separate pair of DC-supply runs | no run | H0 is not computed and no DC-supply pair is run |
