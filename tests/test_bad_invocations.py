@@ -234,15 +234,20 @@ def test_predict_json_with_a_work_folder_names_its_decks(sb):
     assert Path(json.loads(r.stdout)["deck"]).is_file()
 
 
-def _interrupt(proc: subprocess.Popen, ready, what: str, timeout: float = 300) -> tuple[int, str, str]:
-    """SIGINT to the process group once ready() holds; (exit code, stdout, stderr)."""
+def _interrupt(proc: subprocess.Popen, ready, what: str, timeout: float = 300, sig: int = signal.SIGINT,
+               group: bool = True) -> tuple[int, str, str]:
+    """`sig` (SIGINT by default) to the process group (or, group=False, to the command's own process, as
+    `kill PID` sends it) once ready() holds; (exit code, stdout, stderr)."""
     end = time.monotonic() + timeout
     while not ready():
         assert proc.poll() is None, f"{what} ended (exit {proc.returncode}) before it could be interrupted: " \
                                     f"{proc.communicate()[1]}"
         assert time.monotonic() < end, f"{what} not ready after {timeout} s"
         time.sleep(0.05)
-    os.killpg(proc.pid, signal.SIGINT)
+    if group:
+        os.killpg(proc.pid, sig)
+    else:
+        os.kill(proc.pid, sig)
     try:
         out, err = proc.communicate(timeout=120)
     finally:
@@ -516,19 +521,8 @@ def test_run_sigterm_ends_its_workers_and_ngspice_runs_with_one_line(sb):
     out = sb.root / "out"
     proc = sb.popen("run", "--kind", "plain", "--slews", "4:9", "--loads", "4:9", "--supply-count", "4",
                     "--checks", "kit", "--jobs", 2, "--out", out)
-    end = time.monotonic() + 300
-    while not _ngspice_under(out):
-        assert proc.poll() is None, f"the job ended (exit {proc.returncode}) first: {proc.communicate()[1]}"
-        assert time.monotonic() < end, "no ngspice run started within 300 s"
-        time.sleep(0.05)
-    os.kill(proc.pid, signal.SIGTERM)
-    try:
-        _, err = proc.communicate(timeout=120)
-    finally:
-        if proc.poll() is None:
-            os.killpg(proc.pid, signal.SIGKILL)
-            proc.wait()
-    assert proc.returncode == 143, err
+    rc, _, err = _interrupt(proc, lambda: bool(_ngspice_under(out)), "the job", sig=signal.SIGTERM, group=False)
+    assert rc == 143, err
     last = [ln for ln in err.splitlines() if ln.strip()][-1]
     assert last.startswith("usable-droop: terminated (SIGTERM)") and "Traceback" not in err, err
     assert "terminated (SIGTERM)" in (out / folders.INCOMPLETE).read_text()

@@ -122,7 +122,7 @@ NOM = _t([[1.0, 1.3, 2.1], [1.1, 1.45, 2.3], [1.35, 1.7, 2.6]])
 LOW = _t([[1.4, 1.9, 3.0], [1.5, 2.1, 3.3], [1.9, 2.4, 3.8]])
 
 
-def test_h0_at_grid_points_worked_out_by_hand():
+def test_h0_at_grid_points_against_values_written_out_in_the_test():
     pts = [(0.1, 0.01), (0.4, 0.05), (0.2, 0.02)]
     got = h0.h0_pair(NOM, LOW, 1.95, 1.56, pts)
     want = [(1.4 - 1.0) / 0.39, (3.8 - 2.6) / 0.39, (2.1 - 1.45) / 0.39]

@@ -118,7 +118,7 @@ ONE_NFET = ("<< nmos >>\nrect 60 0 90 84\n<< ndiff >>\nrect 0 0 60 84\nrect 90 0
 NFET_RECORD = L.Device("sky130_fd_pr__nfet_01v8", 60, 0, 30, 84, "VSUBS", "g", (("s", 1, 1), ("d", 1, 1)))
 
 
-def test_measure_by_hand_on_a_written_layout(tmp_path):
+def test_measure_on_a_layout_written_in_the_test(tmp_path):
     s = L.measure(L.read_mag(_mag(tmp_path, ONE_NFET)), NFET_RECORD)
     assert (s.sa, s.sb) == pytest.approx((0.30, 0.50))
 

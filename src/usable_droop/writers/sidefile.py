@@ -374,7 +374,7 @@ class OutsideAxis(ValueError):
 
 def _inside(name: str, axis: np.ndarray, x: float, unit: str) -> None:
     lo, hi = float(np.min(axis)), float(np.max(axis))
-    tol = 1e-9 * max(abs(lo), abs(hi))
+    tol = 1e-9 * max(abs(lo), abs(hi))     # floating-point rounding of a value read at an axis end, not a bound
     if not (lo - tol <= x <= hi + tol):
         raise OutsideAxis(f"{name} {x:g} {unit} is outside the side file's stored {name}s, {lo:g} to {hi:g} {unit}; "
                           "the reader does not extrapolate")

@@ -175,7 +175,7 @@ irregular diffusion, 1/(SAeff + L/2) = sum_i (w_i / W) / (sa_i + L/2); SA is the
 coordinate (the one-finger stress term is the same with the two exchanged); SD is not written (every
 device is one finger). A test layout of the project's own (`tests/cases/layout/sasb_test.mag`) holds an
 asymmetric device, two gates on one diffusion, a diffusion that is not a rectangle and a channel along
-y, each with distances worked out by hand. The planted fault `tests/faults/sasb_at_reference_distance.patch`
+y, each with its distances written in the test from the drawn rectangles. The planted fault `tests/faults/sasb_at_reference_distance.patch`
 (every device at 1.1 um) is caught by the kit gate on lpflow_clkinvkapwr_1's extracted arc
 (`tests/test_faults.py`). What the SA/SB changed is in "Measured figures" and `reports/sasb-tt.md`.
 
