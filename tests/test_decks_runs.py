@@ -3,6 +3,7 @@ ports, the arc deck's window check; ngspice runs that fail (error in the deck, n
 and one that passes; the process pool's order and error propagation."""
 from __future__ import annotations
 
+import re
 import time
 from pathlib import Path
 
@@ -10,7 +11,7 @@ import pytest
 
 from liberty_models import kit_header, kit_lib
 from usable_droop import runs
-from usable_droop.decks import ArcDeck, DeckError, PointSpec, fmt, hookup, render
+from usable_droop.decks import ArcDeck, DeckError, PointSpec, before_end, fmt, hookup, render
 from usable_droop.kit import SPEC_CELLS, cells_in_spice, find_kit, kit_cell
 
 INV = "sky130_fd_sc_hd__lpflow_clkinvkapwr_1"
@@ -216,6 +217,37 @@ def test_run_deck_ascii_raw_raises(tmp_path):
     with pytest.raises(runs.RunError, match="ASCII") as err:
         runs.run_deck(_deck(control="set filetype=ascii\n" + TRAN), folder, 1)
     _assert_names_deck_and_tail(err, folder, "Circuit:")
+
+
+# --- a measure at a transient's end (decks.before_end) -----------------------------------------------
+END_TSTOP, END_STEP = 1.40306453333e-08, 5e-13      # the window of the chain that stopped the ss run
+
+
+def _end_deck(at: float) -> str:
+    return RC_HEAD + (".control\nset filetype=binary\n"
+                      f"tran {fmt(END_STEP)} {fmt(END_TSTOP)} 0 {fmt(END_STEP)}\n"
+                      f"meas tran v_end find v(b) at={fmt(at)}\nwrite out.raw v(b)\n.endc\n.end\n")
+
+
+def test_ngspice_refuses_a_measure_at_the_transients_last_point(tmp_path):
+    """Why before_end exists: ngspice 45 answers 'out of interval' to `find ... at=` tstop itself."""
+    with pytest.raises(runs.RunError, match="out of interval"):
+        runs.run_deck(_end_deck(END_TSTOP), tmp_path / "at_end", 1)
+
+
+def test_a_measure_half_a_step_before_the_end_is_found(tmp_path):
+    at = before_end(END_TSTOP, END_STEP)
+    assert END_TSTOP - END_STEP < at < END_TSTOP
+    runs.run_deck(_end_deck(at), tmp_path / "before_end", 1)
+    log = (tmp_path / "before_end" / "deck.log").read_text()
+    value = float(re.search(r"^v_end\s*=\s*(\S+)", log, re.M).group(1))
+    assert value == pytest.approx(1.0, abs=0.01)        # the RC has settled at the source's 1 V
+
+
+@pytest.mark.parametrize("tstop, tmax", [(1e-9, 0.0), (1e-9, -1e-12), (1e-12, 1e-12), (1e-9, float("nan"))])
+def test_before_end_refuses_a_window_without_a_last_step(tstop, tmax):
+    with pytest.raises(DeckError, match="no last step"):
+        before_end(tstop, tmax)
 
 
 # --- runs.pool_map() -------------------------------------------------------------------------------

@@ -74,6 +74,16 @@ def test_gate_passes_plain_tt(gate, built):
         assert gate["edges"][e]["spice_ns"] > 0
 
 
+def test_chain_deck_measures_its_end_inside_the_last_step(gate, built):
+    """The settled level after the falling input is measured half a step before the transient's end
+    (decks.before_end), never at tstop, which ngspice answers with 'out of interval'."""
+    deck = (built["work"] / "gate" / "spice" / "try0" / "chain.sp").read_text()
+    tran = re.search(r"^tran (\S+) (\S+) 0 (\S+)$", deck, re.M)
+    tmax, tstop = float(tran.group(3)), float(tran.group(2))
+    at = float(re.search(r"^meas tran post_fall find v\(out\) at=(\S+)$", deck, re.M).group(1))
+    assert at == pytest.approx(tstop - tmax / 2, rel=1e-11)
+
+
 def test_report_sdc_states_project_toml(gate):
     """The SDC kept in the report states project.toml [timed_path]'s values, read back here."""
     cfg = config.load()["timed_path"]

@@ -34,6 +34,18 @@ def fmt(x: float) -> str:
     return f"{x:.12g}"
 
 
+def before_end(tstop: float, tmax: float) -> float:
+    """The time of a measure taken at a transient's end: half the largest step before `tstop`.
+
+    ngspice 45's `meas tran ... find v(x) at=T` answers "out of interval" for a T within a rounding
+    error of the last time point, tstop itself included (seen on an RC deck with tstop 1.40306453333e-08 s
+    and a 0.5 ps step, tests/test_decks_runs.py), so no deck measures at tstop. Half a step back lies inside
+    the last step, where ngspice interpolates between two solved points."""
+    if not tmax > 0 or not tstop > tmax:
+        raise DeckError(f"a transient to {tstop} s with a largest step of {tmax} s has no last step to measure in")
+    return tstop - tmax / 2
+
+
 @dataclass
 class Hookup:
     """How a cell's ports meet the test bench: node per port, rail voltages, the swept rail."""

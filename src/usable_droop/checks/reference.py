@@ -143,7 +143,7 @@ def run_pass(deck: decks.ArcDeck, points: list[tuple[float, float]], fractions, 
                                        load=decks.fmt(c), tr=decks.fmt(tr), va=decks.fmt(va), vb=decks.fmt(vb),
                                        cl=decks.fmt(c * deck.cap_scale), tmax=decks.fmt(tmax),
                                        tstop=decks.fmt(t0 + half), p=f"p{k}_h{hi}", t_start=decks.fmt(t0),
-                                       t_end=decks.fmt(t0 + half - 1e-13), measures="\n".join(meas),
+                                       t_end=decks.fmt(decks.before_end(t0 + half, tmax)), measures="\n".join(meas),
                                        raw="ref.raw").rstrip())
     s0, c0 = points[0]
     text = decks.render("spice", "reference.sp", cell=deck.cell, kind=deck.kind, related_pin=deck.related_pin,

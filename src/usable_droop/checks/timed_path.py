@@ -349,7 +349,7 @@ def check_timed_path(lib_path, kit: kitmod.Kit, corner: str, cell: str, netlist_
             vhigh=decks.fmt(vin_high), t0=decks.fmt(t0), t0r=decks.fmt(t0 + ramp_s), th=decks.fmt(th),
             thr=decks.fmt(th + ramp_s), subckt=subckt, load_node=gnd_node.lower(),
             cl=decks.fmt(cfg["output_load_pf"] * 1e-12), tstep=decks.fmt(tmax), tstop=decks.fmt(tstop),
-            tmax=decks.fmt(tmax), tend=decks.fmt(tstop),
+            tmax=decks.fmt(tmax), tend=decks.fmt(decks.before_end(tstop, tmax)),
             vin_rise=decks.fmt(vlow + header.input_threshold_pct_rise / 100 * (vin_high - vlow)),
             vin_fall=decks.fmt(vlow + header.input_threshold_pct_fall / 100 * (vin_high - vlow)),
             vout_th=decks.fmt(vlow + header.output_threshold_pct_rise / 100 * (vout_high - vlow)),
