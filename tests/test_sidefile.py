@@ -38,11 +38,13 @@ def make_ws(header, seed=1) -> SF.WaveformSet:
     return SF.WaveformSet(cell="sky130_fd_sc_hd__lpflow_clkinvkapwr_1", corner="tt", kind="plain",
                           temperature=header.temperature, units=SF.units_from_header(header),
                           kit=SF.kit_values_from_header(header), fractions=fractions, supplies=supplies,
-                          slews=slews, loads=loads, arcs=arcs, swept_rail="KAPWR", held={"VPWR": 1.8, "VGND": 0.0})
+                          slews=slews, loads=loads, arcs=arcs, swept_rail="KAPWR", held={"VPWR": 1.8, "VGND": 0.0},
+                          input_capacitance={"A": [0.0023, 0.0022, 0.0021], "B": [0.0031, 0.0030, 0.0029]})
 
 
 def assert_same(a: SF.WaveformSet, b: SF.WaveformSet):
-    for name in ("cell", "corner", "kind", "temperature", "units", "kit", "fractions", "reference", "swept_rail", "held"):
+    for name in ("cell", "corner", "kind", "temperature", "units", "kit", "fractions", "reference", "swept_rail", "held",
+                 "input_capacitance"):
         assert getattr(a, name) == getattr(b, name), name
     for name in ("supplies", "slews", "loads"):
         assert np.array_equal(getattr(a, name), getattr(b, name)), name
@@ -78,6 +80,7 @@ def test_round_trip_exact(header, tmp_path):
     ws.loads = np.array([1e-17, 0.1 + 0.2, 0.7 * 3])
     ws.supplies = np.array([1.8, 1.8 - 0.1 - 0.2, 1.4 + 1e-17, 1.0 / 3.0])
     ws.temperature = 25.0 + 1e-14
+    ws.input_capacitance = {"A": [0.1 + 0.2, 1e-17, 0.0023, 1.0 / 3.0], "B": [0.0031, 0.003, 0.0029, 0.7 * 3]}
     rng = np.random.default_rng(7)
     shape = ws.shape
     for a in ws.arcs:
@@ -89,6 +92,7 @@ def test_round_trip_exact(header, tmp_path):
     assert_same(ws, back)
     assert back.slews[0] == 0.1 + 0.2 and back.loads[0] == 1e-17
     assert back.arcs[0].edges["rise"][0, 0, 0, 1] == 0.1 + 0.2
+    assert back.input_capacitance["A"][:2] == [0.1 + 0.2, 1e-17]
     doc = json.loads(p.read_text())
     assert doc["format"] == SF.FORMAT and doc["version"] == SF.VERSION
 
@@ -266,6 +270,12 @@ GARBLES = [
     ("fraction above one", _set(["fractions"], lambda v: v[:-1] + [1.2]), r"\(0, 1\)"),
     ("rise not rising with fraction", _swap_fractions_in_rise, "rise: crossing times do not rise"),
     ("fall rising with fraction", _fall_rising, "fall: crossing times do not rise as the fraction falls"),
+    ("input capacitance of a pin missing", _drop(["input_capacitance", "B"]), r"lacks the arcs' input pin\(s\) \['B'\]"),
+    ("input capacitance one value short", _set(["input_capacitance", "A"], lambda v: v[:-1]), "one per stored supply"),
+    ("input capacitance zero", _set(["input_capacitance", "A"], lambda v: [0.0] + v[1:]), "positive finite"),
+    ("input capacitance negative", _set(["input_capacitance", "B"], lambda v: v[:-1] + [-v[-1]]), "positive finite"),
+    ("input capacitance as text", _set(["input_capacitance", "A"], lambda v: [str(x) for x in v]), "positive finite"),
+    ("input capacitance not an object", _set(["input_capacitance"], [0.002]), "input_capacitance must map"),
 ]
 for _field in SF._TOP:
     GARBLES.append((f"missing {_field}", _drop([_field]), "format" if _field == "format" else

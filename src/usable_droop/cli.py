@@ -1,5 +1,5 @@
 """usable-droop command line: `run` (characterise and check), `monitor` (the study), `predict` (the delay
-of chain cases by a named predictor).
+of chain cases by a named predictor), `compare` (the predictors judged on a case set).
 
 Exit codes, one set for every command (usable_droop.commands): 0 the command ran to its end (the
 report's first line, or the output, gives the verdict); 1 it failed (a check could not run, or some
@@ -59,7 +59,10 @@ def parser() -> argparse.ArgumentParser:
     r.add_argument("--quiet", action="store_true", help="no progress lines on standard error")
     p = sub.add_parser("predict", help="the delay of chain cases (JSON) by a named predictor")
     p.add_argument("case", help="a chain case file: one case or a list of cases (README, 'The study')")
-    p.add_argument("--method", required=True, help="the predictor: c (direct transient); a and b are not built yet")
+    p.add_argument("--method", required=True, help="the predictor: a (stepping through the stored waveforms), "
+                   "b (H0, the DC sensitivity, from the same side files) or c (the direct transient)")
+    p.add_argument("--waveforms", help="methods a and b: the folder of the chain cells' side files (a "
+                   "`usable-droop run` output folder, or its waveforms/ folder)")
     p.add_argument("--json", action="store_true", help="print the predictions as JSON")
     p.add_argument("--kind", default="plain", help="netlists of the cells: plain (default), extracted, or "
                    "extracted-where-passed (extracted where the cell's extracted arc passed every gate)")
@@ -68,6 +71,21 @@ def parser() -> argparse.ArgumentParser:
     p.add_argument("--jobs", type=int, default=None, help="worker processes, one case each at a time (default: "
                                                           "the cores, at most 8)")
     p.add_argument("--quiet", action="store_true", help="no progress lines on standard error")
+    c = sub.add_parser("compare", help="methods a and b against the direct transient on a set of chain cases: "
+                       "method a's gate per corner, H0's DC check, histograms")
+    c.add_argument("case", nargs="+", help="chain case files (the list form), e.g. tests/cases/study/unseen_tt.json")
+    c.add_argument("--waveforms", required=True, help="the folder of the chain cells' side files (a `usable-droop "
+                   "run` output folder, or its waveforms/ folder)")
+    c.add_argument("--reference", action="append", help="a file of committed method-(c) delays of the cases, "
+                   "checked against the fresh runs (repeatable)")
+    c.add_argument("--first", type=int, help="only the first N cases of each corner (CI's sample)")
+    c.add_argument("--dc-count", type=int, help="the first N cases of each corner get H0's DC check (default: "
+                   "project.toml [study.caseset] dc_count)")
+    c.add_argument("--kind", default="plain", help="netlists of the cells: plain (default) or extracted")
+    c.add_argument("--out", default="build/compare", help="output folder: new, empty, or one this tool made "
+                                                          "(default build/compare)")
+    c.add_argument("--jobs", type=int, default=None, help="worker processes (default: the cores, at most 8)")
+    c.add_argument("--quiet", action="store_true", help="no progress lines on standard error")
     m = sub.add_parser("monitor", help="the monitor study: dips and bumps, dVX against Vnoise, the checks")
     m.add_argument("--sample", default="full", help="full (the whole sweep at tt, ff and ss) or ci (the fixed "
                                                     "small sample CI runs)")
@@ -104,9 +122,9 @@ def main(argv=None) -> int:
             a = ap.parse_args(argv)
             if a.cmd is None:
                 ap.print_usage(sys.stderr)
-                _say("refused: no command given; the commands are run, monitor and predict (--help says more)")
+                _say("refused: no command given; the commands are run, monitor, predict and compare (--help says more)")
                 return EXIT_REFUSED
-            return {"run": _run, "predict": _predict, "monitor": _monitor}[a.cmd](a, argv)
+            return {"run": _run, "predict": _predict, "monitor": _monitor, "compare": _compare}[a.cmd](a, argv)
         except Refusal as e:
             _say(f"refused: {e}")
             return EXIT_REFUSED
@@ -163,9 +181,10 @@ def _run(a, argv) -> int:
 def _predict_task(item) -> dict:
     """One case in a pool worker: {'ok': True, 'prediction': ...} or {'ok': False, 'case', 'reason'}."""
     from .study.predictors import Context, predict
-    case, method, work, kind, kit = item
+    case, method, work, kind, kit, waveforms = item
     try:
-        return {"ok": True, "prediction": predict(case, method, Context(work, kind=kind, kit=kit)).as_json()}
+        return {"ok": True, "prediction": predict(case, method, Context(work, kind=kind, kit=kit,
+                                                                        waveforms=waveforms)).as_json()}
     except Exception as e:  # noqa: BLE001 - a case that fails is reported by id; the others go on
         return {"ok": False, "case": case.id, "reason": f"{type(e).__name__}: {e}".splitlines()[0]}
 
@@ -198,9 +217,10 @@ def _predict(a, argv) -> int:
         raise Refusal(str(e)) from None
     if a.work is not None:
         folders.check_folder(a.work, "work folder")
+    waveforms = _waveforms_folder(a.waveforms) if a.waveforms is not None else None
     for c in found:
         try:
-            check_case(c, a.method, Context(Path("."), kind=a.kind, kit=kit))
+            check_case(c, a.method, Context(Path("."), kind=a.kind, kit=kit, waveforms=waveforms))
         except PredictError as e:
             raise Refusal(str(e)) from None
     for n in notices:
@@ -211,7 +231,8 @@ def _predict(a, argv) -> int:
     try:
         with place, (place.ending() if a.work is not None else nullcontext()):
             with runs.watching(None if a.quiet else "predict"):
-                done = runs.pool_map(_predict_task, [(c, a.method, place.path, a.kind, kit) for c in found], jobs)
+                done = runs.pool_map(_predict_task, [(c, a.method, place.path, a.kind, kit, waveforms) for c in found],
+                                     jobs)
     except (Refusal, KeyboardInterrupt):
         raise
     except Exception as e:  # noqa: BLE001 - the error's first line; its traceback in the work folder
@@ -234,6 +255,32 @@ def _predict(a, argv) -> int:
     if failed:
         _say(f"{len(failed)} of {len(done)} cases failed; the others are above")
         return EXIT_FAILED
+    return EXIT_OK
+
+
+def _waveforms_folder(text: str) -> Path:
+    p = Path(text)
+    if not p.is_dir():
+        raise Refusal(f"--waveforms {text}: no such folder")
+    return p.resolve()
+
+
+def _compare(a, argv) -> int:
+    """usable-droop compare CASES.json --waveforms DIR: the predictors judged on the cases (study.compare);
+    prints compare.md. Exit 0 when every case ran (the report's first line gives method a's verdict per
+    corner), 1 when a run failed, 2 for a refused request."""
+    from .study import compare
+    req = compare.CompareRequest(cases=[Path(x) for x in a.case], waveforms=a.waveforms, out=Path(a.out), kind=a.kind,
+                                 jobs=a.jobs, reference=[Path(x) for x in a.reference or []], first=a.first,
+                                 dc_count=a.dc_count, progress=not a.quiet,
+                                 command="usable-droop " + shlex.join(argv))
+    try:
+        compare.run_compare(req)
+    except (Refusal, KeyboardInterrupt):
+        raise
+    except Exception as e:  # noqa: BLE001 - the error's first line; its traceback in the folder
+        return _failed("the comparison stopped", e, req.out if req.out.is_absolute() else None)
+    print((req.out / "compare.md").read_text())
     return EXIT_OK
 
 

@@ -1,6 +1,10 @@
 """The waveform side file: ECSM-style output crossing times, indexed by supply, input slew, load and
 fraction of the rail, per arc and output edge.
 
+Each input pin of the stored arcs also has its input capacitance at every stored supply (the value the
+Liberty writer puts on the pin at that supply, from the same runs' input charge: sweep.input_capacitance),
+so that a reader can load one stage with the next one's input (the study's method (a)).
+
 The file is JSON text with a format name and a version. Numbers are written with Python's float repr,
 so a file read back holds the very same values. Every array of crossing times has the axes
 (supply, slew, load, fraction), in the library time unit, with t = 0 at the related (input) pin's
@@ -23,7 +27,7 @@ from .. import config
 from .. import tables
 
 FORMAT = "usable-droop waveform side file"
-VERSION = 2   # 2: each arc's side values and when; the swept rail and the rails held
+VERSION = 3   # 2: each arc's side values and when; the swept rail and the rails held; 3: input capacitance
 AXES = ["supply", "slew", "load", "fraction"]
 EDGES = ("rise", "fall")
 KINDS = ("plain", "extracted")
@@ -91,6 +95,8 @@ class WaveformSet:
     reference: str = REFERENCE
     swept_rail: str = ""        # the pg pin whose voltage `supplies` gives (the output's related power pin)
     held: dict[str, float] = field(default_factory=dict)   # every other rail and its voltage in the runs
+    # input pin -> its capacitance (units.capacitance) at each stored supply, in the order of `supplies`
+    input_capacitance: dict[str, list[float]] = field(default_factory=dict)
 
     def __post_init__(self):
         self.fractions = [float(f) for f in self.fractions]
@@ -99,6 +105,9 @@ class WaveformSet:
         self.loads = np.asarray(self.loads, dtype=float)
         for a in self.arcs:
             a.edges = {k: np.asarray(v, dtype=float) for k, v in a.edges.items()}
+        if isinstance(self.input_capacitance, dict):
+            self.input_capacitance = {p: [float(x) if _finite_number(x) else x for x in v] if isinstance(v, list) else v
+                                      for p, v in self.input_capacitance.items()}
 
     @property
     def shape(self) -> tuple[int, int, int, int]:
@@ -174,6 +183,18 @@ def _check(ws: WaveformSet, where: str) -> None:
         bad(f"held must map each rail other than the swept one to a finite voltage: {ws.held!r}")
     if not ws.arcs:
         bad("no arc")
+    caps = ws.input_capacitance
+    if not isinstance(caps, dict):
+        bad(f"input_capacitance must map each input pin to one value per supply, not {caps!r}")
+    want_pins = {a.related_pin for a in ws.arcs if isinstance(getattr(a, "related_pin", None), str)}
+    lacking = sorted(want_pins - set(caps))
+    if lacking:
+        bad(f"input_capacitance lacks the arcs' input pin(s) {lacking}")
+    for pin, v in caps.items():
+        if not isinstance(v, list) or len(v) != ws.supplies.size or \
+                not all(_finite_number(x) and x > 0 for x in v):
+            bad(f"input_capacitance of pin {pin!r} must be {ws.supplies.size} positive finite values, one per "
+                f"stored supply, not {v!r}")
     for k, a in enumerate(ws.arcs):
         tag = f"arc {k} ({getattr(a, 'related_pin', '?')} -> {getattr(a, 'pin', '?')})"
         for name in ("related_pin", "pin", "timing_sense"):
@@ -235,6 +256,7 @@ def _to_json(ws: WaveformSet) -> dict:
         "loads": ws.loads.tolist(),
         "swept_rail": ws.swept_rail,
         "held": {k: float(v) for k, v in ws.held.items()},
+        "input_capacitance": {p: [float(x) for x in v] for p, v in ws.input_capacitance.items()},
         "arcs": [{"related_pin": a.related_pin, "pin": a.pin, "timing_sense": a.timing_sense,
                   "side": {k: int(v) for k, v in a.side.items()}, "when": a.when,
                   "edges": {e: a.edges[e].tolist() for e in EDGES if e in a.edges}} for a in ws.arcs],
@@ -251,7 +273,8 @@ def write_sidefile(ws: WaveformSet, path: str | Path) -> Path:
 
 
 _TOP = ("format", "version", "description", "cell", "corner", "kind", "temperature", "units", "kit",
-        "reference", "axes", "fractions", "supplies", "slews", "loads", "swept_rail", "held", "arcs")
+        "reference", "axes", "fractions", "supplies", "slews", "loads", "swept_rail", "held", "input_capacitance",
+        "arcs")
 
 
 def _reject_constant(name: str):
@@ -305,7 +328,7 @@ def read_sidefile(path: str | Path) -> WaveformSet:
         fractions=fractions.tolist(),
         supplies=_array(doc["supplies"], "supplies", bad), slews=_array(doc["slews"], "slews", bad),
         loads=_array(doc["loads"], "loads", bad), arcs=arcs, reference=doc["reference"],
-        swept_rail=doc["swept_rail"], held=doc["held"])
+        swept_rail=doc["swept_rail"], held=doc["held"], input_capacitance=doc["input_capacitance"])
     _check(ws, where)
     return ws
 

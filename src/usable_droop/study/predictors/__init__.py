@@ -4,9 +4,9 @@ OpenSTA chooses a delay calculator by name:
     predict(case, "c", context) -> Prediction
 
 - "c": the direct transient (usable_droop.study.predictors.transient), the reference.
-- "a": stepping through the stored waveforms indexed by the instantaneous supply: not built yet
-  (UNMET.md).
-- "b": the linear DC sensitivity H0: not built yet (UNMET.md).
+- "a": stepping through the stored waveforms (the side files) indexed by the instantaneous supply
+  (usable_droop.study.predictors.stored); no transistor-level run.
+- "b": the linear DC sensitivity H0 from the same side files (usable_droop.study.predictors.sensitivity).
 
 A name that is registered but not built raises NotBuilt; an unknown name raises UnknownMethod.
 """
@@ -37,14 +37,18 @@ class Unbounded(PredictError):
 @dataclass
 class Context:
     """What a predictor needs besides the case: the kit, a work folder (one folder per case under it),
-    the netlist kind of the cells, and whether raw files are kept."""
+    the netlist kind of the cells, whether raw files are kept, and (methods a and b) the folder holding
+    the chain's side files (a `usable-droop run` output folder or its waveforms/ folder)."""
     work: Path
     kind: str = "plain"
     keep_raw: bool = False
     kit: object = None
+    waveforms: Path | None = None
 
     def __post_init__(self):
         self.work = Path(self.work)
+        if self.waveforms is not None:
+            self.waveforms = Path(self.waveforms)
         if self.kit is None:
             from ...kit import find_kit
             self.kit = find_kit()
@@ -75,18 +79,23 @@ def _transient(case, ctx):
     return p(case, ctx)
 
 
-def _not_built(name: str, what: str):
-    def f(case, ctx):
-        raise NotBuilt(f"method ({name}), {what}, is not built yet; it stands on UNMET.md")
-    return f
+def _stored(case, ctx):
+    from .stored import predict as p
+    return p(case, ctx)
+
+
+def _sensitivity(case, ctx):
+    from .sensitivity import predict as p
+    return p(case, ctx)
 
 
 PREDICTORS = {
-    "a": _not_built("a", "stepping through the stored waveforms indexed by the instantaneous supply"),
-    "b": _not_built("b", "the linear DC sensitivity H0"),
+    "a": _stored,
+    "b": _sensitivity,
     "c": _transient,
 }
-BUILT = ("c",)
+BUILT = ("a", "b", "c")
+NEEDS_WAVEFORMS = ("a", "b")
 
 
 def require(method: str) -> None:
@@ -98,13 +107,16 @@ def require(method: str) -> None:
 
 
 def check_case(case: ChainCase, method: str, ctx: Context) -> None:
-    """Refusals of a case before any run (method c, the run the others are judged against): a
-    trapezoid of half the nominal rail or more (PredictError), a run of more time steps than allowed
-    (Unbounded)."""
+    """Refusals of a case before any run: a trapezoid of half the nominal rail or more (PredictError), a
+    case whose method-(c) run would take more time steps than allowed (Unbounded; methods a and b place
+    the same stimulus), and for methods a and b a stage whose side file is missing or lacks its arc
+    (stored.NoSideFile)."""
     require(method)
-    if method == "c":
-        from .transient import check_bounded
-        check_bounded(case, ctx)
+    from .transient import check_bounded
+    check_bounded(case, ctx)
+    if method in NEEDS_WAVEFORMS:
+        from .stored import load_stages
+        load_stages(case, ctx)
 
 
 def predict(case: ChainCase, method: str, ctx: Context | None = None) -> Prediction:

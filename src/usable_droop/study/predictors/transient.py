@@ -100,15 +100,71 @@ def check_bounded(case: ChainCase, ctx: Context) -> Timing:
     return tm
 
 
+@dataclass(frozen=True)
+class Bench:
+    """The sources of one chain run and where its crossings are read: the input's and each rail's PWL
+    knots (s, V), the level (V, on the global ground) that every crossing is read at, and the rail the
+    last output settles to when it rises."""
+    vin: stimulus.Knots
+    kapwr: stimulus.Knots
+    vpwr: stimulus.Knots
+    vgnd: stimulus.Knots
+    level: float
+    high: float
+
+
+def noisy_bench(case: ChainCase, tm: Timing, vnom: float) -> Bench:
+    """The case as the study runs it: the input from 0 to the nominal rail (or back), the case's KAPWR dip
+    and VGND bump, VPWR at the nominal rail; crossings read at half the nominal rail."""
+    rising = case.input.edge == "rise"
+    return Bench(vin=stimulus.ramp(tm.t50, tm.full, 0.0 if rising else vnom, vnom if rising else 0.0),
+                 kapwr=stimulus.trapezoids(vnom, -1, [stimulus.Placed(tm.t50, case.kapwr_dip)] if case.kapwr_dip else []),
+                 vpwr=[(0.0, vnom)],
+                 vgnd=stimulus.trapezoids(0.0, +1, [stimulus.Placed(tm.t50, case.vgnd_bump)] if case.vgnd_bump else []),
+                 level=vnom / 2, high=vnom)
+
+
+def dc_bench(case: ChainCase, tm: Timing, vnom: float, supply: float, swept: set[str]) -> Bench:
+    """The case's chain with its supply held at `supply` (H0's DC check): each rail in `swept` (the rails
+    the stages' side files sweep: KAPWR, or VPWR for a cell without KAPWR) at `supply`, any other at the
+    nominal rail, VGND at 0 V; the input swings from 0 to `supply` and crossings are read at half of it,
+    as the characterisation at that supply measures them. No dip or bump."""
+    rising = case.input.edge == "rise"
+    rail = {r: supply if r.upper() in swept else vnom for r in ("KAPWR", "VPWR")}
+    return Bench(vin=stimulus.ramp(tm.t50, tm.full, 0.0 if rising else supply, supply if rising else 0.0),
+                 kapwr=[(0.0, rail["KAPWR"])], vpwr=[(0.0, rail["VPWR"])], vgnd=[(0.0, 0.0)],
+                 level=supply / 2, high=supply)
+
+
 def predict(case: ChainCase, ctx: Context) -> Prediction:
-    st = config.load()["study"]
-    sw = config.sweep()
+    """Method (c): the case's chain run at transistor level with its dip and bump."""
+    _, header, vnom = _conditions(case, ctx)
+    tm = check_bounded(case, ctx)
+    return run_chain(case, ctx, noisy_bench(case, tm, vnom), tm, folder_id=case.id)
+
+
+def dc_delay(case: ChainCase, ctx: Context, supply: float, swept: set[str]) -> Prediction:
+    """The case's chain delay with its supply held at `supply` (no noise): one run of H0's DC pair."""
+    _, header, vnom = _conditions(case, ctx)
+    tm = check_bounded(case.quiet(), ctx)
+    return run_chain(case.quiet(), ctx, dc_bench(case, tm, vnom, supply, swept), tm,
+                     folder_id=f"{case.id}.dc_{supply:.4f}V")
+
+
+def _conditions(case: ChainCase, ctx: Context):
     try:
-        kit_lib, header, vnom = cells.corner_conditions(ctx.kit, case.corner)
+        return cells.corner_conditions(ctx.kit, case.corner)
     except cells.CellError as e:
         raise PredictError(str(e)) from None
-    tm = check_bounded(case, ctx)
-    folder = ctx.work / cells.folder_name(case.id)
+
+
+def run_chain(case: ChainCase, ctx: Context, bench: Bench, tm: Timing, folder_id: str) -> Prediction:
+    """One transistor-level run of the case's chain on `bench`; the delay from the input's crossing of
+    bench.level to the last output's."""
+    st = config.load()["study"]
+    sw = config.sweep()
+    kit_lib, header, vnom = _conditions(case, ctx)
+    folder = ctx.work / cells.folder_name(folder_id)
     if folder.exists():
         folders.remove(folder)
     folder.mkdir(parents=True)
@@ -119,10 +175,6 @@ def predict(case: ChainCase, ctx: Context) -> Prediction:
 
     full, t50, latest = tm.full, tm.t50, tm.latest
     rising = case.input.edge == "rise"
-    in_knots = stimulus.ramp(t50, full, 0.0 if rising else vnom, vnom if rising else 0.0)
-    kapwr = stimulus.trapezoids(vnom, -1, [stimulus.Placed(t50, case.kapwr_dip)] if case.kapwr_dip else [])
-    vgnd = stimulus.trapezoids(0.0, +1, [stimulus.Placed(t50, case.vgnd_bump)] if case.vgnd_bump else [])
-
     nodes = [f"n{k}" for k in range(len(stages) + 1)]
     lines = [cells.instance(f"X{k + 1}", s, stage_nodes(s, nodes[k], nodes[k + 1])) for k, s in enumerate(stages)]
     directions, d = [], 1 if rising else -1
@@ -132,15 +184,15 @@ def predict(case: ChainCase, ctx: Context) -> Prediction:
     tmax = st["tmax_ns"] * 1e-9
     window = st["window_ns"] * 1e-9
     settle = sw["settle_frac"]
-    half = vnom / 2
     stats = runs.RunStats()
     for attempt in range(sw["settle_retries"] + 1):
         tstop = latest + window
         text = decks.render(
-            "spice", TEMPLATE, case_id=case.id, corner=case.corner, temperature=fmt(header.temperature),
+            "spice", TEMPLATE, case_id=folder_id, corner=case.corner, temperature=fmt(header.temperature),
             vnom=fmt(vnom), kind=ctx.kind, t50=fmt(t50), models=kitmod.model_section(ctx.kit.model_lib, case.corner),
-            includes=cells.includes(stages), in_pwl=stimulus.pwl_text(in_knots), kapwr_pwl=stimulus.pwl_text(kapwr),
-            vgnd_pwl=stimulus.pwl_text(vgnd), stage_lines="\n".join(lines), out_node=nodes[-1],
+            includes=cells.includes(stages), in_pwl=stimulus.pwl_text(bench.vin), kapwr_pwl=stimulus.pwl_text(bench.kapwr),
+            vpwr_pwl=stimulus.pwl_text(bench.vpwr), vgnd_pwl=stimulus.pwl_text(bench.vgnd),
+            stage_lines="\n".join(lines), out_node=nodes[-1],
             cl=fmt(case.load_pf * 1e-12), tstep=fmt(tmax), tstop=fmt(tstop), tmax=fmt(tmax), raw="chain.raw",
             saved=" ".join(f"v({n})" for n in nodes + ["kapwr", "vgnd"]))
         try:
@@ -149,14 +201,15 @@ def predict(case: ChainCase, ctx: Context) -> Prediction:
             raise PredictError(f"case {case.id}: the ngspice run failed: {e}") from None
         t = plot.time
         final = float(plot[f"v({nodes[-1]})"][-1])
-        target = vnom if directions[-1] > 0 else 0.0
-        if abs(final - target) <= settle * vnom:
+        target = bench.high if directions[-1] > 0 else 0.0
+        if abs(final - target) <= settle * bench.high:
             break
         window *= 2
     else:
         raise PredictError(f"case {case.id}: the last output did not settle within {settle:g} of its rail "
                            f"({final:.4g} V against {target} V) after {sw['settle_retries']} window doublings; "
                            f"run {folder}")
+    half = bench.level
     try:
         t_in = only_crossing(t, plot["v(n0)"], half, 1 if rising else -1, 0.0, f"case {case.id}: the input")
         marks = [only_crossing(t, plot[f"v({n})"], half, dd, t_in, f"case {case.id}: stage {k + 1} output")
@@ -167,5 +220,5 @@ def predict(case: ChainCase, ctx: Context) -> Prediction:
         (folder / "chain.raw").unlink(missing_ok=True)
     return Prediction(case.id, METHOD, case.corner, case.input.edge, "rise" if directions[-1] > 0 else "fall",
                       (marks[-1] - t_in) / 1e-9, [(m - t_in) / 1e-9 for m in marks], stats.cpu_s, stats.wall_s,
-                      {"kind": ctx.kind, "vnom": vnom, "input_ramp_0_100_ns": full / 1e-9,
+                      {"kind": ctx.kind, "vnom": vnom, "level_v": half, "input_ramp_0_100_ns": full / 1e-9,
                        "tmax_ns": tmax / 1e-9, "tstop_ns": tstop / 1e-9, "deck": str(folder / "chain.sp")})

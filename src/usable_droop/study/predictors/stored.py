@@ -1,0 +1,332 @@
+"""Method (a): a chain's delay stepped through the project's stored waveforms (the side files that
+`usable-droop run` writes, usable_droop.writers.sidefile), indexed by the supply each stage sees at each
+instant. It starts no transistor-level run.
+
+How one stage is stepped:
+- Its frame. The supply a stage sees is its side file's swept rail (KAPWR, or VPWR for a cell without
+  KAPWR) minus VGND at that instant; a fraction f of the rail is VGND + f x that supply, as the stored
+  crossing times count it. A VGND bump thus lowers the supply and moves the reference together.
+- Its input. The crossing times of the side file's fractions by the stage's input, in the stage's frame:
+  the first stage's input is the case's ramp, each later stage's the previous stage's predicted output
+  (piecewise linear through its fraction crossings, in volts on the global ground). The crossing of the
+  kit's input threshold is the stage's t = 0 (the side file's reference); its slew is read between the
+  kit's slew thresholds and divided by the slew derate (usable_droop.measurement.delay_and_transition),
+  as the characterisation reads an output's.
+- Its load. The next stage's input capacitance, from that stage's side file, at the supply that stage
+  sees at this stage's t = 0; the last stage's load is the case's.
+- Its output. The stored crossing times at (supply, slew, load) cut the output's edge into segments:
+  from an anchor (half the input's 0-100% ramp before t = 0, or earlier if a stored crossing is) to the
+  first fraction crossed, then from fraction to fraction. Each segment is crossed at the rate
+  1 / (its stored duration at the supply of that instant). Under a constant supply this gives back the
+  stored crossing times exactly (tests/test_study_stored.py).
+
+The chain delay runs from the input's crossing of the measuring level (half the nominal rail) to the
+last output's, both read on the piecewise-linear waveforms in volts on the global ground.
+
+Method (b) (predictors.sensitivity) steps the same chain at constant supplies.
+"""
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from ... import config, kit as kitmod
+from ...measurement import MeasureError, delay_and_transition
+from ...writers import sidefile as sf
+from .. import cells
+from ..cases import ChainCase
+from . import Context, PredictError, Prediction
+
+METHOD = "a"
+SUPPLY_POINTS = 41          # supplies at which each segment's stored duration is read, across the stored axis
+STEPS_PER_SEGMENT = 200     # time steps across the shortest stored duration of a segment
+SAMPLE_NS = 0.0002          # the grid on which a stage's input crossings are read in its frame (0.2 ps)
+
+
+class NoSideFile(PredictError):
+    """A stage's side file is not in the waveforms folder, or does not hold the chain's arc."""
+
+
+@dataclass(frozen=True)
+class StageModel:
+    """One stage of the chain as its side file holds it."""
+    cell: str
+    ws: sf.WaveformSet
+    arc: int                 # index into ws.arcs
+    inverting: bool
+    time_ns: float           # one unit of the side file's time, in ns
+    cap_pf: float            # one unit of its capacitance, in pF
+
+    @property
+    def rail(self) -> str:
+        return self.ws.swept_rail.upper()
+
+    @property
+    def pin(self) -> str:
+        return self.ws.arcs[self.arc].related_pin
+
+    def input_capacitance_pf(self, supply: float) -> float:
+        """The input pin's capacitance at `supply`, linear between the stored supplies (inside them)."""
+        s = self.ws.supplies[::-1]
+        c = np.asarray(self.ws.input_capacitance[self.pin], float)[::-1]
+        sf._inside("supply", s, float(supply), "V")
+        return float(np.interp(supply, s, c)) * self.cap_pf
+
+    def crossing_times_ns(self, edge: str, supply: float, slew_ns: float, load_pf: float) -> np.ndarray:
+        return sf.crossing_times(self.ws, self.arc, edge, supply, slew_ns / self.time_ns,
+                                 load_pf / self.cap_pf) * self.time_ns
+
+
+def side_file_path(folder: Path, cell: str, corner: str, kind: str) -> Path:
+    """Where a cell's side file is in a waveforms folder (a `usable-droop run` output folder, or its
+    waveforms/ folder)."""
+    name = f"{cell}__{corner}__{kind}.waveforms.json"
+    folder = Path(folder)
+    inner = folder / "waveforms" / name
+    return inner if inner.is_file() else folder / name
+
+
+def load_stages(case: ChainCase, ctx: Context) -> list[StageModel]:
+    """Each stage's side file and chain arc; NoSideFile when one is missing or lacks the arc."""
+    if ctx.waveforms is None:
+        raise NoSideFile("methods (a) and (b) read the side files of a `usable-droop run` output folder: "
+                         "give it with --waveforms")
+    try:
+        kit_lib, _, _ = cells.corner_conditions(ctx.kit, case.corner)
+    except cells.CellError as e:
+        raise PredictError(str(e)) from None
+    out = []
+    for cell in case.stages:
+        kind = cells.netlist_kind(ctx.kind, cell, case.corner)
+        path = side_file_path(ctx.waveforms, cell, case.corner, kind)
+        if not path.is_file():
+            raise NoSideFile(f"case {case.id}: no side file for {cell} at {case.corner} ({kind} netlist) in "
+                             f"{ctx.waveforms} (looked for {path.name})")
+        try:
+            ws = sf.read_sidefile(path)
+        except sf.SideFileError as e:
+            raise NoSideFile(f"case {case.id}: {e}") from None
+        if ws.corner != case.corner or ws.cell != cell:
+            raise NoSideFile(f"case {case.id}: {path} holds {ws.cell} at {ws.corner}, not {cell} at {case.corner}")
+        arc = cells.chain_arc(kitmod.kit_cell(kit_lib, cell))
+        found = [k for k, a in enumerate(ws.arcs)
+                 if a.related_pin == arc.related_pin and a.pin == arc.pin and a.side == arc.side_values]
+        if len(found) != 1:
+            raise NoSideFile(f"case {case.id}: {path} holds no arc {arc.related_pin}->{arc.pin} with side inputs "
+                             f"{arc.side_values} (an arc that missed a gate is left out of the side file)")
+        if arc.sense not in ("positive_unate", "negative_unate"):
+            raise PredictError(f"{cell}: arc {arc.name} is {arc.sense}; a chain needs a unate arc")
+        out.append(StageModel(cell, ws, found[0], arc.sense == "negative_unate",
+                              kitmod._unit_scale(ws.units.time, "s") / 1e-9,
+                              kitmod._unit_scale(ws.units.capacitance, "f") / 1e-12))
+    return out
+
+
+# ---------------------------------------------------------------------------------------------------
+# Waveforms and rails, in ns and volts on the global ground
+
+@dataclass(frozen=True)
+class Pwl:
+    """A piecewise-linear waveform, constant beyond its ends."""
+    t: np.ndarray
+    v: np.ndarray
+
+    def __call__(self, t):
+        return np.interp(t, self.t, self.v)
+
+    @staticmethod
+    def of(knots, shift_ns: float = 0.0) -> "Pwl":
+        """From PWL knots in seconds (usable_droop.study.stimulus), shifted so that `shift_ns` is t = 0."""
+        t = np.array([k[0] for k in knots], float) / 1e-9 - shift_ns
+        v = np.array([k[1] for k in knots], float)
+        if t.size == 1:
+            t, v = np.array([t[0], t[0] + 1.0]), np.array([v[0], v[0]])
+        return Pwl(t, v)
+
+
+@dataclass(frozen=True)
+class Rails:
+    """The rails a chain sees, in ns from the input's crossing of the measuring level."""
+    kapwr: Pwl
+    vpwr: Pwl
+    vgnd: Pwl
+
+    def supply(self, rail: str, t):
+        """What a stage on `rail` sees: that rail minus VGND."""
+        return (self.kapwr if rail == "KAPWR" else self.vpwr)(t) - self.vgnd(t)
+
+
+@dataclass(frozen=True)
+class Chain:
+    """What a chain is stepped on: the input waveform, the rails, the level the delay is read at, and the
+    case's load."""
+    vin: Pwl
+    rails: Rails
+    level: float
+    load_pf: float
+    rising: bool
+
+
+def chain_of_bench(case: ChainCase, bench, tm) -> Chain:
+    """The Chain of a method-(c) Bench (predictors.transient): the very same stimulus, moved so that the
+    input's crossing of the measuring level is t = 0."""
+    vin = Pwl.of(bench.vin)
+    rising = case.input.edge == "rise"
+    t0 = _crossing(vin.t, vin.v, bench.level, 1 if rising else -1)
+    return Chain(Pwl(vin.t - t0, vin.v), Rails(Pwl.of(bench.kapwr, t0), Pwl.of(bench.vpwr, t0), Pwl.of(bench.vgnd, t0)),
+                 bench.level, case.load_pf, rising)
+
+
+def _crossing(t: np.ndarray, v: np.ndarray, level: float, direction: int) -> float:
+    """The first crossing of `level` in `direction` by the sampled waveform (linear between samples)."""
+    d = direction * (v - level)
+    k = np.nonzero((d[:-1] < 0) & (d[1:] >= 0))[0]
+    if k.size == 0:
+        raise MeasureError(f"no {'rising' if direction > 0 else 'falling'} crossing of {level:.4g} V")
+    i = int(k[0])
+    return float(t[i] + (t[i + 1] - t[i]) * (-d[i]) / (d[i + 1] - d[i]))
+
+
+def _sample(w: Pwl, extra: list[np.ndarray]) -> np.ndarray:
+    """A time grid over the waveform's knots and the rails' knots, at most SAMPLE_NS apart."""
+    lo, hi = float(w.t[0]), float(w.t[-1])
+    knots = np.concatenate([w.t] + [x[(x > lo - 1) & (x < hi + 1)] for x in extra])
+    lo, hi = float(knots.min()), float(knots.max())
+    n = int(math.ceil((hi - lo) / SAMPLE_NS)) + 1
+    return np.unique(np.concatenate([np.linspace(lo, hi, max(n, 2)), knots]))
+
+
+def input_crossings(w: Pwl, rails: Rails, rail: str, fractions, direction: int) -> np.ndarray:
+    """The times (ns) at which waveform w crosses each fraction of a stage's frame on `rail`."""
+    t = _sample(w, [rails.kapwr.t, rails.vpwr.t, rails.vgnd.t])
+    p = (w(t) - rails.vgnd(t)) / rails.supply(rail, t)
+    return np.array([_crossing(t, p, f, direction) for f in fractions])
+
+
+# ---------------------------------------------------------------------------------------------------
+# One stage
+
+@dataclass(frozen=True)
+class StageResult:
+    t_ref: float             # ns: the input's crossing of the input threshold (the stage's t = 0)
+    slew_ns: float           # the input slew read in the stage's frame
+    load_pf: float
+    out_edge: str
+    times: np.ndarray        # ns: the output's crossing of each of the side file's fractions
+    output: Pwl              # volts on the global ground through those crossings
+
+
+def step_stage(m: StageModel, rails: Rails, vin: Pwl, in_dir: int, load_of, where: str) -> StageResult:
+    """Step one stage: its input waveform in, its output's fraction crossings out. `load_of(t_ref)` gives
+    its load (pF) once its t = 0 is known."""
+    ws = m.ws
+    fr = np.asarray(ws.fractions, float)
+    kv = ws.kit
+    edge_in = "rise" if in_dir > 0 else "fall"
+    thr = (kv.input_threshold_pct_rise if in_dir > 0 else kv.input_threshold_pct_fall) / 100
+    lo = (kv.slew_lower_threshold_pct_rise if in_dir > 0 else kv.slew_lower_threshold_pct_fall) / 100
+    hi = (kv.slew_upper_threshold_pct_rise if in_dir > 0 else kv.slew_upper_threshold_pct_fall) / 100
+    try:
+        tin = input_crossings(vin, rails, m.rail, fr, in_dir)
+        t_ref, slew = delay_and_transition(tin, fr, in_dir, thr, lo, hi, kv.slew_derate_from_library)
+    except MeasureError as e:
+        raise PredictError(f"{where}: the input in the stage's frame: {e}") from None
+    slew_ns = slew      # delay_and_transition returns the input's own unit: ns here
+    load = load_of(t_ref)
+    out_dir = -in_dir if m.inverting else in_dir
+    out_edge = "rise" if out_dir > 0 else "fall"
+
+    supplies = np.linspace(float(ws.supplies.min()), float(ws.supplies.max()), SUPPLY_POINTS)
+    try:
+        table = np.array([m.crossing_times_ns(out_edge, v, slew_ns, load) for v in supplies])   # (V, F)
+    except sf.OutsideAxis as e:
+        raise PredictError(f"{where}: {e}") from None
+    order = np.argsort(table[-1])                  # the fractions in the order the output crosses them
+    ordered = table[:, order]
+    full = _full_ramp(ws, slew_ns)
+    anchor = min(-full / 2, float(ordered[:, 0].min()) - 1e-6)
+    durations = np.diff(np.concatenate([np.full((supplies.size, 1), anchor), ordered], axis=1), axis=1)
+    if not np.all(durations > 0):
+        raise PredictError(f"{where}: stored crossing times out of order")
+    t = t_ref + anchor
+    done = []
+    vmin, vmax = supplies[0], supplies[-1]
+    for k in range(durations.shape[1]):
+        d = durations[:, k]
+        h = float(d.min()) / STEPS_PER_SEGMENT
+        n = int(math.ceil(float(d.max()) / h)) + 2
+        ts = t + h * np.arange(n)
+        v = rails.supply(m.rail, ts)
+        rate = 1.0 / np.interp(v, supplies, d)
+        progress = np.concatenate([[0.0], np.cumsum(0.5 * (rate[1:] + rate[:-1]) * h)])
+        j = int(np.searchsorted(progress, 1.0))
+        if j >= n:
+            raise PredictError(f"{where}: a segment did not end (internal)")
+        seen = v[: j + 1]
+        if seen.min() < vmin - 1e-9 or seen.max() > vmax + 1e-9:
+            bad = seen.min() if seen.min() < vmin - 1e-9 else seen.max()
+            raise PredictError(f"{where}: the supply {bad:.4g} V while the stage switches is outside its side file's "
+                               f"stored supplies, {vmin:g} to {vmax:g} V; the reader does not extrapolate")
+        t = float(ts[j - 1] + h * (1.0 - progress[j - 1]) / (progress[j] - progress[j - 1]))
+        done.append(t)
+    times = np.empty(fr.size)
+    times[order] = done
+    tt = np.array(done)
+    ff = fr[order]
+    volts = rails.vgnd(tt) + ff * rails.supply(m.rail, tt)
+    # the output before its first and after its last stored crossing: on to its rails at the same pace
+    t0 = tt[0] - (tt[1] - tt[0]) * (ff[0] if out_dir > 0 else 1 - ff[0]) / abs(ff[1] - ff[0])
+    t1 = tt[-1] + (tt[-1] - tt[-2]) * ((1 - ff[-1]) if out_dir > 0 else ff[-1]) / abs(ff[-1] - ff[-2])
+    start = rails.vgnd(t0) + (0.0 if out_dir > 0 else 1.0) * rails.supply(m.rail, t0)
+    end = rails.vgnd(t1) + (1.0 if out_dir > 0 else 0.0) * rails.supply(m.rail, t1)
+    output = Pwl(np.concatenate([[t0], tt, [t1]]), np.concatenate([[start], volts, [end]]))
+    return StageResult(t_ref, slew_ns, load, out_edge, times, output)
+
+
+def _full_ramp(ws: sf.WaveformSet, slew: float) -> float:
+    kv = ws.kit
+    return slew * kv.slew_derate_from_library / ((kv.slew_upper_threshold_pct_rise - kv.slew_lower_threshold_pct_rise) / 100)
+
+
+def step_chain(case: ChainCase, stages: list[StageModel], chain: Chain) -> tuple[list[StageResult], list[float]]:
+    """Every stage stepped in turn; each stage output's crossing of chain.level (ns from the input's)."""
+    results, marks = [], []
+    w, d = chain.vin, 1 if chain.rising else -1
+    for k, m in enumerate(stages):
+        nxt = stages[k + 1] if k + 1 < len(stages) else None
+
+        def load_of(t_ref, nxt=nxt):
+            if nxt is None:
+                return chain.load_pf
+            try:
+                return nxt.input_capacitance_pf(float(chain.rails.supply(nxt.rail, t_ref)))
+            except sf.OutsideAxis as e:
+                raise PredictError(f"case {case.id}: stage {k + 2}'s input capacitance: {e}") from None
+
+        r = step_stage(m, chain.rails, w, d, load_of, f"case {case.id}: stage {k + 1} ({m.cell})")
+        d = 1 if r.out_edge == "rise" else -1
+        try:
+            marks.append(_crossing(r.output.t, r.output.v, chain.level, d))
+        except MeasureError as e:
+            raise PredictError(f"case {case.id}: stage {k + 1} output: {e}") from None
+        results.append(r)
+        w = r.output
+    return results, marks
+
+
+def predict(case: ChainCase, ctx: Context) -> Prediction:
+    """Method (a) on the case's own stimulus (the one method (c) runs)."""
+    from .transient import check_bounded, noisy_bench
+    _, header, vnom = cells.corner_conditions(ctx.kit, case.corner)
+    tm = check_bounded(case, ctx)
+    stages = load_stages(case, ctx)
+    results, marks = step_chain(case, stages, chain_of_bench(case, noisy_bench(case, tm, vnom), tm))
+    return Prediction(case.id, METHOD, case.corner, case.input.edge, results[-1].out_edge, marks[-1], marks,
+                      detail={"kind": ctx.kind, "vnom": vnom, "level_v": vnom / 2,
+                              "side_files": [str(side_file_path(ctx.waveforms, s.cell, case.corner, s.ws.kind))
+                                             for s in stages],
+                              "stage_slews_ns": [r.slew_ns for r in results],
+                              "stage_loads_pf": [r.load_pf for r in results]})
