@@ -240,42 +240,70 @@ def step_stage(m: StageModel, rails: Rails, vin: Pwl, in_dir: int, load_of, wher
     out_edge = "rise" if out_dir > 0 else "fall"
 
     supplies = np.linspace(float(ws.supplies.min()), float(ws.supplies.max()), SUPPLY_POINTS)
+    vmin, vmax = supplies[0], supplies[-1]
     try:
         table = np.array([m.crossing_times_ns(out_edge, v, slew_ns, load) for v in supplies])   # (V, F)
     except sf.OutsideAxis as e:
         raise PredictError(f"{where}: {e}") from None
     order = np.argsort(table[-1])                  # the fractions in the order the output crosses them
     ordered = table[:, order]
+    ff = fr[order]
     full = _full_ramp(ws, slew_ns)
     anchor = min(-full / 2, float(ordered[:, 0].min()) - 1e-6)
-    durations = np.diff(np.concatenate([np.full((supplies.size, 1), anchor), ordered], axis=1), axis=1)
-    if not np.all(durations > 0):
-        raise PredictError(f"{where}: stored crossing times out of order")
-    t = t_ref + anchor
-    done = []
-    vmin, vmax = supplies[0], supplies[-1]
-    for k in range(durations.shape[1]):
-        d = durations[:, k]
-        h = float(d.min()) / STEPS_PER_SEGMENT
-        n = int(math.ceil(float(d.max()) / h)) + 2
-        ts = t + h * np.arange(n)
+    first = ordered[:, 0] - anchor                 # the first segment's stored duration at each supply
+
+    def supply_at(ts):
         v = rails.supply(m.rail, ts)
-        rate = 1.0 / np.interp(v, supplies, d)
-        progress = np.concatenate([[0.0], np.cumsum(0.5 * (rate[1:] + rate[:-1]) * h)])
-        j = int(np.searchsorted(progress, 1.0))
-        if j >= n:
-            raise PredictError(f"{where}: a segment did not end (internal)")
-        seen = v[: j + 1]
-        if seen.min() < vmin - 1e-9 or seen.max() > vmax + 1e-9:
-            bad = seen.min() if seen.min() < vmin - 1e-9 else seen.max()
+        if v.min() < vmin - 1e-9 or v.max() > vmax + 1e-9:
+            bad = v.min() if v.min() < vmin - 1e-9 else v.max()
             raise PredictError(f"{where}: the supply {bad:.4g} V while the stage switches is outside its side file's "
                                f"stored supplies, {vmin:g} to {vmax:g} V; the reader does not extrapolate")
-        t = float(ts[j - 1] + h * (1.0 - progress[j - 1]) / (progress[j] - progress[j - 1]))
-        done.append(t)
+        return v
+
+    # the first segment: crossed at the rate 1 / (its stored duration at the supply of the instant)
+    h = float(first.min()) / STEPS_PER_SEGMENT
+    n = int(math.ceil(float(first.max()) / h)) + 2
+    ts = t_ref + anchor + h * np.arange(n)
+    progress = np.concatenate([[0.0], np.cumsum(0.5 * (1 / np.interp(supply_at(ts[1:]), supplies, first)
+                                                       + 1 / np.interp(supply_at(ts[:-1]), supplies, first)) * h)])
+    j = int(np.searchsorted(progress, 1.0))
+    t = float(ts[j - 1] + h * (1.0 - progress[j - 1]) / (progress[j] - progress[j - 1]))
+    done = [t]
+    # the others: the output's own voltage (on the global ground, where its load holds it) moves at the rate the
+    # stored waveforms give for the input's progress and the supply of the instant (drive_rates)
+    q_of = (lambda p: p) if out_dir > 0 else (lambda p: 1.0 - p)
+    qs = np.array([q_of(f) for f in ff])           # the output's progress at each crossing, rising
+    rates = drive_rates(m, out_edge, supplies, load, order, in_dir)       # (K-1, V, DRIVE_POINTS)
+    hmin = float(np.diff(ordered, axis=1).min()) / STEPS_PER_SEGMENT
+    g0 = float(rails.vgnd(t))
+    v_out = g0 + ff[0] * float(supply_at(np.array([t]))[0])
+    k = 1
+    limit = t + 50 * float(ordered[:, -1].max() - ordered[:, 0].min()) + 1.0
+    while k < len(ff):
+        if t > limit:
+            raise PredictError(f"{where}: the output did not reach its fraction {ff[k]:g} (the input's drive stays "
+                               f"too low)")
+        sv = float(supply_at(np.array([t]))[0])
+        g = float(rails.vgnd(t))
+        p_in = (float(vin(t)) - g) / sv
+        drive = min(max(p_in if in_dir > 0 else 1.0 - p_in, 0.0), 1.0)
+        r = _lookup(rates[k - 1], supplies, sv, drive)
+        q = q_of((v_out - g) / sv)
+        # the step: at most hmin, and never past the next crossing by more than a step's worth
+        dt = hmin
+        v_next = v_out + (1 if out_dir > 0 else -1) * r * sv * dt
+        t_next = t + dt
+        g1 = float(rails.vgnd(t_next))
+        s1 = float(supply_at(np.array([t_next]))[0])
+        q_next = q_of((v_next - g1) / s1)
+        while k < len(ff) and q_next >= qs[k]:
+            frac = (qs[k] - q) / (q_next - q) if q_next > q else 1.0
+            done.append(t + frac * dt)
+            k += 1
+        t, v_out = t_next, v_next
     times = np.empty(fr.size)
     times[order] = done
     tt = np.array(done)
-    ff = fr[order]
     volts = rails.vgnd(tt) + ff * rails.supply(m.rail, tt)
     # the output before its first and after its last stored crossing: on to its rails at the same pace
     t0 = tt[0] - (tt[1] - tt[0]) * (ff[0] if out_dir > 0 else 1 - ff[0]) / abs(ff[1] - ff[0])
@@ -284,6 +312,51 @@ def step_stage(m: StageModel, rails: Rails, vin: Pwl, in_dir: int, load_of, wher
     end = rails.vgnd(t1) + (1.0 if out_dir > 0 else 0.0) * rails.supply(m.rail, t1)
     output = Pwl(np.concatenate([[t0], tt, [t1]]), np.concatenate([[start], volts, [end]]))
     return StageResult(t_ref, slew_ns, load, out_edge, times, output)
+
+
+DRIVE_POINTS = 51
+
+
+def drive_rates(m: StageModel, out_edge: str, supplies: np.ndarray, load: float, order: np.ndarray,
+                in_dir: int) -> np.ndarray:
+    """The output's rate of progress (fraction of the rail per ns) on each segment between stored
+    crossings, as a function of the supply and of the input's drive (its progress along its own edge, 0
+    to 1), at the stage's load: read from the stored crossing times at every stored slew, where the
+    input is a linear ramp whose progress at the segment's middle is known. Shape (segments, supplies,
+    DRIVE_POINTS)."""
+    ws = m.ws
+    fr = np.asarray(ws.fractions, float)[order]
+    kv = ws.kit
+    thr = (kv.input_threshold_pct_rise if in_dir > 0 else kv.input_threshold_pct_fall) / 100
+    drive_grid = np.linspace(0.0, 1.0, DRIVE_POINTS)
+    slews = ws.slews * m.time_ns
+    out = np.empty((fr.size - 1, supplies.size, DRIVE_POINTS))
+    for iv, v in enumerate(supplies):
+        t = np.array([m.crossing_times_ns(out_edge, v, s, load) for s in slews])[:, order]     # (slews, F)
+        full = np.array([_full_ramp(ws, s) for s in slews])[:, None]
+        mid = 0.5 * (t[:, 1:] + t[:, :-1])
+        drive = np.clip((thr if in_dir > 0 else 1 - thr) + mid / full, 0.0, 1.0)
+        rate = np.abs(np.diff(fr))[None, :] / np.diff(t, axis=1)
+        for k in range(fr.size - 1):
+            d, r = drive[:, k], rate[:, k]
+            srt = np.argsort(d, kind="stable")
+            d, r = d[srt], r[srt]
+            ud = np.unique(d)
+            ur = np.array([r[d == x].mean() for x in ud])
+            out[k, iv] = np.interp(drive_grid, ud, ur) if ud.size > 1 else ur[0]
+    return out
+
+
+def _lookup(rate: np.ndarray, supplies: np.ndarray, v: float, drive: float) -> float:
+    """Bilinear in supply and drive on the regular grids of drive_rates."""
+    n = supplies.size
+    x = (v - supplies[0]) / (supplies[-1] - supplies[0]) * (n - 1)
+    i = min(max(int(x), 0), n - 2)
+    a = x - i
+    y = drive * (DRIVE_POINTS - 1)
+    j = min(max(int(y), 0), DRIVE_POINTS - 2)
+    b = y - j
+    return float((1 - a) * ((1 - b) * rate[i, j] + b * rate[i, j + 1]) + a * ((1 - b) * rate[i + 1, j] + b * rate[i + 1, j + 1]))
 
 
 def _full_ramp(ws: sf.WaveformSet, slew: float) -> float:
