@@ -160,6 +160,29 @@ class Rails:
 
 
 @dataclass(frozen=True)
+class Frame:
+    """The two levels a stage's output edge runs between, as functions of time: from the rail that the
+    pulling devices hold to the level the input settles to. A rising output (pulled up by the cell's
+    rail) runs from the input's low level to that rail; a falling output (pulled down to VGND) from VGND
+    to the input's high level. Progress and the input's drive are read in this frame, so that a VGND
+    bump reaches a rising output only through where its input and output start, and a KAPWR dip reaches a
+    falling output only through the input's high level: the ground offset is treated apart from the
+    supply drop, and an input driven past a dipped rail drives harder."""
+    low: object         # t -> V
+    high: object
+
+    def span(self, t):
+        return self.high(t) - self.low(t)
+
+    def progress(self, x, t):
+        return (x - self.low(t)) / self.span(t)
+
+
+def _const(v: float):
+    return lambda t: np.full(np.shape(t), float(v)) if np.ndim(t) else float(v)
+
+
+@dataclass(frozen=True)
 class Chain:
     """What a chain is stepped on: the input waveform, the rails, the level the delay is read at, and the
     case's load."""
@@ -199,10 +222,10 @@ def _sample(w: Pwl, extra: list[np.ndarray]) -> np.ndarray:
     return np.unique(np.concatenate([np.linspace(lo, hi, max(n, 2)), knots]))
 
 
-def input_crossings(w: Pwl, rails: Rails, rail: str, fractions, direction: int) -> np.ndarray:
-    """The times (ns) at which waveform w crosses each fraction of a stage's frame on `rail`."""
+def input_crossings(w: Pwl, rails: Rails, frame: Frame, fractions, direction: int) -> np.ndarray:
+    """The times (ns) at which waveform w crosses each fraction of a stage's frame."""
     t = _sample(w, [rails.kapwr.t, rails.vpwr.t, rails.vgnd.t])
-    p = (w(t) - rails.vgnd(t)) / rails.supply(rail, t)
+    p = frame.progress(w(t), t)
     return np.array([_crossing(t, p, f, direction) for f in fractions])
 
 
@@ -219,10 +242,13 @@ class StageResult:
     output: Pwl              # volts on the global ground through those crossings
 
 
-def step_stage(m: StageModel, rails: Rails, vin: Pwl, in_dir: int, load_of, where: str) -> StageResult:
-    """Step one stage: its input waveform in, its output's fraction crossings out. `load_of(t_ref)` gives
-    its load (pF) once its t = 0 is known."""
+def step_stage(m: StageModel, rails: Rails, vin: Pwl, in_final, in_dir: int, load_of, where: str) -> StageResult:
+    """Step one stage: its input waveform in (and the level it settles to, a function of time), its
+    output's fraction crossings out. `load_of(t_ref)` gives its load (pF) once its t = 0 is known."""
     ws = m.ws
+    out_dir = -in_dir if m.inverting else in_dir
+    rail = rails.kapwr if m.rail == "KAPWR" else rails.vpwr
+    frame = Frame(in_final, rail) if out_dir > 0 else Frame(rails.vgnd, in_final)
     fr = np.asarray(ws.fractions, float)
     kv = ws.kit
     edge_in = "rise" if in_dir > 0 else "fall"
@@ -230,13 +256,12 @@ def step_stage(m: StageModel, rails: Rails, vin: Pwl, in_dir: int, load_of, wher
     lo = (kv.slew_lower_threshold_pct_rise if in_dir > 0 else kv.slew_lower_threshold_pct_fall) / 100
     hi = (kv.slew_upper_threshold_pct_rise if in_dir > 0 else kv.slew_upper_threshold_pct_fall) / 100
     try:
-        tin = input_crossings(vin, rails, m.rail, fr, in_dir)
+        tin = input_crossings(vin, rails, frame, fr, in_dir)
         t_ref, slew = delay_and_transition(tin, fr, in_dir, thr, lo, hi, kv.slew_derate_from_library)
     except MeasureError as e:
         raise PredictError(f"{where}: the input in the stage's frame: {e}") from None
     slew_ns = slew      # delay_and_transition returns the input's own unit: ns here
     load = load_of(t_ref)
-    out_dir = -in_dir if m.inverting else in_dir
     out_edge = "rise" if out_dir > 0 else "fall"
 
     supplies = np.linspace(float(ws.supplies.min()), float(ws.supplies.max()), SUPPLY_POINTS)
@@ -253,7 +278,7 @@ def step_stage(m: StageModel, rails: Rails, vin: Pwl, in_dir: int, load_of, wher
     first = ordered[:, 0] - anchor                 # the first segment's stored duration at each supply
 
     def supply_at(ts):
-        v = rails.supply(m.rail, ts)
+        v = frame.span(ts)
         if v.min() < vmin - 1e-9 or v.max() > vmax + 1e-9:
             bad = v.min() if v.min() < vmin - 1e-9 else v.max()
             raise PredictError(f"{where}: the supply {bad:.4g} V while the stage switches is outside its side file's "
@@ -275,8 +300,7 @@ def step_stage(m: StageModel, rails: Rails, vin: Pwl, in_dir: int, load_of, wher
     qs = np.array([q_of(f) for f in ff])           # the output's progress at each crossing, rising
     rates = drive_rates(m, out_edge, supplies, load, order, in_dir)       # (K-1, V, DRIVE_POINTS)
     hmin = float(np.diff(ordered, axis=1).min()) / STEPS_PER_SEGMENT
-    g0 = float(rails.vgnd(t))
-    v_out = g0 + ff[0] * float(supply_at(np.array([t]))[0])
+    v_out = float(frame.low(t)) + ff[0] * float(supply_at(np.array([t]))[0])
     k = 1
     limit = t + 50 * float(ordered[:, -1].max() - ordered[:, 0].min()) + 1.0
     while k < len(ff):
@@ -284,7 +308,7 @@ def step_stage(m: StageModel, rails: Rails, vin: Pwl, in_dir: int, load_of, wher
             raise PredictError(f"{where}: the output did not reach its fraction {ff[k]:g} (the input's drive stays "
                                f"too low)")
         sv = float(supply_at(np.array([t]))[0])
-        g = float(rails.vgnd(t))
+        g = float(frame.low(t))
         p_in = (float(vin(t)) - g) / sv
         drive = min(max(p_in if in_dir > 0 else 1.0 - p_in, 0.0), 1.0)
         r = _lookup(rates[k - 1], supplies, sv, drive)
@@ -293,7 +317,7 @@ def step_stage(m: StageModel, rails: Rails, vin: Pwl, in_dir: int, load_of, wher
         dt = hmin
         v_next = v_out + (1 if out_dir > 0 else -1) * r * sv * dt
         t_next = t + dt
-        g1 = float(rails.vgnd(t_next))
+        g1 = float(frame.low(t_next))
         s1 = float(supply_at(np.array([t_next]))[0])
         q_next = q_of((v_next - g1) / s1)
         while k < len(ff) and q_next >= qs[k]:
@@ -304,12 +328,12 @@ def step_stage(m: StageModel, rails: Rails, vin: Pwl, in_dir: int, load_of, wher
     times = np.empty(fr.size)
     times[order] = done
     tt = np.array(done)
-    volts = rails.vgnd(tt) + ff * rails.supply(m.rail, tt)
+    volts = frame.low(tt) + ff * frame.span(tt)
     # the output before its first and after its last stored crossing: on to its rails at the same pace
     t0 = tt[0] - (tt[1] - tt[0]) * (ff[0] if out_dir > 0 else 1 - ff[0]) / abs(ff[1] - ff[0])
     t1 = tt[-1] + (tt[-1] - tt[-2]) * ((1 - ff[-1]) if out_dir > 0 else ff[-1]) / abs(ff[-1] - ff[-2])
-    start = rails.vgnd(t0) + (0.0 if out_dir > 0 else 1.0) * rails.supply(m.rail, t0)
-    end = rails.vgnd(t1) + (1.0 if out_dir > 0 else 0.0) * rails.supply(m.rail, t1)
+    start = frame.low(t0) + (0.0 if out_dir > 0 else 1.0) * frame.span(t0)
+    end = frame.low(t1) + (1.0 if out_dir > 0 else 0.0) * frame.span(t1)
     output = Pwl(np.concatenate([[t0], tt, [t1]]), np.concatenate([[start], volts, [end]]))
     return StageResult(t_ref, slew_ns, load, out_edge, times, output)
 
@@ -368,6 +392,7 @@ def step_chain(case: ChainCase, stages: list[StageModel], chain: Chain) -> tuple
     """Every stage stepped in turn; each stage output's crossing of chain.level (ns from the input's)."""
     results, marks = [], []
     w, d = chain.vin, 1 if chain.rising else -1
+    final = _const(chain.vin.v[-1])          # the ramp's end level
     for k, m in enumerate(stages):
         nxt = stages[k + 1] if k + 1 < len(stages) else None
 
@@ -379,8 +404,9 @@ def step_chain(case: ChainCase, stages: list[StageModel], chain: Chain) -> tuple
             except sf.OutsideAxis as e:
                 raise PredictError(f"case {case.id}: stage {k + 2}'s input capacitance: {e}") from None
 
-        r = step_stage(m, chain.rails, w, d, load_of, f"case {case.id}: stage {k + 1} ({m.cell})")
+        r = step_stage(m, chain.rails, w, final, d, load_of, f"case {case.id}: stage {k + 1} ({m.cell})")
         d = 1 if r.out_edge == "rise" else -1
+        final = (chain.rails.kapwr if m.rail == "KAPWR" else chain.rails.vpwr) if d > 0 else chain.rails.vgnd
         try:
             marks.append(_crossing(r.output.t, r.output.v, chain.level, d))
         except MeasureError as e:
