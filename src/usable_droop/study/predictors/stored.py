@@ -300,7 +300,8 @@ def step_stage(m: StageModel, rails: Rails, vin: Pwl, in_final, in_dir: int, loa
     qs = np.array([q_of(f) for f in ff])           # the output's progress at each crossing, rising
     rates = drive_rates(m, out_edge, supplies, load, order, in_dir)       # (K-1, V, DRIVE_POINTS)
     hmin = float(np.diff(ordered, axis=1).min()) / STEPS_PER_SEGMENT
-    v_out = float(frame.low(t)) + ff[0] * float(supply_at(np.array([t]))[0])
+    v_out = float(frame.low(t)) + ff[0] * float(supply_at(np.array([t]))[0]) + held_offset(
+        m, rails, out_dir, slew_ns, load, t_ref + anchor)
     k = 1
     limit = t + 50 * float(ordered[:, -1].max() - ordered[:, 0].min()) + 1.0
     while k < len(ff):
@@ -339,6 +340,36 @@ def step_stage(m: StageModel, rails: Rails, vin: Pwl, in_final, in_dir: int, loa
 
 
 DRIVE_POINTS = 51
+
+
+def held_offset(m: StageModel, rails: Rails, out_dir: int, slew_ns: float, load: float, until: float) -> float:
+    """How far (V) the output, held at its rail before its edge, lags that rail at `until`: a held-high
+    output follows the cell's rail, a held-low one VGND, through the holding device with the time constant
+    of the other edge's tail (its last stored segment at the fastest stored slew: the output at full
+    drive). Carried into the edge unchanged (the holding device is turning off)."""
+    ws = m.ws
+    fr = np.asarray(ws.fractions, float)
+    rail = rails.kapwr if m.rail == "KAPWR" else rails.vpwr
+    target = rail if out_dir < 0 else rails.vgnd
+    other = "rise" if out_dir < 0 else "fall"
+    knots = np.unique(np.concatenate([rails.kapwr.t, rails.vpwr.t, rails.vgnd.t]))
+    start = float(knots.min())
+    if not until > start:
+        return 0.0
+    v_sup = float(np.clip(rails.supply(m.rail, until), ws.supplies.min(), ws.supplies.max()))
+    t = m.crossing_times_ns(other, v_sup, float(ws.slews.min()) * m.time_ns, load)
+    order = np.argsort(t)
+    tail = abs(float(t[order[-1]] - t[order[-2]]))
+    q_mid = 0.5 * (max(fr[order[-1]], 1 - fr[order[-1]]) + max(fr[order[-2]], 1 - fr[order[-2]]))
+    tau = (1 - q_mid) * tail / abs(float(fr[order[-1]] - fr[order[-2]]))
+    n = int(math.ceil((until - start) / (tau / 20))) + 1
+    ts = np.linspace(start, until, max(n, 2))
+    goal = target(ts)
+    v = float(goal[0])
+    for k in range(1, ts.size):
+        a = math.exp(-(ts[k] - ts[k - 1]) / tau)
+        v = goal[k] + (v - goal[k]) * a
+    return v - float(goal[-1])
 
 
 def drive_rates(m: StageModel, out_edge: str, supplies: np.ndarray, load: float, order: np.ndarray,
