@@ -298,7 +298,7 @@ def step_stage(m: StageModel, rails: Rails, vin: Pwl, in_final, in_dir: int, loa
     # stored waveforms give for the input's progress and the supply of the instant (drive_rates)
     q_of = (lambda p: p) if out_dir > 0 else (lambda p: 1.0 - p)
     qs = np.array([q_of(f) for f in ff])           # the output's progress at each crossing, rising
-    rates = drive_rates(m, out_edge, supplies, load, order, in_dir)       # (K-1, V, DRIVE_POINTS)
+    rates = drive_rates(m, out_edge, supplies, load, order, in_dir, slew_ns)       # (K-1, V, DRIVE_POINTS)
     hmin = float(np.diff(ordered, axis=1).min()) / STEPS_PER_SEGMENT
     v_out = float(frame.low(t)) + ff[0] * float(supply_at(np.array([t]))[0]) + held_offset(
         m, rails, out_dir, slew_ns, load, t_ref + anchor)
@@ -373,12 +373,15 @@ def held_offset(m: StageModel, rails: Rails, out_dir: int, slew_ns: float, load:
 
 
 def drive_rates(m: StageModel, out_edge: str, supplies: np.ndarray, load: float, order: np.ndarray,
-                in_dir: int) -> np.ndarray:
+                in_dir: int, slew_ns: float) -> np.ndarray:
     """The output's rate of progress (fraction of the rail per ns) on each segment between stored
     crossings, as a function of the supply and of the input's drive (its progress along its own edge, 0
     to 1), at the stage's load: read from the stored crossing times at every stored slew, where the
-    input is a linear ramp whose progress at the segment's middle is known. Shape (segments, supplies,
-    DRIVE_POINTS)."""
+    input is a linear ramp whose progress at the segment's middle is known. Each segment's curve is then
+    scaled so that at the stage's own slew it gives that slew's stored rate at that slew's drive: under a
+    constant supply and a ramp input the stage then crosses close to its own stored times, while a drive
+    that departs from the ramp's moves the rate as the other slews' waveforms say. Shape (segments,
+    supplies, DRIVE_POINTS)."""
     ws = m.ws
     fr = np.asarray(ws.fractions, float)[order]
     kv = ws.kit
@@ -399,6 +402,12 @@ def drive_rates(m: StageModel, out_edge: str, supplies: np.ndarray, load: float,
             ud = np.unique(d)
             ur = np.array([r[d == x].mean() for x in ud])
             out[k, iv] = np.interp(drive_grid, ud, ur) if ud.size > 1 else ur[0]
+        own = m.crossing_times_ns(out_edge, v, slew_ns, load)[order]
+        own_mid = 0.5 * (own[1:] + own[:-1])
+        own_drive = np.clip((thr if in_dir > 0 else 1 - thr) + own_mid / _full_ramp(ws, slew_ns), 0.0, 1.0)
+        own_rate = np.abs(np.diff(fr)) / np.diff(own)
+        for k in range(fr.size - 1):
+            out[k, iv] *= own_rate[k] / np.interp(own_drive[k], drive_grid, out[k, iv])
     return out
 
 
