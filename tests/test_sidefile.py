@@ -39,12 +39,13 @@ def make_ws(header, seed=1) -> SF.WaveformSet:
                           temperature=header.temperature, units=SF.units_from_header(header),
                           kit=SF.kit_values_from_header(header), fractions=fractions, supplies=supplies,
                           slews=slews, loads=loads, arcs=arcs, swept_rail="KAPWR", held={"VPWR": 1.8, "VGND": 0.0},
-                          input_capacitance={"A": [0.0023, 0.0022, 0.0021], "B": [0.0031, 0.0030, 0.0029]})
+                          input_capacitance={"A": [0.0023, 0.0022, 0.0021], "B": [0.0031, 0.0030, 0.0029]},
+                          input_capacitance_to_threshold={"A": [0.0015, 0.0014, 0.0013], "B": [0.0021, 0.002, 0.0019]})
 
 
 def assert_same(a: SF.WaveformSet, b: SF.WaveformSet):
     for name in ("cell", "corner", "kind", "temperature", "units", "kit", "fractions", "reference", "swept_rail", "held",
-                 "input_capacitance"):
+                 "input_capacitance", "input_capacitance_to_threshold"):
         assert getattr(a, name) == getattr(b, name), name
     for name in ("supplies", "slews", "loads"):
         assert np.array_equal(getattr(a, name), getattr(b, name)), name
@@ -81,6 +82,7 @@ def test_round_trip_exact(header, tmp_path):
     ws.supplies = np.array([1.8, 1.8 - 0.1 - 0.2, 1.4 + 1e-17, 1.0 / 3.0])
     ws.temperature = 25.0 + 1e-14
     ws.input_capacitance = {"A": [0.1 + 0.2, 1e-17, 0.0023, 1.0 / 3.0], "B": [0.0031, 0.003, 0.0029, 0.7 * 3]}
+    ws.input_capacitance_to_threshold = {"A": [0.2, 0.1 + 0.2, 1e-17, 0.5], "B": [0.1, 0.2, 0.3, 0.4]}
     rng = np.random.default_rng(7)
     shape = ws.shape
     for a in ws.arcs:
@@ -276,6 +278,11 @@ GARBLES = [
     ("input capacitance negative", _set(["input_capacitance", "B"], lambda v: v[:-1] + [-v[-1]]), "positive finite"),
     ("input capacitance as text", _set(["input_capacitance", "A"], lambda v: [str(x) for x in v]), "positive finite"),
     ("input capacitance not an object", _set(["input_capacitance"], [0.002]), "input_capacitance must map"),
+    ("threshold capacitance of a pin missing", _drop(["input_capacitance_to_threshold", "A"]),
+     r"input_capacitance_to_threshold lacks the arcs' input pin\(s\) \['A'\]"),
+    ("threshold capacitance one value short", _set(["input_capacitance_to_threshold", "B"], lambda v: v[:-1]),
+     "input_capacitance_to_threshold of pin 'B' must be 3"),
+    ("threshold capacitance zero", _set(["input_capacitance_to_threshold", "A"], lambda v: [0.0] + v[1:]), "positive finite"),
 ]
 for _field in SF._TOP:
     GARBLES.append((f"missing {_field}", _drop([_field]), "format" if _field == "format" else

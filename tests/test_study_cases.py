@@ -281,7 +281,8 @@ def _predict(case: Path, method: str, env: dict | None = None) -> subprocess.Com
 @pytest.fixture(scope="module")
 def cli_results(tmp_path_factory):
     """`python3 -m usable_droop.cli predict`: on the CLI_BAD files (--method c), on a good case (--method
-    a, b, z), and on the good case with z without PDK_ROOT; run side by side to keep the time down."""
+    a and b without --waveforms, and z), and on the good case with z without PDK_ROOT; run side by side to
+    keep the time down."""
     good = _write(tmp_path_factory.mktemp("good"), "good.json", EXAMPLE)
     no_kit = {k: v for k, v in os.environ.items() if k != "PDK_ROOT"}
     jobs = {("bad", n): (BAD / n, "c") for n in CLI_BAD}
@@ -316,10 +317,11 @@ def test_cli_main_refuses_a_bad_file(capsys, name):
     assert out == ""
 
 
-@pytest.mark.parametrize("method, letter", [("a", "(a)"), ("b", "(b)")])
-def test_cli_refuses_a_method_not_built(cli_results, method, letter):
+@pytest.mark.parametrize("method", ["a", "b"])
+def test_cli_refuses_a_stored_waveform_method_without_side_files(cli_results, method):
+    """Methods a and b read side files; without --waveforms the request is refused before any run."""
     r = cli_results[("method", method)]
-    _assert_refused(r.returncode, r.stdout, r.stderr, f"method {letter}", "not built")
+    _assert_refused(r.returncode, r.stdout, r.stderr, "--waveforms")
 
 
 def test_cli_refuses_an_unknown_method(cli_results):

@@ -17,7 +17,8 @@ from dataclasses import replace
 import pytest
 
 from usable_droop.study import cases
-from usable_droop.study.predictors import Context, NotBuilt, PredictError, UnknownMethod, predict
+from usable_droop.study.predictors import Context, PredictError, UnknownMethod, predict
+from usable_droop.study.predictors.stored import NoSideFile
 
 EXAMPLE = {"id": "example", "corner": "tt",
            "stages": ["lpflow_clkinvkapwr_1", "lpflow_clkinvkapwr_4", "lpflow_clkinvkapwr_1"],
@@ -113,11 +114,13 @@ def test_amplitude_of_half_the_rail_refused(ctx):
         predict(c, "c", ctx)
 
 
-def test_methods_by_name(ctx):
-    with pytest.raises(NotBuilt, match=r"method \(a\)"):
-        predict(case(), "a", ctx)
-    with pytest.raises(NotBuilt, match=r"method \(b\)"):
-        predict(case(), "b", ctx)
+def test_methods_by_name(ctx, tmp_path):
+    """a and b are chosen by name and read side files: none given, or an empty folder, is refused by name."""
+    for m in ("a", "b"):
+        with pytest.raises(NoSideFile, match="--waveforms"):
+            predict(case(), m, ctx)
+        with pytest.raises(NoSideFile, match="no side file for sky130_fd_sc_hd__lpflow_clkinvkapwr_1 at tt"):
+            predict(case(), m, Context(ctx.work, waveforms=tmp_path))
     with pytest.raises(UnknownMethod, match="no predictor named"):
         predict(case(), "d", ctx)
 

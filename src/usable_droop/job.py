@@ -212,13 +212,14 @@ def waveform_set(ch: sweep.Characterisation, arcs=None):
         units=sf.units_from_header(ch.header), kit=sf.kit_values_from_header(ch.header),
         fractions=list(ch.fractions), supplies=ch.supplies, slews=ch.slews, loads=ch.loads,
         arcs=[sf.WaveArc(a.related_pin, a.pin, a.timing_sense, dict(a.crossings), dict(a.side), a.when) for a in chosen],
-        swept_rail=ch.rail, held=held_rails(ch), input_capacitance=input_capacitance(ch, chosen))
+        swept_rail=ch.rail, held=held_rails(ch), input_capacitance=input_capacitance(ch, chosen),
+        input_capacitance_to_threshold=input_capacitance(ch, chosen, sweep.input_capacitance_to_threshold))
 
 
-def input_capacitance(ch: sweep.Characterisation, arcs) -> dict[str, list[float]]:
-    """Each chosen arc's input pin: its capacitance at every supply of the sweep (sweep.input_capacitance,
-    as the Liberty of that supply writes it)."""
-    per = [sweep.input_capacitance(ch, vi) for vi in range(len(ch.supplies))]
+def input_capacitance(ch: sweep.Characterisation, arcs, measure=sweep.input_capacitance) -> dict[str, list[float]]:
+    """Each chosen arc's input pin: its capacitance at every supply of the sweep, by `measure`
+    (sweep.input_capacitance, as the Liberty of that supply writes it, by default)."""
+    per = [measure(ch, vi) for vi in range(len(ch.supplies))]
     return {p: [c[p] for c in per] for p in dict.fromkeys(a.related_pin for a in arcs)}
 
 

@@ -55,6 +55,7 @@ class Edge:
     t_in: float                  # s: input crosses the input threshold
     times: np.ndarray            # s, relative to t_in: output crosses each fraction of the rail
     charge: float                # C drawn from the input source over the half window
+    charge_to_threshold: float = float("nan")   # C drawn from it until the input crossed its threshold
 
 
 def edge(t, vin, vout, iin, t_start: float, t_end: float, vswing_in: float, vlow: float, vhigh: float,
@@ -80,8 +81,9 @@ def edge(t, vin, vout, iin, t_start: float, t_end: float, vswing_in: float, vlow
     t_in = crossing(tt, vi, in_threshold * vswing_in, in_dir, t_start)
     times = np.array([crossing(tt, vo, vlow + f * rail, out_dir, t_start) for f in fractions]) - t_in
     ii = iin[m]
-    charge = float(np.sum(0.5 * (ii[1:] + ii[:-1]) * np.diff(tt)))
-    return Edge(in_dir, out_dir, t_in, times, charge)
+    q = np.concatenate([[0.0], np.cumsum(0.5 * (ii[1:] + ii[:-1]) * np.diff(tt))])
+    charge = float(q[-1])
+    return Edge(in_dir, out_dir, t_in, times, charge, float(np.interp(t_in, tt, q)))
 
 
 def delay_and_transition(times: np.ndarray, fractions, out_dir: int, out_threshold: float,

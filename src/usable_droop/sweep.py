@@ -44,7 +44,7 @@ from .measurement import Edge, MeasureError, crossing, delay_and_transition, edg
 from .tables import ArcModel, CellModel, Table, refine_axis
 
 RESULT = "result.json"
-RESULT_VERSION = 3       # bumped when the measurement or the result file changes: older results rerun
+RESULT_VERSION = 4       # bumped when the measurement or the result file changes: older results rerun
                          # (3: each input edge its own transient from the DC operating point)
 
 
@@ -67,6 +67,8 @@ class ArcCrossings:
     side: tuple = ()                   # the other inputs and the values they were held at
     when: str | None = None            # where several side values sensitise the arc (usable_droop.arcs)
     sdf_cond: str | None = None
+    # input edge -> (S, I, J) C drawn from the input until it crossed its threshold
+    charge_to_threshold: dict[str, np.ndarray] = dataclasses.field(default_factory=dict)
 
 
 @dataclass(frozen=True)
@@ -450,12 +452,12 @@ def peak(a: int | None, b: int | None) -> int | None:
 
 def _edge_doc(e: Edge) -> dict:
     return dict(in_dir=e.in_dir, out_dir=e.out_dir, t_in=float(e.t_in), times=[float(x) for x in e.times],
-                charge=float(e.charge))
+                charge=float(e.charge), charge_to_threshold=float(e.charge_to_threshold))
 
 
 def _edge_of(d: dict) -> Edge:
     return Edge(int(d["in_dir"]), int(d["out_dir"]), float(d["t_in"]), np.asarray(d["times"], float),
-                float(d["charge"]))
+                float(d["charge"]), float(d["charge_to_threshold"]))
 
 
 def read_result(folder: Path, digest: str) -> UnitResult | None:
@@ -692,6 +694,7 @@ def _assemble(si: int, b: Bench, units: list[Unit], results: list[UnitResult], w
     for ai, arc in enumerate(b.cell_arcs):
         cross = {"rise": np.full((S, I, J, F), np.nan), "fall": np.full((S, I, J, F), np.nan)}
         charge = {"rise": np.full((S, I, J), np.nan), "fall": np.full((S, I, J), np.nan)}
+        charge_thr = {"rise": np.full((S, I, J), np.nan), "fall": np.full((S, I, J), np.nan)}
         dirs = set()
         for u, res in zip(units, results):
             usi, uai, vi = u.key
@@ -711,6 +714,7 @@ def _assemble(si: int, b: Bench, units: list[Unit], results: list[UnitResult], w
                     dirs.add((in_edge, oe))
                     cross[oe][vi, i, j] = e.times / h.time_scale_s
                     charge[in_edge][vi, i, j] = e.charge
+                    charge_thr[in_edge][vi, i, j] = e.charge_to_threshold
         if dirs == {("rise", "fall"), ("fall", "rise")}:
             sense = "negative_unate"
         elif dirs == {("rise", "rise"), ("fall", "fall")}:
@@ -721,7 +725,7 @@ def _assemble(si: int, b: Bench, units: list[Unit], results: list[UnitResult], w
             if np.isnan(a).any():
                 raise MeasureError(f"{b.cell} {arc.name}: points left unmeasured")
         arcs.append(ArcCrossings(arc.related_pin, arc.pin, sense, "combinational", cross, charge, arc.side, arc.when,
-                                 arc.sdf_cond))
+                                 arc.sdf_cond, charge_to_threshold=charge_thr))
     for key, v in (probes or {}).items():
         stats[f"probe_{key}"] = v
     return Characterisation(**{f.name: getattr(b, f.name) for f in dataclasses.fields(Bench)},
@@ -773,6 +777,23 @@ def input_capacitance(ch: Characterisation, vi: int) -> dict[str, float]:
         q = 0.5 * (np.abs(arc.charge["rise"][vi]) + np.abs(arc.charge["fall"][vi]))
         per_pin.setdefault(arc.related_pin, []).append(float(np.median(q) / swing / ch.header.cap_scale_farad))
     # a pin with several arcs (several side values): the median of its arcs' values
+    return {p: float(np.median(v)) for p, v in per_pin.items()}
+
+
+def input_capacitance_to_threshold(ch: Characterisation, vi: int) -> dict[str, float]:
+    """Input pin capacitance (library unit) seen until the input crosses its threshold: the charge the
+    input source delivered up to that crossing over the threshold's share of the swing, median over the
+    grid at supply index vi, rising and falling edges averaged. A gate's input charges less before its
+    own output moves (no Miller doubling yet), so this is what a driving stage sees up to its delay
+    threshold: the study's method (a) loads each stage with it."""
+    rails = rail_voltages(ch, vi)
+    h = ch.header
+    per_pin: dict[str, list[float]] = {}
+    for arc in ch.arcs:
+        swing = rails[ch.kit_cell.related_power[arc.related_pin]]
+        q_r = np.abs(arc.charge_to_threshold["rise"][vi]) / (h.input_threshold_pct_rise / 100)
+        q_f = np.abs(arc.charge_to_threshold["fall"][vi]) / (1 - h.input_threshold_pct_fall / 100)
+        per_pin.setdefault(arc.related_pin, []).append(float(np.median(0.5 * (q_r + q_f)) / swing / h.cap_scale_farad))
     return {p: float(np.median(v)) for p, v in per_pin.items()}
 
 

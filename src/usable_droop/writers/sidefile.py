@@ -1,9 +1,11 @@
 """The waveform side file: ECSM-style output crossing times, indexed by supply, input slew, load and
 fraction of the rail, per arc and output edge.
 
-Each input pin of the stored arcs also has its input capacitance at every stored supply (the value the
-Liberty writer puts on the pin at that supply, from the same runs' input charge: sweep.input_capacitance),
-so that a reader can load one stage with the next one's input (the study's method (a)).
+Each input pin of the stored arcs also has two input capacitances at every stored supply, from the same
+runs' input charge: over the whole swing (the value the Liberty writer puts on the pin at that supply,
+sweep.input_capacitance), and up to the input's threshold crossing (sweep.
+input_capacitance_to_threshold), so that a reader can load one stage with the next one's input as it
+is seen up to the delay threshold (the study's method (a)).
 
 The file is JSON text with a format name and a version. Numbers are written with Python's float repr,
 so a file read back holds the very same values. Every array of crossing times has the axes
@@ -29,6 +31,7 @@ from .. import tables
 FORMAT = "usable-droop waveform side file"
 VERSION = 3   # 2: each arc's side values and when; the swept rail and the rails held; 3: input capacitance
 AXES = ["supply", "slew", "load", "fraction"]
+CAP_FIELDS = ("input_capacitance", "input_capacitance_to_threshold")
 EDGES = ("rise", "fall")
 KINDS = ("plain", "extracted")
 SENSES = ("positive_unate", "negative_unate", "non_unate")
@@ -95,8 +98,10 @@ class WaveformSet:
     reference: str = REFERENCE
     swept_rail: str = ""        # the pg pin whose voltage `supplies` gives (the output's related power pin)
     held: dict[str, float] = field(default_factory=dict)   # every other rail and its voltage in the runs
-    # input pin -> its capacitance (units.capacitance) at each stored supply, in the order of `supplies`
+    # input pin -> its capacitance (units.capacitance) at each stored supply, in the order of `supplies`:
+    # over the whole swing, and up to the input's threshold crossing
     input_capacitance: dict[str, list[float]] = field(default_factory=dict)
+    input_capacitance_to_threshold: dict[str, list[float]] = field(default_factory=dict)
 
     def __post_init__(self):
         self.fractions = [float(f) for f in self.fractions]
@@ -105,9 +110,11 @@ class WaveformSet:
         self.loads = np.asarray(self.loads, dtype=float)
         for a in self.arcs:
             a.edges = {k: np.asarray(v, dtype=float) for k, v in a.edges.items()}
-        if isinstance(self.input_capacitance, dict):
-            self.input_capacitance = {p: [float(x) if _finite_number(x) else x for x in v] if isinstance(v, list) else v
-                                      for p, v in self.input_capacitance.items()}
+        for name in CAP_FIELDS:
+            caps = getattr(self, name)
+            if isinstance(caps, dict):
+                setattr(self, name, {p: [float(x) if _finite_number(x) else x for x in v] if isinstance(v, list) else v
+                                     for p, v in caps.items()})
 
     @property
     def shape(self) -> tuple[int, int, int, int]:
@@ -183,18 +190,19 @@ def _check(ws: WaveformSet, where: str) -> None:
         bad(f"held must map each rail other than the swept one to a finite voltage: {ws.held!r}")
     if not ws.arcs:
         bad("no arc")
-    caps = ws.input_capacitance
-    if not isinstance(caps, dict):
-        bad(f"input_capacitance must map each input pin to one value per supply, not {caps!r}")
     want_pins = {a.related_pin for a in ws.arcs if isinstance(getattr(a, "related_pin", None), str)}
-    lacking = sorted(want_pins - set(caps))
-    if lacking:
-        bad(f"input_capacitance lacks the arcs' input pin(s) {lacking}")
-    for pin, v in caps.items():
-        if not isinstance(v, list) or len(v) != ws.supplies.size or \
-                not all(_finite_number(x) and x > 0 for x in v):
-            bad(f"input_capacitance of pin {pin!r} must be {ws.supplies.size} positive finite values, one per "
-                f"stored supply, not {v!r}")
+    for name in CAP_FIELDS:
+        caps = getattr(ws, name)
+        if not isinstance(caps, dict):
+            bad(f"{name} must map each input pin to one value per supply, not {caps!r}")
+        lacking = sorted(want_pins - set(caps))
+        if lacking:
+            bad(f"{name} lacks the arcs' input pin(s) {lacking}")
+        for pin, v in caps.items():
+            if not isinstance(v, list) or len(v) != ws.supplies.size or \
+                    not all(_finite_number(x) and x > 0 for x in v):
+                bad(f"{name} of pin {pin!r} must be {ws.supplies.size} positive finite values, one per "
+                    f"stored supply, not {v!r}")
     for k, a in enumerate(ws.arcs):
         tag = f"arc {k} ({getattr(a, 'related_pin', '?')} -> {getattr(a, 'pin', '?')})"
         for name in ("related_pin", "pin", "timing_sense"):
@@ -257,6 +265,7 @@ def _to_json(ws: WaveformSet) -> dict:
         "swept_rail": ws.swept_rail,
         "held": {k: float(v) for k, v in ws.held.items()},
         "input_capacitance": {p: [float(x) for x in v] for p, v in ws.input_capacitance.items()},
+        "input_capacitance_to_threshold": {p: [float(x) for x in v] for p, v in ws.input_capacitance_to_threshold.items()},
         "arcs": [{"related_pin": a.related_pin, "pin": a.pin, "timing_sense": a.timing_sense,
                   "side": {k: int(v) for k, v in a.side.items()}, "when": a.when,
                   "edges": {e: a.edges[e].tolist() for e in EDGES if e in a.edges}} for a in ws.arcs],
@@ -274,7 +283,7 @@ def write_sidefile(ws: WaveformSet, path: str | Path) -> Path:
 
 _TOP = ("format", "version", "description", "cell", "corner", "kind", "temperature", "units", "kit",
         "reference", "axes", "fractions", "supplies", "slews", "loads", "swept_rail", "held", "input_capacitance",
-        "arcs")
+        "input_capacitance_to_threshold", "arcs")
 
 
 def _reject_constant(name: str):
@@ -328,7 +337,8 @@ def read_sidefile(path: str | Path) -> WaveformSet:
         fractions=fractions.tolist(),
         supplies=_array(doc["supplies"], "supplies", bad), slews=_array(doc["slews"], "slews", bad),
         loads=_array(doc["loads"], "loads", bad), arcs=arcs, reference=doc["reference"],
-        swept_rail=doc["swept_rail"], held=doc["held"], input_capacitance=doc["input_capacitance"])
+        swept_rail=doc["swept_rail"], held=doc["held"], input_capacitance=doc["input_capacitance"],
+        input_capacitance_to_threshold=doc["input_capacitance_to_threshold"])
     _check(ws, where)
     return ws
 

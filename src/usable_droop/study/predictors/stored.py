@@ -12,8 +12,12 @@ How one stage is stepped:
   kit's input threshold is the stage's t = 0 (the side file's reference); its slew is read between the
   kit's slew thresholds and divided by the slew derate (usable_droop.measurement.delay_and_transition),
   as the characterisation reads an output's.
-- Its load. The next stage's input capacitance, from that stage's side file, at the supply that stage
-  sees at this stage's t = 0; the last stage's load is the case's.
+- Its load. The next stage's input capacitance as it is seen up to that input's threshold crossing (the
+  side file's input_capacitance_to_threshold), at the supply that stage sees at this stage's t = 0; the
+  last stage's load is the case's. (The whole swing's capacitance, which Liberty carries, includes the
+  Miller charge of the next stage's own edge, which comes after this stage's delay threshold: with it,
+  quiet chains of lpflow_clkinvkapwr_1 at slews of 0.3 to 0.5 ns came out 6 to 13 ps slow on the
+  development set.)
 - Its output. The stored crossing times at (supply, slew, load) cut the output's edge into segments:
   from an anchor (half the input's 0-100% ramp before t = 0, or earlier if a stored crossing is) to the
   first fraction crossed, then from fraction to fraction. Each segment is crossed at the rate
@@ -69,9 +73,10 @@ class StageModel:
         return self.ws.arcs[self.arc].related_pin
 
     def input_capacitance_pf(self, supply: float) -> float:
-        """The input pin's capacitance at `supply`, linear between the stored supplies (inside them)."""
+        """The input pin's capacitance up to its threshold crossing at `supply`, linear between the stored
+        supplies (inside them)."""
         s = self.ws.supplies[::-1]
-        c = np.asarray(self.ws.input_capacitance[self.pin], float)[::-1]
+        c = np.asarray(self.ws.input_capacitance_to_threshold[self.pin], float)[::-1]
         sf._inside("supply", s, float(supply), "V")
         return float(np.interp(supply, s, c)) * self.cap_pf
 
