@@ -45,6 +45,7 @@ BASELINES = ("baseline", "baseline_extracted")
 # faults caught by a test of their own, not by the small job's gates: fault -> that test
 ELSEWHERE = {
     "sweep_hold_shortened": "tests/test_history.py::test_the_shortened_hold_is_caught_on_nor2_1",
+    "h0_vmin_vmax_swapped": "tests/test_study_compare.py::test_h0_swap_caught_by_the_dc_check",
 }
 SMALL_JOB = ["--slews", "4:9", "--loads", "4:9", "--supply-count", "3", "--jobs", "2"]
 EXTRACTED_JOB = ["--supply-count", "2", "--jobs", "2"]

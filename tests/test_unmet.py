@@ -17,12 +17,12 @@ UNMET = REPO / "UNMET.md"
 # is in its committed sample or stands here as a miss by name: tests/test_libs.py); ss is not yet.
 EXPECTED_ITEMS = [
     "corner ss",
-    "method (a)",
-    "method (b)",
-    "H0 and its DC check",
+    "method (a) at tt",
+    "method (a) at ff",
+    "method (a) at ss",
+    "H0's DC check",
     "independent estimate of dVX",
     "tt.isobufsrckapwr16",
-    "Vmin and Vmax swapped in H0",
     "sinusoidal supply sweeps",
     "period jitter",
     "lab handouts",

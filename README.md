@@ -83,7 +83,7 @@ planted-fault tests and CI's sample use a window), the checks to run, `--keep-ra
   out of all, points, transients run, the rate, and the time left estimated from the units run so far;
   then a line as each check step starts (step k of all, the time so far, the time left estimated from
   the steps done) and a line as each run of a check ends (runs done of all, the rate, the time left).
-- **Own folders only** (`folders.py`, one implementation for `run`, `monitor` and `predict --work`). A
+- **Own folders only** (`folders.py`, one implementation for `run`, `monitor`, `compare` and `predict --work`). A
   folder is the tool's own when it holds `.usable-droop-folder`, written when the tool makes it (or
   takes an empty one). An empty path, the filesystem root, a file, and a folder that exists, is not
   empty and holds no marker are refused; nothing is ever removed outside an own folder. A name made
@@ -184,7 +184,10 @@ y, each with its distances written in the test from the drawn rectangles. The pl
 A side file (`build/waveforms/<cell>__<corner>__<kind>.waveforms.json`) is JSON: for each arc and
 output edge, the times at which the output crosses each stored fraction of its rail, indexed
 `[supply][slew][load][fraction]`, with t = 0 where the input crosses the kit's input threshold. Units
-(`units`), thresholds (`kit`), axes, fractions and supplies are in the file. Read it with the project's
+(`units`), thresholds (`kit`), axes, fractions and supplies are in the file, and each input pin's
+capacitance at every stored supply, twice (format version 3): over the whole swing (`input_capacitance`,
+as Liberty carries it) and up to the input's threshold crossing (`input_capacitance_to_threshold`, the
+load one stage sees from the next up to its delay threshold; method (a) uses it). Read it with the project's
 reader, which checks it, and look it up between the stored points as the unseen-point gate does:
 
 ```python
@@ -448,9 +451,11 @@ A chain case is a JSON file (`study/cases.py`), one case or a list of them:
  "vgnd_bump": {"start_ns": -0.05, "rise_ns": 0.02, "width_ns": 0.1, "fall_ns": 0.02, "height_v": 0.1}}
 ```
 
-`usable-droop predict CASE.json --method c [--json]` prints its delay in ns, by a direct transient. The
+`usable-droop predict CASE.json --method a|b|c [--waveforms DIR] [--json]` prints its delay in ns. The
 predictors are chosen by name behind one call (`study/predictors/`), as OpenSTA chooses a delay
-calculator: `c` is built; `a` and `b` are refused as not built yet (UNMET.md). Conventions:
+calculator: `c` is the direct transient; `a` and `b` read the chain cells' side files in DIR (a `usable-droop
+run` output folder, or its waveforms/ folder) and start no transistor-level run (next section).
+Conventions, which `a` and `b` follow on the very same stimulus:
 
 - the input is an ideal linear ramp from 0 to the corner's nominal rail (or back) on the global ground;
   its 0-100% time is the slew divided by the kit's slew-threshold span (slew / 0.6 for the kit's 20/80
@@ -474,6 +479,65 @@ naming its longest time field, before any run starts. `predict` checks every cas
 then runs them in a pool (`--jobs`, one folder per case under `--work`, or under a temporary folder
 removed at the end, which the output then does not name); a case that fails is named with its reason on
 standard error while the others complete, and the exit status is 1.
+
+### Methods (a) and (b)
+
+**Method (a)** (`study/predictors/stored.py`) steps each stage through its stored waveforms, with the rails
+of the instant:
+
+- *The frame of an edge.* A rising output runs from its input's low level to the cell's rail (KAPWR, or
+  VPWR for a cell without KAPWR); a falling output from VGND to its input's high level. Progress and
+  the input's drive are read in that frame, so a VGND bump reaches a rising output only through where its
+  input and output stand, a KAPWR dip reaches a falling output only through the input's high level, and
+  an input driven past a dipped rail drives harder. The span of the frame is the supply the stored
+  tables are read at.
+- *The input.* The input's crossings of the side file's fractions in the frame give the stage's t = 0
+  (the input threshold) and its slew (between the slew thresholds, over the derate).
+- *The load.* The next stage's input capacitance as seen up to its own threshold crossing (the side
+  file's `input_capacitance_to_threshold`, from the sweep's input charge up to that crossing); the last
+  stage's load is the case's.
+- *The output.* Up to the first stored fraction, the output advances at 1 / (that segment's stored
+  duration at the supply of the instant). From there its voltage (on the global ground, where the load
+  holds it) moves at the rate the stored waveforms give for the input's drive and the supply of the
+  instant: for each segment between stored fractions, the rate as a function of drive is read across
+  every stored slew (where the input is a ramp, so its drive at the segment's middle is known), scaled
+  to the stage's own slew. Before its edge, a held output follows its rail through the holding device
+  with the time constant of the other edge's stored tail; the lag it has when its edge starts is
+  carried into the edge.
+- Under a constant supply and a ramp input, this gives back the stored crossing times within a third of
+  the bound (`tests/test_study_compare.py`; 0.29 of it at the largest stored slew, on this machine).
+
+**Method (b)** (`study/predictors/sensitivity.py`) is H0 of "Analysis of Power Supply Noise Induced
+Jitter of I/O Subsystems with Multiple Power Domains" (section II, equation 1), from the project's own
+tables: the chain's delay at a constant supply is stepped through the same side files (the swept rails
+held there, the input swinging to it, crossings read at half of it, as a table point is measured). Vmax
+is the nominal rail and Vmin the lowest supply every stage's side file stores: the supply axis spans the
+study's deepest dip plus bump, so the secant between its ends is the DC sensitivity over every supply the
+cases reach. The prediction is the quiet delay plus H0 times the supply deviation (nominal minus swept
+rail plus VGND) averaged over the quiet delay's window: the time-domain form of the paper's sinc
+transfer function (its equations 2 and 3), whose DC value is H0.
+
+**Judging them** (`usable-droop compare CASES.json ... --waveforms DIR [--reference FILE] [--first N]
+[--dc-count N]`, `study/compare.py`): every case and its quiet twin by (a), (b) and (c) (run afresh);
+method (a)'s worst error per corner against the specification's bound for unseen points (5% or 2 ps,
+whichever is larger, of the case's method-(c) delay); the median error of the dip-induced change, (a minus
+its quiet delay) against (c minus its); method (b)'s figures beside, not gated; H0's DC check (the
+chain run at transistor level with its swept rails held at Vmin and at Vmax, against the table line's
+delays there, each within the same bound); with `--reference`, the fresh method-(c) delays against the
+committed ones. It writes compare.md (first line: PASS, or PARTIAL naming each corner not claimed for
+method (a) and its cases), compare.csv, dc_check.csv, a histogram of (a) and of (b) per corner, and
+summary.json.
+
+**The case sets** (`study/caseset.py`, `python3 -m usable_droop.study.caseset draw DIR tests/cases/study`):
+the monitor's delay line (three lpflow_clkinvkapwr_1), rise and fall in turn, a slew and a load drawn
+log-uniformly inside the side file's axes and at least 3% from every stored grid value, and a KAPWR dip,
+a VGND bump or both, with random start, edges, width and depth (their sum at most 90% of the stored
+supply span), per `project.toml` [study.caseset]. `dev_<corner>.json` (seed 11, 12 cases a corner) is
+the development set: method (a)'s choices above were tried on it. `unseen_<corner>.json` (seed 2027, 40
+cases a corner) was drawn after method (a)'s last change and judged once; its method-(c) delays are in
+`unseen.reference.json`. An earlier unseen set (seed 2026) was judged once before the change of the
+stage load and is retired (figures under "Measured" below). CI runs the first 8 cases of each corner
+afresh, with the DC check on the first 2 (`tests/test_study_compare.py`).
 
 ### The checks
 
@@ -579,10 +643,10 @@ kit -> functions, arcs -> netlists -> decks -> runs -> raw -> measurement -> swe
 | `study/stimulus.py` | PWL knots: the input ramp, the clock, trapezoidal dips and bumps | present |
 | `study/cells.py` | the cells of the study's decks: netlist, port order, the arc a chain takes (side inputs from the function) | present |
 | `study/monitor.py` | the monitor's deck (`templates/spice/monitor.sp`), its run and its measurement per clock cycle | present |
-| `study/predictors/` | the predictors by name behind one call: `c` the direct transient (`templates/spice/chain_case.sp`); `a` and `b` registered, not built | (c) present; (a), (b) not built (see UNMET.md) |
+| `study/predictors/` | the predictors by name behind one call: `c` the direct transient (`templates/spice/chain_case.sp`; also H0's DC pair), `a` stepping through the side files (`stored.py`), `b` H0 from the same side files (`sensitivity.py`) | present (method (a)'s gate: see "Methods (a) and (b)" and UNMET.md) |
+| `study/caseset.py`, `study/compare.py` | the fixed-seed case sets and their committed method-(c) delays; `usable-droop compare`: (a) and (b) against (c), (a)'s gate per corner, H0's DC check, histograms | present |
 | `study/checks.py`, `study/sta_check.py` | the independent estimate of dVX; the quiet chains timed by OpenSTA (`templates/sta/study_chain.v` and the timed path's Tcl and SDC) against method (c) | present |
 | `study/job.py`, `study/figures.py`, `study/report.py` | the study's job (`usable-droop monitor`), its figures, CSV tables and report; the paper's 1 GHz stimulus | present |
-| H0 and its DC check | method (b)'s sensitivity and its check against a DC-supply pair | not built (see UNMET.md) |
 | `config.py` | reads `project.toml` | present |
 | `unmet.py` | reads and writes UNMET.md strictly | present |
 | `commands.py`, `folders.py` | what every command shares: the refusal, the exit codes, plain names, the worker count; the folder rules (own folders, lock, INCOMPLETE record, results replaced only when complete) | present |

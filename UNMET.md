@@ -8,10 +8,6 @@ a pass or a failure. A row leaves the list only when its part is built and passe
 | item | kind | measured | the specification's limit | run | reason |
 |---|---|---|---|---|---|
 | corner ss (ss_100C_1v60) and its lower-supply library ss_100C_1v40 not characterised | not run | not measured | kit median at most 25% (plain), 10% (extracted); 5% or 2 ps on unseen points; playback within 2% of the rail | usable-droop run --corner ss --cells all --jobs 6 (the issue-9 code; started 2026-12-18 09:44, stopped; run again 10:49 at commit aef599b of the issue's working branch, stopped 11:40) | the code runs ss as it runs ff (usable-droop run --corner ss is refused until this row leaves: project.toml [build]). Both whole-roster runs at ss stopped on a check of lpflow_isobufsrckapwr_16 at ss_100C_1v40 (slews to 10 ns, loads to 5.5 pF) that could not run: first its unseen-point reference probe (a window too short for the cell's own delay at 3 fF, then, doubled three times, 2.1 us at 3.3 pF, where ngspice's `meas ... find v(out) at=` the window's end answered 'out of interval'; the probe now lengthens each window by 1, 2, 4 ns instead); then its timed path's chain (extracted), where the same `meas ... at=` the window's end answered 'out of interval'. A measure at a transient's last time point is what fails in both; not mended yet, so no ss library, side file or figure is published |
-| method (a): chain delay by stepping through the stored waveforms, indexed by the instantaneous supply | not built | not measured | worst error at most 5% or 2 ps, whichever is larger, against method (c) on grid points and dip shapes it never saw | no run | no predictor steps through the waveform side file yet |
-| method (b): chain delay by the linear DC sensitivity H0 (Analysis of Power Supply Noise Induced Jitter of I/O Subsystems with Multiple Power Domains) | not built | not measured | not gated; reported beside (a) with its own error histogram | no run | no H0 predictor, report or histogram |
-| H0 and its DC check against a separate pair of DC-supply runs | not built | not measured | H0 must agree with the separate pair of DC-supply runs | no run | H0 is not computed and no DC-supply pair is run |
-| fault: Vmin and Vmax swapped in H0 | not built | not measured | must be caught by a value outside its tolerance | no run | H0 is not built, so there is nothing to plant the fault in |
 | next term: sinusoidal supply sweeps against the sinc jitter transfer function | not built | not measured | none stated | no run | the specification puts it in the next term |
 | next term: period jitter with KAPWR and VPWR treated as separate domains | not built | not measured | none stated | no run | the specification puts it in the next term |
 | next term: lab handouts generated from the same runs | not built | not measured | none stated | no run | the specification puts it in the next term |
@@ -93,3 +89,7 @@ a pass or a failure. A row leaves the list only when its part is built and passe
 | sky130_fd_sc_hd__nor2_1 B->Y arc, extracted netlist, ff_n40C_1v65 | miss | kit median of \|error\|: cell_rise 22.39% (signed +22.39%) MISS, cell_fall 17.10% (signed +14.01%) MISS, rise_transition 30.03% (signed +30.03%) MISS, fall_transition 5.32% (signed +5.32%); every other gate run on the arc passed (unseen points worst ratio 0.332, timed path +1.32%, +1.33%) | kit median 10% | usable-droop run --corner ff --cells all --jobs 6 (whole roster at ff and at the kit's three lower ff supplies, plain and extracted, refined grids, 5 supplies on the nominal side file; the issue-9 code of 2026-12-18, commit 7a44d79 of its working branch, started 2026-12-18T08:58; reports/roster-ff.md) | left out of the published Liberty: it missed the kit gate only (kit median); every other gate run on the arc passed. At ff the extracted netlist, with the layout's SA/SB, still differs from the kit's tables by the process corner's offset (the notes on this machine: the pfet too weak at ff against the kit's tables), which no extraction change removes |
 | sky130_fd_sc_hd__nor2_1 A->Y arc, extracted netlist, ff_n40C_1v56 | miss | kit median of \|error\|: cell_rise 20.86% (signed +20.86%) MISS, cell_fall 15.19% (signed +15.19%) MISS, rise_transition 30.47% (signed +30.47%) MISS, fall_transition 5.10% (signed +5.10%); every other gate run on the arc passed (unseen points worst ratio 0.191, timed path +0.02%, +1.41%) | kit median 10% | usable-droop run --corner ff --cells all --jobs 6 (whole roster at ff and at the kit's three lower ff supplies, plain and extracted, refined grids, 5 supplies on the nominal side file; the issue-9 code of 2026-12-18, commit 7a44d79 of its working branch, started 2026-12-18T08:58; reports/roster-ff.md) | left out of the published Liberty: it missed the kit gate only (kit median); every other gate run on the arc passed. At ff the extracted netlist, with the layout's SA/SB, still differs from the kit's tables by the process corner's offset (the notes on this machine: the pfet too weak at ff against the kit's tables), which no extraction change removes |
 | sky130_fd_sc_hd__nor2_1 B->Y arc, extracted netlist, ff_n40C_1v56 | miss | kit median of \|error\|: cell_rise 23.10% (signed +23.10%) MISS, cell_fall 17.02% (signed +14.80%) MISS, rise_transition 29.80% (signed +29.80%) MISS, fall_transition 4.55% (signed +4.55%); every other gate run on the arc passed (unseen points worst ratio 0.222, timed path +1.17%, +1.19%) | kit median 10% | usable-droop run --corner ff --cells all --jobs 6 (whole roster at ff and at the kit's three lower ff supplies, plain and extracted, refined grids, 5 supplies on the nominal side file; the issue-9 code of 2026-12-18, commit 7a44d79 of its working branch, started 2026-12-18T08:58; reports/roster-ff.md) | left out of the published Liberty: it missed the kit gate only (kit median); every other gate run on the arc passed. At ff the extracted netlist, with the layout's SA/SB, still differs from the kit's tables by the process corner's offset (the notes on this machine: the pfet too weak at ff against the kit's tables), which no extraction change removes |
+| method (a) at tt: chain delay stepped through the stored waveforms, on the unseen set | miss | worst 4.90 times the bound (unseen.tt.007, +24.49%); 8 of 40 cases missed: unseen.tt.007, unseen.tt.010, unseen.tt.018, unseen.tt.019, unseen.tt.020, unseen.tt.024, unseen.tt.030, unseen.tt.036; 80% of the cases within the bound; dip-induced change, median error 38.4% | worst error at most 5% or 2 ps, whichever is larger, against method (c) on grid points and dip shapes it never saw | usable-droop compare tests/cases/study/unseen_tt.json tests/cases/study/unseen_ff.json tests/cases/study/unseen_ss.json --waveforms DIR --dc-count 40 (commit b54af7f; side files of lpflow_clkinvkapwr_1, plain netlist, from usable-droop run --cells lpflow_clkinvkapwr_1 --kind plain --corner tt\|ff\|ss --checks kit at commit 90f9d1a; started 2026-12-18 13:14) | method (a) is not claimed at this corner. It steps each stage through its stored crossing times with a per-edge frame, a drive-dependent rate and a fixed input capacitance for the next stage's load (README, 'Methods (a) and (b)'); the misses are not measured further. The cases stay in the set |
+| method (a) at ff: chain delay stepped through the stored waveforms, on the unseen set | miss | worst 3.88 times the bound (unseen.ff.016, -19.39%); 5 of 40 cases missed: unseen.ff.000, unseen.ff.016, unseen.ff.017, unseen.ff.028, unseen.ff.038; 88% of the cases within the bound; dip-induced change, median error 27.9% | worst error at most 5% or 2 ps, whichever is larger, against method (c) on grid points and dip shapes it never saw | usable-droop compare tests/cases/study/unseen_tt.json tests/cases/study/unseen_ff.json tests/cases/study/unseen_ss.json --waveforms DIR --dc-count 40 (commit b54af7f; side files of lpflow_clkinvkapwr_1, plain netlist, from usable-droop run --cells lpflow_clkinvkapwr_1 --kind plain --corner tt\|ff\|ss --checks kit at commit 90f9d1a; started 2026-12-18 13:14) | method (a) is not claimed at this corner. It steps each stage through its stored crossing times with a per-edge frame, a drive-dependent rate and a fixed input capacitance for the next stage's load (README, 'Methods (a) and (b)'); the misses are not measured further. The cases stay in the set |
+| method (a) at ss: chain delay stepped through the stored waveforms, on the unseen set | miss | worst 5.67 times the bound (unseen.ss.030, +28.33%); 10 of 40 cases missed: unseen.ss.002, unseen.ss.005, unseen.ss.015, unseen.ss.025, unseen.ss.029, unseen.ss.030, unseen.ss.032, unseen.ss.035, unseen.ss.037, unseen.ss.039; 75% of the cases within the bound; dip-induced change, median error 17.7% | worst error at most 5% or 2 ps, whichever is larger, against method (c) on grid points and dip shapes it never saw | usable-droop compare tests/cases/study/unseen_tt.json tests/cases/study/unseen_ff.json tests/cases/study/unseen_ss.json --waveforms DIR --dc-count 40 (commit b54af7f; side files of lpflow_clkinvkapwr_1, plain netlist, from usable-droop run --cells lpflow_clkinvkapwr_1 --kind plain --corner tt\|ff\|ss --checks kit at commit 90f9d1a; started 2026-12-18 13:14) | method (a) is not claimed at this corner. It steps each stage through its stored crossing times with a per-edge frame, a drive-dependent rate and a fixed input capacitance for the next stage's load (README, 'Methods (a) and (b)'); the misses are not measured further. The cases stay in the set |
+| H0's DC check: the table H0 line against the DC-supply pair, on the unseen set | miss | worst 2.06 times the bound (unseen.ss.025 at 1.2 V); cases missed (unseen set, by number): ff at 1.55 V: 3 of 40 (010, 018, 030); ss at 1.2 V: 30 of 40 (001, 002, 004, 005, 006, 007, 008, 009, 011, 015, 016, 017, 018, 020, 021, 023, 024, 025, 026, 027, 028, 029, 031, 032, 033, 034, 035, 036, 037, 039); ss at 1.6 V: 7 of 40 (001, 005, 011, 015, 029, 035, 039); tt at 1.4 V: 16 of 40 (000, 005, 006, 009, 010, 012, 013, 014, 015, 020, 021, 025, 028, 031, 035, 039); table H0 over DC-pair H0, median: tt 0.927, ff 0.940, ss 0.882 | H0 must agree with a separate pair of DC-supply runs: each of the two delays within 5% or 2 ps, whichever is larger | usable-droop compare tests/cases/study/unseen_tt.json tests/cases/study/unseen_ff.json tests/cases/study/unseen_ss.json --waveforms DIR --dc-count 40 (commit b54af7f; side files of lpflow_clkinvkapwr_1, plain netlist, from usable-droop run --cells lpflow_clkinvkapwr_1 --kind plain --corner tt\|ff\|ss --checks kit at commit 90f9d1a; started 2026-12-18 13:14) | the chain stepped through the tables at a constant supply is faster than the transistor-level chain at the lowest stored supply (median -3.3% at tt 1.4 V, -2.4% at ff 1.55 V, -6.9% at ss 1.2 V; within -1.4% to -0.6% at the nominal rails): each stage is loaded by a fixed input capacitance of the next stage; not measured further. Method (b) uses this H0 and is reported, not gated |
