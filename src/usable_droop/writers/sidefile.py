@@ -435,13 +435,29 @@ def crossing_times(ws: WaveformSet, arc_index: int, edge: str, supply: float, sl
     0.558 at 1.565 V and 0.156 at 1.6 V (README, "Reading the side file", names the run). The unseen-point
     gate (checks.unseen.check_sidefile) measures the lookup at a supply drawn inside every interval between
     the characterised ones on every run of the job."""
+    _inside("slew", ws.slews, float(slew), ws.units.time)
+    at = _at_supply_and_load(ws, arc_index, edge, supply, load)              # (slew, fraction)
+    slews = np.asarray(ws.slews, float)
+    sidx = supply_window(slews, float(slew))
+    sw = lagrange_weights(slews[sidx], float(slew))
+    return np.einsum("k,kf->f", sw, at[sidx, :])
+
+
+def crossing_times_at_stored_slews(ws: WaveformSet, arc_index: int, edge: str, supply: float, load: float
+                                   ) -> np.ndarray:
+    """Crossing times at (supply, load) for every stored slew, shape (slews, fractions): the same lookup as
+    crossing_times, whose quadratic in slew is the stored value itself at a stored slew."""
+    return _at_supply_and_load(ws, arc_index, edge, supply, load)
+
+
+def _at_supply_and_load(ws: WaveformSet, arc_index: int, edge: str, supply: float, load: float) -> np.ndarray:
+    """Quadratic in supply through the three nearest stored supplies, linear in load, at every stored slew."""
     if not 0 <= arc_index < len(ws.arcs):
         raise IndexError(f"{ws.cell}: no arc {arc_index} (has {len(ws.arcs)})")
     arc = ws.arcs[arc_index]
     if edge not in arc.edges:
         raise KeyError(f"{ws.cell} arc {arc.related_pin}->{arc.pin}: no {edge!r} edge (has {sorted(arc.edges)})")
     _inside("supply", ws.supplies, float(supply), "V")
-    _inside("slew", ws.slews, float(slew), ws.units.time)
     _inside("load", ws.loads, float(load), ws.units.capacitance)
     values = arc.edges[edge]
     # Supplies are stored from nominal down; the interval search runs on a rising axis.
@@ -449,10 +465,6 @@ def crossing_times(ws: WaveformSet, arc_index: int, edge: str, supply: float, sl
     values = values[::-1]
     idx = supply_window(axis, float(supply))
     w = lagrange_weights(axis[idx], float(supply))
-    slews = np.asarray(ws.slews, float)
-    sidx = supply_window(slews, float(slew))
-    sw = lagrange_weights(slews[sidx], float(slew))
     j, d = tables._interval(np.asarray(ws.loads, float), float(load))
-    at_load = (1 - d) * values[:, :, j, :] + d * values[:, :, j + 1, :]     # (supply, slew, fraction)
-    at_slew = np.einsum("k,nkf->nf", sw, at_load[:, sidx, :])                # (supply, fraction)
-    return np.einsum("n,nf->f", w, at_slew[idx, :])
+    at_supply = np.einsum("n,nkjf->kjf", w, values[idx])                    # (slew, load, fraction)
+    return (1 - d) * at_supply[:, j, :] + d * at_supply[:, j + 1, :]

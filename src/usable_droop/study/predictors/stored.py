@@ -47,6 +47,7 @@ from . import Context, PredictError, Prediction
 METHOD = "a"
 SUPPLY_POINTS = 41          # supplies at which each segment's stored duration is read, across the stored axis
 STEPS_PER_SEGMENT = 200     # time steps across the shortest stored duration of a segment
+CHUNK = 2048                # time steps of the output's voltage read ahead at once
 SAMPLE_NS = 0.0002          # the grid on which a stage's input crossings are read in its frame (0.2 ps)
 
 
@@ -79,6 +80,9 @@ class StageModel:
         c = np.asarray(self.ws.input_capacitance_to_threshold[self.pin], float)[::-1]
         sf._inside("supply", s, float(supply), "V")
         return float(np.interp(supply, s, c)) * self.cap_pf
+
+    def at_stored_slews_ns(self, edge: str, supply: float, load_pf: float) -> np.ndarray:
+        return sf.crossing_times_at_stored_slews(self.ws, self.arc, edge, supply, load_pf / self.cap_pf) * self.time_ns
 
     def crossing_times_ns(self, edge: str, supply: float, slew_ns: float, load_pf: float) -> np.ndarray:
         return sf.crossing_times(self.ws, self.arc, edge, supply, slew_ns / self.time_ns,
@@ -305,32 +309,39 @@ def step_stage(m: StageModel, rails: Rails, vin: Pwl, in_final, in_dir: int, loa
     qs = np.array([q_of(f) for f in ff])           # the output's progress at each crossing, rising
     rates = drive_rates(m, out_edge, supplies, load, order, in_dir, slew_ns)       # (K-1, V, DRIVE_POINTS)
     hmin = float(np.diff(ordered, axis=1).min()) / STEPS_PER_SEGMENT
-    v_out = float(frame.low(t)) + ff[0] * float(supply_at(np.array([t]))[0]) + held_offset(
-        m, rails, out_dir, slew_ns, load, t_ref + anchor)
+    v_out = float(frame.low(t)) + ff[0] * float(frame.span(t)) + held_offset(m, rails, out_dir, slew_ns, load,
+                                                                            t_ref + anchor)
     k = 1
     limit = t + 50 * float(ordered[:, -1].max() - ordered[:, 0].min()) + 1.0
-    while k < len(ff):
-        if t > limit:
+    sign = 1.0 if out_dir > 0 else -1.0
+    n_ff = len(ff)
+    qs_l = qs.tolist()
+    while k < n_ff:
+        # the rails and the input on the next CHUNK steps, as plain floats
+        ts = t + hmin * np.arange(CHUNK + 1)
+        span_l, low_l, vin_l = frame.span(ts).tolist(), frame.low(ts).tolist(), vin(ts).tolist()
+        for i in range(CHUNK):
+            sv, g = span_l[i], low_l[i]
+            if sv < vmin - 1e-9 or sv > vmax + 1e-9:
+                raise PredictError(f"{where}: the supply {sv:.4g} V while the stage switches is outside its side "
+                                   f"file's stored supplies, {vmin:g} to {vmax:g} V; the reader does not extrapolate")
+            p_in = (vin_l[i] - g) / sv
+            drive = min(max(p_in if in_dir > 0 else 1.0 - p_in, 0.0), 1.0)
+            r = _lookup(rates[k - 1], supplies, sv, drive)
+            q = q_of((v_out - g) / sv)
+            v_next = v_out + sign * r * sv * hmin
+            q_next = q_of((v_next - low_l[i + 1]) / span_l[i + 1])
+            while k < n_ff and q_next >= qs_l[k]:
+                frac = (qs_l[k] - q) / (q_next - q) if q_next > q else 1.0
+                done.append(float(ts[i]) + frac * hmin)
+                k += 1
+            v_out = v_next
+            if k >= n_ff:
+                break
+        t = float(ts[-1])
+        if k < n_ff and t > limit:
             raise PredictError(f"{where}: the output did not reach its fraction {ff[k]:g} (the input's drive stays "
                                f"too low)")
-        sv = float(supply_at(np.array([t]))[0])
-        g = float(frame.low(t))
-        p_in = (float(vin(t)) - g) / sv
-        drive = min(max(p_in if in_dir > 0 else 1.0 - p_in, 0.0), 1.0)
-        r = _lookup(rates[k - 1], supplies, sv, drive)
-        q = q_of((v_out - g) / sv)
-        # the step: at most hmin, and never past the next crossing by more than a step's worth
-        dt = hmin
-        v_next = v_out + (1 if out_dir > 0 else -1) * r * sv * dt
-        t_next = t + dt
-        g1 = float(frame.low(t_next))
-        s1 = float(supply_at(np.array([t_next]))[0])
-        q_next = q_of((v_next - g1) / s1)
-        while k < len(ff) and q_next >= qs[k]:
-            frac = (qs[k] - q) / (q_next - q) if q_next > q else 1.0
-            done.append(t + frac * dt)
-            k += 1
-        t, v_out = t_next, v_next
     times = np.empty(fr.size)
     times[order] = done
     tt = np.array(done)
@@ -395,7 +406,7 @@ def drive_rates(m: StageModel, out_edge: str, supplies: np.ndarray, load: float,
     slews = ws.slews * m.time_ns
     out = np.empty((fr.size - 1, supplies.size, DRIVE_POINTS))
     for iv, v in enumerate(supplies):
-        t = np.array([m.crossing_times_ns(out_edge, v, s, load) for s in slews])[:, order]     # (slews, F)
+        t = m.at_stored_slews_ns(out_edge, v, load)[:, order]                                  # (slews, F)
         full = np.array([_full_ramp(ws, s) for s in slews])[:, None]
         mid = 0.5 * (t[:, 1:] + t[:, :-1])
         drive = np.clip((thr if in_dir > 0 else 1 - thr) + mid / full, 0.0, 1.0)
