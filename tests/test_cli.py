@@ -72,17 +72,28 @@ def test_any_cell_lets_a_kit_cell_off_the_roster_run(tmp_path):
     assert len(unit_results(out)) == 1
 
 
-def test_a_corner_not_built_is_refused(tmp_path):
-    """A configured corner that project.toml [build] does not list yet (ss, while UNMET.md lists it)."""
+def test_every_configured_corner_is_built():
+    """tt, ff and ss are all on project.toml [build] corners_built, and UNMET.md has no corner row."""
     cfg = config.load()
-    built = cfg["build"]["corners_built"]
-    waiting = [c for c in cfg["corners"] if c not in built]
-    assert waiting == ["ss"], f"the corners not built are {waiting}: this test and UNMET.md's corner row go together"
+    assert cfg["build"]["corners_built"] == list(cfg["corners"])
+    from usable_droop.unmet import read_unmet
+    rows = [r["item"] for r in read_unmet(Path(__file__).resolve().parents[1] / "UNMET.md")]
+    assert not [r for r in rows if r.startswith("corner ")], rows
+
+
+def test_a_corner_not_built_is_refused(tmp_path, monkeypatch):
+    """The refusal of a configured corner that [build] does not list, kept for the next corner added:
+    ss taken off the built list in this process, and the request checked as the command checks it."""
+    from usable_droop import job
+    from usable_droop.commands import Refusal
+    monkeypatch.setattr(job, "built_corners", lambda: ["tt", "ff"])
     out = tmp_path / "out"
-    r = run_cli(*CHEAP, "--corner", "ss", "--out", out, cwd=tmp_path)
-    err = assert_refused(r, "corner ss", "not built")
-    assert f"built: {', '.join(built)}" in err, err
+    req = job.JobRequest(cells=[CELL], corner="ss", kinds=["plain"], out=out)
+    with pytest.raises(Refusal, match=r"corner ss is not built yet \(built: tt, ff;"):
+        job.check_request(req)
     assert not out.exists()
+    req.corner = "ff"                   # a built corner passes the same check
+    job.check_request(req)
 
 
 # ---------------------------------------------------------------------------------------------------

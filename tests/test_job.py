@@ -1,4 +1,4 @@
-"""Two jobs run as the command line runs them, each into a scratch folder, every gate on:
+"""Four jobs run as the command line runs them, each into a scratch folder, every gate on:
 
 - "default": the README's first command (usable-droop run): lpflow_clkinvkapwr_1 at tt, plain and
   extracted netlists, the refined grid;
@@ -7,7 +7,8 @@
   own grid (refined slews and loads 4 to 8, three supplies), to keep CI within its time;
 - "ff": one cell at the ff corner, on the same window, plain and extracted: its nominal Liberty and side
   file, and a Liberty at each of the kit's lower supplies of that corner (ff_n40C_1v76, _1v65, _1v56),
-  each on the window of its own kit file's grid. (ss joins when its corner is built: UNMET.md.)
+  each on the window of its own kit file's grid;
+- "ss": another cell at the ss corner, the same way, with the kit's one lower supply there (ss_100C_1v40).
 
 Each must end (exit 0) with every gate run on every arc; every gate of every published arc passed; each
 arc that missed a gate is left out of both the Liberty and the side file, is named on the report's first
@@ -35,6 +36,7 @@ JOBS = {
     "default": [],
     "sample": ["--cells", ",".join(SAMPLE_CELLS), *WINDOW],
     "ff": ["--corner", "ff", "--cells", CORNER_CELLS["ff"], *WINDOW],
+    "ss": ["--corner", "ss", "--cells", CORNER_CELLS["ss"], *WINDOW],
 }
 LOWER = {"ff": ["ff_n40C_1v76", "ff_n40C_1v65", "ff_n40C_1v56"], "ss": ["ss_100C_1v40"]}
 

@@ -13,10 +13,9 @@ UNMET = REPO / "UNMET.md"
 
 # Parts of the specification not built yet, each matched by substring in the item column. A part
 # leaves this list only when it is built and passes; then its row leaves UNMET.md together with it.
-# Every roster cell is characterised at tt and ff and at the kit's lower supplies of ff (each of its arcs
-# is in its committed sample or stands here as a miss by name: tests/test_libs.py); ss is not yet.
+# Every roster cell is characterised at tt, ff and ss and at the kit's lower supplies of ff and ss (each
+# of its arcs is in its committed sample or stands here as a miss by name: tests/test_libs.py).
 EXPECTED_ITEMS = [
-    "corner ss",
     "method (a)",
     "method (b)",
     "H0 and its DC check",

@@ -218,8 +218,7 @@ version is 2; the reader refuses version 1.
 
 ## Corners and the kit's lower-supply libraries
 
-`--corner tt|ff` (ss is written the same way and refused until its roster run is done: UNMET.md) runs
-the model corner's section of the combined sky130 models, paired with the
+`--corner tt|ff|ss` runs the model corner's section of the combined sky130 models, paired with the
 kit's Liberty as the kit's OpenLane configuration pairs them: tt_025C_1v80, ff_n40C_1v95,
 ss_100C_1v60 (temperature, thresholds, grids and rail voltages from that file). The side file's supply
 axis spans nominal down to nominal minus 0.4 V ([sweep] supply_span_v): the study's deepest stimulus,
@@ -612,6 +611,20 @@ below them were made by the code of that day (each names its run), before the ch
 point and before every edge started from a settled state. The machine's speed drifted by about a third
 over 2026-12-17, so that costs of that day are given in pairs run back to back.
 
+- **Whole roster at ss and at the kit's lower ss supply, 2026-12-18** (`usable-droop run --corner ss
+  --cells all --jobs 6`, commit 8589840 with ss added to project.toml [build], started 12:37, 3543 s on 6
+  cores; its sweep units read back from the two earlier runs at ss of that day, which had stopped on a
+  measure at a transient's last time point, now taken half a step before it (`decks.before_end`);
+  `reports/roster-ss.md` holds every cell, arc, library and kind). Published, of 12 arcs each: ss plain 3
+  (lpflow_clkinvkapwr_1, lpflow_clkinvkapwr_4, lpflow_isobufsrc_1 SLEEP->X), extracted 0;
+  ss_100C_1v40 plain 2, extracted 0. Every one of the 43 arcs left out missed the kit gate (the notes on
+  this machine: the combined models' nfet is too strong at ss against the kit's tables; the signed
+  medians of the falling tables are negative); one of them, nor2_1 B->Y plain at ss, also missed the
+  unseen-point gate (cell_fall, ratio 1.817 at slew 3.54 ns, load 0.00096 pF). Every other gate passed
+  on every arc: unseen points elsewhere within the bound, the side file in each of its four supply
+  intervals at most 0.717, playback stored crossings within 1.32% of the rail, timed paths within 3.4%.
+  H0 between 1.6 and 1.4 V, the project's tables against the kit's two files (48 rows: 12 arcs, 2 kinds,
+  2 delay tables): project / kit median 0.786, from 0.554 to 1.040. UNMET.md lists every arc left out.
 - **Whole roster at ff and at the kit's lower ff supplies, 2026-12-18** (`usable-droop run --corner ff
   --cells all --jobs 6`, the issue-9 code (commit 7a44d79 of its working branch), started 08:58, 7451 s,
   its last 80 minutes sharing the cores with a run at ss; `reports/roster-ff.md` holds every cell, arc,

@@ -7,7 +7,6 @@ a pass or a failure. A row leaves the list only when its part is built and passe
 
 | item | kind | measured | the specification's limit | run | reason |
 |---|---|---|---|---|---|
-| corner ss (ss_100C_1v60) and its lower-supply library ss_100C_1v40 not characterised | not run | not measured | kit median at most 25% (plain), 10% (extracted); 5% or 2 ps on unseen points; playback within 2% of the rail | usable-droop run --corner ss --cells all --jobs 6 (the issue-9 code; started 2026-12-18 09:44, stopped; run again 10:49 at commit aef599b of the issue's working branch, stopped 11:40) | the code runs ss as it runs ff (usable-droop run --corner ss is refused until this row leaves: project.toml [build]). Both whole-roster runs at ss stopped on a check of lpflow_isobufsrckapwr_16 at ss_100C_1v40 (slews to 10 ns, loads to 5.5 pF) that could not run: first its unseen-point reference probe (a window too short for the cell's own delay at 3 fF, then, doubled three times, 2.1 us at 3.3 pF, where ngspice's `meas ... find v(out) at=` the window's end answered 'out of interval'; the probe now lengthens each window by 1, 2, 4 ns instead); then its timed path's chain (extracted), where the same `meas ... at=` the window's end answered 'out of interval'. A measure at a transient's last time point is what fails in both; not mended yet, so no ss library, side file or figure is published |
 | method (a): chain delay by stepping through the stored waveforms, indexed by the instantaneous supply | not built | not measured | worst error at most 5% or 2 ps, whichever is larger, against method (c) on grid points and dip shapes it never saw | no run | no predictor steps through the waveform side file yet |
 | method (b): chain delay by the linear DC sensitivity H0 (Analysis of Power Supply Noise Induced Jitter of I/O Subsystems with Multiple Power Domains) | not built | not measured | not gated; reported beside (a) with its own error histogram | no run | no H0 predictor, report or histogram |
 | H0 and its DC check against a separate pair of DC-supply runs | not built | not measured | H0 must agree with the separate pair of DC-supply runs | no run | H0 is not computed and no DC-supply pair is run |
@@ -93,3 +92,46 @@ a pass or a failure. A row leaves the list only when its part is built and passe
 | sky130_fd_sc_hd__nor2_1 B->Y arc, extracted netlist, ff_n40C_1v65 | miss | kit median of \|error\|: cell_rise 22.39% (signed +22.39%) MISS, cell_fall 17.10% (signed +14.01%) MISS, rise_transition 30.03% (signed +30.03%) MISS, fall_transition 5.32% (signed +5.32%); every other gate run on the arc passed (unseen points worst ratio 0.332, timed path +1.32%, +1.33%) | kit median 10% | usable-droop run --corner ff --cells all --jobs 6 (whole roster at ff and at the kit's three lower ff supplies, plain and extracted, refined grids, 5 supplies on the nominal side file; the issue-9 code of 2026-12-18, commit 7a44d79 of its working branch, started 2026-12-18T08:58; reports/roster-ff.md) | left out of the published Liberty: it missed the kit gate only (kit median); every other gate run on the arc passed. At ff the extracted netlist, with the layout's SA/SB, still differs from the kit's tables by the process corner's offset (the notes on this machine: the pfet too weak at ff against the kit's tables), which no extraction change removes |
 | sky130_fd_sc_hd__nor2_1 A->Y arc, extracted netlist, ff_n40C_1v56 | miss | kit median of \|error\|: cell_rise 20.86% (signed +20.86%) MISS, cell_fall 15.19% (signed +15.19%) MISS, rise_transition 30.47% (signed +30.47%) MISS, fall_transition 5.10% (signed +5.10%); every other gate run on the arc passed (unseen points worst ratio 0.191, timed path +0.02%, +1.41%) | kit median 10% | usable-droop run --corner ff --cells all --jobs 6 (whole roster at ff and at the kit's three lower ff supplies, plain and extracted, refined grids, 5 supplies on the nominal side file; the issue-9 code of 2026-12-18, commit 7a44d79 of its working branch, started 2026-12-18T08:58; reports/roster-ff.md) | left out of the published Liberty: it missed the kit gate only (kit median); every other gate run on the arc passed. At ff the extracted netlist, with the layout's SA/SB, still differs from the kit's tables by the process corner's offset (the notes on this machine: the pfet too weak at ff against the kit's tables), which no extraction change removes |
 | sky130_fd_sc_hd__nor2_1 B->Y arc, extracted netlist, ff_n40C_1v56 | miss | kit median of \|error\|: cell_rise 23.10% (signed +23.10%) MISS, cell_fall 17.02% (signed +14.80%) MISS, rise_transition 29.80% (signed +29.80%) MISS, fall_transition 4.55% (signed +4.55%); every other gate run on the arc passed (unseen points worst ratio 0.222, timed path +1.17%, +1.19%) | kit median 10% | usable-droop run --corner ff --cells all --jobs 6 (whole roster at ff and at the kit's three lower ff supplies, plain and extracted, refined grids, 5 supplies on the nominal side file; the issue-9 code of 2026-12-18, commit 7a44d79 of its working branch, started 2026-12-18T08:58; reports/roster-ff.md) | left out of the published Liberty: it missed the kit gate only (kit median); every other gate run on the arc passed. At ff the extracted netlist, with the layout's SA/SB, still differs from the kit's tables by the process corner's offset (the notes on this machine: the pfet too weak at ff against the kit's tables), which no extraction change removes |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 A->Y arc, plain netlist, ss_100C_1v40 | miss | kit median of \|error\|: cell_rise 5.03% (signed +3.48%), cell_fall 25.51% (signed -25.51%) MISS, rise_transition 5.71% (signed -5.71%), fall_transition 24.78% (signed -24.78%); every other gate run on the arc passed (unseen points worst ratio 0.432, timed path -2.19%, -2.02%) | kit median 25% | usable-droop run --corner ss --cells all --jobs 6 --out /work/runs/roster-ss (whole roster at ss and at the kit's lower ss supply ss_100C_1v40, plain and extracted, refined grids, 5 supplies on the nominal side file; commit 8589840 with ss added to project.toml [build], started 2026-12-18T12:37, 3543 s, its sweep units read back from the earlier ss runs of the same decks; reports/roster-ss.md) | left out of the published Liberty and side file: it missed kit median. The plain netlist is the kit's SPICE as shipped (no wiring capacitance, no SA/SB); at ss the notes on this machine measured the combined models' nfet too strong against the kit's tables (lpflow_clkinvkapwr_1 plain at ss: cell_fall -22.4%), which no netlist change here removes |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 A->Y arc, extracted netlist, ss | miss | kit median of \|error\|: cell_rise 6.51% (signed -4.15%), cell_fall 14.14% (signed -14.14%) MISS, rise_transition 6.50% (signed -6.50%), fall_transition 13.95% (signed -13.95%) MISS; every other gate run on the arc passed (unseen points worst ratio 0.442, playback stored crossings worst 1.24% of the rail, timed path -1.30%, -1.44%) | kit median 10% | usable-droop run --corner ss --cells all --jobs 6 --out /work/runs/roster-ss (whole roster at ss and at the kit's lower ss supply ss_100C_1v40, plain and extracted, refined grids, 5 supplies on the nominal side file; commit 8589840 with ss added to project.toml [build], started 2026-12-18T12:37, 3543 s, its sweep units read back from the earlier ss runs of the same decks; reports/roster-ss.md) | left out of the published Liberty and side file: it missed kit median. At ss the extracted netlist, with the layout's SA/SB, still differs from the kit's tables by the process corner's offset (the notes on this machine: the nfet too strong at ss against the kit's tables), which no extraction change removes |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 A->Y arc, extracted netlist, ss_100C_1v40 | miss | kit median of \|error\|: cell_rise 5.15% (signed -3.83%), cell_fall 16.48% (signed -16.48%) MISS, rise_transition 5.77% (signed -5.77%), fall_transition 17.28% (signed -17.28%) MISS; every other gate run on the arc passed (unseen points worst ratio 0.466, timed path -2.76%, -3.01%) | kit median 10% | usable-droop run --corner ss --cells all --jobs 6 --out /work/runs/roster-ss (whole roster at ss and at the kit's lower ss supply ss_100C_1v40, plain and extracted, refined grids, 5 supplies on the nominal side file; commit 8589840 with ss added to project.toml [build], started 2026-12-18T12:37, 3543 s, its sweep units read back from the earlier ss runs of the same decks; reports/roster-ss.md) | left out of the published Liberty and side file: it missed kit median. At ss the extracted netlist, with the layout's SA/SB, still differs from the kit's tables by the process corner's offset (the notes on this machine: the nfet too strong at ss against the kit's tables), which no extraction change removes |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_4 A->Y arc, extracted netlist, ss | miss | kit median of \|error\|: cell_rise 9.19% (signed -9.19%), cell_fall 11.55% (signed -11.55%) MISS, rise_transition 13.57% (signed -13.57%) MISS, fall_transition 8.24% (signed -8.24%); every other gate run on the arc passed (unseen points worst ratio 0.411, playback stored crossings worst 1.32% of the rail, timed path -0.91%, -0.63%) | kit median 10% | usable-droop run --corner ss --cells all --jobs 6 --out /work/runs/roster-ss (whole roster at ss and at the kit's lower ss supply ss_100C_1v40, plain and extracted, refined grids, 5 supplies on the nominal side file; commit 8589840 with ss added to project.toml [build], started 2026-12-18T12:37, 3543 s, its sweep units read back from the earlier ss runs of the same decks; reports/roster-ss.md) | left out of the published Liberty and side file: it missed kit median. At ss the extracted netlist, with the layout's SA/SB, still differs from the kit's tables by the process corner's offset (the notes on this machine: the nfet too strong at ss against the kit's tables), which no extraction change removes |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_4 A->Y arc, extracted netlist, ss_100C_1v40 | miss | kit median of \|error\|: cell_rise 8.86% (signed -8.86%), cell_fall 13.96% (signed -13.96%) MISS, rise_transition 13.83% (signed -13.83%) MISS, fall_transition 11.49% (signed -11.49%) MISS; every other gate run on the arc passed (unseen points worst ratio 0.511, timed path -2.92%, -2.75%) | kit median 10% | usable-droop run --corner ss --cells all --jobs 6 --out /work/runs/roster-ss (whole roster at ss and at the kit's lower ss supply ss_100C_1v40, plain and extracted, refined grids, 5 supplies on the nominal side file; commit 8589840 with ss added to project.toml [build], started 2026-12-18T12:37, 3543 s, its sweep units read back from the earlier ss runs of the same decks; reports/roster-ss.md) | left out of the published Liberty and side file: it missed kit median. At ss the extracted netlist, with the layout's SA/SB, still differs from the kit's tables by the process corner's offset (the notes on this machine: the nfet too strong at ss against the kit's tables), which no extraction change removes |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A->X arc, plain netlist, ss | miss | kit median of \|error\|: cell_rise 26.81% (signed -26.81%) MISS, cell_fall 14.48% (signed -14.48%), rise_transition 16.87% (signed -16.87%), fall_transition 17.56% (signed -17.56%); every other gate run on the arc passed (unseen points worst ratio 0.254, playback stored crossings worst 0.39% of the rail, timed path -2.16%, -0.19%) | kit median 25% | usable-droop run --corner ss --cells all --jobs 6 --out /work/runs/roster-ss (whole roster at ss and at the kit's lower ss supply ss_100C_1v40, plain and extracted, refined grids, 5 supplies on the nominal side file; commit 8589840 with ss added to project.toml [build], started 2026-12-18T12:37, 3543 s, its sweep units read back from the earlier ss runs of the same decks; reports/roster-ss.md) | left out of the published Liberty and side file: it missed kit median. The plain netlist is the kit's SPICE as shipped (no wiring capacitance, no SA/SB); at ss the notes on this machine measured the combined models' nfet too strong against the kit's tables (lpflow_clkinvkapwr_1 plain at ss: cell_fall -22.4%), which no netlist change here removes |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A->X arc, plain netlist, ss_100C_1v40 | miss | kit median of \|error\|: cell_rise 25.36% (signed -25.36%) MISS, cell_fall 16.57% (signed -16.57%), rise_transition 13.30% (signed -13.30%), fall_transition 17.94% (signed -17.94%); every other gate run on the arc passed (unseen points worst ratio 0.287, timed path -2.56%, -0.64%) | kit median 25% | usable-droop run --corner ss --cells all --jobs 6 --out /work/runs/roster-ss (whole roster at ss and at the kit's lower ss supply ss_100C_1v40, plain and extracted, refined grids, 5 supplies on the nominal side file; commit 8589840 with ss added to project.toml [build], started 2026-12-18T12:37, 3543 s, its sweep units read back from the earlier ss runs of the same decks; reports/roster-ss.md) | left out of the published Liberty and side file: it missed kit median. The plain netlist is the kit's SPICE as shipped (no wiring capacitance, no SA/SB); at ss the notes on this machine measured the combined models' nfet too strong against the kit's tables (lpflow_clkinvkapwr_1 plain at ss: cell_fall -22.4%), which no netlist change here removes |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A->X arc, extracted netlist, ss | miss | kit median of \|error\|: cell_rise 14.99% (signed -14.99%) MISS, cell_fall 8.99% (signed -8.99%), rise_transition 15.61% (signed -15.61%) MISS, fall_transition 10.64% (signed -10.64%) MISS; every other gate run on the arc passed (unseen points worst ratio 0.210, playback stored crossings worst 0.46% of the rail, timed path -1.83%, -0.09%) | kit median 10% | usable-droop run --corner ss --cells all --jobs 6 --out /work/runs/roster-ss (whole roster at ss and at the kit's lower ss supply ss_100C_1v40, plain and extracted, refined grids, 5 supplies on the nominal side file; commit 8589840 with ss added to project.toml [build], started 2026-12-18T12:37, 3543 s, its sweep units read back from the earlier ss runs of the same decks; reports/roster-ss.md) | left out of the published Liberty and side file: it missed kit median. At ss the extracted netlist, with the layout's SA/SB, still differs from the kit's tables by the process corner's offset (the notes on this machine: the nfet too strong at ss against the kit's tables), which no extraction change removes |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A->X arc, extracted netlist, ss_100C_1v40 | miss | kit median of \|error\|: cell_rise 15.04% (signed -15.04%) MISS, cell_fall 11.45% (signed -11.45%) MISS, rise_transition 14.85% (signed -14.85%) MISS, fall_transition 13.42% (signed -13.42%) MISS; every other gate run on the arc passed (unseen points worst ratio 0.367, timed path -2.28%, -0.52%) | kit median 10% | usable-droop run --corner ss --cells all --jobs 6 --out /work/runs/roster-ss (whole roster at ss and at the kit's lower ss supply ss_100C_1v40, plain and extracted, refined grids, 5 supplies on the nominal side file; commit 8589840 with ss added to project.toml [build], started 2026-12-18T12:37, 3543 s, its sweep units read back from the earlier ss runs of the same decks; reports/roster-ss.md) | left out of the published Liberty and side file: it missed kit median. At ss the extracted netlist, with the layout's SA/SB, still differs from the kit's tables by the process corner's offset (the notes on this machine: the nfet too strong at ss against the kit's tables), which no extraction change removes |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 A->X arc, plain netlist, ss | miss | kit median of \|error\|: cell_rise 27.44% (signed -27.44%) MISS, cell_fall 15.75% (signed -15.75%), rise_transition 26.81% (signed -26.81%) MISS, fall_transition 18.54% (signed -18.54%); every other gate run on the arc passed (unseen points worst ratio 0.301, playback stored crossings worst 0.39% of the rail, timed path -2.07%, -0.44%) | kit median 25% | usable-droop run --corner ss --cells all --jobs 6 --out /work/runs/roster-ss (whole roster at ss and at the kit's lower ss supply ss_100C_1v40, plain and extracted, refined grids, 5 supplies on the nominal side file; commit 8589840 with ss added to project.toml [build], started 2026-12-18T12:37, 3543 s, its sweep units read back from the earlier ss runs of the same decks; reports/roster-ss.md) | left out of the published Liberty and side file: it missed kit median. The plain netlist is the kit's SPICE as shipped (no wiring capacitance, no SA/SB); at ss the notes on this machine measured the combined models' nfet too strong against the kit's tables (lpflow_clkinvkapwr_1 plain at ss: cell_fall -22.4%), which no netlist change here removes |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 A->X arc, plain netlist, ss_100C_1v40 | miss | kit median of \|error\|: cell_rise 26.06% (signed -26.06%) MISS, cell_fall 16.61% (signed -16.61%), rise_transition 26.32% (signed -26.32%) MISS, fall_transition 19.03% (signed -19.03%); every other gate run on the arc passed (unseen points worst ratio 0.276, timed path -2.39%, -0.69%) | kit median 25% | usable-droop run --corner ss --cells all --jobs 6 --out /work/runs/roster-ss (whole roster at ss and at the kit's lower ss supply ss_100C_1v40, plain and extracted, refined grids, 5 supplies on the nominal side file; commit 8589840 with ss added to project.toml [build], started 2026-12-18T12:37, 3543 s, its sweep units read back from the earlier ss runs of the same decks; reports/roster-ss.md) | left out of the published Liberty and side file: it missed kit median. The plain netlist is the kit's SPICE as shipped (no wiring capacitance, no SA/SB); at ss the notes on this machine measured the combined models' nfet too strong against the kit's tables (lpflow_clkinvkapwr_1 plain at ss: cell_fall -22.4%), which no netlist change here removes |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 A->X arc, extracted netlist, ss | miss | kit median of \|error\|: cell_rise 16.48% (signed -16.48%) MISS, cell_fall 12.33% (signed -12.33%) MISS, rise_transition 19.08% (signed -19.08%) MISS, fall_transition 12.69% (signed -12.69%) MISS; every other gate run on the arc passed (unseen points worst ratio 0.354, playback stored crossings worst 0.31% of the rail, timed path -1.83%, -0.48%) | kit median 10% | usable-droop run --corner ss --cells all --jobs 6 --out /work/runs/roster-ss (whole roster at ss and at the kit's lower ss supply ss_100C_1v40, plain and extracted, refined grids, 5 supplies on the nominal side file; commit 8589840 with ss added to project.toml [build], started 2026-12-18T12:37, 3543 s, its sweep units read back from the earlier ss runs of the same decks; reports/roster-ss.md) | left out of the published Liberty and side file: it missed kit median. At ss the extracted netlist, with the layout's SA/SB, still differs from the kit's tables by the process corner's offset (the notes on this machine: the nfet too strong at ss against the kit's tables), which no extraction change removes |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 A->X arc, extracted netlist, ss_100C_1v40 | miss | kit median of \|error\|: cell_rise 16.96% (signed -16.96%) MISS, cell_fall 13.53% (signed -13.53%) MISS, rise_transition 18.68% (signed -18.68%) MISS, fall_transition 13.92% (signed -13.92%) MISS; every other gate run on the arc passed (unseen points worst ratio 0.429, timed path -2.12%, -0.74%) | kit median 10% | usable-droop run --corner ss --cells all --jobs 6 --out /work/runs/roster-ss (whole roster at ss and at the kit's lower ss supply ss_100C_1v40, plain and extracted, refined grids, 5 supplies on the nominal side file; commit 8589840 with ss added to project.toml [build], started 2026-12-18T12:37, 3543 s, its sweep units read back from the earlier ss runs of the same decks; reports/roster-ss.md) | left out of the published Liberty and side file: it missed kit median. At ss the extracted netlist, with the layout's SA/SB, still differs from the kit's tables by the process corner's offset (the notes on this machine: the nfet too strong at ss against the kit's tables), which no extraction change removes |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 A->X arc, plain netlist, ss | miss | kit median of \|error\|: cell_rise 21.91% (signed -21.91%), cell_fall 24.06% (signed -24.06%), rise_transition 7.35% (signed -7.35%), fall_transition 26.12% (signed -26.12%) MISS; every other gate run on the arc passed (unseen points worst ratio 0.327, playback stored crossings worst 0.78% of the rail, timed path -1.12%, -0.35%) | kit median 25% | usable-droop run --corner ss --cells all --jobs 6 --out /work/runs/roster-ss (whole roster at ss and at the kit's lower ss supply ss_100C_1v40, plain and extracted, refined grids, 5 supplies on the nominal side file; commit 8589840 with ss added to project.toml [build], started 2026-12-18T12:37, 3543 s, its sweep units read back from the earlier ss runs of the same decks; reports/roster-ss.md) | left out of the published Liberty and side file: it missed kit median. The plain netlist is the kit's SPICE as shipped (no wiring capacitance, no SA/SB); at ss the notes on this machine measured the combined models' nfet too strong against the kit's tables (lpflow_clkinvkapwr_1 plain at ss: cell_fall -22.4%), which no netlist change here removes |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 A->X arc, plain netlist, ss_100C_1v40 | miss | kit median of \|error\|: cell_rise 18.49% (signed -18.49%), cell_fall 27.19% (signed -27.19%) MISS, rise_transition 4.63% (signed -4.63%), fall_transition 29.70% (signed -29.70%) MISS; every other gate run on the arc passed (unseen points worst ratio 0.334, timed path -1.35%, -0.59%) | kit median 25% | usable-droop run --corner ss --cells all --jobs 6 --out /work/runs/roster-ss (whole roster at ss and at the kit's lower ss supply ss_100C_1v40, plain and extracted, refined grids, 5 supplies on the nominal side file; commit 8589840 with ss added to project.toml [build], started 2026-12-18T12:37, 3543 s, its sweep units read back from the earlier ss runs of the same decks; reports/roster-ss.md) | left out of the published Liberty and side file: it missed kit median. The plain netlist is the kit's SPICE as shipped (no wiring capacitance, no SA/SB); at ss the notes on this machine measured the combined models' nfet too strong against the kit's tables (lpflow_clkinvkapwr_1 plain at ss: cell_fall -22.4%), which no netlist change here removes |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 A->X arc, extracted netlist, ss | miss | kit median of \|error\|: cell_rise 9.53% (signed -9.53%), cell_fall 13.38% (signed -13.38%) MISS, rise_transition 5.70% (signed -5.70%), fall_transition 16.77% (signed -16.77%) MISS; every other gate run on the arc passed (unseen points worst ratio 0.239, playback stored crossings worst 0.84% of the rail, timed path -1.49%, -0.32%) | kit median 10% | usable-droop run --corner ss --cells all --jobs 6 --out /work/runs/roster-ss (whole roster at ss and at the kit's lower ss supply ss_100C_1v40, plain and extracted, refined grids, 5 supplies on the nominal side file; commit 8589840 with ss added to project.toml [build], started 2026-12-18T12:37, 3543 s, its sweep units read back from the earlier ss runs of the same decks; reports/roster-ss.md) | left out of the published Liberty and side file: it missed kit median. At ss the extracted netlist, with the layout's SA/SB, still differs from the kit's tables by the process corner's offset (the notes on this machine: the nfet too strong at ss against the kit's tables), which no extraction change removes |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 SLEEP->X arc, extracted netlist, ss | miss | kit median of \|error\|: cell_rise 7.01% (signed -6.70%), cell_fall 13.49% (signed -13.49%) MISS, rise_transition 6.07% (signed -6.07%), fall_transition 10.78% (signed -10.78%) MISS; every other gate run on the arc passed (unseen points worst ratio 0.324, playback stored crossings worst 0.46% of the rail, timed path -2.33%, +1.11%) | kit median 10% | usable-droop run --corner ss --cells all --jobs 6 --out /work/runs/roster-ss (whole roster at ss and at the kit's lower ss supply ss_100C_1v40, plain and extracted, refined grids, 5 supplies on the nominal side file; commit 8589840 with ss added to project.toml [build], started 2026-12-18T12:37, 3543 s, its sweep units read back from the earlier ss runs of the same decks; reports/roster-ss.md) | left out of the published Liberty and side file: it missed kit median. At ss the extracted netlist, with the layout's SA/SB, still differs from the kit's tables by the process corner's offset (the notes on this machine: the nfet too strong at ss against the kit's tables), which no extraction change removes |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 A->X arc, extracted netlist, ss_100C_1v40 | miss | kit median of \|error\|: cell_rise 10.02% (signed -10.02%) MISS, cell_fall 15.80% (signed -15.80%) MISS, rise_transition 6.67% (signed -6.67%), fall_transition 20.53% (signed -20.53%) MISS; every other gate run on the arc passed (unseen points worst ratio 0.541, timed path -2.00%, -0.52%) | kit median 10% | usable-droop run --corner ss --cells all --jobs 6 --out /work/runs/roster-ss (whole roster at ss and at the kit's lower ss supply ss_100C_1v40, plain and extracted, refined grids, 5 supplies on the nominal side file; commit 8589840 with ss added to project.toml [build], started 2026-12-18T12:37, 3543 s, its sweep units read back from the earlier ss runs of the same decks; reports/roster-ss.md) | left out of the published Liberty and side file: it missed kit median. At ss the extracted netlist, with the layout's SA/SB, still differs from the kit's tables by the process corner's offset (the notes on this machine: the nfet too strong at ss against the kit's tables), which no extraction change removes |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 SLEEP->X arc, extracted netlist, ss_100C_1v40 | miss | kit median of \|error\|: cell_rise 7.04% (signed -7.04%), cell_fall 17.62% (signed -17.62%) MISS, rise_transition 5.94% (signed -5.94%), fall_transition 17.01% (signed -17.01%) MISS; every other gate run on the arc passed (unseen points worst ratio 0.351, timed path -3.34%, +0.73%) | kit median 10% | usable-droop run --corner ss --cells all --jobs 6 --out /work/runs/roster-ss (whole roster at ss and at the kit's lower ss supply ss_100C_1v40, plain and extracted, refined grids, 5 supplies on the nominal side file; commit 8589840 with ss added to project.toml [build], started 2026-12-18T12:37, 3543 s, its sweep units read back from the earlier ss runs of the same decks; reports/roster-ss.md) | left out of the published Liberty and side file: it missed kit median. At ss the extracted netlist, with the layout's SA/SB, still differs from the kit's tables by the process corner's offset (the notes on this machine: the nfet too strong at ss against the kit's tables), which no extraction change removes |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 A->X arc, plain netlist, ss | miss | kit median of \|error\|: cell_rise 23.24% (signed -23.24%), cell_fall 25.78% (signed -25.78%) MISS, rise_transition 6.53% (signed -6.53%), fall_transition 27.87% (signed -27.87%) MISS; every other gate run on the arc passed (unseen points worst ratio 0.480, playback stored crossings worst 0.72% of the rail, timed path -1.67%, +0.65%) | kit median 25% | usable-droop run --corner ss --cells all --jobs 6 --out /work/runs/roster-ss (whole roster at ss and at the kit's lower ss supply ss_100C_1v40, plain and extracted, refined grids, 5 supplies on the nominal side file; commit 8589840 with ss added to project.toml [build], started 2026-12-18T12:37, 3543 s, its sweep units read back from the earlier ss runs of the same decks; reports/roster-ss.md) | left out of the published Liberty and side file: it missed kit median. The plain netlist is the kit's SPICE as shipped (no wiring capacitance, no SA/SB); at ss the notes on this machine measured the combined models' nfet too strong against the kit's tables (lpflow_clkinvkapwr_1 plain at ss: cell_fall -22.4%), which no netlist change here removes |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 SLEEP->X arc, plain netlist, ss | miss | kit median of \|error\|: cell_rise 20.84% (signed -20.84%), cell_fall 26.97% (signed -26.97%) MISS, rise_transition 6.49% (signed -6.49%), fall_transition 27.94% (signed -27.94%) MISS; every other gate run on the arc passed (unseen points worst ratio 0.342, playback stored crossings worst 0.59% of the rail, timed path -1.72%, +1.41%) | kit median 25% | usable-droop run --corner ss --cells all --jobs 6 --out /work/runs/roster-ss (whole roster at ss and at the kit's lower ss supply ss_100C_1v40, plain and extracted, refined grids, 5 supplies on the nominal side file; commit 8589840 with ss added to project.toml [build], started 2026-12-18T12:37, 3543 s, its sweep units read back from the earlier ss runs of the same decks; reports/roster-ss.md) | left out of the published Liberty and side file: it missed kit median. The plain netlist is the kit's SPICE as shipped (no wiring capacitance, no SA/SB); at ss the notes on this machine measured the combined models' nfet too strong against the kit's tables (lpflow_clkinvkapwr_1 plain at ss: cell_fall -22.4%), which no netlist change here removes |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 A->X arc, plain netlist, ss_100C_1v40 | miss | kit median of \|error\|: cell_rise 19.62% (signed -19.62%), cell_fall 30.13% (signed -30.13%) MISS, rise_transition 3.93% (signed -3.09%), fall_transition 31.93% (signed -31.93%) MISS; every other gate run on the arc passed (unseen points worst ratio 0.347, timed path -1.94%, +0.60%) | kit median 25% | usable-droop run --corner ss --cells all --jobs 6 --out /work/runs/roster-ss (whole roster at ss and at the kit's lower ss supply ss_100C_1v40, plain and extracted, refined grids, 5 supplies on the nominal side file; commit 8589840 with ss added to project.toml [build], started 2026-12-18T12:37, 3543 s, its sweep units read back from the earlier ss runs of the same decks; reports/roster-ss.md) | left out of the published Liberty and side file: it missed kit median. The plain netlist is the kit's SPICE as shipped (no wiring capacitance, no SA/SB); at ss the notes on this machine measured the combined models' nfet too strong against the kit's tables (lpflow_clkinvkapwr_1 plain at ss: cell_fall -22.4%), which no netlist change here removes |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 SLEEP->X arc, plain netlist, ss_100C_1v40 | miss | kit median of \|error\|: cell_rise 17.60% (signed -17.60%), cell_fall 30.43% (signed -30.43%) MISS, rise_transition 3.96% (signed -3.04%), fall_transition 31.96% (signed -31.96%) MISS; every other gate run on the arc passed (unseen points worst ratio 0.326, timed path -1.96%, +1.38%) | kit median 25% | usable-droop run --corner ss --cells all --jobs 6 --out /work/runs/roster-ss (whole roster at ss and at the kit's lower ss supply ss_100C_1v40, plain and extracted, refined grids, 5 supplies on the nominal side file; commit 8589840 with ss added to project.toml [build], started 2026-12-18T12:37, 3543 s, its sweep units read back from the earlier ss runs of the same decks; reports/roster-ss.md) | left out of the published Liberty and side file: it missed kit median. The plain netlist is the kit's SPICE as shipped (no wiring capacitance, no SA/SB); at ss the notes on this machine measured the combined models' nfet too strong against the kit's tables (lpflow_clkinvkapwr_1 plain at ss: cell_fall -22.4%), which no netlist change here removes |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 A->X arc, extracted netlist, ss | miss | kit median of \|error\|: cell_rise 11.00% (signed -11.00%) MISS, cell_fall 14.55% (signed -14.55%) MISS, rise_transition 8.28% (signed -8.28%), fall_transition 17.06% (signed -17.06%) MISS; every other gate run on the arc passed (unseen points worst ratio 0.327, playback stored crossings worst 0.63% of the rail, timed path -2.11%, +0.68%) | kit median 10% | usable-droop run --corner ss --cells all --jobs 6 --out /work/runs/roster-ss (whole roster at ss and at the kit's lower ss supply ss_100C_1v40, plain and extracted, refined grids, 5 supplies on the nominal side file; commit 8589840 with ss added to project.toml [build], started 2026-12-18T12:37, 3543 s, its sweep units read back from the earlier ss runs of the same decks; reports/roster-ss.md) | left out of the published Liberty and side file: it missed kit median. At ss the extracted netlist, with the layout's SA/SB, still differs from the kit's tables by the process corner's offset (the notes on this machine: the nfet too strong at ss against the kit's tables), which no extraction change removes |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 SLEEP->X arc, extracted netlist, ss | miss | kit median of \|error\|: cell_rise 9.95% (signed -9.95%), cell_fall 14.95% (signed -14.95%) MISS, rise_transition 8.41% (signed -8.41%), fall_transition 17.14% (signed -17.14%) MISS; every other gate run on the arc passed (unseen points worst ratio 0.264, playback stored crossings worst 0.74% of the rail, timed path -1.96%, +1.67%) | kit median 10% | usable-droop run --corner ss --cells all --jobs 6 --out /work/runs/roster-ss (whole roster at ss and at the kit's lower ss supply ss_100C_1v40, plain and extracted, refined grids, 5 supplies on the nominal side file; commit 8589840 with ss added to project.toml [build], started 2026-12-18T12:37, 3543 s, its sweep units read back from the earlier ss runs of the same decks; reports/roster-ss.md) | left out of the published Liberty and side file: it missed kit median. At ss the extracted netlist, with the layout's SA/SB, still differs from the kit's tables by the process corner's offset (the notes on this machine: the nfet too strong at ss against the kit's tables), which no extraction change removes |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 A->X arc, extracted netlist, ss_100C_1v40 | miss | kit median of \|error\|: cell_rise 11.33% (signed -11.33%) MISS, cell_fall 17.28% (signed -17.28%) MISS, rise_transition 8.20% (signed -8.20%), fall_transition 21.68% (signed -21.68%) MISS; every other gate run on the arc passed (unseen points worst ratio 0.618, timed path -2.63%, +0.63%) | kit median 10% | usable-droop run --corner ss --cells all --jobs 6 --out /work/runs/roster-ss (whole roster at ss and at the kit's lower ss supply ss_100C_1v40, plain and extracted, refined grids, 5 supplies on the nominal side file; commit 8589840 with ss added to project.toml [build], started 2026-12-18T12:37, 3543 s, its sweep units read back from the earlier ss runs of the same decks; reports/roster-ss.md) | left out of the published Liberty and side file: it missed kit median. At ss the extracted netlist, with the layout's SA/SB, still differs from the kit's tables by the process corner's offset (the notes on this machine: the nfet too strong at ss against the kit's tables), which no extraction change removes |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 SLEEP->X arc, extracted netlist, ss_100C_1v40 | miss | kit median of \|error\|: cell_rise 10.29% (signed -10.29%) MISS, cell_fall 17.36% (signed -17.36%) MISS, rise_transition 8.35% (signed -8.35%), fall_transition 21.34% (signed -21.34%) MISS; every other gate run on the arc passed (unseen points worst ratio 0.428, timed path -2.45%, +1.59%) | kit median 10% | usable-droop run --corner ss --cells all --jobs 6 --out /work/runs/roster-ss (whole roster at ss and at the kit's lower ss supply ss_100C_1v40, plain and extracted, refined grids, 5 supplies on the nominal side file; commit 8589840 with ss added to project.toml [build], started 2026-12-18T12:37, 3543 s, its sweep units read back from the earlier ss runs of the same decks; reports/roster-ss.md) | left out of the published Liberty and side file: it missed kit median. At ss the extracted netlist, with the layout's SA/SB, still differs from the kit's tables by the process corner's offset (the notes on this machine: the nfet too strong at ss against the kit's tables), which no extraction change removes |
+| sky130_fd_sc_hd__lpflow_isobufsrckapwr_16 A->X arc, plain netlist, ss | miss | kit median of \|error\|: cell_rise 39.37% (signed -39.37%) MISS, cell_fall 24.91% (signed -24.91%), rise_transition 41.29% (signed -41.29%) MISS, fall_transition 37.97% (signed -37.97%) MISS; every other gate run on the arc passed (unseen points worst ratio 0.192, playback stored crossings worst 0.36% of the rail, timed path -0.83%, -0.41%) | kit median 25% | usable-droop run --corner ss --cells all --jobs 6 --out /work/runs/roster-ss (whole roster at ss and at the kit's lower ss supply ss_100C_1v40, plain and extracted, refined grids, 5 supplies on the nominal side file; commit 8589840 with ss added to project.toml [build], started 2026-12-18T12:37, 3543 s, its sweep units read back from the earlier ss runs of the same decks; reports/roster-ss.md) | left out of the published Liberty and side file: it missed kit median. The plain netlist is the kit's SPICE as shipped (no wiring capacitance, no SA/SB); at ss the notes on this machine measured the combined models' nfet too strong against the kit's tables (lpflow_clkinvkapwr_1 plain at ss: cell_fall -22.4%), which no netlist change here removes |
+| sky130_fd_sc_hd__lpflow_isobufsrckapwr_16 SLEEP->X arc, plain netlist, ss | miss | kit median of \|error\|: cell_rise 33.11% (signed -33.11%) MISS, cell_fall 36.96% (signed -36.96%) MISS, rise_transition 39.76% (signed -39.76%) MISS, fall_transition 38.35% (signed -38.35%) MISS; every other gate run on the arc passed (unseen points worst ratio 0.627, playback stored crossings worst 0.39% of the rail, timed path -0.34%, +0.54%) | kit median 25% | usable-droop run --corner ss --cells all --jobs 6 --out /work/runs/roster-ss (whole roster at ss and at the kit's lower ss supply ss_100C_1v40, plain and extracted, refined grids, 5 supplies on the nominal side file; commit 8589840 with ss added to project.toml [build], started 2026-12-18T12:37, 3543 s, its sweep units read back from the earlier ss runs of the same decks; reports/roster-ss.md) | left out of the published Liberty and side file: it missed kit median. The plain netlist is the kit's SPICE as shipped (no wiring capacitance, no SA/SB); at ss the notes on this machine measured the combined models' nfet too strong against the kit's tables (lpflow_clkinvkapwr_1 plain at ss: cell_fall -22.4%), which no netlist change here removes |
+| sky130_fd_sc_hd__lpflow_isobufsrckapwr_16 A->X arc, plain netlist, ss_100C_1v40 | miss | kit median of \|error\|: cell_rise 38.96% (signed -38.96%) MISS, cell_fall 25.02% (signed -25.02%) MISS, rise_transition 39.55% (signed -39.55%) MISS, fall_transition 37.33% (signed -37.33%) MISS; every other gate run on the arc passed (unseen points worst ratio 0.240, timed path -0.90%, -0.49%) | kit median 25% | usable-droop run --corner ss --cells all --jobs 6 --out /work/runs/roster-ss (whole roster at ss and at the kit's lower ss supply ss_100C_1v40, plain and extracted, refined grids, 5 supplies on the nominal side file; commit 8589840 with ss added to project.toml [build], started 2026-12-18T12:37, 3543 s, its sweep units read back from the earlier ss runs of the same decks; reports/roster-ss.md) | left out of the published Liberty and side file: it missed kit median. The plain netlist is the kit's SPICE as shipped (no wiring capacitance, no SA/SB); at ss the notes on this machine measured the combined models' nfet too strong against the kit's tables (lpflow_clkinvkapwr_1 plain at ss: cell_fall -22.4%), which no netlist change here removes |
+| sky130_fd_sc_hd__lpflow_isobufsrckapwr_16 SLEEP->X arc, plain netlist, ss_100C_1v40 | miss | kit median of \|error\|: cell_rise 32.21% (signed -32.21%) MISS, cell_fall 35.53% (signed -35.53%) MISS, rise_transition 34.73% (signed -34.73%) MISS, fall_transition 37.55% (signed -37.55%) MISS; every other gate run on the arc passed (unseen points worst ratio 0.303, timed path -0.45%, +0.43%) | kit median 25% | usable-droop run --corner ss --cells all --jobs 6 --out /work/runs/roster-ss (whole roster at ss and at the kit's lower ss supply ss_100C_1v40, plain and extracted, refined grids, 5 supplies on the nominal side file; commit 8589840 with ss added to project.toml [build], started 2026-12-18T12:37, 3543 s, its sweep units read back from the earlier ss runs of the same decks; reports/roster-ss.md) | left out of the published Liberty and side file: it missed kit median. The plain netlist is the kit's SPICE as shipped (no wiring capacitance, no SA/SB); at ss the notes on this machine measured the combined models' nfet too strong against the kit's tables (lpflow_clkinvkapwr_1 plain at ss: cell_fall -22.4%), which no netlist change here removes |
+| sky130_fd_sc_hd__lpflow_isobufsrckapwr_16 A->X arc, extracted netlist, ss | miss | kit median of \|error\|: cell_rise 23.81% (signed -23.81%) MISS, cell_fall 17.81% (signed -17.81%) MISS, rise_transition 28.24% (signed -28.24%) MISS, fall_transition 25.06% (signed -25.06%) MISS; every other gate run on the arc passed (unseen points worst ratio 0.151, playback stored crossings worst 0.17% of the rail, timed path -0.75%, -0.41%) | kit median 10% | usable-droop run --corner ss --cells all --jobs 6 --out /work/runs/roster-ss (whole roster at ss and at the kit's lower ss supply ss_100C_1v40, plain and extracted, refined grids, 5 supplies on the nominal side file; commit 8589840 with ss added to project.toml [build], started 2026-12-18T12:37, 3543 s, its sweep units read back from the earlier ss runs of the same decks; reports/roster-ss.md) | left out of the published Liberty and side file: it missed kit median. At ss the extracted netlist, with the layout's SA/SB, still differs from the kit's tables by the process corner's offset (the notes on this machine: the nfet too strong at ss against the kit's tables), which no extraction change removes |
+| sky130_fd_sc_hd__lpflow_isobufsrckapwr_16 SLEEP->X arc, extracted netlist, ss | miss | kit median of \|error\|: cell_rise 22.89% (signed -22.89%) MISS, cell_fall 25.37% (signed -25.37%) MISS, rise_transition 28.24% (signed -28.24%) MISS, fall_transition 25.48% (signed -25.48%) MISS; every other gate run on the arc passed (unseen points worst ratio 0.261, playback stored crossings worst 0.35% of the rail, timed path -0.33%, +0.83%) | kit median 10% | usable-droop run --corner ss --cells all --jobs 6 --out /work/runs/roster-ss (whole roster at ss and at the kit's lower ss supply ss_100C_1v40, plain and extracted, refined grids, 5 supplies on the nominal side file; commit 8589840 with ss added to project.toml [build], started 2026-12-18T12:37, 3543 s, its sweep units read back from the earlier ss runs of the same decks; reports/roster-ss.md) | left out of the published Liberty and side file: it missed kit median. At ss the extracted netlist, with the layout's SA/SB, still differs from the kit's tables by the process corner's offset (the notes on this machine: the nfet too strong at ss against the kit's tables), which no extraction change removes |
+| sky130_fd_sc_hd__lpflow_isobufsrckapwr_16 A->X arc, extracted netlist, ss_100C_1v40 | miss | kit median of \|error\|: cell_rise 24.40% (signed -24.40%) MISS, cell_fall 17.91% (signed -17.91%) MISS, rise_transition 26.59% (signed -26.59%) MISS, fall_transition 25.20% (signed -25.20%) MISS; every other gate run on the arc passed (unseen points worst ratio 0.203, timed path -0.83%, -0.49%) | kit median 10% | usable-droop run --corner ss --cells all --jobs 6 --out /work/runs/roster-ss (whole roster at ss and at the kit's lower ss supply ss_100C_1v40, plain and extracted, refined grids, 5 supplies on the nominal side file; commit 8589840 with ss added to project.toml [build], started 2026-12-18T12:37, 3543 s, its sweep units read back from the earlier ss runs of the same decks; reports/roster-ss.md) | left out of the published Liberty and side file: it missed kit median. At ss the extracted netlist, with the layout's SA/SB, still differs from the kit's tables by the process corner's offset (the notes on this machine: the nfet too strong at ss against the kit's tables), which no extraction change removes |
+| sky130_fd_sc_hd__lpflow_isobufsrckapwr_16 SLEEP->X arc, extracted netlist, ss_100C_1v40 | miss | kit median of \|error\|: cell_rise 22.30% (signed -22.30%) MISS, cell_fall 25.07% (signed -25.07%) MISS, rise_transition 26.56% (signed -26.56%) MISS, fall_transition 25.66% (signed -25.66%) MISS; every other gate run on the arc passed (unseen points worst ratio 0.255, timed path -0.49%, +0.71%) | kit median 10% | usable-droop run --corner ss --cells all --jobs 6 --out /work/runs/roster-ss (whole roster at ss and at the kit's lower ss supply ss_100C_1v40, plain and extracted, refined grids, 5 supplies on the nominal side file; commit 8589840 with ss added to project.toml [build], started 2026-12-18T12:37, 3543 s, its sweep units read back from the earlier ss runs of the same decks; reports/roster-ss.md) | left out of the published Liberty and side file: it missed kit median. At ss the extracted netlist, with the layout's SA/SB, still differs from the kit's tables by the process corner's offset (the notes on this machine: the nfet too strong at ss against the kit's tables), which no extraction change removes |
+| sky130_fd_sc_hd__nor2_1 A->Y arc, plain netlist, ss | miss | kit median of \|error\|: cell_rise 6.16% (signed +2.35%), cell_fall 25.87% (signed -25.87%) MISS, rise_transition 6.17% (signed -2.74%), fall_transition 20.58% (signed -20.58%); every other gate run on the arc passed (unseen points worst ratio 0.647, playback stored crossings worst 0.72% of the rail, timed path -1.81%, +1.23%) | kit median 25% | usable-droop run --corner ss --cells all --jobs 6 --out /work/runs/roster-ss (whole roster at ss and at the kit's lower ss supply ss_100C_1v40, plain and extracted, refined grids, 5 supplies on the nominal side file; commit 8589840 with ss added to project.toml [build], started 2026-12-18T12:37, 3543 s, its sweep units read back from the earlier ss runs of the same decks; reports/roster-ss.md) | left out of the published Liberty and side file: it missed kit median. The plain netlist is the kit's SPICE as shipped (no wiring capacitance, no SA/SB); at ss the notes on this machine measured the combined models' nfet too strong against the kit's tables (lpflow_clkinvkapwr_1 plain at ss: cell_fall -22.4%), which no netlist change here removes |
+| sky130_fd_sc_hd__nor2_1 B->Y arc, plain netlist, ss | miss | kit median of \|error\|: cell_rise 6.36% (signed +4.38%), cell_fall 25.85% (signed -25.85%) MISS, rise_transition 6.06% (signed -3.91%), fall_transition 20.43% (signed -20.43%); missed: unseen points B->Y cell_fall: worst 23.70% / 30.57 ps, ratio to the bound 1.817 at slew 3.54 ns, load 0.0009589 pF (144 points); the other figures: unseen points worst ratio 1.817, playback stored crossings worst 0.95% of the rail, timed path -1.18%, +0.85% | kit median 25%; unseen points 5% or 2 ps | usable-droop run --corner ss --cells all --jobs 6 --out /work/runs/roster-ss (whole roster at ss and at the kit's lower ss supply ss_100C_1v40, plain and extracted, refined grids, 5 supplies on the nominal side file; commit 8589840 with ss added to project.toml [build], started 2026-12-18T12:37, 3543 s, its sweep units read back from the earlier ss runs of the same decks; reports/roster-ss.md) | left out of the published Liberty and side file: it missed kit median, unseen points. The plain netlist is the kit's SPICE as shipped (no wiring capacitance, no SA/SB); at ss the notes on this machine measured the combined models' nfet too strong against the kit's tables (lpflow_clkinvkapwr_1 plain at ss: cell_fall -22.4%), which no netlist change here removes; its unseen-point miss is the Liberty table read between grid points at a large slew and the smallest loads (3.54 ns, 0.00096 pF), where cell_fall bends most with slew; not measured further |
+| sky130_fd_sc_hd__nor2_1 A->Y arc, plain netlist, ss_100C_1v40 | miss | kit median of \|error\|: cell_rise 7.95% (signed +5.40%), cell_fall 27.26% (signed -27.26%) MISS, rise_transition 7.86% (signed -0.35%), fall_transition 26.10% (signed -26.10%) MISS; every other gate run on the arc passed (unseen points worst ratio 0.519, timed path -2.41%, +0.99%) | kit median 25% | usable-droop run --corner ss --cells all --jobs 6 --out /work/runs/roster-ss (whole roster at ss and at the kit's lower ss supply ss_100C_1v40, plain and extracted, refined grids, 5 supplies on the nominal side file; commit 8589840 with ss added to project.toml [build], started 2026-12-18T12:37, 3543 s, its sweep units read back from the earlier ss runs of the same decks; reports/roster-ss.md) | left out of the published Liberty and side file: it missed kit median. The plain netlist is the kit's SPICE as shipped (no wiring capacitance, no SA/SB); at ss the notes on this machine measured the combined models' nfet too strong against the kit's tables (lpflow_clkinvkapwr_1 plain at ss: cell_fall -22.4%), which no netlist change here removes |
+| sky130_fd_sc_hd__nor2_1 B->Y arc, plain netlist, ss_100C_1v40 | miss | kit median of \|error\|: cell_rise 8.26% (signed +6.13%), cell_fall 27.50% (signed -27.50%) MISS, rise_transition 8.04% (signed -2.32%), fall_transition 24.01% (signed -24.01%); every other gate run on the arc passed (unseen points worst ratio 0.936, timed path -1.65%, +0.48%) | kit median 25% | usable-droop run --corner ss --cells all --jobs 6 --out /work/runs/roster-ss (whole roster at ss and at the kit's lower ss supply ss_100C_1v40, plain and extracted, refined grids, 5 supplies on the nominal side file; commit 8589840 with ss added to project.toml [build], started 2026-12-18T12:37, 3543 s, its sweep units read back from the earlier ss runs of the same decks; reports/roster-ss.md) | left out of the published Liberty and side file: it missed kit median. The plain netlist is the kit's SPICE as shipped (no wiring capacitance, no SA/SB); at ss the notes on this machine measured the combined models' nfet too strong against the kit's tables (lpflow_clkinvkapwr_1 plain at ss: cell_fall -22.4%), which no netlist change here removes |
+| sky130_fd_sc_hd__nor2_1 A->Y arc, extracted netlist, ss | miss | kit median of \|error\|: cell_rise 4.36% (signed -4.29%), cell_fall 15.01% (signed -15.01%) MISS, rise_transition 3.43% (signed -3.43%), fall_transition 12.52% (signed -12.52%) MISS; every other gate run on the arc passed (unseen points worst ratio 0.310, playback stored crossings worst 0.60% of the rail, timed path -2.31%, +0.95%) | kit median 10% | usable-droop run --corner ss --cells all --jobs 6 --out /work/runs/roster-ss (whole roster at ss and at the kit's lower ss supply ss_100C_1v40, plain and extracted, refined grids, 5 supplies on the nominal side file; commit 8589840 with ss added to project.toml [build], started 2026-12-18T12:37, 3543 s, its sweep units read back from the earlier ss runs of the same decks; reports/roster-ss.md) | left out of the published Liberty and side file: it missed kit median. At ss the extracted netlist, with the layout's SA/SB, still differs from the kit's tables by the process corner's offset (the notes on this machine: the nfet too strong at ss against the kit's tables), which no extraction change removes |
+| sky130_fd_sc_hd__nor2_1 B->Y arc, extracted netlist, ss | miss | kit median of \|error\|: cell_rise 3.81% (signed -3.07%), cell_fall 14.65% (signed -14.65%) MISS, rise_transition 3.57% (signed -3.57%), fall_transition 9.15% (signed -9.15%); every other gate run on the arc passed (unseen points worst ratio 0.351, playback stored crossings worst 0.91% of the rail, timed path -1.60%, +0.49%) | kit median 10% | usable-droop run --corner ss --cells all --jobs 6 --out /work/runs/roster-ss (whole roster at ss and at the kit's lower ss supply ss_100C_1v40, plain and extracted, refined grids, 5 supplies on the nominal side file; commit 8589840 with ss added to project.toml [build], started 2026-12-18T12:37, 3543 s, its sweep units read back from the earlier ss runs of the same decks; reports/roster-ss.md) | left out of the published Liberty and side file: it missed kit median. At ss the extracted netlist, with the layout's SA/SB, still differs from the kit's tables by the process corner's offset (the notes on this machine: the nfet too strong at ss against the kit's tables), which no extraction change removes |
+| sky130_fd_sc_hd__nor2_1 A->Y arc, extracted netlist, ss_100C_1v40 | miss | kit median of \|error\|: cell_rise 4.58% (signed -4.58%), cell_fall 19.08% (signed -19.08%) MISS, rise_transition 3.57% (signed -3.57%), fall_transition 19.52% (signed -19.52%) MISS; every other gate run on the arc passed (unseen points worst ratio 0.358, timed path -3.38%, +0.51%) | kit median 10% | usable-droop run --corner ss --cells all --jobs 6 --out /work/runs/roster-ss (whole roster at ss and at the kit's lower ss supply ss_100C_1v40, plain and extracted, refined grids, 5 supplies on the nominal side file; commit 8589840 with ss added to project.toml [build], started 2026-12-18T12:37, 3543 s, its sweep units read back from the earlier ss runs of the same decks; reports/roster-ss.md) | left out of the published Liberty and side file: it missed kit median. At ss the extracted netlist, with the layout's SA/SB, still differs from the kit's tables by the process corner's offset (the notes on this machine: the nfet too strong at ss against the kit's tables), which no extraction change removes |
+| sky130_fd_sc_hd__nor2_1 B->Y arc, extracted netlist, ss_100C_1v40 | miss | kit median of \|error\|: cell_rise 4.09% (signed -3.24%), cell_fall 18.95% (signed -18.95%) MISS, rise_transition 4.09% (signed -4.09%), fall_transition 16.73% (signed -16.73%) MISS; every other gate run on the arc passed (unseen points worst ratio 0.374, timed path -2.41%, +0.06%) | kit median 10% | usable-droop run --corner ss --cells all --jobs 6 --out /work/runs/roster-ss (whole roster at ss and at the kit's lower ss supply ss_100C_1v40, plain and extracted, refined grids, 5 supplies on the nominal side file; commit 8589840 with ss added to project.toml [build], started 2026-12-18T12:37, 3543 s, its sweep units read back from the earlier ss runs of the same decks; reports/roster-ss.md) | left out of the published Liberty and side file: it missed kit median. At ss the extracted netlist, with the layout's SA/SB, still differs from the kit's tables by the process corner's offset (the notes on this machine: the nfet too strong at ss against the kit's tables), which no extraction change removes |
