@@ -371,11 +371,21 @@ def test_refused_without_side_files_and_with_a_bad_reference(tmp_path, side_file
     assert not (tmp_path / "o1").exists() and not (tmp_path / "o2").exists() and not (tmp_path / "o3").exists()
 
 
+def test_predict_refuses_a_waveforms_folder_that_does_not_exist(tmp_path):
+    r = subprocess.run([sys.executable, "-m", "usable_droop.cli", "predict", str(CASES / "fault_sample.json"),
+                        "--method", "a", "--waveforms", str(tmp_path / "nothere")], capture_output=True, text=True,
+                       env=_env())
+    assert r.returncode == 2 and "--waveforms" in r.stderr and "no such folder" in r.stderr, r.stderr
+    assert "Traceback" not in r.stderr and r.stdout == ""
+
+
 # --- planted faults ----------------------------------------------------------------------------------
 
 @pytest.fixture(scope="module")
 def fault_runs(side_files, tmp_path_factory):
-    """The fault sample (two cases at tt) by an unpatched copy and by each patched copy, DC check on one."""
+    """The fault sample (two cases at tt, copied from the development set: dev.tt.003 and dev.tt.006, on which
+    the unpatched method (a) and H0's DC check pass) by an unpatched copy and by each patched copy, the DC
+    check on the first."""
     base = tmp_path_factory.mktemp("study_faults")
     res = {}
     for name in ("baseline", "h0_vmin_vmax_swapped", "supply_axis_reversed"):

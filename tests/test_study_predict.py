@@ -4,7 +4,8 @@ The delays are judged against OpenSTA with the project's own Liberty in tests/te
 quiet chains); here the conventions: the output edge from the stages' senses, the noise placed from
 the input's 50% crossing, the side inputs at their non-controlling values on the rails the README
 names, a dip and a bump each slowing the chain, noise after the chain has switched changing nothing,
-the amplitude limit, and the command line.
+the amplitude limit, and the command line. Methods (a) and (b), chosen by the same call, are refused
+without side files here; tests/test_study_compare.py runs them on side files built for the purpose.
 """
 from __future__ import annotations
 

@@ -217,7 +217,7 @@ the report gives the worst ratio to the bound per supply interval. The edge is t
 output follows a rising input. Each arc also holds the values its other inputs were held at (`side`)
 and its `when` (null unless several assignments sensitise it); the file holds the swept rail
 (`swept_rail`: `supplies` are its voltages) and the rails held with their voltages (`held`). The format's
-version is 2; the reader refuses version 1.
+version is 3 (version 2 lacked the input capacitances); the reader refuses any other.
 
 ## Corners and the kit's lower-supply libraries
 
