@@ -585,6 +585,28 @@ at the end of the sampling window.
   The CI sample passes.
 - **Time per method-(c) prediction**: median 0.86 CPU s, 0.88 s wall (one ngspice process per case;
   the model section is included in it).
+- **Methods (a) and (b) on the unseen set** (`usable-droop compare tests/cases/study/unseen_tt.json
+  tests/cases/study/unseen_ff.json tests/cases/study/unseen_ss.json --waveforms DIR --dc-count 40` at commit
+  b54af7f, started 2026-12-18 13:14 on two cores; DIR held lpflow_clkinvkapwr_1's side files, plain
+  netlist, from `usable-droop run --cells lpflow_clkinvkapwr_1 --kind plain --corner C --checks kit` at
+  commit 90f9d1a; a later commit made method (a) faster and gave the same delays within 1e-10 ps on the
+  development set). Worst error against (c) in times the bound (case, signed error), share of the 40
+  cases within the bound, and the median error of the dip-induced change:
+
+  | corner | (a) worst | (a) within | (a) change, median error | (b) worst | (b) within | H0 table / DC pair, median |
+  |---|---|---|---|---|---|---|
+  | tt | 4.90 (unseen.tt.007, +24.5%) | 80% | 38.4% | 4.67 (+23.3%) | 75% | 0.927 |
+  | ff | 3.88 (unseen.ff.016, -19.4%) | 88% | 27.9% | 4.66 (+23.3%) | 78% | 0.940 |
+  | ss | 5.67 (unseen.ss.030, +28.3%) | 75% | 17.7% | 4.65 (+23.3%) | 50% | 0.882 |
+
+  Method (a) is therefore claimed at no corner (UNMET.md names every case that missed). H0's DC check
+  missed at the lowest stored supply (tt 16, ff 3, ss 30 of 40 cases; ss also 7 at 1.6 V; worst 2.06
+  times the bound): the chain stepped through the tables at a constant supply is faster than the
+  transistor-level chain there (median -3.3% at tt 1.4 V, -6.9% at ss 1.2 V). On the development set
+  (the same command on `dev_*.json`, final code) method (a) met the bound on 75% (tt), 92% (ff) and 83%
+  (ss) of 12 cases each. The retired unseen set (seed 2026), judged once at commit aff2d28 (before the
+  stage load became the capacitance up to the threshold), gave 68%, 62% and 88% within (worst 2.83,
+  3.57 and 3.26 times the bound), and its DC check then missed at the nominal rail instead.
 - Two findings for students:
   - With CX on the local ground, a VGND bump raises VX much as a KAPWR dip of the same size does. At
     tt, 100 mV 100 ps wide from the edge, the bump gives 36.8 mV and the dip 37.9 mV.
