@@ -177,7 +177,13 @@ device is one finger). A test layout of the project's own (`tests/cases/layout/s
 asymmetric device, two gates on one diffusion, a diffusion that is not a rectangle and a channel along
 y, each with its distances written in the test from the drawn rectangles. The planted fault `tests/faults/sasb_at_reference_distance.patch`
 (every device at 1.1 um) is caught by the kit gate on lpflow_clkinvkapwr_1's extracted arc
-(`tests/test_faults.py`). What the SA/SB changed is in "Measured figures" and `reports/sasb-tt.md`.
+(`tests/test_faults.py`). What the SA/SB changed is in "Measured figures" and `reports/sasb-tt.md`; at
+ff and ss, `reports/sasb-corners.md` sets the kit medians of every extracted arc and library with the
+layout's SA/SB (the roster runs) beside those of the same netlists with every device at the models'
+reference distance (the fault patch applied to a copy, kit gate only, runs named there). The worst table
+of an arc and library came closer to the kit with SA/SB at 47 of 48 at ff and 20 of 24 at ss; within
+the extracted netlists' 10% on every table, 5 of 48 with (1 without) at ff and 0 of 24 either way at ss,
+where the process corner's offset (the nfet too strong against the kit's tables) stays.
 
 ## Reading the side file
 
