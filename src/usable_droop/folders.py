@@ -252,3 +252,19 @@ class TemporaryFolder:
         if is_own(self.path):
             shutil.rmtree(self.path)
         return False
+
+
+def build_and_publish(out, record: str, last: tuple[str, ...], watch: str | None, build, notices=()) -> object:
+    """A command's results, once its request has been checked: its notices said on standard error, then
+    `build(building_area)` run in OUT (an OwnFolder, its INCOMPLETE record `record`, progress lines
+    labelled `watch` unless None), and the results published only when `build` returns; what it returns
+    is returned. An error or a stop leaves the previous results in place (OwnFolder.ending)."""
+    import sys
+    from . import runs
+    for n in notices:
+        print(f"usable-droop: {n}", file=sys.stderr)
+    with OwnFolder(out, record, last=last) as folder, folder.ending():
+        with runs.watching(watch):
+            result = build(folder.building)
+        folder.publish()
+    return result

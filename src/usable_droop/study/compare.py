@@ -290,19 +290,13 @@ def check_request(req: CompareRequest) -> Checked:
 
 def run_compare(req: CompareRequest) -> dict:
     """The comparison for a request, built in the output folder's building area and published whole."""
-    import sys
     from .. import folders
     ok = check_request(req)
-    for n in ok.notices:
-        print(f"usable-droop: {n}", file=sys.stderr)
     req.out = Path(req.out).resolve()
     rec = (f"usable-droop compare: command: {req.command}\ncases: {len(ok.cases)} at {', '.join(ok.corners)}\n"
            f"side files: {ok.waveforms}")
-    with folders.OwnFolder(req.out, rec, last=("compare.md", "summary.json")) as folder, folder.ending():
-        with runs.watching("compare" if req.progress else None):
-            summary = _compare(req, ok, folder.building)
-        folder.publish()
-    return summary
+    return folders.build_and_publish(req.out, rec, ("compare.md", "summary.json"), "compare" if req.progress else None,
+                                     lambda building: _compare(req, ok, building), ok.notices)
 
 
 def reference_check(rows: list[dict], ref: dict, rel: float) -> dict:

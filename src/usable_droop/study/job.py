@@ -204,18 +204,12 @@ def check_request(req: StudyRequest) -> Checked:
 def run_study(req: StudyRequest) -> dict:
     """The whole study for a request: refused (commands.Refusal) before anything is written, else
     built in the output folder's building area and published when complete. Returns the summary."""
-    import sys
     ok = check_request(req)
-    for n in ok.notices:
-        print(f"usable-droop: {n}", file=sys.stderr)
     req.out = Path(req.out).resolve()
     rec = (f"usable-droop monitor: command: {req.command}\nsample: {req.sample}\ncorners: {', '.join(ok.corners)}\n"
            f"netlists: {req.kind}")
-    with folders.OwnFolder(req.out, rec, last=("study.md", "summary.json")) as folder, folder.ending():
-        with runs.watching("monitor" if req.progress else None):
-            summary = _study(req, ok, folder.building)
-        folder.publish()
-    return summary
+    return folders.build_and_publish(req.out, rec, ("study.md", "summary.json"), "monitor" if req.progress else None,
+                                     lambda building: _study(req, ok, building), ok.notices)
 
 
 def _study(req: StudyRequest, ok: Checked, out: Path) -> dict:
