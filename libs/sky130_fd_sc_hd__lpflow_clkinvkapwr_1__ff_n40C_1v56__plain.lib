@@ -1,8 +1,9 @@
 /* usable-droop NLDM tables: corner ff, netlist plain, supply 1.56 V;
    units, thresholds, slew derate, process and temperature read from the kit Liberty sky130_fd_sc_hd__ff_n40C_1v56.
    Supply on KAPWR (the outputs' related_power_pin, the rail the runs swept); held: VGND at 0 V, VPWR at 1.56 V; wells on their rails.
-   max_transition (every pin) and max_capacitance (every output) are the largest input slew and
-   load characterised: the tables' own ends, not limits of the cell. */
+   max_transition of an input is the largest input slew characterised; of an output, the largest
+   transition its own tables reach; max_capacitance (every output) is the largest load
+   characterised: the tables' own ends, not limits of the cell. */
 library ("usable_droop_sky130_fd_sc_hd__lpflow_clkinvkapwr_1__ff_n40C_1v56__plain") {
     delay_model : table_lookup;
     time_unit : "1ns";
@@ -73,7 +74,7 @@ library ("usable_droop_sky130_fd_sc_hd__lpflow_clkinvkapwr_1__ff_n40C_1v56__plai
             direction : output;
             function : "(!A)";
             power_down_function : "(!KAPWR+VGND)";
-            max_transition : 1.5;
+            max_transition : 1.7902222869;
             max_capacitance : 0.227061;
             related_power_pin : "KAPWR";
             related_ground_pin : "VGND";

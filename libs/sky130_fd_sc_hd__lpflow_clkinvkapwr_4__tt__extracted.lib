@@ -1,8 +1,9 @@
 /* usable-droop NLDM tables: corner tt, netlist extracted, supply 1.8 V;
    units, thresholds, slew derate, process and temperature read from the kit Liberty sky130_fd_sc_hd__tt_025C_1v80.
    Supply on KAPWR (the outputs' related_power_pin, the rail the runs swept); held: VGND at 0 V, VPWR at 1.8 V; wells on their rails.
-   max_transition (every pin) and max_capacitance (every output) are the largest input slew and
-   load characterised: the tables' own ends, not limits of the cell. */
+   max_transition of an input is the largest input slew characterised; of an output, the largest
+   transition its own tables reach; max_capacitance (every output) is the largest load
+   characterised: the tables' own ends, not limits of the cell. */
 library ("usable_droop_sky130_fd_sc_hd__lpflow_clkinvkapwr_4__tt__extracted") {
     delay_model : table_lookup;
     time_unit : "1ns";
@@ -73,7 +74,7 @@ library ("usable_droop_sky130_fd_sc_hd__lpflow_clkinvkapwr_4__tt__extracted") {
             direction : output;
             function : "(!A)";
             power_down_function : "(!KAPWR+VGND)";
-            max_transition : 1.5;
+            max_transition : 1.38777314827;
             max_capacitance : 0.784617;
             related_power_pin : "KAPWR";
             related_ground_pin : "VGND";

@@ -1,8 +1,9 @@
 /* usable-droop NLDM tables: corner ff, netlist plain, supply 1.56 V;
    units, thresholds, slew derate, process and temperature read from the kit Liberty sky130_fd_sc_hd__ff_n40C_1v56.
    Supply on VPWR (the outputs' related_power_pin, the rail the runs swept); held: VGND at 0 V; wells on their rails.
-   max_transition (every pin) and max_capacitance (every output) are the largest input slew and
-   load characterised: the tables' own ends, not limits of the cell. */
+   max_transition of an input is the largest input slew characterised; of an output, the largest
+   transition its own tables reach; max_capacitance (every output) is the largest load
+   characterised: the tables' own ends, not limits of the cell. */
 library ("usable_droop_sky130_fd_sc_hd__nor2_1__ff_n40C_1v56__plain") {
     delay_model : table_lookup;
     time_unit : "1ns";
@@ -75,7 +76,7 @@ library ("usable_droop_sky130_fd_sc_hd__nor2_1__ff_n40C_1v56__plain") {
             direction : output;
             function : "(!A&!B)";
             power_down_function : "(!VPWR + VGND)";
-            max_transition : 1.5;
+            max_transition : 2.16532242631;
             max_capacitance : 0.0759987;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";

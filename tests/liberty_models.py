@@ -59,7 +59,11 @@ def kit_model(cell: str = INV, corner: str = "tt", supply: float | None = None, 
                      pg_voltage=pg_voltage, inputs=inputs, functions=dict(kc.function),
                      related_power=dict(kc.related_power), related_ground=dict(kc.related_ground), arcs=arcs,
                      power_down=dict(kc.power_down), max_transition=float(ends.index_1[-1]),
-                     max_capacitance=float(ends.index_2[-1]), swept_rail=kc.related_power[next(iter(kc.function))])
+                     max_capacitance=float(ends.index_2[-1]), swept_rail=kc.related_power[next(iter(kc.function))],
+                     edge_capacitance={p: (c * 1.04, c * 0.96) for p, c in inputs.items()},
+                     cell_attributes=dict(kc.cell_attributes),
+                     pin_attributes={p: dict(a) for p, a in kc.pin_attributes.items()},
+                     pg_attributes={p: dict(a) for p, a in kc.pg_attributes.items()})
 
 
 # --- planted faults (tests/cases/liberty/planted.toml) --------------------------------------------

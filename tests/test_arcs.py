@@ -172,7 +172,9 @@ def test_conditional_arcs_are_written_and_read_back(case, three_lib):
         want += [(arc["related_pin"], w, c) for w, c in zip(whens, conds)]
     assert got == want
     assert cell["power_down"] == {"X": "(!VPWR+VGND)"}
-    assert cell["max_transition"] == {"A": 1.5, "B": 1.5, "C": 1.5, "X": 1.5}
+    own = max(float(np.max(a.tables[k].values)) for a in three_input_model(case).arcs
+              for k in ("rise_transition", "fall_transition"))
+    assert cell["max_transition"] == {"A": 1.5, "B": 1.5, "C": 1.5, "X": pytest.approx(own, rel=1e-9)}
     assert cell["max_capacitance"] == {"X": 0.0125}
     assert lint.lint(three_lib) == []
 

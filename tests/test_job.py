@@ -117,7 +117,34 @@ def test_published_files_hold_only_arcs_that_passed(job):
         # pin limits and power-down, written on every library
         assert set(cell["max_transition"]) == set(cell["directions"]) and set(cell["max_capacitance"]) == \
             set(cell["functions"]) and set(cell["power_down"]) == set(cell["functions"])
+        # an output's limit is its own tables' largest transition; the kit's carried attributes; each input's
+        # rise and fall capacitance from the runs
+        import numpy as np
+        from usable_droop import kit as kitmod
+        for pin in cell["functions"]:
+            own = [float(np.max(a.tables[k].values)) for a in cell["arcs"] if a.pin == pin
+                   for k in ("rise_transition", "fall_transition")]
+            assert cell["max_transition"][pin] == pytest.approx(max(own), rel=1e-9)
+        kc = kitmod.kit_cell(_kit_lib(c["corner"]), c["cell"])
+        assert cell["cell_attributes"] == kc.cell_attributes and cell["pg_attributes"] == kc.pg_attributes
+        assert cell["pin_attributes"] == kc.pin_attributes
+        assert set(cell["edge_capacitance"]) == set(cell["inputs"])
+        for pin, (rise, fall) in cell["edge_capacitance"].items():
+            assert cell["inputs"][pin] == pytest.approx(0.5 * (rise + fall), rel=0.2)
     assert (out / "report.md").read_text().count("| kit median |") >= 1
+
+
+def _kit_lib(library: str):
+    """The kit's Liberty of a built corner or of one of its lower supplies."""
+    from usable_droop import kit as kitmod
+    k = kitmod.find_kit()
+    for corner in config.load()["build"]["corners_built"]:
+        if library == corner:
+            return kitmod.corner_pairs(k)[corner]
+        lower = kitmod.lower_supply_libs(k, corner)
+        if library in lower:
+            return lower[library]
+    raise KeyError(library)
 
 
 def test_every_gate_ran_on_every_arc(job):

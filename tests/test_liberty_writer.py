@@ -7,8 +7,8 @@ import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
-from liberty_models import BUF, INV, ISO, kit_header, kit_model, synthetic_table
-from usable_droop.kit import TABLE_NAMES, read_header
+from liberty_models import BUF, INV, ISO, kit_header, kit_lib, kit_model, synthetic_table
+from usable_droop.kit import SPEC_CELLS, TABLE_NAMES, read_header
 from usable_droop.tables import ArcModel
 from usable_droop.writers.liberty import (
     LibertyWriteError, fmt, operating_conditions_name, read_liberty_cells, read_liberty_tables, tables_equal,
@@ -226,10 +226,67 @@ def test_pin_limits_power_down_and_the_swept_rail_are_written(tmp_path):
         in " ".join(ln.strip() for ln in text.split("*/")[0].splitlines())
     c = read_liberty_cells(path)[KAPWR16]
     assert set(c["max_transition"]) == {"A", "SLEEP", "X"} and set(c["max_capacitance"]) == {"X"}
-    assert all(math.isclose(v, m.max_transition, rel_tol=1e-9) for v in c["max_transition"].values())
+    assert all(math.isclose(c["max_transition"][p], m.max_transition, rel_tol=1e-9) for p in ("A", "SLEEP"))
+    own = max(float(np.max(a.tables[k].values)) for a in m.arcs for k in ("rise_transition", "fall_transition"))
+    assert math.isclose(c["max_transition"]["X"], own, rel_tol=1e-9)
     assert math.isclose(c["max_capacitance"]["X"], m.max_capacitance, rel_tol=1e-9)
     assert c["power_down"] == {"X": "(!KAPWR+VGND)"}
     assert c["related_power"] == {"A": "VPWR", "SLEEP": "KAPWR", "X": "KAPWR"}
+
+
+@pytest.mark.parametrize("order", [0, 1])
+@pytest.mark.parametrize("where", ["rise_transition", "fall_transition", "second arc"])
+def test_output_max_transition_is_the_largest_own_transition_in_either_order(tmp_path, order, where):
+    """The output's limit is the greatest value of its own transition tables, wherever it sits: in either
+    transition table, in either of two arcs to the output, the two arcs given in either order; the input
+    pins keep the largest characterised slew. Min for max, or one table for both, fails here."""
+    m = kit_model(KAPWR16, supply=1.6)
+    m.pg_voltage["VPWR"] = 1.8
+    arcs = [a for a in m.arcs if a.pin == "X"]
+    assert len(arcs) >= 2
+    for k, a in enumerate(arcs):
+        for name in ("rise_transition", "fall_transition"):
+            a.tables[name].values = np.full_like(a.tables[name].values, 0.3 + 0.01 * k)
+            a.tables[name].values[0, 0] = 0.05          # every table holds a smaller value too
+    peak = 1.9
+    target = arcs[1] if where == "second arc" else arcs[0]
+    target.tables["fall_transition" if where == "fall_transition" else "rise_transition"].values[-1, -1] = peak
+    if order:
+        m.arcs = m.arcs[::-1]
+    c = read_liberty_cells(write_liberty([m], kit_header(), tmp_path / "o.lib", "ud_o"))[KAPWR16]
+    assert c["max_transition"]["X"] == pytest.approx(peak, rel=1e-9)
+    assert c["max_transition"]["A"] == pytest.approx(m.max_transition, rel=1e-9) != peak
+
+
+@pytest.mark.parametrize("cell", SPEC_CELLS)
+def test_kit_attributes_are_carried_or_listed_with_a_reason(tmp_path, cell):
+    """Every attribute and group of the kit's cell (at tt) is either in the file the writer makes of it, or
+    on kit.NOT_WRITTEN with its reason; the carried ones hold the kit's values; rise and fall capacitance
+    are the model's (the project's own measurement), each on its own edge."""
+    from usable_droop import kit as kitmod
+    lib = kit_lib("tt")
+    g = kitmod.read_cell(lib, cell)
+    m = kit_model(cell)
+    path = write_liberty([m], kit_header(), tmp_path / "c.lib", "ud_c")
+    written = parse_liberty(path.read_text()).get_groups("cell")[0]
+
+    def names(group):
+        out = {a.name for a in group.attributes} | {s.group_name for s in group.groups}
+        for sub in ("pin", "pg_pin"):
+            for p in group.get_groups(sub):
+                out |= {a.name for a in p.attributes} | {s.group_name for s in p.groups}
+        return out
+
+    missing = names(g) - names(written) - set(kitmod.NOT_WRITTEN)
+    assert not missing, f"kit attributes neither written nor listed in kit.NOT_WRITTEN: {sorted(missing)}"
+    assert all(kitmod.NOT_WRITTEN[n] for n in kitmod.NOT_WRITTEN)
+    back = read_liberty_cells(path)[cell]
+    kc = kitmod.kit_cell(lib, cell)
+    assert back["cell_attributes"] == kc.cell_attributes
+    assert back["pin_attributes"] == kc.pin_attributes and back["pg_attributes"] == kc.pg_attributes
+    for pin, (rise, fall) in m.edge_capacitance.items():
+        assert back["edge_capacitance"][pin] == pytest.approx((rise, fall), rel=1e-9)
+        assert rise != pytest.approx(fall)
 
 
 def test_refuses_bad_pin_limits_or_power_down(tmp_path):

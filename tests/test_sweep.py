@@ -71,6 +71,22 @@ def test_input_capacitance_is_the_median_on_unequal_inputs(kitbits, order):
                                                                 / ch.header.cap_scale_farad, rel=1e-12)
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_rise_and_fall_capacitance_are_each_edges_own_median(kitbits, order):
+    """rise_capacitance from the rising input's charge, fall_capacitance from the falling input's, each the
+    median over the grid (unequal values, both orders); the two edges differ, so a swap fails."""
+    vals = np.array([1.0, 9.0, 2.0, 8.0, 3.0, 50.0])[::order] * 1e-15
+    qr = np.stack([vals.reshape(2, 3), vals.reshape(2, 3)])
+    qf = -3 * qr
+    ch = synthetic(kitbits, qr, qf)
+    rise, fall = sweep.input_capacitance_by_edge(ch, 0)["A"]
+    unit = ch.supplies[0] * ch.header.cap_scale_farad
+    assert rise == pytest.approx(np.median(vals) / unit, rel=1e-12)
+    assert fall == pytest.approx(3 * np.median(vals) / unit, rel=1e-12)
+    m = sweep.cell_model(ch, 0)
+    assert m.edge_capacitance["A"] == (rise, fall)
+
+
 def test_supplies_run_from_nominal_down_the_span():
     s = sweep.supplies(1.8, 5)
     assert s[0] == 1.8 and np.all(np.diff(s) < 0) and s.size == 5

@@ -25,6 +25,9 @@ EXPECTED_ITEMS = [
     "sinusoidal supply sweeps",
     "period jitter",
     "lab handouts",
+    "Liberty power",
+    "synthesis that does not misuse",
+    "committed Liberty samples (libs/) without",
     "SPEF",
     "SDF",
 ]

@@ -337,6 +337,39 @@ class KitCell:
     related_ground: dict[str, str]
     arcs: list[KitArc]
     power_down: dict[str, str] = field(default_factory=dict)   # output pin -> power_down_function
+    # the kit's non-measured attributes that the project's Liberty carries (CARRIED), as the kit writes
+    # them (a quoted string keeps its quotes): the cell's, each signal pin's and each pg_pin's
+    cell_attributes: dict[str, str] = field(default_factory=dict)
+    pin_attributes: dict[str, dict[str, str]] = field(default_factory=dict)
+    pg_attributes: dict[str, dict[str, str]] = field(default_factory=dict)
+
+
+# The kit's non-measured cell, pin and pg_pin attributes that the project's Liberty carries as the kit
+# writes them. Every other attribute or group of a kit cell is either written from the project's own runs
+# or stands in NOT_WRITTEN with its reason (tests/test_lint.py compares the two with the kit's cells).
+CARRIED = {
+    "cell": ("always_on", "is_isolation_cell", "cell_footprint", "dont_touch", "dont_use"),
+    "pin": ("always_on", "clock", "isolation_cell_data_pin", "isolation_cell_enable_pin"),
+    "pg_pin": ("physical_connection", "related_bias_pin"),
+}
+POWER_NOT_BUILT = ("power is not characterised by the project yet (UNMET.md: leakage and internal power); a "
+                   "value is never copied from the kit's file")
+NOT_WRITTEN = {
+    "cell_leakage_power": POWER_NOT_BUILT,
+    "leakage_power": POWER_NOT_BUILT,
+    "internal_power": POWER_NOT_BUILT,
+    "driver_waveform_rise": ("names the kit library's normalized driver waveform group (\"ramp\"), which the "
+                             "project's files do not define; a reader then drives with its own linear ramp, "
+                             "the input the project's runs use"),
+    "driver_waveform_fall": ("names the kit library's normalized driver waveform group (\"ramp\"), which the "
+                             "project's files do not define; a reader then drives with its own linear ramp, "
+                             "the input the project's runs use"),
+}
+
+
+def _text(v) -> str:
+    """An attribute value as the kit's file writes it: a quoted string keeps its quotes."""
+    return str(v)
 
 
 def timing_tables(timing_group) -> dict[str, Table]:
@@ -373,7 +406,13 @@ def kit_cell(path: Path, cell: str) -> KitCell:
             arcs.append(KitArc(_str(t["related_pin"]), name, _str(t["timing_sense"]),
                                _str(t["timing_type"]) if t["timing_type"] is not None else "combinational", tables,
                                _str(t["when"]) if t["when"] is not None else None))
-    return KitCell(cell, func, inputs, dirs, pg, rp, rg, arcs, pdf)
+    cell_attrs = {a.name: _text(a.value) for a in g.attributes if a.name in CARRIED["cell"]}
+    pin_attrs = {_str(p.args[0]): {a.name: _text(a.value) for a in p.attributes if a.name in CARRIED["pin"]}
+                 for p in g.get_groups("pin")}
+    pg_attrs = {_str(p.args[0]): {a.name: _text(a.value) for a in p.attributes if a.name in CARRIED["pg_pin"]}
+                for p in g.get_groups("pg_pin")}
+    return KitCell(cell, func, inputs, dirs, pg, rp, rg, arcs, pdf, cell_attrs,
+                   {k: v for k, v in pin_attrs.items() if v}, {k: v for k, v in pg_attrs.items() if v})
 
 
 def cells_in_spice(kit: Kit) -> dict[str, list[str]]:

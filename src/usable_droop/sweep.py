@@ -780,6 +780,19 @@ def input_capacitance(ch: Characterisation, vi: int) -> dict[str, float]:
     return {p: float(np.median(v)) for p, v in per_pin.items()}
 
 
+def input_capacitance_by_edge(ch: Characterisation, vi: int) -> dict[str, tuple[float, float]]:
+    """Each input pin's rise_capacitance and fall_capacitance (library unit): the charge its rising, and its
+    falling, input edge drew over the swing, median over the grid at supply index vi (input_capacitance is
+    the median of the two edges' mean); a pin with several arcs takes the median of its arcs' values."""
+    rails = rail_voltages(ch, vi)
+    per_pin: dict[str, list[tuple[float, float]]] = {}
+    for arc in ch.arcs:
+        swing = rails[ch.kit_cell.related_power[arc.related_pin]]
+        c = [float(np.median(np.abs(arc.charge[e][vi])) / swing / ch.header.cap_scale_farad) for e in ("rise", "fall")]
+        per_pin.setdefault(arc.related_pin, []).append((c[0], c[1]))
+    return {p: (float(np.median([x[0] for x in v])), float(np.median([x[1] for x in v]))) for p, v in per_pin.items()}
+
+
 def input_capacitance_to_threshold(ch: Characterisation, vi: int) -> dict[str, float]:
     """Input pin capacitance (library unit) seen until the input crosses its threshold: the charge the
     input source delivered up to that crossing over the threshold's share of the swing, median over the
@@ -811,7 +824,10 @@ def cell_model(ch: Characterisation, vi: int, arcs: list[ArcCrossings] | None = 
         arcs=[ArcModel(a.related_pin, a.pin, a.timing_sense, a.timing_type, arc_tables(ch, a, vi), a.when, a.sdf_cond)
               for a in chosen],
         power_down={p: f for p, f in kc.power_down.items() if p in kc.function},
-        max_transition=max_transition, max_capacitance=max_capacitance, swept_rail=ch.rail)
+        max_transition=max_transition, max_capacitance=max_capacitance, swept_rail=ch.rail,
+        edge_capacitance=input_capacitance_by_edge(ch, vi), cell_attributes=dict(kc.cell_attributes),
+        pin_attributes={p: dict(a) for p, a in kc.pin_attributes.items()},
+        pg_attributes={p: dict(a) for p, a in kc.pg_attributes.items()})
 
 
 def pin_limits(slews, loads) -> tuple[float, float]:

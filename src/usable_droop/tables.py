@@ -110,3 +110,9 @@ class CellModel:
     max_transition: float | None = None   # every pin: the largest input slew characterised (library unit)
     max_capacitance: float | None = None  # every output: the largest load characterised (library unit)
     swept_rail: str = ""                  # the pg_pin whose voltage the runs varied; the others held
+    # input pin -> (rise, fall) capacitance measured by this project's run (library unit)
+    edge_capacitance: dict[str, tuple[float, float]] = field(default_factory=dict)
+    # the kit's non-measured attributes the file carries (kit.CARRIED), as the kit writes them
+    cell_attributes: dict[str, str] = field(default_factory=dict)
+    pin_attributes: dict[str, dict[str, str]] = field(default_factory=dict)
+    pg_attributes: dict[str, dict[str, str]] = field(default_factory=dict)

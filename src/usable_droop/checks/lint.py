@@ -24,6 +24,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import LibraryCheckError
+from ..kit import CARRIED
 from ..functions import (FunctionError, function_names, holds_exactly_at, parse_function,  # noqa: F401 (re-exported)
                          parse_sdf_cond, truth_table)
 
@@ -57,10 +58,11 @@ ALLOWED: dict[str, tuple[set[str], set[str], set[str]]] = {
         {"operating_conditions", "lu_table_template", "cell"}),
     "operating_conditions": ({"process", "temperature", "voltage"}, set(), set()),
     "lu_table_template": ({"variable_1", "variable_2"}, {"index_1", "index_2"}, set()),
-    "cell": ({"area"}, set(), {"pg_pin", "pin"}),
-    "pg_pin": ({"pg_type", "voltage_name"}, set(), set()),
-    "pin": ({"direction", "capacitance", "function", "related_power_pin", "related_ground_pin",
-             "power_down_function", "max_transition", "max_capacitance"}, set(), {"timing"}),
+    "cell": ({"area", *CARRIED["cell"]}, set(), {"pg_pin", "pin"}),
+    "pg_pin": ({"pg_type", "voltage_name", *CARRIED["pg_pin"]}, set(), set()),
+    "pin": ({"direction", "capacitance", "rise_capacitance", "fall_capacitance", "function", "related_power_pin",
+             "related_ground_pin", "power_down_function", "max_transition", "max_capacitance", *CARRIED["pin"]},
+            set(), {"timing"}),
     "timing": ({"related_pin", "timing_sense", "timing_type", "when", "sdf_cond"}, set(), set(TABLE_GROUPS)),
     **{t: (set(), {"index_1", "index_2", "values"}, set()) for t in TABLE_GROUPS},
 }
@@ -78,10 +80,13 @@ NUMERIC = {
     "output_threshold_pct_fall", "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
     "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall", "slew_derate_from_library",
     "nom_process", "nom_temperature", "nom_voltage", "process", "temperature", "voltage", "area", "capacitance",
-    "max_transition", "max_capacitance",
+    "rise_capacitance", "fall_capacitance", "max_transition", "max_capacitance",
 }
 CHOICES = {
     "delay_model": {"table_lookup"},
+    **{b: {"true", "false", '"true"', '"false"'} for b in ("always_on", "is_isolation_cell", "dont_touch", "dont_use",
+                                                          "clock", "isolation_cell_data_pin",
+                                                          "isolation_cell_enable_pin")},
     "direction": {"input", "output"},
     "pg_type": {"primary_power", "primary_ground", "backup_power", "backup_ground", "internal_power",
                 "internal_ground", "nwell", "pwell", "deepnwell", "deeppwell"},

@@ -16,7 +16,7 @@ from pathlib import Path
 import numpy as np
 from liberty.parser import parse_liberty
 
-from ..kit import TABLE_NAMES, LibertyHeader, timing_tables
+from ..kit import CARRIED, TABLE_NAMES, LibertyHeader, timing_tables
 from ..tables import ArcModel, CellModel, Table
 
 INDENT = "    "
@@ -155,22 +155,44 @@ def _table_lines(kind: str, t: Table, depth: int) -> list[str]:
     return out
 
 
+def output_max_transition(m: CellModel, pin: str) -> float | None:
+    """An output's max_transition: the largest transition its own tables reach (every arc to it, rise and
+    fall, over the characterised slews and loads up to its max_capacitance). OpenSTA compares an output's
+    slew with its pin's max_transition, so a smaller limit (the largest input slew, written before) made a
+    load the file itself allows a violation. None where the cell has no max_transition at all, or no arc
+    to the pin."""
+    if m.max_transition is None:
+        return None
+    found = [float(np.max(a.tables[k].values)) for a in m.arcs if a.pin == pin
+             for k in ("rise_transition", "fall_transition")]
+    return max(found) if found else None
+
+
 def _cell_lines(m: CellModel) -> list[str]:
     i1, i2, i3 = INDENT, INDENT * 2, INDENT * 3
     out = [f"{i1}cell ({_q(m.name)}) {{", f"{i2}area : {fmt(m.area)};"]
+    out += [f"{i2}{k} : {v};" for k, v in m.cell_attributes.items()]
     for pg, typ in m.pg_pins.items():
-        out += [f"{i2}pg_pin ({_q(pg)}) {{", f"{i3}pg_type : {typ};", f"{i3}voltage_name : {_q(pg)};",
-                f"{i2}}}"]
+        out += [f"{i2}pg_pin ({_q(pg)}) {{", f"{i3}pg_type : {typ};", f"{i3}voltage_name : {_q(pg)};"]
+        out += [f"{i3}{k} : {v};" for k, v in m.pg_attributes.get(pg, {}).items()]
+        out.append(f"{i2}}}")
     max_tr = [f"{i3}max_transition : {fmt(m.max_transition)};"] if m.max_transition is not None else []
     for pin, cap in m.inputs.items():
-        out += [f"{i2}pin ({_q(pin)}) {{", f"{i3}direction : input;", f"{i3}capacitance : {fmt(cap)};"] + max_tr + [
-                f"{i3}related_power_pin : {_q(m.related_power[pin])};",
-                f"{i3}related_ground_pin : {_q(m.related_ground[pin])};", f"{i2}}}"]
+        out += [f"{i2}pin ({_q(pin)}) {{", f"{i3}direction : input;", f"{i3}capacitance : {fmt(cap)};"]
+        if pin in m.edge_capacitance:
+            rise, fall = m.edge_capacitance[pin]
+            out += [f"{i3}rise_capacitance : {fmt(rise)};", f"{i3}fall_capacitance : {fmt(fall)};"]
+        out += [f"{i3}{k} : {v};" for k, v in m.pin_attributes.get(pin, {}).items()]
+        out += max_tr + [f"{i3}related_power_pin : {_q(m.related_power[pin])};",
+                         f"{i3}related_ground_pin : {_q(m.related_ground[pin])};", f"{i2}}}"]
     for pin, func in m.functions.items():
         out += [f"{i2}pin ({_q(pin)}) {{", f"{i3}direction : output;", f"{i3}function : {_q(func)};"]
+        out += [f"{i3}{k} : {v};" for k, v in m.pin_attributes.get(pin, {}).items()]
         if pin in m.power_down:
             out.append(f"{i3}power_down_function : {_q(m.power_down[pin])};")
-        out += max_tr
+        limit = output_max_transition(m, pin)
+        if limit is not None:
+            out.append(f"{i3}max_transition : {fmt(limit)};")
         if m.max_capacitance is not None:
             out.append(f"{i3}max_capacitance : {fmt(m.max_capacitance)};")
         out += [f"{i3}related_power_pin : {_q(m.related_power[pin])};",
@@ -215,8 +237,9 @@ def write_liberty(models: list[CellModel], header: LibertyHeader, path, library_
         comment += [f"Supply on {', '.join(swept)} (the outputs' related_power_pin, the rail the runs swept); held: "
                     f"{', '.join(f'{pg} at {fmt(v)} V' for pg, v in held)}; wells on their rails."]
     if any(m.max_transition is not None or m.max_capacitance is not None for m in models):
-        comment += ["max_transition (every pin) and max_capacitance (every output) are the largest input slew and",
-                    "load characterised: the tables' own ends, not limits of the cell."]
+        comment += ["max_transition of an input is the largest input slew characterised; of an output, the largest",
+                    "transition its own tables reach; max_capacitance (every output) is the largest load",
+                    "characterised: the tables' own ends, not limits of the cell."]
     lines = ["/* " + comment[0]] + [f"   {c}" for c in comment[1:]]
     lines[-1] += " */"
     lines += [
@@ -305,22 +328,33 @@ def read_liberty_tables(path) -> dict[str, list[ArcModel]]:
 
 def read_liberty_cells(path) -> dict[str, dict]:
     """cell -> {area, pg_pins, voltage_names, directions, inputs, functions, related_power,
-    related_ground, power_down, max_transition, max_capacitance, arcs}, read with liberty-parser: everything the writer puts in a cell."""
+    related_ground, power_down, max_transition, max_capacitance, arcs, edge_capacitance, cell_attributes,
+    pin_attributes, pg_attributes}, read with liberty-parser: everything the writer puts in a cell."""
     lib = _parse(path)
     out = {}
     for c in lib.get_groups("cell"):
         d = {"area": float(c["area"]) if c["area"] is not None else None, "pg_pins": {}, "voltage_names": {},
              "directions": {}, "inputs": {}, "functions": {}, "related_power": {}, "related_ground": {},
-             "power_down": {}, "max_transition": {}, "max_capacitance": {}, "arcs": []}
+             "power_down": {}, "max_transition": {}, "max_capacitance": {}, "arcs": [], "edge_capacitance": {},
+             "cell_attributes": {a.name: str(a.value) for a in c.attributes if a.name in CARRIED["cell"]},
+             "pin_attributes": {}, "pg_attributes": {}}
         for g in c.get_groups("pg_pin"):
             name = _s(g.args[0])
             d["pg_pins"][name] = _s(g["pg_type"])
             d["voltage_names"][name] = _s(g["voltage_name"])
+            extra = {a.name: str(a.value) for a in g.attributes if a.name in CARRIED["pg_pin"]}
+            if extra:
+                d["pg_attributes"][name] = extra
         for p in c.get_groups("pin"):
             name = _s(p.args[0])
             d["directions"][name] = _s(p["direction"])
             if p["capacitance"] is not None:
                 d["inputs"][name] = float(p["capacitance"])
+            if p["rise_capacitance"] is not None or p["fall_capacitance"] is not None:
+                d["edge_capacitance"][name] = (float(p["rise_capacitance"]), float(p["fall_capacitance"]))
+            extra = {a.name: str(a.value) for a in p.attributes if a.name in CARRIED["pin"]}
+            if extra:
+                d["pin_attributes"][name] = extra
             if p["function"] is not None:
                 d["functions"][name] = _s(p["function"])
             if p["power_down_function"] is not None:

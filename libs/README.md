@@ -18,3 +18,22 @@ the extracted netlists, lpflow_clkinvkapwr_1 and _4, lpflow_clkbufkapwr_2 and lp
 arcs) passed; the other seven extracted arcs missed the kit gate's 10% (rise_transition of
 lpflow_clkbufkapwr_8, lpflow_isobufsrc_1 and nor2_1, cell_rise of nor2_1 B->Y, and three tables of each
 arc of lpflow_isobufsrckapwr_16), and their cells have no extracted file here.
+
+## ff, ss and the kit's lower supplies
+
+The files named `<cell>__ff__<kind>.lib`, `__ff_n40C_1v76__`, `__ff_n40C_1v65__`, `__ff_n40C_1v56__`,
+`__ss__` and `__ss_100C_1v40__` come, on the same terms, from `usable-droop run --corner ff --cells all
+--jobs 6` (started 2026-12-18T08:58, reports/roster-ff.md) and `usable-droop run --corner ss --cells all
+--jobs 6` (started 2026-12-18T12:37, reports/roster-ss.md); UNMET.md lists every arc they left out.
+
+## Rewritten on 2026-12-18 for the output limit
+
+Every file here was rewritten once, on 2026-12-18, by the project's own writer from the file's own
+content (read back with `writers.liberty.read_liberty_cells`, the same header and library name), when an
+output's max_transition became the largest transition its own tables reach (before, the largest input
+slew: OpenSTA then reported a load the file allows as a slew violation). The script that did it is not in
+the tree; it compared each rewrite with the file line by line and refused any difference other than the
+output max_transition lines and the header comment, and found none; 44 of the files changed. The files
+carry no rise_capacitance, fall_capacitance or kit attributes (always_on, is_isolation_cell and the
+others the writer now carries): those come from the runs and the kit when a job writes a file, and these
+samples were written before (UNMET.md).
