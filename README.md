@@ -14,8 +14,11 @@ raw files with NumPy and SciPy, and writes:
 - NLDM Liberty, one file per cell, corner and netlist kind (plain, from the kit's SPICE netlist;
   extracted, from the kit's layout with Magic), with delay and transition tables, pg_pin groups
   (VPWR, VGND, KAPWR, VPB, VNB), related_power_pin, related_pin, timing_sense, timing_type, function
-  and power_down_function strings, max_transition and max_capacitance (the grid's own ends), and
-  `when` / `sdf_cond` on an arc that only some values of the other inputs sensitise;
+  and power_down_function strings, max_transition and max_capacitance (from the tables' own ends),
+  rise_capacitance and fall_capacitance (from the runs), the kit's non-measured attributes (always_on,
+  is_isolation_cell, isolation_cell_data_pin / enable_pin, clock, cell_footprint, related_bias_pin,
+  physical_connection), and `when` / `sdf_cond` on an arc that only some values of the other inputs
+  sensitise (no power tables yet: UNMET.md);
 - a waveform side file: the times at which the output crosses a fixed set of fractions of the rail,
   indexed by supply, input slew and output load (ECSM-style output waveforms).
 
@@ -154,10 +157,22 @@ planted-fault tests and CI's sample use a window), the checks to run, `--keep-ra
   by as much as KAPWR is below 1.8 V (0.4 V at the lowest supply); this follows the cell's keep-alive
   use (its well must stay on the always-on rail when VPWR is off), and its effect on the tables was not
   measured apart.
-- **Pin limits and power-down.** Every pin gets max_transition and every output max_capacitance: the
-  largest slew and load characterised, the tables' own ends (each file says so in its opening comment),
-  not limits of the cell. Each output's power_down_function is copied from the kit's cell, as its
-  function string is.
+- **Pin limits and power-down.** An input's max_transition is the largest slew characterised; an
+  output's, the largest transition its own tables reach (within those slews and its max_capacitance);
+  every output's max_capacitance is the largest load characterised: the tables' own ends (each file says
+  so in its opening comment), not limits of the cell. (An output limit of the largest input slew, written
+  before, made OpenSTA report `max slew ... VIOLATED` at a load the file allows: 1.81 ns against 1.5 ns on
+  nor2_1 at tt.) Every library written is checked by OpenSTA at its own limits (`checks/limits.py`): each
+  arc's cell alone, its input at its max_transition and its output at its max_capacitance, and
+  `report_check_types -max_slew -max_capacitance` must show both MET. Each output's
+  power_down_function is copied from the kit's cell, as its function string is.
+- **The kit's other attributes.** The non-measured cell, pin and pg_pin attributes of `kit.CARRIED` are
+  carried as the kit writes them; rise_capacitance and fall_capacitance are each input edge's own
+  charge over the swing, median over the grid (`sweep.input_capacitance_by_edge`; capacitance is the
+  median of their mean). Every other attribute or group of a kit cell is on `kit.NOT_WRITTEN` with its
+  reason (the power groups, not built yet; driver_waveform_rise/fall, which name a library group the
+  files do not define), and `tests/test_liberty_writer.py` holds the two lists against every roster
+  cell of the kit.
 
 ## The extracted netlist's diffusion-length stress (SA/SB)
 
@@ -661,6 +676,7 @@ kit -> functions, arcs -> netlists -> decks -> runs -> raw -> measurement -> swe
 | `tables.py` | NLDM tables and their bilinear interpolation as OpenSTA does it | present |
 | `writers/liberty.py` | NLDM Liberty per cell, corner and netlist kind | present |
 | `writers/sidefile.py` | the waveform side file and its reader | present |
+| `checks/limits.py` | OpenSTA at each written library's own largest slew and load: max slew and max capacitance must be MET | present |
 | `checks/lint.py`, `checks/sta.py`, `checks/yosys.py` | the project's own Liberty lint (what OpenSTA accepts silently: a missing semicolon, an unknown attribute, a related_power_pin naming no pg_pin; and the project's own rules for power_down_function, `when` / `sdf_cond` and the pin limits); OpenSTA reading every library written, strictly; Yosys mapping a small design onto each library with no warning. Yosys maps by matching each cell's function (`extract`), not with `abc -liberty`: ABC refuses a library of fewer than three function classes ("Library with only 1 cell classes cannot be used"), which every one-cell library is | present |
 | `checks/kit_compare.py` | the kit gate: median error of each table against the kit's, with a histogram | present |
 | `checks/reference.py`, `checks/unseen.py` | independent reference runs; the unseen-point gate | present |
