@@ -104,13 +104,14 @@ def test_unseen_point_one_arc_past_the_bound(kit_arcs, table, term, side, bad):
     assert keep == [names[1 - bad]] and missed == {names[bad]: ["unseen points"]}
 
 
+@pytest.mark.parametrize("what", ["capacitance", "rise_capacitance", "fall_capacitance"])
 @pytest.mark.parametrize("side", SIDES)
 @pytest.mark.parametrize("bad", ROLES)
-def test_input_capacitance_one_pin_past_the_bound(kit_arcs, side, bad):
+def test_input_capacitance_one_pin_past_the_bound(kit_arcs, side, bad, what):
     _, names = kit_arcs
     rel = config.limits()["unseen_rel"]
     pins = [n.split("->")[0] for n in names]
-    misses = [unseen.judge_ratio(f"{p} capacitance", 0.002 * (1 + side * rel * (1 + (D if k == bad else -D))), 0.002)
+    misses = [unseen.judge_ratio(f"{p} {what}", 0.002 * (1 + side * rel * (1 + (D if k == bad else -D))), 0.002)
               for k, p in enumerate(pins)]
     gates = [job.unseen_gate(S, m, names, "ns", "pF") for m in misses]
     assert [g.arcs for g in gates] == [[names[0]], [names[1]]]

@@ -492,7 +492,8 @@ def _one(req: JobRequest, kit: kitmod.Kit, ch: sweep.Characterisation, out: Path
                           "no warning or error", True, [arc_name(a) for a in written["arcs"]], s))
     if "unseen" in req.checks:
         with steps.step("unseen", s):
-            misses = unseen.check_tables(ch, written["arcs"], out / "unseen" / s, req.jobs, written["inputs"])
+            misses = unseen.check_tables(ch, written["arcs"], out / "unseen" / s, req.jobs, written["inputs"],
+                                         written["edge_capacitance"])
             side = unseen.check_sidefile(ch, ws, out / "unseen" / f"{s}.sidefile", req.jobs) if side_file else []
         misses += side
         if side_file:

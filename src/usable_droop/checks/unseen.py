@@ -91,9 +91,11 @@ def judge_ratio(what: str, written: float, reference: float) -> Miss:
 
 
 def check_tables(ch, arcs_written: list, workdir: Path, jobs: int = 1,
-                 written_caps: dict[str, float] | None = None) -> list[Miss]:
+                 written_caps: dict[str, float] | None = None,
+                 written_edge_caps: dict[str, tuple[float, float]] | None = None) -> list[Miss]:
     """Each written table of each arc against reference runs at the nominal (Liberty) supply, and the
-    written input capacitance of each arc's related pin against the charge those runs drew."""
+    written input capacitance of each arc's related pin (and its rise_capacitance and fall_capacitance,
+    where `written_edge_caps` gives them) against the charge those runs drew."""
     if written_caps is None:
         raise UnseenError("no written input capacitances given")
     h = ch.header
@@ -129,6 +131,14 @@ def check_tables(ch, arcs_written: list, workdir: Path, jobs: int = 1,
         q = np.median([0.5 * (abs(h0.charge) + abs(h1.charge)) for h0, h1 in refs])
         c_ref = q / swing / h.cap_scale_farad
         out.append(judge_ratio(f"{arc.related_pin} capacitance", written_caps[arc.related_pin], c_ref))
+        if written_edge_caps is not None:
+            # each edge's own: the rising input's charge for rise_capacitance, the falling input's for fall
+            if arc.related_pin not in written_edge_caps:
+                raise UnseenError(f"the written library gives no rise/fall capacitance for pin {arc.related_pin}")
+            for k, edge in enumerate(("rise", "fall")):
+                q_e = np.median([abs(hf.charge) for halves in refs for hf in halves if hf.in_edge == edge])
+                out.append(judge_ratio(f"{arc.related_pin} {edge}_capacitance", written_edge_caps[arc.related_pin][k],
+                                       q_e / swing / h.cap_scale_farad))
         level = {"rise": 1.0, "fall": 0.0}
         miss = [abs(level[expect[hf.in_edge]] - level[hf.out_edge]) for halves in refs for hf in halves]
         worst = float(max(miss))
