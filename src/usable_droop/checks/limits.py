@@ -1,6 +1,7 @@
 """OpenSTA at a written library's own limits: for every timing arc of every cell, the cell alone between
 a primary input and output, the input driven with its pin's max_transition (the largest slew the tables
-hold) and the output loaded with its pin's max_capacitance (the largest load), and OpenSTA's worst
+hold) and the output loaded with its pin's max_capacitance (the largest load), each one part in a
+million under the limit (OpenSTA's single precision), and OpenSTA's worst
 max-slew and max-capacitance checks must both be MET. An output's max_transition below the transition its
 own tables give there (the largest input slew was written before) shows as a VIOLATED max slew.
 
@@ -23,6 +24,9 @@ from ..writers.liberty import read_liberty_cells
 SECTIONS = ("max slew", "max capacitance")
 SLACK = re.compile(r"^Slack\s+(-?[0-9.]+)\s+\((MET|VIOLATED)\)$")
 SENTINEL = "usable-droop: limits done"
+# The slew and load are set one part in a million under the written limits: OpenSTA holds them in single
+# precision, and a load set exactly at max_capacitance came out "slack 0 (VIOLATED)" on some files.
+UNDER = 1e-6
 
 
 class LimitsError(LibraryCheckError):
@@ -78,8 +82,9 @@ def check_limits(path, timeout_s: float = 300.0) -> list[dict]:
                                                                in_pin=a.related_pin, out_pin=a.pin))
                 script = work / "limits.tcl"
                 script.write_text(_template("limits.tcl").substitute(liberty=str(path), verilog=str(v), top="top",
-                                                                     in_port="a", out_port="y", slew=repr(slew),
-                                                                     load=repr(load)))
+                                                                     in_port="a", out_port="y",
+                                                                     slew=repr(slew * (1 - UNDER)),
+                                                                     load=repr(load * (1 - UNDER))))
                 rc, text = run_script(script, timeout_s)
                 got = parse_report(text, rc)
                 row = {"cell": cell, "from": a.related_pin, "to": a.pin, "slew": slew, "load": load, **got}
