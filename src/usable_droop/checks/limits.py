@@ -11,8 +11,6 @@ missing check section or sentinel, an unparsed slack line, and any VIOLATED slac
 from __future__ import annotations
 
 import re
-import shutil
-import tempfile
 from importlib.resources import files
 from pathlib import Path
 from string import Template
@@ -68,9 +66,10 @@ def check_limits(path, timeout_s: float = 300.0) -> list[dict]:
     path = Path(path).resolve()
     if not path.is_file():
         raise LimitsError(f"Liberty file {path} does not exist")
+    from ..folders import TemporaryFolder
     rows, bad = [], []
-    work = Path(tempfile.mkdtemp(prefix="ud-limits-", dir="/tmp"))
-    try:
+    with TemporaryFolder("ud-limits-") as tmp:         # the tool's own, marked, removed at the end
+        work = tmp.path
         for cell, c in read_liberty_cells(path).items():
             for a in c["arcs"]:
                 slew, load = c["max_transition"].get(a.related_pin), c["max_capacitance"].get(a.pin)
@@ -92,8 +91,6 @@ def check_limits(path, timeout_s: float = 300.0) -> list[dict]:
                 if any(verdict == "VIOLATED" for _, verdict in got.values()):
                     bad.append(f"{cell} {a.related_pin} -> {a.pin}: " + "; ".join(
                         f"{s} slack {sl:g} ({verdict})" for s, (sl, verdict) in got.items()))
-    finally:
-        shutil.rmtree(work, ignore_errors=True)
     if bad:
         raise LimitsError(f"{path}: OpenSTA finds the file's own limits violated at its own largest slew and load: "
                           + "; ".join(bad))
