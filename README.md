@@ -31,9 +31,11 @@ shown in the module map below.
 
 The study is the charge-sampling supply-noise monitor of "Power Supply Noise Monitor for Signal
 Integrity Faults", built here in sky130, with the chain delay under supply noise predicted three ways:
-from the stored waveforms (method a, not built yet), from the linear DC sensitivity H0 of "Analysis of
-Power Supply Noise Induced Jitter of I/O Subsystems with Multiple Power Domains" (method b, not built
-yet), and by a direct transient run (method c, built). See "The study" below.
+from the stored waveforms (method a), from the linear DC sensitivity H0 of "Analysis of Power Supply
+Noise Induced Jitter of I/O Subsystems with Multiple Power Domains" (method b), and by a direct transient
+run (method c, the reference). Method (a) misses the specification's bound on cases it never saw at every
+corner, and H0 misses its DC check at the lowest stored supply (measured, UNMET.md). See "The study"
+below.
 
 What is not built or not met stands in [UNMET.md](UNMET.md), the project's one list of unmet parts.
 
@@ -55,7 +57,11 @@ figures" below): `usable-droop run --cells all`.
 The monitor study at tt, ff and ss into `build/study/` (about 150 to 190 s on 6 or 7 workers; "The
 study" below):
 `usable-droop monitor`. The delay of a chain case by the direct transient:
-`usable-droop predict tests/cases/study/quiet_chains.json --method c`.
+`usable-droop predict tests/cases/study/quiet_chains.json --method c`; by the stored waveforms, from the
+side files of a run of the chain's cells: `usable-droop run --cells lpflow_clkinvkapwr_1 --kind plain
+--out build/inv` then `usable-droop predict tests/cases/study/dev_tt.json --method a --waveforms
+build/inv`. Methods (a) and (b) against (c) on the unseen set at tt (the side files of the same run):
+`usable-droop compare tests/cases/study/unseen_tt.json --waveforms build/inv --out build/compare`.
 
 Second, run the tests. `.ci/run` reads the command between the two markers below and runs exactly it.
 
