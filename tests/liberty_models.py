@@ -63,7 +63,8 @@ def kit_model(cell: str = INV, corner: str = "tt", supply: float | None = None, 
                      edge_capacitance={p: (c * 1.04, c * 0.96) for p, c in inputs.items()},
                      cell_attributes=dict(kc.cell_attributes),
                      pin_attributes={p: dict(a) for p, a in kc.pin_attributes.items()},
-                     pg_attributes={p: dict(a) for p, a in kc.pg_attributes.items()})
+                     pg_attributes={p: dict(a) for p, a in kc.pg_attributes.items()},
+                     leakage={w: 0.0011 * (k + 1) for k, w in enumerate(kc.leakage_whens)})
 
 
 # --- planted faults (tests/cases/liberty/planted.toml) --------------------------------------------

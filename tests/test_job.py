@@ -129,9 +129,15 @@ def test_published_files_hold_only_arcs_that_passed(job):
         assert cell["cell_attributes"] == kc.cell_attributes and cell["pg_attributes"] == kc.pg_attributes
         assert cell["pin_attributes"] == kc.pin_attributes
         assert set(cell["edge_capacitance"]) == set(cell["inputs"])
+        # leakage: every state of the kit's leakage_power groups, measured; the cell's figure their mean
+        import statistics
+        assert set(cell["leakage"]) == set(kitmod.kit_leakage(_kit_lib(c["corner"]), c["cell"]))
+        assert cell["leakage"] and all(v > 0 for v in cell["leakage"].values())
+        assert cell["cell_leakage_power"] == pytest.approx(statistics.mean(cell["leakage"].values()), rel=1e-6)
         for pin, (rise, fall) in cell["edge_capacitance"].items():
             assert cell["inputs"][pin] == pytest.approx(0.5 * (rise + fall), rel=0.2)
     assert (out / "report.md").read_text().count("| kit median |") >= 1
+    assert "## Leakage power per state (reported, not gated)" in (out / "report.md").read_text()
 
 
 def _kit_lib(library: str):

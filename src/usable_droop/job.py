@@ -21,6 +21,7 @@ that run is published.
 from __future__ import annotations
 
 import json
+import statistics
 import os
 import shutil
 import sys
@@ -325,12 +326,12 @@ def _merge(res: JobResult, part: JobResult) -> None:
 
 
 def check_steps(req: JobRequest, kit: kitmod.Kit) -> int:
-    """How many check steps the job has: per cell and netlist kind, one for each of the kit, library,
-    unseen and playback checks asked for and one timed path per arc; and for each lower-supply library of
-    the corner (kit.lower_supply_libs) the same but playback (it has no side file)."""
+    """How many check steps the job has: per cell and netlist kind, the leakage run, one for each of the
+    kit, library, unseen and playback checks asked for and one timed path per arc; and for each lower-supply
+    library of the corner (kit.lower_supply_libs) the same but playback (it has no side file)."""
     lib = kitmod.corner_pairs(kit)[req.corner]
-    per = sum(c in req.checks for c in ("kit", "library", "unseen", "playback"))
-    per_lower = sum(c in req.checks for c in ("kit", "library", "unseen"))
+    per = 1 + sum(c in req.checks for c in ("kit", "library", "unseen", "playback"))
+    per_lower = 1 + sum(c in req.checks for c in ("kit", "library", "unseen"))
     lower = len(kitmod.lower_supply_libs(kit, req.corner))
     arcs = {c: len(arcs_mod.cell_arcs(kitmod.kit_cell(lib, c))) for c in req.cells}
     tp = "timed_path" in req.checks
@@ -464,6 +465,12 @@ def _one(req: JobRequest, kit: kitmod.Kit, ch: sweep.Characterisation, out: Path
         wpath = sf.write_sidefile(waveform_set(ch), staged / "waveforms" / f"{s}.waveforms.json")
         ws = sf.read_sidefile(wpath)
     model = sweep.cell_model(ch, 0)
+    from . import leakage
+    with steps.step("leakage", s):
+        model.leakage = leakage.measure(ch, out / "leakage" / s)
+    kit_leak = kitmod.kit_leakage(ch.kit_lib, ch.cell)
+    for when, v in model.leakage.items():
+        res.stats.setdefault("leakage", []).append({"stem": s, "when": when, "project": v, "kit": kit_leak.get(when)})
     lib = lw.write_liberty([model], ch.header, staged / "liberty" / f"{s}.lib", f"usable_droop_{s}")
     written = lw.read_liberty_cells(lib)[ch.cell]
     res.stats[f"{s}.input_capacitance"] = written["inputs"]
@@ -780,6 +787,21 @@ def write_report(res: JobResult, out: Path) -> Path:
             lines.append(f"| {r['cell']} | {r['kind']} | {r['arc']} | {r['table']} | {r['v_nominal']:g} to "
                          f"{r['v_low']:g} | {r['project_ns_per_v']:.5f} | {r['kit_ns_per_v']:.5f} | {r['ratio']:.3f} | "
                          f"{r['points']} |")
+    if st.get("leakage"):
+        rows = st["leakage"]
+        ratios = [r["project"] / r["kit"] for r in rows if r["kit"]]
+        med = f"{statistics.median(ratios):.3f}" if ratios else "none (the kit gives no value)"
+        lines += ["", "## Leakage power per state (reported, not gated)", "",
+                  "Each state of the kit's leakage_power groups at its DC operating point (usable_droop.leakage), in the "
+                  "library's leakage_power_unit, beside the kit's value of the same state. Not gated: the "
+                  "specification's kit gate names timing tables. Median of project / kit over the rows: "
+                  f"{med}.", "",
+                  "| cell, corner, netlist | when | project | kit | project / kit |", "|---|---|---|---|---|"]
+        for r in rows:
+            kit_v, proj = r["kit"], r["project"]
+            kit_text = "-" if kit_v is None else f"{kit_v:.6g}"
+            ratio = "-" if not kit_v else f"{proj / kit_v:.3f}"
+            lines.append(f"| {r['stem']} | {r['when']} | {proj:.6g} | {kit_text} | {ratio} |")
     lines += ["", "## Left out of the published Liberty and side files", ""]
     if res.misses:
         lines += ["| item | kind | measured | limit |", "|---|---|---|---|"]

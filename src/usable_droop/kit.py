@@ -342,6 +342,8 @@ class KitCell:
     cell_attributes: dict[str, str] = field(default_factory=dict)
     pin_attributes: dict[str, dict[str, str]] = field(default_factory=dict)
     pg_attributes: dict[str, dict[str, str]] = field(default_factory=dict)
+    # the `when` of each of the kit's leakage_power groups (the states the project measures; no value is read)
+    leakage_whens: list[str] = field(default_factory=list)
 
 
 # The kit's non-measured cell, pin and pg_pin attributes that the project's Liberty carries as the kit
@@ -352,11 +354,9 @@ CARRIED = {
     "pin": ("always_on", "clock", "isolation_cell_data_pin", "isolation_cell_enable_pin"),
     "pg_pin": ("physical_connection", "related_bias_pin"),
 }
-POWER_NOT_BUILT = ("power is not characterised by the project yet (UNMET.md: leakage and internal power); a "
-                   "value is never copied from the kit's file")
+POWER_NOT_BUILT = ("internal power is not characterised by the project yet (UNMET.md); a value is never "
+                   "copied from the kit's file")
 NOT_WRITTEN = {
-    "cell_leakage_power": POWER_NOT_BUILT,
-    "leakage_power": POWER_NOT_BUILT,
     "internal_power": POWER_NOT_BUILT,
     "driver_waveform_rise": ("names the kit library's normalized driver waveform group (\"ramp\"), which the "
                              "project's files do not define; a reader then drives with its own linear ramp, "
@@ -411,8 +411,16 @@ def kit_cell(path: Path, cell: str) -> KitCell:
                  for p in g.get_groups("pin")}
     pg_attrs = {_str(p.args[0]): {a.name: _text(a.value) for a in p.attributes if a.name in CARRIED["pg_pin"]}
                 for p in g.get_groups("pg_pin")}
+    whens = [_str(lp["when"]) for lp in g.get_groups("leakage_power") if lp["when"] is not None]
     return KitCell(cell, func, inputs, dirs, pg, rp, rg, arcs, pdf, cell_attrs,
-                   {k: v for k, v in pin_attrs.items() if v}, {k: v for k, v in pg_attrs.items() if v})
+                   {k: v for k, v in pin_attrs.items() if v}, {k: v for k, v in pg_attrs.items() if v}, whens)
+
+
+def kit_leakage(path: Path, cell: str) -> dict[str, float]:
+    """The kit's leakage_power value of each state (`when`) of the cell: read only to be reported beside
+    the project's own (never written into the project's files)."""
+    g = read_cell(path, cell)
+    return {_str(lp["when"]): _num(lp["value"]) for lp in g.get_groups("leakage_power") if lp["when"] is not None}
 
 
 def cells_in_spice(kit: Kit) -> dict[str, list[str]]:

@@ -101,15 +101,16 @@ def _kill(proc: subprocess.Popen) -> None:
         pass
 
 
-def run_deck(text: str, folder: Path, expect_plots: int, name: str = "deck", raw: str = "out.raw",
+def run_deck(text: str, folder: Path, expect_plots: int, name: str = "deck", raw: str | None = "out.raw",
              stats: RunStats | None = None) -> list[Plot]:
     """Write the deck into `folder`, run ngspice on it, and return the raw file's plots. `stats`, when
     given, is filled with the run's CPU time, peak memory and ngspice's transient time."""
     global _CHILD
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    deck, log, rawp = folder / f"{name}.sp", folder / f"{name}.log", folder / raw
-    if rawp.exists():
+    deck, log = folder / f"{name}.sp", folder / f"{name}.log"
+    rawp = folder / raw if raw is not None else None      # None: a run that writes no raw file (its log is read)
+    if rawp is not None and rawp.exists():
         rawp.unlink()          # appendwrite would add to an old file
     deck.write_text(text)
     env = dict(os.environ, OMP_NUM_THREADS="1")
@@ -156,6 +157,8 @@ def run_deck(text: str, folder: Path, expect_plots: int, name: str = "deck", raw
     if proc.returncode != 0 or bad:
         raise RunError(f"ngspice failed on {deck} (exit {proc.returncode}); "
                        f"{'error lines: ' + '; '.join(bad[:5]) if bad else ''}\nlog tail:\n{tail}")
+    if rawp is None:
+        return []
     return read_plots(rawp, expect_plots, f"{deck}", f"\nlog tail:\n{tail}")
 
 

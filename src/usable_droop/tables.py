@@ -116,3 +116,5 @@ class CellModel:
     cell_attributes: dict[str, str] = field(default_factory=dict)
     pin_attributes: dict[str, dict[str, str]] = field(default_factory=dict)
     pg_attributes: dict[str, dict[str, str]] = field(default_factory=dict)
+    # the kit's leakage states (`when`) -> leakage power measured by this project's run (library unit)
+    leakage: dict[str, float] = field(default_factory=dict)

@@ -58,7 +58,8 @@ ALLOWED: dict[str, tuple[set[str], set[str], set[str]]] = {
         {"operating_conditions", "lu_table_template", "cell"}),
     "operating_conditions": ({"process", "temperature", "voltage"}, set(), set()),
     "lu_table_template": ({"variable_1", "variable_2"}, {"index_1", "index_2"}, set()),
-    "cell": ({"area", *CARRIED["cell"]}, set(), {"pg_pin", "pin"}),
+    "cell": ({"area", "cell_leakage_power", *CARRIED["cell"]}, set(), {"pg_pin", "pin", "leakage_power"}),
+    "leakage_power": ({"when", "value"}, set(), set()),
     "pg_pin": ({"pg_type", "voltage_name", *CARRIED["pg_pin"]}, set(), set()),
     "pin": ({"direction", "capacitance", "rise_capacitance", "fall_capacitance", "function", "related_power_pin",
              "related_ground_pin", "power_down_function", "max_transition", "max_capacitance", *CARRIED["pin"]},
@@ -74,13 +75,14 @@ REQUIRED_SIMPLE = {
     "pg_pin": {"pg_type", "voltage_name"},
     "pin": {"direction", "related_power_pin", "related_ground_pin"},
     "timing": {"related_pin", "timing_sense", "timing_type"},
+    "leakage_power": {"when", "value"},
 }
 NUMERIC = {
     "input_threshold_pct_rise", "input_threshold_pct_fall", "output_threshold_pct_rise",
     "output_threshold_pct_fall", "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
     "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall", "slew_derate_from_library",
     "nom_process", "nom_temperature", "nom_voltage", "process", "temperature", "voltage", "area", "capacitance",
-    "rise_capacitance", "fall_capacitance", "max_transition", "max_capacitance",
+    "rise_capacitance", "fall_capacitance", "max_transition", "max_capacitance", "cell_leakage_power", "value",
 }
 CHOICES = {
     "delay_model": {"table_lookup"},

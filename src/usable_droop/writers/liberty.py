@@ -115,6 +115,9 @@ def _check_model(m: CellModel) -> None:
         extra_t = set(a.tables) - set(TABLE_NAMES)
         if extra_t:
             raise LibertyWriteError(f"{where}: arc {a.related_pin} -> {a.pin} has unknown tables {sorted(extra_t)}")
+    for when, v in m.leakage.items():
+        if not (isinstance(when, str) and when and math.isfinite(v) and v > 0):
+            raise LibertyWriteError(f"{where}: leakage {v!r} of state {when!r} is not a positive number")
     for v in list(m.inputs.values()) + [m.area]:
         fmt(v)
 
@@ -172,6 +175,10 @@ def _cell_lines(m: CellModel) -> list[str]:
     i1, i2, i3 = INDENT, INDENT * 2, INDENT * 3
     out = [f"{i1}cell ({_q(m.name)}) {{", f"{i2}area : {fmt(m.area)};"]
     out += [f"{i2}{k} : {v};" for k, v in m.cell_attributes.items()]
+    if m.leakage:
+        out.append(f"{i2}cell_leakage_power : {fmt(sum(m.leakage.values()) / len(m.leakage))};")
+        for when, value in m.leakage.items():
+            out += [f"{i2}leakage_power () {{", f"{i3}when : {_q(when)};", f"{i3}value : {fmt(value)};", f"{i2}}}"]
     for pg, typ in m.pg_pins.items():
         out += [f"{i2}pg_pin ({_q(pg)}) {{", f"{i3}pg_type : {typ};", f"{i3}voltage_name : {_q(pg)};"]
         out += [f"{i3}{k} : {v};" for k, v in m.pg_attributes.get(pg, {}).items()]
@@ -329,7 +336,8 @@ def read_liberty_tables(path) -> dict[str, list[ArcModel]]:
 def read_liberty_cells(path) -> dict[str, dict]:
     """cell -> {area, pg_pins, voltage_names, directions, inputs, functions, related_power,
     related_ground, power_down, max_transition, max_capacitance, arcs, edge_capacitance, cell_attributes,
-    pin_attributes, pg_attributes}, read with liberty-parser: everything the writer puts in a cell."""
+    pin_attributes, pg_attributes, leakage, cell_leakage_power}, read with liberty-parser: everything the
+    writer puts in a cell."""
     lib = _parse(path)
     out = {}
     for c in lib.get_groups("cell"):
@@ -337,7 +345,9 @@ def read_liberty_cells(path) -> dict[str, dict]:
              "directions": {}, "inputs": {}, "functions": {}, "related_power": {}, "related_ground": {},
              "power_down": {}, "max_transition": {}, "max_capacitance": {}, "arcs": [], "edge_capacitance": {},
              "cell_attributes": {a.name: str(a.value) for a in c.attributes if a.name in CARRIED["cell"]},
-             "pin_attributes": {}, "pg_attributes": {}}
+             "pin_attributes": {}, "pg_attributes": {},
+             "leakage": {_s(g["when"]): float(g["value"]) for g in c.get_groups("leakage_power")},
+             "cell_leakage_power": float(c["cell_leakage_power"]) if c["cell_leakage_power"] is not None else None}
         for g in c.get_groups("pg_pin"):
             name = _s(g.args[0])
             d["pg_pins"][name] = _s(g["pg_type"])
