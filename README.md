@@ -17,8 +17,9 @@ raw files with NumPy and SciPy, and writes:
   and power_down_function strings, max_transition and max_capacitance (from the tables' own ends),
   rise_capacitance and fall_capacitance (from the runs), the kit's non-measured attributes (always_on,
   is_isolation_cell, isolation_cell_data_pin / enable_pin, clock, cell_footprint, related_bias_pin,
-  physical_connection), and `when` / `sdf_cond` on an arc that only some values of the other inputs
-  sensitise (no power tables yet: UNMET.md);
+  physical_connection), leakage_power per state and cell_leakage_power (from the project's own DC runs),
+  and `when` / `sdf_cond` on an arc that only some values of the other inputs sensitise (no internal
+  power tables yet: UNMET.md);
 - a waveform side file: the times at which the output crosses a fixed set of fractions of the rail,
   indexed by supply, input slew and output load (ECSM-style output waveforms).
 
@@ -172,11 +173,24 @@ planted-fault tests and CI's sample use a window), the checks to run, `--keep-ra
   arc's cell alone, its input at its max_transition and its output at its max_capacitance, and
   `report_check_types -max_slew -max_capacitance` must show both MET. Each output's
   power_down_function is copied from the kit's cell, as its function string is.
+- **Leakage power** (`leakage.py`, `templates/spice/leakage.sp`): each state of the kit cell's
+  leakage_power groups (its `when`, one full assignment of the inputs) at its DC operating point, every
+  input held at the state's value on its related rail and every rail at the library's voltages, wells on
+  their rails; the leakage is the power drawn from the rails, -sum(V x I) over the rail sources, in the
+  library's leakage_power_unit, and cell_leakage_power their mean (as the kit's files give it). ngspice's
+  default gmin (1e-12 S across every junction) would add about 1.8 pA a node at 1.8 V, the size of the
+  leakage itself, so the deck sets 1e-18 S (lpflow_clkinvkapwr_1, tt, A low: 1.84 pA with the default,
+  0.040 pA at 1e-18 S and at 1e-21 S). A test holds each state within 2% of an independent transient of
+  the same state held 10 ns. The report sets each state beside the kit's value (reported, not gated: the
+  specification's kit gate names timing tables). At tt, plain netlists, every roster cell, the project's
+  states ran from 0.06 to 12.4 times the kit's (nor2_1 A&!B and lpflow_inputiso1p_1 A&SLEEP at the two
+  ends), measured on 2026-12-18 by a script outside the tree that called `leakage.measure` on each cell;
+  a whole roster run with the leakage in its report was not made.
 - **The kit's other attributes.** The non-measured cell, pin and pg_pin attributes of `kit.CARRIED` are
   carried as the kit writes them; rise_capacitance and fall_capacitance are each input edge's own
   charge over the swing, median over the grid (`sweep.input_capacitance_by_edge`; capacitance is the
   median of their mean). Every other attribute or group of a kit cell is on `kit.NOT_WRITTEN` with its
-  reason (the power groups, not built yet; driver_waveform_rise/fall, which name a library group the
+  reason (internal_power, not built yet; driver_waveform_rise/fall, which name a library group the
   files do not define), and `tests/test_liberty_writer.py` holds the two lists against every roster
   cell of the kit.
 
@@ -683,6 +697,7 @@ kit -> functions, arcs -> netlists -> decks -> runs -> raw -> measurement -> swe
 | `writers/liberty.py` | NLDM Liberty per cell, corner and netlist kind | present |
 | `writers/sidefile.py` | the waveform side file and its reader | present |
 | `checks/limits.py` | OpenSTA at each written library's own largest slew and load: max slew and max capacitance must be MET | present |
+| `leakage.py` | leakage power per state of the kit's leakage_power groups, from DC operating points (`templates/spice/leakage.sp`) | present |
 | `checks/lint.py`, `checks/sta.py`, `checks/yosys.py` | the project's own Liberty lint (what OpenSTA accepts silently: a missing semicolon, an unknown attribute, a related_power_pin naming no pg_pin; and the project's own rules for power_down_function, `when` / `sdf_cond` and the pin limits); OpenSTA reading every library written, strictly; Yosys mapping a small design onto each library with no warning. Yosys maps by matching each cell's function (`extract`), not with `abc -liberty`: ABC refuses a library of fewer than three function classes ("Library with only 1 cell classes cannot be used"), which every one-cell library is | present |
 | `checks/kit_compare.py` | the kit gate: median error of each table against the kit's, with a histogram | present |
 | `checks/reference.py`, `checks/unseen.py` | independent reference runs; the unseen-point gate | present |
