@@ -136,5 +136,5 @@ a pass or a failure. A row leaves the list only when its part is built and passe
 | method (a) at ss: chain delay stepped through the stored waveforms, on the unseen set | miss | worst 5.67 times the bound (unseen.ss.030, +28.33%); 10 of 40 cases missed: unseen.ss.002, unseen.ss.005, unseen.ss.015, unseen.ss.025, unseen.ss.029, unseen.ss.030, unseen.ss.032, unseen.ss.035, unseen.ss.037, unseen.ss.039; 75% of the cases within the bound; dip-induced change, median error 17.7% | worst error at most 5% or 2 ps, whichever is larger, against method (c) on grid points and dip shapes it never saw | usable-droop compare tests/cases/study/unseen_tt.json tests/cases/study/unseen_ff.json tests/cases/study/unseen_ss.json --waveforms DIR --dc-count 40 (commit b54af7f; side files of lpflow_clkinvkapwr_1, plain netlist, from usable-droop run --cells lpflow_clkinvkapwr_1 --kind plain --corner tt\|ff\|ss --checks kit at commit 90f9d1a; started 2026-12-18 13:14) | method (a) is not claimed at this corner. It steps each stage through its stored crossing times with a per-edge frame, a drive-dependent rate and a fixed input capacitance for the next stage's load (README, 'Methods (a) and (b)'); the misses are not measured further. The cases stay in the set |
 | H0's DC check: the table H0 line against the DC-supply pair, on the unseen set | miss | worst 2.06 times the bound (unseen.ss.025 at 1.2 V); cases missed (unseen set, by number): ff at 1.55 V: 3 of 40 (010, 018, 030); ss at 1.2 V: 30 of 40 (001, 002, 004, 005, 006, 007, 008, 009, 011, 015, 016, 017, 018, 020, 021, 023, 024, 025, 026, 027, 028, 029, 031, 032, 033, 034, 035, 036, 037, 039); ss at 1.6 V: 7 of 40 (001, 005, 011, 015, 029, 035, 039); tt at 1.4 V: 16 of 40 (000, 005, 006, 009, 010, 012, 013, 014, 015, 020, 021, 025, 028, 031, 035, 039); table H0 over DC-pair H0, median: tt 0.927, ff 0.940, ss 0.882 | H0 must agree with a separate pair of DC-supply runs: each of the two delays within 5% or 2 ps, whichever is larger | usable-droop compare tests/cases/study/unseen_tt.json tests/cases/study/unseen_ff.json tests/cases/study/unseen_ss.json --waveforms DIR --dc-count 40 (commit b54af7f; side files of lpflow_clkinvkapwr_1, plain netlist, from usable-droop run --cells lpflow_clkinvkapwr_1 --kind plain --corner tt\|ff\|ss --checks kit at commit 90f9d1a; started 2026-12-18 13:14) | the chain stepped through the tables at a constant supply is faster than the transistor-level chain at the lowest stored supply (median -3.3% at tt 1.4 V, -2.4% at ff 1.55 V, -6.9% at ss 1.2 V; within -1.4% to -0.6% at the nominal rails): each stage is loaded by a fixed input capacitance of the next stage; not measured further. Method (b) uses this H0 and is reported, not gated |
 | Liberty power: internal_power (rise_power / fall_power) from the project's own runs, the kit median of each power table with a histogram, and OpenSTA's report_power against ngspice | not built | not measured | not gated by the specification (its kit gate names timing tables); each entry type compared with an independent simulation tightly enough to catch a factor of 2 | no run | the supply current of each sweep run is not yet measured, so no internal_power table is written (none is copied from the kit's file: kit.NOT_WRITTEN names it); leakage_power per state and cell_leakage_power are built (usable_droop.leakage, reported beside the kit's values, not gated), their histogram is not |
-| synthesis that does not misuse the isolation and always-on cells: Yosys mapping plain logic with the written libraries reports which cells it picked, and the isolation and always-on cells are kept out unless asked for (dont_use or the flow's own list) | not built | not measured. Tried once (2026-12-18, Yosys 0.69, a script outside the tree): with the kit's tt library, `synth; abc -liberty` mapped a&~s onto lpflow_isobufsrc_1 and b\|s onto lpflow_inputiso1p_1 (the issue's finding, reproduced); with one library of four roster cells written by the project (tests/liberty_models tables), `abc -liberty` stopped with 'ABC failed with status B' | none stated (Yosys maps a small design with any cell library written) | yosys -p 'read_verilog d.v; synth -top top; abc -liberty LIB' (a&~s, b\|s, ~c, ~(a\|b)), by hand | the Yosys check maps each library's own function onto a small design with `extract` (checks/yosys.py); a mapping of other logic with ABC, the cause of ABC's stop on the project's multi-cell library, and the dont_use choice are not built |
+| synthesis that does not misuse the isolation and always-on cells: Yosys mapping plain logic with the written libraries reports which cells it picked, and the isolation and always-on cells are kept out unless asked for (dont_use or the flow's own list) | not built | not measured. Tried once (2026-12-18, Yosys 0.69, a script outside the tree): with the kit's tt library, `synth; abc -liberty` mapped a&~s onto lpflow_isobufsrc_1 and b\|s onto lpflow_inputiso1p_1 (the issue's finding, reproduced); with one library of four roster cells written by the project (tests/liberty_models tables), `abc -liberty` stopped with 'ABC failed with status B' | none stated (Yosys maps a small design with any cell library written) | yosys -p 'read_verilog d.v; synth -top top; abc -liberty LIB' (a&~s, b\|s, ~c, ~(a\|b)), run once outside the tree | the Yosys check maps each library's own function onto a small design with `extract` (checks/yosys.py); a mapping of other logic with ABC, the cause of ABC's stop on the project's multi-cell library, and the dont_use choice are not built |
 | committed Liberty samples (libs/) without rise_capacitance, fall_capacitance, leakage_power, cell_leakage_power and the kit's carried attributes (always_on, is_isolation_cell, isolation_cell_data_pin / enable_pin, clock, cell_footprint, related_bias_pin, physical_connection) | not run | not measured | none stated | no run | the writer carries them from 2026-12-18 (issue 18); the committed samples were written by the roster runs before and need the runs' charges for rise and fall capacitance, so they gain them at the next roster run; the job's own files (CI's samples) carry them |
