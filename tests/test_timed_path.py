@@ -4,7 +4,7 @@ whole timed paths.
 
 The Liberty is built here from the plain netlist at tt on the kit's own 7x7 index points (read from the
 kit's Liberty), at the nominal supply. Faults are planted in copies of it: the timing sense flipped, the
-pin capacitance multiplied by 1000, a file cut short, a table row short of a value, a missing file.
+pin capacitances (capacitance, rise_ and fall_capacitance) multiplied by 1000, a file cut short, a table row short of a value, a missing file.
 The comparison and the verdict are tested on given numbers just past the limit on each side; the
 report parser on planted OpenSTA output and ngspice logs in tests/cases/timed_path/.
 """
@@ -130,8 +130,10 @@ def test_flipped_timing_sense_fails_by_edge(built):
 
 def test_pin_capacitance_x1000_fails_by_value(built):
     def times_1000(t):
-        return re.sub(r"^(\s*capacitance : )([-+0-9.eE]+);", lambda m: f"{m.group(1)}{float(m.group(2)) * 1000:.12g};",
-                      t, flags=re.M)
+        # every capacitance a reader may use: OpenSTA takes rise_capacitance and fall_capacitance, where a
+        # pin has them, over capacitance
+        return re.sub(r"^(\s*(?:rise_|fall_)?capacitance : )([-+0-9.eE]+);",
+                      lambda m: f"{m.group(1)}{float(m.group(2)) * 1000:.12g};", t, flags=re.M)
     lib = _copy_with(built, "cap_x1000.lib", times_1000)
     r = _run(built, lib, "cap_x1000")
     assert not tp.verdict(r["edges"])["passed"]
